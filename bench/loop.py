@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+
+BEHAVIOURAL = common.ROOT / "bench" / "behav"
+COSIM = common.ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
+BLOCKS = ("oscillator", "divider", "detector", "refbuf")
+MODEL_FILES = {"oscillator": "osc_behav.sp", "divider": "div_behav.sp", "detector": "bbpd_behav.sp",
+               "refbuf": "refbuf_behav.sp"}
+CELLS = {"oscillator": ("coil", "vco", "bias", "outbuf", "postdiv"), "divider": ("div2",), "detector": ("bbpd",),
+         "refbuf": ("refbuf",)}
+
+REFERENCE_PERIOD = 10e-9
+REFERENCE_EDGE = 200e-12
+OSCILLATOR_PERIOD = REFERENCE_PERIOD / 32
+RELEASE_CYCLE = 2            # rst_n rises in the middle of this reference cycle
+PHASE_LIMIT = 10e-12
+ALIGNMENT = 0.2e-12          # tolerance on the starting phase error, or the time step with transistors
+ANALOG_EDGE = 30e-12         # bridged edges into transistors on VDDA
+LOGIC_EDGE = 100e-12         # bridged logic outputs on VDDD
+
+TRACK = [f"track{i}" for i in range(256)]
+PROP = [f"prop{i}" for i in range(8)]
+COARSE = [f"coarse{i}" for i in range(5)]
+DIV_PRE = [f"div_pre{i}" for i in range(5)]
+
+# Timed nets between the slots: driver, receiver and the supply of their levels.
+NETS = {"ref_a": ("refbuf", "detector", "vdd"), "ref_d": ("refbuf", "logic", "vddd"),
+        "clk_fb": ("oscillator", "divider", "vdd"), "fb": ("divider", "detector", "vdd"),
+        "fbb": ("divider", "detector", "vdd"), "early": ("detector", "logic", "vdd"),
+        "div_rst": ("logic", "divider", "vddd"), **{name: ("logic", "divider", "vddd") for name in DIV_PRE}}
+
+# Wire load estimates, the same as in pll_top, placed wherever the net is analog
+WIRE_LOADS = {"clk_fb": 8e-15, "fb": 6e-15, "fbb": 6e-15, "ref_a": 10e-15, "ref_d": 30e-15, "early": 20e-15}
+
+
+# MEASUREMENTS
+
+def _edge_times(times, name):
+    times = np.asarray(times, float)
+    if times.ndim != 1 or times.size == 0:
+        raise ValueError(f"{name}: no edges")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise ValueError(f"{name}: edge times must be finite and rising")
+    return times
+
+
+def phase_errors(reference_edges, divided_edges, period=REFERENCE_PERIOD):
+    """Each reference edge minus the nearest divided edge.
+
+    A positive value means that the divided clock is early. A reference edge
+    without a divided edge within half a period raises.
+    """
+    reference_edges = _edge_times(reference_edges, "reference")
+    divided_edges = _edge_times(divided_edges, "divided clock")
+    after = np.clip(np.searchsorted(divided_edges, reference_edges), 0, divided_edges.size - 1)
+    before = np.clip(after - 1, 0, None)
+    nearest = np.where(np.abs(divided_edges[after] - reference_edges) < np.abs(divided_edges[before] - reference_edges),
+                       after, before)
+    error = reference_edges - divided_edges[nearest]
+    if np.any(np.abs(error) >= period / 2):
+        raise ValueError(f"a reference edge has no divided edge within {period / 2:.3g} s")
+    return error
+
+
+def levels_at(change_times, levels, instants):
+    """The level in force at each instant, from the times at which it changed."""
+    change_times, levels = np.asarray(change_times, float), np.asarray(levels)
+    instants = np.asarray(instants, float)
+    if change_times.ndim != 1 or change_times.shape != levels.shape or change_times.size == 0:
+        raise ValueError("change times and levels must be one-dimensional arrays of one nonzero length")
+    if not np.all(np.isfinite(change_times)) or np.any(np.diff(change_times) < 0):
+        raise ValueError("change times must be finite and must not fall")
+    index = np.searchsorted(change_times, instants, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("an instant comes before the first known level")
+    return levels[index]
+
+
+def hold_cycles(errors, locked, limit=PHASE_LIMIT):
+    """Cycles at the end of the run with lock asserted and |error| <= limit, counted back from the end."""
+    errors = np.asarray(errors, float)
+    locked = np.asarray(locked)
+    if errors.ndim != 1 or errors.shape != locked.shape or errors.size == 0:
+        raise ValueError("errors and locked must be one-dimensional arrays of one nonzero length")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be finite")
+    good = locked.astype(bool) & (np.abs(errors) <= limit)
+    failed = np.nonzero(~good)[0]
+    return int(errors.size if failed.size == 0 else errors.size - 1 - failed[-1])
+
+
+def read_events(text):
+    """Change times and levels (1, 0, or -1 for unknown) of one digital node, from ngspice's eprint."""
+    rows = re.findall(rf"(?m)^\s*({common.NUMBER})\s+([01Uu])[a-z]\s*$", text)
+    if not rows:
+        raise ValueError("no events in the eprint listing")
+    times = np.array([float(time) for time, _ in rows])
+    levels = np.array([{"0": 0, "1": 1}.get(level, -1) for _, level in rows])
+    return times, levels
+
+
+def rising_edges(times, levels):
+    """Times at which a digital node becomes 1."""
+    times, levels = np.asarray(times, float), np.asarray(levels)
+    rise = (levels[1:] == 1) & (levels[:-1] != 1)
+    return times[1:][rise]
+
+
+# DECK
+
+def bus(names):
+    lines, line = [], ""
+    for name in names:
+        if len(line) + len(name) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + name
+    return "\n".join(lines + [line])
+
+
+class Wiring:
+    """Node names of the timed nets, with a bridge wherever a digital port meets an analog one."""
+
+    def __init__(self, blocks):
+        self.digital = {block: kind == "behavioural" for block, kind in blocks.items()}
+        self.digital["logic"] = True
+        self.bridges = {}
+
+    def analog(self, net):
+        driver, receiver, _ = NETS[net]
+        return not (self.digital[driver] and self.digital[receiver])
+
+    def driver(self, net):
+        driver, receiver, supply = NETS[net]
+        if self.digital[driver] and not self.digital[receiver]:
+            edge = LOGIC_EDGE if driver == "logic" else ANALOG_EDGE
+            self.bridges[net] = f"a{net}_out [d_{net}] [{net}] bridge_{supply}_out_{edge * 1e12:.0f}\n"
+            return f"d_{net}"
+        return net
+
+    def receiver(self, net):
+        driver, receiver, supply = NETS[net]
+        if self.digital[receiver] and not self.digital[driver]:
+            self.bridges[net] = f"a{net}_in [{net}] [d_{net}] bridge_{supply}_in\n"
+            return f"d_{net}"
+        return net
+
+    def loads_and_models(self):
+        text = "".join(f"cw_{net} {net} vss {load:.3g}\n" for net, load in WIRE_LOADS.items() if self.analog(net))
+        for supply in ("vdd", "vddd"):
+            text += (f".model bridge_{supply}_in adc_bridge in_low={{{supply}/2}} in_high={{{supply}/2}}"
+                     " rise_delay=1p fall_delay=1p\n")
+            for edge in (ANALOG_EDGE, LOGIC_EDGE):
+                text += (f".model bridge_{supply}_out_{edge * 1e12:.0f} dac_bridge out_low=0 out_high={{{supply}}}"
+                         f" out_undef={{{supply}/2}} input_load=1f t_rise={edge:.3e} t_fall={edge:.3e}\n")
+        return text
+
+
+def reference_source(delay, cycles):
+    """100 MHz through 50 ohm with 200 ps edges, as a PWL with a corner at every edge's midpoint."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        start = delay + cycle * REFERENCE_PERIOD
+        fall = start + REFERENCE_PERIOD / 2
+        for edge, low, high in ((start, 0, 1), (fall, 1, 0)):
+            points += [(edge, low), (edge + REFERENCE_EDGE / 2, 0.5), (edge + REFERENCE_EDGE, high)]
+    # Femtosecond resolution at microseconds needs twelve digits.
+    text = " ".join(f"{time:.12e} {{{level}*vdd}}" for time, level in points)
+    return f"vreference reference_source vss pwl({text})\nrreference reference_source ref_in 50\n"
+
+
+def refbuf(kind, wiring):
+    ref_a, ref_d = wiring.driver("ref_a"), wiring.driver("ref_d")
+    cell = "refbuf_behav" if kind == "behavioural" else "refbuf"
+    return f"xrefbuf ref_in {ref_a} {ref_d} vdda vddd vss {cell}\n"
+
+
+def detector(kind, wiring):
+    ports = " ".join(wiring.receiver(net) for net in ("ref_a", "fb", "fbb"))
+    early = wiring.driver("early")
+    cell = "bbpd_behav" if kind == "behavioural" else "bbpd"
+    return f"xdetector {ports} {early} vdda vss {cell}\n"
+
+
+def divider(kind, wiring, model):
+    clock = wiring.receiver("clk_fb")
+    restart = " ".join(wiring.receiver(net) for net in ["div_rst"] + DIV_PRE)
+    fb, fbb = wiring.driver("fb"), wiring.driver("fbb")
+    if kind == "behavioural":
+        return f"xdivider {clock} {restart} {fb} {fbb} vdda vss div_behav restart_delay={model['restart_delay']:.4e}\n"
+    reset, presets = restart.split()[0], restart.split()[1:]
+    stages = []
+    for index in range(5):
+        out = (fb, fbb) if index == 4 else (f"div{index}", f"div{index}b")
+        stages.append(f"xdiv{index} {clock} {reset} {presets[index]} {out[0]} {out[1]} vdda vss div2\n")
+        clock = out[0]
+    return "".join(stages)
+
+
+def oscillator(kind, wiring, model):
+    clk_fb = wiring.driver("clk_fb")
+    controls = bus(COARSE + TRACK + PROP)
+    if kind == "behavioural":
+        return (f"xoscillator vddd {controls}\n+ {clk_fb} clk_hs vdda vss osc_behav"
+                f" f0={model['f0']:.9e} ktrack={model['ktrack']:.6e} kprop={model['kprop']:.6e} preset={model['preset']}\n")
+    return ("xcoil ind_p ind_n ct vss coil\n"
+            f"xvco ind_p ind_n ct outp outn vddd {controls}\n+ pbias vdda vss vco\n"
+            "xbias vddd pbias nbias vdda vss bias\n"
+            f"xoutbuf outp outn {clk_fb} clk_hs nbias vdda vss outbuf\n"
+            "* stopped post-dividers load clk_hs\n"
+            "xpostdiv clk_hs vss vss vss d2 d4 d8 vddd vss postdiv\n")
+
+
+def logic(wiring, settings):
+    """The RTL through d_cosim. The oscillator's control lines are always bridged to VDDD levels."""
+    constants = []
+    for name, width in (("coarse", 5), ("track", 9), ("gear", 1), ("lock", 1), ("div", 5)):
+        constants += ["one" if settings[name] >> bit & 1 else "zero" for bit in reversed(range(width))]
+    inputs = [wiring.receiver("ref_d"), "d_rst_n", wiring.receiver("early")] + constants
+    timed = {net: wiring.driver(net) for net in ["div_rst"] + DIV_PRE}
+    status = [f"unused{i}" for i in range(10)] + ["lock", "lol", "gear", timed["div_rst"]]
+    status += [timed[name] for name in reversed(DIV_PRE)]
+    controls = list(reversed(COARSE)) + list(reversed(PROP)) + list(reversed(TRACK))
+    outputs = status + [f"d_{name}" for name in controls]
+    # dac_bridge fails to allocate with 200 or more ports, so the control lines go in groups.
+    drives = "".join(f"adrive{start} [{bus('d_' + name for name in controls[start:start + 32])}]\n"
+                     f"+ [{bus(controls[start:start + 32])}] logic_drive\n" for start in range(0, len(controls), 32))
+    return (
+        "areset [rst_n] [d_rst_n] bridge_vddd_in\n"
+        "aone one logic_one\n.model logic_one d_pullup load=1f\n"
+        "azero zero logic_zero\n.model logic_zero d_pulldown load=1f\n"
+        "* Clock to output of the mapped logic\n"
+        f"acontrol [{bus(inputs)}]\n+ [{bus(outputs)}] logic\n"
+        f'.model logic d_cosim simulation="{COSIM}" delay=400p\n'
+        f"{drives}"
+        f".model logic_drive dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1f"
+        f" t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e}\n"
+    )
+
+
+def deck(blocks, settings, model, delay, cycles, step=2e-12):
+    """The closed loop with each block behavioural or transistors, run for a number of reference cycles."""
+    release = (RELEASE_CYCLE + 0.5) * REFERENCE_PERIOD + delay
+    stop = delay + (RELEASE_CYCLE + 1.5 + cycles) * REFERENCE_PERIOD
+    wiring = Wiring(blocks)
+    parts = (refbuf(blocks["refbuf"], wiring) + detector(blocks["detector"], wiring)
+             + divider(blocks["divider"], wiring, model) + oscillator(blocks["oscillator"], wiring, model))
+    control = logic(wiring, settings)
+    includes = "".join(f'.include "{BEHAVIOURAL / MODEL_FILES[block]}"\n' for block in BLOCKS if blocks[block] == "behavioural")
+    transistors = [block for block in BLOCKS if blocks[block] == "transistor"]
+    # By hand, only the cells in use are read, so a cell being edited elsewhere cannot stop the run.
+    if transistors and common.under_signoff():
+        includes += common.netlist()
+    elif transistors:
+        includes += "".join(f'.include "{common.ROOT / "spice" / cell}.sp"\n' for block in transistors for cell in CELLS[block])
+    # Behavioural edges are exact events, so only transistors need short steps. An adc_bridge takes an
+    # analog edge at the first time step past its threshold, so the step bounds its timing error.
+    step = step if transistors else 1e-9
+    analog = [net for net in ("ref_a", "fb") if wiring.analog(net)]
+    # ngspice refuses a transient that saves nothing.
+    probes = " ".join(f"v({net})" for net in analog) or "v(rst_n)"
+    events = "".join(f"eprint {net} > {net}.events\n" for net in ("ref_a", "fb") if net not in analog)
+    return f"""russet-gear closed loop
+{common.header()}{includes}
+* SUPPLIES
+vground vss 0 0
+vanalog vdda vss {{vdd}}
+vdigital vddd vss {{vddd}}
+
+* REFERENCE AND RESET
+{reference_source(delay, RELEASE_CYCLE + cycles + 2)}vreset rst_n vss pwl(0 0 {release:.12e} 0 {release + 100e-12:.12e} {{vddd}})
+
+* BLOCKS
+{parts}
+* LOGIC
+{control}
+* BRIDGES
+{''.join(wiring.bridges.values())}{wiring.loads_and_models()}
+.control
+save {probes}
+tran {step:.3e} {stop:.6e} 0 {step:.3e}
+rusage
+write loop.raw {probes}
+{events}eprint lock > lock.events
+.endc
+.end
+"""
+
+
+# RUN
+
+def detector_edges(place, net, analog, supply):
+    """Rising edges at a detector input, interpolated on an analog net or exact on a digital one."""
+    if analog:
+        wave = common.read_raw(Path(place) / "loop.raw")
+        return common.crossings(wave["time"], wave[f"v({net})"], supply / 2)
+    return rising_edges(*read_events((Path(place) / f"{net}.events").read_text()))
+
+
+def simulate(blocks, settings, model, delay, cycles, place, name, step=2e-12):
+    """One run: its phase errors and lock flags at the detector, per reference cycle, and the CPU time it took."""
+    place = Path(place)
+    for stale in list(place.glob("*.events")) + [place / "loop.raw"]:
+        stale.unlink(missing_ok=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    common.run(deck(blocks, settings, model, delay, cycles, step), place, name)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = spent.ru_utime + spent.ru_stime - used.ru_utime - used.ru_stime
+
+    wiring, vdd = Wiring(blocks), common.corner()["vdd"]
+    reference = detector_edges(place, "ref_a", wiring.analog("ref_a"), vdd)
+    divided = detector_edges(place, "fb", wiring.analog("fb"), vdd)
+    # The first reference edge with the divider running is the one after the restart edge.
+    first = delay + (RELEASE_CYCLE + 1.5) * REFERENCE_PERIOD
+    reference = reference[reference > first][:cycles]
+    if reference.size < cycles:
+        raise ValueError(f"{reference.size} reference edges at the detector, {cycles} expected")
+    errors = phase_errors(reference, divided)
+    # Lock is sampled a quarter period before each reference edge, where the logic holds it steady.
+    locked = levels_at(*read_events((place / "lock.events").read_text()), reference - REFERENCE_PERIOD / 4) == 1
+    span = delay + (RELEASE_CYCLE + 1.5 + cycles) * REFERENCE_PERIOD
+    return errors, locked, cpu, span
+
+
+def align(blocks, settings, model, start_phase, place, step=2e-12):
+    """Reference delay and divider preset that put the first divided edge start_phase ahead of its reference edge,
+    and the CPU time that the search took."""
+    delay, spent, misses = 1e-9, 0.0, []
+    for attempt in range(6):
+        errors, _, cpu, _ = simulate(blocks, settings, model, delay, 2, place, f"align{attempt}", step)
+        spent += cpu
+        misses.append(errors[0] - start_phase)
+        if abs(misses[-1]) <= max(ALIGNMENT, step if "transistor" in blocks.values() else 0):
+            return delay, settings, spent
+        cycles = int(round(misses[-1] / OSCILLATOR_PERIOD))
+        settings = dict(settings, div=(settings["div"] + cycles) % 32)
+        delay -= misses[-1] - cycles * OSCILLATOR_PERIOD
+    raise RuntimeError("the first divided edge missed its place by " + ", ".join(f"{miss:.3g}" for miss in misses) + " s")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed loop from preset codes with a phase error.")
+    parser.add_argument("--transistor", nargs="*", default=[], choices=BLOCKS + ("all",),
+                        help="blocks simulated as transistors, the others behavioural")
+    parser.add_argument("--cycles", type=int, default=200)
+    parser.add_argument("--phase", type=float, default=30e-12, help="divided edge ahead of the reference at the start, s")
+    parser.add_argument("--gear", choices=("tracking", "acquisition"), default="tracking")
+    parser.add_argument("--unlocked", action="store_true", help="start with lock low instead of locked in the gear")
+    parser.add_argument("--track", type=int, default=128, help="tracking preset")
+    parser.add_argument("--coarse", type=int, default=16, help="coarse preset")
+    parser.add_argument("--div", type=int, default=28, help="first guess of the divider preset")
+    parser.add_argument("--step", type=float, default=2e-12, help="largest time step with transistors in the loop, s")
+    options = parser.parse_args()
+
+    chosen = set(BLOCKS) if "all" in options.transistor else set(options.transistor)
+    blocks = {block: "transistor" if block in chosen else "behavioural" for block in BLOCKS}
+    settings = {"coarse": options.coarse, "track": options.track, "gear": int(options.gear == "acquisition"),
+                "lock": int(not options.unlocked and options.gear == "tracking"), "div": options.div}
+    model = {"f0": 3.2e9, "ktrack": 170e3, "kprop": 85e3, "preset": options.track, "restart_delay": 0.5e-9}
+    if not COSIM.exists():
+        raise SystemExit(f"{COSIM} is missing: make cosim")
+
+    place = common.folder("loop")
+    delay, settings, aligning = align(blocks, settings, model, options.phase, place, options.step)
+    errors, locked, cpu, span = simulate(blocks, settings, model, delay, options.cycles, place, "loop", options.step)
+    np.savetxt(place / "loop_cycles.txt", np.column_stack([errors * 1e12, locked]), fmt="%.4f %d",
+               header="phase error ps (positive: divided clock early), lock")
+
+    # Only a loop of transistors alone gives the figure that the lock rows judge.
+    prefix = "" if chosen == set(BLOCKS) else "mixed_" if chosen else "model_"
+    print("blocks: " + ", ".join(f"{block} {kind}" for block, kind in blocks.items()))
+    common.report("start_phase_ps", errors[0] * 1e12)
+    common.report("div_preset", settings["div"])
+    common.report(f"{prefix}hold_cycles", hold_cycles(errors, locked))
+    outside = np.nonzero(np.abs(errors) > PHASE_LIMIT)[0]
+    common.report("settle_cycles", 0 if outside.size == 0 else outside[-1] + 1)
+    common.report("lock_cycle", np.argmax(locked) if locked.any() else -1)
+    common.report("final_rms_ps", np.sqrt(np.mean(errors[-64:] ** 2)) * 1e12)
+    common.report("cpu_s", cpu)
+    common.report("cpu_s_per_ns", cpu / (span * 1e9))
+    common.report("cpu_total_s", cpu + aligning)
+
+
+if __name__ == "__main__":
+    main()

@@ -69,8 +69,8 @@ def netlist():
 
 
 def folder(name):
-    """Signoff's run folder, or build/run/NAME by hand."""
-    place = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "run" / name
+    """Signoff's run folder, or RUN_DIR, or build/run/NAME by hand."""
+    place = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("RUN_DIR") or ROOT / "build" / "run" / name)
     place.mkdir(parents=True, exist_ok=True)
     return place
 

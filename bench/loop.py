@@ -3,27 +3,36 @@ import argparse
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import osc  # noqa: E402
 
 BEHAVIOURAL = common.ROOT / "bench" / "behav"
 COSIM = common.ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
 BLOCKS = ("oscillator", "divider", "detector", "refbuf")
 MODEL_FILES = {"oscillator": "osc_behav.sp", "divider": "div_behav.sp", "detector": "bbpd_behav.sp",
                "refbuf": "refbuf_behav.sp"}
-CELLS = {"oscillator": ("coil", "vco", "bias", "outbuf", "postdiv"), "divider": ("div2",), "detector": ("bbpd",),
+CELLS = {"oscillator": ("coil", "vco", "bias", "outbuf", "postdiv", "outmux"), "divider": ("div2",), "detector": ("bbpd",),
          "refbuf": ("refbuf",)}
 
 REFERENCE_PERIOD = 10e-9
 REFERENCE_EDGE = 200e-12
 OSCILLATOR_PERIOD = REFERENCE_PERIOD / 32
 RELEASE_CYCLE = 2            # rst_n rises in the middle of this reference cycle
+TARGET = 3.2e9
+START_PHASE = 30e-12         # divided edge ahead of the reference when the loop starts
+SETTLING_CYCLES = 110
+CHECK_PHASE = 8e-12          # start of the transistor run, inside the lock window
+CHECK_CYCLES = 10
+TRANSISTOR_STEP = 4e-12
+FIT_SPAN = 8                 # tracking units either side of the code for the local gain
+DIVIDER_PRESET = 28
 PHASE_LIMIT = 10e-12
-ALIGNMENT = 0.2e-12          # tolerance on the starting phase error, or the time step with transistors
 ANALOG_EDGE = 30e-12         # bridged edges into transistors on VDDA
 LOGIC_EDGE = 100e-12         # bridged logic outputs on VDDD
 
@@ -108,6 +117,15 @@ def read_events(text):
     return times, levels
 
 
+def divided_counts(clock_edges, divided_edges):
+    """Clock edges in each divided period, from one divided edge up to the next."""
+    clock_edges = _edge_times(clock_edges, "clock")
+    divided_edges = _edge_times(divided_edges, "divided clock")
+    if divided_edges.size < 2:
+        raise ValueError("a count needs two divided edges")
+    return np.diff(np.searchsorted(clock_edges, divided_edges))
+
+
 def rising_edges(times, levels):
     """Times at which a digital node becomes 1."""
     times, levels = np.asarray(times, float), np.asarray(levels)
@@ -165,11 +183,12 @@ class Wiring:
         return text
 
 
-def reference_source(delay, cycles):
-    """100 MHz through 50 ohm with 200 ps edges, as a PWL with a corner at every edge's midpoint."""
+def reference_source(delay, cycles, shift=0.0, first_shifted=None):
+    """100 MHz through 50 ohm with 200 ps edges, as a PWL with a corner at every edge's midpoint.
+    Edges from first_shifted on come shift seconds later, a phase step of the reference."""
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
-        start = delay + cycle * REFERENCE_PERIOD
+        start = delay + cycle * REFERENCE_PERIOD + (shift if first_shifted is not None and cycle >= first_shifted else 0.0)
         fall = start + REFERENCE_PERIOD / 2
         for edge, low, high in ((start, 0, 1), (fall, 1, 0)):
             points += [(edge, low), (edge + REFERENCE_EDGE / 2, 0.5), (edge + REFERENCE_EDGE, high)]
@@ -216,8 +235,11 @@ def oscillator(kind, wiring, model):
             f"xvco ind_p ind_n ct outp outn vddd {controls}\n+ pbias vdda vss vco\n"
             "xbias vddd pbias nbias vdda vss bias\n"
             f"xoutbuf outp outn {clk_fb} clk_hs nbias vdda vss outbuf\n"
-            "* stopped post-dividers load clk_hs\n"
-            "xpostdiv clk_hs vss vss vss d2 d4 d8 vddd vss postdiv\n")
+            "* stopped post-dividers, and the multiplexer passing clk_hs into the output load\n"
+            "xpostdiv clk_hs vss vss vss d2 d4 d8 vddd vss postdiv\n"
+            "xoutmux clk_hs d2 d4 d8 ref_d vss vss vss vss rst_n ack0 ack1 ack2 ack3 ack4 clk_out vddd vss outmux\n"
+            "cload clk_out vss 50f\n"
+            ".ic v(ind_p)=0.85 v(ind_n)=0.75\n")
 
 
 def logic(wiring, settings):
@@ -247,10 +269,11 @@ def logic(wiring, settings):
     )
 
 
-def deck(blocks, settings, model, delay, cycles, step=2e-12):
-    """The closed loop with each block behavioural or transistors, run for a number of reference cycles."""
-    release = (RELEASE_CYCLE + 0.5) * REFERENCE_PERIOD + delay
-    stop = delay + (RELEASE_CYCLE + 1.5 + cycles) * REFERENCE_PERIOD
+def deck(blocks, settings, model, delay, cycles, step=2e-12, shift=0.0, release_cycle=RELEASE_CYCLE):
+    """The closed loop with each block behavioural or transistors, run for a number of reference cycles.
+    The reference edges after the restart edge come shift seconds late."""
+    release = (release_cycle + 0.5) * REFERENCE_PERIOD + delay
+    stop = delay + (release_cycle + 1.5 + cycles) * REFERENCE_PERIOD
     wiring = Wiring(blocks)
     parts = (refbuf(blocks["refbuf"], wiring) + detector(blocks["detector"], wiring)
              + divider(blocks["divider"], wiring, model) + oscillator(blocks["oscillator"], wiring, model))
@@ -266,6 +289,8 @@ def deck(blocks, settings, model, delay, cycles, step=2e-12):
     # analog edge at the first time step past its threshold, so the step bounds its timing error.
     step = step if transistors else 1e-9
     analog = [net for net in ("ref_a", "fb") if wiring.analog(net)]
+    if blocks["oscillator"] == "transistor":
+        analog.append("clk_fb")
     # ngspice refuses a transient that saves nothing.
     probes = " ".join(f"v({net})" for net in analog) or "v(rst_n)"
     events = "".join(f"eprint {net} > {net}.events\n" for net in ("ref_a", "fb") if net not in analog)
@@ -277,7 +302,7 @@ vanalog vdda vss {{vdd}}
 vdigital vddd vss {{vddd}}
 
 * REFERENCE AND RESET
-{reference_source(delay, RELEASE_CYCLE + cycles + 2)}vreset rst_n vss pwl(0 0 {release:.12e} 0 {release + 100e-12:.12e} {{vddd}})
+{reference_source(delay, release_cycle + cycles + 2, shift, release_cycle + 2)}vreset rst_n vss pwl(0 0 {release:.12e} 0 {release + 100e-12:.12e} {{vddd}})
 
 * BLOCKS
 {parts}
@@ -306,13 +331,13 @@ def detector_edges(place, net, analog, supply):
     return rising_edges(*read_events((Path(place) / f"{net}.events").read_text()))
 
 
-def simulate(blocks, settings, model, delay, cycles, place, name, step=2e-12):
+def simulate(blocks, settings, model, delay, cycles, place, name, step=2e-12, shift=0.0, release_cycle=RELEASE_CYCLE):
     """One run: its phase errors and lock flags at the detector, per reference cycle, and the CPU time it took."""
     place = Path(place)
     for stale in list(place.glob("*.events")) + [place / "loop.raw"]:
         stale.unlink(missing_ok=True)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    common.run(deck(blocks, settings, model, delay, cycles, step), place, name)
+    common.run(deck(blocks, settings, model, delay, cycles, step, shift, release_cycle), place, name)
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = spent.ru_utime + spent.ru_stime - used.ru_utime - used.ru_stime
 
@@ -320,75 +345,148 @@ def simulate(blocks, settings, model, delay, cycles, place, name, step=2e-12):
     reference = detector_edges(place, "ref_a", wiring.analog("ref_a"), vdd)
     divided = detector_edges(place, "fb", wiring.analog("fb"), vdd)
     # The first reference edge with the divider running is the one after the restart edge.
-    first = delay + (RELEASE_CYCLE + 1.5) * REFERENCE_PERIOD
+    first = delay + (release_cycle + 1.5) * REFERENCE_PERIOD
     reference = reference[reference > first][:cycles]
     if reference.size < cycles:
         raise ValueError(f"{reference.size} reference edges at the detector, {cycles} expected")
     errors = phase_errors(reference, divided)
     # Lock is sampled a quarter period before each reference edge, where the logic holds it steady.
     locked = levels_at(*read_events((place / "lock.events").read_text()), reference - REFERENCE_PERIOD / 4) == 1
-    span = delay + (RELEASE_CYCLE + 1.5 + cycles) * REFERENCE_PERIOD
+    span = delay + (release_cycle + 1.5 + cycles) * REFERENCE_PERIOD
     return errors, locked, cpu, span
 
 
-def align(blocks, settings, model, start_phase, place, step=2e-12):
-    """Reference delay and divider preset that put the first divided edge start_phase ahead of its reference edge,
-    and the CPU time that the search took."""
-    delay, spent, misses = 1e-9, 0.0, []
-    for attempt in range(6):
-        errors, _, cpu, _ = simulate(blocks, settings, model, delay, 2, place, f"align{attempt}", step)
-        spent += cpu
-        misses.append(errors[0] - start_phase)
-        if abs(misses[-1]) <= max(ALIGNMENT, step if "transistor" in blocks.values() else 0):
-            return delay, settings, spent
-        cycles = int(round(misses[-1] / OSCILLATOR_PERIOD))
-        settings = dict(settings, div=(settings["div"] + cycles) % 32)
-        delay -= misses[-1] - cycles * OSCILLATOR_PERIOD
-    raise RuntimeError("the first divided edge missed its place by " + ", ".join(f"{miss:.3g}" for miss in misses) + " s")
+# TWO RUNS
+
+def fit_oscillator():
+    """Codes nearest 3.2 GHz at this corner, and the oscillator's frequency and gains there, from its bench."""
+    codes = osc.nearest_codes(TARGET / 1e9, "fit")
+    coarse, track = codes["coarse"], int(np.clip(codes["track"], FIT_SPAN, osc.TRACK_UNITS - FIT_SPAN))
+    states = [(coarse, track - FIT_SPAN, 4), (coarse, track + FIT_SPAN, 4), (coarse, track, 0), (coarse, track, 8)]
+    found, _ = osc.simulate(states, "gain", osc.PRESET_WINDOW, 2)
+    f = [entry["f_ghz"] * 1e9 for entry in found]
+    ktrack, kprop = (f[0] - f[1]) / (2 * FIT_SPAN), (f[2] - f[3]) / 8
+    if ktrack <= 0 or kprop <= 0:
+        raise ValueError(f"the banks tune the wrong way: {ktrack:.4g} Hz a tracking unit, {kprop:.4g} Hz a half-unit")
+    centre = (f[0] + f[1]) / 2
+    nearest = int(np.clip(track + round((centre - TARGET) / ktrack), 0, osc.TRACK_UNITS))
+    return {"coarse": coarse, "track": nearest, "f0": centre - ktrack * (nearest - track), "ktrack": ktrack, "kprop": kprop}
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Closed loop from preset codes with a phase error.")
-    parser.add_argument("--transistor", nargs="*", default=[], choices=BLOCKS + ("all",),
-                        help="blocks simulated as transistors, the others behavioural")
-    parser.add_argument("--cycles", type=int, default=200)
-    parser.add_argument("--phase", type=float, default=30e-12, help="divided edge ahead of the reference at the start, s")
-    parser.add_argument("--gear", choices=("tracking", "acquisition"), default="tracking")
-    parser.add_argument("--unlocked", action="store_true", help="start with lock low instead of locked in the gear")
-    parser.add_argument("--track", type=int, default=128, help="tracking preset")
-    parser.add_argument("--coarse", type=int, default=16, help="coarse preset")
-    parser.add_argument("--div", type=int, default=28, help="first guess of the divider preset")
-    parser.add_argument("--step", type=float, default=2e-12, help="largest time step with transistors in the loop, s")
-    options = parser.parse_args()
+def phase_step_run(blocks, settings, model, start_phase, cycles, place, name, step, release_cycle):
+    """A short run finds where the first divided edge falls; the run proper then steps the reference phase after
+    the restart edge so that the loop starts start_phase from lock. The two runs are the same up to that edge."""
+    errors, _, spent, found = simulate(blocks, settings, model, 1e-9, 1, place, f"{name}_find", step, 0.0, release_cycle)
+    shift = start_phase - errors[0]
+    if abs(shift) > 0.4 * REFERENCE_PERIOD:
+        raise ValueError(f"the first divided edge is {errors[0] * 1e9:.3f} ns from its reference edge; set the divider preset")
+    errors, locked, cpu, span = simulate(blocks, settings, model, 1e-9, cycles, place, name, step, shift, release_cycle)
+    return errors, locked, cpu + spent, span + found
 
+
+def settling_run(fit, place):
+    blocks = {"oscillator": "behavioural", "divider": "behavioural", "detector": "transistor", "refbuf": "transistor"}
+    settings = {"coarse": fit["coarse"], "track": fit["track"], "gear": 0, "lock": 1, "div": DIVIDER_PRESET}
+    model = {"f0": fit["f0"], "ktrack": fit["ktrack"], "kprop": fit["kprop"], "preset": fit["track"], "restart_delay": 0.5e-9}
+    return phase_step_run(blocks, settings, model, START_PHASE, SETTLING_CYCLES, place, "settle", 2e-12, RELEASE_CYCLE)
+
+
+def transistor_run(fit, place):
+    blocks = dict.fromkeys(BLOCKS, "transistor")
+    settings = {"coarse": fit["coarse"], "track": fit["track"], "gear": 0, "lock": 1, "div": DIVIDER_PRESET}
+    errors, locked, cpu, span = phase_step_run(blocks, settings, {}, CHECK_PHASE, CHECK_CYCLES, place, "whole",
+                                               TRANSISTOR_STEP, 1)
+    wave = common.read_raw(Path(place) / "loop.raw")
+    vdd = common.corner()["vdd"]
+    counts = divided_counts(common.crossings(wave["time"], wave["v(clk_fb)"], vdd / 2),
+                            common.crossings(wave["time"], wave["v(fb)"], vdd / 2))
+    return errors, locked, counts[-CHECK_CYCLES:], cpu, span
+
+
+def two_runs():
+    if not COSIM.exists():
+        raise SystemExit(f"{COSIM} is missing: make cosim")
+    place = common.folder("loop")
+    fit = fit_oscillator()
+    for name, value in (("fit_coarse", fit["coarse"]), ("fit_track", fit["track"]), ("fit_f0_ghz", fit["f0"] / 1e9),
+                        ("fit_ktrack_khz", fit["ktrack"] / 1e3), ("fit_kprop_khz", fit["kprop"] / 1e3)):
+        common.report(name, value)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, fit, place / "settle")
+        whole = pool.submit(transistor_run, fit, place / "whole")
+        errors, locked, cpu, span = settling.result()
+        check_errors, check_locked, counts, check_cpu, check_span = whole.result()
+
+    # SETTLING RUN: behavioural oscillator and divider fitted above, transistor reference buffer and detector
+    np.savetxt(place / "settle_cycles.txt", np.column_stack([errors * 1e12, locked]), fmt="%.4f %d",
+               header="phase error ps (positive: divided clock early), lock")
+    outside = np.nonzero(np.abs(errors) > PHASE_LIMIT)[0]
+    common.report("settle_start_ps", errors[0] * 1e12)
+    common.report("settle_hold_cycles", hold_cycles(errors, locked))
+    common.report("settle_cycles", 0 if outside.size == 0 else outside[-1] + 1)
+    common.report("settle_cpu_s", cpu)
+
+    # TRANSISTOR RUN: every block transistors, started near lock
+    np.savetxt(place / "whole_cycles.txt", np.column_stack([check_errors * 1e12, check_locked, counts]), fmt="%.4f %d %d",
+               header="phase error ps (positive: divided clock early), lock, clk_fb edges in the divided period")
+    common.report("whole_start_ps", check_errors[0] * 1e12)
+    common.report("whole_count_min", counts.min())
+    common.report("whole_count_max", counts.max())
+    common.report("whole_correction_ps", (check_errors[0] - check_errors[-1]) * 1e12)
+    common.report("whole_lock_cycles", int(np.sum(check_locked)))
+    common.report("whole_cpu_s", check_cpu)
+    common.report("whole_cpu_s_per_ns", check_cpu / (check_span * 1e9))
+
+
+# BY HAND
+
+def by_hand(options):
     chosen = set(BLOCKS) if "all" in options.transistor else set(options.transistor)
     blocks = {block: "transistor" if block in chosen else "behavioural" for block in BLOCKS}
     settings = {"coarse": options.coarse, "track": options.track, "gear": int(options.gear == "acquisition"),
                 "lock": int(not options.unlocked and options.gear == "tracking"), "div": options.div}
-    model = {"f0": 3.2e9, "ktrack": 170e3, "kprop": 85e3, "preset": options.track, "restart_delay": 0.5e-9}
+    model = {"f0": TARGET, "ktrack": 170e3, "kprop": 85e3, "preset": options.track, "restart_delay": 0.5e-9}
     if not COSIM.exists():
         raise SystemExit(f"{COSIM} is missing: make cosim")
 
     place = common.folder("loop")
-    delay, settings, aligning = align(blocks, settings, model, options.phase, place, options.step)
-    errors, locked, cpu, span = simulate(blocks, settings, model, delay, options.cycles, place, "loop", options.step)
+    errors, locked, cpu, span = phase_step_run(blocks, settings, model, options.phase, options.cycles, place, "loop",
+                                               options.step, RELEASE_CYCLE)
     np.savetxt(place / "loop_cycles.txt", np.column_stack([errors * 1e12, locked]), fmt="%.4f %d",
                header="phase error ps (positive: divided clock early), lock")
 
-    # Only a loop of transistors alone gives the figure that the lock rows judge.
-    prefix = "" if chosen == set(BLOCKS) else "mixed_" if chosen else "model_"
+    prefix = "whole_" if chosen == set(BLOCKS) else "mixed_" if chosen else "model_"
     print("blocks: " + ", ".join(f"{block} {kind}" for block, kind in blocks.items()))
     common.report("start_phase_ps", errors[0] * 1e12)
-    common.report("div_preset", settings["div"])
     common.report(f"{prefix}hold_cycles", hold_cycles(errors, locked))
     outside = np.nonzero(np.abs(errors) > PHASE_LIMIT)[0]
     common.report("settle_cycles", 0 if outside.size == 0 else outside[-1] + 1)
     common.report("lock_cycle", np.argmax(locked) if locked.any() else -1)
-    common.report("final_rms_ps", np.sqrt(np.mean(errors[-64:] ** 2)) * 1e12)
     common.report("cpu_s", cpu)
     common.report("cpu_s_per_ns", cpu / (span * 1e9))
-    common.report("cpu_total_s", cpu + aligning)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed loop from preset codes with a phase error.")
+    parser.add_argument("--transistor", nargs="*", default=None, choices=BLOCKS + ("all",),
+                        help="a run by hand with these blocks as transistors and the others behavioural")
+    parser.add_argument("--cycles", type=int, default=120)
+    parser.add_argument("--phase", type=float, default=START_PHASE, help="divided edge ahead of the reference at the start, s")
+    parser.add_argument("--gear", choices=("tracking", "acquisition"), default="tracking")
+    parser.add_argument("--unlocked", action="store_true", help="start with lock low instead of locked in the gear")
+    parser.add_argument("--track", type=int, default=128, help="tracking preset")
+    parser.add_argument("--coarse", type=int, default=16, help="coarse preset")
+    parser.add_argument("--div", type=int, default=DIVIDER_PRESET, help="divider preset")
+    parser.add_argument("--step", type=float, default=2e-12, help="largest time step with transistors in the loop, s")
+    options = parser.parse_args()
+    try:
+        two_runs() if options.transistor is None else by_hand(options)
+    except (common.SimulationError, ValueError, OSError) as failure:
+        print(f"loop: {failure}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

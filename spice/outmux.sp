@@ -1,0 +1,261 @@
+* GATES
+
+.subckt outmux_inv a y vddd vss wn=0.42 wp=0.84
+* pull-down, width from the instance
+XN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1
+* pull-up, width from the instance
+XP y a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1
+.ends
+
+.subckt outmux_nand2 a b y vddd vss wn=0.84 wp=0.84
+* two in series, width from the instance
+XNA mid a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1
+* see XNA
+XNB y b mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1
+* width from the instance
+XPA y a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1
+* see XPA
+XPB y b vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1
+.ends
+
+.subckt outmux_nor2 a b y vddd vss wn=0.42 wp=1.68
+* width from the instance
+XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1
+* see XNA
+XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} nf=1
+* two in series, width from the instance
+XPA mid a vddd vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1
+* see XPA
+XPB y b mid vddd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} nf=1
+.ends
+
+.subckt outmux_nor4 a b c d y vddd vss
+* minimum, select decode at the 100 MHz rate
+XNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* minimum, select decode at the 100 MHz rate
+XNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* minimum, select decode at the 100 MHz rate
+XNC y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* minimum, select decode at the 100 MHz rate
+XND y d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* four in series, kept small because a slow rise only delays a switch by one clock
+XPA m1 a vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XPA
+XPB m2 b m1 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XPA
+XPC m3 c m2 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XPA
+XPD y d m3 vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+.ends
+
+.subckt outmux_tg a b on onb vddd vss
+* minimum pass device, a latch node drives only one gate
+XN a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* equal to the nfet so the pair passes both levels
+XP a onb b vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+.ends
+
+* FLIP-FLOPS
+
+* Rising edge of cp, with cn its complement. A falling-edge flop is the same cell with cp and cn swapped.
+.subckt outmux_flop d q qb cp cn vddd vss
+Xin d m1 cn cp vddd vss outmux_tg
+* ratio 2 for least delay, inverter table wn 0.42
+Xm m1 m2 vddd vss outmux_inv wn=0.42 wp=0.84
+* keeper, minimum so the input gate wins at once
+Xmk m2 mk vddd vss outmux_inv wn=0.42 wp=0.42
+Xmf mk m1 cp cn vddd vss outmux_tg
+Xpass m2 s1 cp cn vddd vss outmux_tg
+* ratio 2 for least delay, fan-out under 4
+Xs s1 q vddd vss outmux_inv wn=0.42 wp=0.84
+* keeper and complement, minimum
+Xsk q qb vddd vss outmux_inv wn=0.42 wp=0.84
+Xsf qb s1 cn cp vddd vss outmux_tg
+.ends
+
+* As outmux_flop, and clear low forces q low at once whatever the clock does.
+.subckt outmux_flopc d q qb clear cp cn vddd vss
+Xin d m1 cn cp vddd vss outmux_tg
+* single device of the stack set to the inverter's nfet, ratio 2 pull-up kept
+Xm m1 clear m2 vddd vss outmux_nand2 wn=0.84 wp=0.84
+* keeper, minimum so the input gate wins at once
+Xmk m2 mk vddd vss outmux_inv wn=0.42 wp=0.42
+Xmf mk m1 cp cn vddd vss outmux_tg
+Xpass m2 s1 cp cn vddd vss outmux_tg
+* ratio 2 for least delay, fan-out 2
+Xs s1 q vddd vss outmux_inv wn=0.64 wp=1.28
+* keeper and complement, clear pulls its output high and q low through the slave
+Xsk q clear qb vddd vss outmux_nand2 wn=0.84 wp=0.84
+Xsf qb s1 cn cp vddd vss outmux_tg
+.ends
+
+* CHANNEL
+
+* Both flops take the rising edge of the channel's clock, and a latch passes the enable on while open is
+* high. Open leads source, the inverted clock at the gate, by about the latch's own delay, so the gate
+* opens and closes while source is high and the bus sits high. At 3.2 GHz a falling-edge flop driving the
+* gate directly settled after the half period had ended.
+* The enable may rise only while every other channel's enable is low.
+.subckt outmux_channel cp cn source open openb req other1 other2 other3 other4 rst_n clear hold_clear en bus vddd vss
++ gaten=1 gatep=1.3 latchn=0.84 latchp=0.84 enn=0.42 enp=1.68
+Xidle other1 other2 other3 other4 idle vddd vss outmux_nor4
+* minimum, 100 MHz request
+Xstartb req idle startb vddd vss outmux_nand2 wn=0.42 wp=0.42
+* minimum, 100 MHz request
+Xstart startb start vddd vss outmux_inv wn=0.42 wp=0.84
+Xsync start sync syncb rst_n cp cn vddd vss outmux_flopc
+Xenable sync flopped floppedq clear cp cn vddd vss outmux_flopc
+* second rail for the latch, ratio 2 at fan-out 1, faster than the flop's own complement
+Xflopb flopped floppedb vddd vss outmux_inv wn=0.64 wp=1.28
+
+* GATE LATCH
+* Both rails are latched, so that the gate's nfet and pfet drives each sit one gate after the latch and
+* switch together well inside the gate's high half period.
+* pass devices at twice minimum so the latch settles within a third of the 3.2 GHz half period
+XLN flopped open held vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XLN
+XLP flopped openb held vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XLN
+XLNB floppedb open heldb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XLN
+XLPB floppedb openb heldb vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* active-high copy of the latch clear, static
+Xset hold_clear holdset vddd vss outmux_inv wn=0.42 wp=0.84
+* gate pfet drive, one gate after the latch, width from the instance
+Xgateb held hold_clear enb vddd vss outmux_nand2 wn={latchn} wp={latchp}
+* gate nfet drive, one gate after the latch, width from the instance
+Xgate heldb holdset engate vddd vss outmux_nor2 wn={enn} wp={enp}
+* enable for four request gates, the bus keeper and the acknowledge, kept off the gate's path, minimum
+Xen enb en vddd vss outmux_inv wn=0.42 wp=0.84
+* keepers, minimum so the open latch wins at once
+Xkeep enb kept vddd vss outmux_inv wn=0.42 wp=0.42
+Xhold kept held openb open vddd vss outmux_tg
+Xkeepb engate keptb vddd vss outmux_inv wn=0.42 wp=0.42
+Xholdb keptb heldb openb open vddd vss outmux_tg
+
+* GATE
+* width from the instance
+XN source engate bus vss sky130_fd_pr__nfet_01v8 w={gaten} l=0.15 ad={0.29*gaten} as={0.29*gaten} pd={2*gaten+0.58} ps={2*gaten+0.58} nf=1
+* see XN
+XP source enb bus vddd sky130_fd_pr__pfet_01v8 w={gatep} l=0.15 ad={0.29*gatep} as={0.29*gatep} pd={2*gatep+0.58} ps={2*gatep+0.58} nf=1
+.ends
+
+* MULTIPLEXER
+
+.subckt outmux clk_hs d2 d4 d8 ref_d sel0 sel1 sel2 off rst_n ack0 ack1 ack2 ack3 ack4 clk_out vddd vss
+
+* SELECT DECODE
+Cw_sel0 sel0 vss 3f $ wire estimate, 30 um from the logic
+Cw_sel1 sel1 vss 3f $ wire estimate, 30 um from the logic
+Cw_sel2 sel2 vss 3f $ wire estimate, 30 um from the logic
+Cw_off off vss 3f $ wire estimate, 30 um from the logic
+Cw_rst rst_n vss 3f $ wire estimate, 30 um from the logic
+* minimum, static select lines
+Xsel0b sel0 sel0b vddd vss outmux_inv wn=0.42 wp=0.84
+* minimum, static select lines
+Xsel1b sel1 sel1b vddd vss outmux_inv wn=0.42 wp=0.84
+* minimum, static select lines
+Xsel2b sel2 sel2b vddd vss outmux_inv wn=0.42 wp=0.84
+* drives the ten channel flops' clear, fan-out 5 (inverter table wn 1.0)
+Xrstb rst_n rstb vddd vss outmux_inv wn=0.64 wp=1.28
+Xreq0 off sel2 sel1 sel0 req0 vddd vss outmux_nor4
+Xreq1 off sel2 sel1 sel0b req1 vddd vss outmux_nor4
+Xreq2 off sel2 sel1b sel0 req2 vddd vss outmux_nor4
+Xreq3 off sel2 sel1b sel0b req3 vddd vss outmux_nor4
+Xreq4 off sel2b sel1 sel0 req4 vddd vss outmux_nor4
+
+* CLOCK BUFFERS
+* Each input inverter drives its channel's bus gate and clocks the channel's flops, and the second phase
+* clocks the flops only. The 3.2 GHz path is tapered at fan-out 2, because at fan-out 3 an inverter at
+* ss_hot takes 115 ps from 10% to 90% and no longer swings fully within a half period.
+Cw_clk_hs clk_hs vss 3f $ wire estimate, 30 um from the buffer
+* 3.2 GHz input, 17 fF of delay line, flops and clear at fan-out 2, ratio 2.6 (inverter table wn 1.0)
+Xc0n clk_hs c0n vddd vss outmux_inv wn=2.5 wp=6.5
+* second phase of two flops, sized to trail c0n by under 20 ps
+Xc0p c0n c0p vddd vss outmux_inv wn=1.5 wp=3.9
+* The clk_hs gate sees c0n four inverters late and its latch two, so that the enable, which leaves its
+* flop up to 130 ps after clk_hs rises at tt, waits at the latch, and the latch's 110 ps falls inside
+* the gate's high half period.
+* fan-out 2 into the next stage and the latch pfets
+Xc0d c0n c0d vddd vss outmux_inv wn=1 wp=2.6
+* fan-out 2 into the next stage and the latch nfets
+Xc0e c0d c0e vddd vss outmux_inv wn=1.5 wp=3.9
+* fan-out 2 into the last delay stage
+Xc0f c0e c0f vddd vss outmux_inv wn=2.5 wp=6.5
+* 30 fF of bus and gate at fan-out 2
+Xc0g c0f c0g vddd vss outmux_inv wn=4 wp=10.4
+* 1.6 GHz input, the bus at fan-out 4 through its gate, enough at half the rate of clk_hs
+Xc1n d2 c1n vddd vss outmux_inv wn=1.5 wp=3.9
+* two flops, minimum ratio 2
+Xc1p c1n c1p vddd vss outmux_inv wn=0.42 wp=0.84
+* 0.8 GHz input, the bus at fan-out 6 through its gate
+Xc2n d4 c2n vddd vss outmux_inv wn=1 wp=2.6
+* two flops, minimum ratio 2
+Xc2p c2n c2p vddd vss outmux_inv wn=0.42 wp=0.84
+* 0.4 GHz input, as d4
+Xc3n d8 c3n vddd vss outmux_inv wn=1 wp=2.6
+* two flops, minimum ratio 2
+Xc3p c3n c3p vddd vss outmux_inv wn=0.42 wp=0.84
+* reference, as d4, and the acknowledge flops
+Xc4n ref_d c4n vddd vss outmux_inv wn=1 wp=2.6
+* seven flops, fan-out 4
+Xc4p c4n c4p vddd vss outmux_inv wn=0.84 wp=1.68
+
+* CHANNELS
+* For clk_hs and the divided clocks, reset clears the enable flop only while its clock is high. The latch is
+* then closed and passes the cleared enable at the start of the next low half period, so a reset cuts no
+* pulse. A clock stopped low keeps its channel enabled until it runs again. The reference's flops and latch
+* clear at once instead, because a stopped reference may sit high and must still be released.
+* clear gates, minimum
+Xclear0 rstb c0p clear0 vddd vss outmux_nand2 wn=0.42 wp=0.42
+Xclear1 rstb c1p clear1 vddd vss outmux_nand2 wn=0.42 wp=0.42
+Xclear2 rstb c2p clear2 vddd vss outmux_nand2 wn=0.42 wp=0.42
+Xclear3 rstb c3p clear3 vddd vss outmux_nand2 wn=0.42 wp=0.42
+* clk_hs gate, about 500 ohm into 22 fF of bus with the pfet sized for equal edges, and its latch and
+* gate drivers at fan-out 2
+Xch0 c0p c0n c0g c0e c0d req0 en1 en2 en3 en4 rst_n clear0 vddd en0 bus vddd vss outmux_channel gaten=3 gatep=7
++ latchn=2 latchp=4 enn=1 enp=3.2
+* d2 gate, half of the clk_hs gate
+Xch1 c1p c1n c1n c1n c1p req1 en0 en2 en3 en4 rst_n clear1 vddd en1 bus vddd vss outmux_channel gaten=1.5 gatep=2
+* slower clocks, default gates
+Xch2 c2p c2n c2n c2n c2p req2 en0 en1 en3 en4 rst_n clear2 vddd en2 bus vddd vss outmux_channel
+Xch3 c3p c3n c3n c3n c3p req3 en0 en1 en2 en4 rst_n clear3 vddd en3 bus vddd vss outmux_channel
+Xch4 c4p c4n c4n c4n c4p req4 en0 en1 en2 en3 rst_n rst_n rst_n en4 bus vddd vss outmux_channel
+
+* OUTPUT
+* The bus carries the selected clock inverted, so only inverters and one pass gate lie between clk_hs and
+* clk_out. A chain of two NAND gates here moved the duty cycle by 16% from tt to ss_hot, because the
+* nfet stacks slowed far more than the pull-ups.
+* bus keeper, holds the bus high while every gate is open, minimum because it never switches the bus
+XK1 k1 en0 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* see XK1
+XK2 k2 en1 k1 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* see XK1
+XK3 k3 en2 k2 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* see XK1
+XK4 k4 en3 k3 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* see XK1
+XK5 bus en4 k4 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+Cw_bus bus vss 2f $ wire estimate, 20 um joining five gates
+* fan-out 2 into the next stage, ratios 2.5 and 2.8 set for 50% duty at tt, ss_hot and ff_cold
+Xdrive1 bus drivea vddd vss outmux_inv wn=3 wp=7.6
+* fan-out 2 into the last stage
+Xdrive2 drivea driveb vddd vss outmux_inv wn=6 wp=17
+* 65 fF of load, wire and MIM edge at fan-out 2
+Xdrive3 driveb clk_out vddd vss outmux_inv wn=12 wp=31
+Cw_clk_out clk_out vss 5f $ wire estimate, 50 um to the pad ring
+
+* ACKNOWLEDGE
+* Each enable is sampled on the reference's falling edge, so the logic's own rising-edge flop sees it after a
+* half cycle of settling.
+Xack0 en0 ack0 ack0b c4n c4p vddd vss outmux_flop
+Xack1 en1 ack1 ack1b c4n c4p vddd vss outmux_flop
+Xack2 en2 ack2 ack2b c4n c4p vddd vss outmux_flop
+Xack3 en3 ack3 ack3b c4n c4p vddd vss outmux_flop
+Xack4 en4 ack4 ack4b c4n c4p vddd vss outmux_flop
+Cw_ack0 ack0 vss 3f $ wire estimate, 30 um to the logic
+Cw_ack1 ack1 vss 3f $ wire estimate, 30 um to the logic
+Cw_ack2 ack2 vss 3f $ wire estimate, 30 um to the logic
+Cw_ack3 ack3 vss 3f $ wire estimate, 30 um to the logic
+Cw_ack4 ack4 vss 3f $ wire estimate, 30 um to the logic
+.ends

@@ -2,13 +2,17 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: all loop osc tables cosim lint test pytest signoff clean
+.PHONY: all loop loop-whole osc tables cosim lint test pytest signoff clean
 
 all: loop
 
 # MAIN JOB
 loop: cosim
 	$(PYTHON) bench/loop.py
+
+# Ten reference cycles with every block as transistors: about an hour of CPU a corner, so not in CI
+loop-whole: cosim
+	$(PYTHON) bench/loop.py --whole
 
 osc:
 	$(PYTHON) bench/osc.py

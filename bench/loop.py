@@ -3,7 +3,6 @@ import argparse
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +25,7 @@ OSCILLATOR_PERIOD = REFERENCE_PERIOD / 32
 RELEASE_CYCLE = 2            # rst_n rises in the middle of this reference cycle
 TARGET = 3.2e9
 START_PHASE = 30e-12         # divided edge ahead of the reference when the loop starts
-SETTLING_CYCLES = 110
+SETTLING_CYCLES = 200
 CHECK_PHASE = 8e-12          # start of the transistor run, inside the lock window
 CHECK_CYCLES = 10
 TRANSISTOR_STEP = 4e-12
@@ -115,6 +114,24 @@ def read_events(text):
     times = np.array([float(time) for time, _ in rows])
     levels = np.array([{"0": 0, "1": 1}.get(level, -1) for _, level in rows])
     return times, levels
+
+
+def decision_threshold(errors, decisions):
+    """Phase error at which the detector changes its decision, and the width over which its decisions overlap.
+
+    A decision of 1 (early) belongs with the larger errors. Where the two sets overlap, the threshold is the one
+    that the fewest decisions contradict."""
+    errors, decisions = np.asarray(errors, float), np.asarray(decisions)
+    if errors.ndim != 1 or errors.shape != decisions.shape or not np.all(np.isfinite(errors)):
+        raise ValueError("errors and decisions must be finite one-dimensional arrays of one length")
+    early, late = errors[decisions == 1], errors[decisions == 0]
+    if early.size == 0 or late.size == 0:
+        raise ValueError("the detector never changed its decision, so its threshold is not known")
+    if late.max() < early.min():
+        return (late.max() + early.min()) / 2, 0.0
+    candidates = np.sort(errors)
+    wrong = [np.sum(late > level) + np.sum(early <= level) for level in candidates]
+    return candidates[int(np.argmin(wrong))], late.max() - early.min()
 
 
 def divided_counts(clock_edges, divided_edges):
@@ -291,6 +308,8 @@ def deck(blocks, settings, model, delay, cycles, step=2e-12, shift=0.0, release_
     analog = [net for net in ("ref_a", "fb") if wiring.analog(net)]
     if blocks["oscillator"] == "transistor":
         analog.append("clk_fb")
+    if wiring.analog("early"):
+        analog.append("early")
     # ngspice refuses a transient that saves nothing.
     probes = " ".join(f"v({net})" for net in analog) or "v(rst_n)"
     events = "".join(f"eprint {net} > {net}.events\n" for net in ("ref_a", "fb") if net not in analog)
@@ -353,10 +372,17 @@ def simulate(blocks, settings, model, delay, cycles, place, name, step=2e-12, sh
     # Lock is sampled a quarter period before each reference edge, where the logic holds it steady.
     locked = levels_at(*read_events((place / "lock.events").read_text()), reference - REFERENCE_PERIOD / 4) == 1
     span = delay + (release_cycle + 1.5 + cycles) * REFERENCE_PERIOD
-    return errors, locked, cpu, span
+    return errors, locked, cpu, span, reference
 
 
 # TWO RUNS
+
+def decisions_at(place, reference):
+    """The detector's decision for each reference edge, read half a period after it."""
+    wave = common.read_raw(Path(place) / "loop.raw")
+    level = np.interp(reference + REFERENCE_PERIOD / 2, wave["time"], wave["v(early)"])
+    return (level > common.corner()["vdd"] / 2).astype(int)
+
 
 def fit_oscillator():
     """Codes nearest 3.2 GHz at this corner, and the oscillator's frequency and gains there, from its bench."""
@@ -376,26 +402,29 @@ def fit_oscillator():
 def phase_step_run(blocks, settings, model, start_phase, cycles, place, name, step, release_cycle):
     """A short run finds where the first divided edge falls; the run proper then steps the reference phase after
     the restart edge so that the loop starts start_phase from lock. The two runs are the same up to that edge."""
-    errors, _, spent, found = simulate(blocks, settings, model, 1e-9, 1, place, f"{name}_find", step, 0.0, release_cycle)
+    errors, _, spent, found, _ = simulate(blocks, settings, model, 1e-9, 1, place, f"{name}_find", step, 0.0, release_cycle)
     shift = start_phase - errors[0]
     if abs(shift) > 0.4 * REFERENCE_PERIOD:
         raise ValueError(f"the first divided edge is {errors[0] * 1e9:.3f} ns from its reference edge; set the divider preset")
-    errors, locked, cpu, span = simulate(blocks, settings, model, 1e-9, cycles, place, name, step, shift, release_cycle)
-    return errors, locked, cpu + spent, span + found
+    errors, locked, cpu, span, reference = simulate(blocks, settings, model, 1e-9, cycles, place, name, step, shift,
+                                                    release_cycle)
+    return errors, locked, cpu + spent, span + found, reference
 
 
 def settling_run(fit, place):
     blocks = {"oscillator": "behavioural", "divider": "behavioural", "detector": "transistor", "refbuf": "transistor"}
     settings = {"coarse": fit["coarse"], "track": fit["track"], "gear": 0, "lock": 1, "div": DIVIDER_PRESET}
     model = {"f0": fit["f0"], "ktrack": fit["ktrack"], "kprop": fit["kprop"], "preset": fit["track"], "restart_delay": 0.5e-9}
-    return phase_step_run(blocks, settings, model, START_PHASE, SETTLING_CYCLES, place, "settle", 2e-12, RELEASE_CYCLE)
+    errors, locked, cpu, span, reference = phase_step_run(blocks, settings, model, START_PHASE, SETTLING_CYCLES, place,
+                                                          "settle", 2e-12, RELEASE_CYCLE)
+    return errors, locked, decisions_at(place, reference), cpu
 
 
 def transistor_run(fit, place):
     blocks = dict.fromkeys(BLOCKS, "transistor")
     settings = {"coarse": fit["coarse"], "track": fit["track"], "gear": 0, "lock": 1, "div": DIVIDER_PRESET}
-    errors, locked, cpu, span = phase_step_run(blocks, settings, {}, CHECK_PHASE, CHECK_CYCLES, place, "whole",
-                                               TRANSISTOR_STEP, 1)
+    errors, locked, cpu, span, _ = phase_step_run(blocks, settings, {}, CHECK_PHASE, CHECK_CYCLES, place, "whole",
+                                                  TRANSISTOR_STEP, 1)
     wave = common.read_raw(Path(place) / "loop.raw")
     vdd = common.corner()["vdd"]
     counts = divided_counts(common.crossings(wave["time"], wave["v(clk_fb)"], vdd / 2),
@@ -403,40 +432,56 @@ def transistor_run(fit, place):
     return errors, locked, counts[-CHECK_CYCLES:], cpu, span
 
 
-def two_runs():
-    if not COSIM.exists():
-        raise SystemExit(f"{COSIM} is missing: make cosim")
-    place = common.folder("loop")
-    fit = fit_oscillator()
+def report_fit(fit):
     for name, value in (("fit_coarse", fit["coarse"]), ("fit_track", fit["track"]), ("fit_f0_ghz", fit["f0"] / 1e9),
                         ("fit_ktrack_khz", fit["ktrack"] / 1e3), ("fit_kprop_khz", fit["kprop"] / 1e3)):
         common.report(name, value)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, fit, place / "settle")
-        whole = pool.submit(transistor_run, fit, place / "whole")
-        errors, locked, cpu, span = settling.result()
-        check_errors, check_locked, counts, check_cpu, check_span = whole.result()
 
-    # SETTLING RUN: behavioural oscillator and divider fitted above, transistor reference buffer and detector
-    np.savetxt(place / "settle_cycles.txt", np.column_stack([errors * 1e12, locked]), fmt="%.4f %d",
-               header="phase error ps (positive: divided clock early), lock")
-    outside = np.nonzero(np.abs(errors) > PHASE_LIMIT)[0]
-    common.report("settle_start_ps", errors[0] * 1e12)
-    common.report("settle_hold_cycles", hold_cycles(errors, locked))
-    common.report("settle_cycles", 0 if outside.size == 0 else outside[-1] + 1)
+def settling():
+    """The settling run of the two-run form: behavioural oscillator and divider fitted at this corner, transistor
+    reference buffer and detector, the logic through d_cosim."""
+    if not COSIM.exists():
+        raise SystemExit(f"{COSIM} is missing: make cosim")
+    place = common.folder("loop")
+    fit = fit_oscillator()
+    report_fit(fit)
+    errors, locked, decisions, cpu = settling_run(fit, place / "settle")
+    np.savetxt(place / "settle_cycles.txt", np.column_stack([errors * 1e12, locked, decisions]), fmt="%.4f %d %d",
+               header="edge phase error ps (positive: divided clock early), lock, detector decision")
+    common.report("settle_edge_start_ps", errors[0] * 1e12)
+    common.report("settle_edge_end_ps", errors[-1] * 1e12)
     common.report("settle_cpu_s", cpu)
 
-    # TRANSISTOR RUN: every block transistors, started near lock
-    np.savetxt(place / "whole_cycles.txt", np.column_stack([check_errors * 1e12, check_locked, counts]), fmt="%.4f %d %d",
-               header="phase error ps (positive: divided clock early), lock, clk_fb edges in the divided period")
-    common.report("whole_start_ps", check_errors[0] * 1e12)
+    # The detector decides at its own threshold, not where the edges cross at mid-supply, so the phase error is
+    # counted from the threshold that its decisions in this run show.
+    threshold, overlap = decision_threshold(errors, decisions)
+    relative = errors - threshold
+    outside = np.nonzero(np.abs(relative) > PHASE_LIMIT)[0]
+    common.report("settle_offset_ps", threshold * 1e12)
+    common.report("settle_overlap_ps", overlap * 1e12)
+    common.report("settle_start_ps", relative[0] * 1e12)
+    common.report("settle_hold_cycles", hold_cycles(relative, locked))
+    common.report("settle_cycles", 0 if outside.size == 0 else outside[-1] + 1)
+
+
+def whole():
+    """The second run of the two-run form: ten reference cycles on transistors alone, started near lock."""
+    if not COSIM.exists():
+        raise SystemExit(f"{COSIM} is missing: make cosim")
+    place = common.folder("loop")
+    fit = fit_oscillator()
+    report_fit(fit)
+    errors, locked, counts, cpu, span = transistor_run(fit, place / "whole")
+    np.savetxt(place / "whole_cycles.txt", np.column_stack([errors * 1e12, locked, counts]), fmt="%.4f %d %d",
+               header="edge phase error ps (positive: divided clock early), lock, clk_fb edges in the divided period")
+    common.report("whole_start_ps", errors[0] * 1e12)
     common.report("whole_count_min", counts.min())
     common.report("whole_count_max", counts.max())
-    common.report("whole_correction_ps", (check_errors[0] - check_errors[-1]) * 1e12)
-    common.report("whole_lock_cycles", int(np.sum(check_locked)))
-    common.report("whole_cpu_s", check_cpu)
-    common.report("whole_cpu_s_per_ns", check_cpu / (check_span * 1e9))
+    common.report("whole_correction_ps", (errors[0] - errors[-1]) * 1e12)
+    common.report("whole_lock_cycles", int(np.sum(locked)))
+    common.report("whole_cpu_s", cpu)
+    common.report("whole_cpu_s_per_ns", cpu / (span * 1e9))
 
 
 # BY HAND
@@ -451,8 +496,8 @@ def by_hand(options):
         raise SystemExit(f"{COSIM} is missing: make cosim")
 
     place = common.folder("loop")
-    errors, locked, cpu, span = phase_step_run(blocks, settings, model, options.phase, options.cycles, place, "loop",
-                                               options.step, RELEASE_CYCLE)
+    errors, locked, cpu, span, _ = phase_step_run(blocks, settings, model, options.phase, options.cycles, place, "loop",
+                                                  options.step, RELEASE_CYCLE)
     np.savetxt(place / "loop_cycles.txt", np.column_stack([errors * 1e12, locked]), fmt="%.4f %d",
                header="phase error ps (positive: divided clock early), lock")
 
@@ -469,6 +514,7 @@ def by_hand(options):
 
 def main():
     parser = argparse.ArgumentParser(description="Closed loop from preset codes with a phase error.")
+    parser.add_argument("--whole", action="store_true", help="ten reference cycles with every block as transistors")
     parser.add_argument("--transistor", nargs="*", default=None, choices=BLOCKS + ("all",),
                         help="a run by hand with these blocks as transistors and the others behavioural")
     parser.add_argument("--cycles", type=int, default=120)
@@ -481,7 +527,12 @@ def main():
     parser.add_argument("--step", type=float, default=2e-12, help="largest time step with transistors in the loop, s")
     options = parser.parse_args()
     try:
-        two_runs() if options.transistor is None else by_hand(options)
+        if options.whole:
+            whole()
+        elif options.transistor is None:
+            settling()
+        else:
+            by_hand(options)
     except (common.SimulationError, ValueError, OSError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1

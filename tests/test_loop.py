@@ -114,3 +114,34 @@ def test_reference_step_moves_only_the_later_edges():
     rising = [times[index] for index in range(1, len(times), 6)]
     assert rising[:2] == pytest.approx([1e-9, 11e-9], abs=1e-18)
     assert rising[2:] == pytest.approx([21.03e-9, 31.03e-9], abs=1e-18)
+
+
+# DETECTOR THRESHOLD
+
+def test_threshold_lies_between_the_two_decisions():
+    errors = np.array([30, 20, -40, -50, -48, -52]) * 1e-12
+    decisions = np.array([1, 1, 1, 0, 1, 0])
+    threshold, overlap = loop.decision_threshold(errors, decisions)
+    assert threshold == pytest.approx(-49e-12)
+    assert overlap == 0.0
+
+
+def test_threshold_flips_with_the_sense_of_the_decisions():
+    errors = np.array([-5, -3, 3, 5]) * 1e-12
+    assert loop.decision_threshold(errors, np.array([0, 0, 1, 1]))[0] == pytest.approx(0.0)
+    assert loop.decision_threshold(errors + 10e-12, np.array([0, 0, 1, 1]))[0] == pytest.approx(10e-12)
+
+
+def test_threshold_with_overlapping_decisions_reports_the_overlap():
+    errors = np.array([-3, -1, 1, 3, 0.5, -0.5]) * 1e-12
+    decisions = np.array([0, 0, 1, 1, 0, 1])
+    threshold, overlap = loop.decision_threshold(errors, decisions)
+    assert -1e-12 <= threshold <= 1e-12
+    assert overlap == pytest.approx(1e-12)
+
+
+def test_threshold_is_unknown_when_the_detector_never_changes_its_mind():
+    with pytest.raises(ValueError):
+        loop.decision_threshold(np.array([1.0, 2.0]), np.array([1, 1]))
+    with pytest.raises(ValueError):
+        loop.decision_threshold(np.array([1.0, np.nan]), np.array([1, 0]))

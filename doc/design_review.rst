@@ -42,7 +42,9 @@ column says what has been run so far.
      - 6 to 8 mA of tail; the oscillator takes 13 mW of the power budget.
      - The osc bench prints swing and tail current at every corner; the power row; the first
        divider stage's toggle test at ss_hot.
-     - Partly run: see the osc and div bench results in the README.
+     - Partly run: the osc bench gives 0.93, 0.92 and 0.96 V peak with 6.8, 8.0 and 6.1 mA at tt,
+       ss_hot and ff_cold, and the first divider stage toggles at 4.3 GHz at ss_hot from a 0.8 V
+       swing (schematic). The power row is not measured yet.
    * - R4
      - With 0.4 ps steps and two cycles of latency the tracking gear sat at 3.6 MHz and the
        acquisition gear was a 3.4 ps rms limit cycle with negative phase margin.
@@ -50,8 +52,8 @@ column says what has been run so far.
      - One cycle of latency, half-size proportional units, gains from the noise budget's detector
        jitter.
      - bw_tracking and bw_acquisition at every corner; the agreement row.
-     - Open: one cycle of latency is in pll_ctrl; the model and its bandwidth figures are not built
-       yet.
+     - Open: one cycle of latency is in pll_ctrl, and the behavioural loop settles in both gears; the
+       model and its bandwidth figures are not built yet.
    * - R5
      - A post-divider stopped together with its selection never lets its enable flop clear, so
        clk_out freezes and no acknowledge comes; power-down hangs the same way.

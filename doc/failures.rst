@@ -37,6 +37,40 @@ Behavioural loop bench
 - A transistor block feeding the behavioural detector through an ``adc_bridge`` offset the loop by
   5 ps at a 20 ps step. Mixed runs use a 2 ps maximum step.
 
+Closed loop on transistors
+--------------------------
+
+- The closed loop with every block as transistors ran at about 25 s of CPU per simulated ns at tt (1,400
+  devices, most of them in the 256-unit tracking bank), against the plan's estimate of 20 minutes for 2 us. A
+  run long enough to settle and hold would take about 6 h a corner. CI therefore runs the settling run of the
+  specification's two-run form, and the ten transistor cycles became a make target.
+- The first settling run with the transistor detector at tt passed through zero edge-to-edge phase error at
+  cycle 46 and was still moving at -47 ps after 110 cycles. The sense amplifier decides some tens of
+  picoseconds away from the mid-supply crossing of its inputs, so the loop locks with a static phase offset. The
+  bench now reads the detector's threshold from its own decisions and counts the phase error from it, and the
+  run is 200 cycles long. The offset itself is left in the detector for now, because the output's phase to the
+  reference is not specified.
+- With the threshold read (-32.4 ps at tt in the loop bench), the 200-cycle run still did not settle. Its start was 62 ps from
+  the threshold, not 30 ps, and after 80 one-sided cycles the tracking gear's integrator carried the phase 23 ps
+  past the threshold, from which it returned at about 0.5 ps a cycle. Not fixed yet: the step must be applied
+  from the detector's threshold, which the bench does not know before the run.
+- KLU stopped the whole loop's operating point on a singular matrix at the output buffer's AC-coupled gate
+  node. The loop decks use the default solver.
+
+Reference buffer and detector
+-----------------------------
+
+- The first StrongARM latch had no switch between its internal nodes. When fb and fbb crossed inside the
+  sampling window, the losing side lost its only path to ground and stalled at 0.82 V, so a 0.1 ps input took
+  2078 ps to decide at tt (regeneration time constant 246 ps). A clocked minimum nfet between the nodes brought
+  this to 658 ps and 19 ps.
+- The detector bench's flip moved by about 1 ps between runs, because the time steps followed each run's own
+  fb edges. Every run now has one fixed 1 ps breakpoint grid across the sampling window.
+- Settling times were quantised by the 50 ps steps after that grid. The settling run has a 2 ps grid to the end
+  and interpolates where early enters its final 10% band.
+- At ff, 125 C and 1.71 V no flip was found, because a flip within 0.1 ps of a bracket edge fell on the other side
+  in the next, finer run. Each level now reaches a few steps past the previous bracket.
+
 Output buffer and divider
 -------------------------
 

@@ -134,6 +134,8 @@ def crossings(time, signal, level, rising=True):
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if time.shape != signal.shape or time.ndim != 1:
         raise ValueError("time and signal must be one-dimensional arrays of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("time and signal must be finite")
     above = signal >= level
     index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
     before, after = signal[index], signal[index + 1]

@@ -27,6 +27,11 @@ def test_crossings_interpolate_between_points():
     assert common.crossings(time, np.array([1.0, 1.0, 0.0]), 0.25).size == 0
 
 
+def test_crossings_refuse_a_signal_that_is_not_finite():
+    with pytest.raises(ValueError):
+        common.crossings(np.arange(4.0), np.array([0.0, np.nan, 1.0, 0.0]), 0.5)
+
+
 def test_crossings_refuse_arrays_of_different_length():
     with pytest.raises(ValueError):
         common.crossings(np.arange(4.0), np.arange(3.0), 1.0)

@@ -110,7 +110,9 @@ column says what has been run so far.
        the running clock for off.
      - The modes bench, and a test of its measurement with a 300 ps pulse in a 0.4 GHz to bypass
        change.
-     - Open: the modes bench is not built yet; the multiplexer's block bench already uses this rule.
+     - Open: the modes bench is not built yet. The multiplexer's block bench already judges each
+       change this way, and tests/test_mux.py checks that measurement with a 300 ps pulse in a 0.4 GHz
+       to bypass change, in both directions.
 
 The CPU time of the transistor closed loop could not be decided in the review. It has been measured
 since, and the README gives the figure with the run that made it.

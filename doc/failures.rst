@@ -4,6 +4,26 @@ Design failures
 Each entry is a design or bench failure met while building the blocks and the loop, with its cause
 and fix. Entries are grouped by block, in the order they were met.
 
+Oscillator and bias
+-------------------
+
+- The coil's two halves were first written in opposite directions, so the coupling of 0.6 subtracted and the
+  differential inductance fell to 0.25 nH. The tank rang at 6.37 GHz and died. Both halves are now written
+  along the differential current.
+- The first tracking unit (L = 0.27 um), sized from a sweep with a driven sine, gave 146 kHz a unit, a span of
+  only 2.07 coarse steps, because the tank's real swing and common mode differ from the sweep's. The unit is
+  now L = 0.31 um (171 kHz at tt) and the proportional unit L = 0.19 um (85 kHz).
+- Coarse-bank plates biased from the centre tap left the switches with little overdrive, and a closed bit had
+  a Q of about 2. The plates were moved to a low rest level.
+- With the plates resting at ground, a closed plate dipped to -0.14 V while the tank's common mode settled,
+  which put 2.03 V across the MSB switch at ff_cold. The plates now rest at VDDA/9 through a kit-resistor
+  divider with a 200 fF MIM, and the largest stress there is 1.83 V.
+- The range sweep's window first left 4 of the 5 crossings it needs at 2.887 GHz, and the bench failed, as it
+  should. The stop times are sized for 2.6 GHz.
+- Stepping the coarse code from 17 to 15 inside one run dipped the frequency to 2.99 GHz and dropped the
+  amplitude by 30% for over 4 ns. The bench starts each state fresh, and the band search will need a few
+  nanoseconds after each coarse change before it probes.
+
 Loop logic and cosimulation
 ---------------------------
 

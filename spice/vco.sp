@@ -2,7 +2,7 @@
 .subckt vco_track_unit tank_p tank_n ctrl vdda vss
 xbuf_n plate ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line into 1 fF of channel
 xbuf_p plate ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
-xvar_p plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 171 kHz a unit, 2.4 coarse steps for 256 at tt (osc bench)
+xvar_p plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 171 kHz a unit, 256 units span 2.3 coarse steps at tt (osc bench)
 xvar_n plate tank_n plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches var_p
 .ends vco_track_unit
 
@@ -34,70 +34,76 @@ c_row_n tank_n vss 2f $ estimate, 20 um of row bus
 .subckt vco_prop_unit tank_p tank_n ctrl vdda vss
 xbuf_n plate ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as in the tracking unit
 xbuf_p plate ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xvar_p plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the tracking step, 86 kHz at tt (osc bench)
+xvar_p plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the tracking step, 85 kHz at tt (osc bench)
 xvar_n plate tank_n plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches var_p
 .ends vco_prop_unit
 
 * COARSE BANK
-* The open plates rest at ground through their resistors rather than at the rail, so that a
-* plate swinging above VDDA never puts more than 1.95 V across its switch.
+* The plates rest at 0.2 V through their resistors. At the rail an open plate would swing 0.45 V
+* above VDDA, and at ground a closed one dips 0.15 V below it while the tank's common mode settles,
+* either of which puts over 1.95 V across a switch at ff_cold.
 .subckt vco_coarse tank_p tank_n
 + coarse0 coarse1 coarse2 coarse3 coarse4 vdda vss
+
+* PLATE REST LEVEL
+xrest_top vdda rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=112 $ 830 kohm, 2 uA from the rail
+xrest_bottom rest vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=14 $ 103 kohm, VDDA / 9 at rest
+xrest_cap rest vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, a 9 MHz pole against VDDA ripple
 
 * BIT 0
 xin0_n gate0_b coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
 xin0_p gate0_b coarse0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
 xdr0_n gate0 gate0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 22 fF, 0.13 ns
 xdr0_p gate0 gate0_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap0_p tank_p plate0_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=1 $ 1 unit of 74 fF, LSB of 28 fF differential, 18.5 MHz
+xcap0_p tank_p plate0_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=1 $ 1 unit of 71 fF, LSB 19.1 MHz at tt (osc bench)
 xcap0_n tank_n plate0_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=1 $ matches cap0_p
 xsw0 plate0_p gate0 plate0_n vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=4 ad=3.62 as=5.44 pd=26.16 ps=39.24 $ 25 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias0_p plate0_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 50 kohm, keeps the open plate at ground
-xbias0_n plate0_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias0_p
+xbias0_p plate0_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
+xbias0_n plate0_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias0_p
 
 * BIT 1
 xin1_n gate1_b coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
 xin1_p gate1_b coarse1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
 xdr1_n gate1 gate1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 43 fF, 0.26 ns
 xdr1_p gate1 gate1_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap1_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=2 $ 2 units of 74 fF, LSB of 28 fF differential, 18.5 MHz
+xcap1_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=2 $ 2 units of 71 fF, LSB 19.1 MHz at tt (osc bench)
 xcap1_n tank_n plate1_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=2 $ matches cap1_p
 xsw1 plate1_p gate1 plate1_n vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.40 $ 50 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias1_p plate1_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 50 kohm, keeps the open plate at ground
-xbias1_n plate1_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias1_p
+xbias1_p plate1_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
+xbias1_n plate1_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias1_p
 
 * BIT 2
 xin2_n gate2_b coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
 xin2_p gate2_b coarse2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
 xdr2_n gate2 gate2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 86 fF, 0.52 ns
 xdr2_p gate2 gate2_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap2_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=4 $ 4 units of 74 fF, LSB of 28 fF differential, 18.5 MHz
+xcap2_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=4 $ 4 units of 71 fF, LSB 19.1 MHz at tt (osc bench)
 xcap2_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=4 $ matches cap2_p
 xsw2 plate2_p gate2 plate2_n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=16 ad=14.50 as=16.31 pd=104.64 ps=117.72 $ 100 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias2_p plate2_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 50 kohm, keeps the open plate at ground
-xbias2_n plate2_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias2_p
+xbias2_p plate2_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
+xbias2_n plate2_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias2_p
 
 * BIT 3
 xin3_n gate3_b coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
 xin3_p gate3_b coarse3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
 xdr3_n gate3 gate3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 172 fF, 1 ns
 xdr3_p gate3 gate3_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap3_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=8 $ 8 units of 74 fF, LSB of 28 fF differential, 18.5 MHz
+xcap3_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=8 $ 8 units of 71 fF, LSB 19.1 MHz at tt (osc bench)
 xcap3_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=8 $ matches cap3_p
 xsw3 plate3_p gate3 plate3_n vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=32 ad=29.00 as=30.81 pd=209.28 ps=222.36 $ 200 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias3_p plate3_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 50 kohm, keeps the open plate at ground
-xbias3_n plate3_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias3_p
+xbias3_p plate3_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
+xbias3_n plate3_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias3_p
 
 * BIT 4
 xin4_n gate4_b coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
 xin4_p gate4_b coarse4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
 xdr4_n gate4 gate4_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 344 fF, 2.1 ns
 xdr4_p gate4 gate4_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap4_p tank_p plate4_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=16 $ 16 units of 74 fF, LSB of 28 fF differential, 18.5 MHz
+xcap4_p tank_p plate4_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=16 $ 16 units of 71 fF, LSB 19.1 MHz at tt (osc bench)
 xcap4_n tank_n plate4_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=16 $ matches cap4_p
 xsw4 plate4_p gate4 plate4_n vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=64 ad=58.00 as=59.81 pd=418.56 ps=431.64 $ 400 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias4_p plate4_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 50 kohm, keeps the open plate at ground
-xbias4_n plate4_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias4_p
+xbias4_p plate4_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
+xbias4_n plate4_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias4_p
 
 .ends vco_coarse
 

@@ -53,20 +53,24 @@ met at every corner.
 Every figure below is from a simulation of the schematic (no layout exists yet) or of the behavioural model, as
 the source column says. "By hand" runs are the named script at the named corner, run outside sign-off.
 
-### Oscillator (schematic; `bench/osc.py` by hand at each corner, also the `osc` bench in CI)
+### Oscillator (schematic; `bench/osc.py` by hand at each corner with the final netlist)
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| Lowest frequency over all codes (GHz) | 2.887 | 2.714 | 3.077 | osc_low, at most 3.12 |
-| Highest frequency over all codes (GHz) | 3.525 | 3.336 | 3.732 | osc_high, at least 3.28 |
-| Smallest overlap of adjacent bands (band) | 0.570 | 0.536 | 0.599 | osc_overlap, at least 0.3334 |
-| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.152 | 2.971 | 3.349 | |
-| Differential swing, peak (V) | 0.930 | 0.921 | 0.957 | |
+| Lowest frequency over all codes (GHz) | 2.887 | 2.715 | 3.077 | osc_low, at most 3.12 |
+| Highest frequency over all codes (GHz) | 3.531 | 3.344 | 3.734 | osc_high, at least 3.28 |
+| Smallest overlap of adjacent bands (band) | 0.560 | 0.528 | 0.593 | osc_overlap, at least 0.3334 |
+| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.157 | 2.976 | 3.353 | |
+| Differential swing, peak (V) | 0.941 | 0.925 | 0.968 | |
 | Tail current (mA) | 6.78 | 8.05 | 6.08 | |
-| Tracking unit (kHz) | 170.8 | 155.9 | 186.2 | |
-| Proportional half-unit (kHz) | 85.4 | 79.3 | 93.1 | |
-| Coarse step near code 16 (MHz) | 18.8 | 18.4 | 19.2 | |
-| Largest voltage across a device (V) | 1.65 | 1.51 | 1.79 | |
+| Tracking unit (kHz) | 170.3 | 156.1 | 185.4 | |
+| Proportional half-unit (kHz) | 85.3 | 79.3 | 92.7 | |
+| Coarse step near code 16 (MHz) | 19.1 | 18.7 | 19.4 | |
+| Largest voltage across a device on the tank (V) | 1.69 | 1.55 | 1.83 | |
+
+The `osc` bench of the last CI run on a fresh clone met the three range rows at every corner with the netlist
+before the coarse plates' rest level was raised to 0.2 V (tt 2.887 to 3.525 GHz, overlap 0.570). The oscillator
+draws 12.2 mW and the bias 0.26 mW at tt (by hand, `build/run/vco` decks).
 
 ### Output buffer and divider (schematic; `bench/div.py` by hand, 0.8 V peak differential input at 3.2 GHz)
 

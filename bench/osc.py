@@ -184,7 +184,7 @@ def nearest_codes(target_ghz, tag="near"):
     band, _ = simulate([(coarse, 0, PROP_UNITS // 2), (coarse, TRACK_UNITS, PROP_UNITS // 2)], tag + "t", PRESET_WINDOW, workers())
     low, high = (1.0 / band[0]["f_ghz"] ** 2, 1.0 / band[1]["f_ghz"] ** 2)
     track = int(np.clip(round((inverse - low) / (high - low) * TRACK_UNITS), 0, TRACK_UNITS))
-    return {"coarse": coarse, "track": track, "band_high_ghz": band[0]["f_ghz"], "band_low_ghz": band[1]["f_ghz"]}
+    return {"coarse": coarse, "track": track, "band_high_ghz": float(band[0]["f_ghz"]), "band_low_ghz": float(band[1]["f_ghz"])}
 
 
 # FIGURES
@@ -196,12 +196,12 @@ def preset_figures():
               (coarse, track, 0), (coarse, track, PROP_UNITS),
               (coarse - 1, track, prop), (coarse + 1, track, prop)]
     found, cpu = simulate(states, "preset", PRESET_WINDOW, workers())
-    f = [entry["f_ghz"] * 1e3 for entry in found]  # MHz
+    mhz = [entry["f_ghz"] * 1e3 for entry in found]
     # Gains are the frequency drop for one unit switched in, so they are positive.
     return {"fpreset_ghz": found[0]["f_ghz"], "swing_v": found[0]["swing_v"], "tail_ma": found[0]["tail_ma"],
             "stress_v": max(entry["stress_v"] for entry in found),
-            "ktrack_khz": (f[1] - f[2]) / 64 * 1e3, "kprop_khz": (f[3] - f[4]) / PROP_UNITS * 1e3,
-            "coarse_lsb_mhz": (f[5] - f[6]) / 2}, cpu
+            "ktrack_khz": (mhz[1] - mhz[2]) / 64 * 1e3, "kprop_khz": (mhz[3] - mhz[4]) / PROP_UNITS * 1e3,
+            "coarse_lsb_mhz": (mhz[5] - mhz[6]) / 2}, cpu
 
 
 def range_figures():

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import resource
 import sys
 
@@ -20,6 +21,10 @@ DUTY_SETTLE = 4e-9
 # Every select entered from above and from below, bypass both ways, power-down from clk_hs and from a divided
 # output, and two resets half a d4 period apart with d4 selected, so that one lands while d4 is high.
 SEQUENCE = [0, 1, 2, 3, 4, 3, 2, 1, 0, OFF, 2, RESET, RESET, OFF]
+
+# A third of the run for the slow and fast corners: a jump up and bypass, a jump down from the reference,
+# power-down from a divided output, and one reset with d4 selected.
+SHORT_SEQUENCE = [0, 3, 4, 1, OFF, 2, RESET, OFF]
 
 
 # SCHEDULE
@@ -260,12 +265,15 @@ def simulate(events, stop, place, name, max_step):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="outmux and postdiv select sequence and duty cycle")
+    parser.add_argument("--short", action="store_true", help="the shorter select sequence")
+    short = parser.parse_args().short
     vddd = common.corner()["vddd"]
     place = common.folder("mux")
 
     # SELECT SEQUENCE
     # 20 ps steps place an edge to about 1 ps, against runt margins of 15 ps and more.
-    events, changes, stop = schedule()
+    events, changes, stop = schedule(SHORT_SEQUENCE if short else SEQUENCE)
     wave, sequence_cpu = simulate(events, stop, place, "mux", 20e-12)
     pulses = phases(wave["time"], wave["v(clk_out)"], vddd / 2)
     count, found = runts(pulses, changes, stop, RELEASE)

@@ -107,3 +107,24 @@ Output buffer and divider
   restoring inverter was added on clk_fb. clk_hs at ss_hot still has a 61% duty cycle.
 - The divider bench first ordered edges wrongly and drove one PWL edge the wrong way. Both were
   fixed in the bench.
+
+Post-dividers and output multiplexer
+------------------------------------
+
+- A NAND gate-and-merge moved the output duty by 16% from tt to ss_hot, and fan-out-4 stages swung only 1.0 V
+  at ss_hot. The multiplexer now uses a pass-gate bus with an inverter-only path at fan-out 2.
+- A falling-edge enable flop driving the gate directly settled after the 156 ps half period and cut the first
+  clk_hs pulse to 135 ps at tt. Rising-edge flops, a latch on both rails and a delayed gate clock replaced it.
+- A weak second clock phase (about 45 ps of skew) made the enable flop race, and en0 toggled. The clk_hs
+  channel uses single-phase flops.
+- Static flops at 3.2 GHz failed at ss_hot: the local clock trailed clk_hs by 100 ps, the post-divider's toggle
+  stuck with d2 high, and the multiplexer's synchroniser lost its state. Single-phase flops are used there.
+- The post-divider's toggle output at fan-out 5 divided by 4 at tt. Its output is buffered.
+- The single-phase flop gave d2 a 60% duty cycle (249 ps low). The output stage was resized to 50.0% at tt and
+  47.7% at ss_hot.
+- A latch node loaded by the gate drivers reached only half the supply at ss_hot, and its keeper restored the
+  old state. One light inverter now sits on each latch node, with the drivers after it.
+- A 1.3 um gate pfet in the slow channels cut d4's low phase to about 560 ps at tt, and the block bench flagged
+  76 runts over the full sequence. The pfet is 2.5 um (3.5 um for d2). Checked on d2 and d4 selections only.
+- Still failing: at ss_hot the short sequence flags 24 d2 high phases of 277 to 280 ps against 281 ps, because
+  d2 leaves the post-divider at 47.7% duty, and the first d2 pulse after the reference was 260 ps. Not fixed.

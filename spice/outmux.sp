@@ -89,6 +89,29 @@ Xsk q clear qb vddd vss outmux_nand2 wn=0.84 wp=0.84
 Xsf qb s1 cn cp vddd vss outmux_tg
 .ends
 
+* Rising-edge true single-phase flop for the clk_hs channel. Its nodes are dynamic, which holds while
+* clk_hs runs.
+.subckt outmux_tspc d qb clk vddd vss
+* input stage, pull-up stack at 2.4x the nfet for equal drive
+XP1 a d vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* see XP1
+XP2 x clk a vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* minimum, single pull-down
+XN3 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+* precharge, single device against a stack of two nfets
+XP4 y clk vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* evaluate stack, 2x minimum
+XN5 y x b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XN5
+XN6 b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* output stage into one inverter, pfet at 2x the nfet stack
+XP7 qb y vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 nf=1
+* stack of two at 2x minimum
+XN8 qb clk c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XN8
+XN9 c y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+.ends
+
 * CHANNEL
 
 * Both flops take the rising edge of the channel's clock, and a latch passes the enable on while open is
@@ -97,7 +120,7 @@ Xsf qb s1 cn cp vddd vss outmux_tg
 * gate directly settled after the half period had ended.
 * The enable may rise only while every other channel's enable is low.
 .subckt outmux_channel cp cn source open openb req other1 other2 other3 other4 rst_n clear hold_clear en bus vddd vss
-+ gaten=1 gatep=1.3 latchn=0.84 latchp=0.84 enn=0.42 enp=1.68
++ gaten=1 gatep=2.5 latchn=0.84 latchp=0.84 enn=0.42 enp=1.68
 Xidle other1 other2 other3 other4 idle vddd vss outmux_nor4
 * minimum, 100 MHz request
 Xstartb req idle startb vddd vss outmux_nand2 wn=0.42 wp=0.42
@@ -109,7 +132,7 @@ Xenable sync flopped floppedq clear cp cn vddd vss outmux_flopc
 Xflopb flopped floppedb vddd vss outmux_inv wn=0.64 wp=1.28
 
 * GATE LATCH
-* Both rails are latched, so that the gate's nfet and pfet drives each sit one gate after the latch and
+* Both rails are latched, so that the gate's nfet and pfet drives each sit two gates after the latch and
 * switch together well inside the gate's high half period.
 * pass devices at twice minimum so the latch settles within a third of the 3.2 GHz half period
 XLN flopped open held vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
@@ -121,17 +144,75 @@ XLNB floppedb open heldb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0
 XLPB floppedb openb heldb vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
 * active-high copy of the latch clear, static
 Xset hold_clear holdset vddd vss outmux_inv wn=0.42 wp=0.84
-* gate pfet drive, one gate after the latch, width from the instance
-Xgateb held hold_clear enb vddd vss outmux_nand2 wn={latchn} wp={latchp}
-* gate nfet drive, one gate after the latch, width from the instance
-Xgate heldb holdset engate vddd vss outmux_nor2 wn={enn} wp={enp}
+* Each latch node drives one light inverter, which also closes its keeper, and the gate drivers follow.
+* With the drivers on the latch nodes, a latch node reached only half the supply in its open time at
+* ss_hot and the keeper restored the old state.
+* fan-out 3 into the gate driver and keeper
+Xloop held loop vddd vss outmux_inv wn=0.64 wp=1.28
+Xkeep loop kept vddd vss outmux_inv wn=0.42 wp=0.42
+Xhold kept held openb open vddd vss outmux_tg
+* fan-out 3 into the gate driver and keeper
+Xloopb heldb loopb vddd vss outmux_inv wn=0.64 wp=1.28
+Xkeepb loopb keptb vddd vss outmux_inv wn=0.42 wp=0.42
+Xholdb keptb heldb openb open vddd vss outmux_tg
+* gate pfet drive, width from the instance
+Xgateb loopb hold_clear enb vddd vss outmux_nand2 wn={latchn} wp={latchp}
+* gate nfet drive, width from the instance
+Xgate loop holdset engate vddd vss outmux_nor2 wn={enn} wp={enp}
 * enable for four request gates, the bus keeper and the acknowledge, kept off the gate's path, minimum
 Xen enb en vddd vss outmux_inv wn=0.42 wp=0.84
-* keepers, minimum so the open latch wins at once
-Xkeep enb kept vddd vss outmux_inv wn=0.42 wp=0.42
+
+* GATE
+* width from the instance
+XN source engate bus vss sky130_fd_pr__nfet_01v8 w={gaten} l=0.15 ad={0.29*gaten} as={0.29*gaten} pd={2*gaten+0.58} ps={2*gaten+0.58} nf=1
+* see XN
+XP source enb bus vddd sky130_fd_pr__pfet_01v8 w={gatep} l=0.15 ad={0.29*gatep} as={0.29*gatep} pd={2*gatep+0.58} ps={2*gatep+0.58} nf=1
+.ends
+
+* As outmux_channel, for clk_hs.
+.subckt outmux_fastchannel clk source open openb req other1 other2 other3 other4 rstb hold_clear en bus vddd vss
++ gaten=1 gatep=1.3 latchn=0.84 latchp=0.84 enn=0.42 enp=1.68
+Xidle other1 other2 other3 other4 idle vddd vss outmux_nor4
+* minimum, 100 MHz request
+Xstartb req idle startb vddd vss outmux_nand2 wn=0.42 wp=0.42
+* Reset holds the request low, so the enable clears within two clock cycles. A static flop with clear
+* lost its state at 3.2 GHz at ss_hot, so this channel has single-phase flops and no asynchronous clear.
+* request gate with reset, minimum nfets and pfets at 2x for the stack
+Xstart startb rstb start vddd vss outmux_nor2 wn=0.42 wp=1.68
+Xsync start syncb clk vddd vss outmux_tspc
+* minimum, fan-out 1
+Xsyncq syncb sync vddd vss outmux_inv wn=0.42 wp=0.84
+Xenable sync floppedq clk vddd vss outmux_tspc
+* drives the latch and the second rail
+Xflop floppedq flopped vddd vss outmux_inv wn=1 wp=2.6
+* second rail for the latch
+Xflopb flopped floppedb vddd vss outmux_inv wn=1 wp=2.6
+
+* GATE LATCH
+* pass devices at twice minimum so the latch settles within a third of the 3.2 GHz half period
+XLN flopped open held vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XLN
+XLP flopped openb held vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XLN
+XLNB floppedb open heldb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* see XLN
+XLPB floppedb openb heldb vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
+* active-high copy of the latch clear, static
+Xset hold_clear holdset vddd vss outmux_inv wn=0.42 wp=0.84
+* fan-out 3 into the gate driver and keeper
+Xloop held loop vddd vss outmux_inv wn=0.64 wp=1.28
+Xkeep loop kept vddd vss outmux_inv wn=0.42 wp=0.42
 Xhold kept held openb open vddd vss outmux_tg
-Xkeepb engate keptb vddd vss outmux_inv wn=0.42 wp=0.42
+* fan-out 3 into the gate driver and keeper
+Xloopb heldb loopb vddd vss outmux_inv wn=0.64 wp=1.28
+Xkeepb loopb keptb vddd vss outmux_inv wn=0.42 wp=0.42
 Xholdb keptb heldb openb open vddd vss outmux_tg
+* gate pfet drive, width from the instance
+Xgateb loopb hold_clear enb vddd vss outmux_nand2 wn={latchn} wp={latchp}
+* gate nfet drive, width from the instance
+Xgate loop holdset engate vddd vss outmux_nor2 wn={enn} wp={enp}
+* enable for four request gates, the bus keeper and the acknowledge, kept off the gate's path, minimum
+Xen enb en vddd vss outmux_inv wn=0.42 wp=0.84
 
 * GATE
 * width from the instance
@@ -156,7 +237,7 @@ Xsel0b sel0 sel0b vddd vss outmux_inv wn=0.42 wp=0.84
 Xsel1b sel1 sel1b vddd vss outmux_inv wn=0.42 wp=0.84
 * minimum, static select lines
 Xsel2b sel2 sel2b vddd vss outmux_inv wn=0.42 wp=0.84
-* drives the ten channel flops' clear, fan-out 5 (inverter table wn 1.0)
+* drives three clear gates and the clk_hs request, fan-out 3 (inverter table wn 1.0)
 Xrstb rst_n rstb vddd vss outmux_inv wn=0.64 wp=1.28
 Xreq0 off sel2 sel1 sel0 req0 vddd vss outmux_nor4
 Xreq1 off sel2 sel1 sel0b req1 vddd vss outmux_nor4
@@ -171,7 +252,7 @@ Xreq4 off sel2b sel1 sel0 req4 vddd vss outmux_nor4
 Cw_clk_hs clk_hs vss 3f $ wire estimate, 30 um from the buffer
 * 3.2 GHz input, 17 fF of delay line, flops and clear at fan-out 2, ratio 2.6 (inverter table wn 1.0)
 Xc0n clk_hs c0n vddd vss outmux_inv wn=2.5 wp=6.5
-* second phase of two flops, sized to trail c0n by under 20 ps
+* clock of the channel's two single-phase flops, fan-out 2
 Xc0p c0n c0p vddd vss outmux_inv wn=1.5 wp=3.9
 * The clk_hs gate sees c0n four inverters late and its latch two, so that the enable, which leaves its
 * flop up to 130 ps after clk_hs rises at tt, waits at the latch, and the latch's 110 ps falls inside
@@ -202,22 +283,23 @@ Xc4n ref_d c4n vddd vss outmux_inv wn=1 wp=2.6
 Xc4p c4n c4p vddd vss outmux_inv wn=0.84 wp=1.68
 
 * CHANNELS
-* For clk_hs and the divided clocks, reset clears the enable flop only while its clock is high. The latch is
+* The clk_hs channel clears through its request within two cycles of clk_hs.
+* For the divided clocks, reset clears the enable flop only while its clock is high. The latch is
 * then closed and passes the cleared enable at the start of the next low half period, so a reset cuts no
 * pulse. A clock stopped low keeps its channel enabled until it runs again. The reference's flops and latch
 * clear at once instead, because a stopped reference may sit high and must still be released.
 * clear gates, minimum
-Xclear0 rstb c0p clear0 vddd vss outmux_nand2 wn=0.42 wp=0.42
 Xclear1 rstb c1p clear1 vddd vss outmux_nand2 wn=0.42 wp=0.42
 Xclear2 rstb c2p clear2 vddd vss outmux_nand2 wn=0.42 wp=0.42
 Xclear3 rstb c3p clear3 vddd vss outmux_nand2 wn=0.42 wp=0.42
 * clk_hs gate, about 500 ohm into 22 fF of bus with the pfet sized for equal edges, and its latch and
 * gate drivers at fan-out 2
-Xch0 c0p c0n c0g c0e c0d req0 en1 en2 en3 en4 rst_n clear0 vddd en0 bus vddd vss outmux_channel gaten=3 gatep=7
+Xch0 c0p c0g c0e c0d req0 en1 en2 en3 en4 rstb vddd en0 bus vddd vss outmux_fastchannel gaten=3 gatep=7
 + latchn=2 latchp=4 enn=1 enp=3.2
-* d2 gate, half of the clk_hs gate
-Xch1 c1p c1n c1n c1n c1p req1 en0 en2 en3 en4 rst_n clear1 vddd en1 bus vddd vss outmux_channel gaten=1.5 gatep=2
-* slower clocks, default gates
+* d2 gate, half of the clk_hs gate. The default gates once had pfets of 1.3 um, and the slow rise of the
+* bus cut the low half period of d4 at clk_out to 560 ps.
+Xch1 c1p c1n c1n c1n c1p req1 en0 en2 en3 en4 rst_n clear1 vddd en1 bus vddd vss outmux_channel gaten=1.5 gatep=3.5
+* slower clocks, default gates with the pfet at 2.5x for equal edges on the bus
 Xch2 c2p c2n c2n c2n c2p req2 en0 en1 en3 en4 rst_n clear2 vddd en2 bus vddd vss outmux_channel
 Xch3 c3p c3n c3n c3n c3p req3 en0 en1 en2 en4 rst_n clear3 vddd en3 bus vddd vss outmux_channel
 Xch4 c4p c4n c4n c4n c4p req4 en0 en1 en2 en3 rst_n rst_n rst_n en4 bus vddd vss outmux_channel

@@ -55,7 +55,7 @@ Xm m1 m2 vddd vss postdiv_inv wn=0.42 wp=0.84
 Xmk m2 mk vddd vss postdiv_inv wn=0.42 wp=0.42
 Xmf mk m1 cp cn vddd vss postdiv_tg
 Xpass m2 s1 cp cn vddd vss postdiv_tg
-* next-state gate and keeper at fan-out 2, kept light because it closes the 3.2 GHz toggle loop
+* next-state gate and keeper at fan-out 2
 Xs s1 q vddd vss postdiv_inv wn=0.64 wp=1.28
 * keeper and complement, drives the stage's output inverter at fan-out 2
 Xsk q qb vddd vss postdiv_inv wn=0.64 wp=1.28
@@ -64,7 +64,7 @@ Xsf qb s1 cn cp vddd vss postdiv_tg
 
 * Rising-edge true single-phase flop for the 3.2 GHz stage, where the static flop's local clock trailed
 * clk_hs by 100 ps at ss_hot and the toggle stuck. Its nodes are dynamic, which holds while clk_hs runs.
-.subckt postdiv_tspc d qb clk vddd vss wfall=0.84
+.subckt postdiv_tspc d qb clk vddd vss
 * input stage, pull-up stack at 2.4x the nfet for equal drive
 XP1 a d vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * see XP1
@@ -80,14 +80,16 @@ XN6 b clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58
 * output pull-up, strong so that qb rises about as soon after clk as it falls
 XP7 qb y vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 * output pull-down stack, weak for the same reason, qb falls one gate after clk and rises two after
-XN8 qb clk c vss sky130_fd_pr__nfet_01v8 w={wfall} l=0.15 ad={0.29*wfall} as={0.29*wfall} pd={2*wfall+0.58} ps={2*wfall+0.58} nf=1
+XN8 qb clk c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
 * see XN8
-XN9 c y vss vss sky130_fd_pr__nfet_01v8 w={wfall} l=0.15 ad={0.29*wfall} as={0.29*wfall} pd={2*wfall+0.58} ps={2*wfall+0.58} nf=1
+XN9 c y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1
 .ends
 
 * STAGES
 
-* The first stage, clocked by clk_hs, built like the others from single-phase flops.
+* A stage toggles while its synchronised run bit is high. With the bit low the next rising edge brings q low
+* if it is high, so a stop always ends on a whole pulse. The first stage, clocked by clk_hs, has
+* single-phase flops and the later stages static ones.
 .subckt postdiv_first clk want out s vddd vss
 Xsync want sb clk vddd vss postdiv_tspc
 * run bit for the request gate, minimum
@@ -100,9 +102,6 @@ Xq qb q vddd vss postdiv_inv wn=0.64 wp=1.28
 Xout qb out vddd vss postdiv_inv wn=1.5 wp=3.9
 .ends
 
-
-* A stage toggles while its synchronised run bit is high. With the bit low the next rising edge brings q low
-* if it is high, so a stop always ends on a whole pulse.
 .subckt postdiv_stage clk want out s vddd vss
 * local clock, fan-out 2 into eight pass gates and the second phase (inverter table wn 1.0)
 Xcn clk cn vddd vss postdiv_inv wn=1 wp=2.6

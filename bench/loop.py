@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import osc  # noqa: E402
 
-BEHAVIOURAL = common.ROOT / "bench" / "behav"
+BEHAVIOURAL = common.ROOT / "model"
 COSIM = common.ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
 BLOCKS = ("oscillator", "divider", "detector", "refbuf")
 MODEL_FILES = {"oscillator": "osc_behav.sp", "divider": "div_behav.sp", "detector": "bbpd_behav.sp",

@@ -1,24 +1,36 @@
-// Loop control of the PLL, clocked by the reference.
+// Loop control, start-up sequencer, output multiplexer control and registers of the PLL.
 
 module pll_ctrl (
     input  logic         ref_d,
+    input  logic         fb,
     input  logic         rst_n,
     input  logic         early,          // detector decision of the previous edge
-    input  logic [4:0]   coarse_preset,
-    input  logic [8:0]   track_preset,
-    input  logic         gear_preset,    // 1 for the acquisition gear
-    input  logic         lock_preset,
-    input  logic [4:0]   div_preset,
-    input  logic [7:0]   gear_setting,   // GEAR layout
-    input  logic [7:0]   lock_setting,   // LOCKCFG layout
+    input  logic [2:0]   addr,
+    input  logic [7:0]   wdata,
+    input  logic         wr,
+    output logic [7:0]   rdata,
+    input  logic [4:0]   ack,            // multiplexer enables, sampled on the falling reference edge
+    output logic [2:0]   sel,
+    output logic         off,
+    output logic         mux_rst_n,
+    output logic [2:0]   pden,
+    output logic         en_osc,
     output logic [4:0]   coarse,
     output logic [255:0] track,
     output logic [7:0]   prop,
     output logic         div_rst,
     output logic [4:0]   div_pre,
-    output logic         gear,
     output logic         lock,
-    output logic         lol
+    output logic [3:0]   status,         // gear, ref_lost, cal_fail, lol
+    input  logic         test_load,
+    input  logic [4:0]   test_coarse,
+    input  logic [8:0]   test_track,
+    input  logic [9:0]   test_fraction,
+    input  logic [9:0]   test_residue,
+    input  logic [3:0]   test_prop,
+    input  logic         test_gear,
+    input  logic         test_lock,
+    input  logic [4:0]   test_div
 );
 
     localparam int UNITS = 256;
@@ -27,6 +39,31 @@ module pll_ctrl (
     localparam int ONE_SIDED = 256;
     localparam logic [18:0] FULL_SCALE = 19'(UNITS) << FRACTION;
     localparam logic [3:0] PROP_CENTRE = 4'd4;
+    localparam logic [8:0] TRACK_MID = 9'd128;
+    localparam logic [4:0] BAND_MID = 5'd16;
+    localparam logic [4:0] PRESET_START = 5'd28;   // restart preset before calibration
+    localparam logic [6:0] START_CYCLES = 7'd100;   // bias and oscillator start, 1 us
+    localparam logic [6:0] BAND_PROBE = 7'd40;
+    localparam logic [6:0] TRACK_PROBE = 7'd50;
+    localparam logic [6:0] RESTART_PROBE = 7'd1;
+    localparam logic [2:0] WATCH_LIMIT = 3'd4;
+
+    // Sequencer phases
+    localparam logic [2:0] OFF = 3'd0;
+    localparam logic [2:0] START = 3'd1;
+    localparam logic [2:0] BAND = 3'd2;
+    localparam logic [2:0] RESTART = 3'd3;
+    localparam logic [2:0] CHOOSE = 3'd4;
+    localparam logic [2:0] SEARCH = 3'd5;
+    localparam logic [2:0] LOOP = 3'd6;
+    localparam logic [2:0] FAILED = 3'd7;
+
+    // Multiplexer control states
+    localparam logic [1:0] MUX_IDLE = 2'd0;
+    localparam logic [1:0] MUX_START = 2'd1;
+    localparam logic [1:0] MUX_ON = 2'd2;
+    localparam logic [1:0] MUX_RELEASE = 2'd3;
+    localparam logic [2:0] INPUT_REF = 3'd4;
 
     function automatic logic [UNITS-1:0] track_thermometer(input logic [8:0] count);
         logic [UNITS-1:0] bits;
@@ -40,28 +77,173 @@ module pll_ctrl (
         return bits;
     endfunction
 
-    // RESTART
+    function automatic logic [6:0] gray_to_binary(input logic [6:0] gray);
+        logic [6:0] binary;
+        binary[6] = gray[6];
+        for (int i = 5; i >= 0; i--) binary[i] = binary[i+1] ^ gray[i];
+        return binary;
+    endfunction
 
-    // The first decision after the divider restart was made with the divider
-    // still held, so the filter waits one more edge before it runs.
-    logic in_reset, running;
+    // Post-dividers a multiplexer input needs: d2 runs for d4 and d8 too.
+    function automatic logic [2:0] dividers_for(input logic [2:0] input_select);
+        case (input_select)
+            3'd1: return 3'b001;
+            3'd2: return 3'b011;
+            3'd3: return 3'b111;
+            default: return 3'b000;
+        endcase
+    endfunction
+
+    // RESET
+
+    // The logic leaves reset on the first reference edge after rst_n rises. With
+    // test_load high that edge takes the test values and releases the divider.
+    logic in_reset;
+
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) in_reset <= 1'b1;
+        else in_reset <= 1'b0;
+    end
+
+    // REGISTERS
+
+    logic [7:0] gear_setting, lock_setting;
+    logic       enable, bypass, relock;
+    logic [1:0] out_sel;
+    logic [4:0] override_code;
+    logic       override;
 
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
-            in_reset <= 1'b1;
-            running <= 1'b0;
+            enable <= 1'b1;
+            bypass <= 1'b0;
+            out_sel <= 2'd0;
+            relock <= 1'b0;
+            gear_setting <= 8'h68;
+            lock_setting <= 8'h03;
+            override_code <= BAND_MID;
+            override <= 1'b0;
         end else begin
-            in_reset <= 1'b0;
-            running <= !in_reset;
+            relock <= wr && addr == 3'd0 && wdata[4];
+            if (wr) begin
+                case (addr)
+                    3'd0: {out_sel, bypass, enable} <= wdata[3:0];
+                    3'd1: gear_setting <= wdata;
+                    3'd2: lock_setting <= wdata;
+                    3'd4: {override, override_code} <= wdata[5:0];
+                    default: ;
+                endcase
+            end
         end
     end
 
-    assign div_rst = in_reset;
+    // DIVIDED EDGE COUNTERS
+
+    // Both counters run on fb. The probe count is cleared by div_rst itself and stops at
+    // its top, so it never wraps. Its clear is released about a nanosecond before the
+    // divider restarts, while fb is still static. The slip count wraps and only its steps
+    // matter. Each leaves as a registered Gray code, so a sample taken during an increment
+    // is either the old or the new count.
+    logic       restart;
+    logic [6:0] probe_binary, probe_gray;
+    logic [2:0] slip_binary, slip_gray;
+
+    always_ff @(posedge fb or posedge restart) begin
+        if (restart) begin
+            probe_binary <= '0;
+            probe_gray <= '0;
+        end else if (probe_binary != 7'h7f) begin
+            probe_binary <= probe_binary + 7'd1;
+            probe_gray <= (probe_binary + 7'd1) ^ ((probe_binary + 7'd1) >> 1);
+        end
+    end
+
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            slip_binary <= '0;
+            slip_gray <= '0;
+        end else begin
+            slip_binary <= slip_binary + 3'd1;
+            slip_gray <= (slip_binary + 3'd1) ^ ((slip_binary + 3'd1) >> 1);
+        end
+    end
+
+    // The counts are sampled on the falling reference edge, half a period from the
+    // divided edges of a locked loop, and pass a second flop on the rising edge. A probe
+    // that ends at reference edge k thus reads the divided edges before edge k + 1/2.
+    logic [6:0] probe_sample, probe_synced;
+    logic [2:0] slip_sample, slip_synced;
+
+    always_ff @(negedge ref_d) begin
+        probe_sample <= probe_gray;
+        slip_sample <= slip_gray;
+    end
+
+    always_ff @(posedge ref_d) begin
+        probe_synced <= probe_sample;
+        slip_synced <= slip_sample;
+    end
+
+    // REFERENCE WATCHDOG
+
+    // A 2-bit Gray count of reference edges is resynchronised on fb. Four fb edges with
+    // no new count, six to seven fb periods after the last reference edge, raise the alarm,
+    // which clears lock and releases a selected reference at once. It falls only after the
+    // reference logic has answered it, so lock cannot return before that logic has dropped it.
+    logic [1:0] reference_gray, watch_first, watch_second, watch_last;
+    logic [2:0] watch_count, watch_next;
+    logic       alarm, alarm_answer, answer_first, answer_second;
+
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) reference_gray <= '0;
+        else reference_gray <= {reference_gray[0], !reference_gray[1]};
+    end
+
+    assign watch_next = (watch_second != watch_last) ? 3'd0 :
+                        (watch_count == WATCH_LIMIT) ? watch_count : watch_count + 3'd1;
+
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            watch_first <= '0;
+            watch_second <= '0;
+            watch_last <= '0;
+            watch_count <= '0;
+            answer_first <= 1'b0;
+            answer_second <= 1'b0;
+            alarm <= 1'b0;
+        end else begin
+            watch_first <= reference_gray;
+            watch_second <= watch_first;
+            watch_last <= watch_second;
+            watch_count <= watch_next;
+            answer_first <= alarm_answer;
+            answer_second <= answer_first;
+            if (watch_next == WATCH_LIMIT) alarm <= 1'b1;
+            else if (watch_next == 3'd0 && answer_second) alarm <= 1'b0;
+        end
+    end
+
+    logic alarm_first, alarm_seen, alarm_event;
+
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            alarm_first <= 1'b0;
+            alarm_seen <= 1'b0;
+            alarm_answer <= 1'b0;
+        end else begin
+            alarm_first <= alarm;
+            alarm_seen <= alarm_first;
+            alarm_answer <= alarm_seen;
+        end
+    end
+
+    assign alarm_event = alarm_seen && !alarm_answer;
 
     // GEARS
 
     // GEAR holds the tracking gear in [3:0] and the acquisition gear in [7:4]. In each
     // half the low field is kp - 1 and the high field is added to a base shift of 4 or 2.
+    logic       gear;
     logic [3:0] kp;            // proportional step in half-units
     logic [2:0] ki_shift;      // integral step is 2^-ki_shift units
 
@@ -93,26 +275,10 @@ module pll_ctrl (
 
     assign prop_units = early ? PROP_CENTRE + kp : PROP_CENTRE - kp;
 
-    // FILTER REGISTERS
-
-    // Presets load on every edge while the loop is held.
-    always_ff @(posedge ref_d) begin
-        if (in_reset) begin
-            integral <= (track_preset > 9'(UNITS)) ? FULL_SCALE : {track_preset, 10'd0};
-            residue <= '0;
-            track <= track_thermometer(track_preset);
-            prop <= prop_thermometer(PROP_CENTRE);
-            coarse <= coarse_preset;
-            div_pre <= div_preset;
-        end else if (running) begin
-            integral <= integral_next;
-            residue <= residue_next;
-            track <= track_thermometer(units_next);
-            prop <= prop_thermometer(prop_units);
-        end
-    end
-
     // LOCK DETECTOR
+
+    logic       running, running_next;   // filter running
+    logic       window_seen;             // a whole window has passed since acquisition began
 
     // The window is 16 * (LOCKCFG[7:4] + 1) cycles and the threshold is LOCKCFG[3:0].
     logic [8:0] window_length, half_window;
@@ -124,7 +290,10 @@ module pll_ctrl (
     logic [1:0] balanced_windows, balanced_windows_next;
     logic       last_early;
     logic [8:0] run_length, run_next;
-    logic       one_sided, near_end;
+    logic       one_sided, near_end, near_low;
+    logic [2:0] slip_offset, last_slip_offset;
+    logic [2:0] reference_count;
+    logic       slip, slip_armed;
 
     assign window_length = {1'b0, lock_setting[7:4], 4'd0} + 9'd16;
     assign half_window = window_length >> 1;
@@ -140,8 +309,8 @@ module pll_ctrl (
     assign run_next = (early != last_early || run_length == '0) ? 9'd1 :
                       (run_length == 9'(ONE_SIDED)) ? run_length : run_length + 9'd1;
     assign one_sided = run_next == 9'(ONE_SIDED);
-    assign near_end = integral[18:FRACTION] <= 9'(EDGE_MARGIN) ||
-                      integral[18:FRACTION] >= 9'(UNITS - EDGE_MARGIN);
+    assign near_low = integral[18:FRACTION] <= 9'(EDGE_MARGIN);
+    assign near_end = near_low || integral[18:FRACTION] >= 9'(UNITS - EDGE_MARGIN);
 
     always_comb begin
         balanced_windows_next = balanced_windows;
@@ -151,8 +320,428 @@ module pll_ctrl (
         end
     end
 
-    // The acquisition gear shifts to the tracking gear after one balanced window, and
-    // lock follows two more balanced windows in the tracking gear.
+    // In lock every reference period holds one divided edge, so the difference of the
+    // two running counts stays put. A step in it is a cycle slip. The count read on an
+    // edge was sampled one and a half periods earlier, so the check waits one edge
+    // after a restart before it is armed.
+    assign slip_offset = {slip_synced[2], ^slip_synced[2:1], ^slip_synced} - reference_count;
+    assign slip = slip_offset != last_slip_offset;
+
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            reference_count <= '0;
+            last_slip_offset <= '0;
+            slip_armed <= 1'b0;
+        end else begin
+            reference_count <= reference_count + 3'd1;
+            last_slip_offset <= slip_offset;
+            slip_armed <= running;
+        end
+    end
+
+    // SEQUENCER
+
+    logic [2:0] phase, phase_next;
+    logic [6:0] count, count_next;       // start-up wait, or reference edges into a probe
+    logic       probing, probing_next;
+    logic       restart_next;
+    logic       tie, tie_next;           // decision on the probe's last edge
+    logic [7:0] trial, trial_next;       // bit under trial in a binary search
+    logic [1:0] tries, tries_next;       // tries of the preset above the calibration's result
+    logic       calibrated;
+    logic       osc_on, osc_on_next;
+    logic       locked, locked_next;
+    logic       lol, lol_set;
+    logic       cal_fail, cal_fail_next;
+    logic       ref_lost, ref_lost_set;
+    logic       status_write;
+    logic       ready, ready_next;       // locked once since power-up, so the output may be selected
+    logic       gear_next;
+    logic       filter_start;            // integrator loaded, lock detector cleared
+    logic [4:0] band, band_next;
+    logic [4:0] band_out, band_out_next;
+    logic [8:0] code, code_next;
+    logic [4:0] preset, preset_next;
+    logic [4:0] restart_preset, restart_preset_next;
+    logic [6:0] probe_length, probe_count;
+    logic       probe_done, fast, loss;
+    logic       osc_free;
+    logic [1:0] mux_state;
+    logic [4:0] ack_held;
+    logic [2:0] pden_held, select;
+
+    always_comb begin
+        case (phase)
+            RESTART: probe_length = RESTART_PROBE;
+            SEARCH: probe_length = TRACK_PROBE;
+            default: probe_length = BAND_PROBE;
+        endcase
+    end
+
+    // A count above the probe length means the oscillator is fast and one below means
+    // slow. Equal counts leave the last divided edge within half a period of the last
+    // reference edge, where the detector's decision is the finer one.
+    assign probe_count = gray_to_binary(probe_synced);
+    assign probe_done = probing && count == probe_length + 7'd2;
+    assign fast = probe_count > probe_length || (probe_count == probe_length && tie);
+
+    // Loss of lock while the filter runs. Before lock the ends of the tracking range
+    // restart the tracking search as well, so acquisition cannot strand at an end.
+    assign loss = running && (near_end || (locked && (one_sided || (slip_armed && slip))));
+
+    always_comb begin
+        phase_next = phase;
+        count_next = count;
+        probing_next = probing;
+        restart_next = restart;
+        running_next = running;
+        tie_next = tie;
+        trial_next = trial;
+        tries_next = tries;
+        calibrated = 1'b0;
+        osc_on_next = phase != OFF;
+        locked_next = locked;
+        lol_set = 1'b0;
+        cal_fail_next = cal_fail;
+        ref_lost_set = 1'b0;
+        ready_next = ready;
+        gear_next = gear;
+        filter_start = 1'b0;
+        band_next = band;
+        band_out_next = band_out;
+        code_next = code;
+        preset_next = preset;
+        restart_preset_next = restart_preset;
+
+        // Probe timing: the divider is held on the first edge, restarts on the next
+        // one (R), and the result is read on edge R + k + 2.
+        if (probing) begin
+            count_next = count + 7'd1;
+            if (count == 7'd0) restart_next = 1'b0;
+            if (count == probe_length + 7'd1) tie_next = early;
+            // The band comparison runs half the probe in each of the two bands.
+            if (phase == CHOOSE && count == (BAND_PROBE >> 1)) band_out_next = band + 5'd1;
+        end
+
+        // After the test load's restart the divider is held one edge, and the first
+        // decision after it was made with the divider still held, so it is skipped.
+        if (phase == LOOP && !probing) begin
+            restart_next = 1'b0;
+            running_next = !restart;
+        end
+
+        // Gear shift and lock. The gear stays until a second window has ended, because the
+        // first one after the search holds decisions taken where the last probe left the phase.
+        if (running && !loss) begin
+            if (gear) begin
+                if (window_end && balanced && window_seen) gear_next = 1'b0;
+            end else if (balanced_windows_next == 2'd2) begin
+                locked_next = 1'b1;
+                ready_next = 1'b1;
+            end
+        end
+
+        case (phase)
+            OFF: begin
+                if (enable) begin
+                    phase_next = START;
+                    osc_on_next = 1'b1;
+                    count_next = '0;
+                    cal_fail_next = 1'b0;
+                end
+            end
+
+            START: begin
+                count_next = count + 7'd1;
+                if (count == START_CYCLES - 7'd1) begin
+                    phase_next = BAND;
+                    band_next = BAND_MID;
+                    trial_next = 8'h10;
+                end
+            end
+
+            BAND: begin
+                if (probe_done) begin
+                    band_next = (fast ? band : band & ~trial[4:0]) | (trial[4:0] >> 1);
+                    trial_next = trial >> 1;
+                    if (trial[0]) begin
+                        phase_next = RESTART;
+                        restart_preset_next = 5'h10;
+                        trial_next = 8'h10;
+                    end
+                end
+            end
+
+            // A larger preset delays the first divided edge by whole oscillator cycles, so an early
+            // edge keeps the bit. The release is asynchronous to the oscillator, so each restart
+            // adds up to one cycle at random, and the one preset that reads either way can read
+            // late. The binary search is therefore followed by up to four tries of the next preset,
+            // which is kept if any try reads early.
+            RESTART: begin
+                if (probe_done && trial != 8'd0) begin
+                    restart_preset_next = (fast ? restart_preset : restart_preset & ~trial[4:0]) | (trial[4:0] >> 1);
+                    trial_next = trial >> 1;
+                    if (trial[0]) begin
+                        preset_next = fast ? restart_preset : restart_preset & ~trial[4:0];
+                        restart_preset_next = preset_next + 5'd1;
+                        tries_next = '0;
+                        if (preset_next == 5'd31) calibrated = 1'b1;
+                    end
+                end else if (probe_done) begin
+                    tries_next = tries + 2'd1;
+                    if (fast) preset_next = restart_preset;
+                    if (fast || tries == 2'd3) calibrated = 1'b1;
+                end
+                if (calibrated) begin
+                    phase_next = (band == 5'd31) ? SEARCH : CHOOSE;
+                    code_next = TRACK_MID;
+                    trial_next = 8'h80;
+                end
+            end
+
+            // The band search ends on the highest code that still read fast, so the target lies
+            // between that band and the next code up. A probe spending half its time in each band
+            // reads fast when their mean frequency is above the target, and then the next code up
+            // is the nearer band.
+            CHOOSE: begin
+                if (probe_done) begin
+                    band_next = fast ? band + 5'd1 : band;
+                    band_out_next = fast ? band + 5'd1 : band;
+                    phase_next = SEARCH;
+                    code_next = TRACK_MID;
+                    trial_next = 8'h80;
+                end
+            end
+
+            SEARCH: begin
+                if (probe_done) begin
+                    code_next = (fast ? code : code & ~{1'b0, trial}) | {2'b0, trial[7:1]};
+                    trial_next = trial >> 1;
+                    // A search that ends as near an end as loss of lock allows is one-sided: the
+                    // band steps toward that end and the search runs again.
+                    if (trial[0]) begin
+                        if (code_next <= 9'(EDGE_MARGIN)) begin
+                            if (band == 5'd0) phase_next = FAILED;
+                            else band_next = band - 5'd1;
+                            code_next = TRACK_MID;
+                            trial_next = 8'h80;
+                        end else if (code_next >= 9'(UNITS - EDGE_MARGIN)) begin
+                            if (band == 5'd31) phase_next = FAILED;
+                            else band_next = band + 5'd1;
+                            code_next = TRACK_MID;
+                            trial_next = 8'h80;
+                        end else begin
+                            // Acquisition runs on from the last probe, which restarted the divider with
+                            // the calibrated preset and ended near zero phase. A further restart would draw
+                            // a new phase of up to one oscillator cycle, because the divider's release is
+                            // asynchronous to the oscillator, and the integrator would first run the wrong way.
+                            phase_next = LOOP;
+                            filter_start = 1'b1;
+                            gear_next = 1'b1;
+                            running_next = 1'b1;
+                        end
+                    end
+                end
+            end
+
+            LOOP: begin
+                if (loss) begin
+                    locked_next = 1'b0;
+                    lol_set = locked;
+                    running_next = 1'b0;
+                    phase_next = SEARCH;
+                    code_next = TRACK_MID;
+                    trial_next = 8'h80;
+                    if (near_end) begin
+                        if (near_low && band != 5'd0) band_next = band - 5'd1;
+                        if (!near_low && band != 5'd31) band_next = band + 5'd1;
+                    end
+                end
+            end
+
+            default: ;
+        endcase
+
+        if (phase_next == FAILED && phase != FAILED) begin
+            cal_fail_next = 1'b1;
+            probing_next = 1'b0;
+            restart_next = 1'b1;
+        end
+
+        // A reference that went missing stopped this logic, so lock is dropped and the
+        // loop starts again from the tracking search, or from the band search before it.
+        if (alarm_event) begin
+            locked_next = 1'b0;
+            running_next = 1'b0;
+            ref_lost_set = 1'b1;
+            if (phase == LOOP || phase == SEARCH || phase == CHOOSE) begin
+                phase_next = SEARCH;
+                code_next = TRACK_MID;
+                trial_next = 8'h80;
+            end else if (phase == RESTART) begin
+                phase_next = BAND;
+                band_next = BAND_MID;
+                trial_next = 8'h10;
+            end
+        end
+
+        if (relock && phase != OFF && phase != START) begin
+            phase_next = BAND;
+            band_next = BAND_MID;
+            trial_next = 8'h10;
+            locked_next = 1'b0;
+            running_next = 1'b0;
+            cal_fail_next = 1'b0;
+        end
+
+        // Power-down: lock drops at once, and the oscillator stops once the multiplexer
+        // has let go of every input that it drives.
+        if (!enable) begin
+            locked_next = 1'b0;
+            ready_next = 1'b0;
+            if (phase != OFF && osc_free) begin
+                phase_next = OFF;
+                osc_on_next = 1'b0;
+                running_next = 1'b0;
+                restart_next = 1'b1;
+                probing_next = 1'b0;
+            end
+        end
+
+        // A new probe starts on every edge that enters or continues a search
+        if ((phase_next == BAND || phase_next == RESTART || phase_next == CHOOSE || phase_next == SEARCH) &&
+            (phase_next != phase || probe_done || !probing || relock || alarm_event)) begin
+            probing_next = 1'b1;
+            count_next = '0;
+            restart_next = 1'b1;
+            running_next = 1'b0;
+            band_out_next = band_next;
+        end else if (phase_next != BAND && phase_next != RESTART && phase_next != CHOOSE && phase_next != SEARCH) begin
+            probing_next = 1'b0;
+        end
+    end
+
+    assign status_write = wr && addr == 3'd3;
+    assign osc_free = (mux_state == MUX_IDLE || select == INPUT_REF) && ack_held[3:0] == 4'd0;
+
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= START;
+            count <= '0;
+            probing <= 1'b0;
+            restart <= 1'b1;
+            running <= 1'b0;
+            tie <= 1'b0;
+            trial <= '0;
+            tries <= '0;
+            locked <= 1'b0;
+            lol <= 1'b0;
+            cal_fail <= 1'b0;
+            ref_lost <= 1'b0;
+            ready <= 1'b0;
+            gear <= 1'b1;
+        end else if (in_reset) begin
+            count <= '0;
+            probing <= 1'b0;
+            trial <= '0;
+            if (test_load) begin
+                phase <= LOOP;
+                restart <= 1'b0;
+                gear <= test_gear;
+                locked <= test_lock;
+                ready <= test_lock;
+            end else begin
+                phase <= enable ? START : OFF;
+            end
+        end else begin
+            phase <= phase_next;
+            count <= count_next;
+            probing <= probing_next;
+            restart <= restart_next;
+            running <= running_next;
+            tie <= tie_next;
+            trial <= trial_next;
+            tries <= tries_next;
+            locked <= locked_next;
+            lol <= lol_set || (lol && !(status_write && wdata[1]));
+            cal_fail <= cal_fail_next;
+            ref_lost <= ref_lost_set || (ref_lost && !(status_write && wdata[3]));
+            ready <= ready_next;
+            gear <= gear_next;
+        end
+    end
+
+    // The oscillator enable has no asynchronous reset: during reset it stays on while the
+    // multiplexer still passes a clock derived from it, and the post-dividers likewise.
+    always_ff @(posedge ref_d) ack_held <= ack;
+
+    always_ff @(posedge ref_d) begin
+        if (in_reset) osc_on <= ack_held[3:0] != 4'd0;
+        else osc_on <= osc_on_next;
+    end
+
+    assign en_osc = osc_on || test_load;
+
+    // LOOP DATA
+
+    // These registers have no reset: while the logic is in reset every reference edge
+    // loads the test values or the start-up codes.
+    always_ff @(posedge ref_d) begin
+        if (in_reset) begin
+            if (test_load) begin
+                integral <= (test_track >= 9'(UNITS)) ? FULL_SCALE : {test_track, test_fraction};
+                residue <= test_residue;
+                track <= track_thermometer(test_track);
+                prop <= prop_thermometer(test_prop > 4'd8 ? 4'd8 : test_prop);
+                band <= test_coarse;
+                band_out <= test_coarse;
+                code <= test_track;
+                div_pre <= test_div;
+                preset <= test_div;
+            end else begin
+                integral <= {TRACK_MID, 10'd0};
+                residue <= '0;
+                track <= track_thermometer(TRACK_MID);
+                prop <= prop_thermometer(PROP_CENTRE);
+                band <= BAND_MID;
+                band_out <= BAND_MID;
+                code <= TRACK_MID;
+                div_pre <= PRESET_START;
+                preset <= PRESET_START;
+            end
+            restart_preset <= PRESET_START;
+        end else begin
+            band <= band_next;
+            band_out <= band_out_next;
+            code <= code_next;
+            preset <= preset_next;
+            restart_preset <= restart_preset_next;
+            if (filter_start) begin
+                integral <= {code_next, 10'd0};
+                residue <= '0;
+                track <= track_thermometer(code_next);
+                prop <= prop_thermometer(PROP_CENTRE);
+                div_pre <= preset_next;
+            end else if (phase == LOOP && phase_next == LOOP) begin
+                if (running) begin
+                    integral <= integral_next;
+                    residue <= residue_next;
+                    track <= track_thermometer(units_next);
+                    prop <= prop_thermometer(prop_units);
+                end
+            end else begin
+                track <= track_thermometer(code_next);
+                prop <= prop_thermometer(PROP_CENTRE);
+                div_pre <= (phase_next == RESTART) ? restart_preset_next : preset_next;
+            end
+        end
+    end
+
+    assign coarse = override ? override_code : band_out;
+    assign div_rst = restart;
+
+    // LOCK DETECTOR REGISTERS
+
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
             cycle_count <= '0;
@@ -161,30 +750,140 @@ module pll_ctrl (
             balanced_windows <= '0;
             last_early <= 1'b0;
             run_length <= '0;
-            gear <= 1'b1;
-            lock <= 1'b0;
-            lol <= 1'b0;
+            window_seen <= 1'b0;
         end else if (in_reset) begin
-            gear <= gear_preset;
-            lock <= lock_preset;
-            balanced_windows <= lock_preset ? 2'd2 : 2'd0;
-        end else if (running) begin
+            balanced_windows <= test_load && test_lock ? 2'd2 : 2'd0;
+            window_seen <= 1'b1;
+        end else if (filter_start || !running) begin
+            cycle_count <= '0;
+            early_count <= '0;
+            change_count <= '0;
+            run_length <= '0;
+            if (filter_start) begin
+                balanced_windows <= '0;
+                window_seen <= 1'b0;
+            end
+        end else begin
+            if (window_end) window_seen <= 1'b1;
             cycle_count <= window_end ? '0 : cycle_count + 8'd1;
             early_count <= window_end ? '0 : early_total;
             change_count <= window_end ? '0 : change_total;
             last_early <= early;
             run_length <= run_next;
-            if (lock && (near_end || one_sided)) begin
-                lock <= 1'b0;
-                lol <= 1'b1;
-                balanced_windows <= '0;
-            end else if (gear) begin
-                if (window_end && balanced) gear <= 1'b0;
-            end else begin
-                balanced_windows <= balanced_windows_next;
-                if (balanced_windows_next == 2'd2) lock <= 1'b1;
-            end
+            if (loss) balanced_windows <= '0;
+            else if (!gear) balanced_windows <= balanced_windows_next;
         end
+    end
+
+    // MULTIPLEXER
+
+    // Break before make: the old input is deselected (off) and its enable seen low on ack
+    // before its post-divider stops. A new input's select lines and post-divider change
+    // together, two reference edges before off falls.
+    logic [2:0] mux_target;
+    logic       deselect, mux_clear_n, mux_wanted, mux_begin;
+    logic [1:0] mux_wait;
+
+    assign mux_target = bypass ? INPUT_REF : {1'b0, out_sel};
+    assign mux_wanted = bypass || (enable && ready);
+    assign mux_begin = mux_state == MUX_IDLE && mux_wanted && ack_held == 5'd0 && !alarm_event;
+
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            mux_state <= MUX_IDLE;
+            select <= '0;
+            deselect <= 1'b1;
+            mux_clear_n <= 1'b0;
+            mux_wait <= '0;
+        end else if (in_reset) begin
+            mux_clear_n <= 1'b1;
+            if (test_load && test_lock) begin
+                mux_state <= MUX_ON;
+                deselect <= 1'b0;
+                select <= '0;
+            end
+        end else begin
+            case (mux_state)
+                MUX_IDLE: begin
+                    if (mux_begin) begin
+                        mux_state <= MUX_START;
+                        select <= mux_target;
+                        mux_wait <= '0;
+                    end
+                end
+                MUX_START: begin
+                    mux_wait <= mux_wait + 2'd1;
+                    if (!mux_wanted || mux_target != select) mux_state <= MUX_RELEASE;
+                    else if (mux_wait == 2'd1) begin
+                        mux_state <= MUX_ON;
+                        deselect <= 1'b0;
+                    end
+                end
+                MUX_ON: begin
+                    if (!mux_wanted || mux_target != select || (alarm_event && select == INPUT_REF)) begin
+                        mux_state <= MUX_RELEASE;
+                        deselect <= 1'b1;
+                    end
+                end
+                default: begin
+                    if (ack_held == 5'd0) mux_state <= MUX_IDLE;
+                end
+            endcase
+        end
+    end
+
+    always_ff @(posedge ref_d) begin
+        if (mux_begin && !in_reset) begin
+            pden_held <= dividers_for(mux_target);
+        end else if (in_reset || mux_state == MUX_IDLE) begin
+            // Keep a divider running while its input is still enabled
+            pden_held <= {ack_held[3], ack_held[3] | ack_held[2], ack_held[3] | ack_held[2] | ack_held[1]};
+        end else if (mux_state == MUX_RELEASE && ack_held == 5'd0) begin
+            pden_held <= '0;
+        end
+    end
+
+    // The watchdog releases a selected reference without the reference clock.
+    assign sel = select;
+    assign off = deselect || (alarm && select == INPUT_REF);
+    assign mux_rst_n = mux_clear_n && !(alarm && select == INPUT_REF);
+    assign pden = pden_held;
+
+    // OUTPUTS
+
+    assign lock = locked && !alarm;
+    assign status = {gear, ref_lost || alarm, cal_fail, lol};
+
+    logic [2:0] state;
+
+    always_comb begin
+        case (phase)
+            OFF, START: state = 3'd0;
+            BAND: state = 3'd1;
+            RESTART: state = 3'd2;
+            CHOOSE, SEARCH: state = 3'd3;
+            LOOP: state = locked ? 3'd6 : gear ? 3'd4 : 3'd5;
+            default: state = 3'd7;
+        endcase
+    end
+
+    // READ PORT
+
+    logic [8:0] tracking_code;
+
+    assign tracking_code = phase == LOOP ? integral[18:FRACTION] : code;
+
+    always_comb begin
+        case (addr)
+            3'd0: rdata = {4'd0, out_sel, bypass, enable};
+            3'd1: rdata = gear_setting;
+            3'd2: rdata = lock_setting;
+            3'd3: rdata = {state, gear, status[2], cal_fail, lol, lock};
+            3'd4: rdata = {2'd0, override, coarse};
+            3'd5: rdata = tracking_code[8] ? 8'hff : tracking_code[7:0];
+            3'd6: rdata = {3'd0, preset};
+            default: rdata = 8'd0;
+        endcase
     end
 
 endmodule

@@ -1,14 +1,15 @@
 // Port vectors of pll_ctrl for the d_cosim model in ngspice.
 
 // The generated model lists its ports by width, and the shim that vlnggen
-// compiles takes at most 32 bits a port, so the outputs are 32-bit words and
-// the build checks their order.
-module pll_ctrl_cosim #(
-    parameter logic [7:0] GEAR_SETTING = 8'h68,
-    parameter logic [7:0] LOCK_SETTING = 8'h03
-) (
-    input  logic [23:0] in_vector,   // ref_d rst_n early coarse_preset track_preset gear_preset lock_preset div_preset
-    output logic [31:0] out_status,  // 10 zeros, lock lol gear div_rst div_pre coarse prop
+// compiles takes at most 32 bits a port, so the ports are packed into vectors
+// of at most 32 bits and the build checks their order. bench/cosim.py holds
+// the same packing.
+module pll_ctrl_cosim (
+    input  logic [14:0] in_codes,    // test_coarse test_div test_prop test_lock
+    input  logic [21:0] in_port,     // ref_d fb rst_n early wr addr wdata ack test_load
+    input  logic [29:0] in_state,    // test_track test_fraction test_residue test_gear
+    output logic [23:0] out_loop,    // div_rst div_pre coarse prop lock status
+    output logic [16:0] out_mode,    // en_osc mux_rst_n off sel pden rdata
     output logic [31:0] out_track7,  // track[255:224]
     output logic [31:0] out_track6,
     output logic [31:0] out_track5,
@@ -19,33 +20,61 @@ module pll_ctrl_cosim #(
     output logic [31:0] out_track0   // track[31:0]
 );
 
-    logic [255:0] track;
-    logic [7:0]   prop;
+    logic         ref_d, fb, rst_n, early, wr, test_load;
+    logic [2:0]   addr;
+    logic [7:0]   wdata;
+    logic [4:0]   ack;
+    logic [8:0]   test_track;
+    logic [9:0]   test_fraction, test_residue;
+    logic         test_gear, test_lock;
+    logic [4:0]   test_coarse, test_div;
+    logic [3:0]   test_prop;
+    logic [7:0]   rdata, prop;
+    logic [2:0]   sel, pden;
+    logic         off, mux_rst_n, en_osc, div_rst, lock;
     logic [4:0]   coarse, div_pre;
-    logic         div_rst, gear, lock, lol;
+    logic [255:0] track;
+    logic [3:0]   status;
+
+    assign {ref_d, fb, rst_n, early, wr, addr[2:0], wdata[7:0], ack[4:0], test_load} = in_port;
+    assign {test_track[8:0], test_fraction[9:0], test_residue[9:0], test_gear} = in_state;
+    assign {test_coarse[4:0], test_div[4:0], test_prop[3:0], test_lock} = in_codes;
 
     pll_ctrl control (
-        .ref_d         (in_vector[23]),
-        .rst_n         (in_vector[22]),
-        .early         (in_vector[21]),
-        .coarse_preset (in_vector[20:16]),
-        .track_preset  (in_vector[15:7]),
-        .gear_preset   (in_vector[6]),
-        .lock_preset   (in_vector[5]),
-        .div_preset    (in_vector[4:0]),
-        .gear_setting  (GEAR_SETTING),
-        .lock_setting  (LOCK_SETTING),
+        .ref_d         (ref_d),
+        .fb            (fb),
+        .rst_n         (rst_n),
+        .early         (early),
+        .addr          (addr),
+        .wdata         (wdata),
+        .wr            (wr),
+        .rdata         (rdata),
+        .ack           (ack),
+        .sel           (sel),
+        .off           (off),
+        .mux_rst_n     (mux_rst_n),
+        .pden          (pden),
+        .en_osc        (en_osc),
         .coarse        (coarse),
         .track         (track),
         .prop          (prop),
         .div_rst       (div_rst),
         .div_pre       (div_pre),
-        .gear          (gear),
         .lock          (lock),
-        .lol           (lol)
+        .status        (status),
+        .test_load     (test_load),
+        .test_coarse   (test_coarse),
+        .test_track    (test_track),
+        .test_fraction (test_fraction),
+        .test_residue  (test_residue),
+        .test_prop     (test_prop),
+        .test_gear     (test_gear),
+        .test_lock     (test_lock),
+        .test_div      (test_div)
     );
 
-    assign out_status = {10'd0, lock, lol, gear, div_rst, div_pre, coarse, prop};
+    assign out_loop = {div_rst, div_pre[4:0], coarse[4:0], prop[7:0], lock, status[3:0]};
+    assign out_mode = {en_osc, mux_rst_n, off, sel[2:0], pden[2:0], rdata[7:0]};
     assign {out_track7, out_track6, out_track5, out_track4,
             out_track3, out_track2, out_track1, out_track0} = track;
 

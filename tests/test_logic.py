@@ -1,0 +1,200 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import logic  # noqa: E402
+
+PERIOD = logic.REFERENCE_PERIOD
+NOMINAL = {"f_coarse16_ghz": 3.157, "coarse_step_mhz": 19.1, "track_unit_khz": 170.3, "prop_half_unit_khz": 85.3,
+           "restart_delay_ns": 0.5, "detector_offset_ps": 33.9}
+
+
+def trace(stop=2e-6, codes=None, **nodes):
+    """A trace in which every watched node sits at 0 unless given as [(time, level), ...]."""
+    changes = {}
+    for node in logic.WATCHED:
+        rows = [(0.0, 0)] + sorted(nodes.get(node, []))
+        changes[node] = (np.array([time for time, _ in rows]), np.array([level for _, level in rows]))
+    grid = np.linspace(0, stop, 11)
+    values = {"time": grid, **{name: np.full(grid.shape, value) for name, value in
+                               {"coarse_code": 16, "track_code": 128, "prop_code": 4, "tune": 0, **(codes or {})}.items()}}
+    return logic.Trace(changes, values, stop)
+
+
+# CASE FILE
+
+def test_the_project_cases_load_and_include_one_that_cannot_calibrate():
+    nominal, cases = logic.load_cases()
+    assert len(cases) >= 6
+    outside = [case for case in cases if not 0 <= logic.nearest_band(logic.model_of(case, nominal)) <= 31]
+    assert outside and all(any(check["kind"] == "lock_never" for check in case["checks"]) for case in outside)
+
+
+def test_target_placement_known_answer():
+    model = logic.model_of({"target": [2.3, 128]}, NOMINAL)
+    assert model["f16"] == pytest.approx(3.2e9 - 13.7 * 19.1e6)
+    assert logic.nearest_band(model) == 2
+    assert logic.frequency(model, 2.3, 128) == pytest.approx(3.2e9)
+    # A higher tracking code adds capacitance, so the band holding the target at track 250 is the next one.
+    assert logic.nearest_band(logic.model_of({"target": [16, 250]}, NOMINAL)) == 17
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[model]\nf_coarse16_ghz = 3.157\n",
+    '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
+    '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_nevr" }]\n',
+    '[model]\nf_coarse16_ghz = -3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
+])
+def test_a_garbled_case_file_is_refused(tmp_path, text):
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        logic.load_cases(path)
+
+
+# STIMULUS
+
+def test_a_write_is_held_across_exactly_one_reference_edge():
+    starts = logic.reference_edges({}, 3e-6)
+    rows = logic.port_schedule({"name": "w", "events": [{"at_us": 1.0, "write": [0, 0x05]}]}, starts)
+    up = [time for time, level in rows if level["wr"] == 1]
+    down = [time for time, level in rows[1:] if level["wr"] == 0 and time > up[0]]
+    assert len(up) == 1
+    sampled = starts[(starts + logic.REFERENCE_EDGE / 2 > up[0]) & (starts + logic.REFERENCE_EDGE / 2 < down[0])]
+    assert sampled.size == 1
+    level = dict(rows[[time for time, _ in rows].index(up[0])][1])
+    assert [level[f"wdata{bit}"] for bit in range(8)] == [1, 0, 1, 0, 0, 0, 0, 0]
+    assert [level[f"addr{bit}"] for bit in range(3)] == [0, 0, 0]
+
+
+def test_reference_gap_removes_edges_and_a_write_inside_it_is_refused():
+    case = {"name": "g", "reference_gaps_us": [[1.0, 100.0]]}
+    starts = logic.reference_edges(case, 2e-6)
+    assert starts[-1] < 1e-6 and starts[-1] > 1e-6 - PERIOD - 1e-12
+    with pytest.raises(ValueError):
+        logic.port_schedule(dict(case, events=[{"at_us": 1.5, "write": [0, 1]}]), starts)
+
+
+# EVENTS
+
+def test_events_are_read_with_unknown_levels():
+    text = "Time or Step\nlock\n\n0.000000000e+00    0s\n1.5e-09    Uu\n2.0e-09    1s\n"
+    times, levels = logic.read_events(text)
+    assert list(times) == [0.0, 1.5e-9, 2.0e-9] and list(levels) == [0, -1, 1]
+
+
+@pytest.mark.parametrize("text", ["", "Time or Step\nlock\n", "1.0e-9 1s\n0.5e-9 0s\n"])
+def test_garbled_events_are_refused(text):
+    with pytest.raises(ValueError):
+        logic.read_events(text)
+
+
+# CHECKS
+
+def test_lock_time_and_limit():
+    release = logic.release_time()
+    passed, figure = logic.check_lock_within(trace(lock=[(release + 11e-6, 1)], stop=16e-6), {}, {}, limit_us=15.0)
+    assert passed and "11.00 us" in figure
+    passed, _ = logic.check_lock_within(trace(lock=[(release + 15.5e-6, 1)], stop=16e-6), {}, {}, limit_us=15.0)
+    assert not passed
+    passed, figure = logic.check_lock_within(trace(), {}, {}, limit_us=15.0)
+    assert not passed and "never" in figure
+
+
+def test_first_edge_known_answer_and_limit():
+    restart = 1.0e-6 + 0.4e-9
+    reference = [(1.0e-6 + k * PERIOD, 1) for k in range(1, 4)] + [(1.0e-6 + k * PERIOD + PERIOD / 2, 0) for k in range(1, 4)]
+    early = [(1.0e-6 + PERIOD - 100e-12, 1), (1.0e-6 + PERIOD + 5e-9, 0)]
+    result = logic.check_first_edge(trace(div_rst=[(0.5e-6, 1), (restart, 0)], ref_a=reference, fb=early,
+                                          lock=[(1.5e-6, 1)]), {}, {"offset": 0.0})
+    assert result[0] and "+100.0 ps" in result[1]
+    late = [(1.0e-6 + PERIOD + 200e-12, 1), (1.0e-6 + PERIOD + 5e-9, 0)]
+    result = logic.check_first_edge(trace(div_rst=[(0.5e-6, 1), (restart, 0)], ref_a=reference, fb=late,
+                                          lock=[(1.5e-6, 1)]), {}, {"offset": 0.0})
+    assert not result[0] and "-200.0 ps" in result[1]
+    # The detector flips 50 ps after the reference edge, so an edge 200 ps late is 150 ps from its threshold.
+    result = logic.check_first_edge(trace(div_rst=[(0.5e-6, 1), (restart, 0)], ref_a=reference, fb=late,
+                                          lock=[(1.5e-6, 1)]), {}, {"offset": 50e-12})
+    assert result[0] and "-150.0 ps" in result[1]
+
+
+def test_band_step_catches_a_step_the_wrong_way():
+    grid_codes = {"coarse_code": np.array([16] * 5 + [15] * 6)}
+    passed, figure = logic.check_band_step(trace(codes=grid_codes), {}, {}, after_us=0.1, step=1)
+    assert not passed and "coarse 16" in figure and "15 at the end" in figure
+    passed, _ = logic.check_band_step(trace(codes={"coarse_code": np.array([16] * 5 + [17] * 6)}), {}, {},
+                                      after_us=0.1, step=1)
+    assert passed
+
+
+def test_fall_at_end_reads_the_code_before_lock_falls():
+    codes = {"track_code": np.array([200, 230, 245, 249, 249, 120, 120, 120, 120, 120, 120])}
+    passed, figure = logic.check_fall_at_end(trace(lock=[(0.1e-6, 1), (0.7e-6, 0)], codes=codes), {}, {})
+    assert passed and "tracking code 249" in figure
+    passed, figure = logic.check_fall_at_end(trace(lock=[(0.1e-6, 1), (0.201e-6, 0)], codes=codes), {}, {})
+    assert not passed and "tracking code 230" in figure
+
+
+def test_lock_clears_counts_periods_from_the_last_reference_edge():
+    edges = [(k * PERIOD, 1) for k in range(1, 101)] + [(k * PERIOD + PERIOD / 2, 0) for k in range(1, 101)]
+    case = {"reference_gaps_us": [[1.005, 100.0]]}
+    fast = trace(ref_a=edges, lock=[(0.1e-6, 1), (1.0e-6 + 4.2 * PERIOD, 0)])
+    passed, figure = logic.check_lock_clears_after_reference(fast, case, {}, periods=5.0)
+    assert passed and "4.20" in figure
+    slow = trace(ref_a=edges, lock=[(0.1e-6, 1), (1.0e-6 + 9 * PERIOD, 0)])
+    assert not logic.check_lock_clears_after_reference(slow, case, {}, periods=5.0)[0]
+
+
+def ordered_change(pden_first=True, stop_after_ack=True, off_before_stop=True):
+    """Select d4 from clk_hs, then power down, as the logic should do it unless told otherwise."""
+    t = 1e-6
+    nodes = {"lock": [(0.1e-6, 1)], "en_osc": [(0.05e-6, 1)], "ack0": [(0.2e-6, 1), (t + 40e-9, 0)],
+             "enable0": [(0.2e-6, 1), (t + 35e-9, 0)], "ack2": [(t + 80e-9, 1), (t + 520e-9, 0)],
+             "enable2": [(t + 75e-9, 1), (t + 515e-9, 0)]}
+    nodes["pden1"] = [(t if pden_first else t + 20e-9, 1), (t + 600e-9 if stop_after_ack else t + 510e-9, 0)]
+    nodes["sel1"] = [(t + 10e-9, 1)]
+    nodes["off"] = [(t + 500e-9, 1)]
+    nodes["en_osc"].append((t + 700e-9 if off_before_stop else t + 505e-9, 0))
+    return trace(**nodes)
+
+
+def test_mode_order_passes_the_right_order():
+    passed, figure = logic.check_mode_order(ordered_change(), {}, {})
+    assert passed and figure.startswith("0 of 3 steps"), figure
+
+
+def test_mode_order_fails_with_nothing_to_judge():
+    passed, figure = logic.check_mode_order(trace(off=[(0.0, 1)]), {}, {})
+    assert not passed and "no selection" in figure
+
+
+@pytest.mark.parametrize("fault", [{"pden_first": False}, {"stop_after_ack": False}, {"off_before_stop": False}])
+def test_mode_order_catches_each_swapped_step(fault):
+    passed, figure = logic.check_mode_order(ordered_change(**fault), {}, {})
+    assert not passed and "out of order" in figure
+
+
+def test_mode_order_catches_a_selection_without_lock():
+    nodes = {"en_osc": [(0.05e-6, 1)], "lock": [(0.5e-6, 1)], "off": [(0.0, 1), (0.29e-6, 0)], "ack0": [(0.3e-6, 1)]}
+    passed, figure = logic.check_mode_order(trace(**nodes), {}, {})
+    assert not passed and "without lock" in figure
+
+
+def test_selected_reads_every_acknowledge():
+    passed, _ = logic.check_selected(trace(ack3=[(1e-6, 1)]), {}, {}, at_us=1.5, input=3)
+    assert passed
+    passed, figure = logic.check_selected(trace(ack3=[(1e-6, 1)], ack0=[(1e-6, 1)]), {}, {}, at_us=1.5, input=3)
+    assert not passed and "[1, 0, 0, 1, 0]" in figure
+
+
+def test_a_check_that_cannot_be_made_fails():
+    case = {"checks": [{"kind": "lock_clears", "periods": 5.0}]}
+    (name, passed, figure), = logic.judge(trace(ref_a=[(1e-6, 1)]), case, {})
+    assert not passed and "could not be made" in figure

@@ -46,7 +46,7 @@ module pll_ctrl (
     localparam logic [6:0] BAND_PROBE = 7'd40;
     localparam logic [6:0] TRACK_PROBE = 7'd50;
     localparam logic [6:0] RESTART_PROBE = 7'd1;
-    localparam logic [2:0] WATCH_LIMIT = 3'd4;
+    localparam logic [1:0] WATCH_LIMIT = 2'd3;
 
     // Sequencer phases
     localparam logic [2:0] OFF = 3'd0;
@@ -186,12 +186,14 @@ module pll_ctrl (
 
     // REFERENCE WATCHDOG
 
-    // A 2-bit Gray count of reference edges is resynchronised on fb. Four fb edges with
-    // no new count, six to seven fb periods after the last reference edge, raise the alarm,
-    // which clears lock and releases a selected reference at once. It falls only after the
-    // reference logic has answered it, so lock cannot return before that logic has dropped it.
-    logic [1:0] reference_gray, watch_first, watch_second, watch_last;
-    logic [2:0] watch_count, watch_next;
+    // The Gray count of reference edges is sampled on the falling fb edge, half a period from
+    // the reference edges in lock, which leaves that flop half a period to settle. The alarm
+    // needs three rising fb edges with no new count after the one that saw the last reference
+    // edge, four reference periods in lock. A running reference leaves at most two such edges
+    // while fb stays below 200 MHz. The alarm clears lock and releases a selected reference at
+    // once, and falls only after the reference logic has answered it.
+    logic [1:0] reference_gray, watch_sample, watch_last;
+    logic [1:0] watch_count, watch_next;
     logic       alarm, alarm_answer, answer_first, answer_second;
 
     always_ff @(posedge ref_d or negedge rst_n) begin
@@ -199,27 +201,28 @@ module pll_ctrl (
         else reference_gray <= {reference_gray[0], !reference_gray[1]};
     end
 
-    assign watch_next = (watch_second != watch_last) ? 3'd0 :
-                        (watch_count == WATCH_LIMIT) ? watch_count : watch_count + 3'd1;
+    assign watch_next = (watch_sample != watch_last) ? 2'd0 :
+                        (watch_count == WATCH_LIMIT) ? watch_count : watch_count + 2'd1;
+
+    always_ff @(negedge fb or negedge rst_n) begin
+        if (!rst_n) watch_sample <= '0;
+        else watch_sample <= reference_gray;
+    end
 
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
-            watch_first <= '0;
-            watch_second <= '0;
             watch_last <= '0;
             watch_count <= '0;
             answer_first <= 1'b0;
             answer_second <= 1'b0;
             alarm <= 1'b0;
         end else begin
-            watch_first <= reference_gray;
-            watch_second <= watch_first;
-            watch_last <= watch_second;
+            watch_last <= watch_sample;
             watch_count <= watch_next;
             answer_first <= alarm_answer;
             answer_second <= answer_first;
             if (watch_next == WATCH_LIMIT) alarm <= 1'b1;
-            else if (watch_next == 3'd0 && answer_second) alarm <= 1'b0;
+            else if (watch_next == 2'd0 && answer_second) alarm <= 1'b0;
         end
     end
 

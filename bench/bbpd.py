@@ -11,7 +11,7 @@ PAD = "1p"  # estimate of pad, ESD diodes and route on ref_in
 SUPPLY_STEP = 0.05  # VDDA moved either way for the sensitivities
 SHIFTS = [0.0, -SUPPLY_STEP, SUPPLY_STEP]
 EDGE_IN = 11.1e-9  # midpoint of the source's second rising edge, the edge under test
-STOP = 13.5e-9
+STOP = 17.5e-9  # past the falling edge after it, at which the retiming flop presents the decision
 SETTLE_LIMIT = 2e-9
 GENERATOR_EDGE = 30e-12
 PRESET = 1e-9  # first fb edge this far before or after the first reference edge
@@ -29,9 +29,10 @@ MAX_STEP = 50e-12
 
 # Every run gets the same breakpoints every picosecond from the start of the reference edge to the end of the
 # decision. Without them the step pattern follows each run's own copies and the flip moves by about 1 ps.
-# The settling run also gets them every 2 ps up to the end, so that its output edges are resolved.
+# The settling run also gets them every 2 ps to 13.5 ns and around the falling edge, so that the latch's and
+# the flop's output edges are resolved.
 GRID = [(10.95e-9, 11.45e-9, 1e-12)]
-SETTLE_GRID = GRID + [(11.452e-9, STOP, 2e-12)]
+SETTLE_GRID = GRID + [(11.452e-9, 13.5e-9, 2e-12), (15.95e-9, 17.0e-9, 2e-12)]
 
 # The fb generator stands for the last TSPC stage's output inverters and has its own supply, so that the detector's
 # power leaves it out. The loads are the top level's wire estimates and the gates that follow.
@@ -112,7 +113,8 @@ def deck(groups, title, grid, header):
             order.append((shift, early_first, delay))
 
     lines += SUBCIRCUITS.strip().splitlines()
-    saves = " ".join(f"v(in{c}) v(a{c}) v(d{c}) v(e{c}) v(fb{c}) v(fbb{c})" for c in (f"c{k}" for k in range(len(order))))
+    saves = " ".join(f"v(in{c}) v(a{c}) v(d{c}) v(e{c}) v(fb{c}) v(fbb{c}) v(xpd{c}.bbpd_q)"
+                     for c in (f"c{k}" for k in range(len(order))))
     currents = " ".join(f"i(vrefbuf{g}) i(vbbpd{g}) i(vdigital{g})" for g in range(len(groups)))
     lines += [".option method=trap", ".control", "set filetype=binary", f"save {saves} {currents}",
               f"tran 1p {STOP:.4e} 0 {MAX_STEP:.4e}", "write result.raw", "rusage all", ".endc", ".end"]
@@ -129,40 +131,83 @@ def last_crossing(time_axis, signal, level, before, rising=True):
     return found[-1]
 
 
+def band_crossing(t, signal, target, band, index):
+    """Time between samples index and index + 1 at which the signal crosses the edge of the band around target."""
+    outside = signal[index] if abs(signal[index] - target) > band else signal[index + 1]
+    edge = target - band if outside < target else target + band
+    share = (edge - signal[index]) / (signal[index + 1] - signal[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def settled(t, signal, target, band, start):
+    """Time after start at which the signal last comes within band of target, or start if it never leaves."""
+    away = np.nonzero((np.abs(signal - target) > band) & (t > start))[0]
+    if not len(away):
+        return start
+    return band_crossing(t, signal, target, band, away[-1])
+
+
+def steady(t, signal, target, band, moment):
+    """How long the signal stays within band of target before and after moment; None on a side where it never leaves."""
+    away = np.abs(signal - target) > band
+    before = np.nonzero(away & (t < moment))[0]
+    after = np.nonzero(away & (t > moment))[0]
+    return (moment - band_crossing(t, signal, target, band, before[-1]) if len(before) else None,
+            band_crossing(t, signal, target, band, after[0] - 1) - moment if len(after) else None)
+
+
+def level(signal, vdda):
+    final = signal[-1]
+    return 1 if abs(final - vdda) < 0.1 * vdda else 0 if abs(final) < 0.1 * vdda else None
+
+
 def measure(raw, order, vdd):
-    """Timing of the edge under test, decision, settling and clock-to-output of every copy."""
+    """Timing of the edge under test, the latch's decision and the retimed output of every copy."""
     t = raw["time"]
     results = []
     for index, (shift, early_first, delay) in enumerate(order):
         vdda = vdd + shift
+        band = 0.1 * vdda
         name = f"c{index}"
         early = raw[f"v(e{name})"]
-        t_in = last_crossing(t, raw[f"v(in{name})"], SWING / 2, EDGE_IN + 0.5e-9)
+        latch = raw[f"v(xpd{name}.bbpd_q)"]
+        source = raw[f"v(in{name})"]
+        t_in = last_crossing(t, source, SWING / 2, EDGE_IN + 0.5e-9)
         t_a = last_crossing(t, raw[f"v(a{name})"], vdda / 2, EDGE_IN + 0.5e-9)
         t_d = last_crossing(t, raw[f"v(d{name})"], vdd / 2, EDGE_IN + 1e-9)
         t_fb = last_crossing(t, raw[f"v(fb{name})"] - raw[f"v(fbb{name})"], 0.0, EDGE_IN + delay + 0.5e-9)
+        falls = common.crossings(t, source, SWING / 2, rising=False)
+        if not len(falls[falls > t_in]) or not len(falls[falls < t_in]):
+            raise SystemExit(f"copy {index}: no falling reference edge on either side of the edge under test")
+        t_fall_before, t_fall = falls[falls < t_in][-1], falls[falls > t_in][0]
 
-        # first decision held through the reference fall and the fb fall
-        held = early[(t > 3e-9) & (t < t_in)]
-        if np.max(np.abs(held - (vdda if early_first else 0.0))) > 0.1 * vdda:
-            raise SystemExit(f"copy {index}: early did not hold its first decision through the reference cycle")
+        # first decision held by the latch through the reference fall and the fb fall, and by the flop from its
+        # own settling to the next fall
+        first = vdda if early_first else 0.0
+        if np.max(np.abs(latch[(t > 3e-9) & (t < t_in)] - first)) > band:
+            raise SystemExit(f"copy {index}: the latch did not hold its first decision through the reference cycle")
+        if np.max(np.abs(early[(t > t_fall_before + SETTLE_LIMIT) & (t < t_fall)] - first)) > band:
+            raise SystemExit(f"copy {index}: early did not hold the first decision up to the next falling edge")
 
-        final = early[-1]
-        decision = 1 if abs(final - vdda) < 0.1 * vdda else 0 if abs(final) < 0.1 * vdda else None
-        settle = output = None
+        decision, retimed = level(latch, vdda), level(early, vdda)
+        if decision is not None and retimed is not None and decision != retimed:
+            raise SystemExit(f"copy {index}: early ({retimed}) does not follow the latch ({decision})")
+        latch_settle = latch_output = early_settle = early_output = None
         if decision is not None:
-            away = np.nonzero((np.abs(early - final) > 0.1 * vdda) & (t > t_in))[0]
-            settle = 0.0
-            if len(away):
-                last = away[-1]
-                band = final - 0.1 * vdda if decision else final + 0.1 * vdda
-                share = (band - early[last]) / (early[last + 1] - early[last])
-                settle = t[last] + share * (t[last + 1] - t[last]) - t_in
+            latch_settle = settled(t, latch, latch[-1], band, t_in) - t_in
             if decision != early_first:
-                moved = common.crossings(t, early, vdda / 2, rising=bool(decision))
-                output = moved[moved > t_in][0] - t_in
+                moved = common.crossings(t, latch, vdda / 2, rising=bool(decision))
+                latch_output = moved[moved > t_in][0] - t_in
+        if retimed is not None:
+            early_settle = settled(t, early, early[-1], band, t_fall) - t_fall
+            if retimed != early_first:
+                moved = common.crossings(t, early, vdda / 2, rising=bool(retimed))
+                early_output = moved[moved > t_fall][0] - t_fall
+        steady_before, steady_after = steady(t, early, first, band, t_d)
         results.append(dict(shift=shift, delay=delay, early_first=early_first, t_in=t_in, t_a=t_a, t_d=t_d,
-                            t_fb=t_fb, decision=decision, settle=settle, output=output))
+                            t_fb=t_fb, decision=decision, settle=latch_settle, output=latch_output,
+                            early_settle=early_settle, early_output=early_output,
+                            steady_before=steady_before, steady_after=steady_after))
     return results
 
 
@@ -172,9 +217,10 @@ def simulate(groups, vdd, place, name, spent, grid=GRID, header=None):
     seconds = common.cpu_seconds(log)
     if seconds is None:
         raise SystemExit(f"{name}: ngspice printed no analysis time")
-    spent.append((name, seconds, len(order)))
     raw = common.read_raw(place / "result.raw")
-    return measure(raw, order, vdd), raw
+    results = measure(raw, order, vdd)
+    spent.append((name, seconds, results))
+    return results, raw
 
 
 def flip(results, step):
@@ -260,11 +306,11 @@ def sweep(plans, vdd, place, spent):
 def report(figures, spent):
     total = sum(seconds for _, seconds, _ in spent)
     figures["cpu_s"] = total
-    figures["cpu_ms_per_copy_ns"] = total / (sum(count for _, _, count in spent) * STOP * 1e9) * 1e3
+    figures["cpu_ms_per_copy_ns"] = total / (sum(len(results) for _, _, results in spent) * STOP * 1e9) * 1e3
     for name, value in figures.items():
         common.report(name, value)
-    for name, seconds, count in spent:
-        print(f"# {name}: {count} copies, {seconds:.1f} s of analysis")
+    for name, seconds, results in spent:
+        print(f"# {name}: {len(results)} copies, {seconds:.1f} s of analysis")
 
 
 def main():
@@ -326,8 +372,8 @@ def main():
         if len(mine) != 2 or any(item["decision"] in (None, item["early_first"]) for item in mine):
             raise SystemExit(f"settle: a copy {phase * 1e12:g} ps from the flip did not change its decision")
         settles.append(max(item["settle"] for item in mine))
-        figures[f"settle_{phase * 1e12:g}ps_ps".replace(".", "p")] = settles[-1] * 1e12
-    figures["early_delay_min_ps"] = min(item["output"] for item in results) * 1e12
+        figures[f"latch_settle_{phase * 1e12:g}ps_ps".replace(".", "p")] = settles[-1] * 1e12
+    figures["latch_delay_min_ps"] = min(item["output"] for item in results) * 1e12
 
     # Regeneration slope from 1 to 10 ps, extrapolated to the phase that takes the whole settling budget
     tau = (settles[1] - settles[2]) / math.log(phases[2] / phases[1])
@@ -355,8 +401,20 @@ def main():
     figures["refa_edge_ps"] = edge(raw["v(ac0)"])
     figures["fb_edge_ps"] = edge(raw["v(fbc0)"])
 
+    # RETIMED OUTPUT, WORST CASE OVER EVERY COPY OF EVERY RUN
+    every = [item for _, _, results in spent for item in results]
+    for key, worst, figure in (("early_settle", max, "early_settle_after_fall_ps"),
+                               ("early_output", min, "early_delay_after_fall_min_ps"),
+                               ("steady_before", min, "early_steady_before_refd_ps"),
+                               ("steady_after", min, "early_steady_after_refd_ps")):
+        found = [item[key] for item in every if item[key] is not None]
+        if not found:
+            raise SystemExit(f"{figure}: no copy gave it")
+        figures[figure] = worst(found) * 1e12
+
     report(figures, spent)
-    bad = [name for name in ("settle_1ps_ps", "settle_10ps_ps") if figures[name] > SETTLE_LIMIT * 1e12]
+    bad = [name for name in ("latch_settle_1ps_ps", "latch_settle_10ps_ps", "early_settle_after_fall_ps")
+           if figures[name] > SETTLE_LIMIT * 1e12]
     return 1 if bad else 0
 
 

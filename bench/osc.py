@@ -40,56 +40,41 @@ def control_sources():
     return lines
 
 
-def exists(cell):
-    return common.under_signoff() or (common.ROOT / "spice" / f"{cell}.sp").exists()
-
-
 def buffer_lines():
-    """The output buffer with its next stages, or a stand-in of kit inverters while the buffer is not written."""
-    if not exists("outbuf"):
-        # Stand-in until the buffer cell exists: one 2 um / 4 um inverter on each side, the size of a buffer's first stage.
-        return ["xstand_pn stand_p outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                "xstand_pp stand_p outp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                "xstand_nn stand_n outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                "xstand_np stand_n outn vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
-    lines = ["xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf"]
-    if exists("div2"):
-        lines.append("xdivider clk_fb vss vss fb_q fb_qb vdda vss div2")
-    else:
-        lines += ["xload_fb_n fb_next clk_fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-                  "xload_fb_p fb_next clk_fb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-    # Post-divider and multiplexer inputs on clk_hs, as one inverter
-    lines += ["xload_hs_n hs_next clk_hs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              "xload_hs_p hs_next clk_hs vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-    return lines
+    """The output buffer with its next stages: the first divider, and the post-dividers and multiplexer on clk_hs."""
+    return ["xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf",
+            "xdivider clk_fb vss vss fb_q fb_qb vdda vss div2",
+            "cw_clk_fb clk_fb vss 8f",  # wire estimates as at the top level
+            "cw_clk_hs clk_hs vss 20f",
+            # post-dividers stopped, multiplexer passing clk_hs into the pad load
+            "xpost clk_hs vss vss vss d2 d4 d8 vddd vss postdiv",
+            "xmux clk_hs d2 d4 d8 vss vss vss vss vss vddd ack0 ack1 ack2 ack3 ack4 clk_out vddd vss outmux",
+            "xpad clk_out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5",  # 50 fF
+            # The operating point may leave a stopped divider's channel enabled, and the multiplexer keeps it so
+            # until that clock runs, which shuts the clk_hs channel out. The other channels therefore start closed.
+            ".nodeset v(xmux.en1)=0 v(xmux.en2)=0 v(xmux.en3)=0 v(xmux.en4)=0"]
 
 
-def cells():
-    """The cells' netlist. By hand, a cell file that is not written yet is left out, and said so."""
-    text = common.netlist()
-    if common.under_signoff():
-        return text
-    kept = []
-    for line in text.splitlines():
-        path = Path(line.split(None, 1)[1].strip('"'))
-        if path.exists():
-            kept.append(line)
-        elif path.stem in ("bias", "coil", "vco"):
-            raise common.SimulationError(f"{path} is missing")
-        else:
-            print(f"osc: {path.name} is not written yet and is left out", file=sys.stderr)
-    return "\n".join(kept) + "\n"
+def state_codes(state):
+    """(coarse, track, prop) or (coarse, track, prop, supply offset in volts), as four numbers."""
+    if len(state) not in (3, 4):
+        raise ValueError(f"a state holds three codes and an optional supply offset, not {state}")
+    coarse, track, prop = state[:3]
+    return coarse, track, prop, float(state[3]) if len(state) == 4 else 0.0
 
 
-def deck(states, tag, stop_ns):
-    """One ngspice session that runs each (coarse, track, prop) state from its own start."""
+def deck(states, tag, stop_ns, step_ps=STEP_PS):
+    """One ngspice session that runs each state from its own start, with step_ps as the largest time step."""
     ports = (" ".join(f"coarse{bit}" for bit in range(5)) + "\n+ " + " ".join(f"track{unit}" for unit in range(TRACK_UNITS))
              + "\n+ " + " ".join(f"prop{unit}" for unit in range(PROP_UNITS)))
-    lines = [f"osc bench {tag}", common.header(), cells(),
-             f".param code_c={states[0][0]} code_t={states[0][1]} code_p={states[0][2]} tank_cm=0.8",
+    codes = [state_codes(state) for state in states]
+    coarse, track, prop, shift = codes[0]
+    lines = [f"osc bench {tag}", common.header(), common.netlist(),
+             f".param code_c={coarse} code_t={track} code_p={prop} supply_dv={shift} tank_cm=0.8",
              "vground vss 0 0",
-             "vsupply vdda vss {vdd}",
-             "vosc vdda_osc vss {vdd}",
+             "vsupply vdda vss {vdd+supply_dv}",
+             "vosc vdda_osc vss {vdd+supply_dv}",
+             "vdigital vddd vss {vddd}",
              "venable en vss {vddd}"]
     lines += control_sources()
     lines += ["xbias en pbias nbias vdda vss bias",
@@ -97,14 +82,21 @@ def deck(states, tag, stop_ns):
               f"xvco ind_p ind_n ct outp outn en\n+ {ports}\n+ pbias vdda_osc vss vco"]
     lines += buffer_lines()
     lines += [f".ic v(ind_p)={{tank_cm+{KICK_V}}} v(ind_n)={{tank_cm-{KICK_V}}}",
-              ".options method=trap klu",
+              # With the multiplexer passing clk_hs, the first time point after the operating point failed at ss_hot
+              # ("timestep too small") under the default gmin of 1e-12 S. 0.1 nS is nothing beside the tank's few mS of loss.
+              ".options method=trap klu gmin=1e-10",
               ".control",
               "set filetype=binary"]
-    # The tank's common mode does not depend on the codes, so one operating point serves every state.
-    lines += ["op", "let centre = v(ind_p)", "alterparam tank_cm=$&centre"]
-    for index, (coarse, track, prop) in enumerate(states):
+    # The tank's common mode follows the supply but not the codes, so the operating point is found again
+    # only when the supply offset changes.
+    centred = None
+    for index, (coarse, track, prop, shift) in enumerate(codes):
+        if shift != centred:
+            lines += [f"alterparam supply_dv={shift}", "reset", "op", "let centre = v(ind_p)", "alterparam tank_cm=$&centre",
+                      "destroy all"]
+            centred = shift
         lines += [f"alterparam code_c={coarse}", f"alterparam code_t={track}", f"alterparam code_p={prop}", "reset",
-                  f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
+                  f"tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p",
                   f"write {tag}_{index}.raw v(outp) v(outn) v(ind_p) v(ind_n) v(ct) v(vdda_osc) i(vosc)",
                   "destroy all"]
     lines += ["rusage", ".endc", ".end"]
@@ -141,7 +133,7 @@ def measure(path, settle_ns, cycles):
             "tail_ma": np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3}
 
 
-def simulate(states, tag, window, workers=1):
+def simulate(states, tag, window, workers=1, step_ps=STEP_PS):
     """Measures every state; the states are shared among parallel ngspice sessions."""
     settle, cycles, stop = window
     place = common.folder("osc")
@@ -150,7 +142,7 @@ def simulate(states, tag, window, workers=1):
     def session(number):
         indices = groups[number]
         name = f"{tag}{number}"
-        common.run(deck([states[index] for index in indices], name, stop), place, name)
+        common.run(deck([states[index] for index in indices], name, stop, step_ps), place, name)
         return {index: measure(place / f"{name}_{position}.raw", settle, cycles) for position, index in enumerate(indices)}
 
     results = {}
@@ -172,16 +164,18 @@ def workers():
 
 # CODE SEARCH
 
-def nearest_codes(target_ghz, tag="near"):
+def nearest_codes(target_ghz, tag="near", step_ps=STEP_PS):
     """Coarse code and tracking units nearest the target at this corner, from four runs.
 
     The tank capacitance is linear in both codes, so 1/f^2 is interpolated, first across the coarse
     bank at mid tracking and then across the tracking bank of the chosen band."""
     inverse = 1.0 / target_ghz ** 2
-    ends, _ = simulate([(0, TRACK_UNITS // 2, PROP_UNITS // 2), (COARSE_CODES - 1, TRACK_UNITS // 2, PROP_UNITS // 2)], tag + "c", PRESET_WINDOW, workers())
+    middle = (TRACK_UNITS // 2, PROP_UNITS // 2)
+    ends, _ = simulate([(0, *middle), (COARSE_CODES - 1, *middle)], tag + "c", PRESET_WINDOW, workers(), step_ps)
     low, high = (1.0 / ends[0]["f_ghz"] ** 2, 1.0 / ends[1]["f_ghz"] ** 2)
     coarse = int(np.clip(round((inverse - low) / (high - low) * (COARSE_CODES - 1)), 0, COARSE_CODES - 1))
-    band, _ = simulate([(coarse, 0, PROP_UNITS // 2), (coarse, TRACK_UNITS, PROP_UNITS // 2)], tag + "t", PRESET_WINDOW, workers())
+    band, _ = simulate([(coarse, 0, PROP_UNITS // 2), (coarse, TRACK_UNITS, PROP_UNITS // 2)], tag + "t", PRESET_WINDOW,
+                       workers(), step_ps)
     low, high = (1.0 / band[0]["f_ghz"] ** 2, 1.0 / band[1]["f_ghz"] ** 2)
     track = int(np.clip(round((inverse - low) / (high - low) * TRACK_UNITS), 0, TRACK_UNITS))
     return {"coarse": coarse, "track": track, "band_high_ghz": float(band[0]["f_ghz"]), "band_low_ghz": float(band[1]["f_ghz"])}

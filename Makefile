@@ -2,17 +2,23 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: all loop loop-whole osc tables cosim lint test pytest signoff clean
+.PHONY: all loop whole model-bench logic osc tables cosim lint test pytest signoff clean
 
 all: loop
 
 # MAIN JOB
-loop: cosim
+loop: cosim model
 	$(PYTHON) bench/loop.py
 
-# Ten reference cycles with every block as transistors: about an hour of CPU a corner, so not in CI
-loop-whole: cosim
+# Ten reference cycles with every block as transistors, started in lock
+whole: cosim model
 	$(PYTHON) bench/loop.py --whole
+
+model-bench: cosim model
+	$(PYTHON) bench/model.py
+
+logic: cosim model
+	$(PYTHON) bench/logic.py
 
 osc:
 	$(PYTHON) bench/osc.py
@@ -26,7 +32,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -36,3 +42,4 @@ clean:
 	rm -rf build
 
 -include mk/rtl.mk
+-include mk/model.mk

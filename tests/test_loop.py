@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import loop  # noqa: E402
+import threshold  # noqa: E402
 
 PERIOD = loop.REFERENCE_PERIOD
 
@@ -109,11 +110,27 @@ def test_counts_need_two_divided_edges():
 # REFERENCE SOURCE
 
 def test_reference_step_moves_only_the_later_edges():
-    text = loop.reference_source(1e-9, 4, 30e-12, 2)
-    times = [float(word) for word in text.split("pwl(")[1].split(")")[0].split()[0::2]]
-    rising = [times[index] for index in range(1, len(times), 6)]
-    assert rising[:2] == pytest.approx([1e-9, 11e-9], abs=1e-18)
-    assert rising[2:] == pytest.approx([21.03e-9, 31.03e-9], abs=1e-18)
+    edges = loop.reference_edges(5, [(3, 30e-12)])
+    assert edges[1:3] - edges[0] == pytest.approx([loop.RELEASE_EDGE - loop.FIRST_EDGE,
+                                                    loop.RELEASE_EDGE - loop.FIRST_EDGE + PERIOD], abs=1e-18)
+    assert edges[3:] - edges[1] == pytest.approx([2 * PERIOD + 30e-12, 3 * PERIOD + 30e-12], abs=1e-18)
+
+
+def test_reference_steps_add_up():
+    edges = loop.reference_edges(5, [(2, 10e-12), (3, -4e-12)])
+    plain = loop.reference_edges(5)
+    assert edges - plain == pytest.approx([0, 0, 10e-12, 6e-12, 6e-12], abs=1e-18)
+
+
+def test_reference_source_has_a_corner_at_every_edge_midpoint():
+    text = loop.reference_source(loop.reference_edges(3, [(2, 30e-12)]))
+    words = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(word) for word in words[0::2]]
+    assert times == sorted(times)
+    middles = [times[index] for index, level in enumerate(words[1::2]) if level == "{0.5*vdd}"]
+    rising = middles[0::2]
+    expected = loop.reference_edges(3, [(2, 30e-12)]) + loop.REFERENCE_EDGE / 2
+    assert rising == pytest.approx(list(expected), abs=1e-17)
 
 
 # DETECTOR THRESHOLD
@@ -145,3 +162,199 @@ def test_threshold_is_unknown_when_the_detector_never_changes_its_mind():
         loop.decision_threshold(np.array([1.0, 2.0]), np.array([1, 1]))
     with pytest.raises(ValueError):
         loop.decision_threshold(np.array([1.0, np.nan]), np.array([1, 0]))
+
+
+def test_threshold_refuses_a_garbled_decision():
+    with pytest.raises(ValueError):
+        loop.decision_threshold(np.array([1.0, 2.0, 3.0]), np.array([1, 0, 2]))
+
+
+# SETTLING
+
+def test_settling_counts_up_to_the_last_cycle_outside():
+    errors = np.array([30, 20, 12, 8, -11, 4, 2, -1]) * 1e-12
+    assert loop.settling_cycles(errors) == 5
+    assert loop.settling_cycles(-errors) == 5
+    assert loop.settling_cycles(np.zeros(4)) == 0
+
+
+def test_overshoot_is_read_on_the_far_side_of_the_start():
+    errors = np.array([30, 10, -4, -6.5, -2, 1]) * 1e-12
+    assert loop.overshoot(errors) == pytest.approx(6.5e-12)
+    assert loop.overshoot(-errors) == pytest.approx(6.5e-12)
+    assert loop.overshoot(np.array([30, 20, 1]) * 1e-12) == 0.0
+
+
+def test_settling_refuses_missing_input():
+    with pytest.raises(ValueError):
+        loop.settling_cycles(np.array([]))
+    with pytest.raises(ValueError):
+        loop.overshoot(np.array([0.0, 1e-12]))
+    with pytest.raises(ValueError):
+        loop.overshoot(np.array([1e-12, np.nan]))
+
+
+# COUNT ERRORS
+
+def clock_and_divided(periods, counts):
+    """Oscillator edges and divided edges with the given counts of clock edges in each divided period."""
+    clock, divided, moment = [], [0.2e-9], 0.2e-9
+    for count in counts:
+        step = PERIOD / count
+        clock += [moment + (k + 0.5) * step for k in range(count)]
+        moment += PERIOD
+        divided.append(moment)
+    return np.array(clock), np.array(divided)
+
+
+def test_count_errors_is_zero_for_ten_periods_of_32():
+    clock, divided = clock_and_divided(10, [32] * 10)
+    reference = divided + 5e-12
+    assert loop.count_errors(clock, divided, reference, 10) == 0
+
+
+def test_count_errors_counts_each_period_off_32():
+    clock, divided = clock_and_divided(10, [32, 31, 32, 33, 32, 32, 32, 32, 32, 16])
+    reference = divided - 3e-12
+    assert loop.count_errors(clock, divided, reference, 10) == 3
+
+
+def test_count_errors_takes_a_missing_divided_edge_as_errors():
+    clock, divided = clock_and_divided(10, [32] * 10)
+    reference = divided.copy()
+    assert loop.count_errors(clock, np.delete(divided, 4), reference, 10) == 2
+    assert loop.count_errors(clock, np.array([]), reference, 10) == 10
+    assert loop.count_errors(np.array([]), divided, reference, 10) == 10
+
+
+def test_count_errors_takes_an_extra_divided_edge_as_an_error():
+    clock, divided = clock_and_divided(10, [32] * 10)
+    extra = np.sort(np.append(divided, divided[3] + 1e-9))
+    assert loop.count_errors(clock, extra, divided, 10) == 2
+
+
+def test_count_errors_refuses_garbled_input():
+    clock, divided = clock_and_divided(10, [32] * 10)
+    with pytest.raises(ValueError):
+        loop.count_errors(clock, divided, divided[:5], 10)
+    with pytest.raises(ValueError):
+        loop.count_errors(clock, divided[::-1], divided, 10)
+    with pytest.raises(ValueError):
+        loop.count_errors(np.append(clock, np.nan), divided, divided, 10)
+
+
+# PERIOD STEP
+
+def test_period_step_compares_the_mean_after_with_the_last_before():
+    periods = np.array([10000.0, 10000.5, 10000.6, 10000.7]) * 1e-12
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert loop.period_step(edges, 1, 1) == pytest.approx(0.6e-12, abs=1e-18)
+    assert loop.period_step(edges, 1, -1) == pytest.approx(-0.6e-12, abs=1e-18)
+    assert loop.period_step(edges, 2, 1) == pytest.approx(0.15e-12, abs=1e-18)
+
+
+def test_period_step_is_negative_when_the_period_moves_away_from_the_threshold():
+    periods = np.array([10000.0, 9999.5, 9999.5]) * 1e-12
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert loop.period_step(edges, 1, 1) == pytest.approx(-0.5e-12, abs=1e-18)
+
+
+def test_period_step_refuses_missing_or_garbled_input():
+    with pytest.raises(ValueError):
+        loop.period_step(np.array([0.0, 10e-9]), 1, 1)
+    with pytest.raises(ValueError):
+        loop.period_step(np.array([0.0, 10e-9, 20e-9, 30e-9]), 0, 1)
+    with pytest.raises(ValueError):
+        loop.period_step(np.array([0.0, 10e-9, 20e-9, 30e-9]), 1, 0)
+    with pytest.raises(ValueError):
+        loop.period_step(np.array([0.0, 10e-9, np.nan, 30e-9]), 1, 1)
+
+
+# DECISIONS
+
+def test_decisions_are_read_a_quarter_period_before_the_next_edge():
+    time = np.linspace(0, 40e-9, 40001)
+    reference = np.array([1e-9, 11e-9, 21e-9])
+    # Retimed decisions change 5 ns after their edge: early, late, early.
+    early = np.where(time < 6e-9, 0.0, np.where(time < 16e-9, 1.8, np.where(time < 26e-9, 0.0, 1.8)))
+    assert list(threshold.decisions_at(time, early, reference, 1.8)) == [1, 0, 1]
+
+
+def test_decisions_refuse_a_level_between_the_rails():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(ValueError):
+        threshold.decisions_at(time, np.full(time.size, 0.9), np.array([1e-9]), 1.8)
+
+
+def test_sweep_offsets_alternate_from_the_ends():
+    assert threshold.interleaved([3, 1, 2, 5, 4]) == [1, 5, 2, 4, 3]
+
+
+# MERGED OSCILLATOR
+
+CELL = """* a cell in the shape of the vco
+.subckt vco_track_unit tank_p tank_n ctrl vdda vss
+xbuf plate ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ comment
+xvar plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42
++ l=0.31
+.ends vco_track_unit
+.subckt vco_track_row tank_p tank_n t0 t1 vdda vss
+xunit0 tank_p tank_n t0 vdda vss vco_track_unit
+xunit1 tank_p tank_n t1 vdda vss vco_track_unit
+c_row tank_p vss 2f
+.ends vco_track_row
+.subckt vco ind_p ind_n track0 track1 track2 track3 vdda vss
+xrow0 ind_p ind_n track0 track1 vdda vss vco_track_row
+xrow1 ind_p ind_n track2 track3 vdda vss vco_track_row
+xpair ind_p ind_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+.ends vco
+"""
+
+
+def test_merged_cell_keeps_the_window_and_groups_the_rest(monkeypatch):
+    monkeypatch.setattr(loop, "TRACK", [f"track{i}" for i in range(4)])
+    text = loop.merged_vco(CELL, 1, 2)
+    cells = loop.subcircuits(text)
+    body = cells["vco_merged"][2]
+    assert [line.split()[3] for line in body if line.split()[-1] == "vco_track_unit"] == ["track1"]
+    assert any(line.endswith("vco_track_group n=1") and " track0 " in line for line in body)
+    assert any(line.endswith("vco_track_group n=2") and " track3 " in line for line in body)
+    assert sum(1 for line in body if line.startswith("c_row_")) == 2
+    assert "xpair ind_p ind_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15" in body
+    group = cells["vco_track_group"]
+    assert group[1].endswith("n=1")
+    assert all(line.endswith("m={n}") for line in group[2]) and len(group[2]) == 2
+    assert "l=0.31 m={n}" in group[2][1]
+
+
+def test_merged_cell_refuses_a_unit_holding_a_subcircuit(monkeypatch):
+    monkeypatch.setattr(loop, "TRACK", [f"track{i}" for i in range(4)])
+    with pytest.raises(ValueError):
+        loop.merged_vco(CELL.replace("sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $", "own_switch w=0.42 $"), 1, 2)
+
+
+def test_merged_cell_needs_the_cells():
+    with pytest.raises(ValueError):
+        loop.merged_vco(CELL.replace("vco_track_row", "other_row"), 1, 2)
+
+
+def test_merged_cell_of_the_project_draws_the_window():
+    text = loop.merged_vco((Path(__file__).resolve().parent.parent / "spice" / "vco.sp").read_text(), 100, 116)
+    body = loop.subcircuits(text)["vco_merged"][2]
+    drawn = [line.split()[3] for line in body if line.split()[-1] == "vco_track_unit"]
+    assert drawn == [f"track{i}" for i in range(100, 116)]
+    assert any(line.endswith("n=100") for line in body) and any(line.endswith("n=140") for line in body)
+
+
+def test_static_lines_are_the_coarse_code_and_the_window_edges():
+    lines = loop.static_lines({"coarse": 13}, (196, 212))
+    assert lines == {"coarse0": 1, "coarse1": 0, "coarse2": 1, "coarse3": 1, "coarse4": 0, "track195": 1, "track212": 0}
+    assert loop.static_lines({"coarse": 0}, (0, 16))["track16"] == 0 and "track-1" not in loop.static_lines({"coarse": 0}, (0, 16))
+
+
+def test_a_phase_step_moves_no_earlier_corner():
+    plain = loop.reference_source(loop.reference_edges(4))
+    stepped = loop.reference_source(loop.reference_edges(4, [(2, 30e-12)]))
+    corners = [text.split("pwl(")[1].split(")")[0].split()[0::2] for text in (plain, stepped)]
+    assert corners[0][:12] == corners[1][:12]
+    assert corners[0][12:] != corners[1][12:]

@@ -1,0 +1,532 @@
+#!/usr/bin/env python3
+import argparse
+import importlib.util
+import math
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
+import common  # noqa: E402
+import cosim  # noqa: E402
+import counter  # noqa: E402
+import fit as oscillator_fit  # noqa: E402
+import measure  # noqa: E402
+import threshold  # noqa: E402
+
+MODEL = common.ROOT / "model"
+OSDI = common.ROOT / "build" / "model" / "osc_model.osdi"
+
+REFERENCE_PERIOD = 10e-9
+REFERENCE_EDGE = 200e-12
+FIRST_EDGE = 1e-9            # midpoint of the first rising reference edge
+RELEASE_CYCLE = 2            # rst_n rises in the middle of this reference cycle
+FIT_STEP_PS = 5.0
+WORKERS = 4                  # ngspice processes at once after the fit
+
+# LOCK FROM RESET
+LOCK_STEP = 10e-12           # refined edges, about 0.4 ps rms of edge error
+LOCK_SPAN = 16e-6            # from the release of rst_n
+TARGETS = ((2, 80), (16, 128), (29, 190))   # coarse code and tracking units at which 3.2 GHz is put
+PHASES = (0, 90, 180, 270)   # oscillator phase at time zero, degrees
+
+# RESPONSE TO REFERENCE PHASE MODULATION
+PHASE_STEP = 5e-12           # refined edges, about 0.1 ps of edge error
+MODULATION = 1e6
+AMPLITUDE = 1.0              # reference phase modulation, in detector jitter sigmas
+SETTLE_CYCLES = 100          # dropped from the fit
+MEASURE_CYCLES = 500
+SEED = 7
+AGREEMENT = 1.5              # largest ratio of simulated to linearised bandwidth, either way
+LOCKCFG_HOLD = 0xF0          # 256-cycle windows with zero imbalance allowed, so the gear rarely shifts
+GEARS = {"tracking": 0, "acquisition": 1}
+GEAR_RESET = re.compile(r"gear_setting\s*<=\s*8'h([0-9a-fA-F]{2})")
+DIVIDER_PRESET = 28
+
+TRACK = [f"track{unit}" for unit in range(256)]
+PROP = [f"prop{unit}" for unit in range(8)]
+COARSE = [f"coarse{bit}" for bit in range(5)]
+
+
+FAILURES = (common.SimulationError, ValueError, KeyError, OSError, ArithmeticError)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# MEASUREMENTS
+
+def event_levels(text):
+    """Change times and levels (1, 0, or -1 for unknown) of one digital node, from ngspice's eprint."""
+    rows = re.findall(rf"(?m)^\s*({common.NUMBER})\s+([01Uu])[a-z]\s*$", text)
+    if not rows:
+        raise ValueError("no events in the eprint listing")
+    times = np.array([float(time) for time, _ in rows])
+    levels = np.array([{"0": 0, "1": 1}.get(level, -1) for _, level in rows])
+    if np.any(np.diff(times) < 0):
+        raise ValueError("event times fall")
+    return times, levels
+
+
+def rising_edges(times, levels):
+    times, levels = np.asarray(times, float), np.asarray(levels)
+    rise = (levels[1:] == 1) & (levels[:-1] != 1)
+    return times[1:][rise]
+
+
+def first_rise(times, levels, after):
+    """Time at which the node first becomes 1 after the given instant, or None."""
+    edges = rising_edges(times, levels)
+    edges = edges[edges > after]
+    return float(edges[0]) if edges.size else None
+
+
+def worst(values):
+    """The largest of the values; a missing one (None) is a run that never locked, which is worse than any."""
+    if not values:
+        raise ValueError("no runs to pick the worst from")
+    return None if any(value is None for value in values) else max(values)
+
+
+def paired_errors(reference_edges, divided_edges):
+    """Reference edge minus the nearest divided edge for each reference edge (positive: divided clock early)."""
+    reference_edges = np.asarray(reference_edges, float)
+    divided_edges = np.asarray(divided_edges, float)
+    if reference_edges.size == 0 or divided_edges.size == 0:
+        raise ValueError("no edges to pair")
+    after = np.clip(np.searchsorted(divided_edges, reference_edges), 0, divided_edges.size - 1)
+    before = np.clip(after - 1, 0, None)
+    nearest = np.where(np.abs(divided_edges[after] - reference_edges) < np.abs(divided_edges[before] - reference_edges),
+                       after, before)
+    errors = reference_edges - divided_edges[nearest]
+    if np.any(np.abs(errors) >= REFERENCE_PERIOD / 2):
+        raise ValueError("a reference edge has no divided edge within half a period")
+    return errors
+
+
+def tone(times, values, frequency):
+    """Complex amplitude of the tone at frequency in the samples, fitted with an offset and a slope."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.shape != values.shape or times.size < 8 or not np.all(np.isfinite(values)):
+        raise ValueError("a tone fit needs at least eight finite samples")
+    phase = 2 * math.pi * frequency * times
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(times), times - times.mean()])
+    (cosine, sine, _, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(cosine, -sine)
+
+
+def error_response(frequency, gain, kp, ki_shift, unit_step, half_step, period=REFERENCE_PERIOD):
+    """Phase error over reference phase of the loop linearised with detector gain (1/s), at one frequency.
+
+    The decision taken at one edge sets the codes from the next edge on, so it first moves the divided edge
+    two edges later. unit_step and half_step are the divided edge's shift per reference cycle for one tracking
+    unit and one proportional half-unit (s)."""
+    z = np.exp(2j * math.pi * frequency * period)
+    accumulate = 1 - 1 / z
+    correction = gain * (unit_step * 2.0 ** -ki_shift / accumulate + half_step * kp) / z ** 2
+    return accumulate / (accumulate + correction)
+
+
+def gain_for(magnitude, frequency, kp, ki_shift, unit_step, half_step):
+    """Detector gain at which the linearised loop's error response has the given magnitude (bisection, in log)."""
+    if not 0 < magnitude < 1:
+        raise ValueError(f"an error response of {magnitude:.3g} cannot be matched")
+    low, high = 1e6, 1e16
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(error_response(frequency, middle, kp, ki_shift, unit_step, half_step)) > magnitude:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def gear_reset(text=None):
+    """GEAR's reset value, the first value pll_ctrl assigns to it."""
+    text = (common.ROOT / "rtl" / "pll_ctrl.sv").read_text() if text is None else text
+    match = GEAR_RESET.search(text)
+    if not match:
+        raise ValueError("no reset value of gear_setting in rtl/pll_ctrl.sv")
+    return int(match[1], 16)
+
+
+def gear_gains(gear, setting):
+    """Proportional half-units per decision and integral shift of a gear, as pll_ctrl decodes GEAR."""
+    if gear == "acquisition":
+        return (setting >> 4 & 3) + 1, 2 + (setting >> 6 & 3)
+    return (setting & 3) + 1, 4 + (setting >> 2 & 3)
+
+
+# DECK
+
+def bus(names):
+    return counter.bus(list(names))
+
+
+def reference_points(edges):
+    """Rising edges at the given midpoints, falling half a period later, with a PWL corner at each midpoint."""
+    points = [(0.0, 0)]
+    for edge in edges:
+        for middle, low, high in ((edge, 0, 1), (edge + REFERENCE_PERIOD / 2, 1, 0)):
+            points += [(middle - REFERENCE_EDGE / 2, low), (middle, 0.5), (middle + REFERENCE_EDGE / 2, high)]
+    return " ".join(f"{time:.12e} {{{level}*vdd}}" for time, level in points)
+
+
+def register_writes(writes, vddd):
+    """PWL sources for wr, addr and wdata: each write is held for one reference period from its start time."""
+    if not writes:
+        return ""
+    lines, names = [], ["wr"] + [f"addr{bit}" for bit in range(3)] + [f"wdata{bit}" for bit in range(8)]
+    for name in names:
+        points = [(0.0, 0.0)]
+        for start, address, data in writes:
+            value = {"wr": 1}.get(name, 0)
+            if name.startswith("addr"):
+                value = address >> int(name[4:]) & 1
+            elif name.startswith("wdata"):
+                value = data >> int(name[5:]) & 1
+            points += [(start, 0.0), (start + 50e-12, value * vddd), (start + REFERENCE_PERIOD, value * vddd),
+                       (start + REFERENCE_PERIOD + 50e-12, 0.0)]
+        text = " ".join(f"{time:.12e} {level:g}" for time, level in points)
+        lines.append(f"v{name} {name}_level vss pwl({text})")
+    lines.append(f"aport [{bus(name + '_level' for name in names)}]\n+ [{bus(names)}] model_sense")
+    return "\n".join(lines) + "\n"
+
+
+def deck(run):
+    """One behavioural closed loop: model reference buffer, detector, divider, oscillator and multiplexer, the
+    RTL through d_cosim."""
+    here = common.corner()
+    connections = {name: name for name in ["ref_d", "fb", "rst_n", "early"] + [f"ack{bit}" for bit in range(5)]}
+    if run.get("writes"):
+        connections.update({name: name for name in ["wr"] + [f"addr{bit}" for bit in range(3)] + [f"wdata{bit}" for bit in range(8)]})
+    outputs = (["en_osc", "off", "mux_rst_n", "div_rst", "lock"] + COARSE + TRACK + PROP
+               + [f"sel{bit}" for bit in range(3)] + [f"pden{bit}" for bit in range(3)]
+               + [f"div_pre{bit}" for bit in range(5)] + [f"status{bit}" for bit in range(4)])
+    connections.update({name: name for name in outputs})
+    if run.get("test_load"):
+        connections.update(run["test_load"])
+    release = run["release"]
+    oscillator = (f"xoscillator en_osc {bus(COARSE + TRACK + PROP)}\n+ clk_fb clk_hs vdda vss osc_model_digital\n"
+                  f"+ {run['tank']} vlogic={here['vddd']} step={run['step']:.4e} phase={run['phase']}"
+                  f" edge_cap={run['edge_cap']}\n")
+    stop = f"stop when v(lock_level) > {here['vddd'] / 2:.4f}\n" if run.get("stop_at_lock") else ""
+    events = "".join(f"eprint {node} > {node}.events\n" for node in run["events"])
+    # Every block here is behavioural, so the deck takes the corner's supplies and temperature without the kit.
+    return f"""russet-gear behavioural loop
+.param vdd={here['vdd']} vddd={here['vddd']}
+.temp {here['temp']}
+.include "{MODEL / 'osc_model.sp'}"
+.include "{MODEL / 'div_model.sp'}"
+.include "{MODEL / 'bbpd_model.sp'}"
+.include "{MODEL / 'refbuf_model.sp'}"
+.include "{MODEL / 'outmux_model.sp'}"
+{counter.digital_oscillator()}
+* SUPPLIES
+vground vss 0 0
+vanalog vdda vss {{vdd}}
+vdigital vddd vss {{vddd}}
+
+* REFERENCE, RESET AND REGISTER PORT
+vreference reference_source vss pwl({reference_points(run['edges'])})
+rreference reference_source ref_in 50
+vreset rst_level vss pwl(0 0 {release - 50e-12:.12e} 0 {release + 50e-12:.12e} {{vddd}})
+areset [rst_level] [rst_n] model_sense
+{register_writes(run.get('writes', []), here['vddd'])}.model model_sense adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=1p fall_delay=1p
+
+* BLOCKS
+xrefbuf ref_in ref_a ref_d vdda vddd vss refbuf_model
+xdetector ref_a fb fbb early bbpd_model offset={run['offset']:.4e}
+xdivider clk_fb div_rst {bus('div_pre' + str(bit) for bit in range(5))} fb fbb div_model
++ restart_delay={run['restart_delay']:.4e} stage_delay={run['stage_delay']:.4e}
+{oscillator}xmultiplexer clk_hs ref_d sel0 sel1 sel2 off mux_rst_n pden0 pden1 pden2 ack0 ack1 ack2 ack3 ack4 outmux_model
+
+* LOGIC
+{cosim.instance("control", connections)}
+* LOCK FLAG FOR THE STOP
+alock_level [lock] [lock_level] model_level
+.model model_level dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1f t_rise=50p t_fall=50p
+
+.options method=trap
+.control
+pre_osdi {OSDI}
+{stop}tran {run['step']:.3e} {run['stop']:.6e} 0 {run['step']:.3e}
+rusage
+{events}.endc
+.end
+"""
+
+
+def simulate(run, place, name):
+    """Runs the deck and returns the events of the nodes asked for, and the CPU seconds."""
+    place = Path(place)
+    for stale in place.glob("*.events"):
+        stale.unlink()
+    output = common.run(deck(run), place, name)
+    found = {node: event_levels((place / f"{node}.events").read_text()) for node in run["events"]}
+    return found, analysis_seconds(output)
+
+
+def analysis_seconds(text):
+    """ngspice's own time for the run, from its rusage listing. The children's rusage of this process would also
+    take in the runs that other workers finished meanwhile."""
+    match = re.search(rf"Total analysis time \(seconds\) = ({common.NUMBER})", text)
+    if not match:
+        raise ValueError("no analysis time in the ngspice output")
+    return float(match[1])
+
+
+# RUNS
+
+def release_time():
+    return FIRST_EDGE + (RELEASE_CYCLE + 0.5) * REFERENCE_PERIOD
+
+
+def common_run(blocks):
+    return {"offset": blocks["threshold_s"], "restart_delay": blocks["restart_delay_s"], "stage_delay": blocks["stage_delay_s"],
+            "release": release_time()}
+
+
+def lock_run(blocks, fit, coarse, track, phase, place):
+    """Lock from reset with 3.2 GHz put at the given codes; lock_us from the release of rst_n, None if never."""
+    release = release_time()
+    cycles = int(math.ceil((release + LOCK_SPAN - FIRST_EDGE) / REFERENCE_PERIOD)) + 1
+    fixed = oscillator_fit.fixed_for(fit, coarse, track)
+    run = dict(common_run(blocks), edges=FIRST_EDGE + np.arange(cycles) * REFERENCE_PERIOD,
+               tank=oscillator_fit.model_parameters(fit, fixed), step=LOCK_STEP, phase=phase, edge_cap="1p",
+               stop=release + LOCK_SPAN, stop_at_lock=True, events=["lock", "rst_n"] + [f"status{bit}" for bit in range(4)] + COARSE)
+    found, cpu = simulate(run, place, "lock")
+    rst_n = first_rise(*found["rst_n"], 0.0)
+    if rst_n is None:
+        raise ValueError(f"{place.name}: rst_n never rose")
+    locked = first_rise(*found["lock"], rst_n)
+    failed = first_rise(*found["status1"], rst_n)
+    final = [int(found[name][1][-1]) for name in COARSE]
+    band = None if min(final) < 0 else sum(level << bit for bit, level in enumerate(final))
+    return {"lock_us": None if locked is None else (locked - rst_n) * 1e6, "cal_fail": failed is not None, "cpu_s": cpu,
+            "c_fixed": fixed, "band": band}
+
+
+def response_run(blocks, fit, gear, sigma, place):
+    """The loop started locked in the gear by the test load, with the reference phase modulated at 1 MHz and
+    jittered by sigma. Returns the complex error response at 1 MHz and the cycles used."""
+    gear_bit = GEARS[gear]
+    load = cosim.test_load(fit["coarse"], fit["track"], 0, 0, 4, gear_bit, 1, DIVIDER_PRESET)
+    base = dict(common_run(blocks), tank=oscillator_fit.model_parameters(fit), step=PHASE_STEP, phase=0, edge_cap="1p",
+                test_load=load, events=["ref_a", "fb", "status3"])
+    release = base["release"]
+    restart_edge = RELEASE_CYCLE + 1     # the first reference edge after the release
+    cpu = 0.0
+
+    # A short run finds the first divided edge, and the run proper moves the reference edges after the
+    # restart edge so that the loop starts at the detector's threshold.
+    cycles = restart_edge + 4
+    edges = FIRST_EDGE + np.arange(cycles) * REFERENCE_PERIOD
+    found, spent = simulate(dict(base, edges=edges, stop=edges[-1] + REFERENCE_PERIOD / 2), place, "find")
+    cpu += spent
+    reference = rising_edges(*found["ref_a"])
+    divided = rising_edges(*found["fb"])
+    first = reference[reference > edges[restart_edge] + REFERENCE_PERIOD / 2]
+    if first.size == 0 or divided.size == 0:
+        raise ValueError(f"{gear}: no divided edge after the restart")
+    error = paired_errors(first[:1], divided)[0]
+    shift = -blocks["threshold_s"] - error
+    if abs(shift) > 0.4 * REFERENCE_PERIOD:
+        raise ValueError(f"{gear}: the first divided edge is {error * 1e9:.3f} ns from its reference edge")
+
+    cycles = restart_edge + 2 + SETTLE_CYCLES + MEASURE_CYCLES
+    nominal = FIRST_EDGE + np.arange(cycles) * REFERENCE_PERIOD
+    moved = np.where(np.arange(cycles) > restart_edge, shift, 0.0)
+    start = nominal[restart_edge + 1]
+    generator = np.random.default_rng(SEED + gear_bit)
+    amplitude = AMPLITUDE * sigma
+    modulation = np.where(nominal > start, amplitude * np.sin(2 * math.pi * MODULATION * (nominal - start)), 0.0)
+    jitter = np.where(nominal > start, generator.normal(0.0, sigma, cycles), 0.0)
+    edges = nominal + moved + modulation + jitter
+    writes = [(release + REFERENCE_PERIOD / 4, 2, LOCKCFG_HOLD)] if gear == "acquisition" else []
+    found, spent = simulate(dict(base, edges=edges, writes=writes, stop=edges[-1] + REFERENCE_PERIOD / 2), place, gear)
+    cpu += spent
+
+    reference = rising_edges(*found["ref_a"])
+    divided = rising_edges(*found["fb"])
+    window = reference > start + SETTLE_CYCLES * REFERENCE_PERIOD
+    shifted = first_rise(*found["status3"], release) if gear == "tracking" else None
+    # The acquisition gear is measured only up to a shift into tracking, if one comes.
+    times, levels = found["status3"]
+    if gear == "acquisition":
+        falls = times[1:][(levels[1:] == 0) & (levels[:-1] == 1) & (times[1:] > start)]
+        if falls.size:
+            shifted = float(falls[0])
+            window &= reference < shifted
+    elif shifted is not None:
+        raise ValueError("tracking: the loop shifted into the acquisition gear")
+    samples = reference[window]
+    if samples.size < MEASURE_CYCLES // 2:
+        raise ValueError(f"{gear}: {samples.size} cycles before the gear changed, {MEASURE_CYCLES // 2} needed")
+    errors = paired_errors(samples, divided)
+    # The modulation and jitter are known at ref_in, and ref_a follows it by the buffer's fixed delay.
+    index = np.rint((samples - FIRST_EDGE - shift) / REFERENCE_PERIOD).astype(int)
+    applied = (modulation + jitter)[index]
+    response = tone(samples, errors, MODULATION) / tone(samples, applied, MODULATION)
+    # Spread of the error at the detector beside its drift, which the linearised loop takes as sigma
+    residual = errors - np.polyval(np.polyfit(samples - samples.mean(), errors, 1), samples - samples.mean())
+    return {"error": response, "cycles": int(samples.size), "cpu_s": cpu, "sigma_s": float(np.std(residual))}
+
+
+# BLOCKS AT THE CORNER
+
+def load_noise():
+    """model/noise.py by its path, because bench/ holds a script of the same name."""
+    spec = importlib.util.spec_from_file_location("model_noise", MODEL / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def block_measurements(place):
+    """Oscillator fit (two ngspice workers) beside the divider's restart and the detector's threshold (one)."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fitted = pool.submit(oscillator_fit.fit_oscillator, place / "fit", FIT_STEP_PS, 2)
+
+        def timing():
+            found = measure.divider_timing(place / "divider")
+            found.update(threshold.detector_threshold(place / "threshold", threshold.STEP))
+            return found
+
+        timed = pool.submit(timing)
+        return fitted.result(), timed.result()
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Behavioural loop at the current corner: lock from reset and bandwidths")
+    parser.add_argument("--targets", type=int, default=len(TARGETS), help="how many of the target codes to run")
+    parser.add_argument("--phases", type=int, default=len(PHASES), help="how many of the starting phases to run")
+    parser.add_argument("--no-lock", action="store_true", help="skip lock from reset")
+    parser.add_argument("--no-response", action="store_true", help="skip the phase modulation runs")
+    options = parser.parse_args()
+    for needed in (cosim.LIBRARY, OSDI):
+        if not Path(needed).exists():
+            print(f"model: {needed} is missing (make cosim model)", file=sys.stderr)
+            return 1
+    place = common.folder("model")
+    try:
+        noise = load_noise()
+    except (ImportError, OSError) as failure:
+        print(f"model: the noise budget cannot be loaded: {failure}", file=sys.stderr)
+        return 1
+    missing = [name for name in ("budget", "bandwidth") if not hasattr(noise, name)]
+    if missing:
+        print(f"model: model/noise.py has no {' or '.join(missing)}()", file=sys.stderr)
+        return 1
+
+    failed = []
+    try:
+        fit, blocks = block_measurements(place)
+    except FAILURES as failure:
+        print(f"model: block measurements: {failure}", file=sys.stderr)
+        return 1
+    common.report("fit_coarse", fit["coarse"])
+    common.report("fit_track", fit["track"])
+    common.report("fit_f_ghz", fit["f_hz"] / 1e9)
+    common.report("fit_ktrack_khz", fit["ktrack_hz"] / 1e3)
+    common.report("fit_kprop_khz", fit["kprop_hz"] / 1e3)
+    common.report("fit_push_mhz_per_v", fit["kpush_hz_per_v"] / 1e6)
+    common.report("fit_cpu_s", fit["cpu_s"])
+    common.report("restart_delay_ns", blocks["restart_delay_s"] * 1e9)
+    common.report("stage_delay_ps", blocks["stage_delay_s"] * 1e12)
+    common.report("threshold_ps", blocks["threshold_s"] * 1e12)
+
+    # Each part is collected on its own, so a failed one still leaves the others' rows printed.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        budget = pool.submit(noise.budget, fit, place / "noise")
+        locks = {}
+        if not options.no_lock:
+            for coarse, track in TARGETS[:options.targets]:
+                for phase in PHASES[:options.phases]:
+                    folder = place / f"lock_c{coarse}_p{phase}"
+                    locks[(coarse, track, phase)] = pool.submit(lock_run, blocks, fit, coarse, track, phase, folder)
+
+        sigma = None
+        try:
+            found = budget.result()
+            sigma = found["sigma_ps"] * 1e-12
+            common.report("jitter_ps", found["jitter_ps"])
+            common.report("sigma_ps", found["sigma_ps"])
+        except FAILURES as failure:
+            failed.append(f"noise budget: {failure}")
+        responses = {}
+        if sigma is not None and not options.no_response:
+            for gear in GEARS:
+                responses[gear] = pool.submit(response_run, blocks, fit, gear, sigma, place / f"response_{gear}")
+
+        lock_times, lock_failed = [], False
+        for (coarse, track, phase), future in locks.items():
+            try:
+                result = future.result()
+            except FAILURES as failure:
+                failed.append(f"lock run at coarse {coarse}, phase {phase}: {failure}")
+                lock_failed = True
+                continue
+            lock_times.append(result["lock_us"])
+            shown = "never" if result["lock_us"] is None else f"{result['lock_us']:.3f} us"
+            print(f"lock from reset, 3.2 GHz put at coarse {coarse} track {track}, oscillator phase {phase} deg:"
+                  f" {shown}, band {result['band']}{', cal_fail' if result['cal_fail'] else ''}"
+                  f" ({result['cpu_s']:.0f} s CPU)")
+        if lock_times and not lock_failed:
+            slowest = worst(lock_times)
+            if slowest is None:
+                # The run's span is printed, a bound that fails the lock time row as the run itself did.
+                print(f"model: a run did not lock within {LOCK_SPAN * 1e6:.0f} us of the release", file=sys.stderr)
+                slowest = LOCK_SPAN * 1e6
+            common.report("lock_us", slowest)
+
+        if sigma is not None:
+            try:
+                setting = gear_reset()
+            except (ValueError, OSError) as failure:
+                failed.append(str(failure))
+                setting = None
+        for gear in GEARS if sigma is not None and setting is not None else ():
+            try:
+                kp, ki_shift = gear_gains(gear, setting)
+                linear = noise.bandwidth(fit, gear, sigma, setting)
+                common.report(f"bw_{gear}_mhz", linear["bw_mhz"])
+                common.report(f"pm_{gear}_deg", linear["phase_margin_deg"])
+                if gear not in responses:
+                    continue
+                unit_step = REFERENCE_PERIOD * fit["ktrack_hz"] / fit["f_hz"]
+                half_step = REFERENCE_PERIOD * fit["kprop_hz"] / fit["f_hz"]
+                expected = error_response(MODULATION, math.sqrt(2 / math.pi) / sigma, kp, ki_shift, unit_step, half_step)
+                result = responses[gear].result()
+                measured = abs(result["error"])
+                common.report(f"error_{gear}_1mhz", measured)
+                common.report(f"error_{gear}_1mhz_linear", abs(expected))
+                common.report(f"error_{gear}_1mhz_deg", math.degrees(np.angle(result["error"])))
+                common.report(f"error_{gear}_1mhz_linear_deg", math.degrees(np.angle(expected)))
+                common.report(f"response_{gear}_cycles", result["cycles"])
+                common.report(f"response_{gear}_sigma_ps", result["sigma_s"] * 1e12)
+                common.report(f"response_{gear}_cpu_s", result["cpu_s"])
+                gain = gain_for(measured, MODULATION, kp, ki_shift, unit_step, half_step)
+                simulated = noise.bandwidth(fit, gear, math.sqrt(2 / math.pi) / gain, setting)["bw_mhz"]
+                common.report(f"bw_{gear}_sim_mhz", simulated)
+                ratio = simulated / linear["bw_mhz"]
+                if not 1 / AGREEMENT <= ratio <= AGREEMENT:
+                    failed.append(f"{gear} gear: simulated bandwidth {simulated:.3g} MHz is {ratio:.2f} times the"
+                                  f" linearised {linear['bw_mhz']:.3g} MHz, outside a factor of {AGREEMENT}")
+            except FAILURES as failure:
+                failed.append(f"{gear} gear: {failure}")
+    common.report("cpu_s", child_cpu())
+    for message in failed:
+        print(f"model: {message}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export CORNER
 
-.PHONY: all loop whole model-bench logic osc tables cosim lint test pytest signoff clean
+.PHONY: all loop whole merge-check model-bench logic osc tables cosim lint test pytest signoff clean
 
 all: loop
 
@@ -13,6 +13,10 @@ loop: cosim model
 # Ten reference cycles with every block as transistors, started in lock
 whole: cosim model
 	$(PYTHON) bench/loop.py --whole
+
+# Merged against full tracking bank, free-running at the fitted codes
+merge-check: cosim model
+	$(PYTHON) bench/loop.py --merge-check
 
 model-bench: cosim model
 	$(PYTHON) bench/model.py

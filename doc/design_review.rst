@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and worked concrete cases
 through it by hand and with small step models; no circuit was simulated in the review. A second
-reading of the plan and the specification added cases S1 to S3. The plan was fixed for every case
-below. A case is *open* until the test or run in its last column exists and passes; the state
-column says what has been run so far.
+reading of the plan and the specification added cases S1 to S3, and a review of the amended plan after
+the first closed loop added A1 to A5. The plan was fixed for every case below. A case is *open* until
+the test or run in its last column exists and passes; the state column says what has been run so far,
+and the README names each run.
 
 .. list-table::
    :header-rows: 1
@@ -18,101 +19,137 @@ column says what has been run so far.
      - Covered by
      - State
    * - R1
-     - A coarse probe that reads the detector once sees phase modulo one divided period, so at tt
-       with the tracking code at mid a band 4% fast reads slow and the search ends 255 MHz off.
+     - A coarse probe that reads the detector once sees phase modulo one divided period, so at tt with the
+       tracking code at mid a band 4% fast reads slow and the search ends 255 MHz off.
      - Breaks lock
-     - Each probe counts divided edges from the restart to the k-th reference edge; the count
-       decides and the detector breaks a tie.
-     - Logic bench cases with the target near code 2 and near code 29; lock_time at every corner.
-     - Open: the band search is not built yet.
+     - Each probe counts divided edges from the restart to the k-th reference edge; the count decides and
+       the detector breaks a tie.
+     - Logic bench cases near_code_2 and near_code_29; lock_time at every corner (model bench).
+     - Logic bench: both cases end on the right band and lock (model, tt). lock_time: see the README's
+       model table.
    * - R2
      - A restart that reaches the divider up to 1 ns late biases the tracking probes (12.6 MHz off at
        ss_hot) and starts acquisition 1 ns off, so lock takes 16 to 17.6 us.
      - Breaks lock_time
-     - The divider restarts to a preset that is calibrated after the coarse search to within half an
-       oscillator cycle; acquisition restarts with it.
-     - The model's divider carries the measured restart latency; a logic bench case with 1 ns of
-       latency; lock_time at every corner.
-     - Open: the divider restarts to a preset (div2); calibration, model and logic bench are not
-       built yet.
+     - The divider restarts to a preset that is calibrated after the coarse search; acquisition runs on
+       from the last probe, which restarted with it.
+     - The model's divider carries the transistor divider's restart latency measured at the corner; logic
+       bench case restart_latency (1 ns); lock_time at every corner.
+     - restart_latency passes (first edge +38.7 ps, lock at 9.33 us, model, tt). Open: in five sweep cases
+       the first divided edge is 183 to 235 ps from its reference edge against half an oscillator cycle,
+       because an asynchronous release places it anywhere in a one-cycle window (doc/failures.rst).
    * - R3
-     - A 3 mA tail gives 0.38 V of differential swing into 200 ohm, not 0.8 V, so the buffer's slope
-       is 2.6 times low and the first divider stage may not toggle at ss_hot.
+     - A 3 mA tail gives 0.38 V of differential swing into 200 ohm, not 0.8 V, so the buffer's slope is 2.6
+       times low and the first divider stage may not toggle at ss_hot.
      - Breaks the design
      - 6 to 8 mA of tail; the oscillator takes 13 mW of the power budget.
-     - The osc bench prints swing and tail current at every corner; the power row; the first
-       divider stage's toggle test at ss_hot.
-     - Partly run: the osc bench gives 0.93, 0.92 and 0.96 V peak with 6.8, 8.0 and 6.1 mA at tt,
-       ss_hot and ff_cold, and the first divider stage toggles at 4.3 GHz at ss_hot from a 0.8 V
-       swing (schematic). The power row is not measured yet.
+     - The osc bench prints swing and tail current at every corner; the power row; the first divider
+       stage's toggle test at ss_hot.
+     - The osc bench gives 0.941, 0.925 and 0.968 V peak with 6.79, 8.05 and 6.08 mA at tt, ss_hot and
+       ff_cold (schematic), and the first stage toggles at 4.3 GHz at ss_hot. Open: the power row (no power
+       bench).
    * - R4
-     - With 0.4 ps steps and two cycles of latency the tracking gear sat at 3.6 MHz and the
-       acquisition gear was a 3.4 ps rms limit cycle with negative phase margin.
+     - With 0.4 ps steps and two cycles of latency the tracking gear sat at 3.6 MHz and the acquisition
+       gear was a 3.4 ps rms limit cycle with negative phase margin.
      - Breaks the bandwidth rows
-     - One cycle of latency, half-size proportional units, gains from the noise budget's detector
-       jitter.
-     - bw_tracking and bw_acquisition at every corner; the agreement row.
-     - Open: one cycle of latency is in pll_ctrl, and the behavioural loop settles in both gears; the
-       model and its bandwidth figures are not built yet.
+     - One cycle of latency, half-size proportional units, gains from the noise budget's detector jitter.
+     - bw_tracking and bw_acquisition at every corner (model bench); the agreement rows.
+     - Open: the budget's detector jitter is about 0.55 ps, not 1.5 ps, and at it the tracking gear's
+       bandwidth is 15 to 17 MHz and the acquisition gear's phase margin is negative. The proportional bank
+       and the GEAR fields need a redesign (doc/failures.rst).
    * - R5
-     - A post-divider stopped together with its selection never lets its enable flop clear, so
-       clk_out freezes and no acknowledge comes; power-down hangs the same way.
+     - A post-divider stopped together with its selection never lets its enable flop clear, so clk_out
+       freezes and no acknowledge comes; power-down hangs the same way.
      - Breaks glitch_free and power-down
-     - Start a post-divider before selecting it and stop it only after its acknowledge is low, on
-       power-down and reset too; rst_n clears the multiplexer's enable flops.
-     - The modes bench with every select change both ways, power-down from each output and reset
-       with a divided output selected.
-     - Open: the multiplexer and post-dividers exist as transistors; the mode control and the modes
-       bench are not built yet.
+     - Start a post-divider before selecting it and stop it only after its acknowledge is low, on power-
+       down and reset too; rst_n clears the multiplexer's enable flops.
+     - Logic bench cases output_select, power_down and reset_divided; the modes bench on transistors.
+     - The logic bench cases pass (model, tt). Open: the modes bench is not built.
    * - R6
-     - The search could keep a band that leaves the target at its tracking end, so the tracking search
-       ends one-sided and sets cal_fail though the next band fits, or lock and loss of lock alternate.
+     - The search could keep a band that leaves the target at its tracking end, so the tracking search ends
+       one-sided and sets cal_fail though the next band fits, or lock and loss of lock alternate.
      - Breaks lock rows
-     - Keep the nearer of the two neighbouring bands, step the band when the tracking search ends
-       one-sided or loss of lock fires at an end, cal_fail only at the bank's end, tracking span of
-       about 2.5 coarse steps.
-     - Logic bench cases at a band's tracking end, with slow drift, and with the target outside the
-       coarse range; osc_overlap at every corner.
-     - Open: the sequencer and the code sweep of the osc bench are not built yet.
+     - Keep the nearer of the two neighbouring bands, step the band when the tracking search ends one-sided
+       or loss of lock fires at an end, cal_fail only at the bank's end, tracking span of about 2.5 coarse
+       steps.
+     - Logic bench cases tracking_end, drift_through_end, out_of_range and out_of_range_low; osc_overlap at
+       every corner.
+     - All four cases pass (model, tt); osc_overlap is met at every corner (schematic).
    * - R7
      - With the reference stopped in lock, the lock flag stays high while the oscillator free-runs, and
        leaving bypass waits for a reference edge that never comes.
      - Breaks the design
-     - A watchdog on the divided clock clears lock after four missing reference edges, sets ref_lost
-       and releases the multiplexer's reference input. The datasheet states that the register port
-       needs the reference.
-     - A logic bench case that stops the reference in lock and in bypass; a modes bench case with
-       the reference stopped in bypass.
-     - Open: the watchdog is not built yet.
+     - A watchdog on the divided clock clears lock four reference periods after the last reference edge,
+       sets ref_lost and releases the multiplexer's reference input. The register port needs the reference.
+     - Logic bench cases reference_stop_lock and reference_stop_bypass; a modes bench case with the
+       reference stopped in bypass.
+     - Both logic bench cases pass, lock clearing 4.04 periods after the last edge (model, tt). Open: the
+       modes bench.
    * - S1
-     - After restart calibration the first divided edge can still be 156 ps off, which over a k = 8
-       probe reads as 6.2 MHz. With the right code 29 units below mid, a wrong first decision cannot
-       be undone, the search ends 5 MHz off and acquisition then takes about 20 us.
+     - After restart calibration the first divided edge can still be 156 ps off, which over a k = 8 probe
+       reads as 6.2 MHz, so the search can end 5 MHz off and acquisition takes about 20 us.
      - Breaks lock_time
-     - Use k = 50 for every tracking step (about 2 us more, 13.2 us in all), and sweep the target
-       code and the oscillator's starting phase in the lock bench.
-     - The model's lock bench over target codes and starting phases; lock_time at every corner.
-     - Open: the tracking search is not built yet; the rule stands in its description.
+     - k = 50 for every tracking step, and a lock bench over target codes and starting phases.
+     - The model bench's lock from reset over three target codes and four oscillator phases; lock_time at
+       every corner.
+     - k = 50 at every tracking step is in pll_ctrl. The model bench's figures are in the README.
    * - S2
-     - In lock, a COARSE override one code away slips 55 ps per reference cycle, the detector changes
-       side every 91 cycles and the tracking code stays clear of its ends, so neither loss condition
-       fires and lock stays high with the output 0.55% off frequency.
+     - In lock, a COARSE override one code away slips 55 ps per reference cycle while neither loss
+       condition fires, so lock stays high with the output 0.55% off.
      - Breaks the lock flag
-     - While locked, compare the running counts of divided and reference edges, and treat a change
-       in their difference as loss of lock.
-     - A logic bench case with the override in lock.
-     - Open: the edge-count comparison belongs to the watchdog, which is not built yet.
+     - While locked, compare the running counts of divided and reference edges, and treat a change in their
+       difference as loss of lock.
+     - Logic bench case coarse_override.
+     - Passes: lol set 0.89 us after the override (model, tt).
    * - S3
-     - Judged against one threshold set by the 3.2 GHz output (141 ps), a 300 ps runt in a change
-       from 0.4 GHz to the reference passes, though it is a glitch for logic timed at 0.4 GHz.
+     - Judged against one threshold set by the 3.2 GHz output (141 ps), a 300 ps runt in a change from 0.4
+       GHz to the reference passes, though it is a glitch for logic timed at 0.4 GHz.
      - Hides glitches
-     - Judge each change against 90% of the shorter half period of the two clocks involved, or of
-       the running clock for off.
-     - The modes bench, and a test of its measurement with a 300 ps pulse in a 0.4 GHz to bypass
-       change.
-     - Open: the modes bench is not built yet. The multiplexer's block bench already judges each
-       change this way, and tests/test_mux.py checks that measurement with a 300 ps pulse in a 0.4 GHz
-       to bypass change, in both directions.
+     - Judge each change against 90% of the shorter half period of the two clocks involved, or of the
+       running clock for off.
+     - The modes bench, and a test of its measurement with a 300 ps pulse in a 0.4 GHz to bypass change.
+     - Open: the modes bench is not built. The multiplexer's block bench judges each change this way, and
+       tests/test_mux.py checks the measurement with a 300 ps pulse in both directions.
+   * - A1
+     - The ten-cycle run started 15 ps early with the oscillator half a unit off its fit shows a correction
+       decided by the misfit, not by the loop.
+     - A correct loop fails, a dead one passes
+     - Preset the proportional term to the late decision and judge the change of the divided period after
+       the first correction; the fit and the decks take the same maximum step.
+     - lock_sign_typical and lock_sign_corners (whole.step_ps).
+     - Open: the whole bench presets the proportional term and uses a 6.2 ps step in the fit and the deck,
+       but the transistor oscillator still drifts after its start, and step_ps reads -0.57 ps at tt
+       (doc/failures.rst).
+   * - A2
+     - The settling run and the model share the oscillator, divider and logic, so the agreement row was met
+       by construction.
+     - A binding row met by construction
+     - Add agreement_step: the model started in the ten-cycle run's state against the transistors alone.
+     - agreement and agreement_step at every corner.
+     - Both are printed. Open: see the README's closed-loop table for their figures.
+   * - A3
+     - The loop bench as one serial chain of fit, settling run, ten cycles and model takes about 35 minutes
+       a corner.
+     - CI misses its aim
+     - The ten-cycle run is a bench of its own (whole) that finds the detector's threshold itself.
+     - The CI time in the README.
+     - whole runs beside loop at every corner; the CI time is in the README.
+   * - A4
+     - A first divider stage that fails to toggle leaves no divided period, and a count row that counts
+       wrong periods reads 0.
+     - A dead divider passes
+     - The figure is ten less the periods that count exactly 32.
+     - lock_count_typical and lock_count_corners (whole.count_errors), and tests/test_loop.py.
+     - count_errors counts a missing period as an error (tested); the figures are in the README.
+   * - A5
+     - Nothing could load the loop's state for the two runs, and a start from reset would take about 40 h a
+       corner on transistors.
+     - Blocks the ten-cycle run
+     - pll_ctrl keeps a test load of codes, integrator fraction, modulator state, proportional term, gear,
+       lock flag and divider preset, inactive in the product.
+     - The logic bench (cases that start in lock) and the Icarus reset test.
+     - The settling, ten-cycle and logic runs start from the test load; the reset test finds no unknown
+       output after a normal start or a test load.
 
-The CPU time of the transistor closed loop could not be decided in the review. It has been measured
-since, and the README gives the figure with the run that made it.
+The CPU time of the transistor closed loop could not be decided in the first review. It has been measured
+since, and the README gives the figures with the runs that made them.

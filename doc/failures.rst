@@ -23,6 +23,17 @@ Oscillator and bias
 - Stepping the coarse code from 17 to 15 inside one run dipped the frequency to 2.99 GHz and dropped the
   amplitude by 30% for over 4 ns. The bench starts each state fresh, and the band search will need a few
   nanoseconds after each coarse change before it probes.
+- With clk_hs loaded by the real post-dividers and multiplexer and rst_n high from the start, the operating
+  point left the stopped d2 channel enabled, and the multiplexer keeps a stopped clock's channel enabled until
+  that clock runs, so clk_out stayed low. The oscillator bench sets the multiplexer's channel enables low with a
+  .nodeset.
+- With the multiplexer passing clk_hs, the ss_hot transient stopped at its first time point on "timestep too
+  small". An .ic on the channel flops and itl4=100 did not help; gmin=1e-10 did, and it moves the tt preset
+  figures by under 1e-4.
+- The output path's load made the oscillator bench about 3.5 times costlier, 3220 s of CPU at tt on one worker.
+- The noise budget's first oscillator deck at ff_cold failed its operating point (KLU singular at the buffer's
+  AC-coupled gate) and its tank had not reached its swing before the first kick. The budget now refuses a run
+  whose tank has not reached its swing.
 
 Loop logic and cosimulation
 ---------------------------
@@ -43,6 +54,76 @@ Loop logic and cosimulation
   then drifted to -24 ps for over 100 cycles in the tracking gear. A balanced window now also needs
   the detector to change sides at least once every eight cycles. The same run then shifts near
   cycle 80, locks at cycle 113 and settles to a 0.5 ps limit cycle.
+
+- The slip check read edge counts sampled 1.5 reference periods earlier, so on the first filter edge after a
+  restart it compared a window with no divided edge, and a test load in lock lost lock at once. The check is
+  now armed one edge later.
+- Each divider restart adds a random phase of up to one oscillator cycle, because the release is asynchronous
+  to the oscillator. A single comparison at the critical preset could then read late, the preset ended a cycle
+  low and biased the tracking search by 15 units, and lock took 20 us. Up to four tries of the next preset are
+  now made.
+- Restarting the divider again at the start of acquisition drew a new random phase and lengthened lock beyond
+  15 us in 14 of 62 cases of a step model of the loop, 6 of which never locked in 20 us. Acquisition now runs
+  on from the last tracking probe, which already restarted with the calibrated preset, and the gear shift
+  ignores the first window after the search.
+- The 256-cycle one-sided rule restarted the tracking search during normal acquisition swings when it applied
+  before lock. It now applies only in lock.
+- Verilator accepted signals used before their declaration, while Icarus and read_slang refused them. They
+  are declared first.
+- The reference watchdog cleared lock and released the bypass input 7.04 reference periods after the last
+  reference edge (logic bench, model, tt), because two synchroniser stages and an edge compare came before a
+  four-edge count. The reference count is now sampled on the falling fb edge and three more rising fb edges
+  raise the alarm, which gives 4.04 periods.
+- Still failing: after the last restart before lock, the first divided edge came 183 to 235 ps early in five
+  sweep cases of the logic bench against half an oscillator cycle (156 ps). The release is asynchronous to
+  the free-running oscillator, so each restart places the first edge anywhere in a window one oscillator
+  cycle wide, about 100 ps early of centre in the model, and a preset moves that window only in whole cycles.
+  Three preset rules were tried: counting early reads of P+1 against late reads of P (5 of 13 first-edge
+  cases failing, the same preset in every case), up to eight tries of P+1 (3 failing, calibration 0.52 us)
+  and preferring P+1 unless P reads late (8 failing). The first rule is kept. A sub-cycle trim of the restart
+  path would centre the window; it is not built.
+
+Logic bench
+-----------
+
+- A fixed test-load preset of 28 left the first divided edge about 1 ns off, which biased later tracking
+  searches by 5 MHz, so the drift case never locked again. The bench now finds the preset that calibration
+  would choose before it shifts the reference.
+- An oscillator start delay of 200 ns stopped every test-load run, because no divided edge came at the
+  restart. It is 20 ns.
+- The mode-order check passed when it had nothing to judge. It now fails then.
+
+Model and noise budget
+----------------------
+
+- The adc_bridge took each model oscillator edge at the next time step, up to 5 ps late. A 0.5 ps RC into
+  1 pF, whose charge exceeds the solver's charge tolerance, makes the solver shorten the steps through each
+  edge, leaving 0.1 ps rms at a 5 ps step.
+- The Verilog-A quadrature pair ran 850 ppm (2.7 MHz) slow at 5 ps steps, the trapezoidal rule's error. Its
+  rotation rate is raised to 2/h tan(wh/2), which leaves +97 kHz with the shortened steps.
+- Lock runs on unrefined 10 ps steps had 3 ps rms of edge error, several times the detector jitter, and two tt
+  runs never locked. With refined edges (0.4 ps) those cases lock in 11.2 us.
+- The restart latency's eight releases were 4 ns apart, not a whole number of clock periods, so they covered
+  only 0.6 of a period. The spacing is rounded to whole periods.
+- 256 bridged control lines into resistor sums cost 100 ms of CPU per simulated ns. The model oscillator now
+  counts the thermometer codes in gates and bridges 19 levels, at 13 ms per ns.
+- The first .noise deck gave no per-device vectors, because ngspice writes them only when pts_per_summary is
+  given.
+- A DC supply step read the buffer at -119 ps/V at tt, about 3.4 times its 20 MHz figure, because the buffer's
+  bias filters follow a step. The budget uses a 100 MHz ripple run, in both signs, taking half the difference,
+  since a single-sign run picked up the start-up drift (clk_hs at ss_hot read +10 instead of -28 ps/V).
+- The time-domain flicker generator of the budget's check had twice the intended power; a spectrum check
+  caught it.
+- A kick landing on a zero crossing read its phase as 0.99999 instead of 0. Phases are compared on the circle.
+- Still failing: the bandwidth rows. The detector jitter that the budget finds in lock is about 0.55 ps at tt
+  (0.65 ps at ss_hot), most of it the loop's own proportional dither and the modulator, not the 1.5 ps the plan
+  assumed. Linearised at that sigma, the tracking gear's closed-loop bandwidth is 16.6 MHz (tt) against 1.4 to
+  2.8 MHz, and the acquisition gear has a negative phase margin. Three settings were worked through the
+  linearised loop at tt: GEAR 0x68 as designed (16.6 MHz, 50 degrees), the tracking integral halved to 1/128
+  unit (0x6c, 16.5 MHz), and a proportional unit a quarter of the half-unit with 0x6c (3.0 MHz, and 5.6 MHz if
+  sigma falls to 0.3 ps with the smaller dither). Meeting the rows needs a proportional step near a tenth of
+  the present half-unit and an integral step below 1/256 unit, which the GEAR layout cannot hold, so the
+  proportional bank and the GEAR fields must be redesigned together.
 
 Behavioural loop bench
 ----------------------
@@ -72,8 +153,27 @@ Closed loop on transistors
   reference is not specified.
 - With the threshold read (-32.4 ps at tt in the loop bench), the 200-cycle run still did not settle. Its start was 62 ps from
   the threshold, not 30 ps, and after 80 one-sided cycles the tracking gear's integrator carried the phase 23 ps
-  past the threshold, from which it returned at about 0.5 ps a cycle. Not fixed yet: the step must be applied
-  from the detector's threshold, which the bench does not know before the run.
+  past the threshold, from which it returned at about 0.5 ps a cycle. The settling run now starts in lock from
+  the test load, locks for 40 cycles and then steps the reference by 30 ps, so the step starts from the
+  threshold. It holds 64, 60 and 61 cycles at tt, ss_hot and ff_cold.
+- The first settling run of that form started 144 ps late, because the reference shift had the wrong sign.
+- ngspice stopped on "timestep too small" one ulp short of a PWL corner when the largest step was exactly 2 ps
+  or 6.25 ps, in the detector's threshold deck and the free-running deck. PWL corners now lie on a 10 fs grid
+  and the steps are 1.99 ps and 6.2 ps.
+- The ten-cycle run's window check read the logic before the test values were out, since Verilator sees the
+  reset only at the first reference edge. The check starts 1 ns after the release edge.
+- The model oscillator never ran in the model's settling run, because it was enabled by the logic's en_osc,
+  which stays low until the release edge. It is enabled from time zero there.
+- The model's first divided edge fell outside the find window at ff_cold. The find run goes on for half a
+  period more.
+- The full (unmerged) free-running deck stopped at 28 ps with the default solver. The merge check uses KLU.
+- Still failing: the ten-cycle run at tt reads step_ps = -0.57 ps, because the transistor oscillator is still
+  settling. Over a 60 ns free-running run its frequency rose from 3201.30 to 3201.85 MHz while a coarse plate
+  rose from 0.082 to 0.109 V and the output buffer's AC-coupled gate from 1.317 to 1.432 V, a drift larger than
+  the 0.5 ps a cycle being measured. With the coarse code switched by the logic at 4.7 ns the figure was
+  -2.56 ps, and with the coarse code tied from time zero -0.57 ps. A longer lead-in of the oscillator (about
+  200 ns, 30 minutes of CPU a corner) or a reference run of the same deck with the codes held would remove the
+  drift; neither is built.
 - KLU stopped the whole loop's operating point on a singular matrix at the output buffer's AC-coupled gate
   node. The loop decks use the default solver.
 
@@ -90,6 +190,10 @@ Reference buffer and detector
   and interpolates where early enters its final 10% band.
 - At ff, 125 C and 1.71 V no flip was found, because a flip within 0.1 ps of a bracket edge fell on the other side
   in the next, finer run. Each level now reaches a few steps past the previous bracket.
+- The first retiming flop, with a minimum slave gate and master inverter, moved early 0.55 to 0.62 ns after
+  the falling reference edge at tt. Doubling both saved about 50 ps. Most of the rest is ref_a's falling edge,
+  243 ps after ref_in's at tt against 56 ps for the rising edge, so early is steady from 4.46 ns (ss_hot) before
+  the logic's capture edge, not the full 5 ns.
 
 Output buffer and divider
 -------------------------

@@ -474,7 +474,8 @@ def transient_control(step, runs):
 
 def kick_deck(fit, plan, step, stop, cells, kicked):
     """The reference run, with kicks scaled to nothing, or the kicked run. The post-dividers and multiplexer
-    hang off the buffer's clk_hs, not the tank, so they are left out."""
+    hang off the buffer's clk_hs, not the tank, so they are left out (the multiplexer alone takes most of the
+    transient's time); read_sensitivity() checks against the ripple runs that the frequency stays put."""
     lines = without_clk_hs_stages(bench_lines(fit, cells, "noise budget kick transient", "kick=0"))
     for node, wave in (("ind_p", "wave_p"), ("ct", "wave_c")):
         lines.append(f"v{wave} {wave} vss " + pulse_train([time for time, target in plan if target == node]))

@@ -1,0 +1,297 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import noise  # noqa: E402
+
+PERIOD = 1 / noise.REFERENCE_FREQUENCY
+FIT = {"f0": 3.2e9, "ktrack": 170e3, "kprop": 85e3, "push": 15e6 / 3.2e9, "coarse": 13, "track": 181}
+
+
+# LOOP
+
+def test_gear_register_fields():
+    assert noise.gear_steps("tracking", 0x68) == (1, 6)
+    assert noise.gear_steps("acquisition", 0x68) == (3, 3)
+    assert noise.gear_steps("tracking", 0xFF) == (4, 7)
+    assert noise.gear_steps("acquisition", 0x00) == (1, 2)
+
+
+def test_proportional_loop_margin_and_crossover_in_closed_form():
+    # L = K a z^-2 / (1 - z^-1): |L| = 1 where 2 sin(theta/2) = K a, and the phase there is -90 - 1.5 theta.
+    gain, step = 0.5e12, 0.2e-12
+    product = gain * step
+    theta = 2 * math.asin(product / 2)
+    found = noise.closed_loop(gain, step, 0.0)
+    assert found["unity_hz"] == pytest.approx(theta / (2 * math.pi * PERIOD), rel=1e-4)
+    assert found["phase_margin_deg"] == pytest.approx(90 - 1.5 * math.degrees(theta), abs=0.01)
+    assert found["stable"]
+
+
+def test_proportional_loop_bandwidth_in_closed_form():
+    # |H|^2 = (Ka)^2 / |z^2 - z + Ka|^2 = 1/2 is a quadratic in cos(theta).
+    gain, step = 0.5e12, 0.2e-12
+    product = gain * step
+    a, b, c = 4 * product, -2 * (1 + product), 1 + (1 - product) ** 2 - 2 * product ** 2
+    cosine = (-b - math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    expected = math.acos(cosine) / (2 * math.pi * PERIOD)
+    assert noise.closed_loop(gain, step, 0.0)["bw_hz"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_bandwidth_halves_with_twice_the_jitter():
+    narrow = noise.bandwidth(FIT, "tracking", 3e-12)["unity_mhz"]
+    wide = noise.bandwidth(FIT, "tracking", 1.5e-12)["unity_mhz"]
+    assert wide / narrow == pytest.approx(2.0, rel=0.1)
+
+
+def test_integral_step_lowers_the_margin():
+    plain = noise.closed_loop(0.5e12, 0.2e-12, 0.0)
+    integral = noise.closed_loop(0.5e12, 0.2e-12, 0.02e-12)
+    assert integral["phase_margin_deg"] < plain["phase_margin_deg"] - 5
+
+
+def test_large_gain_is_unstable():
+    found = noise.closed_loop(10e12, 0.2e-12, 0.0)
+    assert not found["stable"]
+    assert found["phase_margin_deg"] < 0
+
+
+# SPECTRA
+
+def test_integral_of_white_frequency_noise():
+    f = noise.grid(1e3, 1e8)
+    level = 1e-30
+    assert noise.integrate(f, level / f ** 2, 1e4, 4e7) == pytest.approx(level * (1 / 1e4 - 1 / 4e7), rel=1e-4)
+    assert noise.integrate(f, np.full_like(f, level), 1e4, 4e7) == pytest.approx(level * (4e7 - 1e4), rel=1e-4)
+
+
+def test_free_oscillator_term_without_loop_gain():
+    inputs = noise.Inputs(white=1e-18, flicker=0.0, push=0.0, buffer_hs=0.0, buffer_fb=0.0, supply=0.0,
+                          proportional=1e-13, integral=0.0, unit=0.0, f0=3.2e9)
+    f = noise.grid(*noise.BAND)
+    part = noise.densities(inputs, f, 1e-9)["oscillator"]
+    expected = 1e-18 / (2 * math.pi) ** 2 * (1 / noise.BAND[0] - 1 / noise.BAND[1])
+    assert noise.integrate(f, part, *noise.BAND) == pytest.approx(expected, rel=1e-3)
+
+
+def test_modulator_residue_above_the_loop_is_one_unit_over_root_twelve():
+    inputs = noise.Inputs(white=0.0, flicker=0.0, push=0.0, buffer_hs=0.0, buffer_fb=0.0, supply=0.0,
+                          proportional=1e-13, integral=0.0, unit=0.5e-12, f0=3.2e9)
+    f = noise.grid(1e3, noise.REFERENCE_FREQUENCY / 2)
+    part = noise.densities(inputs, f, 1e-9)["modulator"]
+    assert math.sqrt(noise.integrate(f, part, f[0], f[-1])) == pytest.approx(0.5e-12 / math.sqrt(12), rel=1e-3)
+
+
+def test_spur_ripple_from_buffer_and_pushing():
+    # 2 pi 3.2 GHz 35 ps/V = 0.7037 rad/V; -40 dBc is beta = 0.02
+    assert noise.spur_ripple(0.0, 3.2e9, 35e-12) == pytest.approx(0.02 / (2 * math.pi * 3.2e9 * 35e-12), rel=1e-9)
+    assert noise.spur_ripple(15e6 / 3.2e9, 3.2e9, 0.0) == pytest.approx(0.02 / 0.15, rel=1e-9)
+    assert noise.spur_ripple(-15e6 / 3.2e9, 3.2e9, -35e-12) == noise.spur_ripple(15e6 / 3.2e9, 3.2e9, 35e-12)
+
+
+def test_supply_margin_scales_the_supply_term_to_the_limit():
+    inputs = noise.Inputs(white=1e-19, flicker=0.0, push=15e6 / 3.2e9, buffer_hs=25e-12, buffer_fb=25e-12,
+                          supply=100e-9, proportional=0.2656e-12, integral=0.0083e-12, unit=0.53e-12, f0=3.2e9)
+    factor = noise.largest_before_failure(inputs, "supply", 2.5e-12)
+    assert factor > 1
+    assert noise.total_jitter(inputs.moved(supply=inputs.supply * factor))[0] == pytest.approx(2.5e-12, rel=1e-3)
+    assert noise.largest_before_failure(inputs.moved(supply=inputs.supply * factor * 2), "supply", 2.5e-12) \
+        == pytest.approx(0.5, rel=1e-3)
+
+
+# KICKS
+
+def test_kick_response_reads_a_known_sensitivity():
+    f0, charge = 3.2e9, 1e-15
+    period = 1 / f0
+    plan = noise.kick_plan(period, phases=8, spacing=6)
+    stop = plan[-1][0] + 6.5 * period
+    time = np.arange(0, stop, period / 400)
+    # Each kick moves every later edge by 0.1 ps cos(2 pi x) (+ 0.05 ps for the centre tap).
+    shift = np.zeros_like(time)
+    expected = {"ind_p": [], "ct": []}
+    for instant, node in plan:
+        phase = (instant * f0) % 1.0
+        delay = 0.1e-12 * math.cos(2 * math.pi * phase) + (0.05e-12 if node == "ct" else 0.0)
+        expected[node].append((phase, delay / charge))
+        shift = shift + np.where(time > instant, delay, 0.0)
+    reference = np.sin(2 * np.pi * f0 * time)
+    kicked = np.sin(2 * np.pi * f0 * (time - shift))
+    found = noise.kick_response(time, reference, time, kicked, plan, stop, period, charge)
+    for node in ("ind_p", "ct"):
+        phases, values = np.array(expected[node]).T
+        distance = np.abs(found[node][:, 0] - phases)
+        assert np.all(np.minimum(distance, 1 - distance) < 1e-3)
+        assert found[node][:, 1] == pytest.approx(values, abs=2e-3 * 0.1e-12 / charge)
+
+
+def ripple_run(sign, f0=3.2e9, vdd=1.8):
+    time = np.arange(0, noise.RIPPLE_SETTLE + 1 / noise.SPUR_FREQUENCY, 1 / f0 / 400)
+    angle = 2 * np.pi * noise.SPUR_FREQUENCY * (time - noise.RIPPLE_SETTLE)
+    on = time > noise.RIPPLE_SETTLE
+    supply = vdd + sign * noise.RIPPLE * np.where(on, np.sin(angle), 0.0)
+    # 35 ps/V in phase and 10 ps/V in quadrature on about 100 ps of delay, which drifts by 3 ps over the run
+    modulation = sign * noise.RIPPLE * np.where(on, -35e-12 * np.sin(angle) + 10e-12 * np.cos(angle), 10e-12)
+    delay = 100e-12 + 3e-12 * time / time[-1] + modulation
+    inputs = 0.4 * np.sin(2 * np.pi * f0 * time)
+    output = supply / 2 + 0.9 * np.sin(2 * np.pi * f0 * (time - delay))
+    return time, inputs, -inputs, output, supply
+
+
+def test_ripple_sensitivity_reads_a_known_delay_modulation():
+    found = noise.ripple_sensitivity(ripple_run(1), ripple_run(-1), 1 / 3.2e9)
+    assert found["in_phase"] == pytest.approx(-35e-12, rel=0.02)
+    assert found["quadrature"] == pytest.approx(10e-12, rel=0.05)
+    assert found["delay"] == pytest.approx(101.5e-12, rel=0.02)
+    swapped = noise.ripple_sensitivity(ripple_run(-1), ripple_run(1), 1 / 3.2e9)
+    assert swapped["in_phase"] == pytest.approx(35e-12, rel=0.02)
+
+
+def test_ripple_sensitivity_refuses_a_dead_output():
+    time, inputs_p, inputs_n, output, supply = ripple_run(1)
+    dead = (time, inputs_p, inputs_n, np.zeros_like(time), supply)
+    with pytest.raises(noise.common.SimulationError):
+        noise.ripple_sensitivity(dead, ripple_run(-1), 1 / 3.2e9)
+
+
+def test_kick_response_refuses_a_tank_still_starting():
+    f0 = 3.2e9
+    plan = noise.kick_plan(1 / f0, phases=4, spacing=6)
+    stop = plan[-1][0] + 6.5 / f0
+    time = np.arange(0, stop, 1 / f0 / 200)
+    growing = np.sin(2 * np.pi * f0 * time) * np.minimum(1.0, time / (stop / 2))
+    with pytest.raises(noise.common.SimulationError):
+        noise.kick_response(time, growing, time, growing, plan, stop, 1 / f0, 1e-15)
+
+
+def test_kick_response_refuses_a_dead_tank():
+    time = np.linspace(0, 20e-9, 20001)
+    flat = np.full_like(time, 0.1)
+    with pytest.raises(noise.common.SimulationError):
+        noise.kick_response(time, flat, time, flat, noise.kick_plan(1 / 3.2e9, 4, 4), 19e-9, 1 / 3.2e9, 1e-15)
+
+
+def test_fourier_fit_recovers_a_series():
+    phase = np.arange(20) / 20
+    value = 0.3 + 1.5 * np.cos(2 * np.pi * phase) - 0.7 * np.sin(4 * np.pi * phase)
+    coefficients = noise.fourier_fit(phase, value, 4)
+    assert coefficients[:5] == pytest.approx([0.3, 1.5, 0.0, 0.0, -0.7], abs=1e-9)
+    assert noise.fourier_value(coefficients, 0.125) == pytest.approx(0.3 + 1.5 * math.cos(math.pi / 4) - 0.7, abs=1e-9)
+
+
+# NETLIST AND NOISE VECTORS
+
+def test_merged_netlist_keeps_every_tracking_unit():
+    text = noise.merged_netlist(noise.netlist_text())
+    assert text is not None
+    assert "vco_track_row" not in text
+    assert "xtrack_on ind_p ind_n track0 vdda vss vco_track_group n={code_t}" in text
+    assert "xtrack_off ind_p ind_n track255 vdda vss vco_track_group n={256-code_t}" in text
+    assert "c_row_p_rows ind_p vss 2f m=16" in text
+
+
+def test_merged_netlist_keeps_every_proportional_unit():
+    text = noise.merged_netlist(noise.netlist_text())
+    assert "xprop_on ind_p ind_n prop0 vdda vss vco_prop_group n={code_p}" in text
+    assert "xprop_off ind_p ind_n prop7 vdda vss vco_prop_group n={8-code_p}" in text
+    assert not any(line.split()[-1] == "vco_prop_unit" for line in text.splitlines() if line.startswith("x"))
+
+
+def deck_lines(text):
+    return [line for line in text.splitlines() if line and not line.startswith("+")]
+
+
+def test_kick_deck_leaves_out_the_clk_hs_stages_only():
+    cells, _ = noise.cells_text()
+    plan = noise.kick_plan(1 / 3.2e9)
+    lines = deck_lines(noise.kick_deck(FIT, plan, 1.5e-12, plan[-1][0] + 1e-9, cells, kicked=True))
+    names = {line.split()[0] for line in lines}
+    assert {"xbuf", "xdivider", "cw_clk_hs", "xbias", "xcoil", "xvco"} <= names
+    assert not {"xpost", "xmux", "xpad", ".nodeset"} & names
+    bench = deck_lines(noise.osc.deck([(FIT["coarse"], FIT["track"], 4)], "check", 1.0))
+    for prefix in (".options", ".ic"):
+        assert [line for line in lines if line.startswith(prefix)] == [line for line in bench if line.startswith(prefix)]
+
+
+def test_ripple_deck_keeps_the_bench_loads_on_the_rippled_supply():
+    cells, _ = noise.cells_text()
+    lines = deck_lines(noise.ripple_deck(FIT, 1.5e-12, cells, 3e-9))
+    names = {line.split()[0]: line for line in lines}
+    assert {"xpost", "xmux", "xpad", ".nodeset"} <= set(names)
+    assert names["xbuf"].split()[6] == "vdda_buf"
+    assert names["xdivider"].split()[6] == "vdda_buf"
+    assert "3.000000e-09" in names["vbuffer"]
+
+
+def test_settled_time_finds_the_swing_within_tolerance():
+    f0 = 3.2e9
+    time = np.arange(0, 30e-9, 1 / f0 / 200)
+    # swing overshoots by 10 % and decays with 2 ns, so it is within 2 % after 2 ns ln 5 = 3.2 ns
+    swing = 0.9 * (1 + 0.1 * np.exp(-time / 2e-9))
+    settled, final = noise.settled_time(time, swing * np.sin(2 * np.pi * f0 * time))
+    assert final == pytest.approx(0.9, rel=1e-3)
+    assert settled == pytest.approx(2e-9 * math.log(5), abs=0.2e-9)
+
+
+def test_merged_netlist_declines_a_flat_oscillator():
+    assert noise.merged_netlist(".subckt vco a b\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends vco\n") is None
+
+
+def test_leaf_sources_drop_the_totals():
+    names = ["onoise_spectrum", "onoise.m.x1.mn", "onoise.m.x1.mn.id", "onoise.m.x1.mn.1overf", "onoise_r1",
+             "onoise_r1_thermal", "onoise_r2"]
+    assert sorted(noise.leaf_sources(names)) == ["onoise.m.x1.mn.1overf", "onoise.m.x1.mn.id", "onoise_r1_thermal",
+                                                 "onoise_r2"]
+    assert noise.device_of("onoise.m.x1.mn.1overf") == "onoise.m.x1.mn"
+    assert noise.device_of("onoise_r1_thermal") == "onoise_r1"
+
+
+# GARBLED INPUTS
+
+@pytest.mark.parametrize("fit", [
+    {key: value for key, value in FIT.items() if key != "kprop"},
+    dict(FIT, kprop=-85e3),
+    dict(FIT, ktrack=float("nan")),
+    dict(FIT, f0="3.2e9"),
+    [3.2e9, 170e3],
+])
+def test_a_garbled_fit_fails(fit):
+    with pytest.raises(ValueError):
+        noise.bandwidth(fit, "tracking", 1.5e-12)
+
+
+@pytest.mark.parametrize("gear, setting, sigma", [
+    ("fast", 0x68, 1.5e-12),
+    ("tracking", 0x168, 1.5e-12),
+    ("tracking", 0x68, 0.0),
+    ("acquisition", 0x68, float("inf")),
+])
+def test_garbled_loop_settings_fail(gear, setting, sigma):
+    with pytest.raises(ValueError):
+        noise.bandwidth(FIT, gear, sigma, setting)
+
+
+def test_garbled_spectra_fail():
+    f = noise.grid(1e3, 1e8)
+    with pytest.raises(ValueError):
+        noise.integrate(f, np.ones(f.size - 1), 1e4, 1e7)
+    with pytest.raises(ValueError):
+        noise.integrate(f, -np.ones_like(f), 1e4, 1e7)
+    with pytest.raises(ValueError):
+        noise.integrate(f, np.ones_like(f), 1e2, 1e7)
+    with pytest.raises(ValueError):
+        noise.Inputs(white=float("nan"), flicker=0.0, push=0.0, buffer_hs=0.0, buffer_fb=0.0, supply=0.0,
+                     proportional=1e-13, integral=0.0, unit=0.0, f0=3.2e9)
+
+
+def test_linearised_loop_agrees_with_the_quantised_loop():
+    inputs = noise.Inputs(white=3e-18, flicker=3e-13, push=2e6 / 3.2e9, buffer_hs=-30e-12, buffer_fb=-30e-12,
+                          supply=1e-6, proportional=0.2656e-12, integral=0.0083e-12, unit=0.53e-12, f0=3.2e9)
+    jitter, sigma, _ = noise.total_jitter(inputs)
+    check = noise.time_domain_check(inputs, 1, 6)
+    assert check["sigma"] == pytest.approx(sigma, rel=0.25)
+    assert check["jitter"] == pytest.approx(jitter, rel=0.25)

@@ -29,6 +29,7 @@ OSCILLATOR_PERIOD = REFERENCE_PERIOD / 32
 FIRST_EDGE = 1e-9            # the edge that loads the test values, with rst_n low
 RELEASE_EDGE = 4e-9          # the edge after rst_n rises, at which the divider restart is released
 FIRST_DIVIDED = 2            # reference edge met by the first divided edge after the restart
+TAIL = 6e-9                  # run on past the last reference edge, so that a divided edge up to half a period late is seen
 TARGET = 3.2e9
 DIVIDER_PRESET = 28
 PHASE_LIMIT = 10e-12
@@ -454,7 +455,7 @@ def logic(wiring, state, controls):
 def deck(blocks, state, model, edges, step):
     """The closed loop with each block behavioural or transistors, driven by the given reference edges and stopped
     a little after the last one. The logic starts from its test load."""
-    stop = edges[-1] + 2e-9
+    stop = edges[-1] + TAIL
     wiring = Wiring(blocks)
     merged = blocks["oscillator"] == "transistor" and "window" in model
     controls = list(COARSE + TRACK + PROP)
@@ -554,7 +555,7 @@ class Run:
         text = common.run(deck(blocks, state, model, edges, step), place, name)
         self.cpu = child_cpu() - before
         self.analysis_cpu = common.cpu_seconds(text)
-        self.span = edges[-1] + 2e-9
+        self.span = edges[-1] + TAIL
 
         wiring, self.vdd = Wiring(blocks), common.corner()["vdd"]
         reference = detector_edges(place, "ref_a", wiring.analog("ref_a"), self.vdd)

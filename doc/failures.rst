@@ -107,6 +107,17 @@ Model and noise budget
   only 0.6 of a period. The spacing is rounded to whole periods.
 - 256 bridged control lines into resistor sums cost 100 ms of CPU per simulated ns. The model oscillator now
   counts the thermometer codes in gates and bridges 19 levels, at 13 ms per ns.
+- The model divider's stages took their preset 10 ps after a restart, while a clock edge just before the restart
+  still had an output due 153 ps later. That output landed after the preset, the stage's output then disagreed
+  with its state, and the stage stopped counting. With 3.2 GHz placed at coarse 29 and the oscillator started at
+  90 degrees (tt), the band search ended on 28, restart calibration sank to preset 2 and every tracking search
+  ended one-sided, so the loop never locked. The preset now lands one stage delay after the restart, and the case
+  locks in 9.47 us.
+- The model bench charged each run the CPU of every child that had finished meanwhile, up to 818 s against 136 s,
+  while four workers ran. It reads ngspice's own analysis time.
+- The model bench's CPU is 47 to 57 minutes a corner against the 10 minutes planned, most of it the twelve lock
+  runs at 13 to 18 s of CPU per simulated microsecond. A shorter fit window and four workers brought its wall time
+  to 15 to 19 minutes.
 - The first .noise deck gave no per-device vectors, because ngspice writes them only when pts_per_summary is
   given.
 - A DC supply step read the buffer at -119 ps/V at tt, about 3.4 times its 20 MHz figure, because the buffer's

@@ -23,9 +23,13 @@ never rescaled at the shift, so the shift costs no phase. Post-dividers and a gl
                                                      clk_out
 ```
 
-This is a first cut. Every analog block exists as a hand-written SPICE subcircuit on the kit's devices, and the
-loop logic exists in RTL. The sequencer, band search, registers, the model, the noise budget, the layout and the
-datasheet are not built yet; signoff/pending lists every part and row that is open.
+Every analog block exists as a hand-written SPICE subcircuit on the kit's devices. The loop logic in RTL holds the
+start-up sequencer, the band search by frequency count, restart calibration, the tracking search, the PI filter in
+both gears, lock and loss of lock with the slip check, the reference watchdog, mode control and the registers. The
+behavioural model (a Verilog-A oscillator built with OpenVAF, XSPICE dividers and detector, the RTL through d_cosim
+with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
+jitter. The layout, the power, supply, duty and modes benches, the logic's flow and the datasheet are not built yet.
+signoff/pending lists every part and row that is open, with its reason and best figure.
 
 ## Use
 
@@ -33,44 +37,47 @@ Two commands set everything up and run:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the logic for ngspice (Verilator through vlnggen) and runs the closed-loop bench at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
+| `make loop` | builds the logic for ngspice (Verilator through vlnggen) and the model (OpenVAF), and runs the settling run at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
 | `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
 
-`make tables` writes the gm/ID and inverter delay tables under build/tables, from which the first-cut sizes were
-read. `make osc` runs the oscillator bench at one corner, and `make lint` checks and synthesises the logic.
-`bench/loop.py --transistor detector refbuf` (or `all`) runs the closed loop by hand with those blocks as
-transistors and the others behavioural.
+Other targets: `make whole` runs the ten reference cycles on transistors alone, `make model-bench` the model's lock
+from reset, bandwidths and noise budget, `make logic` the self-checking logic bench, `make merge-check` the merged
+against the full tracking bank, `make osc` the oscillator bench, `make lint` Verilator and Yosys on the logic
+(mapped onto sky130_fd_sc_hd), and `make tables` the gm/ID and inverter delay tables under build/tables from which
+the first-cut sizes were read. `python3 bench/noise.py` prints the noise budget at a corner, and
+`python3 bench/reset.py` runs the Icarus reset test.
 
-The tools needed are ngspice 45 with XSPICE, Verilator, Yosys with read_slang, Python 3.11 with NumPy and
-pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff`
-whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending. `.ci/run` installs what it uses and runs `make test`. Its last run on a fresh clone, on 8 cores
-shared with other simulations, took 47 minutes and ended in `SIGNOFF OPEN` with the three oscillator range rows
-met at every corner.
+The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python
+3.11 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
+run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end.
 
 ## Results
 
 Every figure below is from a simulation of the schematic (no layout exists yet) or of the behavioural model, as
-the source column says. "By hand" runs are the named script at the named corner, run outside sign-off.
+the source column or heading says. "By hand" runs are the named script at the named corner, run outside sign-off,
+with the run folder under build/run or the RUN_DIR it was given.
 
-### Oscillator (schematic; `bench/osc.py` by hand at each corner with the final netlist)
+### Oscillator (schematic; `bench/osc.py` by hand, clk_hs loaded by the post-dividers and multiplexer)
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| Lowest frequency over all codes (GHz) | 2.887 | 2.715 | 3.077 | osc_low, at most 3.12 |
-| Highest frequency over all codes (GHz) | 3.531 | 3.344 | 3.734 | osc_high, at least 3.28 |
-| Smallest overlap of adjacent bands (band) | 0.560 | 0.528 | 0.593 | osc_overlap, at least 0.3334 |
+| Lowest frequency over all codes (GHz) | 2.887 | 2.715 (a) | 3.077 (a) | osc_low, at most 3.12 |
+| Highest frequency over all codes (GHz) | 3.531 | 3.344 (a) | 3.734 (a) | osc_high, at least 3.28 |
+| Smallest overlap of adjacent bands (band) | 0.560 | 0.528 (a) | 0.593 (a) | osc_overlap, at least 0.3334 |
 | Frequency at coarse 16, track 128, prop 4 (GHz) | 3.157 | 2.976 | 3.353 | |
 | Differential swing, peak (V) | 0.941 | 0.925 | 0.968 | |
-| Tail current (mA) | 6.78 | 8.05 | 6.08 | |
+| Tail current (mA) | 6.79 | 8.05 | 6.08 | |
 | Tracking unit (kHz) | 170.3 | 156.1 | 185.4 | |
 | Proportional half-unit (kHz) | 85.3 | 79.3 | 92.7 | |
 | Coarse step near code 16 (MHz) | 19.1 | 18.7 | 19.4 | |
-| Largest voltage across a device on the tank (V) | 1.69 | 1.55 | 1.83 | |
+| Largest voltage across a device on the tank (V) | 1.69 | 1.44 (b) | 1.77 (b) | |
+| CPU, one worker (s) | 3220 | 442 (b) | 702 (b) | |
 
-The `osc` bench of the last CI run on a fresh clone met the three range rows at every corner with the netlist
-before the coarse plates' rest level was raised to 0.2 V (tt 2.887 to 3.525 GHz, overlap 0.570). The oscillator
-draws 12.2 mW and the bias 0.26 mW at tt (by hand, `build/run/vco` decks).
+The tt column is the whole bench with the final deck. (a) The range sweep at ss_hot and ff_cold was last run with
+clk_hs loaded by one inverter (the range rows do not depend on the buffer's load: at tt the real load moved the
+frequency by under 10 kHz); the `osc` bench of the CI run judges them with the final deck. (b) Preset states only
+(`--preset-only`). The oscillator draws 12.2 mW and the bias 0.26 mW at tt (by hand, an earlier deck).
 
 ### Output buffer and divider (schematic; `bench/div.py` by hand, 0.8 V peak differential input at 3.2 GHz)
 
@@ -89,63 +96,165 @@ supply rows are not measured yet.
 
 ### Reference buffer and detector (schematic; `bench/bbpd.py` by hand)
 
+The detector's retiming flop, on the falling reference edge, presents the decision to the logic half a period
+after the sense amplifier decides.
+
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Detector timing offset, fb against ref_a (ps) | 33.9 | 47.0 | 24.8 |
-| Decision settled after the reference edge, 1 ps input (ps) | 578 | 797 | 425 |
-| ref_in to ref_a delay (ps) | 54.9 | 63.5 | 41.9 |
-| ref_a delay sensitivity to VDDA (ps/V) | -13.3 | -13.9 | -10.5 |
-| Offset sigma under mismatch, 16 samples at tt (ps) | 0.79 | | |
+| Detector timing offset, fb against ref_a, fb and fbb edges together (ps) | 34.3 | 47.6 | 25.2 |
+| Latch decision settled after the reference edge, 0.1 / 1 / 10 ps input (ps) | 509 / 448 / 398 | 690 / 604 / 524 | 384 / 334 / 300 |
+| early settled after the falling reference edge (ps) | 581 | 752 | 464 |
+| early steady before / after the logic's capture edge (ns) | 4.59 / 5.20 | 4.46 / 5.25 | 4.69 / 5.17 |
+| ref_in to ref_a delay (ps) | 56.3 | 65.0 | 43.1 |
+| ref_a delay sensitivity to VDDA (ps/V) | -14.2 | -14.9 | -11.2 |
+| Offset sigma under mismatch, 16 samples at tt (ps) | 0.64 | | |
 
 ### Logic (RTL)
 
 | Figure | Value | Run |
 |---|---|---|
 | Verilator lint, -Wall | clean | `make lint` |
-| Generic cells after Yosys synthesis | 2330 | `make lint` |
+| Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3403, 29,612 um2 | `make lint` |
+| Outputs unknown after reset and after a test load (Icarus) | 0 of 297 bits | `python3 bench/reset.py` |
+| Logic bench: cases, and checks failed | 29, 5 | `bench/logic.py` by hand, model, tt |
 
-### Closed loop
+The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
+detector and reference buffer, an XSPICE oscillator with the coarse bands (the Verilog-A oscillator is too slow
+for 29 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Lock from reset at mid-range
+took 9.5 us. The five failed checks are one check in five sweep cases: after the last restart before lock, the
+first divided edge lies 183 to 235 ps from its reference edge, against half an oscillator cycle (156 ps). Every
+other case passes, among them the bands near codes 2 and 29, 1 ns of restart latency, the tracking end and a
+drift through it, the COARSE override in lock, the reference stopped in lock and in bypass (lock clears 4.04
+periods after the last edge), two targets outside the coarse range (cal_fail, no lock) and every mode change.
 
-| Figure | Value | Source and run |
-|---|---|---|
-| Tracking gear, 30 ps start, locked: within 10 ps from cycle | 46 | model, all blocks behavioural, `bench/loop.py --transistor` (none), tt, 120 cycles |
-| Same run: cycles held within 10 ps with lock at the end | 74 of 120 | same run |
-| Acquisition gear, 30 ps start, unlocked: lock asserted at cycle | 113 | model, `bench/loop.py --transistor --gear acquisition --unlocked --cycles 150`, tt |
-| Same run: limit cycle after the gear shift (ps, peak) | 0.5 | same run |
-| Oscillator fit at the corner: coarse code, tracking code, frequency (GHz) | 13, 181, 3.19994 | schematic, osc decks of the loop bench's fit, tt |
-| Fitted tracking unit and proportional half-unit (kHz) | 177.2, 88.6 | same fit |
-| Settling run: detector threshold, as ref_a minus fb crossing (ps) | -32.4 | model oscillator and divider with transistor refbuf and bbpd, the `loop` bench of `signoff run` (200 cycles), tt |
-| Same run: start, measured from the threshold (ps) | 62.4 | same run |
-| Same run: threshold crossed at cycle, then overshoot (ps) | 79, 22.3 | same run |
-| Same run: error from the threshold at the end, and cycles held within 10 ps (ps, cycles) | -11.1, 0 of 200 | same run |
-| Settling run at ss_hot: threshold, start from it (ps), cycles held | -46.0, 76.0, 0 of 200 | same bench, ss_hot |
-| Whole transistor deck, CPU per simulated ns with the divider running | 25 s | schematic, search run of `make loop-whole`, tt |
+### Registers
 
-The settling run with the transistor detector does not settle in 200 cycles. Its detector decides 32 ps away from
-the mid-supply crossing of its inputs at tt, so a start 30 ps from the crossing is 62 ps from lock, and after the long
-one-sided slew the tracking gear's integrator carries the phase 23 ps past the threshold and back only slowly.
-The behavioural loop, whose detector has no offset, settles from 30 ps in 46 cycles. The bench must start the
-step from the detector's own threshold; this is open and listed.
+The register port is synchronous to the reference, so it needs the reference running.
 
-## Closed loop on transistors
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0 | CTRL | RW | [0] enable (reset 1), [1] bypass, [3:2] out_sel (3.2, 1.6, 0.8, 0.4 GHz), [4] relock (clears itself) |
+| 1 | GEAR | RW | [1:0] tracking kp - 1, [3:2] tracking integral shift above 4, [5:4] acquisition kp - 1, [7:6] acquisition integral shift above 2 (reset 0x68) |
+| 2 | LOCKCFG | RW | [3:0] balance threshold, [7:4] window of 16 (n + 1) cycles (reset 0x03) |
+| 3 | STATUS | RO, W1C | [0] lock, [1] lol (sticky), [2] cal_fail, [3] ref_lost (sticky), [4] gear, [7:5] state |
+| 4 | COARSE | RW | [4:0] override value, reads the code in use, [5] override enable |
+| 5 | TRACK | RO | integrator's integer part in the loop, the search code otherwise, saturated at 255 |
+| 6 | PRESET | RO | calibrated divider preset |
 
-The closed loop with every analog block as transistors is too slow to run to settling in CI. Its first run at
-tt (the search run of `make loop-whole`, 36 ns of simulated time with the divider running) took 904 s of CPU,
-about 25 s per simulated ns on one thread, with the time step held at 4 ps. Most of its 1,400 devices are the
-tracking bank's 256 units. Settling from a 30 ps error and holding for 32 cycles needs about 0.9 us, so one corner
-would take about 6 h, beyond CI's two hours and far beyond the 30 minutes a corner that the plan allowed.
+The state field reads 0 off or oscillator start, 1 band search, 2 restart calibration, 3 band choice and tracking
+search, 4 acquisition gear, 5 tracking gear, 6 locked and 7 failed. The status pins are lol, cal_fail, ref_lost and
+gear.
 
-The loop bench in CI therefore runs the first of the specification's two runs at every corner. It settles the
-loop from preset codes with a 30 ps phase error in the tracking gear, with the oscillator and divider
-behavioural, the oscillator fitted at that corner from its own decks (frequency, tracking and proportional
-gains), and the reference buffer, detector and logic as in the product. The second run, ten reference cycles on
-transistors alone started 8 ps from lock to show the divider's count and the sign of the correction, is
-`make loop-whole`. It takes about 70 minutes of CPU a corner, and no run of it has finished yet. The settling
-run's figures carry its name (`settle_*`), so the lock rows, whose figure is the hold count of a closed loop on
-transistors alone, stay open.
+### Closed loop on transistors
 
-The logic starts these runs locked in the tracking gear, the state in which the product meets a reference phase
-step. Lock from reset with the gear shift has been run on the behavioural loop only (see the table).
+The closed loop with every analog block as transistors runs at about 25 s of CPU per simulated ns with all 256
+tracking units drawn out (the search run of the first closed loop at tt, 36 ns), so settling from a phase step and
+holding 32 cycles would take about 6 h a corner. Lock on transistors therefore takes the specification's two-run
+form, as two benches of one script, bench/loop.py, that run side by side at every corner.
+
+The settling run (bench `loop`) has the oscillator and divider behavioural (XSPICE), fitted at the corner from the
+oscillator's own decks at a 6.2 ps step, and the reference buffer, detector and logic as in the product. It starts
+from the fitted codes in the tracking gear with lock asserted (the logic's test load), locks for 40 cycles, then
+delays the reference by 30 ps and runs 110 cycles more. The phase error is counted from the threshold that the
+run reads from its own decisions. The model's settling from the same step gives the agreement.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Fitted codes, coarse and tracking | 13, 204 | 5, 119 | 24, 177 |
+| Tracking unit and proportional half-unit at the fit (kHz) | 174.6, 87.4 | 185.0, 94.0 | 167.2, 83.4 |
+| Detector threshold read from the run's decisions (ps) | -33.5 | -46.3 | -24.7 |
+| Start of the step from the threshold (ps) | 30.1 | 30.4 | 29.9 |
+| Cycles to settle within 10 ps, and overshoot (ps) | 44, 5.2 | 50, 3.3 | 49, 4.1 |
+| settle_hold_cycles, row at least 32 | 66 | 60 | 61 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 54, 22.7 | 62, 24.0 | 66, 34.7 |
+| CPU of the settling run with its threshold, and of the model's run (s) | 619, 514 | 689, 612 | 619, 717 |
+
+Runs: tt and ff_cold by hand with the committed script (`CORNER=... python3 bench/loop.py`, run folders
+loop_tt and loop_ff_cold); ss_hot by hand with the same script before two fixes to its model part that do not
+touch the settling run (run folder settle_ss_hot). The settling runs are schematic for refbuf and bbpd and model for
+the oscillator and divider; the agreement compares them with the model.
+
+The ten-cycle run (bench `whole`) has every block as transistors. It first finds the detector's threshold from a
+short run of the transistor reference buffer and detector alone, with fb and fbb from a transistor divider stage,
+and then starts the loop with lock asserted in the tracking gear, the divided edge 15 ps early of that threshold
+and the proportional term on the late decision. The tracking units whose controls stay static are merged into two
+groups with `m` on each kit device, and 16 units around the fitted code are drawn one by one; the run fails if the
+code leaves them.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Threshold, fb edges from a transistor divider stage (ps) | -0.81 | -4.88 | 0.74 |
+| count_errors, row exactly 0 | 0 | 0 | not finished by hand |
+| step_ps, row at least 0.2 | -0.57 | -0.65 | not finished by hand |
+| Model from the same state: step (ps) and agreement_pct (row at most 20) | +0.51, 188 | +0.75, 216 | not finished by hand |
+| CPU per simulated ns of the merged deck (s) | 9.0 | 5.4 | not finished by hand |
+
+Runs: tt by hand before the run's tail was lengthened for slow corners (run folder whole_tt2); ss_hot by hand with
+the committed script (whole_ss_hot). The by-hand ff_cold run had not finished when this table was written; the
+`whole` bench of the CI run gives every corner. All schematic, with the model's run for the
+agreement. Every divided period counts 32 oscillator cycles and lock is held throughout, but the divided period
+shortens by about 0.15 ps a cycle while the transistor oscillator settles after its start, which hides the loop's
+first correction of about +0.5 ps; step_ps is negative, and the row is open (doc/failures.rst).
+
+The merged bank was checked against the full one by `make merge-check` at tt (codes 13 and 204, 12 ns free-running,
+run folder merge_tt): both run at 3.2015597 GHz, a difference under 1e-7. The full deck took 7.8 s and the merged
+one 5.2 s of CPU per simulated ns there; in the closed loop the merged deck takes about 9 s per ns against 25 s
+unmerged.
+
+### Model and noise budget
+
+The model bench (`bench/model.py`) fits the Verilog-A oscillator at the corner to the oscillator's own decks
+(frequency against coarse bits, tracking and proportional codes, and VDDA pushing), measures the transistor
+divider's restart latency and the detector's threshold at the corner, and runs lock from reset, band search
+included, with 3.2 GHz placed at coarse codes near 2, mid-range and near 29 (the fitted fixed capacitance is moved
+for each) and four starting phases of the oscillator each. It then checks the linearised bandwidths against the
+model's own response to a 1 MHz reference phase modulation in each gear, and runs the noise budget.
+
+| Figure (model fitted at the corner; `bench/model.py` by hand) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Fitted codes, coarse and tracking | 14, 123 | 5, 142 | 25, 120 |
+| Tracking unit and proportional half-unit (kHz) | 166.6, 84.4 | 182.4, 93.0 | 154.3, 78.9 |
+| VDDA pushing (MHz/V) | -5.68 (a) | -3.54 | -12.84 |
+| Runs locked, and their lock times (us) | 12 of 12, 8.83 to 11.11 | 12 of 12, 10.03 to 11.55 | 12 of 12, 10.63 to 12.83 |
+| lock_us, row at most 15 | 11.11 | 11.55 | 12.83 |
+| jitter_ps, row at most 2.5 | 0.661 | 0.870 | 0.717 |
+| bw_tracking_mhz (row 1.4 to 2.8), phase margin | 15.5, 52 | 14.2, 54 | 12.4, 56 |
+| bw_acquisition_mhz (row at most 8), phase margin | 29.8, -24 | 29.1, -15 | 28.2, -5 |
+| Tracking gear, error at 1 MHz simulated and linearised | 0.142, 0.156 | 0.222, 0.168 | 0.181, 0.186 |
+| Acquisition gear, error at 1 MHz simulated and linearised | 0.166, 0.034 | 0.106, 0.036 | 0.167, 0.040 |
+| CPU, four workers after the fit (s) | 2845 | 3270 | 3445 |
+
+(a) Raised supply only in that run; both signs are used at the other corners. In the tracking gear the model's
+1 MHz response agrees with the linearised loop within 1.5 times at every corner. In the acquisition gear the
+simulated response is three to five times the linearised one, because that gear's own dither acts as more
+detector jitter than the budget's sigma; the bench prints the ratio, and the row is open in any case. The
+Verilog-A oscillator keeps its divided edges within 0.33 ps rms of exact at the lock runs' 10 ps step and within
+0.11 ps at the response runs' 5 ps step (free-running check over 1 us at tt).
+
+The noise budget (model/noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the
+transistor oscillator (impulse sensitivity) and .noise at 12 bias points of the cycle, the dither of the
+proportional step and of the tracking step through the modulator, and supply pushing through the oscillator and
+the output buffer. Every input is simulated at the corner except the decision dither's variance (1 - 2/pi) and the
+modulator's residue (1/12), which are hand-derived, and the VDDA noise density, assumed at 1 uV/rtHz flat.
+
+| Figure (schematic oscillator, model budget; `bench/noise.py` by hand) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Integrated jitter, 10 kHz to 40 MHz (ps rms), row at most 2.5 | 0.673 | 0.881 | 0.734 |
+| Oscillator, dither, modulator and supply terms (ps rms) | 0.11, 0.26, 0.17, 0.59 | 0.22, 0.29, 0.18, 0.78 | 0.03, 0.26, 0.15, 0.67 |
+| Detector jitter sigma, linearised and from the quantised loop (ps) | 0.56, 0.62 | 0.65, 0.70 | 0.62, 0.74 |
+| Free-running phase noise at 1 MHz and 10 MHz (dBc/Hz) | -106, -136 | -101, -131 | |
+| VDDA density at which the jitter row fails (uV/rtHz, 1 assumed) | 3.98 | 3.17 | 2.74 |
+| Largest 100 MHz VDDA ripple for a -40 dBc spur (mV) | 16.0 | 10.2 | 20.8 |
+| Tracking gear at sigma: closed-loop bandwidth (MHz), phase margin | 15.3, 52 | 14.1, 54 | 11.9, 57 |
+| Acquisition gear at sigma: bandwidth (MHz), phase margin | 29.7, -22 | 29.1, -15 | 27.9, -3 |
+| CPU (s) | 411 | 404 | 472 |
+
+The detector jitter that the budget finds in lock is mostly the loop's own proportional dither and the modulator,
+about a third of the 1.5 ps that the plan assumed. At that jitter the loop's linearised bandwidths are far above
+their rows, which is open: the proportional step must shrink to about a tenth of the present half-unit, with the
+integral step, which needs a redesign of the proportional bank and the GEAR fields (doc/failures.rst). Flicker from
+the bias's reference device sets the close-in phase noise, and the loop suppresses it.
+
 
 ## Layout of the repository
 
@@ -153,8 +262,9 @@ step. Lock from reset with the gear shift has been run on the behavioural loop o
 |---|---|
 | spice/ | one subcircuit a file, and pll_top.sp joining them |
 | rtl/ | pll_ctrl.sv and its d_cosim wrapper |
-| bench/ | the benches (osc, loop, div, bbpd, mux) and their shared code; behav/ holds the behavioural blocks |
+| model/ | the behavioural model: Verilog-A oscillator, XSPICE divider, detector, reference buffer and multiplexer, the fit, the block measurements and the noise budget |
+| bench/ | the benches (osc, loop with whole, model, logic, div, bbpd, mux, noise) and their shared code |
 | scripts/ | the sizing tables |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | the design review table and the design failures |
-| tests/ | pytest tests of the measurement code |
+| tests/ | pytest tests of the measurement code, the logic bench's cases and the planted faults |

@@ -499,6 +499,10 @@ def deck(blocks, state, model, edges, step):
     events = "".join(f"eprint {net} > {net}.events\n" for net in ("ref_a", "fb") if net not in analog)
     events += "".join(f"eprint {net} > {net}.events\n" for net in watched)
     release = release_time()
+    # The transistor oscillator's operating point must come from gmin stepping. At ff_cold that fails on a singular
+    # matrix at the buffer's AC-coupled gate, and the pseudo-transient fallback ran for 37 minutes of CPU without an
+    # answer, so the fallback is off and such a run fails at once.
+    fallback = "optran 0 0 0 100p 2n 0\n" if blocks["oscillator"] == "transistor" else ""
     return f"""russet-gear closed loop
 {common.header()}{includes}
 * SUPPLIES
@@ -516,7 +520,7 @@ vdigital vddd vss {{vddd}}
 * BRIDGES
 {''.join(wiring.bridges.values())}{wiring.loads_and_models()}
 .control
-save {probes}
+{fallback}save {probes}
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
 rusage
 write loop.raw {probes}

@@ -178,6 +178,12 @@ Closed loop on transistors
 - The model's first divided edge fell outside the find window at ff_cold. The find run goes on for half a
   period more.
 - The full (unmerged) free-running deck stopped at 28 ps with the default solver. The merge check uses KLU.
+- Still failing: at ff_cold the ten-cycle deck's operating point does not converge. Dynamic and true gmin stepping
+  and source stepping fail on a singular matrix at the output buffer's AC-coupled gate (with the default solver
+  and with KLU, with and without gmin=1e-10 and the multiplexer's .nodeset), and ngspice's pseudo-transient
+  fallback ran for 37 minutes of CPU without an answer. The oscillator bench's own deck, with its .ic taken from a
+  separate operating point, converges there. The fallback is off in the loop's transistor decks, so the run fails
+  at once instead of holding a core until its time-out.
 - Still failing: the ten-cycle run at tt reads step_ps = -0.57 ps, because the transistor oscillator is still
   settling. Over a 60 ns free-running run its frequency rose from 3201.30 to 3201.85 MHz while a coarse plate
   rose from 0.082 to 0.109 V and the output buffer's AC-coupled gate from 1.317 to 1.432 V, a drift larger than

@@ -184,14 +184,15 @@ code leaves them.
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Threshold, fb edges from a transistor divider stage (ps) | -0.81 | -4.88 | 0.74 |
-| count_errors, row exactly 0 | 0 | 0 | not finished by hand |
-| step_ps, row at least 0.2 | -0.57 | -0.65 | not finished by hand |
-| Model from the same state: step (ps) and agreement_pct (row at most 20) | +0.51, 188 | +0.75, 216 | not finished by hand |
-| CPU per simulated ns of the merged deck (s) | 9.0 | 5.4 | not finished by hand |
+| count_errors, row exactly 0 | 0 | 0 | no figure (b) |
+| step_ps, row at least 0.2 | -0.57 | -0.65 | no figure (b) |
+| Model from the same state: step (ps) and agreement_pct (row at most 20) | +0.51, 188 | +0.75, 216 | no figure (b) |
+| CPU per simulated ns of the merged deck (s) | 9.0 | 5.4 | no figure (b) |
 
 Runs: tt by hand before the run's tail was lengthened for slow corners (run folder whole_tt2); ss_hot by hand with
-the committed script (whole_ss_hot). The by-hand ff_cold run had not finished when this table was written; the
-`whole` bench of the CI run gives every corner. All schematic, with the model's run for the
+the committed script (whole_ss_hot). (b) At ff_cold the deck's operating point does not converge:
+gmin and source stepping fail on a singular matrix at the output buffer's AC-coupled gate, and the by-hand run sat
+in ngspice's pseudo-transient fallback for 37 minutes of CPU. The fallback is now off, so the run fails at once. All schematic, with the model's run for the
 agreement. Every divided period counts 32 oscillator cycles and lock is held throughout, but the divided period
 shortens by about 0.15 ps a cycle while the transistor oscillator settles after its start, which hides the loop's
 first correction of about +0.5 ps; step_ps is negative, and the row is open (doc/failures.rst).

@@ -74,10 +74,9 @@ with the run folder under build/run or the RUN_DIR it was given.
 | Largest voltage across a device on the tank (V) | 1.69 | 1.44 (b) | 1.77 (b) | |
 | CPU, one worker (s) | 3220 | 442 (b) | 702 (b) | |
 
-The tt column is the whole bench with the final deck. (a) The range sweep at ss_hot and ff_cold was last run with
-clk_hs loaded by one inverter (the range rows do not depend on the buffer's load: at tt the real load moved the
-frequency by under 10 kHz); the `osc` bench of the CI run judges them with the final deck. (b) Preset states only
-(`--preset-only`). The oscillator draws 12.2 mW and the bias 0.26 mW at tt (by hand, an earlier deck).
+The tt column is the whole bench by hand with the final deck. (a) From the `osc` bench of the last CI run on a
+fresh clone, with the final deck (ss_hot 2.7145 to 3.3441 GHz, overlap 0.528; ff_cold 3.0772 to 3.7341 GHz,
+overlap 0.593; tt repeats the by-hand figures). (b) Preset states only (`--preset-only`), by hand. The oscillator draws 12.2 mW and the bias 0.26 mW at tt (by hand, an earlier deck).
 
 ### Output buffer and divider (schematic; `bench/div.py` by hand, 0.8 V peak differential input at 3.2 GHz)
 

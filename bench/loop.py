@@ -40,7 +40,7 @@ TRACKING_KP = 1              # proportional half-units of the tracking gear at t
 
 # Settling run
 SETTLE_STEP = 1.99e-12      # off the PWL corners' grid (threshold.pwl)
-LEAD_CYCLES = 40             # lock before the step
+LOCK_CYCLES = 40             # lock before the step
 STEP_CYCLES = 110            # after the step
 PHASE_STEP = 30e-12          # reference edges come this much later from the step on
 
@@ -661,12 +661,12 @@ def settling(place):
     fit = fit_oscillator()
     report_fit(fit)
     state, model = loaded_state(fit), settling_model(fit)
-    # The lead-in starts where the detector flips with the behavioural divider's edges, so that the loop is
+    # The run starts where the detector flips with the behavioural divider's edges, so that the loop is
     # locked well before the step.
     found = threshold.detector_threshold(place / "threshold", OSC_STEP, driver="bridge")
     common.report("settle_start_threshold_ps", found["error_s"] * 1e12)
-    cycles = LEAD_CYCLES + STEP_CYCLES
-    steps = [(FIRST_DIVIDED + LEAD_CYCLES, PHASE_STEP)]
+    cycles = LOCK_CYCLES + STEP_CYCLES
+    steps = [(FIRST_DIVIDED + LOCK_CYCLES, PHASE_STEP)]
     run = placed_run(SETTLING_BLOCKS, state, model, cycles, found["error_s"], steps, place / "settle", "settle",
                      SETTLE_STEP)
     decisions = run.decisions()[:cycles]
@@ -679,11 +679,11 @@ def settling(place):
     # The detector decides at its own threshold, not where the edges cross at mid-supply, so the phase error is
     # counted from the threshold that its decisions in this run show.
     level, overlap = decision_threshold(errors, decisions)
-    relative = (errors - level)[LEAD_CYCLES:]
-    held = locked[LEAD_CYCLES:]
+    relative = (errors - level)[LOCK_CYCLES:]
+    held = locked[LOCK_CYCLES:]
     common.report("settle_threshold_ps", level * 1e12)
     common.report("settle_overlap_ps", overlap * 1e12)
-    common.report("settle_lead_end_ps", (errors[LEAD_CYCLES - 1] - level) * 1e12)
+    common.report("settle_lock_end_ps", (errors[LOCK_CYCLES - 1] - level) * 1e12)
     common.report("settle_start_ps", relative[0] * 1e12)
     common.report("settle_cycles", settling_cycles(relative))
     common.report("settle_overshoot_ps", overshoot(relative) * 1e12)
@@ -705,7 +705,7 @@ def settling(place):
                                                                                    fit["f0"]))
     model = placed_model_run(run, cycles, level, steps, place / "settle_model", "settle_model")
     model_level, _ = decision_threshold(model.errors[:model.decisions.size], model.decisions)
-    model_relative = (model.errors - model_level)[LEAD_CYCLES:cycles]
+    model_relative = (model.errors - model_level)[LOCK_CYCLES:cycles]
     model_cycles = settling_cycles(model_relative)
     transistor_cycles = settling_cycles(relative)
     if transistor_cycles == 0:
@@ -713,7 +713,7 @@ def settling(place):
     common.report("model_threshold_ps", model_level * 1e12)
     common.report("model_start_ps", model_relative[0] * 1e12)
     common.report("model_settle_cycles", model_cycles)
-    common.report("model_hold_cycles", hold_cycles(model_relative, model.locked[LEAD_CYCLES:cycles]))
+    common.report("model_hold_cycles", hold_cycles(model_relative, model.locked[LOCK_CYCLES:cycles]))
     common.report("agreement_pct", abs(model_cycles - transistor_cycles) / transistor_cycles * 100)
     common.report("model_cpu_s", model.cpu + fitted["cpu_s"] + timing["cpu_s"])
 

@@ -188,7 +188,7 @@ Closed loop on transistors
   settling. Over a 60 ns free-running run its frequency rose from 3201.30 to 3201.85 MHz while a coarse plate
   rose from 0.082 to 0.109 V and the output buffer's AC-coupled gate from 1.317 to 1.432 V, a drift larger than
   the 0.5 ps a cycle being measured. With the coarse code switched by the logic at 4.7 ns the figure was
-  -2.56 ps, and with the coarse code tied from time zero -0.57 ps. A longer lead-in of the oscillator (about
+  -2.56 ps, and with the coarse code tied from time zero -0.57 ps. A longer start of the oscillator before the run (about
   200 ns, 30 minutes of CPU a corner) or a reference run of the same deck with the codes held would remove the
   drift; neither is built.
 - KLU stopped the whole loop's operating point on a singular matrix at the output buffer's AC-coupled gate

@@ -109,6 +109,19 @@ def cpu_seconds(text):
     return float(match[1]) if match else None
 
 
+# DECKS
+
+def bus(names):
+    """Node names as SPICE continuation lines of at most about 100 characters."""
+    lines, line = [], ""
+    for name in names:
+        if len(line) + len(name) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + name
+    return "\n".join(lines + [line])
+
+
 # WAVEFORMS
 
 def read_raw(path):

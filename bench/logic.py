@@ -189,14 +189,6 @@ def drift_source(case):
 
 # DECK
 
-def bus(names):
-    lines, line = [], ""
-    for name in names:
-        if len(line) + len(name) > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + name
-    return "\n".join(lines + [line])
 
 
 def oscillator(model):
@@ -227,7 +219,7 @@ def oscillator(model):
     # dac_bridge fails to allocate with 200 or more ports, so the control lines go in groups.
     for start in range(0, len(controls), 32):
         group = controls[start:start + 32]
-        lines.append(f"adrive{start} [{bus(group)}]\n+ [{bus('a_' + name for name in group)}] logic_drive")
+        lines.append(f"adrive{start} [{common.bus(group)}]\n+ [{common.bus('a_' + name for name in group)}] logic_drive")
     lines.append(f".model logic_drive dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1f"
                  f" t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e}")
     return "\n".join(lines) + "\n"
@@ -326,7 +318,7 @@ vanalog vdda vss {{vdd}}
 vdigital vddd vss {{vddd}}
 
 * REFERENCE, PORT AND DRIFT
-{reference_source(starts)}aport [{bus(PORT)}] port_source
+{reference_source(starts)}aport [{common.bus(PORT)}] port_source
 .model port_source d_source input_file="{place / 'port.txt'}"
 {drift_source(case)}
 * LOOP

@@ -303,7 +303,7 @@ def merged_vco(text, low, high):
         group_lines.append(f"{line} m={{n}}")
     return (f".subckt vco_track_group {' '.join(unit_ports)} {unit_parameters} n=1\n" + "\n".join(group_lines)
             + "\n.ends vco_track_group\n\n"
-            + f".subckt vco_merged {bus(ports)} {parameters}\n" + "\n".join(lines) + "\n.ends vco_merged\n")
+            + f".subckt vco_merged {common.bus(ports)} {parameters}\n" + "\n".join(lines) + "\n.ends vco_merged\n")
 
 
 def vco_netlist():
@@ -330,14 +330,6 @@ def window(track):
 
 # DECK
 
-def bus(names):
-    lines, line = [], ""
-    for name in names:
-        if len(line) + len(name) > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + name
-    return "\n".join(lines + [line])
 
 
 class Wiring:
@@ -412,7 +404,7 @@ def divider(kind, wiring, model):
 def oscillator_lines(cell, clk_fb, controls):
     """The transistor oscillator with its bias, buffer and the stopped output path as load."""
     return ("xcoil ind_p ind_n ct vss coil\n"
-            f"xvco ind_p ind_n ct outp outn vddd {bus(controls)}\n+ pbias vdda vss {cell}\n"
+            f"xvco ind_p ind_n ct outp outn vddd {common.bus(controls)}\n+ pbias vdda vss {cell}\n"
             "xbias vddd pbias nbias vdda vss bias\n"
             f"xoutbuf outp outn {clk_fb} clk_hs nbias vdda vss outbuf\n"
             "cw_clk_hs clk_hs vss 20f\n"
@@ -426,7 +418,7 @@ def oscillator_lines(cell, clk_fb, controls):
 def oscillator(kind, wiring, model, controls):
     clk_fb = wiring.driver("clk_fb")
     if kind == "behavioural":
-        return (f"xoscillator vddd {bus(COARSE + TRACK + PROP)}\n+ {clk_fb} clk_hs vdda vss osc_behav"
+        return (f"xoscillator vddd {common.bus(COARSE + TRACK + PROP)}\n+ {clk_fb} clk_hs vdda vss osc_behav"
                 f" f0={model['f0']:.9e} ktrack={model['ktrack']:.6e} kprop={model['kprop']:.6e} preset={model['preset']}\n")
     return oscillator_lines("vco_merged" if "window" in model else "vco", clk_fb, controls)
 
@@ -442,8 +434,8 @@ def logic(wiring, state, controls):
     connections.update({name: f"d_{name}" for name in controls})
     bridged = list(controls)
     # dac_bridge fails to allocate with 200 or more ports, so the control lines go in groups.
-    drives = "".join(f"adrive{start} [{bus('d_' + name for name in bridged[start:start + 32])}]\n"
-                     f"+ [{bus(bridged[start:start + 32])}] logic_drive\n" for start in range(0, len(bridged), 32))
+    drives = "".join(f"adrive{start} [{common.bus('d_' + name for name in bridged[start:start + 32])}]\n"
+                     f"+ [{common.bus(bridged[start:start + 32])}] logic_drive\n" for start in range(0, len(bridged), 32))
     return ("areset [rst_n] [d_rst_n] bridge_vddd_in\n"
             "* Clock to output of the mapped logic\n"
             + cosim.instance("logic", connections, delay="400p")
@@ -840,7 +832,7 @@ xdivider clk_fb div_rst {' '.join(DIV_PRE)} fb fbb div_model
 * The oscillator is enabled from time zero, as in the transistor decks.
 aenable enable model_enable
 .model model_enable d_pullup load=1f
-xoscillator enable {bus(COARSE + TRACK + PROP)}
+xoscillator enable {common.bus(COARSE + TRACK + PROP)}
 + clk_fb clk_hs vdda vss osc_model_digital
 + {run['tank']} vlogic={here['vddd']} step={MODEL_STEP:.4e} phase=0 edge_cap=1p
 

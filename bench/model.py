@@ -215,7 +215,7 @@ def deck(run):
         connections.update(run["test_load"])
     release = run["release"]
     oscillator = (f"xoscillator en_osc {bus(COARSE + TRACK + PROP)}\n+ clk_fb clk_hs vdda vss osc_model_digital\n"
-                  f"+ {run['tank']} vlogic={here['vddd']} step={run['step']:.4e} phase={run['phase']}"
+                  f"+ {run['tank']} vlogic={here['vddd']} phase={run['phase']}"
                   f" edge_cap={run['edge_cap']}\n")
     stop = f"stop when v(lock_level) > {here['vddd'] / 2:.4f}\n" if run.get("stop_at_lock") else ""
     events = "".join(f"eprint {node} > {node}.events\n" for node in run["events"])

@@ -57,7 +57,7 @@ def digital_oscillator():
 
     lines = [".subckt osc_model_digital" + bus(ports),
              "+ l_tank=1n c_fixed=2.4p c_coarse0=8f c_coarse1=16f c_coarse2=32f c_coarse3=64f c_coarse4=128f",
-             "+ c_track=0.27f c_prop=0.135f push=0 vdda_nom=1.8 vlogic=1.8 step=0 phase=0 sharpness=60 smooth=0.5 edge_cap=1p",
+             "+ c_track=0.27f c_prop=0.135f push=0 vdda_nom=1.8 vlogic=1.8 phase=0 sharpness=60 smooth=0.5 edge_cap=1p",
              "", "* UNITS ON",
              "* The logic drives both banks as thermometer codes, so they are counted from their boundaries."]
     lines += track_gates + prop_gates
@@ -78,6 +78,6 @@ def digital_oscillator():
               f"+ track_weight={2 ** len(track_bits)} prop_weight={2 ** len(prop_bits)}",
               "+ l_tank={l_tank} c_fixed={c_fixed} c_coarse0={c_coarse0} c_coarse1={c_coarse1}",
               "+ c_coarse2={c_coarse2} c_coarse3={c_coarse3} c_coarse4={c_coarse4} c_track={c_track} c_prop={c_prop}",
-              "+ push={push} vdda_nom={vdda_nom} vlogic={vlogic} step={step} phase={phase} sharpness={sharpness} smooth={smooth}\n+ edge_cap={edge_cap}",
+              "+ push={push} vdda_nom={vdda_nom} vlogic={vlogic} phase={phase} sharpness={sharpness} smooth={smooth}\n+ edge_cap={edge_cap}",
               ".ends osc_model_digital", ""]
     return "\n".join(lines)

@@ -1,17 +1,17 @@
 * Verilog-A LC oscillator fitted to the vco, analog control levels and digital outputs
 
 * The core takes the two sum nodes, so osc_model (one line a unit, as the vco) and the counted
-* variant that model/counter.py writes share it. step is the deck's largest time step.
+* variant that model/counter.py writes share it.
 .subckt osc_model_core en coarse0 coarse1 coarse2 coarse3 coarse4 track_sum prop_sum clk_fb clk_hs vdda vss
 + l_tank=1n c_fixed=2.4p c_coarse0=8f c_coarse1=16f c_coarse2=32f c_coarse3=64f c_coarse4=128f
 + c_track=0.27f c_prop=0.135f push=0 vdda_nom=1.8 vlogic=1.8
-+ track_weight=257 prop_weight=9 step=0 phase=0 sharpness=60 smooth=0.5 edge_cap=1p c_state=1e-12
-ntank en coarse0 coarse1 coarse2 coarse3 coarse4 track_sum prop_sum vdda vss x y swing osc_model_tank
++ track_weight=257 prop_weight=9 phase=0 sharpness=60 smooth=0.5 edge_cap=1p c_state=1e-12
+ntank en coarse0 coarse1 coarse2 coarse3 coarse4 track_sum prop_sum vdda vss angle swing osc_model_tank
 .model osc_model_tank osc_model l_tank={l_tank} c_fixed={c_fixed} c_coarse0={c_coarse0} c_coarse1={c_coarse1}
 + c_coarse2={c_coarse2} c_coarse3={c_coarse3} c_coarse4={c_coarse4} c_track={c_track} c_prop={c_prop}
 + push={push} vdda_nom={vdda_nom} vlogic={vlogic} track_weight={track_weight} prop_weight={prop_weight}
-+ step={step} sharpness={sharpness} c_state={c_state}
-.ic v(x)={cos(phase*3.141592653589793/180)} v(y)={sin(phase*3.141592653589793/180)}
++ sharpness={sharpness} c_state={c_state}
+.ic v(angle)={phase*3.141592653589793/180}
 
 * OUTPUT
 * With edge_cap at 1p the 0.5 ps filter holds the time step short through each edge, so the bridges
@@ -51,7 +51,7 @@ ahigh [edge] [clk_hs] osc_model_bridge
 + prop1 prop2 prop3 prop4 prop5 prop6 prop7 clk_fb clk_hs vdda vss
 + l_tank=1n c_fixed=2.4p c_coarse0=8f c_coarse1=16f c_coarse2=32f c_coarse3=64f c_coarse4=128f
 + c_track=0.27f c_prop=0.135f push=0 vdda_nom=1.8 vlogic=1.8
-+ step=0 phase=0 sharpness=60 smooth=0.5 edge_cap=1p
++ phase=0 sharpness=60 smooth=0.5 edge_cap=1p
 
 * CONTROL SUMS
 * Every line adds one conductance to its sum node, which also has one to vss, so the node sits at
@@ -326,6 +326,6 @@ rprop_ground prop_sum vss 10k
 xcore en coarse0 coarse1 coarse2 coarse3 coarse4 track_sum prop_sum clk_fb clk_hs vdda vss osc_model_core
 + track_weight=257 prop_weight=9 l_tank={l_tank} c_fixed={c_fixed} c_coarse0={c_coarse0} c_coarse1={c_coarse1}
 + c_coarse2={c_coarse2} c_coarse3={c_coarse3} c_coarse4={c_coarse4} c_track={c_track} c_prop={c_prop}
-+ push={push} vdda_nom={vdda_nom} vlogic={vlogic} step={step} phase={phase} sharpness={sharpness} smooth={smooth}
++ push={push} vdda_nom={vdda_nom} vlogic={vlogic} phase={phase} sharpness={sharpness} smooth={smooth}
 + edge_cap={edge_cap}
 .ends osc_model

@@ -2,9 +2,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module osc_model(en, b0, b1, b2, b3, b4, track, prop, vdda, vss, x, y, out);
-    inout en, b0, b1, b2, b3, b4, track, prop, vdda, vss, x, y, out;
-    electrical en, b0, b1, b2, b3, b4, track, prop, vdda, vss, x, y, out;
+module osc_model(en, b0, b1, b2, b3, b4, track, prop, vdda, vss, angle, out);
+    inout en, b0, b1, b2, b3, b4, track, prop, vdda, vss, angle, out;
+    electrical en, b0, b1, b2, b3, b4, track, prop, vdda, vss, angle, out;
 
     // TANK
     parameter real l_tank = 1e-9 from (0:inf);
@@ -25,13 +25,10 @@ module osc_model(en, b0, b1, b2, b3, b4, track, prop, vdda, vss, x, y, out);
     parameter real prop_weight = 9 from (0:inf);
 
     // NUMERICS
-    parameter real regulation = 0.05 from (0:inf);       // amplitude loop gain, per radian
-    parameter real idle = 1e-4 from (0:1);               // squared radius kept while disabled
     parameter real sharpness = 60 from (0:inf);
     parameter real c_state = 1e-12 from (0:inf);
-    parameter real step = 0 from [0:inf);                // the deck's largest time step, 0 for none
 
-    real on, cap, w, rate, r2;
+    real on, cap, w;
 
     analog begin
         on = min(max(V(en, vss) / vlogic, 0), 1);
@@ -40,21 +37,13 @@ module osc_model(en, b0, b1, b2, b3, b4, track, prop, vdda, vss, x, y, out);
               + (c_track * track_weight * V(track, vss) + c_prop * prop_weight * V(prop, vss)) / vlogic;
         w = (1 + push * (V(vdda, vss) - vdda_nom)) / sqrt(l_tank * cap);
 
-        // A trapezoidal step h turns the pair by 2 atan(rate h / 2), not rate h, so the rate is raised
-        // to make full steps exact. Steps cut short near an edge then run slightly fast.
-        if (step > 0)
-            rate = 2 / step * tan(w * step / 2);
-        else
-            rate = w;
-
-        // QUADRATURE PAIR
-        // The radius is pulled to 1 while enabled and to sqrt(idle) while disabled, so the phase is
-        // bounded and survives a power-down.
-        r2 = V(x, vss) * V(x, vss) + V(y, vss) * V(y, vss);
-        I(x, vss) <+ c_state * (ddt(V(x, vss)) + rate * V(y, vss) - regulation * w * (max(on, idle) - r2) * V(x, vss));
-        I(y, vss) <+ c_state * (ddt(V(y, vss)) - rate * V(x, vss) - regulation * w * (max(on, idle) - r2) * V(y, vss));
+        // PHASE
+        // The phase itself is the state, a ramp that every integration rule follows exactly. A rotating
+        // pair instead turns by 2 atan(w h / 2) a step, so its frequency followed the steps that edges
+        // and events cut short.
+        I(angle, vss) <+ c_state * (ddt(V(angle, vss)) - w);
 
         // OUTPUT
-        V(out, vss) <+ on * 0.5 * (1 + tanh(sharpness * V(x, vss)));
+        V(out, vss) <+ on * 0.5 * (1 + tanh(sharpness * cos(V(angle, vss))));
     end
 endmodule

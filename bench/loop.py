@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import re
 import resource
 import sys
@@ -49,6 +50,7 @@ OSC_STEP = threshold.STEP    # about fifty trapezoidal steps a cycle, in the fit
 CHECK_CYCLES = 10
 CHECK_PHASE = 15e-12         # divided edge early of the detector's threshold at the start
 WINDOW = 8                   # tracking units drawn one by one either side of the fitted code
+KICK_START = 20e-12          # start of the tank's kick
 MERGE_CHECK_NS = 12.0
 MERGE_SETTLE_NS = 4.0
 
@@ -169,6 +171,21 @@ def period_step(divided_edges, first, sign):
         raise ValueError(f"{divided_edges.size} divided edges leave no period on both sides of edge {first}")
     periods = np.diff(divided_edges)
     return sign * (np.mean(periods[first:]) - periods[first - 1])
+
+
+def nearest_edges(divided_edges, reference_edges):
+    """The divided edge nearest each reference edge."""
+    divided_edges = np.asarray(divided_edges, float)
+    return np.array([divided_edges[np.argmin(np.abs(divided_edges - edge))] for edge in reference_edges])
+
+
+def step_against_twin(divided_edges, twin_edges, first, sign):
+    """period_step of a run less that of its twin, whose logic outputs were held, on the same edge indices. Drift
+    that both runs share cancels."""
+    divided_edges, twin_edges = np.asarray(divided_edges, float), np.asarray(twin_edges, float)
+    if divided_edges.shape != twin_edges.shape:
+        raise ValueError(f"{divided_edges.size} divided edges against the twin's {twin_edges.size}")
+    return period_step(divided_edges, first, sign) - period_step(twin_edges, first, sign)
 
 
 def rising_edges(times, levels):
@@ -412,7 +429,10 @@ def oscillator_lines(cell, clk_fb, controls):
             "xpostdiv clk_hs vss vss vss d2 d4 d8 vddd vss postdiv\n"
             "xoutmux clk_hs d2 d4 d8 ref_d vss vss vss vss rst_n ack0 ack1 ack2 ack3 ack4 clk_out vddd vss outmux\n"
             "cload clk_out vss 50f\n"
-            ".ic v(ind_p)=0.85 v(ind_n)=0.75\n")
+            "* The tank starts from a 100 fC kick after the circuit's own operating point. An .ic on the tank\n"
+            "* pinned the cross-coupled pair off balance, and the operating point then failed at ff_cold.\n"
+            f"ikick ind_p ind_n pwl(0 0 {KICK_START:.3e} 0 {KICK_START + 10e-12:.3e} 2m {KICK_START + 50e-12:.3e} 2m"
+            f" {KICK_START + 60e-12:.3e} 0)\n")
 
 
 def oscillator(kind, wiring, model, controls):
@@ -423,9 +443,10 @@ def oscillator(kind, wiring, model, controls):
     return oscillator_lines("vco_merged" if "window" in model else "vco", clk_fb, controls)
 
 
-def logic(wiring, state, controls):
+def logic(wiring, state, controls, hold=None):
     """The RTL through d_cosim, started by its test load. Its bank outputs are bridged to VDDD levels on the nodes
-    in controls; the others, and the watched window edges, stay digital."""
+    in controls; the others, and the watched window edges, stay digital. With a hold time, each bridged output
+    passes a latch that closes at that time (never, for math.inf)."""
     connections = {"ref_d": wiring.receiver("ref_d", "logic"), "fb": wiring.receiver("fb", "logic"),
                    "rst_n": "d_rst_n", "early": wiring.receiver("early", "logic"), "lock": "lock",
                    "div_rst": wiring.driver("div_rst"), **{name: wiring.driver(name) for name in DIV_PRE}}
@@ -433,10 +454,19 @@ def logic(wiring, state, controls):
                                        state["prop"], state["gear"], state["lock"], state["div"]))
     connections.update({name: f"d_{name}" for name in controls})
     bridged = list(controls)
+    source = "d_"
+    latches = ""
+    if hold is not None:
+        source = "h_"
+        level = "{vddd}" if math.isinf(hold) else f"pwl(0 {{vddd}} {hold:.12e} {{vddd}} {hold + 10e-12:.12e} 0)"
+        latches = (f"vhold hold_level vss {level}\nahold [hold_level] [hold_open] bridge_vddd_in\n"
+                   + "".join(f"ahold_{name} d_{name} hold_open NULL NULL h_{name} NULL hold_latch\n" for name in bridged)
+                   + ".model hold_latch d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
+                     " rise_delay=1p fall_delay=1p\n")
     # dac_bridge fails to allocate with 200 or more ports, so the control lines go in groups.
-    drives = "".join(f"adrive{start} [{common.bus('d_' + name for name in bridged[start:start + 32])}]\n"
+    drives = "".join(f"adrive{start} [{common.bus(source + name for name in bridged[start:start + 32])}]\n"
                      f"+ [{common.bus(bridged[start:start + 32])}] logic_drive\n" for start in range(0, len(bridged), 32))
-    return ("areset [rst_n] [d_rst_n] bridge_vddd_in\n"
+    return (latches + "areset [rst_n] [d_rst_n] bridge_vddd_in\n"
             "* Clock to output of the mapped logic\n"
             + cosim.instance("logic", connections, delay="400p")
             + drives
@@ -444,9 +474,10 @@ def logic(wiring, state, controls):
             f" t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e}\n")
 
 
-def deck(blocks, state, model, edges, step):
+def deck(blocks, state, model, edges, step, hold=None, nodeset=""):
     """The closed loop with each block behavioural or transistors, driven by the given reference edges and stopped
-    a little after the last one. The logic starts from its test load."""
+    a little after the last one. The logic starts from its test load. A hold time freezes the logic's bridged
+    outputs from then on (see logic())."""
     stop = edges[-1] + TAIL
     wiring = Wiring(blocks)
     merged = blocks["oscillator"] == "transistor" and "window" in model
@@ -465,7 +496,7 @@ def deck(blocks, state, model, edges, step):
         statics = "vstatic_on static_on vss {vddd}\nvstatic_off static_off vss 0\n"
     parts = (refbuf(blocks["refbuf"], wiring) + detector(blocks["detector"], wiring)
              + divider(blocks["divider"], wiring, model) + oscillator(blocks["oscillator"], wiring, model, vco_nodes))
-    control = logic(wiring, state, controls)
+    control = logic(wiring, state, controls, hold)
     watched = ["lock"]
     if merged:
         # The logic's own lines for the tied ones are watched.
@@ -491,10 +522,6 @@ def deck(blocks, state, model, edges, step):
     events = "".join(f"eprint {net} > {net}.events\n" for net in ("ref_a", "fb") if net not in analog)
     events += "".join(f"eprint {net} > {net}.events\n" for net in watched)
     release = release_time()
-    # The transistor oscillator's operating point must come from gmin stepping. At ff_cold that fails on a singular
-    # matrix at the buffer's AC-coupled gate, and the pseudo-transient fallback ran for 37 minutes of CPU without an
-    # answer, so the fallback is off and such a run fails at once.
-    fallback = "optran 0 0 0 100p 2n 0\n" if blocks["oscillator"] == "transistor" else ""
     return f"""russet-gear closed loop
 {common.header()}{includes}
 * SUPPLIES
@@ -510,9 +537,9 @@ vdigital vddd vss {{vddd}}
 * LOGIC
 {control}
 * BRIDGES
-{''.join(wiring.bridges.values())}{wiring.loads_and_models()}
+{''.join(wiring.bridges.values())}{wiring.loads_and_models()}{nodeset}
 .control
-{fallback}save {probes}
+save {probes}
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
 rusage
 write loop.raw {probes}
@@ -539,7 +566,7 @@ def child_cpu():
 class Run:
     """One closed-loop run and what it measured at each reference edge from the first divided edge on."""
 
-    def __init__(self, blocks, state, model, edges, place, name, step):
+    def __init__(self, blocks, state, model, edges, place, name, step, hold=None, nodeset=""):
         place = Path(place)
         self.place, self.blocks, self.edges = place, blocks, edges
         for stale in list(place.glob("*.events")) + [place / "loop.raw"]:
@@ -548,7 +575,7 @@ class Run:
             place.mkdir(parents=True, exist_ok=True)
             (place / "vco_merged.sp").write_text(merged_vco(vco_netlist(), *model["window"]))
         before = child_cpu()
-        text = common.run(deck(blocks, state, model, edges, step), place, name)
+        text = common.run(deck(blocks, state, model, edges, step, hold, nodeset), place, name)
         self.cpu = child_cpu() - before
         self.analysis_cpu = common.cpu_seconds(text)
         self.span = edges[-1] + TAIL
@@ -586,19 +613,57 @@ class Run:
                              " drawn one by one, or the coarse code changed)")
 
 
-def placed_run(blocks, state, model, cycles, start_error, steps, place, name, step):
+def operating_point(blocks, state, model, step, place, hold=None):
+    """.nodeset lines from the operating point of the loop deck alone.
+
+    Under HSPICE compatibility the transient's own operating point of the transistor loop failed at ff_cold in gmin
+    and source stepping, and ngspice then fell back on a pseudo-transient of 10 us, while the op command on the same
+    deck converges by source stepping. The transient starts from that answer."""
+    text = deck(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), step, hold)
+    text = text[:text.index(".control")] + ".control\nop\nwrite op.raw all\n.endc\n.end\n"
+    place = Path(place)
+    place.mkdir(parents=True, exist_ok=True)
+    if "window" in model:
+        (place / "vco_merged.sp").write_text(merged_vco(vco_netlist(), *model["window"]))
+    (place / "op.raw").unlink(missing_ok=True)
+    common.run(text, place, "op")
+    voltages = [(name[2:-1], values[0]) for name, values in common.read_raw(place / "op.raw").items()
+                if re.fullmatch(r"v\([a-z0-9_.]+\)", name) and name != "v(vss)"]
+    if not voltages:
+        raise ValueError("the loop deck's operating point holds no node voltage")
+    return "".join(".nodeset " + " ".join(f"v({name})={value:.9g}" for name, value in voltages[start:start + 8]) + "\n"
+                   for start in range(0, len(voltages), 8))
+
+
+def placed_run(blocks, state, model, cycles, start_error, steps, place, name, step, holds=None):
     """A short run finds where the first divided edge falls; the run proper then delays the reference from that edge
-    on so that the loop starts start_error from the mid-supply crossing (an error in the phase_errors sense)."""
-    found = Run(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), place, f"{name}_find", step)
+    on so that the loop starts start_error from the mid-supply crossing (an error in the phase_errors sense).
+
+    With holds, the logic's bridged outputs pass latches in every run, and one run proper is made for each hold time,
+    in parallel in its own folder, as a list."""
+    first = math.inf if holds else None
+    nodeset = operating_point(blocks, state, model, step, place, first) if blocks["oscillator"] == "transistor" else ""
+    found = Run(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), place, f"{name}_find", step, first, nodeset)
     shift = start_error - found.errors[0]
     if abs(shift) > 0.4 * REFERENCE_PERIOD:
         raise ValueError(f"the first divided edge is {found.errors[0] * 1e9:.3f} ns from its reference edge;"
                          " set the divider preset")
     edges = reference_edges(FIRST_DIVIDED + cycles + 1, [(FIRST_DIVIDED, shift)] + list(steps))
-    run = Run(blocks, state, model, edges, place, name, step)
-    run.cpu += found.cpu
-    run.find_span = found.span
-    return run
+    if not holds:
+        run = Run(blocks, state, model, edges, place, name, step, nodeset=nodeset)
+        run.cpu += found.cpu
+        run.find_span, run.find_analysis_cpu = found.span, found.analysis_cpu
+        return run
+
+    def one(index):
+        hold = holds[index](edges)
+        return Run(blocks, state, model, edges, Path(place) / f"{name}{index}", f"{name}{index}", step, hold, nodeset)
+
+    with ThreadPoolExecutor(max_workers=len(holds)) as pool:
+        runs = list(pool.map(one, range(len(holds))))
+    for run in runs:
+        run.find_span, run.find_analysis_cpu = found.span, found.analysis_cpu
+    return runs
 
 
 def fit_oscillator(step=OSC_STEP):
@@ -659,8 +724,15 @@ def settling(place):
     common.report("settle_start_threshold_ps", found["error_s"] * 1e12)
     cycles = LOCK_CYCLES + STEP_CYCLES
     steps = [(FIRST_DIVIDED + LOCK_CYCLES, PHASE_STEP)]
-    run = placed_run(SETTLING_BLOCKS, state, model, cycles, found["error_s"], steps, place / "settle", "settle",
-                     SETTLE_STEP)
+    missing = model_ready()
+    if missing is not None:
+        raise ValueError(f"{missing} is missing, so the model's settling and agreement_pct are not run")
+    # The model's fit needs nothing from the settling run, so it runs beside it.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_part = pool.submit(model_blocks, place)
+        run = placed_run(SETTLING_BLOCKS, state, model, cycles, found["error_s"], steps, place / "settle", "settle",
+                         SETTLE_STEP)
+        oscillator_fit, fitted, timing = model_part.result()
     decisions = run.decisions()[:cycles]
     if decisions.size != cycles:
         raise ValueError(f"{decisions.size} detector decisions read, {cycles} expected")
@@ -681,12 +753,10 @@ def settling(place):
     common.report("settle_overshoot_ps", overshoot(relative) * 1e12)
     common.report("settle_end_ps", relative[-1] * 1e12)
     common.report("settle_hold_cycles", hold_cycles(relative, held))
-    common.report("settle_cpu_s", run.cpu + found["cpu_s"])
+    if None in (run.analysis_cpu, run.find_analysis_cpu):
+        raise ValueError("ngspice printed no analysis time for the settling run")
+    common.report("settle_cpu_s", run.analysis_cpu + run.find_analysis_cpu + found["cpu_s"])
 
-    missing = model_ready()
-    if missing is not None:
-        raise ValueError(f"{missing} is missing, so the model's settling and agreement_pct are not run")
-    oscillator_fit, fitted, timing = model_blocks(place)
     # The model detector takes the threshold that this run's decisions show.
     run = {"state": state, "offset": -level, "restart_delay": timing["restart_delay_s"],
            "stage_delay": timing["stage_delay_s"], "tank": oscillator_fit.model_parameters(fitted)}
@@ -707,7 +777,6 @@ def settling(place):
     common.report("model_settle_cycles", model_cycles)
     common.report("model_hold_cycles", hold_cycles(model_relative, model.locked[LOCK_CYCLES:cycles]))
     common.report("agreement_pct", abs(model_cycles - transistor_cycles) / transistor_cycles * 100)
-    common.report("model_cpu_s", model.cpu + fitted["cpu_s"] + timing["cpu_s"])
 
 
 # TEN-CYCLE RUN
@@ -725,8 +794,20 @@ def whole(place):
 
     state = loaded_state(fit, PROP_CENTRE - TRACKING_KP)
     model = {"window": window(fit["track"])}
-    run = placed_run(WHOLE_BLOCKS, state, model, CHECK_CYCLES, found["error_s"] + CHECK_PHASE, [], place / "whole",
-                     "whole", OSC_STEP)
+    # The oscillator still drifts from its start by up to 0.6 ps of divided period a cycle, more than the
+    # correction measured (its coarse plates and the buffer's input settle over 100 ns and more). A twin run whose
+    # logic outputs are frozen a nanosecond before the first divided edge carries the same drift and no correction,
+    # so the step is read against it.
+    holds = [lambda edges: math.inf, lambda edges: edges[FIRST_DIVIDED] - 1e-9]
+    missing = model_ready()
+    if missing is not None:
+        raise ValueError(f"{missing} is missing, so the model run and agreement_pct are not run")
+    # The model's fit needs nothing from the transistor runs, so it runs beside them.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_part = pool.submit(model_blocks, place)
+        run, held = placed_run(WHOLE_BLOCKS, state, model, CHECK_CYCLES, found["error_s"] + CHECK_PHASE, [],
+                               place / "whole", "whole", OSC_STEP, holds)
+        oscillator_fit, fitted, timing = model_part.result()
     # The logic presents its test values from the release edge on.
     for name, level in static_lines(state, model["window"]).items():
         run.steady(f"logic_{name}", level, run.edges[1] + 1e-9)
@@ -736,51 +817,54 @@ def whole(place):
     reference = run.reference[:CHECK_CYCLES + 1]
     errors = run.errors[:CHECK_CYCLES + 1] - found["error_s"]
     failed = count_errors(clock, run.divided, reference, CHECK_CYCLES)
-    near = np.array([run.divided[np.argmin(np.abs(run.divided - edge))] for edge in reference])
+    sign = int(np.sign(errors[0]))
+    near = nearest_edges(run.divided, reference)
+    held_near = nearest_edges(held.divided, held.reference[:CHECK_CYCLES + 1])
     # The first update of the filter comes at the edge after the first divided edge.
-    step = period_step(near, 1, int(np.sign(errors[0])))
+    loop_change = period_step(near, 1, sign)
+    drift = period_step(held_near, 1, sign)
+    step = step_against_twin(near, held_near, 1, sign)
     decisions = run.decisions()
     np.savetxt(place / "whole_cycles.txt",
                np.column_stack([errors * 1e12, run.locked[:CHECK_CYCLES + 1], np.append(decisions, -1)[:CHECK_CYCLES + 1],
-                                np.append(np.diff(near) * 1e12, np.nan)]),
-               fmt="%.4f %d %d %.4f",
+                                np.append(np.diff(near) * 1e12, np.nan), np.append(np.diff(held_near) * 1e12, np.nan)]),
+               fmt="%.4f %d %d %.4f %.4f",
                header="phase error from the threshold ps (positive: divided clock early), lock, detector decision"
-                      " (-1 not read), divided period ps")
+                      " (-1 not read), divided period ps, divided period of the twin run with the logic's outputs held ps")
     for index, error in enumerate(errors):
         print(f"# cycle {index}: phase error {error * 1e12:.3f} ps from the threshold")
+    cpu = [one.analysis_cpu for one in (run, held)] + [run.find_analysis_cpu]
+    if None in cpu:
+        raise ValueError("ngspice printed no analysis time for a ten-cycle run")
     common.report("whole_start_ps", errors[0] * 1e12)
     common.report("whole_end_ps", errors[-1] * 1e12)
     common.report("count_errors", failed)
+    common.report("loop_change_ps", loop_change * 1e12)
+    common.report("drift_change_ps", drift * 1e12)
     common.report("step_ps", step * 1e12)
     common.report("whole_lock_cycles", int(np.sum(run.locked[:CHECK_CYCLES + 1])))
-    common.report("whole_cpu_s", run.cpu + found["cpu_s"])
-    common.report("cpu_s_per_ns", run.cpu / ((run.span + run.find_span) * 1e9))
+    common.report("whole_cpu_s", sum(cpu) + found["cpu_s"])
+    common.report("cpu_s_per_ns", (run.analysis_cpu + run.find_analysis_cpu) / ((run.span + run.find_span) * 1e9))
 
-    missing = model_ready()
-    if missing is not None:
-        raise ValueError(f"{missing} is missing, so the model run and agreement_pct are not run")
-    oscillator_fit, fitted, timing = model_blocks(place)
     # Started in the same state: the same codes, with the model's fixed capacitance set so that it runs at 3.2 GHz
     # there as the transistor oscillator does at its deck's step, and the same threshold and start.
     run = {"state": state, "offset": found["threshold_s"], "restart_delay": timing["restart_delay_s"],
-           "stage_delay": timing["stage_delay_s"],
+           "stage_delay": timing["stage_delay_s"], "phase": True,
            "tank": oscillator_fit.model_parameters(fitted, oscillator_fit.fixed_for(fitted, fit["coarse"], fit["track"]))}
     model = placed_model_run(run, CHECK_CYCLES, found["error_s"] + CHECK_PHASE, [], place / "whole_model", "whole_model")
-    model_near = np.array([model.divided[np.argmin(np.abs(model.divided - edge))]
-                           for edge in model.reference[:CHECK_CYCLES + 1]])
+    model_near = nearest_edges(model.divided, model.reference[:CHECK_CYCLES + 1])
     model_errors = model.errors[:CHECK_CYCLES + 1] - found["error_s"]
     model_step = period_step(model_near, 1, int(np.sign(model_errors[0])))
     common.report("model_start_ps", model_errors[0] * 1e12)
     common.report("model_step_ps", model_step * 1e12)
     common.report("agreement_pct", abs(model_step - step) / abs(step) * 100)
-    common.report("model_cpu_s", model.cpu + fitted["cpu_s"] + timing["cpu_s"])
 
 
 # MODEL
 
 MODEL = common.ROOT / "model"
 OSDI = common.ROOT / "build" / "model" / "osc_model.osdi"
-MODEL_STEP = 5e-12           # largest step of the model decks, with the model's own trapezoidal correction
+MODEL_STEP = 5e-12           # largest step of the model decks
 MODEL_FILES_NEEDED = ("osc_model.sp", "div_model.sp", "bbpd_model.sp", "refbuf_model.sp", "fit.py", "measure.py",
                       "counter.py")
 
@@ -806,6 +890,8 @@ def model_deck(run):
     release = release_time()
     stop = run["edges"][-1] + run.get("tail", 2e-9)
     events = "".join(f"eprint {node} > {node}.events\n" for node in ("ref_a", "fb", "early", "lock"))
+    phase = "save v(xoscillator.xcore.angle)\n" if run.get("phase") else ""
+    written = "write phase.raw v(xoscillator.xcore.angle)\n" if run.get("phase") else ""
     return f"""russet-gear model loop
 .param vdd={here['vdd']} vddd={here['vddd']}
 .temp {here['temp']}
@@ -834,16 +920,16 @@ aenable enable model_enable
 .model model_enable d_pullup load=1f
 xoscillator enable {common.bus(COARSE + TRACK + PROP)}
 + clk_fb clk_hs vdda vss osc_model_digital
-+ {run['tank']} vlogic={here['vddd']} step={MODEL_STEP:.4e} phase=0 edge_cap=1p
++ {run['tank']} vlogic={here['vddd']} phase=0 edge_cap=1p
 
 * LOGIC
 {cosim.instance("logic", connections)}
 .options method=trap
 .control
 pre_osdi {OSDI}
-tran {MODEL_STEP:.3e} {stop:.6e} 0 {MODEL_STEP:.3e}
+{phase}tran {MODEL_STEP:.3e} {stop:.6e} 0 {MODEL_STEP:.3e}
 rusage
-{events}.endc
+{written}{events}.endc
 .end
 """
 
@@ -854,8 +940,8 @@ class ModelRun:
     def __init__(self, run, place, name):
         place = Path(place)
         place.mkdir(parents=True, exist_ok=True)
-        for stale in place.glob("*.events"):
-            stale.unlink()
+        for stale in list(place.glob("*.events")) + [place / "phase.raw"]:
+            stale.unlink(missing_ok=True)
         before = child_cpu()
         common.run(model_deck(run), place, name)
         self.cpu = child_cpu() - before
@@ -867,12 +953,38 @@ class ModelRun:
         if self.reference.size != cycles:
             raise ValueError(f"{name}: {self.reference.size} reference edges at the model detector, {cycles} expected")
         self.divided = rising_edges(*events["fb"])
+        if run.get("phase"):
+            # from the edge that meets the first divided edge, after the divider's last restart
+            wave = common.read_raw(place / "phase.raw")
+            later = self.divided > edges[FIRST_DIVIDED] - REFERENCE_PERIOD / 2
+            self.divided[later] = phase_edges(wave["time"], wave["v(xoscillator.xcore.angle)"], self.divided[later])
         self.errors = phase_errors(self.reference, self.divided)
         self.locked = levels_at(*events["lock"], self.reference - REFERENCE_PERIOD / 4) == 1
         read = self.reference[self.reference + 0.75 * REFERENCE_PERIOD < edges[-1] + run.get("tail", 2e-9)]
         self.decisions = levels_at(*events["early"], read + 0.75 * REFERENCE_PERIOD)
         if np.any(self.decisions < 0):
             raise ValueError(f"{name}: the model detector's decision is unknown")
+
+
+def phase_edges(time, angle, edges):
+    """Divided edges moved onto the model oscillator's own phase.
+
+    A digital edge leaves the model's bridge at the first time step past its threshold, up to a step late, so
+    single periods scatter by a few tenths of a picosecond. Each edge is taken instead where the oscillator's phase
+    passes the level nearest its phase at that edge, on a grid of whole turns, and the edges keep their mean time."""
+    time, angle, edges = (np.asarray(values, float) for values in (time, angle, edges))
+    if time.size < 2 or np.any(np.diff(time) <= 0) or np.any(np.diff(angle) < 0):
+        raise ValueError("the model oscillator's phase must rise with time")
+    if edges.size == 0 or edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("the divided edges lie outside the phase record")
+    at = np.interp(edges, time, angle)
+    turns = at / (2 * math.pi)
+    level = math.atan2(np.mean(np.sin(2 * math.pi * turns)), np.mean(np.cos(2 * math.pi * turns))) / (2 * math.pi)
+    target = (np.round(turns - level) + level) * 2 * math.pi
+    if np.max(np.abs(target - at)) > math.pi / 4:
+        raise ValueError("the divided edges do not keep one phase of the model oscillator")
+    exact = np.interp(target, angle, time)
+    return exact + np.mean(edges - exact)
 
 
 def placed_model_run(run, cycles, start_error, steps, place, name):

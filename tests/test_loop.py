@@ -270,6 +270,55 @@ def test_period_step_refuses_missing_or_garbled_input():
         loop.period_step(np.array([0.0, 10e-9, np.nan, 30e-9]), 1, 1)
 
 
+def test_step_against_twin_removes_a_drift_that_both_runs_share():
+    drift = np.array([10000.0, 9999.8, 9999.6, 9999.4, 9999.2]) * 1e-12
+    correction = np.array([0.0, 0.5, 0.5, 0.6, 0.7]) * 1e-12
+    twin = np.concatenate([[0.0], np.cumsum(drift)])
+    run = np.concatenate([[0.0], np.cumsum(drift + correction)])
+    assert loop.step_against_twin(run, twin, 1, 1) == pytest.approx(0.575e-12, abs=1e-18)
+    assert loop.step_against_twin(run, twin, 1, -1) == pytest.approx(-0.575e-12, abs=1e-18)
+    assert loop.step_against_twin(twin, run, 1, 1) == pytest.approx(-0.575e-12, abs=1e-18)
+
+
+def test_step_against_twin_refuses_unequal_runs():
+    edges = np.arange(6) * 10e-9
+    with pytest.raises(ValueError):
+        loop.step_against_twin(edges, edges[:5], 1, 1)
+
+
+def test_nearest_edges_pairs_each_reference_edge_with_the_closest_divided_edge():
+    reference = np.array([10e-9, 20e-9, 30e-9])
+    divided = np.array([5.1e-9, 9.98e-9, 15e-9, 20.03e-9, 29.9e-9, 35e-9])
+    assert np.allclose(loop.nearest_edges(divided, reference), [9.98e-9, 20.03e-9, 29.9e-9], atol=1e-18)
+
+
+def test_phase_edges_recover_exact_periods_from_late_digital_edges():
+    frequency = 3.2e9
+    time = np.linspace(0, 100e-9, 20001)
+    angle = 2 * np.pi * frequency * time + 0.3
+    exact = (np.arange(1, 10) * 32 * 2 * np.pi - 0.3 + 1.0) / (2 * np.pi * frequency)
+    late = exact + np.array([0.0, 3e-12, 1e-12, 4.5e-12, 0.5e-12, 2e-12, 4e-12, 0.2e-12, 3.3e-12])
+    found = loop.phase_edges(time, angle, late)
+    assert np.allclose(np.diff(found), 10e-9, atol=1e-16)
+    assert np.mean(found) == pytest.approx(np.mean(late), abs=1e-18)
+
+
+def test_phase_edges_refuse_a_falling_phase_or_edges_outside_it():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        loop.phase_edges(time, -time, np.array([5e-9]))
+    with pytest.raises(ValueError):
+        loop.phase_edges(time, time * 2e10, np.array([11e-9]))
+
+
+def test_phase_edges_refuse_edges_at_scattered_phases():
+    time = np.linspace(0, 100e-9, 20001)
+    angle = 2 * np.pi * 3.2e9 * time
+    edges = np.array([10e-9, 20e-9 + 150e-12, 30e-9])
+    with pytest.raises(ValueError):
+        loop.phase_edges(time, angle, edges)
+
+
 # DECISIONS
 
 def test_decisions_are_read_a_quarter_period_before_the_next_edge():

@@ -36,8 +36,9 @@ and the README names each run.
      - The model's divider carries the transistor divider's restart latency measured at the corner; logic
        bench case restart_latency (1 ns); lock_time at every corner.
      - restart_latency passes (first edge +38.7 ps, lock at 9.33 us, model, tt). Open: in five sweep cases
-       the first divided edge is 183 to 235 ps from its reference edge against half an oscillator cycle,
-       because an asynchronous release places it anywhere in a one-cycle window (doc/failures.rst).
+       the first divided edge is 183 to 235 ps from its reference edge against half an oscillator cycle.
+       With one-cycle preset steps and sign-only decisions up to one cycle remains, so the half-cycle target
+       needs finer restart steps, a change for a new review (doc/failures.rst).
    * - R3
      - A 3 mA tail gives 0.38 V of differential swing into 200 ohm, not 0.8 V, so the buffer's slope is 2.6
        times low and the first divider stage may not toggle at ss_hot.
@@ -55,8 +56,10 @@ and the README names each run.
      - One cycle of latency, half-size proportional units, gains from the noise budget's detector jitter.
      - bw_tracking and bw_acquisition at every corner (model bench); the agreement rows.
      - Open: the budget's detector jitter is about 0.55 ps, not 1.5 ps, and at it the tracking gear's
-       bandwidth is 15 to 17 MHz and the acquisition gear's phase margin is negative. The proportional bank
-       and the GEAR fields need a redesign (doc/failures.rst).
+       bandwidth is 15 to 17 MHz and the acquisition gear's phase margin is negative. Worked through the
+       budget's loop, a proportional step of a quarter of the half-unit with a 1/512-unit integral gives
+       2.2 MHz, which the kit's smallest devices cannot make as a unit; a proportional path that acts for a
+       quarter of each reference period is the candidate, a change for a new review (doc/failures.rst).
    * - R5
      - A post-divider stopped together with its selection never lets its enable flop clear, so clk_out
        freezes and no acknowledge comes; power-down hangs the same way.
@@ -117,16 +120,18 @@ and the README names each run.
      - Preset the proportional term to the late decision and judge the change of the divided period after
        the first correction; the fit and the decks take the same maximum step.
      - lock_sign_typical and lock_sign_corners (whole.step_ps).
-     - Open: the whole bench presets the proportional term and uses a 6.2 ps step in the fit and the deck,
-       but the transistor oscillator still drifts after its start, and step_ps reads -0.57 ps at tt
-       (doc/failures.rst).
+     - The whole bench presets the proportional term, uses a 6.2 ps step in the fit and the deck, and reads
+       the change against a twin run whose bank controls are held, since the transistor oscillator still
+       drifts after its start. step_ps is 0.554, 0.598 and 0.429 ps at tt, ss_hot and ff_cold (schematic, by
+       hand; README).
    * - A2
      - The settling run and the model share the oscillator, divider and logic, so the agreement row was met
        by construction.
      - A binding row met by construction
      - Add agreement_step: the model started in the ten-cycle run's state against the transistors alone.
      - agreement and agreement_step at every corner.
-     - Both are printed. Open: see the README's closed-loop table for their figures.
+     - agreement is 9.1, 4.0 and 4.1% and agreement_step 5.3, 3.3 and 14.3% at tt, ss_hot and ff_cold (by
+       hand; README).
    * - A3
      - The loop bench as one serial chain of fit, settling run, ten cycles and model takes about 35 minutes
        a corner.

@@ -80,8 +80,12 @@ Loop logic and cosimulation
   cycle wide, about 100 ps early of centre in the model, and a preset moves that window only in whole cycles.
   Three preset rules were tried: counting early reads of P+1 against late reads of P (5 of 13 first-edge
   cases failing, the same preset in every case), up to eight tries of P+1 (3 failing, calibration 0.52 us)
-  and preferring P+1 unless P reads late (8 failing). The first rule is kept. A sub-cycle trim of the restart
-  path would centre the window; it is not built.
+  and preferring P+1 unless P reads late (8 failing). The first rule is kept. Worked through, the plan's target
+  of half a cycle cannot be met with one-cycle preset steps: the detector gives only the sign, so of the two
+  presets whose first edges straddle the reference edge the logic cannot tell which is nearer, and the release
+  finds the oscillator at a new phase each time, so up to one cycle remains. Half a cycle needs finer restart
+  steps, for example a restart that can also land on the falling clock edge, a change of the divider and the
+  logic that goes to the design review before it is built.
 
 Logic bench
 -----------
@@ -100,7 +104,16 @@ Model and noise budget
   1 pF, whose charge exceeds the solver's charge tolerance, makes the solver shorten the steps through each
   edge, leaving 0.1 ps rms at a 5 ps step.
 - The Verilog-A quadrature pair ran 850 ppm (2.7 MHz) slow at 5 ps steps, the trapezoidal rule's error. Its
-  rotation rate is raised to 2/h tan(wh/2), which leaves +97 kHz with the shortened steps.
+  rotation rate was raised to 2/h tan(wh/2), which left it fast wherever edges and events cut a step short.
+- With that correction the model's settling took 54 cycles against the settling run's 44 at tt (agreement 22.7%).
+  Free-running at codes 13, 204, 4 it ran at 3.2000949 GHz in the loop deck and 3.2000859 GHz alone, against
+  3.2000090 GHz from its own parameters, because 9.4% of the run's time was in steps shorter than the 5 ps the
+  correction assumed. The 80 kHz, about one proportional half-unit, put the model's balance point half a tracking
+  unit above the test load's code: the loop spent its 40 lock cycles pulling the integral and met the step off
+  balance. The phase itself is now the oscillator's state, a ramp that the integration follows exactly at any step,
+  so the model runs at its fitted frequency (3.2000090 GHz in the loop deck) and settles in 48 cycles (9.1%,
+  by hand at tt). The phase is no longer bounded: after 15 us it is about 3e5 rad, whose rounding is near 1e-20 s,
+  and the equation is linear in it, so Newton's tolerances do not apply to it.
 - Lock runs on unrefined 10 ps steps had 3 ps rms of edge error, several times the detector jitter, and two tt
   runs never locked. With refined edges (0.4 ps) those cases lock in 11.2 us.
 - The restart latency's eight releases were 4 ns apart, not a whole number of clock periods, so they covered
@@ -135,6 +148,16 @@ Model and noise budget
   sigma falls to 0.3 ps with the smaller dither). Meeting the rows needs a proportional step near a tenth of
   the present half-unit and an integral step below 1/256 unit, which the GEAR layout cannot hold, so the
   proportional bank and the GEAR fields must be redesigned together.
+- A fourth setting was worked through the budget's self-consistent loop with the noise inputs of the last CI run
+  at tt (white and flicker timing noise, pushing, buffer sensitivities): a proportional step of a quarter of the
+  half-unit with a 1/512-unit tracking integral gives 2.2 MHz and 73 degrees at 0.54 ps of detector jitter and
+  0.61 ps of output jitter, and the acquisition gear at two such steps and 1/64 unit gives 6.4 MHz and 56 degrees.
+  A quarter of a unit much smaller still raises the jitter (an eighth with 1/1024 unit: 1.5 ps, 0.5 MHz), because
+  the integral can no longer follow the oscillator's flicker. The kit cannot make that unit by size: the smallest
+  varactor (0.42 by 0.15 um) keeps about 80% of today's step, and a series capacitor of the smallest MIM (1 by
+  1 um, about 2.8 fF) keeps about 70% of that and leaves a floating node to bias. The proportional path must
+  therefore act for a quarter of each reference period, for example while a window decoded from the divider's
+  stages is open, which changes the architecture and goes to the design review before it is built.
 
 Behavioural loop bench
 ----------------------
@@ -178,19 +201,33 @@ Closed loop on transistors
 - The model's first divided edge fell outside the find window at ff_cold. The find run goes on for half a
   period more.
 - The full (unmerged) free-running deck stopped at 28 ps with the default solver. The merge check uses KLU.
-- Still failing: at ff_cold the ten-cycle deck's operating point does not converge. Dynamic and true gmin stepping
-  and source stepping fail on a singular matrix at the output buffer's AC-coupled gate (with the default solver
-  and with KLU, with and without gmin=1e-10 and the multiplexer's .nodeset), and ngspice's pseudo-transient
-  fallback ran for 37 minutes of CPU without an answer. The oscillator bench's own deck, with its .ic taken from a
-  separate operating point, converges there. The fallback is off in the loop's transistor decks, so the run fails
-  at once instead of holding a core until its time-out.
-- Still failing: the ten-cycle run at tt reads step_ps = -0.57 ps, because the transistor oscillator is still
-  settling. Over a 60 ns free-running run its frequency rose from 3201.30 to 3201.85 MHz while a coarse plate
-  rose from 0.082 to 0.109 V and the output buffer's AC-coupled gate from 1.317 to 1.432 V, a drift larger than
-  the 0.5 ps a cycle being measured. With the coarse code switched by the logic at 4.7 ns the figure was
-  -2.56 ps, and with the coarse code tied from time zero -0.57 ps. A longer start of the oscillator before the run (about
-  200 ns, 30 minutes of CPU a corner) or a reference run of the same deck with the codes held would remove the
-  drift; neither is built.
+- At ff_cold the ten-cycle deck's operating point did not converge, and the line meant to switch off ngspice's
+  pseudo-transient fallback (`optran 0 0 0 100p 2n 0`) did the opposite: it skipped the first iteration, gmin and
+  source stepping and took a 2 ns pseudo-transient as the operating point. At tt that run started with the
+  oscillator's tail gate at -0.4 V and the oscillator at 3.03 GHz, and read step_ps = -144 ps in CI; at ff_cold
+  the 2 ns pseudo-transient failed. The line is gone. Two causes remained. The `.ic` that pinned the tank at
+  0.85 and 0.75 V held the cross-coupled pair off balance, so the transient's operating point failed where the
+  same deck's `op` converges; the tank now starts from a 100 fC current kick. Under HSPICE compatibility (the
+  `ngbehavior=hsa` that sign-off sets) the transient's own operating point still failed at ff_cold in gmin and
+  source stepping while `op` converged by source stepping, and ngspice then sat in its default 10 us
+  pseudo-transient. The bench now runs `op` on the deck first and gives the answer to the transient as
+  `.nodeset`; at ff_cold the run then converges at once and counts 0 errors.
+- The ten-cycle run read step_ps = -0.57 ps at tt, because the transistor oscillator is still settling. Over a
+  free-running run of 118 ns its frequency rose by 0.54 MHz, still 3 kHz a nanosecond at the end, while the coarse
+  plates' rest level and the buffer's AC-coupled gate crept back (the off plates rectify on the negative peaks and
+  pull their shared rest level from 0.2 to 0.13 V). Three ways were weighed: a lead-in of free-running oscillator
+  before the loop starts (the drift is still 3 kHz/ns after 100 ns, so 300 ns or more, about 40 min of CPU a corner
+  for the run and its find run), ngspice's pseudo-transient as a lead-in (tried: its operating point kept the
+  oscillator's bias at 0.43 V against 0.56 V and the drift went on), and a twin run whose bank controls are held.
+  The bench now runs the twin beside the loop and subtracts its change of period: 0.554, 0.598 and 0.429 ps at
+  tt, ss_hot and ff_cold, with twin drifts of -1.29, -2.99 and -0.31 ps. The rectifying coarse plates remain a
+  circuit item for the oscillator's crossings work.
+- The model's step in the ten-cycle comparison read 0.710 ps at tt against the transistors' 0.554 ps (28%), and
+  0.601 and 0.466 ps at the other corners, because single divided periods of the model scatter by a few tenths of
+  a picosecond: each digital edge leaves the model's bridge at the first time step past its threshold, and the step
+  compares one period before the correction with the mean after it. A 1 ps and a 0.5 ps step left the scatter
+  (0.575 and 0.544 ps at tt). The model's divided edges are now taken on its oscillator's phase, which gives
+  0.525, 0.579 and 0.490 ps (5.3, 3.3 and 14.3%).
 - KLU stopped the whole loop's operating point on a singular matrix at the output buffer's AC-coupled gate
   node. The loop decks use the default solver.
 

@@ -121,7 +121,8 @@ The logic bench closes the logic's loops around the model at tt: the RTL through
 detector and reference buffer, an XSPICE oscillator with the coarse bands (the Verilog-A oscillator is too slow
 for 29 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Lock from reset at mid-range
 took 9.5 us. The five failed checks are one check in five sweep cases: after the last restart before lock, the
-first divided edge lies 183 to 235 ps from its reference edge, against half an oscillator cycle (156 ps). Every
+first divided edge lies 183 to 235 ps from its reference edge, against half an oscillator cycle (156 ps), which
+one-cycle preset steps and sign-only decisions cannot guarantee (doc/failures.rst). Every
 other case passes, among them the bands near codes 2 and 29, 1 ns of restart latency, the tracking end and a
 drift through it, the COARSE override in lock, the reference stopped in lock and in bypass (lock clears 4.04
 periods after the last edge), two targets outside the coarse range (cal_fail, no lock) and every mode change.
@@ -165,40 +166,47 @@ run reads from its own decisions. The model's settling from the same step gives 
 | Start of the step from the threshold (ps) | 30.1 | 30.4 | 29.9 |
 | Cycles to settle within 10 ps, and overshoot (ps) | 44, 5.2 | 50, 3.3 | 49, 4.1 |
 | settle_hold_cycles, row at least 32 | 66 | 60 | 61 |
-| Model: cycles to settle, and agreement_pct (row at most 20) | 54, 22.7 | 62, 24.0 | 66, 34.7 |
-| CPU of the settling run with its threshold, and of the model's run (s) | 619, 514 | 689, 612 | 619, 717 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 48, 9.1 | 48, 4.0 | 51, 4.1 |
+| CPU of the settling run with its threshold (s) | 594 | 607 | 608 |
 
-Runs: tt and ff_cold by hand with the committed script (`CORNER=... python3 bench/loop.py`, run folders
-loop_tt and loop_ff_cold); ss_hot by hand with the same script before two fixes to its model part that do not
-touch the settling run (run folder settle_ss_hot). The settling runs are schematic for refbuf and bbpd and model for
-the oscillator and divider; the agreement compares them with the model.
+Runs: by hand with the committed script (`CORNER=... python3 bench/loop.py`), run folders agreement/bench_tt,
+loop_ss_hot and loop_ff. The settling runs are schematic for refbuf and bbpd and model for the oscillator and
+divider; the agreement compares them with the model.
 
 The ten-cycle run (bench `whole`) has every block as transistors. It first finds the detector's threshold from a
 short run of the transistor reference buffer and detector alone, with fb and fbb from a transistor divider stage,
 and then starts the loop with lock asserted in the tracking gear, the divided edge 15 ps early of that threshold
 and the proportional term on the late decision. The tracking units whose controls stay static are merged into two
 groups with `m` on each kit device, and 16 units around the fitted code are drawn one by one; the run fails if the
-code leaves them.
+code leaves them. The transient starts from the deck's own operating point (found by a separate `op` of the same
+deck and given as `.nodeset`) with a 100 fC kick into the tank.
+
+The transistor oscillator is still settling during the ten cycles: its coarse plates and the output buffer's input
+move for more than 100 ns after the start, and the divided period drifts by up to 0.6 ps a cycle, more than the
+correction being measured. The bench therefore runs a twin of the loop from the same start, whose logic outputs to
+the banks are latched a nanosecond before the first divided edge. The twin carries the same drift and no
+correction, and step_ps is the change of the divided period after the first correction less the twin's change.
+The model's divided edges are taken on its oscillator's own phase, since the model's bridges place each digital
+edge up to one time step late, which scattered single periods by a few tenths of a picosecond.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Threshold, fb edges from a transistor divider stage (ps) | -0.81 | -4.88 | 0.74 |
-| count_errors, row exactly 0 | 0 | 0 | no figure (b) |
-| step_ps, row at least 0.2 | -0.57 | -0.65 | no figure (b) |
-| Model from the same state: step (ps) and agreement_pct (row at most 20) | +0.51, 188 | +0.75, 216 | no figure (b) |
-| CPU per simulated ns of the merged deck (s) | 9.0 | 5.4 | no figure (b) |
+| count_errors, row exactly 0 | 0 | 0 | 0 |
+| Change of the divided period after the first correction, loop and twin (ps) | -0.733, -1.287 | -2.392, -2.990 | 0.117, -0.311 |
+| step_ps, row at least 0.2 | 0.554 | 0.598 | 0.429 |
+| Model from the same state: step (ps) and agreement_pct (row at most 20) | 0.525, 5.3 | 0.579, 3.3 | 0.490, 14.3 |
+| CPU of the loop, its twin, the find run and the threshold, and per simulated ns of the loop (s) | 1610, 5.9 | 1459, 5.3 | 2089, 7.6 |
 
-Runs: tt by hand before the run's tail was lengthened for slow corners (run folder whole_tt2); ss_hot by hand with
-the committed script (whole_ss_hot). (b) At ff_cold the deck's operating point does not converge:
-gmin and source stepping fail on a singular matrix at the output buffer's AC-coupled gate, and the by-hand run sat
-in ngspice's pseudo-transient fallback for 37 minutes of CPU. The fallback is now off, so the run fails at once. All schematic, with the model's run for the
-agreement. Every divided period counts 32 oscillator cycles and lock is held throughout, but the divided period
-shortens by about 0.15 ps a cycle while the transistor oscillator settles after its start, which hides the loop's
-first correction of about +0.5 ps; step_ps is negative, and the row is open (doc/failures.rst).
+Runs: by hand with the committed script (`CORNER=... python3 bench/loop.py --whole`), run folders whole_tt,
+whole_ss_hot and whole_ff, schematic. The model's figures in that table come from the model run of each of those
+folders, with its divided edges moved onto the oscillator's phase by the committed `phase_edges` (run folder
+mphase); the by-hand runs themselves, made before that function, printed 0.710, 0.601 and 0.466 ps from the
+digital edges. Every divided period counts 32 oscillator cycles and lock is held throughout.
 
 The merged bank was checked against the full one by `make merge-check` at tt (codes 13 and 204, 12 ns free-running,
 run folder merge_tt): both run at 3.2015597 GHz, a difference under 1e-7. The full deck took 7.8 s and the merged
-one 5.2 s of CPU per simulated ns there; in the closed loop the merged deck takes about 9 s per ns against 25 s
+one 5.2 s of CPU per simulated ns there; in the closed loop the merged deck takes about 6 to 9 s per ns against 25 s
 unmerged.
 
 ### Model and noise budget
@@ -228,8 +236,10 @@ model's own response to a 1 MHz reference phase modulation in each gear, and run
 1 MHz response agrees with the linearised loop within 1.5 times at every corner. In the acquisition gear the
 simulated response is three to five times the linearised one, because that gear's own dither acts as more
 detector jitter than the budget's sigma; the bench prints the ratio, and the row is open in any case. The
-Verilog-A oscillator keeps its divided edges within 0.33 ps rms of exact at the lock runs' 10 ps step and within
-0.11 ps at the response runs' 5 ps step (free-running check over 1 us at tt).
+Verilog-A oscillator's state is its phase, a ramp that the integration follows exactly at any time step, so the
+model runs at its fitted frequency: free-running at tt at codes 13, 204, 4 it ran at 3.2000090 GHz in the loop
+deck and alone, as its parameters give (run folder agreement/free). Its digital edges leave the bridges up to one
+time step late, about 0.11 ps rms at a 5 ps step (same run).
 
 The noise budget (model/noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the
 transistor oscillator (impulse sensitivity) and .noise at 12 bias points of the cycle, the dither of the
@@ -251,8 +261,11 @@ modulator's residue (1/12), which are hand-derived, and the VDDA noise density, 
 
 The detector jitter that the budget finds in lock is mostly the loop's own proportional dither and the modulator,
 about a third of the 1.5 ps that the plan assumed. At that jitter the loop's linearised bandwidths are far above
-their rows, which is open: the proportional step must shrink to about a tenth of the present half-unit, with the
-integral step, which needs a redesign of the proportional bank and the GEAR fields (doc/failures.rst). Flicker from
+their rows, which is open. Worked through the budget's loop at tt, a proportional step of a quarter of the present
+half-unit with a 1/512-unit tracking integral would give 2.2 MHz at 0.61 ps of jitter, and the acquisition gear at
+two such steps and 1/64 unit 6.4 MHz. The kit's smallest varactor and MIM capacitor cannot make such a unit, so the
+proportional path must act for a quarter of each reference period, which changes the architecture and is not built
+(doc/failures.rst). Flicker from
 the bias's reference device sets the close-in phase noise, and the loop suppresses it.
 
 

@@ -458,7 +458,9 @@ def logic(wiring, state, controls, hold=None):
     latches = ""
     if hold is not None:
         source = "h_"
-        level = "{vddd}" if math.isinf(hold) else f"pwl(0 {{vddd}} {hold:.12e} {{vddd}} {hold + 10e-12:.12e} 0)"
+        # corners on the 10 fs grid of the reference's PWL (threshold.pwl)
+        corners = [int(round(time * 1e14)) for time in (hold, hold + 10e-12)] if math.isfinite(hold) else []
+        level = f"pwl(0 {{vddd}} {corners[0]}e-14 {{vddd}} {corners[1]}e-14 0)" if corners else "{vddd}"
         latches = (f"vhold hold_level vss {level}\nahold [hold_level] [hold_open] bridge_vddd_in\n"
                    + "".join(f"ahold_{name} d_{name} hold_open NULL NULL h_{name} NULL hold_latch\n" for name in bridged)
                    + ".model hold_latch d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"

@@ -222,21 +222,21 @@ model's own response to a 1 MHz reference phase modulation in each gear, and run
 |---|---|---|---|
 | Fitted codes, coarse and tracking | 14, 123 | 5, 142 | 25, 120 |
 | Tracking unit and proportional half-unit (kHz) | 166.6, 84.4 | 182.4, 93.0 | 154.3, 78.9 |
-| VDDA pushing (MHz/V) | -5.68 (a) | -3.54 | -12.84 |
-| Runs locked, and their lock times (us) | 12 of 12, 8.83 to 11.11 | 12 of 12, 10.03 to 11.55 | 12 of 12, 10.63 to 12.83 |
-| lock_us, row at most 15 | 11.11 | 11.55 | 12.83 |
-| jitter_ps, row at most 2.5 | 0.661 | 0.870 | 0.717 |
-| bw_tracking_mhz (row 1.4 to 2.8), phase margin | 15.5, 52 | 14.2, 54 | 12.4, 56 |
+| VDDA pushing (MHz/V) | -5.63 | -3.54 | -12.84 |
+| Runs locked, and their lock times (us) | 12 of 12, 8.83 to 13.67 | 12 of 12, 9.15 to 12.51 | 12 of 12, 9.99 to 12.31 |
+| lock_us, row at most 15 | 13.67 | 12.51 | 12.31 |
+| jitter_ps, row at most 2.5 | 0.660 | 0.870 | 0.717 |
+| bw_tracking_mhz (row 1.4 to 2.8), phase margin | 15.6, 52 | 14.2, 54 | 12.4, 56 |
 | bw_acquisition_mhz (row at most 8), phase margin | 29.8, -24 | 29.1, -15 | 28.2, -5 |
-| Tracking gear, error at 1 MHz simulated and linearised | 0.142, 0.156 | 0.222, 0.168 | 0.181, 0.186 |
-| Acquisition gear, error at 1 MHz simulated and linearised | 0.166, 0.034 | 0.106, 0.036 | 0.167, 0.040 |
-| CPU, four workers after the fit (s) | 2845 | 3270 | 3445 |
+| Tracking gear, error at 1 MHz simulated and linearised | 0.169, 0.156 | 0.137, 0.168 | 0.150, 0.186 |
+| Acquisition gear, error at 1 MHz simulated and linearised | 0.190, 0.034 | 0.104, 0.036 | 0.027, 0.040 |
+| CPU, four workers after the fit (s) | 2614 | 2886 | 2970 |
 
-(a) Raised supply only in that run; both signs are used at the other corners. In the tracking gear the model's
-1 MHz response agrees with the linearised loop within 1.5 times at every corner. In the acquisition gear the
-simulated response is three to five times the linearised one, because that gear's own dither acts as more
-detector jitter than the budget's sigma; the bench prints the ratio, and the row is open in any case. The
-Verilog-A oscillator's state is its phase, a ramp that the integration follows exactly at any time step, so the
+Runs: by hand with the committed script (`CORNER=... python3 bench/model.py`), run folders model_tt, model_ss_hot and
+model_ff_cold. The tracking gear's simulated 1 MHz response lies within 1.5 times of the linearised one at every
+corner. The acquisition gear's does not at tt and ss_hot (bandwidth ratios 0.27 and 0.57), because that gear's own
+dither acts as more detector jitter than the budget's sigma; the bench prints the ratio, and the row is open in any
+case. The Verilog-A oscillator's state is its phase, a ramp that the integration follows exactly at any time step, so the
 model runs at its fitted frequency: free-running at tt at codes 13, 204, 4 it ran at 3.2000090 GHz in the loop
 deck and alone, as its parameters give (run folder agreement/free). Its digital edges leave the bridges up to one
 time step late, about 0.11 ps rms at a 5 ps step (same run).

@@ -50,7 +50,7 @@ the first-cut sizes were read. `python3 bench/noise.py` prints the noise budget 
 The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python
 3.11 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
 run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (8 cores, with an empty HOME) took 82 minutes and ended in `SIGNOFF OPEN`, every failed item being listed in signoff/pending.
+is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (8 cores, with an empty HOME) took 86 minutes and ended in `SIGNOFF OPEN`: 15 of the 27 specification items passed, and every failed item and the one fault that cannot count yet are listed in signoff/pending. That run's lock, agreement, lock time and jitter figures equal the by-hand figures in the tables below.
 
 ## Results
 

@@ -122,16 +122,16 @@ and the README names each run.
      - lock_sign_typical and lock_sign_corners (whole.step_ps).
      - The whole bench presets the proportional term, uses a 6.2 ps step in the fit and the deck, and reads
        the change against a twin run whose bank controls are held, since the transistor oscillator still
-       drifts after its start. step_ps is 0.554, 0.598 and 0.429 ps at tt, ss_hot and ff_cold (schematic, by
-       hand; README).
+       drifts after its start. step_ps is 0.554, 0.600 and 0.409 ps at tt, ss_hot and ff_cold (schematic, last
+       CI run; README).
    * - A2
      - The settling run and the model share the oscillator, divider and logic, so the agreement row was met
        by construction.
      - A binding row met by construction
      - Add agreement_step: the model started in the ten-cycle run's state against the transistors alone.
      - agreement and agreement_step at every corner.
-     - agreement is 9.1, 4.0 and 4.1% and agreement_step 5.3, 3.3 and 14.3% at tt, ss_hot and ff_cold (by
-       hand; README).
+     - agreement is 9.1, 4.0 and 4.1% and agreement_step 5.3, 3.5 and 19.9% at tt, ss_hot and ff_cold (last
+       CI run; README). agreement_step at ff_cold has almost no margin.
    * - A3
      - The loop bench as one serial chain of fit, settling run, ten cycles and model takes about 35 minutes
        a corner.

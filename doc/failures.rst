@@ -219,15 +219,17 @@ Closed loop on transistors
   before the loop starts (the drift is still 3 kHz/ns after 100 ns, so 300 ns or more, about 40 min of CPU a corner
   for the run and its find run), ngspice's pseudo-transient as a lead-in (tried: its operating point kept the
   oscillator's bias at 0.43 V against 0.56 V and the drift went on), and a twin run whose bank controls are held.
-  The bench now runs the twin beside the loop and subtracts its change of period: 0.554, 0.598 and 0.429 ps at
-  tt, ss_hot and ff_cold, with twin drifts of -1.29, -2.99 and -0.31 ps. The rectifying coarse plates remain a
+  The bench now runs the twin beside the loop and subtracts its change of period: 0.554, 0.600 and 0.409 ps at
+  tt, ss_hot and ff_cold in the last CI run, with twin drifts of -1.29, -2.99 and -0.29 ps. The rectifying coarse plates remain a
   circuit item for the oscillator's crossings work.
 - The model's step in the ten-cycle comparison read 0.710 ps at tt against the transistors' 0.554 ps (28%), and
   0.601 and 0.466 ps at the other corners, because single divided periods of the model scatter by a few tenths of
   a picosecond: each digital edge leaves the model's bridge at the first time step past its threshold, and the step
   compares one period before the correction with the mean after it. A 1 ps and a 0.5 ps step left the scatter
   (0.575 and 0.544 ps at tt). The model's divided edges are now taken on its oscillator's phase, which gives
-  0.525, 0.579 and 0.490 ps (5.3, 3.3 and 14.3%).
+  0.525, 0.579 and 0.490 ps (5.3, 3.5 and 19.9% in the last CI run). At ff_cold the transistors' period before
+  the first correction already differs from the twin's by 0.09 ps, which the model does not show; the cause is not
+  known, and the row is met there with almost no margin.
 - KLU stopped the whole loop's operating point on a singular matrix at the output buffer's AC-coupled gate
   node. The loop decks use the default solver.
 

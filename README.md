@@ -50,7 +50,7 @@ the first-cut sizes were read. `python3 bench/noise.py` prints the noise budget 
 The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python
 3.11 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
 run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (8 cores, with an empty HOME) took 86 minutes and ended in `SIGNOFF OPEN`: 15 of the 27 specification items passed, and every failed item and the one fault that cannot count yet are listed in signoff/pending. That run's lock, agreement, lock time and jitter figures equal the by-hand figures in the tables below.
+is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (8 cores, with an empty HOME) took 86 minutes and ended in `SIGNOFF OPEN`: 15 of the 27 specification items passed, and every failed item and the one fault that cannot count yet are listed in signoff/pending. Each table below says whether its figures come from that run or from runs by hand; the settling-run and model tables' figures other than CPU were repeated exactly by that run.
 
 ## Results
 
@@ -193,16 +193,18 @@ edge up to one time step late, which scattered single periods by a few tenths of
 |---|---|---|---|
 | Threshold, fb edges from a transistor divider stage (ps) | -0.81 | -4.88 | 0.74 |
 | count_errors, row exactly 0 | 0 | 0 | 0 |
-| Change of the divided period after the first correction, loop and twin (ps) | -0.733, -1.287 | -2.392, -2.990 | 0.117, -0.311 |
-| step_ps, row at least 0.2 | 0.554 | 0.598 | 0.429 |
-| Model from the same state: step (ps) and agreement_pct (row at most 20) | 0.525, 5.3 | 0.579, 3.3 | 0.490, 14.3 |
-| CPU of the loop, its twin, the find run and the threshold, and per simulated ns of the loop (s) | 1610, 5.9 | 1459, 5.3 | 2089, 7.6 |
+| Change of the divided period after the first correction, loop and twin (ps) | -0.733, -1.287 | -2.392, -2.992 | 0.117, -0.291 |
+| step_ps, row at least 0.2 | 0.554 | 0.600 | 0.409 |
+| Model from the same state: step (ps) and agreement_pct (row at most 20) | 0.525, 5.3 | 0.579, 3.5 | 0.490, 19.9 |
+| CPU of the loop, its twin, the find run and the threshold, and per simulated ns of the loop (s) | 2592, 9.5 | 2278, 8.2 | 2587, 10.2 |
 
-Runs: by hand with the committed script (`CORNER=... python3 bench/loop.py --whole`), run folders whole_tt,
-whole_ss_hot and whole_ff, schematic. The model's figures in that table come from the model run of each of those
-folders, with its divided edges moved onto the oscillator's phase by the committed `phase_edges` (run folder
-mphase); the by-hand runs themselves, made before that function, printed 0.710, 0.601 and 0.466 ps from the
-digital edges. Every divided period counts 32 oscillator cycles and lock is held throughout.
+Runs: the `whole` bench of the last CI run on a fresh clone, schematic; its CPU figures are inflated by the eight
+other benches that shared the machine. By-hand runs of the script before the twin's latch time was put on the
+10 fs grid (a move of under 5 fs; run folders whole_tt, whole_ss_hot and whole_ff) read the same loop figures, and
+twin drifts of -1.287, -2.990 and -0.311 ps, so at ff_cold the twin's figure moved by 0.02 ps with its time grid
+(step 0.429 ps then). agreement_step at ff_cold is met with almost no margin: there the transistors' period before
+the first correction already differs from the twin's by 0.09 ps, which the model does not show, and the cause is
+not known yet. Every divided period counts 32 oscillator cycles and lock is held throughout.
 
 The merged bank was checked against the full one by `make merge-check` at tt (codes 13 and 204, 12 ns free-running,
 run folder merge_tt): both run at 3.2015597 GHz, a difference under 1e-7. The full deck took 7.8 s and the merged

@@ -51,6 +51,7 @@ CHECK_CYCLES = 10
 CHECK_PHASE = 15e-12         # divided edge early of the detector's threshold at the start
 WINDOW = 8                   # tracking units drawn one by one either side of the fitted code
 KICK_START = 20e-12          # start of the tank's kick
+TWIN_LEAD = 1e-9             # the twin's bank controls freeze this long before the first divided edge
 MERGE_CHECK_NS = 12.0
 MERGE_SETTLE_NS = 4.0
 
@@ -171,12 +172,6 @@ def period_step(divided_edges, first, sign):
         raise ValueError(f"{divided_edges.size} divided edges leave no period on both sides of edge {first}")
     periods = np.diff(divided_edges)
     return sign * (np.mean(periods[first:]) - periods[first - 1])
-
-
-def nearest_edges(divided_edges, reference_edges):
-    """The divided edge nearest each reference edge."""
-    divided_edges = np.asarray(divided_edges, float)
-    return np.array([divided_edges[np.argmin(np.abs(divided_edges - edge))] for edge in reference_edges])
 
 
 def step_against_twin(divided_edges, twin_edges, first, sign):
@@ -329,6 +324,13 @@ def vco_netlist():
         import os
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     return (common.ROOT / "spice" / "vco.sp").read_text()
+
+
+def write_merged(place, model):
+    """The merged vco cell that a deck with a window of drawn units includes, in its run folder."""
+    if "window" in model:
+        Path(place).mkdir(parents=True, exist_ok=True)
+        (Path(place) / "vco_merged.sp").write_text(merged_vco(vco_netlist(), *model["window"]))
 
 
 def static_lines(state, window):
@@ -573,9 +575,7 @@ class Run:
         self.place, self.blocks, self.edges = place, blocks, edges
         for stale in list(place.glob("*.events")) + [place / "loop.raw"]:
             stale.unlink(missing_ok=True)
-        if "window" in model:
-            place.mkdir(parents=True, exist_ok=True)
-            (place / "vco_merged.sp").write_text(merged_vco(vco_netlist(), *model["window"]))
+        write_merged(place, model)
         before = child_cpu()
         text = common.run(deck(blocks, state, model, edges, step, hold, nodeset), place, name)
         self.cpu = child_cpu() - before
@@ -624,9 +624,7 @@ def operating_point(blocks, state, model, step, place, hold=None):
     text = deck(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), step, hold)
     text = text[:text.index(".control")] + ".control\nop\nwrite op.raw all\n.endc\n.end\n"
     place = Path(place)
-    place.mkdir(parents=True, exist_ok=True)
-    if "window" in model:
-        (place / "vco_merged.sp").write_text(merged_vco(vco_netlist(), *model["window"]))
+    write_merged(place, model)
     (place / "op.raw").unlink(missing_ok=True)
     common.run(text, place, "op")
     voltages = [(name[2:-1], values[0]) for name, values in common.read_raw(place / "op.raw").items()
@@ -637,13 +635,14 @@ def operating_point(blocks, state, model, step, place, hold=None):
                    for start in range(0, len(voltages), 8))
 
 
-def placed_run(blocks, state, model, cycles, start_error, steps, place, name, step, holds=None):
+def placed_run(blocks, state, model, cycles, start_error, steps, place, name, step, twin_lead=None):
     """A short run finds where the first divided edge falls; the run proper then delays the reference from that edge
     on so that the loop starts start_error from the mid-supply crossing (an error in the phase_errors sense).
 
-    With holds, the logic's bridged outputs pass latches in every run, and one run proper is made for each hold time,
-    in parallel in its own folder, as a list."""
-    first = math.inf if holds else None
+    With twin_lead, the logic's bridged outputs pass latches in every run, and a twin whose latches close twin_lead
+    before the reference edge of the first divided edge runs beside the run proper, each in its own folder; both
+    are returned."""
+    first = math.inf if twin_lead is not None else None
     nodeset = operating_point(blocks, state, model, step, place, first) if blocks["oscillator"] == "transistor" else ""
     found = Run(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), place, f"{name}_find", step, first, nodeset)
     shift = start_error - found.errors[0]
@@ -651,18 +650,17 @@ def placed_run(blocks, state, model, cycles, start_error, steps, place, name, st
         raise ValueError(f"the first divided edge is {found.errors[0] * 1e9:.3f} ns from its reference edge;"
                          " set the divider preset")
     edges = reference_edges(FIRST_DIVIDED + cycles + 1, [(FIRST_DIVIDED, shift)] + list(steps))
-    if not holds:
+    if twin_lead is None:
         run = Run(blocks, state, model, edges, place, name, step, nodeset=nodeset)
         run.cpu += found.cpu
         run.find_span, run.find_analysis_cpu = found.span, found.analysis_cpu
         return run
 
-    def one(index):
-        hold = holds[index](edges)
+    def one(index, hold):
         return Run(blocks, state, model, edges, Path(place) / f"{name}{index}", f"{name}{index}", step, hold, nodeset)
 
-    with ThreadPoolExecutor(max_workers=len(holds)) as pool:
-        runs = list(pool.map(one, range(len(holds))))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(one, (0, 1), (math.inf, edges[FIRST_DIVIDED] - twin_lead)))
     for run in runs:
         run.find_span, run.find_analysis_cpu = found.span, found.analysis_cpu
     return runs
@@ -800,7 +798,6 @@ def whole(place):
     # correction measured (its coarse plates and the buffer's input settle over 100 ns and more). A twin run whose
     # logic outputs are frozen a nanosecond before the first divided edge carries the same drift and no correction,
     # so the step is read against it.
-    holds = [lambda edges: math.inf, lambda edges: edges[FIRST_DIVIDED] - 1e-9]
     missing = model_ready()
     if missing is not None:
         raise ValueError(f"{missing} is missing, so the model run and agreement_pct are not run")
@@ -808,7 +805,7 @@ def whole(place):
     with ThreadPoolExecutor(max_workers=1) as pool:
         model_part = pool.submit(model_blocks, place)
         run, held = placed_run(WHOLE_BLOCKS, state, model, CHECK_CYCLES, found["error_s"] + CHECK_PHASE, [],
-                               place / "whole", "whole", OSC_STEP, holds)
+                               place / "whole", "whole", OSC_STEP, TWIN_LEAD)
         oscillator_fit, fitted, timing = model_part.result()
     # The logic presents its test values from the release edge on.
     for name, level in static_lines(state, model["window"]).items():
@@ -820,12 +817,12 @@ def whole(place):
     errors = run.errors[:CHECK_CYCLES + 1] - found["error_s"]
     failed = count_errors(clock, run.divided, reference, CHECK_CYCLES)
     sign = int(np.sign(errors[0]))
-    near = nearest_edges(run.divided, reference)
-    held_near = nearest_edges(held.divided, held.reference[:CHECK_CYCLES + 1])
+    # the divided edge nearest each reference edge
+    near = reference - run.errors[:CHECK_CYCLES + 1]
+    held_near = held.reference[:CHECK_CYCLES + 1] - held.errors[:CHECK_CYCLES + 1]
     # The first update of the filter comes at the edge after the first divided edge.
-    loop_change = period_step(near, 1, sign)
-    drift = period_step(held_near, 1, sign)
     step = step_against_twin(near, held_near, 1, sign)
+    drift = period_step(held_near, 1, sign)
     decisions = run.decisions()
     np.savetxt(place / "whole_cycles.txt",
                np.column_stack([errors * 1e12, run.locked[:CHECK_CYCLES + 1], np.append(decisions, -1)[:CHECK_CYCLES + 1],
@@ -841,7 +838,7 @@ def whole(place):
     common.report("whole_start_ps", errors[0] * 1e12)
     common.report("whole_end_ps", errors[-1] * 1e12)
     common.report("count_errors", failed)
-    common.report("loop_change_ps", loop_change * 1e12)
+    common.report("loop_change_ps", (step + drift) * 1e12)
     common.report("drift_change_ps", drift * 1e12)
     common.report("step_ps", step * 1e12)
     common.report("whole_lock_cycles", int(np.sum(run.locked[:CHECK_CYCLES + 1])))
@@ -854,7 +851,7 @@ def whole(place):
            "stage_delay": timing["stage_delay_s"], "phase": True,
            "tank": oscillator_fit.model_parameters(fitted, oscillator_fit.fixed_for(fitted, fit["coarse"], fit["track"]))}
     model = placed_model_run(run, CHECK_CYCLES, found["error_s"] + CHECK_PHASE, [], place / "whole_model", "whole_model")
-    model_near = nearest_edges(model.divided, model.reference[:CHECK_CYCLES + 1])
+    model_near = model.reference[:CHECK_CYCLES + 1] - model.errors[:CHECK_CYCLES + 1]
     model_errors = model.errors[:CHECK_CYCLES + 1] - found["error_s"]
     model_step = period_step(model_near, 1, int(np.sign(model_errors[0])))
     common.report("model_start_ps", model_errors[0] * 1e12)
@@ -1056,7 +1053,7 @@ def merge_check(place, codes=None):
         folder = place / ("merged" if merged else "full")
         folder.mkdir(parents=True, exist_ok=True)
         if merged:
-            (folder / "vco_merged.sp").write_text(merged_vco(vco_netlist(), low, high))
+            write_merged(folder, {"window": (low, high)})
         text = common.run(free_running_deck(fit, merged, MERGE_CHECK_NS), folder, "free")
         wave = common.read_raw(folder / "free.raw")
         edges = common.crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0)

@@ -286,12 +286,6 @@ def test_step_against_twin_refuses_unequal_runs():
         loop.step_against_twin(edges, edges[:5], 1, 1)
 
 
-def test_nearest_edges_pairs_each_reference_edge_with_the_closest_divided_edge():
-    reference = np.array([10e-9, 20e-9, 30e-9])
-    divided = np.array([5.1e-9, 9.98e-9, 15e-9, 20.03e-9, 29.9e-9, 35e-9])
-    assert np.allclose(loop.nearest_edges(divided, reference), [9.98e-9, 20.03e-9, 29.9e-9], atol=1e-18)
-
-
 def test_phase_edges_recover_exact_periods_from_late_digital_edges():
     frequency = 3.2e9
     time = np.linspace(0, 100e-9, 20001)

@@ -23,8 +23,21 @@ class SimulationError(RuntimeError):
 
 # CORNERS
 
+# Crossings of the ranges, run by hand outside sign-off (CORNER=ss_cold and so on)
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ss_low_passives": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "ff_high_passives": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+}
+
+
 def corners():
-    return {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    """The locked corners, then the crossings."""
+    table = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    for name, entry in CROSSINGS.items():
+        table[name] = {"name": name, **entry, "params": {"vddd": entry["vdd"]}}
+    return table
 
 
 def corner_name():

@@ -158,6 +158,13 @@ Model and noise budget
   1 um, about 2.8 fF) keeps about 70% of that and leaves a floating node to bias. The proportional path must
   therefore act for a quarter of each reference period, for example while a window decoded from the divider's
   stages is open, which changes the architecture and goes to the design review before it is built.
+- The bandwidth rows also conflict with lock_sign at this detector jitter. The ten-cycle run's step_ps is about
+  two proportional steps, so lock_sign's 0.2 ps needs a step of at least 0.10 ps. Swept through the same
+  self-consistent linearised loop at tt (scripts/proportional_sweep.py on the by-hand budget run noise2/tt with
+  the schematic oscillator's fit), a 0.10 ps step gives 3.1 to 6.9 MHz over integral shifts 12 down to 4, and the
+  half-unit of today (0.275 ps) 15.8 to 16.5 MHz. No proportional step meets both rows while the detector sees
+  about 0.5 ps. Both would hold only near the 1.5 ps the plan assumed, so the bandwidth rows stay unmet, and a
+  windowed proportional path would trade lock_sign for them.
 
 Behavioural loop bench
 ----------------------

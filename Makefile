@@ -36,14 +36,24 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim model
-	@for config in signoff/*.toml; do \
+# Every configuration at once, each into its own log, printed when all have ended
+signoff: cosim model layout
+	@mkdir -p build/logs; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  cat build/logs/signoff-$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
 
 -include mk/rtl.mk
 -include mk/model.mk
+-include mk/layout.mk

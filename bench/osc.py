@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +21,15 @@ COARSE_CODES = 32
 STEP_PS = 5.0  # at least 50 points a cycle up to 4 GHz
 KICK_V = 0.05  # differential .ic of 0.1 V starts the tank near its final swing
 
+# Intended state of the coarse bank, as shares of VDDA, and how far a state may stray from it (V)
+OPEN_REST = 1 / 2
+CLOSED_REST = 1 / 8
+GATE_TOLERANCE = 0.05  # at the operating point and as a mean over the measured cycles
+REST_TOLERANCE = 0.05  # at the operating point
+WINDOW_TOLERANCE = 0.2  # mean over the measured cycles, while the plates recover from the start-up
+BANK = "xvco.xcoarse"
+PROBE_LIMIT = 0.3  # the bias's start-up probe must have let go (V)
+
 # Settling time, cycles counted and stop time (ns), each with room for its cycles at 2.6 GHz.
 # The range sweep counts fewer cycles sooner and reads about 60 ppm low against the preset window,
 # which is small beside the range rows' margins and common to both edges of a band.
@@ -28,6 +38,13 @@ RANGE_WINDOW = (1.0, 4, 3.0)
 
 
 # DECK
+
+# The tail current is read across the series resistors of the coil's two half-windings, which carry it
+# from the centre tap.
+SAVED = (["v(outp)", "v(outn)", "v(ind_p)", "v(ind_n)", "v(ct)", "v(vdda_osc)", "i(vosc)", "v(xcoil.mid_p)", "v(xcoil.mid_n)",
+          "v(xbias.start)"]
+         + [f"v({BANK}.{node}{bit}{side})" for bit in range(5) for node, side in (("gate", ""), ("plate", "_p"), ("plate", "_n"))])
+
 
 def control_sources():
     lines = []
@@ -38,6 +55,15 @@ def control_sources():
     for unit in range(PROP_UNITS):
         lines.append(f"vprop{unit} prop{unit} vss {{vddd*(code_p>{unit})}}")
     return lines
+
+
+def core_lines(rail="vdda_osc", cell="vco"):
+    """The bias, the coil and the oscillator core on the code sources' nets."""
+    ports = (" ".join(f"coarse{bit}" for bit in range(5)) + "\n+ " + " ".join(f"track{unit}" for unit in range(TRACK_UNITS))
+             + "\n+ " + " ".join(f"prop{unit}" for unit in range(PROP_UNITS)))
+    return ["xbias en pbias nbias vdda vss bias",
+            "xcoil ind_p ind_n ct vss coil",
+            f"xvco ind_p ind_n ct outp outn en\n+ {ports}\n+ pbias {rail} vss {cell}"]
 
 
 def buffer_lines():
@@ -65,8 +91,6 @@ def state_codes(state):
 
 def deck(states, tag, stop_ns, step_ps=STEP_PS):
     """One ngspice session that runs each state from its own start, with step_ps as the largest time step."""
-    ports = (" ".join(f"coarse{bit}" for bit in range(5)) + "\n+ " + " ".join(f"track{unit}" for unit in range(TRACK_UNITS))
-             + "\n+ " + " ".join(f"prop{unit}" for unit in range(PROP_UNITS)))
     codes = [state_codes(state) for state in states]
     coarse, track, prop, shift = codes[0]
     lines = [f"osc bench {tag}", common.header(), common.netlist(),
@@ -77,16 +101,15 @@ def deck(states, tag, stop_ns, step_ps=STEP_PS):
              "vdigital vddd vss {vddd}",
              "venable en vss {vddd}"]
     lines += control_sources()
-    lines += ["xbias en pbias nbias vdda vss bias",
-              "xcoil ind_p ind_n ct vss coil",
-              f"xvco ind_p ind_n ct outp outn en\n+ {ports}\n+ pbias vdda_osc vss vco"]
+    lines += core_lines()
     lines += buffer_lines()
     lines += [f".ic v(ind_p)={{tank_cm+{KICK_V}}} v(ind_n)={{tank_cm-{KICK_V}}}",
               # With the multiplexer passing clk_hs, the first time point after the operating point failed at ss_hot
               # ("timestep too small") under the default gmin of 1e-12 S. 0.1 nS is nothing beside the tank's few mS of loss.
               ".options method=trap klu gmin=1e-10",
               ".control",
-              "set filetype=binary"]
+              "set filetype=binary",
+              f"save {' '.join(SAVED)}"]
     # The tank's common mode follows the supply but not the codes, so the operating point is found again
     # only when the supply offset changes.
     centred = None
@@ -97,7 +120,7 @@ def deck(states, tag, stop_ns, step_ps=STEP_PS):
             centred = shift
         lines += [f"alterparam code_c={coarse}", f"alterparam code_t={track}", f"alterparam code_p={prop}", "reset",
                   f"tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p",
-                  f"write {tag}_{index}.raw v(outp) v(outn) v(ind_p) v(ind_n) v(ct) v(vdda_osc) i(vosc)",
+                  f"write {tag}_{index}.raw {' '.join(SAVED)}",
                   "destroy all"]
     lines += ["rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -105,7 +128,51 @@ def deck(states, tag, stop_ns, step_ps=STEP_PS):
 
 # MEASUREMENT
 
-def measure(path, settle_ns, cycles):
+def bank_state(wave, coarse, window):
+    """Checks the coarse bank against its code at the operating point and over the measured cycles.
+
+    Returns the lowest voltage on an open plate and the largest across a coarse switch; raises
+    SimulationError when a gate is off its rail or a bit's plates are off their rest level."""
+    rail = wave["v(vdda_osc)"]
+    faults, open_low, stress = [], np.inf, 0.0
+    for bit in range(5):
+        closed = bool(coarse >> bit & 1)
+        gate = wave[f"v({BANK}.gate{bit})"]
+        plates = (wave[f"v({BANK}.plate{bit}_p)"], wave[f"v({BANK}.plate{bit}_n)"])
+        level = (plates[0] + plates[1]) / 2
+        intended_gate = rail if closed else np.zeros_like(rail)
+        intended_rest = rail * (CLOSED_REST if closed else OPEN_REST)
+        name = f"bit {bit} ({'closed' if closed else 'open'})"
+        if abs(gate[0] - intended_gate[0]) > GATE_TOLERANCE or abs(np.mean(gate[window] - intended_gate[window])) > GATE_TOLERANCE:
+            faults.append(f"{name} gate at {gate[0]:.3f} V at the operating point and {np.mean(gate[window]):.3f} V over the cycles")
+        if abs(level[0] - intended_rest[0]) > REST_TOLERANCE:
+            faults.append(f"{name} plates at {level[0]:.3f} V at the operating point, {intended_rest[0]:.3f} V intended")
+        mean = np.mean(level[window]) - np.mean(intended_rest[window])
+        if abs(mean) > WINDOW_TOLERANCE:
+            faults.append(f"{name} plates {mean:+.3f} V off their rest level over the measured cycles")
+        lowest = min(plates[0][window].min(), plates[1][window].min())
+        highest = max(plates[0][window].max(), plates[1][window].max())
+        if closed:
+            stress = max(stress, (gate[window] - np.minimum(plates[0][window], plates[1][window])).max())
+        else:
+            open_low = min(open_low, lowest)
+            stress = max(stress, highest - gate[window].min())
+    if faults:
+        raise common.SimulationError(f"coarse code {coarse} is not in its intended state: {'; '.join(faults)}")
+    return open_low, stress
+
+
+def winding_resistance():
+    """Series resistance of each half-winding, from the coil's netlist as this run is given it."""
+    path = Path(os.environ["SIGNOFF_NETLIST"]) if common.under_signoff() else common.ROOT / "spice" / "coil.sp"
+    text = path.read_text()
+    found = re.search(rf"(?im)^\.subckt\s+coil\b.*?^r_p\s+mid_p\s+ct\s+({common.NUMBER})\s*$", text, re.S)
+    if not found:
+        raise ValueError(f"{path}: no series resistor r_p from mid_p to ct in the coil")
+    return float(found[1])
+
+
+def measure(path, settle_ns, cycles, coarse):
     """Frequency, differential peak swing, tail current and device stress over a number of cycles after settling."""
     wave = common.read_raw(path)
     time = wave["time"]
@@ -116,21 +183,35 @@ def measure(path, settle_ns, cycles):
         raise common.SimulationError(f"{path}: {edges.size} rising crossings after {settle_ns} ns, {cycles + 1} needed")
     start, stop = edges[0], edges[cycles]
     window = (time >= start) & (time <= stop)
+    probe = wave["v(xbias.start)"]
+    if max(probe[0], probe[window].max()) > PROBE_LIMIT:
+        raise common.SimulationError(f"{path}: the bias's start-up probe is still on ({probe[0]:.3f} V at the operating point)")
+    try:
+        open_low, switch_stress = bank_state(wave, coarse, window)
+    except common.SimulationError as failure:
+        raise common.SimulationError(f"{path}: {failure}") from None
     peaks, troughs = [], []
     for first, last in zip(edges[:cycles], edges[1:cycles + 1]):
         cycle = (time >= first) & (time <= last)
         peaks.append(differential[cycle].max())
         troughs.append(differential[cycle].min())
-    supply = -wave["i(vosc)"]
-    # Largest voltage across a device on the tank once started: an off varactor (plate at the rail), the pair, the tail.
+
+    def mean(signal):
+        return np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0])
+
+    # Largest voltage across a device on the tank once started: an off varactor (plate at the rail), the pair,
+    # the tail and a coarse switch.
     late = time >= settle_ns * 1e-9
     rail, positive, negative = wave["v(vdda_osc)"][late], wave["v(ind_p)"][late], wave["v(ind_n)"][late]
     tank = np.concatenate([positive, negative])
-    stress = max(rail.max() - tank.min(), tank.max(), np.abs(positive - negative).max(), (rail - wave["v(ct)"][late]).max())
+    stress = max(rail.max() - tank.min(), tank.max(), np.abs(positive - negative).max(), (rail - wave["v(ct)"][late]).max(),
+                 switch_stress)
     return {"f_ghz": cycles / (stop - start) / 1e9,
             "stress_v": stress,
             "swing_v": (np.mean(peaks) - np.mean(troughs)) / 2,
-            "tail_ma": np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0]) * 1e3}
+            "tail_ma": mean(2 * wave["v(ct)"] - wave["v(xcoil.mid_p)"] - wave["v(xcoil.mid_n)"]) / winding_resistance() * 1e3,
+            "supply_ma": mean(-wave["i(vosc)"]) * 1e3,
+            "open_plate_min_v": open_low}
 
 
 def simulate(states, tag, window, workers=1, step_ps=STEP_PS):
@@ -143,7 +224,8 @@ def simulate(states, tag, window, workers=1, step_ps=STEP_PS):
         indices = groups[number]
         name = f"{tag}{number}"
         common.run(deck([states[index] for index in indices], name, stop, step_ps), place, name)
-        return {index: measure(place / f"{name}_{position}.raw", settle, cycles) for position, index in enumerate(indices)}
+        return {index: measure(place / f"{name}_{position}.raw", settle, cycles, state_codes(states[index])[0])
+                for position, index in enumerate(indices)}
 
     results = {}
     before = child_cpu()
@@ -193,7 +275,9 @@ def preset_figures():
     mhz = [entry["f_ghz"] * 1e3 for entry in found]
     # Gains are the frequency drop for one unit switched in, so they are positive.
     return {"fpreset_ghz": found[0]["f_ghz"], "swing_v": found[0]["swing_v"], "tail_ma": found[0]["tail_ma"],
+            "supply_ma": found[0]["supply_ma"],
             "stress_v": max(entry["stress_v"] for entry in found),
+            "open_plate_min_v": min(entry["open_plate_min_v"] for entry in found),
             "ktrack_khz": (mhz[1] - mhz[2]) / 64 * 1e3, "kprop_khz": (mhz[3] - mhz[4]) / PROP_UNITS * 1e3,
             "coarse_lsb_mhz": (mhz[5] - mhz[6]) / 2}, cpu
 
@@ -204,7 +288,8 @@ def range_figures():
     high = np.array([entry["f_ghz"] for entry in found[:COARSE_CODES]])
     low = np.array([entry["f_ghz"] for entry in found[COARSE_CODES:]])
     return {"fmin_ghz": low.min(), "fmax_ghz": high.max(), "overlap_min": overlap(high, low),
-            "stress_v": max(entry["stress_v"] for entry in found)}, cpu
+            "stress_v": max(entry["stress_v"] for entry in found),
+            "open_plate_min_v": min(entry["open_plate_min_v"] for entry in found)}, cpu
 
 
 def overlap(high, low):
@@ -226,6 +311,7 @@ def main():
         if not options.preset_only:
             more, seconds = range_figures()
             more["stress_v"] = max(more["stress_v"], figures["stress_v"])
+            more["open_plate_min_v"] = min(more["open_plate_min_v"], figures["open_plate_min_v"])
             figures.update(more)
             cpu += seconds
     except (common.SimulationError, ValueError, KeyError, OSError) as failure:

@@ -35,6 +35,29 @@ Oscillator and bias
   AC-coupled gate) and its tank had not reached its swing before the first kick. The budget now refuses a run
   whose tank has not reached its swing.
 
+- The coarse plates shared one rest node of about 90 kohm at 0.2 V. The tank's common-mode drop at start-up
+  pulled it to 0.097 V, it recovered over about 400 ns, and the open switches then saw -0.32 V on their
+  sources under the swing, so the frequency still rose 53 kHz per 10 ns at 100 ns (free-running run
+  coarse/free_before, tt, schematic). Each plate now has its own three-resistor divider driven from its bit's
+  gates, to VDDA/2 open and VDDA/8 closed. The same run then settles within 6 kHz per 10 ns after 50 ns
+  (coarse/free_after), and the lowest open plate sits at 0.34 V at tt.
+- The first per-plate dividers pulled the minimum gate drivers off their rails (a closed gate at 1.74 V). The
+  drivers now scale with the bit.
+- With a 1 um sense device the bias had a second operating point at ss, -40 C and 1.71 V, where the start-up
+  probe stayed on and the tail carried 0.92 mA instead of 4.3 mA. An 8 um sense device removes it, checked by
+  an operating point started with the probe on at every corner and crossing (coarse/biasop). The oscillator
+  bench now fails on a state whose probe is on or whose bank gates or plates are off their intended levels.
+  The 4.6% reading at a crossing was not reproduced; this second state is the one found.
+- The bank check's first tolerances failed the intended state at tt (a plate at 0.879 V against 0.9 V during
+  the start-up dip). They allow 50 mV at the operating point and 0.2 V on the plates' mean over the cycles.
+- Swing over the crossings, attempt 1: a weak-inversion beta multiplier with an n+ diffusion resistor held the
+  tail to 4.95 to 9.49 mA in the operating point, but the oscillator deck's operating point then failed at ff,
+  -40 C with high passives. Reverted.
+- Swing over the crossings, attempt 2: a tail mirror four times stronger settles the tail gate faster but
+  leaves the spread. The swing is 0.46 V at ff with high passives and 1.55 V at ss with low passives
+  (coarse/final_preset_*, preset state). Still open: it needs a tail reference with little temperature
+  coefficient, or an amplitude loop.
+
 Loop logic and cosimulation
 ---------------------------
 
@@ -274,6 +297,30 @@ Output buffer and divider
   restoring inverter was added on clk_fb. clk_hs at ss_hot still has a 61% duty cycle.
 - The divider bench first ordered edges wrongly and drove one PWL edge the wrong way. Both were
   fixed in the bench.
+- The buffer's held gate drives were not held: the 450 fF holding capacitors let biasp lag vdda at 100 MHz,
+  and the clk_hs pull-up return's 110 MHz corner sat inside the ripple band. With 1.8 pF holding capacitors and
+  a 4.4 kohm return, clk_hs moves by -7.5, +1.9 and -2.3 ps/V in phase at 100 MHz at tt, ss_hot and ff_cold
+  (bench/outbuf.py, runs outbuf/c11_*), against -33.6 and -34.7 before. Its quadrature term (-37, -60 and
+  -23 ps/V) still exceeds the budget at tt and ss_hot.
+- The 61% duty cycle of clk_hs at ss_hot came from the divider bench's 0.8 V sine. With the oscillator's own
+  0.92 V swing the old buffer gave 51.4%, and the new first stage (0.6 mA) gives 50.0 to 50.9% at the three
+  corners.
+- Attempts at the buffer's supply sensitivity not kept: an AC-coupled pull-down (-47.5 ps/V on the rising
+  edge), 2.9 kohm converter returns (+25 ps/V at ss_hot), a 220 kohm pull-up return (-77 ps/V in phase), a
+  stronger keeper (65% duty or latched), and a 1.5 times wider converter (the oscillator deck's operating point
+  failed under KLU).
+- clk_fb, three attempts: a copy of the clk_hs driver on clk_fb gave +7.6 and +10.3 ps/V but swung only 0.96 to
+  1.62 V at 4.3 GHz at ss_hot, so the divider failed; a single inverter from bp gave -7.3 ps/V at 62% duty; the
+  two inverters from bn stay, at -44.5, -59.6 and -30.7 ps/V (outbuf/c11_*). Still over the budget.
+- At ss, -40 C and 1.71 V the buffer's converter stopped switching about 8 ns into the divider bench and clk_fb
+  stuck at one rail, so the chain never divided (crossings/div_ss_cold, the buffer before the mend above). Its
+  bias sat at 0.80 V with gate swings of 0.50 to 1.07 V. The divider stage alone, clocked by kit inverters,
+  toggles at 4.3 and 5.0 GHz there. Not fixed.
+- With low passives at ss, 125 C and 1.71 V, clk_fb reached only 1.30 V at 4.3 GHz and the first divider
+  stage stopped (crossings/div_ss_low_passives). Not fixed.
+- At ff, 125 C and 1.71 V, a reset released 97 ps before a rising clk_fb edge gave the first stage a short
+  internal clock pulse, because rstb rises in about 120 ps, and the stage gained or lost a cycle. The error
+  stays within the one cycle that an asynchronous release allows, so the divider was left as it is.
 
 Post-dividers and output multiplexer
 ------------------------------------
@@ -295,3 +342,40 @@ Post-dividers and output multiplexer
   76 runts over the full sequence. The pfet is 2.5 um (3.5 um for d2). Checked on d2 and d4 selections only.
 - Still failing: at ss_hot the short sequence flags 24 d2 high phases of 277 to 280 ps against 281 ps, because
   d2 leaves the post-divider at 47.7% duty, and the first d2 pulse after the reference was 260 ps. Not fixed.
+- At ss, -40 C and 1.71 V the multiplexer's divided channels lengthened clk_out's high phase by 45 to 53 ps,
+  where at ss, 125 C they shorten it by 5 to 13 ps. With d4 leaving the post-divider at 54% duty, 36 d4 low
+  phases and 6 d2 low phases fell under the 90% limits (crossings/mux_ss_cold, short sequence). Not fixed.
+- At ff, -40 C and 1.89 V with high passives, the d2 channel came up enabled while d2 was stopped low, and its
+  clear waits for a high clock, so clk_hs was never passed (crossings/mux_ff_high_passives). Not fixed.
+
+Oscillator layout
+-----------------
+
+- The first drawn core missed the cover row at tt by 32 MHz (extracted, tank bench). Metal 4 over the whole MIM
+  top plates and tank lines 0.33 um apart added about 175 fF between the tank nodes. Narrow metal-4 strips,
+  tank lines 1.5 um apart, gate contacts facing apart and the coarse groups moved against the spines brought
+  the margin to +39.9 MHz at tt.
+- A shield line between the tank lines took 27 fF off the coupling but added 47 fF to ground on each node.
+  Removed.
+- DRC and LVS caught the drawing errors: plate-resistor via stacks shorting plates to a rail in metal 2, tank
+  jogs touching a unit's control pad, off-grid placement after fractional resistor lengths, and several
+  spacing and enclosure rules. All were fixed in the script, which also refuses driver jogs that cross.
+
+Duty bench
+----------
+
+- Under mismatch the operating point left the d8 channel's enable set, and a channel whose clock never runs
+  cannot clear, so clk_hs was shut out. The duty bench holds the multiplexer's reset through a kit inverter for
+  1.5 ns and starts the divided channels' enable flops cleared.
+- An .ic on the flops alone set the d4 channel, because d4 started high and the flop's slave was transparent.
+  Holding reset through the operating point clears that flop, so the .ic agrees with it.
+- By-hand runs first picked up schematic edits between samples. The kit draws each device's deviation in
+  netlist order, so a schematic change gives every seed a new sample. Runs by hand take a frozen copy of the
+  cells.
+- Seed 7 at tt never converged: its operating point failed gmin and source stepping, and the transient's own
+  operating point ran 39 minutes of CPU before it was stopped. Not fixed.
+- The duty row is missed: at tt clk_out spans 51.1 to 55.5% over 19 samples (mean 53.7%, sigma 1.1%), and at
+  ss_hot 55.6 to 63.1% over 6 samples (duty/tt20 and duty/ss_hot_snap, schematic, taken while the buffer and
+  oscillator edits above were half made). The multiplexer adds about 1.5% over clk_hs at tt and about 6% at ss_hot. clk_hs still drifts by
+  about 0.01% a ns at 6 ns, when the bench measures. No design attempt has been made on the output path's
+  duty yet.

@@ -16,14 +16,16 @@ xp_diode pcore pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd
 xp_copy ncore pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches p_diode
 
 * START-UP
-* The probe pulls the core out of its zero-current state and lets go once ncore rises above about 0.6 V.
+* The probe pulls the core out of its zero-current state and lets go once the core carries a tenth of
+* its current. With a sense device of 1 um the probe stayed on at ss_cold and held the tail at a fifth
+* of its current, a second operating point that the solver can land on.
 xs_load start en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA pull-up, long L
-xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks 7 uA at vgs 0.8, beats s_load
+xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x n_ref's density, beats s_load at a tenth of the core current
 xs_kick pcore start ncore vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ injects until ncore is up
 
 * TAIL REFERENCE
-xn_tail pbias ncore vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x n_ref, 22 uA
-xp_tail pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 10 uA/um, vsg 1.24, gm/gds 50, table pfet L=0.35
+xn_tail pbias ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x n_ref, 88 uA, so the tail gate settles in a few ns
+xp_tail pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 m=4 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 10 uA/um, vsg 1.24, gm/gds 50, table pfet L=0.35
 
 * BUFFER REFERENCE
 * nbias sits near 1.35 V, where a 1 um / 0.5 um nfet in saturation carries about 100 uA.

@@ -39,71 +39,88 @@ xvar_n plate tank_n plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=
 .ends vco_prop_unit
 
 * COARSE BANK
-* The plates rest at 0.2 V through their resistors. At the rail an open plate would swing 0.45 V
-* above VDDA, and at ground a closed one dips 0.15 V below it while the tank's common mode settles,
-* either of which puts over 1.95 V across a switch at ff_cold.
+* Each plate is held by three resistors, to its bit's inverted gate, to ground and to its own gate, so an open
+* plate rests at VDDA/2 and a closed one at VDDA/8, each through about 89 kohm / n for n units (8 ns).
+* An open plate then swings between about 0.4 and 1.3 V with its switch well off, and a closed plate
+* that dips while the tank's common mode settles stays above ground, so no switch sees over 1.95 V.
+* The drivers carry the dividers' current, up to 160 uA at bit 4, within 20 mV of their rails.
 .subckt vco_coarse tank_p tank_n
 + coarse0 coarse1 coarse2 coarse3 coarse4 vdda vss
 
-* PLATE REST LEVEL
-xrest_top vdda rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=112 $ 830 kohm, 2 uA from the rail
-xrest_bottom rest vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=14 $ 103 kohm, VDDA / 9 at rest
-xrest_cap rest vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, a 9 MHz pole against VDDA ripple
-
 * BIT 0
 xin0_n gate0_b coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
-xin0_p gate0_b coarse0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
-xdr0_n gate0 gate0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 22 fF, 0.13 ns
-xdr0_p gate0 gate0_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap0_p tank_p plate0_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=1 $ 1 unit of 71 fF, LSB 19.1 MHz at tt (osc bench)
+xin0_p gate0_b coarse0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 10 uA into the open plates' dividers
+xdr0_n gate0 gate0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 22 fF
+xdr0_p gate0 gate0_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.4 uA into the closed plates' dividers
+xcap0_p tank_p plate0_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=1 $ 1 unit of 71 fF, LSB 20.5 MHz at tt (osc bench)
 xcap0_n tank_n plate0_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=1 $ matches cap0_p
-xsw0 plate0_p gate0 plate0_n vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=4 ad=3.62 as=5.44 pd=26.16 ps=39.24 $ 25 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias0_p plate0_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
-xbias0_n plate0_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias0_p
+xsw0 plate0_p gate0 plate0_n vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=4 ad=3.62 as=5.44 pd=26.16 ps=39.24 $ 25 um for Q 45 when in, 17 fF a unit when out at a 0.2 V rest (unit sweep)
+xup0_p plate0_p gate0_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=24 $ 178 kohm
+xdown0_p plate0_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=32 $ 237 kohm
+xhold0_p plate0_p gate0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=96 $ 711 kohm
+xup0_n plate0_n gate0_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=24 $ matches up0_p
+xdown0_n plate0_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=32 $ matches down0_p
+xhold0_n plate0_n gate0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=96 $ matches hold0_p
 
 * BIT 1
-xin1_n gate1_b coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
-xin1_p gate1_b coarse1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
-xdr1_n gate1 gate1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 43 fF, 0.26 ns
-xdr1_p gate1 gate1_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap1_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=2 $ 2 units of 71 fF, LSB 19.1 MHz at tt (osc bench)
+xin1_n gate1_b coarse1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1_p gate1_b coarse1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA into the open plates' dividers
+xdr1_n gate1 gate1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 43 fF
+xdr1_p gate1 gate1_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8.8 uA into the closed plates' dividers
+xcap1_p tank_p plate1_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=2 $ 2 units of 71 fF, LSB 20.5 MHz at tt (osc bench)
 xcap1_n tank_n plate1_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=2 $ matches cap1_p
-xsw1 plate1_p gate1 plate1_n vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.40 $ 50 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias1_p plate1_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
-xbias1_n plate1_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias1_p
+xsw1 plate1_p gate1 plate1_n vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=8 ad=7.25 as=9.06 pd=52.32 ps=65.40 $ 50 um for Q 45 when in, 17 fF a unit when out at a 0.2 V rest (unit sweep)
+xup1_p plate1_p gate1_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 $ 89 kohm
+xdown1_p plate1_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=16 $ 118 kohm
+xhold1_p plate1_p gate1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=48 $ 356 kohm
+xup1_n plate1_n gate1_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 $ matches up1_p
+xdown1_n plate1_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=16 $ matches down1_p
+xhold1_n plate1_n gate1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=48 $ matches hold1_p
 
 * BIT 2
-xin2_n gate2_b coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
-xin2_p gate2_b coarse2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
-xdr2_n gate2 gate2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 86 fF, 0.52 ns
-xdr2_p gate2 gate2_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap2_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=4 $ 4 units of 71 fF, LSB 19.1 MHz at tt (osc bench)
+xin2_n gate2_b coarse2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2_p gate2_b coarse2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA into the open plates' dividers
+xdr2_n gate2 gate2_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch gate of 86 fF
+xdr2_p gate2 gate2_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 18 uA into the closed plates' dividers
+xcap2_p tank_p plate2_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=4 $ 4 units of 71 fF, LSB 20.5 MHz at tt (osc bench)
 xcap2_n tank_n plate2_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=4 $ matches cap2_p
-xsw2 plate2_p gate2 plate2_n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=16 ad=14.50 as=16.31 pd=104.64 ps=117.72 $ 100 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias2_p plate2_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
-xbias2_n plate2_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias2_p
+xsw2 plate2_p gate2 plate2_n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=16 ad=14.50 as=16.31 pd=104.64 ps=117.72 $ 100 um for Q 45 when in, 17 fF a unit when out at a 0.2 V rest (unit sweep)
+xup2_p plate2_p gate2_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ 44.5 kohm
+xdown2_p plate2_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59.2 kohm
+xhold2_p plate2_p gate2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=24 $ 178 kohm
+xup2_n plate2_n gate2_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ matches up2_p
+xdown2_n plate2_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches down2_p
+xhold2_n plate2_n gate2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=24 $ matches hold2_p
 
 * BIT 3
-xin3_n gate3_b coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
-xin3_p gate3_b coarse3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
-xdr3_n gate3 gate3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 172 fF, 1 ns
-xdr3_p gate3 gate3_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap3_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=8 $ 8 units of 71 fF, LSB 19.1 MHz at tt (osc bench)
+xin3_n gate3_b coarse3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin3_p gate3_b coarse3 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA into the open plates' dividers
+xdr3_n gate3 gate3_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch gate of 172 fF
+xdr3_p gate3 gate3_b vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 35 uA into the closed plates' dividers
+xcap3_p tank_p plate3_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=8 $ 8 units of 71 fF, LSB 20.5 MHz at tt (osc bench)
 xcap3_n tank_n plate3_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=8 $ matches cap3_p
-xsw3 plate3_p gate3 plate3_n vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=32 ad=29.00 as=30.81 pd=209.28 ps=222.36 $ 200 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias3_p plate3_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
-xbias3_n plate3_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias3_p
+xsw3 plate3_p gate3 plate3_n vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=32 ad=29.00 as=30.81 pd=209.28 ps=222.36 $ 200 um for Q 45 when in, 17 fF a unit when out at a 0.2 V rest (unit sweep)
+xup3_p plate3_p gate3_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ 22.2 kohm
+xdown3_p plate3_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ 29.6 kohm
+xhold3_p plate3_p gate3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 $ 88.9 kohm
+xup3_n plate3_n gate3_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 $ matches up3_p
+xdown3_n plate3_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ matches down3_p
+xhold3_n plate3_n gate3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=12 $ matches hold3_p
 
 * BIT 4
-xin4_n gate4_b coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
-xin4_p gate4_b coarse4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
-xdr4_n gate4 gate4_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate of 344 fF, 2.1 ns
-xdr4_p gate4 gate4_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Wp/Wn 2 (table inverter)
-xcap4_p tank_p plate4_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=16 $ 16 units of 71 fF, LSB 19.1 MHz at tt (osc bench)
+xin4_n gate4_b coarse4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin4_p gate4_b coarse4 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 160 uA into the open plates' dividers
+xdr4_n gate4 gate4_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch gate of 344 fF
+xdr4_p gate4 gate4_b vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 70 uA into the closed plates' dividers
+xcap4_p tank_p plate4_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=16 $ 16 units of 71 fF, LSB 20.5 MHz at tt (osc bench)
 xcap4_n tank_n plate4_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95 m=16 $ matches cap4_p
-xsw4 plate4_p gate4 plate4_n vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=64 ad=58.00 as=59.81 pd=418.56 ps=431.64 $ 400 um for Q 45 when in, 17 fF a unit when out (unit sweep)
-xbias4_p plate4_p rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ 59 kohm to the rest level
-xbias4_n plate4_n rest vss sky130_fd_pr__res_xhigh_po w=0.35 l=8 $ matches bias4_p
+xsw4 plate4_p gate4 plate4_n vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=64 ad=58.00 as=59.81 pd=418.56 ps=431.64 $ 400 um for Q 45 when in, 17 fF a unit when out at a 0.2 V rest (unit sweep)
+xup4_p plate4_p gate4_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.5 $ 11.1 kohm
+xdown4_p plate4_p vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2 $ 14.8 kohm
+xhold4_p plate4_p gate4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ 44.4 kohm
+xup4_n plate4_n gate4_b vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.5 $ matches up4_p
+xdown4_n plate4_n vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2 $ matches down4_p
+xhold4_n plate4_n gate4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ matches hold4_p
 
 .ends vco_coarse
 
@@ -139,7 +156,7 @@ xpass_p pbias en_b tail_gate vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xtail_off tail_gate en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the tail off
 
 * CORE
-xtail ct tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=770 l=0.35 nf=70 ad=111.65 as=114.84 pd=790.3 ps=812.9 $ 350x the bias diode for 6.8 mA, 8.8 uA/um at vsg 1.24, gm/gds 50, table pfet L=0.35
+xtail ct tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=770 l=0.35 nf=70 ad=111.65 as=114.84 pd=790.3 ps=812.9 $ 87.5x the bias diode for 6.5 mA, 8.4 uA/um at vsg 1.24, gm/gds 50, table pfet L=0.35
 xpair_p ind_p ind_n vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ 34 uA/um at vgs 0.86, gm/ID 8.4, -2/gm of 70 ohm against 200 ohm, table nfet L=0.15
 xpair_n ind_n ind_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4 $ matches pair_p
 

@@ -56,3 +56,102 @@ def test_deck_loads_clk_hs_with_the_output_path():
     assert "xpost clk_hs vss vss vss d2 d4 d8 vddd vss postdiv" in text
     assert "xmux clk_hs d2 d4 d8 vss vss vss vss vss vddd ack0 ack1 ack2 ack3 ack4 clk_out vddd vss outmux" in text
     assert f"tran {osc.STEP_PS:g}p 2.0n 0 {osc.STEP_PS:g}p" in text
+
+
+def bank_wave(coarse, rail=1.8, swing=0.4, points=200):
+    """A coarse bank in the state its code intends, with the plates of open bits swinging."""
+    time = np.linspace(0.0, 3e-9, points)
+    wave = {"time": time, "v(vdda_osc)": np.full(points, rail)}
+    for bit in range(5):
+        closed = bool(coarse >> bit & 1)
+        rest = rail * (osc.CLOSED_REST if closed else osc.OPEN_REST)
+        ripple = np.zeros(points) if closed else swing * np.sin(2 * np.pi * 3.2e9 * time)
+        wave[f"v({osc.BANK}.gate{bit})"] = np.full(points, rail if closed else 0.0)
+        wave[f"v({osc.BANK}.plate{bit}_p)"] = rest + ripple
+        wave[f"v({osc.BANK}.plate{bit}_n)"] = rest - ripple
+    return wave
+
+
+def test_bank_in_its_intended_state_passes():
+    wave = bank_wave(0b01101)
+    window = wave["time"] > 1e-9
+    lowest, stress = osc.bank_state(wave, 0b01101, window)
+    assert lowest == pytest.approx(0.9 - 0.4, abs=0.01)
+    # closed plates rest at 0.225 V under a gate at 1.8 V
+    assert stress == pytest.approx(1.8 - 0.225)
+
+
+def test_bank_with_a_gate_off_its_rail_fails():
+    wave = bank_wave(0b01000)
+    wave[f"v({osc.BANK}.gate3)"][:] = 0.9
+    with pytest.raises(osc.common.SimulationError, match="bit 3"):
+        osc.bank_state(wave, 0b01000, wave["time"] > 1e-9)
+
+
+def test_bank_with_open_plates_at_the_closed_level_fails():
+    wave = bank_wave(0)
+    for side in "pn":
+        wave[f"v({osc.BANK}.plate4_{side})"] -= 0.9 - 0.225
+    with pytest.raises(osc.common.SimulationError, match="bit 4 \\(open\\) plates"):
+        osc.bank_state(wave, 0, wave["time"] > 1e-9)
+
+
+def test_bank_that_drifts_off_its_rest_after_the_operating_point_fails():
+    wave = bank_wave(31)
+    late = wave["time"] > 1e-9
+    for side in "pn":
+        wave[f"v({osc.BANK}.plate2_{side})"][late] += 0.3
+    with pytest.raises(osc.common.SimulationError, match="over the measured cycles"):
+        osc.bank_state(wave, 31, late)
+
+
+def test_deck_writes_the_bank_and_the_tail_current():
+    text = osc.deck([(16, 128, 4)], "case", 2.0)
+    written = next(line for line in text.splitlines() if line.startswith("write "))
+    for name in (f"v({osc.BANK}.gate4)", f"v({osc.BANK}.plate0_p)", f"v({osc.BANK}.plate3_n)", "v(xcoil.mid_p)"):
+        assert name in written
+
+
+def write_raw(path, wave):
+    """A binary rawfile in ngspice's layout, for measure()."""
+    names = list(wave)
+    head = ["Title: case", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(wave['time'])}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([wave[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def oscillator_wave(coarse, probe=0.01, tail_ma=6.8):
+    wave = bank_wave(coarse, points=3000)
+    time = wave["time"]
+    phase = 2 * np.pi * 3.2e9 * time
+    resistance = osc.winding_resistance()
+    drop = tail_ma * 1e-3 / 2 * resistance
+    wave.update({"v(outp)": 0.8 + 0.5 * np.sin(phase), "v(outn)": 0.8 - 0.5 * np.sin(phase),
+                 "v(ind_p)": 0.8 + 0.5 * np.sin(phase), "v(ind_n)": 0.8 - 0.5 * np.sin(phase),
+                 "v(ct)": np.full(time.size, 0.8), "i(vosc)": np.full(time.size, -7e-3),
+                 "v(xcoil.mid_p)": np.full(time.size, 0.8 - drop), "v(xcoil.mid_n)": np.full(time.size, 0.8 - drop),
+                 "v(xbias.start)": np.full(time.size, probe)})
+    return wave
+
+
+def test_measure_reads_frequency_swing_and_tail_current(tmp_path):
+    write_raw(tmp_path / "case.raw", oscillator_wave(5))
+    found = osc.measure(tmp_path / "case.raw", 1.0, 4, 5)
+    assert found["f_ghz"] == pytest.approx(3.2, rel=1e-4)
+    assert found["swing_v"] == pytest.approx(1.0, rel=1e-3)
+    assert found["tail_ma"] == pytest.approx(6.8, rel=1e-6)
+    assert found["supply_ma"] == pytest.approx(7.0)
+
+
+def test_measure_refuses_a_bias_whose_probe_is_still_on(tmp_path):
+    write_raw(tmp_path / "case.raw", oscillator_wave(5, probe=1.4))
+    with pytest.raises(osc.common.SimulationError, match="start-up probe"):
+        osc.measure(tmp_path / "case.raw", 1.0, 4, 5)
+
+
+def test_measure_refuses_a_bank_off_its_code(tmp_path):
+    write_raw(tmp_path / "case.raw", oscillator_wave(5))
+    with pytest.raises(osc.common.SimulationError, match="coarse code 7"):
+        osc.measure(tmp_path / "case.raw", 1.0, 4, 7)

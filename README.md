@@ -90,8 +90,33 @@ overlap 0.593; tt repeats the by-hand figures). (b) Preset states only (`--prese
 | clk_hs delay sensitivity to VDDA, mean (ps/V) | -35.5 | 0.3 | -26.1 |
 | First stage's highest toggle frequency (GHz) | 5.0 | 4.3 | 6.4 |
 
-The duty cycle at ss_hot and the supply sensitivity at tt and ff_cold (budget 25 ps/V) are open, and the duty and
-supply rows are not measured yet.
+These figures are from the buffer before its supply mend. The 61.1% at ss_hot comes from the bench's 0.8 V sine:
+driven by the oscillator itself, the same buffer gave 51.4%.
+
+### Output buffer driven by the oscillator (schematic; `bench/outbuf.py` by hand, 100 MHz ripple of 20 mV peak)
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| clk_hs rising-edge delay against VDDA, in phase / quadrature (ps/V) | -7.5 / -37.0 | +1.9 / -60.4 | -2.3 / -23.0 |
+| clk_fb rising-edge delay against VDDA, in phase (ps/V) | -44.5 | -59.6 | -30.7 |
+| Duty cycle, clk_hs / clk_fb (%) | 50.9 / 55.7 | 50.7 / 56.9 | 50.0 / 55.6 |
+| Buffer power (mW) | 2.52 | 2.06 | 3.02 |
+
+Runs outbuf/c11_tt_100, c11_ss_hot_100 and c11_ff_cold_100, with the oscillator as it stood before its coarse
+bank's new plate bias. The buffer's budget is 25 ps/V. The 20 MHz figures were not run on this bench.
+
+### Supply and duty (schematic, by hand; not yet in sign-off)
+
+| Figure | tt | ss_hot | Row |
+|---|---|---|---|
+| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 1.20 | 2.36 | supply_tie, at most 3 (extracted oscillator) |
+| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -36.7 | -32.6 | supply_spur, at most -40 |
+| clk_out duty cycle, worst of the fixed-seed mismatch samples (%) | 55.5 (19 samples) | 63.1 (6 samples) | duty, 50 +/- 3 |
+
+`bench/supply.py` (runs timing/tt_final and timing/ss_hot) and `bench/duty.py` (runs duty/tt20 and
+duty/ss_hot_snap) ran while the buffer and oscillator edits of this round were half made, so each figure is
+indicative of the design, not a sign-off figure. ff_cold was not run. The supply rows are judged on the extracted
+oscillator, so the supply bench goes into sign-off when the models configuration simulates it.
 
 ### Reference buffer and detector (schematic; `bench/bbpd.py` by hand)
 
@@ -107,6 +132,25 @@ after the sense amplifier decides.
 | ref_in to ref_a delay (ps) | 56.3 | 65.0 | 43.1 |
 | ref_a delay sensitivity to VDDA (ps/V) | -14.2 | -14.9 | -11.2 |
 | Offset sigma under mismatch, 16 samples at tt (ps) | 0.64 | | |
+
+### Crossings of the ranges (schematic, by hand, shortest bench of each block)
+
+The crossings are ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot), and ss and ff transistors
+with the opposite passives (ss_low_passives at 125 C and 1.71 V, ff_high_passives at -40 C and 1.89 V). Benches take
+them as `CORNER=name` by hand.
+
+| Block and bench | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|
+| Output buffer and divider chain (`div.py`) | fails: the buffer stops switching | works, toggles to 5.0 GHz | fails: clk_fb reaches 1.30 V at 4.3 GHz | works, toggles to 5.0 GHz |
+| Detector (`bbpd.py`), offset (ps) | 43.8 | 33.6 | 47.6 | 25.2 |
+| Detector threshold (`threshold.py`) | works | works | works | works |
+| Multiplexer (`mux.py --short`), short phases | 42 | 0 | 24 | run failed: a stopped channel came up enabled |
+| Oscillator at the preset state (`osc.py --preset-only`), swing (V) / tail (mA) | 0.501 / 3.92 | not run | 1.549 / 12.49 | 0.460 / 3.57 |
+
+Runs crossings/div_*, bbpd_*, mux_* and the threshold runs (the buffer before its supply mend), and
+coarse/final_preset_* (the oscillator with its new plate bias; ss_cold read from its first state). The detector,
+reference buffer and divider stage work at every crossing. The buffer, the multiplexer and the oscillator's swing
+do not, and signoff/pending lists them.
 
 ### Logic (RTL)
 
@@ -278,8 +322,10 @@ the bias's reference device sets the close-in phase noise, and the loop suppress
 | spice/ | one subcircuit a file, and pll_top.sp joining them |
 | rtl/ | pll_ctrl.sv and its d_cosim wrapper |
 | model/ | the behavioural model: Verilog-A oscillator, XSPICE divider, detector, reference buffer and multiplexer, the fit, the block measurements and the noise budget |
-| bench/ | the benches (osc, loop with whole, model, logic, div, bbpd, mux, noise) and their shared code |
-| scripts/ | the sizing tables |
+| bench/ | the benches (osc, loop with whole, model, logic, div, bbpd, mux, noise, outbuf, supply, duty, tank) and their shared and measurement code |
+| layout/ | the gdstk script that draws the oscillator core |
+| mk/ | make fragments for the logic, the model and the layout |
+| scripts/ | the sizing tables, the layout plot and the bandwidth sweep of the linearised loop |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | the design review table and the design failures |
 | tests/ | pytest tests of the measurement code, the logic bench's cases and the planted faults |

@@ -399,8 +399,6 @@ def oscillator_lines(fit, cells, extra=""):
     coarse, track, prop = fit["coarse"], int(fit["track"]), int(fit.get("prop", 4))
     if not 1 <= track <= osc.TRACK_UNITS - 1:
         raise ValueError(f"the tracking code {track} leaves no unit on each side of the merged bank")
-    ports = (" ".join(f"coarse{bit}" for bit in range(5)) + "\n+ " + " ".join(f"track{unit}" for unit in range(osc.TRACK_UNITS))
-             + "\n+ " + " ".join(f"prop{unit}" for unit in range(osc.PROP_UNITS)))
     lines = [common.header(), cells,
              f".param code_c={coarse} code_t={track} code_p={prop} buffer_dv=0 tank_cm=0.8 kick=0{extra}",
              "vground vss 0 0",
@@ -409,9 +407,7 @@ def oscillator_lines(fit, cells, extra=""):
              "vdigital vddd vss {vddd}",
              "venable en vss {vddd}"]
     lines += osc.control_sources()
-    lines += ["xbias en pbias nbias vdda vss bias",
-              "xcoil ind_p ind_n ct vss coil",
-              f"xvco ind_p ind_n ct outp outn en\n+ {ports}\n+ pbias vdda_osc vss vco"]
+    lines += osc.core_lines()
     return lines
 
 

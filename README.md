@@ -38,13 +38,14 @@ Two commands set everything up and run:
 | Command | What it does |
 |---|---|
 | `make loop` | builds the logic for ngspice (Verilator through vlnggen) and the model (OpenVAF), and runs the settling run at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
-| `make test` | the tests: pytest on the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make test` | the tests: pytest on the measurement code, then `signoff run signoff/pll.toml` |
 
 Other targets: `make whole` runs the ten reference cycles on transistors alone, `make model-bench` the model's lock
 from reset, bandwidths and noise budget, `make logic` the self-checking logic bench, `make merge-check` the merged
 against the full tracking bank, `make osc` the oscillator bench, `make lint` Verilator and Yosys on the logic
 (mapped onto sky130_fd_sc_hd), and `make tables` the gm/ID and inverter delay tables under build/tables from which
-the first-cut sizes were read. `python3 bench/noise.py` prints the noise budget at a corner, and
+the first-cut sizes were read. `make layout` draws the oscillator core into build/gds/vco.gds, and `make signoff-vco` signs it off
+(signoff/vco.toml, run apart from CI, see signoff/pending). `python3 bench/noise.py` prints the noise budget at a corner, and
 `python3 bench/reset.py` runs the Icarus reset test.
 
 The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python

@@ -46,9 +46,11 @@ and the README names each run.
      - 6 to 8 mA of tail; the oscillator takes 13 mW of the power budget.
      - The osc bench prints swing and tail current at every corner; the power row; the first divider
        stage's toggle test at ss_hot.
-     - The osc bench gives 0.941, 0.925 and 0.968 V peak with 6.79, 8.05 and 6.08 mA at tt, ss_hot and
-       ff_cold (schematic), and the first stage toggles at 4.3 GHz at ss_hot. Open: the power row (no power
-       bench).
+     - With the coarse bank's per-plate bias, the osc bench gives 0.905, 0.875 and 0.948 V peak with 6.46,
+       7.57 and 5.90 mA of tail at tt, ss_hot and ff_cold (schematic, by hand), and the first stage toggles at
+       4.3 GHz at ss_hot. Open: the power row (no power bench), and the swing at the crossings of the ranges,
+       0.46 V at ff with high passives and 1.55 V at ss with low passives (preset state, by hand), where the
+       output buffer also stops at ss, -40 C.
    * - R4
      - With 0.4 ps steps and two cycles of latency the tracking gear sat at 3.6 MHz and the acquisition
        gear was a 3.4 ps rms limit cycle with negative phase margin.
@@ -122,16 +124,16 @@ and the README names each run.
      - lock_sign_typical and lock_sign_corners (whole.step_ps).
      - The whole bench presets the proportional term, uses a 6.2 ps step in the fit and the deck, and reads
        the change against a twin run whose bank controls are held, since the transistor oscillator still
-       drifts after its start. step_ps is 0.554, 0.600 and 0.409 ps at tt, ss_hot and ff_cold (schematic, last
-       CI run; README).
+       drifts after its start. step_ps is 0.528, 0.584 and 0.526 ps at tt, ss_hot and ff_cold (schematic, last
+       CI run; README). With the coarse bank's per-plate bias the twin's drift is a fraction of what it was.
    * - A2
      - The settling run and the model share the oscillator, divider and logic, so the agreement row was met
        by construction.
      - A binding row met by construction
      - Add agreement_step: the model started in the ten-cycle run's state against the transistors alone.
      - agreement and agreement_step at every corner.
-     - agreement is 9.1, 4.0 and 4.1% and agreement_step 5.3, 3.5 and 19.9% at tt, ss_hot and ff_cold (last
-       CI run; README). agreement_step at ff_cold has almost no margin.
+     - agreement is 11.9, 4.4 and 4.4% and agreement_step 2.1, 3.2 and 8.0% at tt, ss_hot and ff_cold (last
+       CI run; README).
    * - A3
      - The loop bench as one serial chain of fit, settling run, ten cycles and model takes about 35 minutes
        a corner.

@@ -189,6 +189,12 @@ Model and noise budget
   about 0.5 ps. Both would hold only near the 1.5 ps the plan assumed, so the bandwidth rows stay unmet, and a
   windowed proportional path would trade lock_sign for them.
 
+- With this round's oscillator and buffer, the model bench's check of the acquisition gear's 1 MHz response
+  stopped at tt and ss_hot in CI (commit 6ab475f): the logic left the acquisition gear after 157 cycles of the
+  measurement, where the check needs 250, and the bench exited with an error after printing its figures, so
+  jitter, lock_time and the bandwidth rows had no value at those corners. The cause of the earlier shift is not
+  known yet. Not fixed.
+
 Behavioural loop bench
 ----------------------
 
@@ -351,6 +357,10 @@ Post-dividers and output multiplexer
 Oscillator layout
 -----------------
 
+- The first CI run with the drawn core's configuration ran it beside the pll configuration. Its tank bench's
+  ngspice runs (about 1.6 GB each) ran the 23 GB machine out of memory, and the kernel killed three runs, two of
+  them the pll configuration's osc and model benches at tt. The drawn core's configuration now runs apart
+  (`make signoff-vco`).
 - The first drawn core missed the cover row at tt by 32 MHz (extracted, tank bench). Metal 4 over the whole MIM
   top plates and tank lines 0.33 um apart added about 175 fF between the tank nodes. Narrow metal-4 strips,
   tank lines 1.5 um apart, gate contacts facing apart and the coarse groups moved against the spines brought

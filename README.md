@@ -28,7 +28,9 @@ start-up sequencer, the band search by frequency count, restart calibration, the
 both gears, lock and loss of lock with the slip check, the reference watchdog, mode control and the registers. The
 behavioural model (a Verilog-A oscillator built with OpenVAF, XSPICE dividers and detector, the RTL through d_cosim
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
-jitter. The layout, the power, supply, duty and modes benches, the logic's flow and the datasheet are not built yet.
+jitter. The oscillator core is drawn and passes DRC, but the loop's benches still simulate its schematic. The supply and
+duty benches run by hand and are not yet in sign-off, and the power and modes benches, the logic's flow and the
+datasheet are not built yet.
 signoff/pending lists every part and row that is open, with its reason and best figure.
 
 ## Use
@@ -49,13 +51,13 @@ the first-cut sizes were read. `make layout` draws the oscillator core into buil
 `python3 bench/reset.py` runs the Icarus reset test.
 
 The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python
-3.11 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
+3.11 with NumPy and pytest (and gdstk, Magic, netgen and KLayout for the layout), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
 run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (8 cores, with an empty HOME) took 86 minutes and ended in `SIGNOFF OPEN`: 15 of the 27 specification items passed, and every failed item and the one fault that cannot count yet are listed in signoff/pending. Each table below says whether its figures come from that run or from runs by hand; the settling-run and model tables' figures other than CPU were repeated exactly by that run.
+is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (commit 6ab475f, 8 cores, with an empty HOME) took 84 minutes and ended in `SIGNOFF FAIL`: 13 of the 27 specification items passed, and the model bench exited with an error at tt and ss_hot after printing its figures, because in its acquisition-gear check of the 1 MHz response the logic left the acquisition gear after 157 cycles where the check needs 250, so jitter, lock_time and the bandwidth rows had no value there. Every other failed item is listed in signoff/pending. The osc, loop and whole tables below are from that run; the model tables are from earlier runs on the circuits before this round's oscillator and buffer changes, except where a note says otherwise.
 
 ## Results
 
-Every figure below is from a simulation of the schematic (no layout exists yet) or of the behavioural model, as
+Every figure below is from a simulation of the schematic, of the extracted oscillator core where a heading says so, or of the behavioural model, as
 the source column or heading says. "By hand" runs are the named script at the named corner, run outside sign-off,
 with the run folder under build/run or the RUN_DIR it was given.
 
@@ -63,21 +65,38 @@ with the run folder under build/run or the RUN_DIR it was given.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| Lowest frequency over all codes (GHz) | 2.887 | 2.715 (a) | 3.077 (a) | osc_low, at most 3.12 |
-| Highest frequency over all codes (GHz) | 3.531 | 3.344 (a) | 3.734 (a) | osc_high, at least 3.28 |
-| Smallest overlap of adjacent bands (band) | 0.560 | 0.528 (a) | 0.593 (a) | osc_overlap, at least 0.3334 |
-| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.157 | 2.976 | 3.353 | |
-| Differential swing, peak (V) | 0.941 | 0.925 | 0.968 | |
-| Tail current (mA) | 6.79 | 8.05 | 6.08 | |
-| Tracking unit (kHz) | 170.3 | 156.1 | 185.4 | |
-| Proportional half-unit (kHz) | 85.3 | 79.3 | 92.7 | |
-| Coarse step near code 16 (MHz) | 19.1 | 18.7 | 19.4 | |
-| Largest voltage across a device on the tank (V) | 1.69 | 1.44 (b) | 1.77 (b) | |
-| CPU, one worker (s) | 3220 | 442 (b) | 702 (b) | |
+| Lowest frequency over all codes (GHz) | 2.886 | 2.714 | 3.075 | osc_low, at most 3.12 |
+| Highest frequency over all codes (GHz) | 3.560 | 3.375 | 3.761 | osc_high, at least 3.28 |
+| Smallest overlap of adjacent bands (band) | 0.510 | 0.475 | 0.545 | osc_overlap, at least 0.3334 |
+| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.165 | 2.986 | 3.361 | |
+| Differential swing, peak (V) | 0.905 | 0.875 | 0.948 | |
+| Tail current through the coil, and supply current (mA) | 6.46, 6.70 | 7.57, 7.77 | 5.90, 6.19 | |
+| Lowest voltage on an open coarse plate (V) | 0.243 | 0.201 | 0.316 | |
+| Tracking unit (kHz) | 172.0 | 157.6 | 186.5 | |
+| Proportional half-unit (kHz) | 85.9 | 80.2 | 93.2 | |
+| Coarse step near code 16 (MHz) | 20.5 | 20.2 | 20.8 | |
+| Largest voltage across a device on the tank or a coarse switch (V) | 1.70 | 1.62 | 1.83 | |
+| CPU, two workers (s) | 2614 | 2587 | 4266 | |
 
-The tt column is the whole bench by hand with the final deck. (a) From the `osc` bench of the last CI run on a
-fresh clone, with the final deck (ss_hot 2.7145 to 3.3441 GHz, overlap 0.528; ff_cold 3.0772 to 3.7341 GHz,
-overlap 0.593; tt repeats the by-hand figures). (b) Preset states only (`--preset-only`), by hand. The oscillator draws 12.2 mW and the bias 0.26 mW at tt (by hand, an earlier deck).
+Run: the `osc` bench of the last CI run on a fresh clone (commit 6ab475f, schematic, coarse bank with per-plate bias).
+
+### Oscillator layout (extracted; `signoff run signoff/vco.toml` by hand)
+
+The core is drawn by layout/vco.py: the pair and tail at the bottom, the coarse bank's five bits as MIM groups on
+both sides of a central spine with their switches and drivers, the 16 by 16 tracking array and the proportional
+units at the top, and the fixed tank capacitors between them (doc/vco_layout.png). It measures 111 by 351 um
+(39,005 um2).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Highest frequency, coarse 0, no tracking or proportional unit (MHz) | 3321.7 | 3165.9 | 3488.1 |
+| Lowest frequency, coarse 31, every unit (MHz) | 2795.0 | 2637.8 | 2968.3 |
+| Cover margin, the smaller of fmax - 3280 and 3120 - fmin (MHz) | 41.7 | -114.1 | 151.7 |
+
+DRC (the kit's KLayout deck and Magic's full rules) and extraction pass. LVS stops on the schematic's estimated
+wire capacitors, and a copy of spice/vco.sp without them matched (1,135 devices). Extraction adds about 150 fF from
+each tank node to ground and 90 fF between them, most of it in the tracking array. The models configuration still
+simulates the schematic, so every other table here is schematic.
 
 ### Output buffer and divider (schematic; `bench/div.py` by hand, 0.8 V peak differential input at 3.2 GHz)
 
@@ -205,17 +224,16 @@ run reads from its own decisions. The model's settling from the same step gives 
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 13, 204 | 5, 119 | 24, 177 |
-| Tracking unit and proportional half-unit at the fit (kHz) | 174.6, 87.4 | 185.0, 94.0 | 167.2, 83.4 |
-| Detector threshold read from the run's decisions (ps) | -33.5 | -46.3 | -24.7 |
-| Start of the step from the threshold (ps) | 30.1 | 30.4 | 29.9 |
-| Cycles to settle within 10 ps, and overshoot (ps) | 44, 5.2 | 50, 3.3 | 49, 4.1 |
-| settle_hold_cycles, row at least 32 | 66 | 60 | 61 |
-| Model: cycles to settle, and agreement_pct (row at most 20) | 48, 9.1 | 48, 4.0 | 51, 4.1 |
-| CPU of the settling run with its threshold (s) | 594 | 607 | 608 |
+| Fitted codes, coarse and tracking | 14, 160 | 6, 121 | 24, 185 |
+| Tracking unit and proportional half-unit at the fit (kHz) | 175.9, 87.8 | 184.4, 93.1 | 167.2, 83.2 |
+| Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.7 |
+| Start of the step from the threshold (ps) | 30.1 | 30.1 | 29.7 |
+| Cycles to settle within 10 ps, and overshoot (ps) | 42, 4.7 | 45, 4.1 | 45, 4.5 |
+| settle_hold_cycles, row at least 32 | 68 | 65 | 65 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 47, 11.9 | 43, 4.4 | 47, 4.4 |
+| CPU of the settling run with its threshold (s) | 1543 | 1537 | 713 |
 
-Runs: by hand with the committed script (`CORNER=... python3 bench/loop.py`), run folders agreement/bench_tt,
-loop_ss_hot and loop_ff. The settling runs are schematic for refbuf and bbpd and model for the oscillator and
+Runs: the `loop` bench of the last CI run on a fresh clone (commit 6ab475f). The settling runs are schematic for refbuf and bbpd and model for the oscillator and
 divider; the agreement compares them with the model.
 
 The ten-cycle run (bench `whole`) has every block as transistors. It first finds the detector's threshold from a
@@ -238,18 +256,12 @@ edge up to one time step late, which scattered single periods by a few tenths of
 |---|---|---|---|
 | Threshold, fb edges from a transistor divider stage (ps) | -0.81 | -4.88 | 0.74 |
 | count_errors, row exactly 0 | 0 | 0 | 0 |
-| Change of the divided period after the first correction, loop and twin (ps) | -0.733, -1.287 | -2.392, -2.992 | 0.117, -0.291 |
-| step_ps, row at least 0.2 | 0.554 | 0.600 | 0.409 |
-| Model from the same state: step (ps) and agreement_pct (row at most 20) | 0.525, 5.3 | 0.579, 3.5 | 0.490, 19.9 |
-| CPU of the loop, its twin, the find run and the threshold, and per simulated ns of the loop (s) | 2592, 9.5 | 2278, 8.2 | 2587, 10.2 |
+| Change of the divided period after the first correction, loop and twin (ps) | 0.186, -0.342 | -0.969, -1.553 | 0.411, -0.115 |
+| step_ps, row at least 0.2 | 0.528 | 0.584 | 0.526 |
+| Model from the same state: step (ps) and agreement_pct (row at most 20) | 0.517, 2.1 | 0.565, 3.2 | 0.484, 8.0 |
+| CPU of the loop, its twin, the find run and the threshold, and per simulated ns of the loop (s) | 2570, 9.8 | 2368, 8.6 | 2735, 10.2 |
 
-Runs: the `whole` bench of the last CI run on a fresh clone, schematic; its CPU figures are inflated by the eight
-other benches that shared the machine. By-hand runs of the script before the twin's latch time was put on the
-10 fs grid (a move of under 5 fs; run folders whole_tt, whole_ss_hot and whole_ff) read the same loop figures, and
-twin drifts of -1.287, -2.990 and -0.311 ps, so at ff_cold the twin's figure moved by 0.02 ps with its time grid
-(step 0.429 ps then). agreement_step at ff_cold is met with almost no margin: there the transistors' period before
-the first correction already differs from the twin's by 0.09 ps, which the model does not show, and the cause is
-not known yet. Every divided period counts 32 oscillator cycles and lock is held throughout.
+Runs: the `whole` bench of the last CI run on a fresh clone (commit 6ab475f), schematic, with the coarse bank's per-plate bias; its CPU figures are inflated by the other benches that shared the machine. With that bias the twin's drift over the ten cycles fell from -1.29, -2.99 and -0.29 ps (previous CI run) to the figures above, and agreement_step at ff_cold from 19.9 to 8.0%. Every divided period counts 32 oscillator cycles and lock is held throughout.
 
 The merged bank was checked against the full one by `make merge-check` at tt (codes 13 and 204, 12 ns free-running,
 run folder merge_tt): both run at 3.2015597 GHz, a difference under 1e-7. The full deck took 7.8 s and the merged
@@ -265,7 +277,7 @@ included, with 3.2 GHz placed at coarse codes near 2, mid-range and near 29 (the
 for each) and four starting phases of the oscillator each. It then checks the linearised bandwidths against the
 model's own response to a 1 MHz reference phase modulation in each gear, and runs the noise budget.
 
-| Figure (model fitted at the corner; `bench/model.py` by hand) | tt | ss_hot | ff_cold |
+| Figure (model fitted at the corner; `bench/model.py` by hand, circuits before this round) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Fitted codes, coarse and tracking | 14, 123 | 5, 142 | 25, 120 |
 | Tracking unit and proportional half-unit (kHz) | 166.6, 84.4 | 182.4, 93.0 | 154.3, 78.9 |
@@ -279,7 +291,10 @@ model's own response to a 1 MHz reference phase modulation in each gear, and run
 | Acquisition gear, error at 1 MHz simulated and linearised | 0.190, 0.034 | 0.104, 0.036 | 0.027, 0.040 |
 | CPU, four workers after the fit (s) | 2614 | 2886 | 2970 |
 
-Runs: by hand with the committed script (`CORNER=... python3 bench/model.py`), run folders model_tt, model_ss_hot and
+In the last CI run (commit 6ab475f, the circuits of this round) the model bench printed lock_us 14.27, 11.23 and
+13.55, jitter_ps 0.487, 0.613 and 0.568, bw_tracking_mhz 17.0, 14.2 and 15.5 and bw_acquisition_mhz 30.6, 29.1 and
+29.7 at tt, ss_hot and ff_cold, and then exited with an error at tt and ss_hot (see above), so sign-off took no value
+there. Runs: by hand with the committed script (`CORNER=... python3 bench/model.py`), run folders model_tt, model_ss_hot and
 model_ff_cold. The tracking gear's simulated 1 MHz response lies within 1.5 times of the linearised one at every
 corner. The acquisition gear's does not at tt and ss_hot (bandwidth ratios 0.27 and 0.57), because that gear's own
 dither acts as more detector jitter than the budget's sigma; the bench prints the ratio, and the row is open in any

@@ -82,12 +82,7 @@ def deck(seed, tag, codes=osc.PRESET, stop_ns=STOP_NS, step_ps=STEP_PS, cells=No
     coarse, track, prop = codes
     lines = [f"duty bench {tag}", header(seed), netlist(cells),
              f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
-             "vground vss 0 0",
-             "vsupply vdda vss {vdd}",
-             "vosc vdda_osc vss {vdd}",
-             "vdigital vddd vss {vddd}",
-             "venable en vss {vddd}"]
-    lines += osc.control_sources()
+             *osc.supply_lines()]
     lines += osc.core_lines()
     lines += output_path()
     # The tank starts from a small differential kick about its own common mode, read from an operating point first.

@@ -57,6 +57,28 @@ def control_sources():
     return lines
 
 
+def supply_lines(vdda="{vdd}", rail=True):
+    """Ground, VDDA (and the oscillator's own rail from the same value), VDDD, the enable and the code sources."""
+    lines = ["vground vss 0 0", f"vsupply vdda vss {vdda}"]
+    if rail:
+        lines.append(f"vosc vdda_osc vss {vdda}")
+    return lines + ["vdigital vddd vss {vddd}", "venable en vss {vddd}"] + control_sources()
+
+
+def start_lines():
+    """The tank's kick about its common mode, the integration options and the start of the control block."""
+    # With the multiplexer passing clk_hs, the first time point after the operating point failed at ss_hot
+    # ("timestep too small") under the default gmin of 1e-12 S. 0.1 nS is nothing beside the tank's few mS of loss.
+    return [f".ic v(ind_p)={{tank_cm+{KICK_V}}} v(ind_n)={{tank_cm-{KICK_V}}}",
+            ".options method=trap klu gmin=1e-10",
+            ".control",
+            "set filetype=binary"]
+
+
+# The tank's common mode is read from an operating point and the kick placed about it
+CENTRE = ["op", "let centre = v(ind_p)", "alterparam tank_cm=$&centre", "destroy all", "reset"]
+
+
 def core_lines(rail="vdda_osc", cell="vco"):
     """The bias, the coil and the oscillator core on the code sources' nets."""
     ports = (" ".join(f"coarse{bit}" for bit in range(5)) + "\n+ " + " ".join(f"track{unit}" for unit in range(TRACK_UNITS))
@@ -95,21 +117,10 @@ def deck(states, tag, stop_ns, step_ps=STEP_PS):
     coarse, track, prop, shift = codes[0]
     lines = [f"osc bench {tag}", common.header(), common.netlist(),
              f".param code_c={coarse} code_t={track} code_p={prop} supply_dv={shift} tank_cm=0.8",
-             "vground vss 0 0",
-             "vsupply vdda vss {vdd+supply_dv}",
-             "vosc vdda_osc vss {vdd+supply_dv}",
-             "vdigital vddd vss {vddd}",
-             "venable en vss {vddd}"]
-    lines += control_sources()
+             *supply_lines("{vdd+supply_dv}")]
     lines += core_lines()
     lines += buffer_lines()
-    lines += [f".ic v(ind_p)={{tank_cm+{KICK_V}}} v(ind_n)={{tank_cm-{KICK_V}}}",
-              # With the multiplexer passing clk_hs, the first time point after the operating point failed at ss_hot
-              # ("timestep too small") under the default gmin of 1e-12 S. 0.1 nS is nothing beside the tank's few mS of loss.
-              ".options method=trap klu gmin=1e-10",
-              ".control",
-              "set filetype=binary",
-              f"save {' '.join(SAVED)}"]
+    lines += start_lines() + [f"save {' '.join(SAVED)}"]
     # The tank's common mode follows the supply but not the codes, so the operating point is found again
     # only when the supply offset changes.
     centred = None

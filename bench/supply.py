@@ -38,20 +38,11 @@ def deck(tag, ripple_v, ripple_hz, window, step_ps=STEP_PS, cell="vco"):
     include = f'.include "{cell}.sp"\n' if cell != "vco" else ""
     lines = [f"supply bench {tag}", common.header(), common.netlist() + include,
              f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
-             "vground vss 0 0",
-             f"vsupply vdda vss dc {{vdd}} sin({{vdd}} {ripple_v:g} {ripple_hz:.6e} {start:g}n 0 0)",
-             "vdigital vddd vss {vddd}",
-             "venable en vss {vddd}"]
-    lines += osc.control_sources()
+             *osc.supply_lines(f"dc {{vdd}} sin({{vdd}} {ripple_v:g} {ripple_hz:.6e} {start:g}n 0 0)", rail=False)]
     lines += osc.core_lines("vdda", cell)
     lines += osc.buffer_lines()
-    lines += [f".ic v(ind_p)={{tank_cm+{osc.KICK_V}}} v(ind_n)={{tank_cm-{osc.KICK_V}}}",
-              # as in the oscillator bench, for the first step after the operating point at ss_hot
-              ".options method=trap klu gmin=1e-10",
-              ".control",
-              "set filetype=binary",
-              "op", "let centre = v(ind_p)", "alterparam tank_cm=$&centre", "destroy all", "reset",
-              f"tran {step_ps:g}p {stop:g}n {measure:g}n {step_ps:g}p",
+    lines += osc.start_lines() + osc.CENTRE
+    lines += [f"tran {step_ps:g}p {stop:g}n {measure:g}n {step_ps:g}p",
               f"write {tag}.raw v(clk_hs) v(vdda)",
               "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -33,20 +33,11 @@ def deck(state, tag, core, window):
     _, _, stop = window
     lines = [f"tank bench {tag}", common.header(), netlist(core),
              f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
-             "vground vss 0 0",
-             "vsupply vdda vss {vdd}",
-             "vosc vdda_osc vss {vdd}",
-             "vdigital vddd vss {vddd}",
-             "venable en vss {vddd}"]
-    lines += osc.control_sources()
+             *osc.supply_lines()]
     lines += osc.core_lines()
     lines += osc.buffer_lines()
-    lines += [f".ic v(ind_p)={{tank_cm+{osc.KICK_V}}} v(ind_n)={{tank_cm-{osc.KICK_V}}}",
-              ".options method=trap klu gmin=1e-10",
-              ".control",
-              "set filetype=binary",
-              "op", "let centre = v(ind_p)", "alterparam tank_cm=$&centre", "destroy all", "reset",
-              f"tran {osc.STEP_PS:g}p {stop}n 0 {osc.STEP_PS:g}p",
+    lines += osc.start_lines() + osc.CENTRE
+    lines += [f"tran {osc.STEP_PS:g}p {stop}n 0 {osc.STEP_PS:g}p",
               f"write {tag}.raw v(outp) v(outn) v(ind_p) v(ind_n)",
               "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"

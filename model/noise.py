@@ -401,12 +401,7 @@ def oscillator_lines(fit, cells, extra=""):
         raise ValueError(f"the tracking code {track} leaves no unit on each side of the merged bank")
     lines = [common.header(), cells,
              f".param code_c={coarse} code_t={track} code_p={prop} buffer_dv=0 tank_cm=0.8 kick=0{extra}",
-             "vground vss 0 0",
-             "vsupply vdda vss {vdd}",
-             "vosc vdda_osc vss {vdd}",
-             "vdigital vddd vss {vddd}",
-             "venable en vss {vddd}"]
-    lines += osc.control_sources()
+             *osc.supply_lines()]
     lines += osc.core_lines()
     return lines
 

@@ -43,7 +43,7 @@ SETTLE_CYCLES = 100          # dropped from the fit
 MEASURE_CYCLES = 500
 SEED = 7
 AGREEMENT = 1.5              # largest ratio of simulated to linearised bandwidth, either way
-LOCKCFG_HOLD = 0xF0          # 256-cycle windows with zero imbalance allowed, so the gear rarely shifts
+LOCKCFG_HOLD = 0xF0          # 256-cycle windows with zero imbalance: a loaded acquisition gear holds 512 cycles or more
 GEARS = {"tracking": 0, "acquisition": 1}
 GEAR_RESET = re.compile(r"gear_setting\s*<=\s*8'h([0-9a-fA-F]{2})")
 DIVIDER_PRESET = 28

@@ -756,7 +756,9 @@ module pll_ctrl (
             window_seen <= 1'b0;
         end else if (in_reset) begin
             balanced_windows <= test_load && test_lock ? 2'd2 : 2'd0;
-            window_seen <= 1'b1;
+            // A test load into the acquisition gear starts that gear as the search does:
+            // it stays until a second window has ended.
+            window_seen <= !(test_load && test_gear);
         end else if (filter_start || !running) begin
             cycle_count <= '0;
             early_count <= '0;

@@ -192,8 +192,11 @@ Model and noise budget
 - With this round's oscillator and buffer, the model bench's check of the acquisition gear's 1 MHz response
   stopped at tt and ss_hot in CI (commit 6ab475f): the logic left the acquisition gear after 157 cycles of the
   measurement, where the check needs 250, and the bench exited with an error after printing its figures, so
-  jitter, lock_time and the bandwidth rows had no value at those corners. The cause of the earlier shift is not
-  known yet. Not fixed.
+  jitter, lock_time and the bandwidth rows had no value at those corners. The test load set the gear's window as
+  already seen, so the first window's end (256 cycles after the release, 157 into the measurement) could shift
+  the gear, and a locked bang-bang loop balances a 256-cycle window exactly quite often. A test load into the
+  acquisition gear now starts that gear as the search does, so it holds until a second window has ended (512
+  cycles). By hand at tt (run s5/model_tt, schematic) the check then held 501 cycles and the bench exited 0.
 
 Behavioural loop bench
 ----------------------

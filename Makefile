@@ -31,12 +31,12 @@ tables:
 	$(PYTHON) scripts/tables.py
 
 # TESTS
-test: pytest signoff
+test: pytest signoff signoff-vco
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core's configuration runs apart, with signoff-vco, since beside this one it runs the machine out of memory
+# The drawn core's configuration runs after this one, since beside it the two run the machine out of memory
 signoff: cosim model
 	signoff run signoff/pll.toml
 

@@ -16,15 +16,19 @@ def main():
     parser.add_argument("--fit", type=Path, help="a fit as JSON; without it the oscillator is fitted here first")
     parser.add_argument("--supply-nv", type=float, default=noise.SUPPLY_DENSITY * 1e9,
                         help="assumed VDDA noise density, nV/sqrt(Hz)")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once, 1 or 2")
+    parser.add_argument("--vco", type=Path, help="a vco netlist (an extracted one) in place of spice/vco.sp")
     options = parser.parse_args()
     place = common.folder("noise")
     try:
+        if options.vco and not common.under_signoff():
+            noise.osc.stand_in(options.vco, place)
         if options.fit:
             fit = json.loads(options.fit.read_text())
         else:
-            fit = noise.oscillator_fit()
+            fit = noise.oscillator_fit(workers=options.workers)
             (place / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
-        found = noise.budget(fit, place / "budget", options.supply_nv * 1e-9)
+        found = noise.budget(fit, place / "budget", options.supply_nv * 1e-9, workers=options.workers)
     except (common.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"noise: {failure}", file=sys.stderr)
         return 1

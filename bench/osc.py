@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 
 import argparse
+import functools
 import os
 import re
 import resource
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,7 +29,6 @@ CLOSED_REST = 1 / 8
 GATE_TOLERANCE = 0.05  # at the operating point and as a mean over the measured cycles
 REST_TOLERANCE = 0.05  # at the operating point
 WINDOW_TOLERANCE = 0.2  # mean over the measured cycles, while the plates recover from the start-up
-BANK = "xvco.xcoarse"
 PROBE_LIMIT = 0.3  # the bias's start-up probe must have let go (V)
 
 # Settling time, cycles counted and stop time (ns), each with room for its cycles at 2.6 GHz.
@@ -37,13 +38,81 @@ PRESET_WINDOW = (2.0, 10, 6.3)
 RANGE_WINDOW = (1.0, 4, 3.0)
 
 
+# NETLIST
+
+NETLIST = None  # cells file written by stand_in(), by hand only
+
+
+def netlist_lines():
+    """The include line of the cells: signoff's, the stand-in file, or the project's schematics."""
+    if NETLIST is not None and not common.under_signoff():
+        return f'.include "{NETLIST}"\n'
+    return common.netlist()
+
+
+def netlist_text():
+    """The cells' netlist as text, as the decks include it."""
+    if common.under_signoff():
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if NETLIST is not None:
+        return Path(NETLIST).read_text()
+    cells = tomllib.loads((common.ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
+    return "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+
+
+def stand_in(vco, place):
+    """Has the decks include the project's cells with another netlist of the vco in place of its schematic,
+    written into the run folder. Returns the file."""
+    cells = tomllib.loads((common.ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
+    text = "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells if cell != "vco")
+    given = Path(vco).read_text()
+    if not re.search(r"(?im)^\.subckt\s+vco\s", given):
+        raise ValueError(f"{vco}: no vco subcircuit")
+    path = Path(place).resolve() / "cells.sp"
+    path.write_text(text + given + "\n")
+    global NETLIST
+    NETLIST = path
+    return path
+
+
+def bank_path(text):
+    """Prefix of the coarse bank's inner nets as seen from the bench.
+
+    The schematic holds the bank as instance xcoarse, so its nets are xvco.xcoarse.gate0 and the like. An
+    extracted core is flat and names the same nets xcoarse_gate0 inside the vco."""
+    found = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b", text)
+    if not found:
+        raise ValueError("the netlist holds no vco subcircuit")
+    block = found[0]
+    if re.search(r"(?im)^xcoarse\s", block):
+        return "xvco.xcoarse."
+    if all(re.search(rf"(?i)\sxcoarse_{node}(?=\s)", block) for node in ("gate0", "plate0_p", "plate0_n")):
+        return "xvco.xcoarse_"
+    raise ValueError("the vco subcircuit has neither an xcoarse instance nor the nets xcoarse_gate0, xcoarse_plate0_p "
+                     "and xcoarse_plate0_n")
+
+
+@functools.cache
+def given_bank(text):
+    return bank_path(text)
+
+
+def bank():
+    return given_bank(netlist_text())
+
+
+def bank_node(path, node, bit, side=""):
+    return f"v({path}{node}{bit}{side})"
+
+
 # DECK
 
-# The tail current is read across the series resistors of the coil's two half-windings, which carry it
-# from the centre tap.
-SAVED = (["v(outp)", "v(outn)", "v(ind_p)", "v(ind_n)", "v(ct)", "v(vdda_osc)", "i(vosc)", "v(xcoil.mid_p)", "v(xcoil.mid_n)",
-          "v(xbias.start)"]
-         + [f"v({BANK}.{node}{bit}{side})" for bit in range(5) for node, side in (("gate", ""), ("plate", "_p"), ("plate", "_n"))])
+def saved(path):
+    """Vectors that each state writes. The tail current is read across the series resistors of the coil's two
+    half-windings, which carry it from the centre tap."""
+    return (["v(outp)", "v(outn)", "v(ind_p)", "v(ind_n)", "v(ct)", "v(vdda_osc)", "i(vosc)", "v(xcoil.mid_p)", "v(xcoil.mid_n)",
+             "v(xbias.start)"]
+            + [bank_node(path, node, bit, side) for bit in range(5) for node, side in (("gate", ""), ("plate", "_p"), ("plate", "_n"))])
 
 
 def control_sources():
@@ -115,12 +184,13 @@ def deck(states, tag, stop_ns, step_ps=STEP_PS):
     """One ngspice session that runs each state from its own start, with step_ps as the largest time step."""
     codes = [state_codes(state) for state in states]
     coarse, track, prop, shift = codes[0]
-    lines = [f"osc bench {tag}", common.header(), common.netlist(),
+    names = " ".join(saved(bank()))
+    lines = [f"osc bench {tag}", common.header(), netlist_lines(),
              f".param code_c={coarse} code_t={track} code_p={prop} supply_dv={shift} tank_cm=0.8",
              *supply_lines("{vdd+supply_dv}")]
     lines += core_lines()
     lines += buffer_lines()
-    lines += start_lines() + [f"save {' '.join(SAVED)}"]
+    lines += start_lines() + [f"save {names}"]
     # The tank's common mode follows the supply but not the codes, so the operating point is found again
     # only when the supply offset changes.
     centred = None
@@ -131,7 +201,7 @@ def deck(states, tag, stop_ns, step_ps=STEP_PS):
             centred = shift
         lines += [f"alterparam code_c={coarse}", f"alterparam code_t={track}", f"alterparam code_p={prop}", "reset",
                   f"tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p",
-                  f"write {tag}_{index}.raw {' '.join(SAVED)}",
+                  f"write {tag}_{index}.raw {names}",
                   "destroy all"]
     lines += ["rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -139,7 +209,7 @@ def deck(states, tag, stop_ns, step_ps=STEP_PS):
 
 # MEASUREMENT
 
-def bank_state(wave, coarse, window):
+def bank_state(wave, coarse, window, path):
     """Checks the coarse bank against its code at the operating point and over the measured cycles.
 
     Returns the lowest voltage on an open plate and the largest across a coarse switch; raises
@@ -148,8 +218,8 @@ def bank_state(wave, coarse, window):
     faults, open_low, stress = [], np.inf, 0.0
     for bit in range(5):
         closed = bool(coarse >> bit & 1)
-        gate = wave[f"v({BANK}.gate{bit})"]
-        plates = (wave[f"v({BANK}.plate{bit}_p)"], wave[f"v({BANK}.plate{bit}_n)"])
+        gate = wave[bank_node(path, "gate", bit)]
+        plates = (wave[bank_node(path, "plate", bit, "_p")], wave[bank_node(path, "plate", bit, "_n")])
         level = (plates[0] + plates[1]) / 2
         intended_gate = rail if closed else np.zeros_like(rail)
         intended_rest = rail * (CLOSED_REST if closed else OPEN_REST)
@@ -183,7 +253,7 @@ def winding_resistance():
     return float(found[1])
 
 
-def measure(path, settle_ns, cycles, coarse):
+def measure(path, settle_ns, cycles, coarse, bank_prefix):
     """Frequency, differential peak swing, tail current and device stress over a number of cycles after settling."""
     wave = common.read_raw(path)
     time = wave["time"]
@@ -198,7 +268,7 @@ def measure(path, settle_ns, cycles, coarse):
     if max(probe[0], probe[window].max()) > PROBE_LIMIT:
         raise common.SimulationError(f"{path}: the bias's start-up probe is still on ({probe[0]:.3f} V at the operating point)")
     try:
-        open_low, switch_stress = bank_state(wave, coarse, window)
+        open_low, switch_stress = bank_state(wave, coarse, window, bank_prefix)
     except common.SimulationError as failure:
         raise common.SimulationError(f"{path}: {failure}") from None
     peaks, troughs = [], []
@@ -229,13 +299,14 @@ def simulate(states, tag, window, workers=1, step_ps=STEP_PS):
     """Measures every state; the states are shared among parallel ngspice sessions."""
     settle, cycles, stop = window
     place = common.folder("osc")
+    prefix = bank()
     groups = [list(range(first, len(states), workers)) for first in range(min(workers, len(states)))]
 
     def session(number):
         indices = groups[number]
         name = f"{tag}{number}"
         common.run(deck([states[index] for index in indices], name, stop, step_ps), place, name)
-        return {index: measure(place / f"{name}_{position}.raw", settle, cycles, state_codes(states[index])[0])
+        return {index: measure(place / f"{name}_{position}.raw", settle, cycles, state_codes(states[index])[0], prefix)
                 for position, index in enumerate(indices)}
 
     results = {}
@@ -316,8 +387,11 @@ def overlap(high, low):
 def main():
     parser = argparse.ArgumentParser(description="Oscillator bench at the current corner")
     parser.add_argument("--preset-only", action="store_true", help="skip the 64-state range sweep")
+    parser.add_argument("--vco", type=Path, help="by hand, a vco netlist (an extracted one) in place of spice/vco.sp")
     options = parser.parse_args()
     try:
+        if options.vco and not common.under_signoff():
+            stand_in(options.vco, common.folder("osc"))
         figures, cpu = preset_figures()
         if not options.preset_only:
             more, seconds = range_figures()

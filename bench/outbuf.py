@@ -16,8 +16,9 @@ import osc  # noqa: E402
 RIPPLE = 0.02  # peak on the buffer's VDDA
 RIPPLE_FREQUENCIES = (20e6, 100e6)
 STEP = 1.5e-12
-SETTLE = 5e-9  # oscillator start-up before the ripple starts
+SETTLE = 8e-9  # oscillator start-up before the ripple starts, 5.7 ns at ss, -40 C and 1.71 V
 SIGNS = (("plus", 1), ("minus", -1))
+BIAS_NODES = ("v(xbuf.rep)", "v(xbuf.biasp)", "v(xbuf.biasn)")
 
 
 # DECK
@@ -36,7 +37,7 @@ def deck(frequency, tag, cells):
     lines.append(f"vbuffer vdda_buf vss dc {{vdd}} sin({{vdd}} {{ripple}} {frequency:.6e} {SETTLE:.6e} 0 0)")
     lines.append("vdivider vdda_div vdda_buf 0")
     stop = SETTLE + 1 / frequency
-    saves = "v(ind_p) v(ind_n) v(outp) v(outn) v(clk_hs) v(clk_fb) i(vbuffer) i(vdivider)"
+    saves = "v(ind_p) v(ind_n) v(outp) v(outn) v(clk_hs) v(clk_fb) i(vbuffer) i(vdivider) " + " ".join(BIAS_NODES)
     runs = [([("ripple", sign * RIPPLE)], stop, f"write {tag}_{name}.raw {saves}") for name, sign in SIGNS]
     return "\n".join(lines + noise.transient_control(STEP, runs)) + "\n"
 
@@ -65,6 +66,14 @@ def duty(time, wave, level):
 def measure(place, tag, frequency, here):
     figures = {}
     waves = {name: common.read_raw(place / f"{tag}_{name}.raw") for name, _ in SIGNS}
+
+    # When gmin and source stepping both fail, ngspice falls back to its transient operating point without an
+    # error. At ff, -40 C and 1.89 V with high passives that left the buffer's bias nodes at over 100 V and both
+    # outputs still, so a run whose bias nodes leave the rails is refused.
+    for name, wave in waves.items():
+        for node in BIAS_NODES:
+            if np.any(wave[node] < -0.1) or np.any(wave[node] > here["vdd"] + 0.1):
+                raise common.SimulationError(f"{tag}_{name}: {node} leaves the rails, the operating point failed")
     stop = SETTLE + 1 / frequency
     tanks = {name: (wave["time"], wave["v(ind_p)"] - wave["v(ind_n)"]) for name, wave in waves.items()}
     settled, swing = noise.settled_time(*tanks["plus"])
@@ -73,13 +82,15 @@ def measure(place, tag, frequency, here):
     oscillation = np.mean([noise.mean_frequency(*tanks[name], SETTLE, stop) for name, _ in SIGNS])
     period = 1 / oscillation
 
-    # Edges against the tank, at half the buffer's own supply
+    # Edges against the tank, where the receivers switch
+    # clk_hs is read at half the steady VDDD, as in the duty below, and clk_fb at half the rippled VDDA.
     runs = {}
     for name, sign in SIGNS:
         wave = waves[name]
-        supply = supply_wave(wave["time"], here["vdd"], sign, frequency)
+        levels = {"clk_hs": np.full_like(wave["time"], here["vddd"]),
+                  "clk_fb": supply_wave(wave["time"], here["vdd"], sign, frequency)}
         for output in ("clk_hs", "clk_fb"):
-            runs[output, name] = (wave["time"], wave["v(outp)"], wave["v(outn)"], wave[f"v({output})"], supply)
+            runs[output, name] = (wave["time"], wave["v(outp)"], wave["v(outn)"], wave[f"v({output})"], levels[output])
     label = f"{frequency / 1e6:.0f}mhz"
     for output in ("clk_hs", "clk_fb"):
         found = noise.ripple_sensitivity(runs[output, "plus"], runs[output, "minus"], period, SETTLE, frequency, RIPPLE)

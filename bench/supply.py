@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import argparse
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -36,7 +37,7 @@ def deck(tag, ripple_v, ripple_hz, window, step_ps=STEP_PS, cell="vco"):
     start, measure, stop = window
     coarse, track, prop = osc.PRESET
     include = f'.include "{cell}.sp"\n' if cell != "vco" else ""
-    lines = [f"supply bench {tag}", common.header(), common.netlist() + include,
+    lines = [f"supply bench {tag}", common.header(), osc.netlist_lines() + include,
              f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
              *osc.supply_lines(f"dc {{vdd}} sin({{vdd}} {ripple_v:g} {ripple_hz:.6e} {start:g}n 0 0)", rail=False)]
     lines += osc.core_lines("vdda", cell)
@@ -96,7 +97,7 @@ def oscillator_cell(place):
     has no tracking rows to merge (an extracted layout)."""
     track = osc.PRESET[1]
     try:
-        text = loop.merged_vco(loop.vco_netlist(), track, track)
+        text = loop.merged_vco(osc.netlist_text(), track, track)
     except ValueError as reason:
         print(f"supply: tracking units not merged ({reason})", file=sys.stderr)
         return "vco"
@@ -117,10 +118,15 @@ def simulate(place, runs=RUNS, step_ps=STEP_PS):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Supply ripple bench at the current corner")
+    parser.add_argument("--vco", type=Path, help="by hand, a vco netlist (an extracted one) in place of spice/vco.sp")
+    options = parser.parse_args()
     place = common.folder("supply")
     level = common.corner()["vdd"] / 2
     before = child_cpu()
     try:
+        if options.vco and not common.under_signoff():
+            osc.stand_in(options.vco, place)
         found = figures(simulate(place), level)
     except (common.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"supply: {failure}", file=sys.stderr)

@@ -197,6 +197,9 @@ Model and noise budget
   the gear, and a locked bang-bang loop balances a 256-cycle window exactly quite often. A test load into the
   acquisition gear now starts that gear as the search does, so it holds until a second window has ended (512
   cycles). By hand at tt (run s5/model_tt, schematic) the check then held 501 cycles and the bench exited 0.
+- On the extracted core the noise budget's first kick at 5 ns came before the tank's swing was within 2% of its
+  final value (7.7 ns at tt), and the start-up retry ran both kick runs again, about 1,600 s of CPU. The first
+  kick now comes at 8.5 ns.
 
 Behavioural loop bench
 ----------------------
@@ -271,6 +274,15 @@ Closed loop on transistors
   known, and the row is met there with almost no margin.
 - KLU stopped the whole loop's operating point on a singular matrix at the output buffer's AC-coupled gate
   node. The loop decks use the default solver.
+- The ten-cycle run on the extracted core was tried by hand at tt, unmerged, without the twin and with the KLU
+  solver for the transient from the default solver's operating point (run s5/whole/ext_klu_tt, 36 min of CPU):
+  count_errors 0, but step_ps 1.72 and agreement_pct 69%. The extracted oscillator's divided period still
+  settles from start-up with a time constant of about 10 ns (short by 3.6, 1.2, 0.38 and 0.18 ps in 32-cycle
+  blocks at 15, 25, 35 and 45 ns), which the twin removed. The twin's deck, with its latched logic outputs,
+  stopped under KLU with 'doAnalyses: out of memory' and a segmentation fault, and without KLU it takes about
+  88 min of CPU a corner. On the schematic, dropping the twin moved step_ps from 0.561 to 0.473 ps and
+  agreement_pct from 1.9 to 16.3% at tt (s5/whole/sch_tt). Not kept: the bench still runs the schematic with
+  its twin.
 
 Reference buffer and detector
 -----------------------------
@@ -327,6 +339,23 @@ Output buffer and divider
   toggles at 4.3 and 5.0 GHz there. Not fixed.
 - With low passives at ss, 125 C and 1.71 V, clk_fb reached only 1.30 V at 4.3 GHz and the first divider
   stage stopped (crossings/div_ss_low_passives). Not fixed.
+- The buffer bench timed clk_hs at half the rippled VDDA, but clk_hs's receivers sit on VDDD. Read at half
+  VDDD, the buffer's clk_hs edge moves by -28.4 ps/V in phase at 100 MHz at tt (run s5/outbuf/ob_tt_c11,
+  schematic), not -5.8, so the 25 ps/V budget is missed at tt too. The bench now times clk_hs at half VDDD,
+  starts the ripple at 8 ns because the tank at ss, -40 C settles at 5.7 ns, and fails a run whose bias nodes
+  leave the rails. The noise budget's ripple runs (model/noise.py) still time clk_hs at half the rippled VDDA.
+- Rerun on the buffer after its supply mend, the ss, -40 C, 1.71 V crossing still stops the buffer, driven by
+  the oscillator's own 0.48 V swing (s5/outbuf/ob_ss_cold_c11). The first stage's tail sits at 0.20 to 0.32 V
+  in triode, so its output swings only 0.55 V; the clk_hs converter side bp swings 0.12 to 0.88 V while bn goes
+  rail to rail; and the keeper's bp-to-bn half wins over about 5 ns until both outputs stop. With low passives
+  at ss the buffer works on the oscillator's 1.63 V swing (s5/outbuf/ob_ss_low_passives_c11), and the divider
+  bench divides by 32 at both crossings, but its first stage fails at 4.3 GHz below 0.7 V of swing there.
+- A one-way bn-to-bp inverter in place of the keeper, with 2.7 kohm loads, made ss, -40 C work (clk_fb rail to
+  rail, clk_hs at least 1.53 V, s5/outbuf/final_*), but the oscillator deck's operating point failed at ff,
+  -40 C with high passives, and ngspice's fallback state left both outputs still. It also cost 4 to 9% more
+  power and moved clk_fb more at every corner. Withdrawn. Ten other changes were screened on sine-driven decks
+  (a restoring inverter ahead of the clk_hs driver, wider or unequal converters, no keeper, a higher or
+  diode-stack pair bias, a halved driver); none switched at ss, -40 C without a worse supply sensitivity.
 - At ff, 125 C and 1.71 V, a reset released 97 ps before a rising clk_fb edge gave the first stage a short
   internal clock pulse, because rstb rises in about 120 ps, and the stage gained or lost a cycle. The error
   stays within the one cycle that an asynchronous release allows, so the divider was left as it is.
@@ -373,6 +402,17 @@ Oscillator layout
 - DRC and LVS caught the drawing errors: plate-resistor via stacks shorting plates to a rail in metal 2, tank
   jogs touching a unit's control pad, off-grid placement after fractional resistor lengths, and several
   spacing and enclosure rules. All were fixed in the script, which also refuses driver jogs that cross.
+- LVS of the drawn core stopped on the schematic's estimated wire capacitors, ideal elements that cannot be
+  drawn. They were removed once the models configuration took the extracted core; the drawn metal-4 output
+  lines stay. LVS matches 1,135 devices and 278 ports.
+- The cover row was missed at ss_hot by 114.1 MHz on the extracted core (fmax 3165.9 MHz), because the fixed
+  tank capacitors had been sized on the schematic's estimates and extraction adds about 150 fF from each tank
+  node to ground and 90 fF between them. The fixed pair went from 19.75 to 18.35 um (1.59 to 1.37 pF
+  differential at tt), which leaves +207.5, +48.2 and +44.8 MHz at tt, ss_hot and ff_cold (run s5/vco/signoff_main,
+  extracted).
+- The osc bench read the coarse bank by the schematic's hierarchical names, which the flat extracted netlist does
+  not have (xvco.xcoarse_gate0 there). It now takes the names from the vco cell it is given and fails when that
+  cell has neither form.
 
 Duty bench
 ----------

@@ -2,6 +2,7 @@ import json
 import math
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +34,9 @@ RIPPLE_SETTLE = 2e-9           # start of the ripple in the unit tests' waveform
 
 # Start-up
 SWING_TOLERANCE = 0.02         # the kicks start once the swing stays this close to its final value
-FIRST_SETTLE = 5e-9            # start-up tried first, at every corner
+# Start-up tried first, at every corner. The extracted core's swing came within SWING_TOLERANCE only after
+# about 7.7 ns at tt, and a retry repeats both kick runs, so the first try starts late enough for it.
+FIRST_SETTLE = 8.5e-9
 SETTLE_ROUNDING = 0.5e-9
 SETTLE_ATTEMPTS = 3
 FINAL_CYCLES = 4               # cycles at the end of the reference run that give the final swing
@@ -238,11 +241,8 @@ def grid(low, high, per_decade=200):
 # NETLIST
 
 def netlist_text():
-    """The cells' netlist as text: signoff's file, or the project's schematics."""
-    if common.under_signoff():
-        return Path(common.os.environ["SIGNOFF_NETLIST"]).read_text()
-    cells = tomllib.loads((ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
-    return "".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+    """The cells' netlist as text, as the oscillator bench's decks include it."""
+    return osc.netlist_text()
 
 
 def logical_lines(text):
@@ -367,7 +367,7 @@ def merged_netlist(text):
 def cells_text():
     """Cells for the transient decks, merged where the netlist allows, and whether it did."""
     merged = merged_netlist(netlist_text())
-    return (merged, True) if merged is not None else (common.netlist(), False)
+    return (merged, True) if merged is not None else (osc.netlist_lines(), False)
 
 
 def trap_frequency(fit, step):
@@ -416,7 +416,7 @@ def bench_lines(fit, cells, title, parameters):
     if not 1 <= track <= osc.TRACK_UNITS - 1 or not 1 <= prop <= osc.PROP_UNITS - 1:
         raise ValueError(f"tracking code {track} and proportional code {prop} leave no unit on each side of a merged bank")
     text = osc.deck([(coarse, track, prop)], "noise", 1.0)
-    included = common.netlist()
+    included = osc.netlist_lines()
     if included not in text or "\n.control\n" not in text:
         raise ValueError("the oscillator bench's deck no longer has the expected layout")
     text = text.replace(included, cells + "\n", 1).split("\n.control\n", 1)[0]
@@ -627,7 +627,7 @@ def noise_deck(fit, points, weights, cells=None):
 
     The output is a noiseless behavioural sum of the holding sources' currents. ngspice's .noise breaks
     under KLU, so this deck keeps the default solver."""
-    lines = ["noise budget device noise"] + oscillator_lines(fit, cells or common.netlist(),
+    lines = ["noise budget device noise"] + oscillator_lines(fit, cells or osc.netlist_lines(),
                                                               " hold_p=0.9 hold_n=0.9 hold_c=0.6 wp=1 wn=0 wc=0")
     lines += ["xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf",
               "vhold_p held_p vss dc {hold_p} ac 1",
@@ -926,21 +926,32 @@ def kick_schedule(fit, settle=FIRST_SETTLE):
     return step, period, plan, plan[-1][0] + (KICK_SPACING + 0.5) * period
 
 
-def start_up(fit, place, cells):
+def parallel(jobs, workers):
+    """Runs (deck, place, name) jobs, workers at a time."""
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        for future in [pool.submit(common.run, *job) for job in jobs]:
+            future.result()
+
+
+def start_up(fit, place, cells, workers=1):
     """The reference run, started late enough that the swing has settled before the first kick.
 
     The first try starts the kicks at FIRST_SETTLE. When the reference run's swing is still more than
     SWING_TOLERANCE from its final value there, the kicks move to where it is within it and the run is
-    repeated. Returns the settle time."""
+    repeated. With two workers the kicked run goes alongside each try, and is kept when the try holds.
+    Returns the settle time and whether the kicked run is done."""
     settle = FIRST_SETTLE
     for _ in range(SETTLE_ATTEMPTS):
         step, period, plan, stop = kick_schedule(fit, settle)
-        common.run(kick_deck(fit, plan, step, stop, cells, kicked=False), place, "reference")
+        jobs = [(kick_deck(fit, plan, step, stop, cells, kicked=False), place, "reference")]
+        if workers > 1:
+            jobs.append((kick_deck(fit, plan, step, stop, cells, kicked=True), place, "kicked"))
+        parallel(jobs, workers)
         wave = common.read_raw(place / "reference.raw")
         settled, _ = settled_time(wave["time"], wave["v(ind_p)"] - wave["v(ind_n)"])
         needed = settled + (READ_CYCLES + 0.25) * period
         if needed <= plan[0][0]:
-            return settle
+            return settle, workers > 1
         settle = math.ceil(needed / SETTLE_ROUNDING) * SETTLE_ROUNDING
     raise common.SimulationError(f"the tank's swing is not within {SWING_TOLERANCE:.0%} of its final value before "
                                  f"the first kick after {SETTLE_ATTEMPTS} tries (settled at {settled * 1e9:.3f} ns)")
@@ -951,31 +962,45 @@ def schedule(place, fit):
     return settle, kick_schedule(fit, settle)
 
 
-def measure_oscillator(fit, place):
-    """Impulse sensitivity, device noise at the bias points and the buffer's supply sensitivity at this corner."""
+def measure_oscillator(fit, place, workers=1):
+    """Impulse sensitivity, device noise at the bias points and the buffer's supply sensitivity at this corner.
+
+    With two workers the kicked run goes beside the reference run, and the ripple runs beside the noise
+    deck, so the CPU time of the pairs is counted together."""
     place = Path(place)
     place.mkdir(parents=True, exist_ok=True)
     (place / "schedule.json").unlink(missing_ok=True)
     cells, merged = cells_text()
+    cpu = {}
     before = osc.child_cpu()
-    settle = start_up(fit, place, cells)
+    settle, kicked = start_up(fit, place, cells, workers)
     (place / "schedule.json").write_text(json.dumps({"settle_s": settle}) + "\n")
     step, period, plan, stop = kick_schedule(fit, settle)
-    common.run(kick_deck(fit, plan, step, stop, cells, kicked=True), place, "kicked")
-    kick_cpu = osc.child_cpu() - before
-    common.run(ripple_deck(fit, step, cells, settle), place, "ripple")
-    ripple_cpu = osc.child_cpu() - before - kick_cpu
+    if not kicked:
+        common.run(kick_deck(fit, plan, step, stop, cells, kicked=True), place, "kicked")
+    cpu["kick"] = osc.child_cpu() - before
+
+    impulse = read_impulse(place, fit)
+    ripple = (ripple_deck(fit, step, cells, settle), place, "ripple")
+    device = (noise_deck(fit, impulse["points"], impulse["weights"], cells), place, "noise")
+    before = osc.child_cpu()
+    if workers > 1:
+        parallel([ripple, device], workers)
+        cpu["ripple_and_noise"] = osc.child_cpu() - before
+    else:
+        common.run(*ripple)
+        cpu["ripple"] = osc.child_cpu() - before
+        before = osc.child_cpu()
+        common.run(*device)
+        cpu["noise"] = osc.child_cpu() - before
     found = read_sensitivity(place, fit)
-    common.run(noise_deck(fit, found["points"], found["weights"], cells), place, "noise")
-    noise_cpu = osc.child_cpu() - before - kick_cpu - ripple_cpu
     found.update(read_noise(place, found))
-    found.update({"merged": merged, "kick_cpu_s": kick_cpu, "ripple_cpu_s": ripple_cpu, "noise_cpu_s": noise_cpu,
-                  "cpu_s": kick_cpu + ripple_cpu + noise_cpu})
+    found.update({"merged": merged, "cpu": cpu})
     return found
 
 
-def read_sensitivity(place, fit):
-    """Impulse sensitivity per node, the bias points with their weights, and the buffer's delay sensitivity.
+def read_impulse(place, fit):
+    """Impulse sensitivity per node, the bias points with their weights, and the settling residue.
 
     The bias points are the tank nodes' and the centre tap's voltages at evenly spread phases of the cycle.
     Those three nodes set the bias of every device that carries the oscillation's current (the pair, the tail),
@@ -991,7 +1016,16 @@ def read_sensitivity(place, fit):
     weights = np.column_stack([fourier_value(coefficients["ind_p"], phases),
                                fourier_value(coefficients["ind_p"], phases + 0.5),
                                fourier_value(coefficients["ct"], phases)])
+    residue = max(float(np.max(np.abs(rows[:, 2])) / np.max(np.abs(rows[:, 1]))) for rows in kicks.values())
+    return {"kicks": kicks, "coefficients": coefficients, "phases": phases, "points": points, "weights": weights,
+            "settling_residue": residue, "settle_s": settle}
 
+
+def read_sensitivity(place, fit):
+    """The impulse sensitivity with its bias points, and the buffer's delay sensitivity."""
+    place = Path(place)
+    found = read_impulse(place, fit)
+    settle, (step, period, plan, stop) = schedule(place, fit)
     runs = ripple_runs(place, common.corner()["vdd"], settle)
     buffer = {name: ripple_sensitivity(runs[name, "plus"], runs[name, "minus"], period, settle)
               for name in ("clk_hs", "clk_fb")}
@@ -999,7 +1033,6 @@ def read_sensitivity(place, fit):
     tank = reference["v(ind_p)"] - reference["v(ind_n)"]
     rising = common.crossings(reference["time"], tank, 0.0, True)
     window = rising[(rising > stop - 8.5 * period) & (rising < stop)]
-    residue = max(float(np.max(np.abs(rows[:, 2])) / np.max(np.abs(rows[:, 1]))) for rows in kicks.values())
 
     # The kick transient leaves out the post-dividers and multiplexer, which the ripple runs keep: over the
     # same span the two frequencies must agree.
@@ -1010,12 +1043,11 @@ def read_sensitivity(place, fit):
         raise common.SimulationError(f"leaving the clk_hs stages out of the kick transient moves the frequency by "
                                      f"{shift / 1e3:.1f} kHz, more than {LOAD_SHIFT_LIMIT / 1e3:.0f} kHz")
     _, swing = settled_time(reference["time"], tank)
-    return {"kicks": kicks, "coefficients": coefficients, "phases": phases, "points": points, "weights": weights,
-            "buffer_hs": complex(buffer["clk_hs"]["in_phase"], buffer["clk_hs"]["quadrature"]),
-            "buffer_fb": complex(buffer["clk_fb"]["in_phase"], buffer["clk_fb"]["quadrature"]),
-            "buffer_delay_s": buffer["clk_hs"]["delay"],
-            "period": float(np.mean(np.diff(window))), "settling_residue": residue, "settle_s": settle,
-            "swing_v": swing, "load_shift_hz": shift}
+    found.update({"buffer_hs": complex(buffer["clk_hs"]["in_phase"], buffer["clk_hs"]["quadrature"]),
+                  "buffer_fb": complex(buffer["clk_fb"]["in_phase"], buffer["clk_fb"]["quadrature"]),
+                  "buffer_delay_s": buffer["clk_hs"]["delay"],
+                  "period": float(np.mean(np.diff(window))), "swing_v": swing, "load_shift_hz": shift})
+    return found
 
 
 def read_noise(place, found):
@@ -1029,10 +1061,10 @@ def phase_noise_dbc(inputs, offset):
     return 10 * math.log10((2 * np.pi * inputs.f0) ** 2 * density / 2)
 
 
-def budget(fit, place, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETTING):
+def budget(fit, place, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETTING, workers=1):
     """The jitter budget at the current corner: three terms, each input tagged, and the margins."""
     check_fit(fit)
-    measured = measure_oscillator(fit, place)
+    measured = measure_oscillator(fit, place, workers)
     return combine(fit, measured, supply_density, gear_setting)
 
 
@@ -1055,9 +1087,11 @@ def combine(fit, measured, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETT
     fast = time_domain_check(inputs.moved(proportional=fast_proportional, integral=fast_integral), fast_kp, fast_shift)
     tracking = bandwidth(fit, "tracking", sigma, gear_setting)
     acquisition = bandwidth(fit, "acquisition", sigma, gear_setting)
+    units = ("static tracking and proportional units merged" if measured.get("merged", False)
+             else "every unit as the netlist gives it")
     tags = {
-        "impulse sensitivity": ("simulated", "kick transient of the oscillator deck"),
-        "device noise": ("simulated", ".noise at the bias points"),
+        "impulse sensitivity": ("simulated", f"kick transient of the oscillator deck, {units}"),
+        "device noise": ("simulated", f".noise at the bias points, {units}"),
         "ktrack": ("simulated", "oscillator fit"),
         "kprop": ("simulated", "oscillator fit"),
         "push": ("simulated", "oscillator fit, VDDA offset states"),
@@ -1091,8 +1125,8 @@ def combine(fit, measured, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETT
             "settling_residue": measured.get("settling_residue", 0.0), "merged": measured.get("merged", False),
             "settle_ns": measured.get("settle_s", math.nan) * 1e9, "swing_v": measured.get("swing_v", math.nan),
             "load_shift_khz": measured.get("load_shift_hz", math.nan) / 1e3, "kick_spacing_cycles": KICK_SPACING,
-            "kick_cpu_s": measured.get("kick_cpu_s", 0.0), "ripple_cpu_s": measured.get("ripple_cpu_s", 0.0),
-            "noise_cpu_s": measured.get("noise_cpu_s", 0.0), "cpu_s": measured.get("cpu_s", 0.0)}
+            **{f"{name}_cpu_s": value for name, value in measured.get("cpu", {}).items()},
+            "cpu_s": sum(measured.get("cpu", {}).values())}
 
 
 # TIME-DOMAIN CHECK

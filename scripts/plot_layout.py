@@ -19,7 +19,7 @@ def main():
     parser = argparse.ArgumentParser(description="PNG of a layout")
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "vco.gds"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "vco_layout.png"))
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=600)
     options = parser.parse_args()
 
     view = lay.LayoutView()

@@ -26,8 +26,6 @@ xunit12 tank_p tank_n t12 vdda vss vco_track_unit
 xunit13 tank_p tank_n t13 vdda vss vco_track_unit
 xunit14 tank_p tank_n t14 vdda vss vco_track_unit
 xunit15 tank_p tank_n t15 vdda vss vco_track_unit
-c_row_p tank_p vss 2f $ estimate, 20 um of row bus
-c_row_n tank_n vss 2f $ estimate, 20 um of row bus
 .ends vco_track_row
 
 * PROPORTIONAL UNIT
@@ -162,7 +160,7 @@ xpair_n ind_n ind_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 a
 
 * FIXED TANK CAPACITANCE
 * Two plates cross-connected, so each tank node sees one top and one bottom plate.
-xfix_a ind_p ind_n sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75 $ with fix_b, 1.56 pF centres the coarse range on 3.2 GHz
+xfix_a ind_p ind_n sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75 $ with fix_b, 1.56 pF centres the schematic's coarse range on 3.2 GHz
 xfix_b ind_n ind_p sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75 $ matches fix_a
 
 * BANKS
@@ -224,12 +222,7 @@ xprop5 ind_p ind_n prop5 vdda vss vco_prop_unit
 xprop6 ind_p ind_n prop6 vdda vss vco_prop_unit
 xprop7 ind_p ind_n prop7 vdda vss vco_prop_unit
 
-* WIRE LOADS
-c_tank_p ind_p vss 30f $ estimate, tank bus along the banks
-c_tank_n ind_n vss 30f $ estimate, tank bus along the banks
-r_out_p ind_p outp sky130_fd_pr__res_generic_m4 w=2 l=60 $ estimate, 60 um of metal 4 to the buffer
-r_out_n ind_n outn sky130_fd_pr__res_generic_m4 w=2 l=60 $ estimate, 60 um of metal 4 to the buffer
-c_out_p outp vss 10f $ estimate, the same 60 um
-c_out_n outn vss 10f $ estimate, the same 60 um
-c_gate tail_gate vss 10f $ estimate, tail gate strap
+* OUTPUT LINES
+r_out_p ind_p outp sky130_fd_pr__res_generic_m4 w=2 l=60 $ 60 um of metal 4 to the buffer
+r_out_n ind_n outn sky130_fd_pr__res_generic_m4 w=2 l=60 $ matches r_out_p
 .ends vco

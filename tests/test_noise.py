@@ -191,7 +191,11 @@ def test_merged_netlist_keeps_every_tracking_unit():
     assert "vco_track_row" not in text
     assert "xtrack_on ind_p ind_n track0 vdda vss vco_track_group n={code_t}" in text
     assert "xtrack_off ind_p ind_n track255 vdda vss vco_track_group n={256-code_t}" in text
-    assert "c_row_p_rows ind_p vss 2f m=16" in text
+
+
+def test_merged_netlist_keeps_a_row_capacitor_once_for_every_row():
+    text = noise.netlist_text().replace(".ends vco_track_row", "c_row_p tank_p vss 2f\n.ends vco_track_row", 1)
+    assert "c_row_p_rows ind_p vss 2f m=16" in noise.merged_netlist(text)
 
 
 def test_merged_netlist_keeps_every_proportional_unit():
@@ -295,3 +299,19 @@ def test_linearised_loop_agrees_with_the_quantised_loop():
     check = noise.time_domain_check(inputs, 1, 6)
     assert check["sigma"] == pytest.approx(sigma, rel=0.25)
     assert check["jitter"] == pytest.approx(jitter, rel=0.25)
+
+
+def test_an_extracted_core_is_simulated_unmerged(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise.osc, "NETLIST", None)
+    flat = tmp_path / "vco.spice"
+    flat.write_text(".subckt vco ind_p ind_n ct vdda vss\n"
+                    "X0 xcoarse_plate0_n xcoarse_gate0 xcoarse_plate0_p vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.15\n"
+                    "C0 ind_p vss 1f\n.ends vco\n")
+    path = noise.osc.stand_in(flat, tmp_path)
+    cells, merged = noise.cells_text()
+    assert not merged
+    assert cells == f'.include "{path}"\n'
+    plan = noise.kick_plan(1 / 3.2e9)
+    deck = noise.kick_deck(FIT, plan, 1.5e-12, plan[-1][0] + 1e-9, cells, kicked=True)
+    assert f'.include "{path}"' in deck and "spice/vco.sp" not in deck
+    assert "X0 xcoarse_plate0_n" in path.read_text() and ".subckt vco_track_row" not in path.read_text()

@@ -7,6 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import osc  # noqa: E402
 
+BANK = "xvco.xcoarse."
+
 
 def test_overlap_is_the_shared_share_of_the_narrower_band():
     high = np.array([3.30, 3.25])
@@ -66,16 +68,16 @@ def bank_wave(coarse, rail=1.8, swing=0.4, points=200):
         closed = bool(coarse >> bit & 1)
         rest = rail * (osc.CLOSED_REST if closed else osc.OPEN_REST)
         ripple = np.zeros(points) if closed else swing * np.sin(2 * np.pi * 3.2e9 * time)
-        wave[f"v({osc.BANK}.gate{bit})"] = np.full(points, rail if closed else 0.0)
-        wave[f"v({osc.BANK}.plate{bit}_p)"] = rest + ripple
-        wave[f"v({osc.BANK}.plate{bit}_n)"] = rest - ripple
+        wave[f"v({BANK}gate{bit})"] = np.full(points, rail if closed else 0.0)
+        wave[f"v({BANK}plate{bit}_p)"] = rest + ripple
+        wave[f"v({BANK}plate{bit}_n)"] = rest - ripple
     return wave
 
 
 def test_bank_in_its_intended_state_passes():
     wave = bank_wave(0b01101)
     window = wave["time"] > 1e-9
-    lowest, stress = osc.bank_state(wave, 0b01101, window)
+    lowest, stress = osc.bank_state(wave, 0b01101, window, BANK)
     assert lowest == pytest.approx(0.9 - 0.4, abs=0.01)
     # closed plates rest at 0.225 V under a gate at 1.8 V
     assert stress == pytest.approx(1.8 - 0.225)
@@ -83,32 +85,32 @@ def test_bank_in_its_intended_state_passes():
 
 def test_bank_with_a_gate_off_its_rail_fails():
     wave = bank_wave(0b01000)
-    wave[f"v({osc.BANK}.gate3)"][:] = 0.9
+    wave[f"v({BANK}gate3)"][:] = 0.9
     with pytest.raises(osc.common.SimulationError, match="bit 3"):
-        osc.bank_state(wave, 0b01000, wave["time"] > 1e-9)
+        osc.bank_state(wave, 0b01000, wave["time"] > 1e-9, BANK)
 
 
 def test_bank_with_open_plates_at_the_closed_level_fails():
     wave = bank_wave(0)
     for side in "pn":
-        wave[f"v({osc.BANK}.plate4_{side})"] -= 0.9 - 0.225
+        wave[f"v({BANK}plate4_{side})"] -= 0.9 - 0.225
     with pytest.raises(osc.common.SimulationError, match="bit 4 \\(open\\) plates"):
-        osc.bank_state(wave, 0, wave["time"] > 1e-9)
+        osc.bank_state(wave, 0, wave["time"] > 1e-9, BANK)
 
 
 def test_bank_that_drifts_off_its_rest_after_the_operating_point_fails():
     wave = bank_wave(31)
     late = wave["time"] > 1e-9
     for side in "pn":
-        wave[f"v({osc.BANK}.plate2_{side})"][late] += 0.3
+        wave[f"v({BANK}plate2_{side})"][late] += 0.3
     with pytest.raises(osc.common.SimulationError, match="over the measured cycles"):
-        osc.bank_state(wave, 31, late)
+        osc.bank_state(wave, 31, late, BANK)
 
 
 def test_deck_writes_the_bank_and_the_tail_current():
     text = osc.deck([(16, 128, 4)], "case", 2.0)
     written = next(line for line in text.splitlines() if line.startswith("write "))
-    for name in (f"v({osc.BANK}.gate4)", f"v({osc.BANK}.plate0_p)", f"v({osc.BANK}.plate3_n)", "v(xcoil.mid_p)"):
+    for name in (f"v({BANK}gate4)", f"v({BANK}plate0_p)", f"v({BANK}plate3_n)", "v(xcoil.mid_p)"):
         assert name in written
 
 
@@ -138,7 +140,7 @@ def oscillator_wave(coarse, probe=0.01, tail_ma=6.8):
 
 def test_measure_reads_frequency_swing_and_tail_current(tmp_path):
     write_raw(tmp_path / "case.raw", oscillator_wave(5))
-    found = osc.measure(tmp_path / "case.raw", 1.0, 4, 5)
+    found = osc.measure(tmp_path / "case.raw", 1.0, 4, 5, BANK)
     assert found["f_ghz"] == pytest.approx(3.2, rel=1e-4)
     assert found["swing_v"] == pytest.approx(1.0, rel=1e-3)
     assert found["tail_ma"] == pytest.approx(6.8, rel=1e-6)
@@ -148,10 +150,53 @@ def test_measure_reads_frequency_swing_and_tail_current(tmp_path):
 def test_measure_refuses_a_bias_whose_probe_is_still_on(tmp_path):
     write_raw(tmp_path / "case.raw", oscillator_wave(5, probe=1.4))
     with pytest.raises(osc.common.SimulationError, match="start-up probe"):
-        osc.measure(tmp_path / "case.raw", 1.0, 4, 5)
+        osc.measure(tmp_path / "case.raw", 1.0, 4, 5, BANK)
 
 
 def test_measure_refuses_a_bank_off_its_code(tmp_path):
     write_raw(tmp_path / "case.raw", oscillator_wave(5))
     with pytest.raises(osc.common.SimulationError, match="coarse code 7"):
-        osc.measure(tmp_path / "case.raw", 1.0, 4, 7)
+        osc.measure(tmp_path / "case.raw", 1.0, 4, 7, BANK)
+
+
+# NETLIST NAMES
+
+EXTRACTED = """* vco, extracted
+.subckt vco ind_p ind_n ct outp outn en coarse0 vdda vss
+X3 xcoarse_plate0_n xcoarse_gate0 xcoarse_plate0_p vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.15
+X4 xcoarse_gate0 xcoarse_gate0_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15
+C1 xcoarse_plate0_p vss 1.5f
+.ends vco
+"""
+
+
+def test_schematic_bank_is_a_subcircuit_instance():
+    assert osc.bank_path(osc.netlist_text()) == "xvco.xcoarse."
+
+
+def test_extracted_bank_nets_are_flat():
+    assert osc.bank_path(EXTRACTED) == "xvco.xcoarse_"
+
+
+def test_bank_path_reads_only_the_vco():
+    # a cell of a similar name that holds the nets does not count
+    text = EXTRACTED.replace(".subckt vco ", ".subckt vco_copy ")
+    with pytest.raises(ValueError, match="no vco subcircuit"):
+        osc.bank_path(text)
+
+
+def test_vco_without_the_bank_nets_is_refused():
+    text = EXTRACTED.replace("xcoarse_plate0_p", "net17")
+    with pytest.raises(ValueError, match="neither"):
+        osc.bank_path(text)
+
+
+def test_deck_saves_the_flat_names_of_an_extracted_core(tmp_path, monkeypatch):
+    extracted = tmp_path / "cells.sp"
+    extracted.write_text(EXTRACTED)
+    monkeypatch.setattr(osc, "NETLIST", extracted)
+    text = osc.deck([(16, 128, 4)], "case", 2.0)
+    assert f'.include "{extracted}"' in text
+    written = next(line for line in text.splitlines() if line.startswith("write "))
+    assert "v(xvco.xcoarse_gate4)" in written and "v(xvco.xcoarse_plate0_p)" in written
+    assert "xvco.xcoarse." not in text

@@ -40,14 +40,14 @@ Two commands set everything up and run:
 | Command | What it does |
 |---|---|
 | `make loop` | builds the logic for ngspice (Verilator through vlnggen) and the model (OpenVAF), and runs the settling run at tt (`CORNER=ss_hot` or `ff_cold` for the others) |
-| `make test` | the tests: pytest on the measurement code, then `signoff run signoff/pll.toml` |
+| `make test` | the tests: pytest on the measurement code, then `signoff run signoff/pll.toml`, then `signoff run signoff/vco.toml` |
 
 Other targets: `make whole` runs the ten reference cycles on transistors alone, `make model-bench` the model's lock
 from reset, bandwidths and noise budget, `make logic` the self-checking logic bench, `make merge-check` the merged
 against the full tracking bank, `make osc` the oscillator bench, `make lint` Verilator and Yosys on the logic
 (mapped onto sky130_fd_sc_hd), and `make tables` the gm/ID and inverter delay tables under build/tables from which
 the first-cut sizes were read. `make layout` draws the oscillator core into build/gds/vco.gds, and `make signoff-vco` signs it off
-(signoff/vco.toml, run apart from CI, see signoff/pending). `python3 bench/noise.py` prints the noise budget at a corner, and
+(signoff/vco.toml, run after the pll configuration because the two side by side run the machine out of memory). `python3 bench/noise.py` prints the noise budget at a corner, and
 `python3 bench/reset.py` runs the Icarus reset test.
 
 The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python
@@ -80,7 +80,7 @@ with the run folder under build/run or the RUN_DIR it was given.
 
 Run: the `osc` bench of the last CI run on a fresh clone (commit 6ab475f, schematic, coarse bank with per-plate bias).
 
-### Oscillator layout (extracted; `signoff run signoff/vco.toml` by hand)
+### Oscillator layout (extracted; `make signoff-vco`)
 
 The core is drawn by layout/vco.py: the pair and tail at the bottom, the coarse bank's five bits as MIM groups on
 both sides of a central spine with their switches and drivers, the 16 by 16 tracking array and the proportional
@@ -92,11 +92,18 @@ units at the top, and the fixed tank capacitors between them (doc/vco_layout.png
 | Highest frequency, coarse 0, no tracking or proportional unit (MHz) | 3321.7 | 3165.9 | 3488.1 |
 | Lowest frequency, coarse 31, every unit (MHz) | 2795.0 | 2637.8 | 2968.3 |
 | Cover margin, the smaller of fmax - 3280 and 3120 - fmin (MHz) | 41.7 | -114.1 | 151.7 |
+| Same, fixed capacitors of 18.35 um, highest / lowest frequency (MHz) | 3487.5 / 2896.8 | 3328.2 / 2734.2 | 3656.6 / 3075.2 |
+| Same, cover margin (MHz) | 207.5 | 48.2 | 44.8 |
 
-DRC (the kit's KLayout deck and Magic's full rules) and extraction pass. LVS stops on the schematic's estimated
-wire capacitors, and a copy of spice/vco.sp without them matched (1,135 devices). Extraction adds about 150 fF from
-each tank node to ground and 90 fF between them, most of it in the tracking array. The models configuration still
-simulates the schematic, so every other table here is schematic.
+The first three rows come from the tank bench under `make signoff-vco` by hand (run s5/vco_signoff2), with
+the coil's pi model and the buffer's load; the schematic's estimated wire loads, since removed, do not enter an
+extracted netlist. The last two are a by-hand sign-off of a copy with the fixed tank capacitors at 18.35 um in place
+of 19.75 um (run s5/vco/signoff_pass_copy, extracted, SIGNOFF PASS). Extraction adds about 150 fF from each tank
+node to ground and 90 fF between them, most of it in the tracking array. The product keeps 19.75 um until the
+models configuration simulates the extracted core, because on the schematic 18.35 um would put fmin at ff_cold
+above 3.12 GHz (signoff/pending). DRC (the kit's KLayout deck and Magic's full rules) and extraction pass, and LVS
+matches 1,135 devices and 278 ports. The layout fault tests/faults/vco_gate_strap.patch (the coarse switches' gate
+straps start their via stack on metal 2, so the five gates float) is caught by LVS.
 
 ### Output buffer and divider (schematic; `bench/div.py` by hand, 0.8 V peak differential input at 3.2 GHz)
 
@@ -117,13 +124,16 @@ driven by the oscillator itself, the same buffer gave 51.4%.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| clk_hs rising-edge delay against VDDA, in phase / quadrature (ps/V) | -7.5 / -37.0 | +1.9 / -60.4 | -2.3 / -23.0 |
-| clk_fb rising-edge delay against VDDA, in phase (ps/V) | -44.5 | -59.6 | -30.7 |
-| Duty cycle, clk_hs / clk_fb (%) | 50.9 / 55.7 | 50.7 / 56.9 | 50.0 / 55.6 |
-| Buffer power (mW) | 2.52 | 2.06 | 3.02 |
+| clk_hs rising-edge delay against VDDA, in phase / quadrature (ps/V) | -28.4 / -36.7 | -19.2 / -61.6 | -20.2 / -22.8 |
+| clk_fb rising-edge delay against VDDA, in phase (ps/V) | -43.9 | -57.6 | -30.3 |
+| Duty cycle, clk_hs / clk_fb (%) | 50.8 / 56.1 | 51.0 / 57.3 | 49.8 / 55.8 |
+| Buffer power (mW) | 2.59 | 2.10 | 3.10 |
 
-Runs outbuf/c11_tt_100, c11_ss_hot_100 and c11_ff_cold_100, with the oscillator as it stood before its coarse
-bank's new plate bias. The buffer's budget is 25 ps/V. The 20 MHz figures were not run on this bench.
+clk_hs is timed at half VDDD, where its receivers switch, and clk_fb at half the rippled VDDA. Runs s5/outbuf/check_bench_tt
+(the bench as committed) and s5/outbuf/base_ob_ss_hot and base_ob_ff_cold (the same buffer, with the ripple started
+at 12 ns). The buffer's budget is 25 ps/V, missed at tt in phase and at every corner in quadrature. The 20 MHz figures
+were not run on this bench. An earlier reading of -7.5, +1.9 and -2.3 ps/V timed clk_hs at half the rippled VDDA and
+was wrong.
 
 ### Supply and duty (schematic, by hand; not yet in sign-off)
 

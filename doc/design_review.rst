@@ -46,8 +46,8 @@ and the README names each run.
      - 6 to 8 mA of tail; the oscillator takes 13 mW of the power budget.
      - The osc bench prints swing and tail current at every corner; the power row; the first divider
        stage's toggle test at ss_hot.
-     - With the coarse bank's per-plate bias, the osc bench gives 0.905, 0.875 and 0.948 V peak with 6.46,
-       7.57 and 5.90 mA of tail at tt, ss_hot and ff_cold (schematic, by hand), and the first stage toggles at
+     - With the coarse bank's per-plate bias, the osc bench gives 0.910, 0.880 and 0.953 V peak with 6.47,
+       7.58 and 5.90 mA of tail at tt, ss_hot and ff_cold (schematic, last CI run), and the first stage toggles at
        4.3 GHz at ss_hot. Open: the power row (no power bench), and the swing at the crossings of the ranges,
        0.46 V at ff with high passives and 1.55 V at ss with low passives (preset state, by hand), where the
        output buffer also stops at ss, -40 C.
@@ -124,7 +124,7 @@ and the README names each run.
      - lock_sign_typical and lock_sign_corners (whole.step_ps).
      - The whole bench presets the proportional term, uses a 6.2 ps step in the fit and the deck, and reads
        the change against a twin run whose bank controls are held, since the transistor oscillator still
-       drifts after its start. step_ps is 0.528, 0.584 and 0.526 ps at tt, ss_hot and ff_cold (schematic, last
+       drifts after its start. step_ps is 0.541, 0.624 and 0.526 ps at tt, ss_hot and ff_cold (schematic, last
        CI run; README). With the coarse bank's per-plate bias the twin's drift is a fraction of what it was.
    * - A2
      - The settling run and the model share the oscillator, divider and logic, so the agreement row was met
@@ -132,7 +132,7 @@ and the README names each run.
      - A binding row met by construction
      - Add agreement_step: the model started in the ten-cycle run's state against the transistors alone.
      - agreement and agreement_step at every corner.
-     - agreement is 11.9, 4.4 and 4.4% and agreement_step 2.1, 3.2 and 8.0% at tt, ss_hot and ff_cold (last
+     - agreement is 4.4, 2.1 and 4.1% and agreement_step 3.4, 8.6 and 6.6% at tt, ss_hot and ff_cold (last
        CI run; README).
    * - A3
      - The loop bench as one serial chain of fit, settling run, ten cycles and model takes about 35 minutes

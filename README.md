@@ -28,7 +28,7 @@ start-up sequencer, the band search by frequency count, restart calibration, the
 both gears, lock and loss of lock with the slip check, the reference watchdog, mode control and the registers. The
 behavioural model (a Verilog-A oscillator built with OpenVAF, XSPICE dividers and detector, the RTL through d_cosim
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
-jitter. The oscillator core is drawn and passes DRC, but the loop's benches still simulate its schematic. The supply and
+jitter. The oscillator core is drawn and passes DRC and LVS, but the loop's benches still simulate its schematic. The supply and
 duty benches run by hand and are not yet in sign-off, and the power and modes benches, the logic's flow and the
 datasheet are not built yet.
 signoff/pending lists every part and row that is open, with its reason and best figure.
@@ -53,7 +53,7 @@ the first-cut sizes were read. `make layout` draws the oscillator core into buil
 The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python
 3.11 with NumPy and pytest (and gdstk, Magic, netgen and KLayout for the layout), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
 run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (commit 6ab475f, 8 cores, with an empty HOME) took 84 minutes and ended in `SIGNOFF FAIL`: 13 of the 27 specification items passed, and the model bench exited with an error at tt and ss_hot after printing its figures, because in its acquisition-gear check of the 1 MHz response the logic left the acquisition gear after 157 cycles where the check needs 250, so jitter, lock_time and the bandwidth rows had no value there. Every other failed item is listed in signoff/pending. The osc, loop and whole tables below are from that run; the model tables are from earlier runs on the circuits before this round's oscillator and buffer changes, except where a note says otherwise.
+is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (commit 7fc5cc9, 8 cores, with an empty HOME) took 93 minutes and exited 0: the pll configuration ended in `SIGNOFF OPEN` with 15 of its 27 specification items passed, and the drawn core's configuration in `SIGNOFF OPEN` with DRC, LVS, extraction and its layout fault passed and the cover row open. Every failed item is listed in signoff/pending. The osc, loop, whole and model tables below are from that run.
 
 ## Results
 
@@ -65,20 +65,23 @@ with the run folder under build/run or the RUN_DIR it was given.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| Lowest frequency over all codes (GHz) | 2.886 | 2.714 | 3.075 | osc_low, at most 3.12 |
-| Highest frequency over all codes (GHz) | 3.560 | 3.375 | 3.761 | osc_high, at least 3.28 |
-| Smallest overlap of adjacent bands (band) | 0.510 | 0.475 | 0.545 | osc_overlap, at least 0.3334 |
-| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.165 | 2.986 | 3.361 | |
-| Differential swing, peak (V) | 0.905 | 0.875 | 0.948 | |
-| Tail current through the coil, and supply current (mA) | 6.46, 6.70 | 7.57, 7.77 | 5.90, 6.19 | |
-| Lowest voltage on an open coarse plate (V) | 0.243 | 0.201 | 0.316 | |
-| Tracking unit (kHz) | 172.0 | 157.6 | 186.5 | |
-| Proportional half-unit (kHz) | 85.9 | 80.2 | 93.2 | |
-| Coarse step near code 16 (MHz) | 20.5 | 20.2 | 20.8 | |
+| Lowest frequency over all codes (GHz) | 2.903 | 2.729 | 3.096 | osc_low, at most 3.12 |
+| Highest frequency over all codes (GHz) | 3.593 | 3.403 | 3.800 | osc_high, at least 3.28 |
+| Smallest overlap of adjacent bands (band) | 0.509 | 0.474 | 0.546 | osc_overlap, at least 0.3334 |
+| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.189 | 3.005 | 3.389 | |
+| Differential swing, peak (V) | 0.910 | 0.880 | 0.953 | |
+| Tail current through the coil, and supply current (mA) | 6.47, 6.70 | 7.58, 7.77 | 5.90, 6.19 | |
+| Lowest voltage on an open coarse plate (V) | 0.242 | 0.197 | 0.314 | |
+| Tracking unit (kHz) | 175.8 | 160.5 | 191.7 | |
+| Proportional half-unit (kHz) | 87.8 | 81.5 | 96.0 | |
+| Coarse step near code 16 (MHz) | 21.0 | 20.6 | 21.3 | |
 | Largest voltage across a device on the tank or a coarse switch (V) | 1.70 | 1.62 | 1.83 | |
-| CPU, two workers (s) | 2614 | 2587 | 4266 | |
+| CPU, two workers (s) | 2741 | 2700 | 4360 | |
 
-Run: the `osc` bench of the last CI run on a fresh clone (commit 6ab475f, schematic, coarse bank with per-plate bias).
+Run: the `osc` bench of the last CI run on a fresh clone (commit 7fc5cc9, schematic without its estimated wire loads,
+coarse bank with per-plate bias). The extracted core runs lower: at tt, with the fixed tank capacitors re-centred
+for it, the same bench gave fmin 2.898, fmax 3.487 GHz and overlap 0.460 by hand (run s5/osc/signoff_osc_tt,
+extracted); see signoff/pending.
 
 ### Oscillator layout (extracted; `make signoff-vco`)
 
@@ -234,16 +237,16 @@ run reads from its own decisions. The model's settling from the same step gives 
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 14, 160 | 6, 121 | 24, 185 |
-| Tracking unit and proportional half-unit at the fit (kHz) | 175.9, 87.8 | 184.4, 93.1 | 167.2, 83.2 |
+| Fitted codes, coarse and tracking | 15, 184 | 7, 128 | 26, 119 |
+| Tracking unit and proportional half-unit at the fit (kHz) | 176.9, 88.4 | 185.5, 93.8 | 169.1, 84.3 |
 | Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.7 |
-| Start of the step from the threshold (ps) | 30.1 | 30.1 | 29.7 |
-| Cycles to settle within 10 ps, and overshoot (ps) | 42, 4.7 | 45, 4.1 | 45, 4.5 |
-| settle_hold_cycles, row at least 32 | 68 | 65 | 65 |
-| Model: cycles to settle, and agreement_pct (row at most 20) | 47, 11.9 | 43, 4.4 | 47, 4.4 |
-| CPU of the settling run with its threshold (s) | 1543 | 1537 | 713 |
+| Start of the step from the threshold (ps) | 30.6 | 30.0 | 30.7 |
+| Cycles to settle within 10 ps, and overshoot (ps) | 45, 4.1 | 47, 4.1 | 49, 3.6 |
+| settle_hold_cycles, row at least 32 | 65 | 63 | 61 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 47, 4.4 | 46, 2.1 | 51, 4.1 |
+| CPU of the settling run with its threshold (s) | 1614 | 1626 | 838 |
 
-Runs: the `loop` bench of the last CI run on a fresh clone (commit 6ab475f). The settling runs are schematic for refbuf and bbpd and model for the oscillator and
+Runs: the `loop` bench of the last CI run on a fresh clone (commit 7fc5cc9). The settling runs are schematic for refbuf and bbpd and model for the oscillator and
 divider; the agreement compares them with the model.
 
 The ten-cycle run (bench `whole`) has every block as transistors. It first finds the detector's threshold from a
@@ -266,12 +269,12 @@ edge up to one time step late, which scattered single periods by a few tenths of
 |---|---|---|---|
 | Threshold, fb edges from a transistor divider stage (ps) | -0.81 | -4.88 | 0.74 |
 | count_errors, row exactly 0 | 0 | 0 | 0 |
-| Change of the divided period after the first correction, loop and twin (ps) | 0.186, -0.342 | -0.969, -1.553 | 0.411, -0.115 |
-| step_ps, row at least 0.2 | 0.528 | 0.584 | 0.526 |
-| Model from the same state: step (ps) and agreement_pct (row at most 20) | 0.517, 2.1 | 0.565, 3.2 | 0.484, 8.0 |
-| CPU of the loop, its twin, the find run and the threshold, and per simulated ns of the loop (s) | 2570, 9.8 | 2368, 8.6 | 2735, 10.2 |
+| Change of the divided period after the first correction, loop and twin (ps) | 0.269, -0.272 | -0.893, -1.517 | 0.427, -0.099 |
+| step_ps, row at least 0.2 | 0.541 | 0.624 | 0.526 |
+| Model from the same state: step (ps) and agreement_pct (row at most 20) | 0.522, 3.4 | 0.570, 8.6 | 0.491, 6.6 |
+| CPU of the loop, its twin, the find run and the threshold, and per simulated ns of the loop (s) | 2733, 10.1 | 2321, 8.5 | 3081, 11.5 |
 
-Runs: the `whole` bench of the last CI run on a fresh clone (commit 6ab475f), schematic, with the coarse bank's per-plate bias; its CPU figures are inflated by the other benches that shared the machine. With that bias the twin's drift over the ten cycles fell from -1.29, -2.99 and -0.29 ps (previous CI run) to the figures above, and agreement_step at ff_cold from 19.9 to 8.0%. Every divided period counts 32 oscillator cycles and lock is held throughout.
+Runs: the `whole` bench of the last CI run on a fresh clone (commit 7fc5cc9), schematic, with the coarse bank's per-plate bias; its CPU figures are inflated by the other benches that shared the machine. Every divided period counts 32 oscillator cycles and lock is held throughout. On the extracted core the oscillator's start-up drift is larger, and without the twin a by-hand run at tt read step_ps 1.72 and agreement_pct 69% (run s5/whole/ext_klu_tt, doc/failures.rst).
 
 The merged bank was checked against the full one by `make merge-check` at tt (codes 13 and 204, 12 ns free-running,
 run folder merge_tt): both run at 3.2015597 GHz, a difference under 1e-7. The full deck took 7.8 s and the merged
@@ -287,27 +290,26 @@ included, with 3.2 GHz placed at coarse codes near 2, mid-range and near 29 (the
 for each) and four starting phases of the oscillator each. It then checks the linearised bandwidths against the
 model's own response to a 1 MHz reference phase modulation in each gear, and runs the noise budget.
 
-| Figure (model fitted at the corner; `bench/model.py` by hand, circuits before this round) | tt | ss_hot | ff_cold |
+| Figure (model fitted at the corner; `model` bench of the last CI run) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 14, 123 | 5, 142 | 25, 120 |
-| Tracking unit and proportional half-unit (kHz) | 166.6, 84.4 | 182.4, 93.0 | 154.3, 78.9 |
-| VDDA pushing (MHz/V) | -5.63 | -3.54 | -12.84 |
-| Runs locked, and their lock times (us) | 12 of 12, 8.83 to 13.67 | 12 of 12, 9.15 to 12.51 | 12 of 12, 9.99 to 12.31 |
-| lock_us, row at most 15 | 13.67 | 12.51 | 12.31 |
-| jitter_ps, row at most 2.5 | 0.660 | 0.870 | 0.717 |
-| bw_tracking_mhz (row 1.4 to 2.8), phase margin | 15.6, 52 | 14.2, 54 | 12.4, 56 |
-| bw_acquisition_mhz (row at most 8), phase margin | 29.8, -24 | 29.1, -15 | 28.2, -5 |
-| Tracking gear, error at 1 MHz simulated and linearised | 0.169, 0.156 | 0.137, 0.168 | 0.150, 0.186 |
-| Acquisition gear, error at 1 MHz simulated and linearised | 0.190, 0.034 | 0.104, 0.036 | 0.027, 0.040 |
-| CPU, four workers after the fit (s) | 2614 | 2886 | 2970 |
+| Fitted codes, coarse and tracking | 16, 76 | 7, 153 | 26, 176 |
+| Tracking unit and proportional half-unit (kHz) | 165.5, 83.8 | 180.2, 91.4 | 154.4, 78.9 |
+| VDDA pushing (MHz/V) | -1.87 | 1.61 | -10.14 |
+| Runs locked, and their lock times (us) | 12 of 12, 9.15 to 12.67 | 12 of 12, 9.19 to 13.79 | 12 of 12, 9.67 to 13.79 |
+| lock_us, row at most 15 | 12.67 | 13.79 | 13.79 |
+| jitter_ps, row at most 2.5 | 0.504 | 0.623 | 0.610 |
+| bw_tracking_mhz (row 1.4 to 2.8), phase margin | 17.1, 49 | 14.5, 54 | 14.5, 54 |
+| bw_acquisition_mhz (row at most 8), phase margin | 30.6, -35 | 29.2, -17 | 29.3, -17 |
+| Tracking gear, error at 1 MHz simulated and linearised | 0.209, 0.142 | 0.275, 0.166 | 0.232, 0.166 |
+| Acquisition gear, error at 1 MHz simulated and linearised | 0.174, 0.031 | 0.064, 0.036 | 0.025, 0.036 |
+| Bandwidth from the simulated 1 MHz response, tracking and acquisition (MHz) | 10.4, 8.9 | 6.8, 23.3 | 8.9, 32.6 |
+| CPU, four workers after the fit (s) | 3715 | 3640 | 4356 |
 
-In the last CI run (commit 6ab475f, the circuits of this round) the model bench printed lock_us 14.27, 11.23 and
-13.55, jitter_ps 0.487, 0.613 and 0.568, bw_tracking_mhz 17.0, 14.2 and 15.5 and bw_acquisition_mhz 30.6, 29.1 and
-29.7 at tt, ss_hot and ff_cold, and then exited with an error at tt and ss_hot (see above), so sign-off took no value
-there. Runs: by hand with the committed script (`CORNER=... python3 bench/model.py`), run folders model_tt, model_ss_hot and
-model_ff_cold. The tracking gear's simulated 1 MHz response lies within 1.5 times of the linearised one at every
-corner. The acquisition gear's does not at tt and ss_hot (bandwidth ratios 0.27 and 0.57), because that gear's own
-dither acts as more detector jitter than the budget's sigma; the bench prints the ratio, and the row is open in any
+Runs: the `model` bench of the last CI run on a fresh clone (commit 7fc5cc9), model fitted to the schematic. The
+bench measures each gear's 1 MHz error response in the model (501 cycles in each gear at every corner) and converts
+it to a bandwidth. The simulated tracking gear comes out at 0.47 to 0.61 times the linearised bandwidth, and the
+acquisition gear at 0.29, 0.80 and 1.11 times, so the linearised loop overstates the tracking bandwidth by up to a
+factor of two. The bench prints a note where the two differ by more than 1.5 times, and the bandwidth rows are open in any
 case. The Verilog-A oscillator's state is its phase, a ramp that the integration follows exactly at any time step, so the
 model runs at its fitted frequency: free-running at tt at codes 13, 204, 4 it ran at 3.2000090 GHz in the loop
 deck and alone, as its parameters give (run folder agreement/free). Its digital edges leave the bridges up to one

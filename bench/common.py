@@ -73,12 +73,16 @@ def header():
     return "\n".join(lines) + "\n"
 
 
+def cells():
+    """The cells of the models configuration, whose schematics the benches include by hand."""
+    return tomllib.loads((ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
+
+
 def netlist():
     """The cells as signoff gives them, or the project's own schematics."""
     if under_signoff():
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    cells = tomllib.loads((ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
-    return "".join(f'.include "{ROOT / "spice" / cell}.sp"\n' for cell in cells)
+    return "".join(f'.include "{ROOT / "spice" / cell}.sp"\n' for cell in cells())
 
 
 def folder(name):

@@ -4,7 +4,6 @@ import argparse
 import os
 import resource
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -70,7 +69,7 @@ def netlist(cells=None):
     """The cells as signoff gives them, or the project's schematics, or copies of them in a folder (by hand)."""
     if common.under_signoff() or cells is None:
         return common.netlist()
-    names = tomllib.loads((common.ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
+    names = common.cells()
     missing = [name for name in names if not (Path(cells) / f"{name}.sp").is_file()]
     if missing:
         raise ValueError(f"{cells} lacks {', '.join(missing)}")

@@ -6,7 +6,6 @@ import os
 import re
 import resource
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -56,15 +55,13 @@ def netlist_text():
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     if NETLIST is not None:
         return Path(NETLIST).read_text()
-    cells = tomllib.loads((common.ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
-    return "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+    return "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in common.cells())
 
 
 def stand_in(vco, place):
     """Has the decks include the project's cells with another netlist of the vco in place of its schematic,
     written into the run folder. Returns the file."""
-    cells = tomllib.loads((common.ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
-    text = "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells if cell != "vco")
+    text = "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in common.cells() if cell != "vco")
     given = Path(vco).read_text()
     if not re.search(r"(?im)^\.subckt\s+vco\s", given):
         raise ValueError(f"{vco}: no vco subcircuit")
@@ -75,6 +72,7 @@ def stand_in(vco, place):
     return path
 
 
+@functools.cache
 def bank_path(text):
     """Prefix of the coarse bank's inner nets as seen from the bench.
 
@@ -92,13 +90,8 @@ def bank_path(text):
                      "and xcoarse_plate0_n")
 
 
-@functools.cache
-def given_bank(text):
-    return bank_path(text)
-
-
 def bank():
-    return given_bank(netlist_text())
+    return bank_path(netlist_text())
 
 
 def bank_node(path, node, bit, side=""):

@@ -993,7 +993,7 @@ def measure_oscillator(fit, place, workers=1):
         before = osc.child_cpu()
         common.run(*device)
         cpu["noise"] = osc.child_cpu() - before
-    found = read_sensitivity(place, fit)
+    found = read_sensitivity(place, fit, impulse)
     found.update(read_noise(place, found))
     found.update({"merged": merged, "cpu": cpu})
     return found
@@ -1021,10 +1021,10 @@ def read_impulse(place, fit):
             "settling_residue": residue, "settle_s": settle}
 
 
-def read_sensitivity(place, fit):
-    """The impulse sensitivity with its bias points, and the buffer's delay sensitivity."""
+def read_sensitivity(place, fit, impulse=None):
+    """The impulse sensitivity with its bias points (read here unless given), and the buffer's delay sensitivity."""
     place = Path(place)
-    found = read_impulse(place, fit)
+    found = dict(read_impulse(place, fit) if impulse is None else impulse)
     settle, (step, period, plan, stop) = schedule(place, fit)
     runs = ripple_runs(place, common.corner()["vdd"], settle)
     buffer = {name: ripple_sensitivity(runs[name, "plus"], runs[name, "minus"], period, settle)

@@ -81,7 +81,7 @@ def load_cases(path=CASES):
         if not isinstance(case["checks"], list) or not case["checks"]:
             raise ValueError(f"{path}: case {name} has no checks")
         for check in case["checks"]:
-            if not isinstance(check, dict) or check.get("kind") not in CHECKS:
+            if not isinstance(check, dict) or check.get("kind") not in CHECKS.keys() | READINGS.keys():
                 raise ValueError(f"{path}: case {name}: unknown check {check!r}")
         for event in case.get("events", []):
             write = event.get("write", [0, 0])
@@ -580,25 +580,35 @@ def check_status_clears(trace, case, model, bit=2, after_us=0.0, within_us=1.0):
     return delay <= within_us * 1e-6, f"status{bit} cleared {delay * 1e6:.3f} us after {after_us} us"
 
 
-def check_first_edge(trace, case, model):
-    """The first divided edge after the last restart before lock meets its reference edge within half an
-    oscillator cycle, counted from the detector's threshold: the decision flips when the divided edge comes
-    offset after the reference edge."""
+def read_first_edge(trace, case, model):
+    """How far the first divided edge after the last restart before lock comes early of the detector's
+    threshold, which lies offset after the nearest reference edge. The restart_edge row judges the worst of
+    these, so the reading is not among the bench's checks."""
     locked = lock_time(trace)
     end = release_time() + locked if locked is not None else trace.stop
     restarts = trace.falls("div_rst")
     restarts = restarts[restarts < end]
     if restarts.size == 0:
-        return False, "no restart before lock"
+        raise ValueError("no restart before lock")
     divided = trace.rises("fb", restarts[-1])
     reference = trace.rises("ref_a", restarts[-1])
     if divided.size == 0 or reference.size == 0:
-        return False, "no divided or reference edge after the last restart"
+        raise ValueError("no divided or reference edge after the last restart")
     nearest = reference[np.argmin(np.abs(reference - divided[0]))]
     error = nearest - divided[0] + model["offset"]
-    return abs(error) <= OSCILLATOR_PERIOD / 2, \
-        f"first divided edge {error * 1e12:+.1f} ps early of the detector's threshold" \
-        f" (limit {OSCILLATOR_PERIOD / 2 * 1e12:.1f} ps)"
+    return error, f"first divided edge {error * 1e12:+.1f} ps early of the detector's threshold"
+
+
+def worst_distance(errors):
+    """The largest distance among the cases' first-edge errors, and its case. A case without a reading (None)
+    makes the worst unknown."""
+    if not errors:
+        raise ValueError("no case reads the first edge after the last restart")
+    missing = sorted(name for name, error in errors.items() if error is None or not np.isfinite(error))
+    if missing:
+        raise ValueError(f"no first-edge reading in {', '.join(missing)}")
+    name = max(errors, key=lambda name: abs(errors[name]))
+    return abs(errors[name]), name
 
 
 def check_mode_order(trace, case, model, exempt_us=0.0):
@@ -685,23 +695,31 @@ CHECKS = {
     "lock_never": check_lock_never, "lock_drops": check_lock_drops, "relock": check_relock,
     "band_step": check_band_step, "coarse_follows": check_coarse_follows, "fall_at_end": check_fall_at_end,
     "lock_clears": check_lock_clears_after_reference, "reference_released": check_reference_released,
-    "status_clears": check_status_clears, "first_edge": check_first_edge, "mode_order": check_mode_order,
-    "selected": check_selected, "deselected": check_deselected, "falls": check_falls,
+    "status_clears": check_status_clears, "mode_order": check_mode_order, "selected": check_selected,
+    "deselected": check_deselected, "falls": check_falls,
 }
+READINGS = {"first_edge": read_first_edge}
 
 
 def judge(trace, case, model):
-    """Each check of the case as (name, passed, figure). A check that cannot be made fails."""
-    results = []
+    """Each check of the case as (name, passed, figure), passed None for a reading, and the readings by kind.
+    A check or reading that cannot be made fails."""
+    results, readings = [], {}
     for check in case["checks"]:
+        kind = check["kind"]
         settings = {key: value for key, value in check.items() if key != "kind"}
-        name = check["kind"] + "".join(f" {key}={value}" for key, value in settings.items())
+        name = kind + "".join(f" {key}={value}" for key, value in settings.items())
         try:
-            passed, figure = CHECKS[check["kind"]](trace, case, model, **settings)
+            if kind in READINGS:
+                value, figure = READINGS[kind](trace, case, model, **settings)
+                readings[kind], passed = value, None
+            else:
+                passed, figure = CHECKS[kind](trace, case, model, **settings)
+                passed = bool(passed)
         except (ValueError, IndexError, KeyError, TypeError) as failure:
             passed, figure = False, f"check could not be made: {failure}"
-        results.append((name, bool(passed), figure))
-    return results
+        results.append((name, passed, figure))
+    return results, readings
 
 
 # CASE RUNS
@@ -756,7 +774,8 @@ def run_case(case, nominal, place):
     starts = reference_edges(case, stop, shift, first)
     _, spent = run(deck(case, model, place, stop, starts), place, case["name"])
     trace = Trace.read(place, stop)
-    return judge(trace, case, model), cpu + spent, note
+    results, readings = judge(trace, case, model)
+    return results, readings, cpu + spent, note
 
 
 def reset_figure(place):
@@ -788,25 +807,39 @@ def main():
         try:
             return case, *run_case(case, nominal, place / case["name"]), None
         except (common.SimulationError, ValueError, OSError, ImportError, AttributeError) as failure:
-            return case, [], 0.0, "", failure
+            return case, [], {}, 0.0, "", failure
 
     with ThreadPoolExecutor(max_workers=max(1, min(options.workers, 3))) as pool:
         outcomes = list(pool.map(one, cases))
 
-    failures, broken, total_cpu = 0, [], 0.0
-    for case, results, cpu, note, problem in outcomes:
+    failures, broken, total_cpu, first_edges = 0, [], 0.0, {}
+    for case, results, readings, cpu, note, problem in outcomes:
+        if any(check["kind"] == "first_edge" for check in case["checks"]):
+            first_edges[case["name"]] = readings.get("first_edge")
         print(f"case {case['name']}: {case.get('about', '')} ({cpu:.1f} s CPU{note})")
         if problem is not None:
             print(f"  FAIL simulation: {problem}")
             broken.append(case["name"])
             continue
         for name, passed, figure in results:
-            print(f"  {'PASS' if passed else 'FAIL'} {name}: {figure}")
-            failures += not passed
+            print(f"  {'READ' if passed is None else 'PASS' if passed else 'FAIL'} {name}: {figure}")
+            failures += passed is False
         total_cpu += cpu
     common.report("failures", failures + len(broken))
     common.report("cases", len(outcomes) - len(broken))
     common.report("cpu_s", total_cpu)
+
+    # Worst first edge, given only when every case that reads it did
+    unread = False
+    try:
+        worst, worst_case = worst_distance(first_edges)
+    except ValueError as failure:
+        print(f"logic: restart_edge_ps not given: {failure}", file=sys.stderr)
+        unread = True
+    else:
+        print(f"worst first edge in {worst_case} of {len(first_edges)} cases")
+        common.report("restart_edge_ps", worst * 1e12)
+
     try:
         unknowns = reset_figure(place / "reset")
     except (ImportError, AttributeError, OSError, RuntimeError, subprocess.SubprocessError) as failure:
@@ -815,8 +848,7 @@ def main():
     common.report("reset_unknowns", unknowns)
     if broken:
         print(f"logic: simulation failed in {', '.join(broken)}", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if broken or unread else 0
 
 
 if __name__ == "__main__":

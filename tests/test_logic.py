@@ -108,21 +108,52 @@ def test_lock_time_and_limit():
     assert not passed and "never" in figure
 
 
-def test_first_edge_known_answer_and_limit():
-    restart = 1.0e-6 + 0.4e-9
+def first_edge_trace(divided):
+    """A restart 0.4 ns after a reference edge, lock later, and the first divided edge at the given time."""
     reference = [(1.0e-6 + k * PERIOD, 1) for k in range(1, 4)] + [(1.0e-6 + k * PERIOD + PERIOD / 2, 0) for k in range(1, 4)]
-    early = [(1.0e-6 + PERIOD - 100e-12, 1), (1.0e-6 + PERIOD + 5e-9, 0)]
-    result = logic.check_first_edge(trace(div_rst=[(0.5e-6, 1), (restart, 0)], ref_a=reference, fb=early,
-                                          lock=[(1.5e-6, 1)]), {}, {"offset": 0.0})
-    assert result[0] and "+100.0 ps" in result[1]
-    late = [(1.0e-6 + PERIOD + 200e-12, 1), (1.0e-6 + PERIOD + 5e-9, 0)]
-    result = logic.check_first_edge(trace(div_rst=[(0.5e-6, 1), (restart, 0)], ref_a=reference, fb=late,
-                                          lock=[(1.5e-6, 1)]), {}, {"offset": 0.0})
-    assert not result[0] and "-200.0 ps" in result[1]
+    return trace(div_rst=[(0.5e-6, 1), (1.0e-6 + 0.4e-9, 0)], ref_a=reference, fb=[(divided, 1), (divided + 5e-9, 0)],
+                 lock=[(1.5e-6, 1)])
+
+
+def test_first_edge_known_answer_and_sign():
+    error, figure = logic.read_first_edge(first_edge_trace(1.0e-6 + PERIOD - 100e-12), {}, {"offset": 0.0})
+    assert error == pytest.approx(100e-12, abs=1e-15) and "+100.0 ps" in figure
+    error, figure = logic.read_first_edge(first_edge_trace(1.0e-6 + PERIOD + 200e-12), {}, {"offset": 0.0})
+    assert error == pytest.approx(-200e-12, abs=1e-15) and "-200.0 ps" in figure
     # The detector flips 50 ps after the reference edge, so an edge 200 ps late is 150 ps from its threshold.
-    result = logic.check_first_edge(trace(div_rst=[(0.5e-6, 1), (restart, 0)], ref_a=reference, fb=late,
-                                          lock=[(1.5e-6, 1)]), {}, {"offset": 50e-12})
-    assert result[0] and "-150.0 ps" in result[1]
+    error, _ = logic.read_first_edge(first_edge_trace(1.0e-6 + PERIOD + 200e-12), {}, {"offset": 50e-12})
+    assert error == pytest.approx(-150e-12, abs=1e-15)
+
+
+def test_first_edge_without_a_restart_cannot_be_read():
+    with pytest.raises(ValueError):
+        logic.read_first_edge(trace(ref_a=[(1.0e-6, 1)], fb=[(1.1e-6, 1)]), {}, {"offset": 0.0})
+    (name, passed, figure), = logic.judge(trace(), {"checks": [{"kind": "first_edge"}]}, {"offset": 0.0})[0]
+    assert passed is False and "could not be made" in figure
+
+
+def test_first_edge_is_read_and_not_judged():
+    results, readings = logic.judge(first_edge_trace(1.0e-6 + PERIOD + 200e-12), {"checks": [{"kind": "first_edge"}]},
+                                    {"offset": 0.0})
+    assert results[0][1] is None and readings["first_edge"] == pytest.approx(-200e-12, abs=1e-15)
+
+
+def test_worst_distance_known_answer():
+    assert logic.worst_distance({"a": 183e-12}) == (pytest.approx(183e-12), "a")
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"a": 183e-12, "b": -235e-12}, "b"), ({"b": -235e-12, "a": 183e-12}, "b"),
+    ({"a": 235e-12, "b": -183e-12}, "a"), ({"b": -183e-12, "a": 235e-12}, "a"),
+])
+def test_worst_distance_takes_the_largest_either_side_in_either_order(errors, worst):
+    assert logic.worst_distance(errors) == (pytest.approx(235e-12), worst)
+
+
+@pytest.mark.parametrize("errors", [{}, {"a": 120e-12, "b": None}, {"a": None, "b": 300e-12}, {"a": float("nan")}])
+def test_worst_distance_with_a_case_unread_fails(errors):
+    with pytest.raises(ValueError):
+        logic.worst_distance(errors)
 
 
 def test_band_step_catches_a_step_the_wrong_way():
@@ -196,5 +227,5 @@ def test_selected_reads_every_acknowledge():
 
 def test_a_check_that_cannot_be_made_fails():
     case = {"checks": [{"kind": "lock_clears", "periods": 5.0}]}
-    (name, passed, figure), = logic.judge(trace(ref_a=[(1e-6, 1)]), case, {})
-    assert not passed and "could not be made" in figure
+    ((name, passed, figure),), readings = logic.judge(trace(ref_a=[(1e-6, 1)]), case, {})
+    assert not passed and "could not be made" in figure and readings == {}

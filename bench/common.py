@@ -78,11 +78,18 @@ def cells():
     return tomllib.loads((ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]
 
 
+def cell_file(cell):
+    """A cell's netlist by hand: its schematic, or for the vco the file VCO_NETLIST names (an extracted core)."""
+    if cell == "vco" and os.environ.get("VCO_NETLIST"):
+        return Path(os.environ["VCO_NETLIST"]).resolve()
+    return ROOT / "spice" / f"{cell}.sp"
+
+
 def netlist():
-    """The cells as signoff gives them, or the project's own schematics."""
+    """The cells as signoff gives them, or by hand the project's own."""
     if under_signoff():
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    return "".join(f'.include "{ROOT / "spice" / cell}.sp"\n' for cell in cells())
+    return "".join(f'.include "{cell_file(cell)}"\n' for cell in cells())
 
 
 def folder(name):

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import osc  # noqa: E402
+import oscillator  # noqa: E402
 import timing  # noqa: E402
 
 SAMPLES = 20  # by hand, seeds 1 to SAMPLES
@@ -34,7 +35,7 @@ def output_path():
     and a channel's flops clear only while its clock is high. An enable that the operating point left set on a
     channel whose clock never runs (d8 there) shuts clk_hs out for good, so reset is held until RESET_NS and
     the enable flops of the divided channels start cleared."""
-    lines = osc.buffer_lines()
+    lines = oscillator.buffer_lines()
     tied = [index for index, line in enumerate(lines) if line.startswith("xmux ")]
     if len(tied) != 1 or " vss vddd ack0 " not in lines[tied[0]]:
         raise ValueError("the oscillator bench's multiplexer line has changed; its reset input is not found")
@@ -81,21 +82,13 @@ def deck(seed, tag, codes=osc.PRESET, stop_ns=STOP_NS, step_ps=STEP_PS, cells=No
     coarse, track, prop = codes
     lines = [f"duty bench {tag}", header(seed), netlist(cells),
              f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
-             *osc.supply_lines()]
-    lines += osc.core_lines()
+             *oscillator.supply_lines()]
+    lines += oscillator.core_lines()
     lines += output_path()
     # The tank starts from a small differential kick about its own common mode, read from an operating point first.
     # The sample's mismatch stays the same across alterparam and reset.
-    lines += [f".ic v(ind_p)={{tank_cm+{osc.KICK_V}}} v(ind_n)={{tank_cm-{osc.KICK_V}}}",
-              ".options method=trap klu gmin=1e-10",  # gmin as in the oscillator bench, for the same first time point
-              ".control",
-              "set filetype=binary",
-              "op",
-              "let centre = v(ind_p)",
-              "alterparam tank_cm=$&centre",
-              "destroy all",
-              "reset",
-              f"tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p",
+    lines += oscillator.start_lines() + oscillator.CENTRE
+    lines += [f"tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p",
               f"write {tag}.raw v(clk_out) v(clk_hs) v(outp) v(outn)",
               "rusage",
               ".endc",

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import functools
 import os
 import re
 import resource
@@ -13,14 +12,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+from oscillator import (CENTRE, KICK_V, PROP_UNITS, TRACK_UNITS, bank_path, binary_cell, buffer_lines,  # noqa: E402,F401
+                        control_sources, core_lines, netlist_lines, netlist_text, receiver_lines, stand_in, start_lines,
+                        supply_lines)
 
 PRESET = (16, 128, 4)  # coarse code, tracking units on, proportional half-units on
-TRACK_UNITS = 256
-PROP_UNITS = 8
 COARSE_CODES = 32
 
 STEP_PS = 5.0  # at least 50 points a cycle up to 4 GHz
-KICK_V = 0.05  # differential .ic of 0.1 V starts the tank near its final swing
 
 # Intended state of the coarse bank, as shares of VDDA, and how far a state may stray from it (V)
 OPEN_REST = 1 / 2
@@ -31,67 +30,19 @@ WINDOW_TOLERANCE = 0.2  # mean over the measured cycles, while the plates recove
 PROBE_LIMIT = 0.3  # the bias's start-up probe must have let go (V)
 
 # Settling time, cycles counted and stop time (ns), each with room for its cycles at 2.6 GHz.
-# The range sweep counts fewer cycles sooner and reads about 60 ppm low against the preset window,
-# which is small beside the range rows' margins and common to both edges of a band.
-PRESET_WINDOW = (2.0, 10, 6.3)
-RANGE_WINDOW = (1.0, 4, 3.0)
+# The frequency still creeps for tens of ns while the coarse plates recover from the start. Against the last
+# cycles of 12 ns runs of the extracted core at tt, ss_hot and ff_cold, the range window reads the high ends
+# of the range up to 4.3 MHz low and the low ends up to 2.4 MHz high, so the range rows read pessimistic.
+# The gains are differences, which a window of 10 cycles after 2 ns moves by under 0.3%.
+PRESET_WINDOW = (1.5, 6, 4.2)
+RANGE_WINDOW = (0.6, 3, 2.2)
 
 
 # NETLIST
 
-NETLIST = None  # cells file written by stand_in(), by hand only
-
-
-def netlist_lines():
-    """The include line of the cells: signoff's, the stand-in file, or the project's schematics."""
-    if NETLIST is not None and not common.under_signoff():
-        return f'.include "{NETLIST}"\n'
-    return common.netlist()
-
-
-def netlist_text():
-    """The cells' netlist as text, as the decks include it."""
-    if common.under_signoff():
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    if NETLIST is not None:
-        return Path(NETLIST).read_text()
-    return "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in common.cells())
-
-
-def stand_in(vco, place):
-    """Has the decks include the project's cells with another netlist of the vco in place of its schematic,
-    written into the run folder. Returns the file."""
-    text = "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in common.cells() if cell != "vco")
-    given = Path(vco).read_text()
-    if not re.search(r"(?im)^\.subckt\s+vco\s", given):
-        raise ValueError(f"{vco}: no vco subcircuit")
-    path = Path(place).resolve() / "cells.sp"
-    path.write_text(text + given + "\n")
-    global NETLIST
-    NETLIST = path
-    return path
-
-
-@functools.cache
-def bank_path(text):
-    """Prefix of the coarse bank's inner nets as seen from the bench.
-
-    The schematic holds the bank as instance xcoarse, so its nets are xvco.xcoarse.gate0 and the like. An
-    extracted core is flat and names the same nets xcoarse_gate0 inside the vco."""
-    found = re.search(r"(?ims)^\.subckt\s+vco\s.*?^\.ends\b", text)
-    if not found:
-        raise ValueError("the netlist holds no vco subcircuit")
-    block = found[0]
-    if re.search(r"(?im)^xcoarse\s", block):
-        return "xvco.xcoarse."
-    if all(re.search(rf"(?i)\sxcoarse_{node}(?=\s)", block) for node in ("gate0", "plate0_p", "plate0_n")):
-        return "xvco.xcoarse_"
-    raise ValueError("the vco subcircuit has neither an xcoarse instance nor the nets xcoarse_gate0, xcoarse_plate0_p "
-                     "and xcoarse_plate0_n")
-
-
-def bank():
-    return bank_path(netlist_text())
+def bank(binary=False):
+    """Prefix of the coarse bank's nets in the decks, in the binary cell or in the vco as included."""
+    return bank_path(binary_cell(), "vco_binary") if binary else bank_path(netlist_text())
 
 
 def bank_node(path, node, bit, side=""):
@@ -108,63 +59,6 @@ def saved(path):
             + [bank_node(path, node, bit, side) for bit in range(5) for node, side in (("gate", ""), ("plate", "_p"), ("plate", "_n"))])
 
 
-def control_sources():
-    lines = []
-    for bit in range(5):
-        lines.append(f"vcoarse{bit} coarse{bit} vss {{vddd*(floor(code_c/{1 << bit})-2*floor(code_c/{2 << bit}))}}")
-    for unit in range(TRACK_UNITS):
-        lines.append(f"vtrack{unit} track{unit} vss {{vddd*(code_t>{unit})}}")
-    for unit in range(PROP_UNITS):
-        lines.append(f"vprop{unit} prop{unit} vss {{vddd*(code_p>{unit})}}")
-    return lines
-
-
-def supply_lines(vdda="{vdd}", rail=True):
-    """Ground, VDDA (and the oscillator's own rail from the same value), VDDD, the enable and the code sources."""
-    lines = ["vground vss 0 0", f"vsupply vdda vss {vdda}"]
-    if rail:
-        lines.append(f"vosc vdda_osc vss {vdda}")
-    return lines + ["vdigital vddd vss {vddd}", "venable en vss {vddd}"] + control_sources()
-
-
-def start_lines():
-    """The tank's kick about its common mode, the integration options and the start of the control block."""
-    # With the multiplexer passing clk_hs, the first time point after the operating point failed at ss_hot
-    # ("timestep too small") under the default gmin of 1e-12 S. 0.1 nS is nothing beside the tank's few mS of loss.
-    return [f".ic v(ind_p)={{tank_cm+{KICK_V}}} v(ind_n)={{tank_cm-{KICK_V}}}",
-            ".options method=trap klu gmin=1e-10",
-            ".control",
-            "set filetype=binary"]
-
-
-# The tank's common mode is read from an operating point and the kick placed about it
-CENTRE = ["op", "let centre = v(ind_p)", "alterparam tank_cm=$&centre", "destroy all", "reset"]
-
-
-def core_lines(rail="vdda_osc", cell="vco"):
-    """The bias, the coil and the oscillator core on the code sources' nets."""
-    ports = (" ".join(f"coarse{bit}" for bit in range(5)) + "\n+ " + " ".join(f"track{unit}" for unit in range(TRACK_UNITS))
-             + "\n+ " + " ".join(f"prop{unit}" for unit in range(PROP_UNITS)))
-    return ["xbias en pbias nbias vdda vss bias",
-            "xcoil ind_p ind_n ct vss coil",
-            f"xvco ind_p ind_n ct outp outn en\n+ {ports}\n+ pbias {rail} vss {cell}"]
-
-
-def buffer_lines():
-    """The output buffer with its next stages: the first divider, and the post-dividers and multiplexer on clk_hs."""
-    return ["xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf",
-            "xdivider clk_fb vss vss fb_q fb_qb vdda vss div2",
-            "cw_clk_fb clk_fb vss 8f",  # wire estimates as at the top level
-            "cw_clk_hs clk_hs vss 20f",
-            # post-dividers stopped, multiplexer passing clk_hs into the pad load
-            "xpost clk_hs vss vss vss d2 d4 d8 vddd vss postdiv",
-            "xmux clk_hs d2 d4 d8 vss vss vss vss vss vddd ack0 ack1 ack2 ack3 ack4 clk_out vddd vss outmux",
-            "xpad clk_out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5",  # 50 fF
-            # The operating point may leave a stopped divider's channel enabled, and the multiplexer keeps it so
-            # until that clock runs, which shuts the clk_hs channel out. The other channels therefore start closed.
-            ".nodeset v(xmux.en1)=0 v(xmux.en2)=0 v(xmux.en3)=0 v(xmux.en4)=0"]
-
-
 def state_codes(state):
     """(coarse, track, prop) or (coarse, track, prop, supply offset in volts), as four numbers."""
     if len(state) not in (3, 4):
@@ -173,16 +67,21 @@ def state_codes(state):
     return coarse, track, prop, float(state[3]) if len(state) == 4 else 0.0
 
 
-def deck(states, tag, stop_ns, step_ps=STEP_PS):
-    """One ngspice session that runs each state from its own start, with step_ps as the largest time step."""
+def deck(states, tag, stop_ns, step_ps=STEP_PS, binary=False, receivers=False):
+    """One ngspice session that runs each state from its own start, with step_ps as the largest time step.
+
+    With binary, the vco is the binary-grouped cell, so that the codes change by alterparam alone; with
+    receivers, clk_hs drives its receivers' input stages in place of the running output path."""
     codes = [state_codes(state) for state in states]
     coarse, track, prop, shift = codes[0]
-    names = " ".join(saved(bank()))
-    lines = [f"osc bench {tag}", common.header(), netlist_lines(),
-             f".param code_c={coarse} code_t={track} code_p={prop} supply_dv={shift} tank_cm=0.8",
-             *supply_lines("{vdd+supply_dv}")]
-    lines += core_lines()
-    lines += buffer_lines()
+    names = " ".join(saved(bank(binary)))
+    lines = [f"osc bench {tag}", common.header(), netlist_lines()]
+    if binary:
+        lines.append(binary_cell())
+    lines += [f".param code_c={coarse} code_t={track} code_p={prop} supply_dv={shift} tank_cm=0.8",
+              *supply_lines("{vdd+supply_dv}", binary=binary)]
+    lines += core_lines(binary=binary)
+    lines += receiver_lines() if receivers else buffer_lines()
     lines += start_lines() + [f"save {names}"]
     # The tank's common mode follows the supply but not the codes, so the operating point is found again
     # only when the supply offset changes.
@@ -288,17 +187,18 @@ def measure(path, settle_ns, cycles, coarse, bank_prefix):
             "open_plate_min_v": open_low}
 
 
-def simulate(states, tag, window, workers=1, step_ps=STEP_PS):
-    """Measures every state; the states are shared among parallel ngspice sessions."""
+def simulate(states, tag, window, workers=1, step_ps=STEP_PS, binary=True, receivers=True):
+    """Measures every state; the states are shared among parallel ngspice sessions. By default the decks take the
+    binary-grouped vco and the receivers on clk_hs (see deck())."""
     settle, cycles, stop = window
     place = common.folder("osc")
-    prefix = bank()
+    prefix = bank(binary)
     groups = [list(range(first, len(states), workers)) for first in range(min(workers, len(states)))]
 
     def session(number):
         indices = groups[number]
         name = f"{tag}{number}"
-        common.run(deck([states[index] for index in indices], name, stop, step_ps), place, name)
+        common.run(deck([states[index] for index in indices], name, stop, step_ps, binary, receivers), place, name)
         return {index: measure(place / f"{name}_{position}.raw", settle, cycles, state_codes(states[index])[0], prefix)
                 for position, index in enumerate(indices)}
 

@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
-import loop  # noqa: E402
 import osc  # noqa: E402
+import oscillator  # noqa: E402
 import timing  # noqa: E402
 
 RIPPLE_V = 0.02  # peak, on VDDA only
@@ -31,18 +31,18 @@ RUNS = {"clean": (0.0, TIE_HZ, TIE_WINDOW),
 
 # DECK
 
-def deck(tag, ripple_v, ripple_hz, window, step_ps=STEP_PS, cell="vco"):
-    """The oscillator at the preset codes with the output buffer and its loads, VDDA carrying a sine from the
-    window's start."""
+def deck(tag, ripple_v, ripple_hz, window, step_ps=STEP_PS):
+    """The oscillator at the preset codes, its banks in binary groups, with the output buffer and the receivers on
+    clk_hs, VDDA carrying a sine from the window's start."""
     start, measure, stop = window
     coarse, track, prop = osc.PRESET
-    include = f'.include "{cell}.sp"\n' if cell != "vco" else ""
-    lines = [f"supply bench {tag}", common.header(), osc.netlist_lines() + include,
+    lines = [f"supply bench {tag}", common.header(), oscillator.netlist_lines(), oscillator.binary_cell(),
              f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
-             *osc.supply_lines(f"dc {{vdd}} sin({{vdd}} {ripple_v:g} {ripple_hz:.6e} {start:g}n 0 0)", rail=False)]
-    lines += osc.core_lines("vdda", cell)
-    lines += osc.buffer_lines()
-    lines += osc.start_lines() + osc.CENTRE
+             *oscillator.supply_lines(f"dc {{vdd}} sin({{vdd}} {ripple_v:g} {ripple_hz:.6e} {start:g}n 0 0)", rail=False,
+                                      binary=True)]
+    lines += oscillator.core_lines("vdda", binary=True)
+    lines += oscillator.receiver_lines()
+    lines += oscillator.start_lines() + oscillator.CENTRE
     lines += [f"tran {step_ps:g}p {stop:g}n {measure:g}n {step_ps:g}p",
               f"write {tag}.raw v(clk_hs) v(vdda)",
               "rusage", ".endc", ".end"]
@@ -92,25 +92,10 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def oscillator_cell(place):
-    """The vco cell with its static tracking units merged into two groups, or the cell itself where the netlist
-    has no tracking rows to merge (an extracted layout)."""
-    track = osc.PRESET[1]
-    try:
-        text = loop.merged_vco(osc.netlist_text(), track, track)
-    except ValueError as reason:
-        print(f"supply: tracking units not merged ({reason})", file=sys.stderr)
-        return "vco"
-    (Path(place) / "vco_merged.sp").write_text(text)
-    return "vco_merged"
-
-
 def simulate(place, runs=RUNS, step_ps=STEP_PS):
-    cell = oscillator_cell(place)
-
     def one(name):
         amplitude, frequency, window = runs[name]
-        common.run(deck(name, amplitude, frequency, window, step_ps, cell), place, name)
+        common.run(deck(name, amplitude, frequency, window, step_ps), place, name)
         return name, common.read_raw(place / f"{name}.raw")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -126,7 +111,7 @@ def main():
     before = child_cpu()
     try:
         if options.vco and not common.under_signoff():
-            osc.stand_in(options.vco, place)
+            oscillator.stand_in(options.vco, place)
         found = figures(simulate(place), level)
     except (common.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"supply: {failure}", file=sys.stderr)

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import osc  # noqa: E402
+import oscillator  # noqa: E402
 
 # Range ends that the cover row holds the drawn core to
 HIGH_STATE = (0, 0, 0)  # coarse 0, no tracking or proportional unit
@@ -20,23 +21,30 @@ LOW_LIMIT_MHZ = 3120.0
 NEIGHBOURS = ["bias", "coil", "outbuf", "div2", "postdiv", "outmux"]
 
 
+def core_file(core):
+    """The oscillator core as signoff gives it, or the file named."""
+    return Path(os.environ["SIGNOFF_NETLIST"] if common.under_signoff() else core)
+
+
 def netlist(core):
-    """The oscillator core as signoff gives it (or the file named), and its neighbours' schematics."""
+    """The oscillator core and its neighbours' schematics."""
     lines = [f'.include "{common.ROOT / "spice" / cell}.sp"' for cell in NEIGHBOURS]
-    lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"] if common.under_signoff() else core}"')
+    lines.append(f'.include "{core_file(core)}"')
     return "\n".join(lines) + "\n"
 
 
 def deck(state, tag, core, window):
-    """One state of the oscillator bench's deck, with the drawn core in place of the schematic."""
+    """One state of the oscillator bench's deck on the drawn core, its banks in binary groups and clk_hs loaded by
+    its receivers."""
     coarse, track, prop, _ = osc.state_codes(state)
     _, _, stop = window
-    lines = [f"tank bench {tag}", common.header(), netlist(core),
+    neighbours = "".join((common.ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in NEIGHBOURS)
+    lines = [f"tank bench {tag}", common.header(), netlist(core), oscillator.binary_cell(core_file(core).read_text()),
              f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
-             *osc.supply_lines()]
-    lines += osc.core_lines()
-    lines += osc.buffer_lines()
-    lines += osc.start_lines() + osc.CENTRE
+             *oscillator.supply_lines(binary=True)]
+    lines += oscillator.core_lines(binary=True)
+    lines += oscillator.receiver_lines(neighbours)
+    lines += oscillator.start_lines() + oscillator.CENTRE
     lines += [f"tran {osc.STEP_PS:g}p {stop}n 0 {osc.STEP_PS:g}p",
               f"write {tag}.raw v(outp) v(outn) v(ind_p) v(ind_n)",
               "rusage", ".endc", ".end"]

@@ -160,8 +160,8 @@ xpair_n ind_n ind_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 a
 
 * FIXED TANK CAPACITANCE
 * Two plates cross-connected, so each tank node sees one top and one bottom plate.
-xfix_a ind_p ind_n sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75 $ with fix_b, 1.56 pF centres the schematic's coarse range on 3.2 GHz
-xfix_b ind_n ind_p sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75 $ matches fix_a
+xfix_a ind_p ind_n sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35 $ with fix_b, 1.37 pF centres the extracted coarse range on 3.2 GHz (tank bench)
+xfix_b ind_n ind_p sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35 $ matches fix_a
 
 * BANKS
 xcoarse ind_p ind_n coarse0 coarse1 coarse2 coarse3 coarse4 vdda vss vco_coarse

@@ -192,11 +192,51 @@ def test_vco_without_the_bank_nets_is_refused():
 
 
 def test_deck_saves_the_flat_names_of_an_extracted_core(tmp_path, monkeypatch):
-    extracted = tmp_path / "cells.sp"
+    extracted = tmp_path / "vco.spice"
     extracted.write_text(EXTRACTED)
-    monkeypatch.setattr(osc, "NETLIST", extracted)
+    monkeypatch.setenv("VCO_NETLIST", str(extracted))
     text = osc.deck([(16, 128, 4)], "case", 2.0)
-    assert f'.include "{extracted}"' in text
+    assert f'.include "{extracted}"' in text and "spice/vco.sp" not in text
     written = next(line for line in text.splitlines() if line.startswith("write "))
     assert "v(xvco.xcoarse_gate4)" in written and "v(xvco.xcoarse_plate0_p)" in written
     assert "xvco.xcoarse." not in text
+
+
+def test_stand_in_points_the_decks_at_the_core(tmp_path, monkeypatch):
+    monkeypatch.setenv("VCO_NETLIST", "")  # restored after the test, which stand_in() alone would not do
+    extracted = tmp_path / "vco.spice"
+    extracted.write_text(EXTRACTED)
+    assert osc.stand_in(extracted, tmp_path / "run") == extracted
+    assert f'.include "{extracted}"' in osc.netlist_lines()
+    assert "X3 xcoarse_plate0_n" in osc.netlist_text()
+
+
+def test_stand_in_refuses_a_file_without_a_vco(tmp_path, monkeypatch):
+    monkeypatch.setenv("VCO_NETLIST", "")
+    other = tmp_path / "other.spice"
+    other.write_text(EXTRACTED.replace(".subckt vco ", ".subckt vco_copy "))
+    with pytest.raises(ValueError, match="no vco subcircuit"):
+        osc.stand_in(other, tmp_path)
+    assert osc.os.environ["VCO_NETLIST"] == ""
+
+
+# BINARY DECKS
+
+def test_binary_deck_holds_one_cell_for_every_code():
+    text = osc.deck([(16, 128, 4), (3, 40, 4), (31, 256, 8)], "case", 2.0, binary=True, receivers=True)
+    assert text.count(".subckt vco_binary") == 1
+    assert "vco_binary\n" in text and "vtrack_group0 track_group0 vss" in text
+    assert "vtrack0 " not in text
+    assert [line for line in text.splitlines() if line.startswith("alterparam code_t=")] == [
+        "alterparam code_t=128", "alterparam code_t=40", "alterparam code_t=256"]
+    written = next(line for line in text.splitlines() if line.startswith("write "))
+    assert "v(xvco.xcoarse_gate4)" in written and "xvco.xcoarse." not in written
+
+
+def test_binary_deck_loads_clk_hs_with_the_receivers_only():
+    text = osc.deck([(16, 128, 4)], "case", 2.0, binary=True, receivers=True)
+    assert "xpost_div2 clk_hs vss post_d2 post_run0 vddd vss postdiv_first" in text
+    assert "xmux_c0n clk_hs mux_c0n vddd vss outmux_inv" in text
+    assert "xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf" in text
+    assert "xdivider clk_fb vss vss fb_q fb_qb vdda vss div2" in text
+    assert "xpost clk_hs" not in text and "xmux clk_hs" not in text and ".nodeset" not in text

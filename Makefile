@@ -1,13 +1,22 @@
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python
 CORNER ?= tt
 export CORNER
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+export TMPDIR ?= /tmp
 
-.PHONY: all loop whole merge-check model-bench logic osc tables cosim lint test pytest signoff signoff-vco clean
+.PHONY: all setup loop whole merge-check model-bench logic osc tables cosim lint test pytest signoff signoff-vco clean
 
 all: loop
 
+# SET-UP
+# System packages, and the Python packages in build/venv, once
+setup: build/venv/installed
+
+build/venv/installed: scripts/setup.sh
+	bash scripts/setup.sh
+
 # MAIN JOB
-loop: cosim model
+loop: setup cosim model
 	$(PYTHON) bench/loop.py
 
 # Ten reference cycles with every block as transistors, started in lock
@@ -31,13 +40,13 @@ tables:
 	$(PYTHON) scripts/tables.py
 
 # TESTS
-test: pytest signoff signoff-vco
+test: setup pytest signoff signoff-vco
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core's configuration runs after this one, since beside it the two run the machine out of memory
-signoff: cosim model
+signoff: cosim model layout
 	signoff run signoff/pll.toml
 
 signoff-vco: layout

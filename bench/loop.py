@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 import argparse
+import ctypes
+import ctypes.util
 import math
+import os
 import re
 import resource
 import sys
@@ -14,6 +17,7 @@ sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
 import common  # noqa: E402
 import cosim  # noqa: E402
 import osc  # noqa: E402
+import oscillator  # noqa: E402
 import threshold  # noqa: E402
 from threshold import decision_threshold, phase_errors  # noqa: E402,F401
 
@@ -40,22 +44,33 @@ PROP_CENTRE = 4
 TRACKING_KP = 1              # proportional half-units of the tracking gear at the GEAR reset value
 
 # Settling run
-SETTLE_STEP = 1.99e-12      # off the PWL corners' grid (threshold.pwl)
+SETTLE_STEP = 49.99e-12      # largest step between the fine windows, off the PWL corners' grid (threshold.pwl)
+SETTLE_FINE = (2e-12, 0.0, 0.5e-9)   # breakpoint spacing, and the window from ref_in's edge on
 LOCK_CYCLES = 40             # lock before the step
 STEP_CYCLES = 110            # after the step
 PHASE_STEP = 30e-12          # reference edges come this much later from the step on
 
 # Ten-cycle run
 OSC_STEP = threshold.STEP    # about fifty trapezoidal steps a cycle, in the fit and the whole deck
+FIT_WORKERS = 2
 CHECK_CYCLES = 10
 CHECK_PHASE = 15e-12         # divided edge early of the detector's threshold at the start
-WINDOW = 8                   # tracking units drawn one by one either side of the fitted code
+WINDOW = 10                  # tracking units drawn one by one either side of the start code
 KICK_START = 20e-12          # start of the tank's kick
 TWIN_LEAD = 1e-9             # the twin's bank controls freeze this long before the first divided edge
+# Lead-in of the ten-cycle run: the loop released with its bank outputs latched, a reset that loads the start code
+# read from the lead-in, and the release of the run itself.
+LEAD_EDGES = (FIRST_EDGE, RELEASE_EDGE, 14e-9, 24e-9, 27e-9, 29.5e-9)
+LEAD_RESET = (2.5e-9, 26.2e-9, 28e-9)    # rst_n rises, falls and rises again
+LEAD_HOLD = (27.6e-9,)                   # the latches open
+LEAD_IN = 26e-9              # end of the window in which the deck's own frequency is read
+LEAD_WINDOW = 10e-9
+PROBE_WINDOW = (8e-9, 14e-9)  # the first reading of the deck's own frequency, which centres the window
+PREDICT_AFTER = 12.5e-9      # the divided edge after the release is read this long after it, or later
+PREDICT_LATEST = 24e-9
+WHOLE_TAIL = 1e-9            # past the last reference edge, for its divided edge
 MERGE_CHECK_NS = 12.0
 MERGE_SETTLE_NS = 4.0
-
-FIT_SPAN = 8                 # tracking units either side of the code for the local gain
 
 TRACK = [f"track{i}" for i in range(256)]
 PROP = [f"prop{i}" for i in range(8)]
@@ -201,15 +216,56 @@ def reference_edges(count, steps=()):
     return edges
 
 
-def reference_source(edges):
-    """The reference through 50 ohm with 200 ps edges, as a PWL with a corner at every edge's midpoint. Each pulse
-    is high for half a period, the first for half the short cycle, so a phase step moves no earlier corner."""
+def reference_points(edges, highs=None):
+    """Corners of the reference: 200 ps edges, each pulse high for its time in highs, or by default for half a
+    period, the first for half the short cycle, so that a phase step moves no earlier corner."""
+    if highs is None:
+        highs = [(RELEASE_EDGE - FIRST_EDGE) / 2] + [REFERENCE_PERIOD / 2] * (len(edges) - 1)
+    if len(highs) != len(edges):
+        raise ValueError(f"{len(highs)} high times for {len(edges)} reference edges")
     points = [(0.0, 0.0)]
-    for index, start in enumerate(edges):
-        fall = start + ((RELEASE_EDGE - FIRST_EDGE) / 2 if index == 0 else REFERENCE_PERIOD / 2)
-        for edge, low, high in ((start, 0, 1), (fall, 1, 0)):
+    for start, high_time in zip(edges, highs):
+        for edge, low, high in ((start, 0, 1), (start + high_time, 1, 0)):
             points += [(edge, low), (edge + REFERENCE_EDGE / 2, 0.5), (edge + REFERENCE_EDGE, high)]
-    return f"vreference reference_source vss pwl({threshold.pwl(points)})\nrreference reference_source ref_in 50\n"
+    if np.any(np.diff([time for time, _ in points]) <= 0):
+        raise ValueError("reference pulses overlap")
+    return points
+
+
+def reference_source(edges, highs=None):
+    """The reference through 50 ohm, as a PWL with a corner at every edge's midpoint (reference_points())."""
+    return (f"vreference reference_source vss pwl({threshold.pwl(reference_points(edges, highs))})\n"
+            "rreference reference_source ref_in 50\n")
+
+
+def short_highs(edges):
+    """High times of half a period, or of half the gap to the next edge where that is shorter."""
+    gaps = np.append(np.diff(edges), REFERENCE_PERIOD)
+    return list(np.minimum(REFERENCE_PERIOD / 2, gaps / 2))
+
+
+def toggles(times, high, ramp=100e-12, start=0.0):
+    """PWL corners (time, level) of a line that starts at start (0 or high) and toggles at each time, high at the
+    given level; a time at infinity is left out."""
+    points, level = [(0.0, start)], start
+    for time in times:
+        if not math.isfinite(time):
+            break
+        points += [(time, level), (time + ramp, high - level)]
+        level = high - level
+    if np.any(np.diff([time for time, _ in points]) <= 0):
+        raise ValueError("toggle times must rise by more than the ramp")
+    return points
+
+
+def pwl_text(points, supply):
+    """PWL corners on the 10 fs grid of threshold.pwl, with levels as shares of a supply parameter."""
+    return " ".join(f"{int(round(time * 1e14))}e-14 {{{level:g}*{supply}}}" for time, level in points)
+
+
+def pwl_values(points, supply):
+    """The same corners with levels as numbers, as ngspice's alter takes them."""
+    return " ".join(f"{int(round(time * 1e14))}e-14 {level * supply:.6g}" for time, level in points)
 
 
 def release_time():
@@ -218,119 +274,12 @@ def release_time():
 
 # MERGED OSCILLATOR
 
-def joined_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuits(text):
-    """{name: (ports, parameters text, body lines)} of every .subckt in a netlist."""
-    found, current = {}, None
-    for line in joined_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            parameters = " ".join(word for word in words[2:] if "=" in word)
-            current = words[1].lower()
-            found[current] = (ports, parameters, [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None:
-            found[current][2].append(line)
-    return found
-
-
-def element_nodes(line):
-    """Name, nodes and the rest of an element line (X, R, C or L)."""
-    words = line.split()
-    kind = words[0][0].lower()
-    if kind == "x":
-        plain = [index for index, word in enumerate(words) if "=" not in word]
-        cell = plain[-1]
-        return words[0], words[1:cell], words[cell:]
-    if kind in "rcl":
-        return words[0], words[1:3], words[3:]
-    raise ValueError(f"cannot merge a netlist holding '{line}'")
-
-
-def merged_vco(text, low, high):
-    """The vco cell with its tracking units outside [low, high) merged, as subcircuit vco_merged.
-
-    Units below low are on and units from high up are off for the whole run. Each merged group is one
-    instance of vco_track_group, the unit with m={n} on every device line, since m on an instance of a
-    subcircuit that holds kit devices is ignored. Units in the window keep their own instances."""
-    cells = subcircuits(text)
-    for name in ("vco", "vco_track_row", "vco_track_unit"):
-        if name not in cells:
-            raise ValueError(f"the netlist has no subcircuit {name}")
-    ports, parameters, body = cells["vco"]
-    row_ports, _, row_body = cells["vco_track_row"]
-    unit_ports, unit_parameters, unit_body = cells["vco_track_unit"]
-
-    lines, counts, controls = [], {"on": 0, "off": 0}, {}
-    for line in body:
-        name, nodes, rest = element_nodes(line)
-        if name[0].lower() != "x" or rest[0].lower() != "vco_track_row":
-            lines.append(line)
-            continue
-        outer = dict(zip(row_ports, nodes))
-        for inner in row_body:
-            inner_name, inner_nodes, inner_rest = element_nodes(inner)
-            mapped = [outer.get(node, f"{name}_{node}") for node in inner_nodes]
-            if inner_name[0].lower() == "x" and inner_rest[0].lower() == "vco_track_unit":
-                unit = [int(match[1]) for node in mapped if (match := re.fullmatch(r"track(\d+)", node))]
-                if len(unit) != 1:
-                    raise ValueError(f"{name}.{inner_name} has no single tracking control")
-                if low <= unit[0] < high:
-                    lines.append(f"{inner_name}_{name} {' '.join(mapped)} {' '.join(inner_rest)}")
-                else:
-                    group = "on" if unit[0] < low else "off"
-                    counts[group] += 1
-                    controls[group] = mapped
-            else:
-                lines.append(f"{inner_name}_{name} {' '.join(mapped)} {' '.join(inner_rest)}")
-
-    drawn = sum(1 for line in lines if line.split()[-1].lower() == "vco_track_unit")
-    if drawn + counts["on"] + counts["off"] != len(TRACK) or drawn != high - low:
-        raise ValueError(f"{drawn} units drawn and {counts['on'] + counts['off']} merged, not {len(TRACK)}")
-    for group, count in counts.items():
-        if count:
-            lines.append(f"xtrack_{group} {' '.join(controls[group])} vco_track_group n={count}")
-
-    group_lines = []
-    for line in unit_body:
-        name, nodes, rest = element_nodes(line)
-        if name[0].lower() == "x" and not rest[0].lower().startswith("sky130_fd_pr__"):
-            raise ValueError(f"the unit holds a subcircuit instance ({line}), on which m would be ignored")
-        group_lines.append(f"{line} m={{n}}")
-    return (f".subckt vco_track_group {' '.join(unit_ports)} {unit_parameters} n=1\n" + "\n".join(group_lines)
-            + "\n.ends vco_track_group\n\n"
-            + f".subckt vco_merged {common.bus(ports)} {parameters}\n" + "\n".join(lines) + "\n.ends vco_merged\n")
-
-
-def vco_netlist():
-    """The text of the vco cell as this run is given it."""
-    if common.under_signoff():
-        import os
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return (common.ROOT / "spice" / "vco.sp").read_text()
-
-
 def write_merged(place, model):
-    """The merged vco cell that a deck with a window of drawn units includes, in its run folder."""
+    """The vco cell with the units outside the window merged, which a deck with a window of drawn units includes,
+    in its run folder."""
     if "window" in model:
         Path(place).mkdir(parents=True, exist_ok=True)
-        (Path(place) / "vco_merged.sp").write_text(merged_vco(vco_netlist(), *model["window"]))
+        (Path(place) / "vco_merged.sp").write_text(oscillator.windowed_vco(oscillator.vco_text(), *model["window"]))
 
 
 def static_lines(state, window):
@@ -437,7 +386,7 @@ def oscillator_lines(cell, clk_fb, controls):
             f" {KICK_START + 60e-12:.3e} 0)\n")
 
 
-def oscillator(kind, wiring, model, controls):
+def oscillator_part(kind, wiring, model, controls):
     clk_fb = wiring.driver("clk_fb")
     if kind == "behavioural":
         return (f"xoscillator vddd {common.bus(COARSE + TRACK + PROP)}\n+ {clk_fb} clk_hs vdda vss osc_behav"
@@ -445,32 +394,55 @@ def oscillator(kind, wiring, model, controls):
     return oscillator_lines("vco_merged" if "window" in model else "vco", clk_fb, controls)
 
 
-def logic(wiring, state, controls, hold=None):
+ALTERABLE = [f"test_track{bit}" for bit in range(9)] + [f"test_fraction{bit}" for bit in range(10)]
+
+
+def load_sources(state):
+    """Sources for the test load's tracking code and fraction, which a paused run can alter (vtest_track0 and so
+    on), bridged into the logic."""
+    bits = cosim.test_load(state["coarse"], state["track"], state["fraction"], state["residue"], state["prop"],
+                           state["gear"], state["lock"], state["div"])
+    lines = [f"v{name} {name}_level vss {{vddd*{bits[name]}}}" for name in ALTERABLE]
+    lines.append(f"atest [{common.bus(f'{name}_level' for name in ALTERABLE)}]\n+ [{common.bus(ALTERABLE)}] bridge_vddd_in")
+    return "\n".join(lines) + "\n"
+
+
+def load_level(state, name):
+    """The level of a bank line under the test load: thermometer codes of the tracking and proportional units."""
+    kind, index = re.fullmatch(r"(track|prop)(\d+)", name).groups()
+    return int(int(index) < state[kind])
+
+
+def logic(wiring, state, controls, hold=None, alterable=False):
     """The RTL through d_cosim, started by its test load. Its bank outputs are bridged to VDDD levels on the nodes
-    in controls; the others, and the watched window edges, stay digital. With a hold time, each bridged output
-    passes a latch that closes at that time (never, for math.inf)."""
+    in controls; the others, and the watched window edges, stay digital. With hold, a list of times, each bridged
+    output passes a latch that starts closed on the test load's level, and opens and closes again at those times
+    in turn. With alterable, the tracking code and fraction of the test load come from load_sources()."""
     connections = {"ref_d": wiring.receiver("ref_d", "logic"), "fb": wiring.receiver("fb", "logic"),
                    "rst_n": "d_rst_n", "early": wiring.receiver("early", "logic"), "lock": "lock",
                    "div_rst": wiring.driver("div_rst"), **{name: wiring.driver(name) for name in DIV_PRE}}
     connections.update(cosim.test_load(state["coarse"], state["track"], state["fraction"], state["residue"],
                                        state["prop"], state["gear"], state["lock"], state["div"]))
+    if alterable:
+        connections.update({name: name for name in ALTERABLE})
     connections.update({name: f"d_{name}" for name in controls})
     bridged = list(controls)
     source = "d_"
     latches = ""
     if hold is not None:
         source = "h_"
-        # corners on the 10 fs grid of the reference's PWL (threshold.pwl)
-        corners = [int(round(time * 1e14)) for time in (hold, hold + 10e-12)] if math.isfinite(hold) else []
-        level = f"pwl(0 {{vddd}} {corners[0]}e-14 {{vddd}} {corners[1]}e-14 0)" if corners else "{vddd}"
+        # Verilator sees the reset only at the first reference edge, so the logic's outputs hold the test load
+        # only from the release edge on. Until the latches first open, they give the bank the test load's levels.
+        level = f"pwl({pwl_text(toggles(hold, 1.0, 10e-12), 'vddd')})" if len(hold) else "0"
         latches = (f"vhold hold_level vss {level}\nahold [hold_level] [hold_open] bridge_vddd_in\n"
-                   + "".join(f"ahold_{name} d_{name} hold_open NULL NULL h_{name} NULL hold_latch\n" for name in bridged)
-                   + ".model hold_latch d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
-                     " rise_delay=1p fall_delay=1p\n")
+                   + "".join(f"ahold_{name} d_{name} hold_open NULL NULL h_{name} NULL hold_latch{load_level(state, name)}\n"
+                             for name in bridged)
+                   + "".join(f".model hold_latch{level} d_dlatch data_delay=1p enable_delay=1p set_delay=1p"
+                             f" reset_delay=1p rise_delay=1p fall_delay=1p ic={level}\n" for level in (0, 1)))
     # dac_bridge fails to allocate with 200 or more ports, so the control lines go in groups.
     drives = "".join(f"adrive{start} [{common.bus(source + name for name in bridged[start:start + 32])}]\n"
                      f"+ [{common.bus(bridged[start:start + 32])}] logic_drive\n" for start in range(0, len(bridged), 32))
-    return (latches + "areset [rst_n] [d_rst_n] bridge_vddd_in\n"
+    return (latches + (load_sources(state) if alterable else "") + "areset [rst_n] [d_rst_n] bridge_vddd_in\n"
             "* Clock to output of the mapped logic\n"
             + cosim.instance("logic", connections, delay="400p")
             + drives
@@ -478,10 +450,14 @@ def logic(wiring, state, controls, hold=None):
             f" t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e}\n")
 
 
-def deck(blocks, state, model, edges, step, hold=None, nodeset=""):
-    """The closed loop with each block behavioural or transistors, driven by the given reference edges and stopped
-    a little after the last one. The logic starts from its test load. A hold time freezes the logic's bridged
-    outputs from then on (see logic())."""
+def deck(blocks, state, model, edges, step, hold=None, nodeset="", fine=None, reset=None, alterable=False,
+         control=True, highs=None):
+    """The closed loop with each block behavioural or transistors, driven by the given reference edges (pulses high
+    for highs, see reference_points()) and stopped a little after the last one. The logic starts from its test
+    load, and rst_n starts low and toggles at the times in reset (by default it rises between the first two edges).
+    hold sets latches on the logic's bridged outputs (see logic()). With fine, a Fine window, step is the largest
+    step only between the windows about the reference edges. Without control the deck ends before its control
+    block, for a run that its caller drives."""
     stop = edges[-1] + TAIL
     wiring = Wiring(blocks)
     merged = blocks["oscillator"] == "transistor" and "window" in model
@@ -499,8 +475,8 @@ def deck(blocks, state, model, edges, step, hold=None, nodeset=""):
             vco_nodes[bit] = "static_on" if state["coarse"] >> bit & 1 else "static_off"
         statics = "vstatic_on static_on vss {vddd}\nvstatic_off static_off vss 0\n"
     parts = (refbuf(blocks["refbuf"], wiring) + detector(blocks["detector"], wiring)
-             + divider(blocks["divider"], wiring, model) + oscillator(blocks["oscillator"], wiring, model, vco_nodes))
-    control = logic(wiring, state, controls, hold)
+             + divider(blocks["divider"], wiring, model) + oscillator_part(blocks["oscillator"], wiring, model, vco_nodes))
+    logic_part = logic(wiring, state, controls, hold, alterable)
     watched = ["lock"]
     if merged:
         # The logic's own lines for the tied ones are watched.
@@ -512,12 +488,14 @@ def deck(blocks, state, model, edges, step, hold=None, nodeset=""):
     if transistors and common.under_signoff():
         includes += common.netlist()
     elif transistors:
-        includes += "".join(f'.include "{common.ROOT / "spice" / cell}.sp"\n' for block in transistors for cell in CELLS[block])
+        includes += "".join(f'.include "{common.cell_file(cell)}"\n' for block in transistors for cell in CELLS[block])
     if merged:
         includes += '.include "vco_merged.sp"\n'
     # Behavioural edges are exact events, so only transistors need short steps. An adc_bridge takes an
     # analog edge at the first time step past its threshold, so the step bounds its timing error.
     step = step if transistors else 1e-9
+    grid = grid_source(edges, fine) if fine is not None and transistors else ""
+    first = fine.spacing if grid else step
     analog = [net for net in ("ref_a", "fb", "early") if wiring.analog(net)]
     if blocks["oscillator"] == "transistor":
         analog.append("clk_fb")
@@ -525,8 +503,8 @@ def deck(blocks, state, model, edges, step, hold=None, nodeset=""):
     probes = " ".join(f"v({net})" for net in analog) or "v(rst_n)"
     events = "".join(f"eprint {net} > {net}.events\n" for net in ("ref_a", "fb") if net not in analog)
     events += "".join(f"eprint {net} > {net}.events\n" for net in watched)
-    release = release_time()
-    return f"""russet-gear closed loop
+    reset = (release_time(),) if reset is None else reset
+    text = f"""russet-gear closed loop
 {common.header()}{includes}
 * SUPPLIES
 vground vss 0 0
@@ -534,22 +512,54 @@ vanalog vdda vss {{vdd}}
 vdigital vddd vss {{vddd}}
 {statics}
 * REFERENCE AND RESET
-{reference_source(edges)}vreset rst_n vss pwl(0 0 {release:.12e} 0 {release + 100e-12:.12e} {{vddd}})
+{reference_source(edges, highs)}vreset rst_n vss pwl({pwl_text(toggles(reset, 1.0), 'vddd')})
 
 * BLOCKS
 {parts}
 * LOGIC
-{control}
+{logic_part}
 * BRIDGES
-{''.join(wiring.bridges.values())}{wiring.loads_and_models()}{nodeset}
+{''.join(wiring.bridges.values())}{wiring.loads_and_models()}{nodeset}{grid}"""
+    if not control:
+        return text + ".end\n"
+    return text + f"""
 .control
 save {probes}
-tran {step:.3e} {stop:.6e} 0 {step:.3e}
+tran {first:.3e} {stop:.6e} 0 {step:.3e}
 rusage
 write loop.raw {probes}
 {events}.endc
 .end
 """
+
+
+class Fine:
+    """A window of short steps about each reference edge: breakpoints every spacing from before ahead of the edge
+    (at ref_in's start) to after it, where the detector has decided."""
+
+    def __init__(self, spacing, before, after):
+        if spacing <= 0 or before < 0 or after <= 0:
+            raise ValueError("a fine window needs a positive spacing and length")
+        self.spacing, self.before, self.after = spacing, before, after
+
+    def marks(self, edges):
+        """Breakpoint times on the 10 fs grid of threshold.pwl, in order; windows that meet are joined."""
+        unit = 1e-14
+        spacing = int(round(self.spacing / unit))
+        found = []
+        for edge in np.sort(np.asarray(edges, float)):
+            start, stop = int(round((edge - self.before) / unit)), int(round((edge + self.after) / unit))
+            start = max(start, found[-1] + spacing if found else spacing)
+            found += range(start, stop + 1, spacing)
+        return np.array(found) * unit
+
+
+def grid_source(edges, fine):
+    """A PWL source whose corners are the fine window's breakpoints. It drives only its own resistor."""
+    marks = fine.marks(edges)
+    points = [f"{int(round(moment * 1e14))}e-14 {index % 2}m" for index, moment in enumerate(marks)]
+    lines = ["+ " + " ".join(points[start:start + 12]) for start in range(0, len(points), 12)]
+    return "vgrid grid vss pwl(0 0\n" + "\n".join(lines) + ")\nrgrid grid vss 1meg\n"
 
 
 # RUN
@@ -568,27 +578,17 @@ def child_cpu():
 
 
 class Run:
-    """One closed-loop run and what it measured at each reference edge from the first divided edge on."""
+    """A closed-loop run's record in its folder, and what it measured at each reference edge from the one (index
+    first of edges) that the first divided edge of the loop meets."""
 
-    def __init__(self, blocks, state, model, edges, place, name, step, hold=None, nodeset=""):
+    def __init__(self, blocks, edges, place, name, first=FIRST_DIVIDED):
         place = Path(place)
         self.place, self.blocks, self.edges = place, blocks, edges
-        for stale in list(place.glob("*.events")) + [place / "loop.raw"]:
-            stale.unlink(missing_ok=True)
-        write_merged(place, model)
-        before = child_cpu()
-        text = common.run(deck(blocks, state, model, edges, step, hold, nodeset), place, name)
-        self.cpu = child_cpu() - before
-        self.analysis_cpu = common.cpu_seconds(text)
-        self.span = edges[-1] + TAIL
-
         wiring, self.vdd = Wiring(blocks), common.corner()["vdd"]
         reference = detector_edges(place, "ref_a", wiring.analog("ref_a"), self.vdd)
         self.divided = detector_edges(place, "fb", wiring.analog("fb"), self.vdd)
-        # Every reference edge from the one that the first divided edge meets
-        first = edges[FIRST_DIVIDED] - REFERENCE_PERIOD / 4
-        self.reference = reference[reference > first]
-        cycles = len(edges) - FIRST_DIVIDED
+        self.reference = reference[reference > edges[first] - REFERENCE_PERIOD / 4]
+        cycles = len(edges) - first
         if self.reference.size != cycles:
             raise ValueError(f"{name}: {self.reference.size} reference edges at the detector, {cycles} expected")
         self.errors = phase_errors(self.reference, self.divided)
@@ -615,14 +615,28 @@ class Run:
                              " drawn one by one, or the coarse code changed)")
 
 
-def operating_point(blocks, state, model, step, place, hold=None):
-    """.nodeset lines from the operating point of the loop deck alone.
+def simulated_run(blocks, state, model, edges, place, name, step, hold=None, nodeset="", fine=None):
+    """One deck run by ngspice in its folder, read as a Run, with its CPU."""
+    place = Path(place)
+    for stale in list(place.glob("*.events")) + [place / "loop.raw"]:
+        stale.unlink(missing_ok=True)
+    write_merged(place, model)
+    before = child_cpu()
+    text = common.run(deck(blocks, state, model, edges, step, hold, nodeset, fine), place, name)
+    run = Run(blocks, edges, place, name)
+    run.cpu = child_cpu() - before
+    run.analysis_cpu = common.cpu_seconds(text)
+    run.span = edges[-1] + TAIL
+    return run
+
+
+def operating_point(text, place, model):
+    """.nodeset lines from the operating point of a loop deck given without its control block.
 
     Under HSPICE compatibility the transient's own operating point of the transistor loop failed at ff_cold in gmin
     and source stepping, and ngspice then fell back on a pseudo-transient of 10 us, while the op command on the same
     deck converges by source stepping. The transient starts from that answer."""
-    text = deck(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), step, hold)
-    text = text[:text.index(".control")] + ".control\nop\nwrite op.raw all\n.endc\n.end\n"
+    text = text[:text.rindex(".end")] + ".control\nop\nwrite op.raw all\n.endc\n.end\n"
     place = Path(place)
     write_merged(place, model)
     (place / "op.raw").unlink(missing_ok=True)
@@ -635,70 +649,56 @@ def operating_point(blocks, state, model, step, place, hold=None):
                    for start in range(0, len(voltages), 8))
 
 
-def placed_run(blocks, state, model, cycles, start_error, steps, place, name, step, twin_lead=None):
+def placed_run(blocks, state, model, cycles, start_error, steps, place, name, step, fine=None):
     """A short run finds where the first divided edge falls; the run proper then delays the reference from that edge
-    on so that the loop starts start_error from the mid-supply crossing (an error in the phase_errors sense).
-
-    With twin_lead, the logic's bridged outputs pass latches in every run, and a twin whose latches close twin_lead
-    before the reference edge of the first divided edge runs beside the run proper, each in its own folder; both
-    are returned."""
-    first = math.inf if twin_lead is not None else None
-    nodeset = operating_point(blocks, state, model, step, place, first) if blocks["oscillator"] == "transistor" else ""
-    found = Run(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), place, f"{name}_find", step, first, nodeset)
+    on so that the loop starts start_error from the mid-supply crossing (an error in the phase_errors sense)."""
+    nodeset = ""
+    if blocks["oscillator"] == "transistor":
+        nodeset = operating_point(deck(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), step, control=False),
+                                  place, model)
+    found = simulated_run(blocks, state, model, reference_edges(FIRST_DIVIDED + 1), place, f"{name}_find", step,
+                          nodeset=nodeset, fine=fine)
     shift = start_error - found.errors[0]
     if abs(shift) > 0.4 * REFERENCE_PERIOD:
         raise ValueError(f"the first divided edge is {found.errors[0] * 1e9:.3f} ns from its reference edge;"
                          " set the divider preset")
     edges = reference_edges(FIRST_DIVIDED + cycles + 1, [(FIRST_DIVIDED, shift)] + list(steps))
-    if twin_lead is None:
-        run = Run(blocks, state, model, edges, place, name, step, nodeset=nodeset)
-        run.cpu += found.cpu
-        run.find_span, run.find_analysis_cpu = found.span, found.analysis_cpu
-        return run
-
-    def one(index, hold):
-        return Run(blocks, state, model, edges, Path(place) / f"{name}{index}", f"{name}{index}", step, hold, nodeset)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(one, (0, 1), (math.inf, edges[FIRST_DIVIDED] - twin_lead)))
-    for run in runs:
-        run.find_span, run.find_analysis_cpu = found.span, found.analysis_cpu
-    return runs
+    run = simulated_run(blocks, state, model, edges, place, name, step, nodeset=nodeset, fine=fine)
+    run.cpu += found.cpu
+    run.find_span, run.find_analysis_cpu = found.span, found.analysis_cpu
+    return run
 
 
-def fit_oscillator(step=OSC_STEP):
-    """Codes nearest 3.2 GHz at this corner, and the oscillator's frequency and gains there, from its bench."""
-    codes = osc.nearest_codes(TARGET / 1e9, "fit", step * 1e12)
-    coarse, track = codes["coarse"], int(np.clip(codes["track"], FIT_SPAN, osc.TRACK_UNITS - FIT_SPAN))
-    states = [(coarse, track - FIT_SPAN, 4), (coarse, track + FIT_SPAN, 4), (coarse, track, 0), (coarse, track, 8)]
-    found, _ = osc.simulate(states, "gain", osc.PRESET_WINDOW, osc.workers(), step * 1e12)
-    f = [entry["f_ghz"] * 1e9 for entry in found]
-    ktrack, kprop = (f[0] - f[1]) / (2 * FIT_SPAN), (f[2] - f[3]) / 8
-    if ktrack <= 0 or kprop <= 0:
-        raise ValueError(f"the banks tune the wrong way: {ktrack:.4g} Hz a tracking unit, {kprop:.4g} Hz a half-unit")
-    centre = (f[0] + f[1]) / 2
-    nearest = int(np.clip(track + round((centre - TARGET) / ktrack), 0, osc.TRACK_UNITS))
-    return {"coarse": coarse, "track": nearest, "f0": centre - ktrack * (nearest - track), "ktrack": ktrack,
-            "kprop": kprop}
+# CHARACTERISATION
+
+def characterise(place, driver):
+    """The oscillator's fit at the ten-cycle deck's step, then the detector's threshold (fb from the given driver,
+    as threshold.detector_threshold takes it) and the divider's timing for the model. They run one after the
+    other, so that each CPU figure is its own."""
+    import fit as oscillator_fit
+    import measure
+    fitted = oscillator_fit.fit_band(place / "fit", OSC_STEP * 1e12, FIT_WORKERS)
+    found = threshold.detector_threshold(place / "threshold", OSC_STEP, driver=driver)
+    common.report("threshold_cpu_s", found["cpu_s"])
+    before = child_cpu()
+    found.update(measure.divider_timing(place / "model_divider"))
+    common.report("divider_cpu_s", child_cpu() - before)
+    return fitted, found
 
 
-def fitted_codes(step=OSC_STEP):
-    """Coarse code and tracking units nearest 3.2 GHz at this corner, from the oscillator's decks at the given step."""
-    codes = osc.nearest_codes(TARGET / 1e9, "fit", step * 1e12)
-    common.report("fit_coarse", codes["coarse"])
-    common.report("fit_track", codes["track"])
-    return codes
-
-
-def report_fit(fit):
-    for name, value in (("fit_coarse", fit["coarse"]), ("fit_track", fit["track"]), ("fit_f0_ghz", fit["f0"] / 1e9),
-                        ("fit_ktrack_khz", fit["ktrack"] / 1e3), ("fit_kprop_khz", fit["kprop"] / 1e3)):
+def report_fit(fitted, at_step):
+    """The fit's codes and gains: continuous, or as the deck at the fit's step sees them."""
+    track, f0, ktrack, kprop = ((fitted["step_track"], fitted["step_f0"], fitted["step_ktrack"], fitted["step_kprop"])
+                                if at_step else (fitted["track"], fitted["f0"], fitted["ktrack"], fitted["kprop"]))
+    for name, value in (("fit_coarse", fitted["coarse"]), ("fit_track", track), ("fit_f0_ghz", f0 / 1e9),
+                        ("fit_ktrack_khz", ktrack / 1e3), ("fit_kprop_khz", kprop / 1e3),
+                        ("fit_trapezoidal_khz", fitted["trapezoidal_hz"] / 1e3), ("fit_cpu_s", fitted["cpu_s"])):
         common.report(name, value)
 
 
-def loaded_state(fit, prop=PROP_CENTRE):
-    return {"coarse": fit["coarse"], "track": fit["track"], "fraction": 0, "residue": 0, "prop": prop, "gear": 0,
-            "lock": 1, "div": DIVIDER_PRESET}
+def loaded_state(codes, prop=PROP_CENTRE, fraction=0):
+    return {"coarse": codes["coarse"], "track": codes["track"], "fraction": fraction, "residue": 0, "prop": prop,
+            "gear": 0, "lock": 1, "div": DIVIDER_PRESET}
 
 
 # SETTLING RUN
@@ -707,32 +707,28 @@ SETTLING_BLOCKS = {"oscillator": "behavioural", "divider": "behavioural", "detec
                    "refbuf": "transistor"}
 
 
-def settling_model(fit):
-    return {"f0": fit["f0"], "ktrack": fit["ktrack"], "kprop": fit["kprop"], "preset": fit["track"],
+def settling_model(fitted):
+    return {"f0": fitted["f0"], "ktrack": fitted["ktrack"], "kprop": fitted["kprop"], "preset": fitted["track"],
             "restart_delay": 0.5e-9}
 
 
 def settling(place):
     """The settling run: behavioural oscillator and divider fitted at this corner, transistor reference buffer and
     detector, the logic through d_cosim, locked in the tracking gear before a 30 ps reference phase step."""
-    fit = fit_oscillator()
-    report_fit(fit)
-    state, model = loaded_state(fit), settling_model(fit)
-    # The run starts where the detector flips with the behavioural divider's edges, so that the loop is
-    # locked well before the step.
-    found = threshold.detector_threshold(place / "threshold", OSC_STEP, driver="bridge")
-    common.report("settle_start_threshold_ps", found["error_s"] * 1e12)
-    cycles = LOCK_CYCLES + STEP_CYCLES
-    steps = [(FIRST_DIVIDED + LOCK_CYCLES, PHASE_STEP)]
+    import fit as oscillator_fit
     missing = model_ready()
     if missing is not None:
         raise ValueError(f"{missing} is missing, so the model's settling and agreement_pct are not run")
-    # The model's fit needs nothing from the settling run, so it runs beside it.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_part = pool.submit(model_blocks, place)
-        run = placed_run(SETTLING_BLOCKS, state, model, cycles, found["error_s"], steps, place / "settle", "settle",
-                         SETTLE_STEP)
-        oscillator_fit, fitted, timing = model_part.result()
+    # The run starts where the detector flips with the behavioural divider's edges, so that the loop is
+    # locked well before the step.
+    fitted, found = characterise(place, "bridge")
+    report_fit(fitted, at_step=False)
+    state, model = loaded_state(fitted), settling_model(fitted)
+    common.report("settle_start_threshold_ps", found["error_s"] * 1e12)
+    cycles = LOCK_CYCLES + STEP_CYCLES
+    steps = [(FIRST_DIVIDED + LOCK_CYCLES, PHASE_STEP)]
+    run = placed_run(SETTLING_BLOCKS, state, model, cycles, found["error_s"], steps, place / "settle", "settle",
+                     SETTLE_STEP, Fine(*SETTLE_FINE))
     decisions = run.decisions()[:cycles]
     if decisions.size != cycles:
         raise ValueError(f"{decisions.size} detector decisions read, {cycles} expected")
@@ -755,16 +751,11 @@ def settling(place):
     common.report("settle_hold_cycles", hold_cycles(relative, held))
     if None in (run.analysis_cpu, run.find_analysis_cpu):
         raise ValueError("ngspice printed no analysis time for the settling run")
-    common.report("settle_cpu_s", run.analysis_cpu + run.find_analysis_cpu + found["cpu_s"])
+    common.report("settle_cpu_s", run.analysis_cpu + run.find_analysis_cpu)
 
-    # The model detector takes the threshold that this run's decisions show.
-    run = {"state": state, "offset": -level, "restart_delay": timing["restart_delay_s"],
-           "stage_delay": timing["stage_delay_s"], "tank": oscillator_fit.model_parameters(fitted)}
-    if (fitted["coarse"], fitted["track"]) != (fit["coarse"], fit["track"]):
-        print(f"# the model's fit puts 3.2 GHz at codes {fitted['coarse']}, {fitted['track']}; the settling run's"
-              f" codes {fit['coarse']}, {fit['track']} are used, with the model's fixed capacitance moved to match")
-    run["tank"] = oscillator_fit.model_parameters(fitted, oscillator_fit.fixed_for(fitted, fit["coarse"], fit["track"],
-                                                                                   fit["f0"]))
+    # The same fit gives the model oscillator, and its detector takes the threshold that this run's decisions show.
+    run = {"state": state, "offset": -level, "restart_delay": found["restart_delay_s"],
+           "stage_delay": found["stage_delay_s"], "tank": oscillator_fit.model_parameters(fitted)}
     model = placed_model_run(run, cycles, level, steps, place / "settle_model", "settle_model")
     model_level, _ = decision_threshold(model.errors[:model.decisions.size], model.decisions)
     model_relative = (model.errors - model_level)[LOCK_CYCLES:cycles]
@@ -776,7 +767,86 @@ def settling(place):
     common.report("model_start_ps", model_relative[0] * 1e12)
     common.report("model_settle_cycles", model_cycles)
     common.report("model_hold_cycles", hold_cycles(model_relative, model.locked[LOCK_CYCLES:cycles]))
+    common.report("model_cpu_s", model.cpu)
     common.report("agreement_pct", abs(model_cycles - transistor_cycles) / transistor_cycles * 100)
+
+
+# IN-PROCESS NGSPICE
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("kind", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+class Spice:
+    """ngspice loaded as a library, so that a transient paused in this process can be forked into its twin.
+
+    A command runs in this thread and returns when it is done or the transient meets a stop condition. Any output
+    line that common.ERROR flags raises. The library starts once a process."""
+
+    library = None
+    output = []
+    exits = []
+
+    def __init__(self, place, name):
+        if Spice.library is None:
+            Spice.start()
+        self.place, self.name, self.first = Path(place), name, len(Spice.output)
+        if not common.under_signoff():
+            # signoff gives the same lines through its own .spiceinit
+            for line in common.SPICEINIT:
+                self.command(line)
+
+    @classmethod
+    def start(cls):
+        library = ctypes.CDLL(ctypes.util.find_library("ngspice") or "libngspice.so.0")
+        printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leaving = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                   ctypes.c_void_p)
+        # kept on the class, so that they outlive every call
+        cls.callbacks = (printer(cls.printed), leaving(cls.left))
+        library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        if library.ngSpice_Init(cls.callbacks[0], None, cls.callbacks[1], None, None, None, None) != 0:
+            raise common.SimulationError("the ngspice library did not start")
+        cls.library = library
+
+    @staticmethod
+    def printed(text, ident, data):
+        line = text.decode(errors="replace")
+        Spice.output.append(line.split(" ", 1)[1] if line.startswith(("stdout ", "stderr ")) else line)
+        return 0
+
+    @staticmethod
+    def left(status, unload, leave, ident, data):
+        Spice.exits.append(status)
+        return 0
+
+    def command(self, text):
+        start = len(Spice.output)
+        Spice.library.ngSpice_Command(text.encode())
+        found = [line.strip() for line in Spice.output[start:] if common.ERROR.search(line)]
+        if found or Spice.exits:
+            self.keep_log()
+            raise common.SimulationError(f"ngspice {self.name}: {text.split()[0]}: "
+                                         f"{'; '.join(found[:3]) or 'ngspice exited'}; see {self.place / self.name}.log")
+
+    def vector(self, name):
+        """A copy of a vector of the current plot."""
+        pointer = Spice.library.ngGet_Vec_Info(name.encode())
+        if not pointer or not pointer.contents.real or pointer.contents.length < 1:
+            raise common.SimulationError(f"ngspice {self.name}: no vector {name}")
+        info = pointer.contents
+        return np.ctypeslib.as_array(info.real, (info.length,)).copy()
+
+    def keep_log(self):
+        (self.place / f"{self.name}.log").write_text("\n".join(Spice.output[self.first:]) + "\n")
+
+
+def self_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 # TEN-CYCLE RUN
@@ -784,32 +854,220 @@ def settling(place):
 WHOLE_BLOCKS = dict.fromkeys(BLOCKS, "transistor")
 
 
+def clock_frequency(time, wave, level, start, stop):
+    """Mean frequency of the rising crossings of level within [start, stop]."""
+    edges = common.crossings(time, wave, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 9:
+        raise ValueError(f"{edges.size} clock edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, 9 at least needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def start_code(track, frequency, ktrack, target=TARGET, bits=10):
+    """Tracking code and integrator fraction that put an oscillator running at frequency with track units on at the
+    target, a unit moving it by ktrack. The code is rounded, since the first divided periods see only the code, and
+    the fraction keeps what rounding up cannot carry. Returns the code, the fraction and the exact units."""
+    if not (ktrack > 0 and frequency > 0 and math.isfinite(frequency)):
+        raise ValueError("the frequency and the tracking gain must be positive")
+    exact = track + (frequency - target) / ktrack
+    code = int(round(exact))
+    fraction = int(np.clip(round((exact - code) * (1 << bits)), 0, (1 << bits) - 1))
+    return code, fraction, exact
+
+
+def next_divided(divided, clock_edges, count=32):
+    """The divided edge count clock periods after divided, at the mean clock period of the given clock edges."""
+    clock_edges = threshold.edge_times(clock_edges, "clock")
+    if clock_edges.size < 5:
+        raise ValueError(f"{clock_edges.size} clock edges give no period")
+    return divided + count * (clock_edges[-1] - clock_edges[0]) / (clock_edges.size - 1)
+
+
+def start_period_error(divided_edges, first, period=REFERENCE_PERIOD):
+    """Mean of the divided periods before the one that starts at edge first (the first that a correction moves),
+    less the reference period."""
+    divided_edges = threshold.edge_times(divided_edges, "divided clock")
+    if not 1 <= first < divided_edges.size:
+        raise ValueError(f"{divided_edges.size} divided edges leave no period before edge {first}")
+    periods = np.diff(divided_edges[:first + 1])
+    if np.any(np.abs(periods - period) > period / 4):
+        raise ValueError("a divided period before the first correction is a quarter period off the reference's")
+    return float(np.mean(periods) - period)
+
+
+def probe_frequency(state, model, place):
+    """The deck's own frequency early in its lead-in (PROBE_WINDOW), with the window of drawn units at the given
+    code, and the CPU."""
+    place = Path(place)
+    lead = np.array(LEAD_EDGES[:3])
+    kwargs = dict(hold=(), highs=short_highs(lead), control=False)
+    before = child_cpu()
+    nodeset = operating_point(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, **kwargs), place, model)
+    text = deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, nodeset=nodeset, **kwargs)
+    (place / "probe.raw").unlink(missing_ok=True)
+    common.run(text[:text.rindex(".end")] + f""".control
+save v(clk_fb)
+tran {OSC_STEP:.3e} {PROBE_WINDOW[1] + 0.5e-9:.6e} 0 {OSC_STEP:.3e}
+rusage
+write probe.raw v(clk_fb)
+.endc
+.end
+""", place, "probe")
+    wave = common.read_raw(place / "probe.raw")
+    found = clock_frequency(wave["time"], wave["v(clk_fb)"], common.corner()["vdd"] / 2, *PROBE_WINDOW)
+    return found, child_cpu() - before
+
+
+def ten_cycle_session(state, model, ktrack, start_error, place):
+    """The ten-cycle run and its twin, from one ngspice session forked at the twin's hold.
+
+    The loop first runs a lead-in with its bank outputs latched on the test load, so that the oscillator keeps the
+    given code while the divider runs, and the deck's own frequency there sets the start code and fraction. A
+    reset then loads them, the latches open, and the next reference edge releases the divider. The divided edge 32
+    clock periods after the last one read since the release is predicted, and the reference edges from then on are
+    placed so that the loop starts start_error from the mid-supply crossing. The twin's latches close TWIN_LEAD before the first of them. Returns the run, the twin, the start
+    and the CPU."""
+    place = Path(place)
+    place.mkdir(parents=True, exist_ok=True)
+    vdd, vddd = common.corner()["vdd"], common.corner()["vddd"]
+    low, high = model["window"]
+    lead = np.array(LEAD_EDGES)
+    release = lead[-1]
+    kwargs = dict(hold=LEAD_HOLD, reset=LEAD_RESET, alterable=True, control=False, highs=short_highs(lead))
+    before = self_cpu() + child_cpu()
+    nodeset = operating_point(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, **kwargs), place, model)
+    (place / "whole.sp").write_text(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, nodeset=nodeset, **kwargs))
+    latest = release + PREDICT_LATEST + (CHECK_CYCLES + 2) * REFERENCE_PERIOD
+    spice = Spice(place, "whole")
+    probes = "v(ref_a) v(fb) v(early) v(clk_fb)"
+    spice.command(f"source {place / 'whole.sp'}")
+    spice.command(f"save {probes}")
+    spice.command(f"stop when time > {LEAD_IN:.6e}")
+    spice.command(f"tran {OSC_STEP:.3e} {latest:.6e} 0 {OSC_STEP:.3e}")
+
+    # START CODE
+    time, clock = spice.vector("time"), spice.vector("v(clk_fb)")
+    deck_frequency = clock_frequency(time, clock, vdd / 2, LEAD_IN - LEAD_WINDOW, LEAD_IN)
+    code, fraction, exact = start_code(state["track"], deck_frequency, ktrack)
+    # The code can move a unit either way in ten cycles, and the units next to the window are tied.
+    if not low + 2 <= code <= high - 2:
+        raise ValueError(f"the deck runs at {deck_frequency / 1e9:.6f} GHz with {state['track']} tracking units, so"
+                         f" the start code is {exact:.1f}, outside the window of units drawn one by one ({low} to"
+                         f" {high - 1})")
+    start = dict(state, track=code, fraction=fraction)
+    bits = cosim.test_load(start["coarse"], start["track"], start["fraction"], start["residue"], start["prop"],
+                           start["gear"], start["lock"], start["div"])
+    for name in ALTERABLE:
+        spice.command(f"alter v{name} dc = {vddd * int(bits[name]):.6g}")
+    spice.command("delete all")
+
+    # REFERENCE PLACEMENT
+    stop = release + PREDICT_AFTER
+    while True:
+        spice.command(f"stop when time > {stop:.6e}")
+        spice.command("resume")
+        spice.command("delete all")
+        time, wave = spice.vector("time"), spice.vector("v(fb)")
+        clock = common.crossings(time, spice.vector("v(clk_fb)"), vdd / 2)
+        clock = clock[clock > release + 1e-9]
+        rises = common.crossings(time, wave, vdd / 2)
+        rises = rises[rises > release + 0.5e-9]
+        predicted = next_divided(rises[-1], clock) if rises.size else None
+        if predicted is not None and predicted - time[-1] > TWIN_LEAD + 0.5e-9:
+            break
+        stop += 1e-9
+        if stop > release + PREDICT_LATEST:
+            raise ValueError(f"no divided edge to start from within {PREDICT_LATEST * 1e9:.0f} ns of the release")
+    arrivals = common.crossings(time, spice.vector("v(ref_a)"), vdd / 2)
+    # ref_a's delay from the start of ref_in's edge, from the release edge
+    delay = arrivals[arrivals > release][0] - release
+    first = predicted + start_error - delay
+    edges = np.concatenate([lead, first + np.arange(CHECK_CYCLES + 1) * REFERENCE_PERIOD])
+    spice.command(f"alter vreference pwl = [ {pwl_values(reference_points(edges, short_highs(edges)), vdd)} ]")
+    hold = first - TWIN_LEAD
+    end = edges[-1] + WHOLE_TAIL
+    spice.command(f"stop when time > {hold - 0.1e-9:.6e}")
+    spice.command("resume")
+    spice.command("delete all")
+
+    # RUN AND TWIN
+    sys.stdout.flush()
+    sys.stderr.flush()
+    twin = os.fork()
+    if twin == 0:
+        status = 1
+        try:
+            spice.place, spice.name = place / "whole1", "whole1"
+            spice.place.mkdir(exist_ok=True)
+            closing = toggles(list(LEAD_HOLD) + [hold], 1.0, 10e-12)
+            spice.command(f"alter vhold pwl = [ {pwl_values(closing, vddd)} ]")
+            finish(spice, end, probes, start, model)
+            status = 0
+        except BaseException as failure:  # noqa: BLE001 - the twin reports through its log and exit status
+            Spice.output.append(f"twin: {failure}")
+            spice.keep_log()
+        finally:
+            os._exit(status)
+    spice.place, spice.name = place / "whole0", "whole0"
+    spice.place.mkdir(exist_ok=True)
+    try:
+        finish(spice, end, probes, start, model)
+    finally:
+        _, status, usage = os.wait4(twin, 0)
+    if status != 0:
+        raise common.SimulationError(f"the twin run failed (wait status {status}); see {place / 'whole1' / 'whole1.log'}")
+    # The twin, once waited for, counts among the children.
+    cpu = self_cpu() + child_cpu() - before
+    twin_cpu = usage.ru_utime + usage.ru_stime
+    runs = [Run(WHOLE_BLOCKS, edges, place / f"whole{index}", f"whole{index}", len(lead)) for index in (0, 1)]
+    return runs, {"state": start, "deck_hz": deck_frequency, "exact": exact, "predicted": predicted, "hold": hold,
+                  "end": end, "twin_cpu": twin_cpu}, cpu
+
+
+def finish(spice, end, probes, state, model):
+    """Runs a forked session to its end and writes its waveforms and watched nodes into its folder."""
+    for stale in list(spice.place.glob("*.events")) + [spice.place / "loop.raw"]:
+        stale.unlink(missing_ok=True)
+    spice.command(f"stop when time > {end:.6e}")
+    spice.command("resume")
+    spice.command(f"write {spice.place / 'loop.raw'} {probes}")
+    watched = ["lock"] + [f"logic_{name}" for name in static_lines(state, model["window"])]
+    for node in watched:
+        spice.command(f"eprint {node} > {spice.place / f'{node}.events'}")
+    spice.keep_log()
+
+
 def whole(place):
     """Ten reference cycles with every block as transistors, started with lock asserted in the tracking gear, the
     divided edge 15 ps early of the detector's threshold and the proportional term on the late decision."""
-    fit = fitted_codes()
-    found = threshold.detector_threshold(place / "threshold", OSC_STEP)
-    common.report("whole_threshold_ps", found["error_s"] * 1e12)
-    common.report("whole_threshold_overlap_ps", found["overlap_s"] * 1e12)
-
-    state = loaded_state(fit, PROP_CENTRE - TRACKING_KP)
-    model = {"window": window(fit["track"])}
-    # The oscillator still drifts from its start by up to 0.6 ps of divided period a cycle, more than the
-    # correction measured (its coarse plates and the buffer's input settle over 100 ns and more). A twin run whose
-    # logic outputs are frozen a nanosecond before the first divided edge carries the same drift and no correction,
-    # so the step is read against it.
+    import fit as oscillator_fit
     missing = model_ready()
     if missing is not None:
         raise ValueError(f"{missing} is missing, so the model run and agreement_pct are not run")
-    # The model's fit needs nothing from the transistor runs, so it runs beside them.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_part = pool.submit(model_blocks, place)
-        run, held = placed_run(WHOLE_BLOCKS, state, model, CHECK_CYCLES, found["error_s"] + CHECK_PHASE, [],
-                               place / "whole", "whole", OSC_STEP, TWIN_LEAD)
-        oscillator_fit, fitted, timing = model_part.result()
+    fitted, found = characterise(place, "divider")
+    report_fit(fitted, at_step=True)
+    common.report("whole_threshold_ps", found["error_s"] * 1e12)
+    common.report("whole_threshold_overlap_ps", found["overlap_s"] * 1e12)
+
+    # The deck runs a few megahertz off the oscillator bench's fixed-code decks, so its own frequency, read first
+    # in a short run, centres the window of units drawn one by one, and the lead-in of the run sets the start code.
+    state = loaded_state({"coarse": fitted["coarse"], "track": fitted["step_track"]}, PROP_CENTRE - TRACKING_KP)
+    probed, probe_cpu = probe_frequency(state, {"window": window(state["track"])}, place / "probe")
+    centre, _, _ = start_code(state["track"], probed, fitted["step_ktrack"])
+    common.report("probe_ghz", probed / 1e9)
+    common.report("probe_track", centre)
+    common.report("probe_cpu_s", probe_cpu)
+    state = dict(state, track=int(np.clip(centre, 0, len(TRACK))))
+    model = {"window": window(state["track"])}
+    # The divided period still settles for about 25 ns after the start. The lead-in runs past that, and the twin,
+    # held from just before the first divided edge of the loop, carries whatever drift is left and no correction,
+    # so the step is read against it.
+    (run, held), started, session_cpu = ten_cycle_session(state, model, fitted["step_ktrack"],
+                                                          found["error_s"] + CHECK_PHASE, place / "whole")
+    state = started["state"]
     # The logic presents its test values from the release edge on.
     for name, level in static_lines(state, model["window"]).items():
-        run.steady(f"logic_{name}", level, run.edges[1] + 1e-9)
+        run.steady(f"logic_{name}", level, LEAD_EDGES[-1] + 1e-9)
 
     wave = common.read_raw(run.place / "loop.raw")
     clock = common.crossings(wave["time"], wave["v(clk_fb)"], run.vdd / 2)
@@ -820,9 +1078,12 @@ def whole(place):
     # the divided edge nearest each reference edge
     near = reference - run.errors[:CHECK_CYCLES + 1]
     held_near = held.reference[:CHECK_CYCLES + 1] - held.errors[:CHECK_CYCLES + 1]
-    # The first update of the filter comes at the edge after the first divided edge.
+    # The first update of the filter comes at the edge after the first divided edge. A divided edge between the
+    # release and that one closes another period at the start code.
     step = step_against_twin(near, held_near, 1, sign)
     drift = period_step(held_near, 1, sign)
+    before = run.divided[(run.divided > LEAD_EDGES[-1]) & (run.divided < near[0] - REFERENCE_PERIOD / 2)][-1:]
+    start_error = start_period_error(np.concatenate([before, near[:2]]), before.size + 1)
     decisions = run.decisions()
     np.savetxt(place / "whole_cycles.txt",
                np.column_stack([errors * 1e12, run.locked[:CHECK_CYCLES + 1], np.append(decisions, -1)[:CHECK_CYCLES + 1],
@@ -832,9 +1093,10 @@ def whole(place):
                       " (-1 not read), divided period ps, divided period of the twin run with the logic's outputs held ps")
     for index, error in enumerate(errors):
         print(f"# cycle {index}: phase error {error * 1e12:.3f} ps from the threshold")
-    cpu = [one.analysis_cpu for one in (run, held)] + [run.find_analysis_cpu]
-    if None in cpu:
-        raise ValueError("ngspice printed no analysis time for a ten-cycle run")
+    common.report("whole_deck_ghz", started["deck_hz"] / 1e9)
+    common.report("start_track", state["track"])
+    common.report("start_fraction", state["fraction"])
+    common.report("start_period_error_ps", start_error * 1e12)
     common.report("whole_start_ps", errors[0] * 1e12)
     common.report("whole_end_ps", errors[-1] * 1e12)
     common.report("count_errors", failed)
@@ -842,20 +1104,25 @@ def whole(place):
     common.report("drift_change_ps", drift * 1e12)
     common.report("step_ps", step * 1e12)
     common.report("whole_lock_cycles", int(np.sum(run.locked[:CHECK_CYCLES + 1])))
-    common.report("whole_cpu_s", sum(cpu) + found["cpu_s"])
-    common.report("cpu_s_per_ns", (run.analysis_cpu + run.find_analysis_cpu) / ((run.span + run.find_span) * 1e9))
+    common.report("whole_cpu_s", session_cpu)
+    # the run from time zero, and the twin from the fork
+    common.report("cpu_s_per_ns", session_cpu / ((2 * started["end"] - started["hold"]) * 1e9))
 
-    # Started in the same state: the same codes, with the model's fixed capacitance set so that it runs at 3.2 GHz
-    # there as the transistor oscillator does at its deck's step, and the same threshold and start.
-    run = {"state": state, "offset": found["threshold_s"], "restart_delay": timing["restart_delay_s"],
-           "stage_delay": timing["stage_delay_s"], "phase": True,
-           "tank": oscillator_fit.model_parameters(fitted, oscillator_fit.fixed_for(fitted, fit["coarse"], fit["track"]))}
-    model = placed_model_run(run, CHECK_CYCLES, found["error_s"] + CHECK_PHASE, [], place / "whole_model", "whole_model")
+    # Started in the same state: the same codes and fraction, the model's fixed capacitance set so that its first
+    # periods match the transistors' (whose error from the reference period is start_error), and the same threshold
+    # and start.
+    start_frequency = 32 / (REFERENCE_PERIOD + start_error)
+    tank = oscillator_fit.model_parameters(fitted, oscillator_fit.fixed_for(
+        fitted, state["coarse"], state["track"], start_frequency, state["prop"]))
+    run = {"state": state, "offset": found["threshold_s"], "restart_delay": found["restart_delay_s"],
+           "stage_delay": found["stage_delay_s"], "phase": True, "tank": tank}
+    model = placed_model_run(run, CHECK_CYCLES, errors[0] + found["error_s"], [], place / "whole_model", "whole_model")
     model_near = model.reference[:CHECK_CYCLES + 1] - model.errors[:CHECK_CYCLES + 1]
     model_errors = model.errors[:CHECK_CYCLES + 1] - found["error_s"]
     model_step = period_step(model_near, 1, int(np.sign(model_errors[0])))
     common.report("model_start_ps", model_errors[0] * 1e12)
     common.report("model_step_ps", model_step * 1e12)
+    common.report("model_cpu_s", model.cpu)
     common.report("agreement_pct", abs(model_step - step) / abs(step) * 100)
 
 
@@ -1001,15 +1268,6 @@ def placed_model_run(run, cycles, start_error, steps, place, name):
     return model
 
 
-def model_blocks(place):
-    """The model oscillator's fit and the divider's timing at this corner, from the transistor cells."""
-    import fit as oscillator_fit
-    import measure
-    fitted = oscillator_fit.fit_oscillator(place / "model_fit", OSC_STEP * 1e12, osc.workers())
-    timing = measure.divider_timing(place / "model_divider")
-    return oscillator_fit, fitted, timing
-
-
 # MERGE CHECK
 
 def free_running_deck(fit, merged, stop_ns):
@@ -1046,7 +1304,12 @@ write free.raw v(outp) v(outn)
 def merge_check(place, codes=None):
     """Full and merged oscillators free-running at the fitted codes, or at codes found by an earlier fit at this
     corner: frequency and CPU per simulated ns."""
-    fit = fitted_codes() if codes is None else {"coarse": codes[0], "track": codes[1]}
+    if codes is None:
+        import fit as oscillator_fit
+        fitted = oscillator_fit.fit_band(place / "fit", OSC_STEP * 1e12, 2)
+        report_fit(fitted, at_step=True)
+        codes = (fitted["coarse"], fitted["step_track"])
+    fit = {"coarse": codes[0], "track": codes[1]}
     low, high = window(fit["track"])
 
     def one(merged):
@@ -1114,7 +1377,7 @@ def main():
     parser.add_argument("--track", type=int, default=128, help="tracking preset")
     parser.add_argument("--coarse", type=int, default=16, help="coarse preset")
     parser.add_argument("--div", type=int, default=DIVIDER_PRESET, help="divider preset")
-    parser.add_argument("--step", type=float, default=SETTLE_STEP, help="largest time step with transistors in the loop, s")
+    parser.add_argument("--step", type=float, default=OSC_STEP, help="largest time step with transistors in the loop, s")
     options = parser.parse_args()
     try:
         if not cosim.LIBRARY.exists():
@@ -1126,11 +1389,13 @@ def main():
             merge_check(place, options.codes)
         elif options.whole:
             whole(place)
+            common.report("cpu_s", self_cpu() + child_cpu())
         elif options.transistor is None:
             settling(place)
+            common.report("cpu_s", self_cpu() + child_cpu())
         else:
             by_hand(options)
-    except (common.SimulationError, ValueError, KeyError, OSError) as failure:
+    except (common.SimulationError, ValueError, KeyError, OSError, ArithmeticError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1
     return 0

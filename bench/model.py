@@ -2,6 +2,7 @@
 import argparse
 import importlib.util
 import math
+import os
 import re
 import resource
 import sys
@@ -20,23 +21,26 @@ import measure  # noqa: E402
 import threshold  # noqa: E402
 
 MODEL = common.ROOT / "model"
-OSDI = common.ROOT / "build" / "model" / "osc_model.osdi"
 
 REFERENCE_PERIOD = 10e-9
 REFERENCE_EDGE = 200e-12
 FIRST_EDGE = 1e-9            # midpoint of the first rising reference edge
 RELEASE_CYCLE = 2            # rst_n rises in the middle of this reference cycle
 FIT_STEP_PS = 5.0
-WORKERS = 4                  # ngspice processes at once after the fit
+WORKERS = max(1, int(os.environ.get("MODEL_WORKERS", "2")))   # ngspice processes at once
+# The oscillator's edges are events at their own instants, so the largest step only sets how the frequency is
+# integrated through the control lines' 100 ps ramps, to within half a ramp of each change (under 0.01 ps of
+# phase for a unit). Above the oscillator's half period, the edges set the steps.
+STEP = 200e-12
 
 # LOCK FROM RESET
-LOCK_STEP = 10e-12           # refined edges, about 0.4 ps rms of edge error
 LOCK_SPAN = 16e-6            # from the release of rst_n
+# Each run stops this long after the lock flag rises. A flag that falls again within it fails the run.
+LOCK_MARGIN = 1e-6
 TARGETS = ((2, 80), (16, 128), (29, 190))   # coarse code and tracking units at which 3.2 GHz is put
 PHASES = (0, 90, 180, 270)   # oscillator phase at time zero, degrees
 
 # RESPONSE TO REFERENCE PHASE MODULATION
-PHASE_STEP = 5e-12           # refined edges, about 0.1 ps of edge error
 MODULATION = 1e6
 AMPLITUDE = 1.0              # reference phase modulation, in detector jitter sigmas
 SETTLE_CYCLES = 100          # dropped from the fit
@@ -45,7 +49,6 @@ SEED = 7
 AGREEMENT = 1.5              # largest ratio of simulated to linearised bandwidth, either way
 LOCKCFG_HOLD = 0xF0          # 256-cycle windows with zero imbalance: a loaded acquisition gear holds 512 cycles or more
 GEARS = {"tracking": 0, "acquisition": 1}
-GEAR_RESET = re.compile(r"gear_setting\s*<=\s*8'h([0-9a-fA-F]{2})")
 DIVIDER_PRESET = 28
 
 TRACK = [f"track{unit}" for unit in range(256)]
@@ -63,9 +66,25 @@ def child_cpu():
 
 # MEASUREMENTS
 
+EVENT = re.compile(rf"^\s*({common.NUMBER})\s+([01Uu])[a-z]\s*$")
+
+
 def event_levels(text):
-    """Change times and levels (1, 0, or -1 for unknown) of one digital node, from ngspice's eprint."""
-    rows = re.findall(rf"(?m)^\s*({common.NUMBER})\s+([01Uu])[a-z]\s*$", text)
+    """Change times and levels (1, 0, or -1 for unknown) of one digital node, from ngspice's eprint: a heading that
+    ends with 'Time or Step' and the node's name, one line a change, and the sections of messages and statistics
+    that start with '****'."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    heading = [index for index, line in enumerate(lines) if line.strip() == "Time or Step"]
+    if len(heading) != 1 or heading[0] + 1 >= len(lines):
+        raise ValueError("the eprint listing has no single heading with a node name")
+    rows = []
+    for line in lines[heading[0] + 2:]:
+        if line.startswith("****"):
+            break
+        match = EVENT.match(line)
+        if not match:
+            raise ValueError(f"unreadable line in the eprint listing: '{line.strip()}'")
+        rows.append(match.groups())
     if not rows:
         raise ValueError("no events in the eprint listing")
     times = np.array([float(time) for time, _ in rows])
@@ -89,10 +108,41 @@ def first_rise(times, levels, after):
 
 
 def worst(values):
-    """The largest of the values; a missing one (None) is a run that never locked, which is worse than any."""
+    """The largest of the values."""
     if not values:
         raise ValueError("no runs to pick the worst from")
-    return None if any(value is None for value in values) else max(values)
+    return max(values)
+
+
+class NoLock(ValueError):
+    pass
+
+
+def lock_time(events, margin=LOCK_MARGIN):
+    """Seconds from the release of rst_n to the lock flag's rise, from the events of rst_n, lock and lock_held
+    (the flag delayed by the margin, whose rise stops the run).
+
+    A run fails when rst_n never rises, when lock does not rise after it, or when lock falls again before the
+    delayed copy shows it held for the whole margin."""
+    release = first_rise(*events["rst_n"], 0.0)
+    if release is None:
+        raise ValueError("rst_n never rose")
+    locked = first_rise(*events["lock"], release)
+    if locked is None:
+        raise NoLock("the lock flag never rose")
+    held = first_rise(*events["lock_held"], locked)
+    times, levels = events["lock"]
+    fell = times[(times > locked) & (levels != 1)]
+    if fell.size and (held is None or fell[0] <= held):
+        raise NoLock(f"the lock flag rose at {(locked - release) * 1e6:.3f} us and fell again"
+                     f" {(fell[0] - locked) * 1e9:.1f} ns later")
+    if held is None:
+        raise NoLock(f"the lock flag rose at {(locked - release) * 1e6:.3f} us, too late to hold it for the margin"
+                     " within the run")
+    if abs(held - locked - margin) > 1e-9:
+        raise ValueError(f"lock_held rose {(held - locked) * 1e9:.1f} ns after lock, not the margin of"
+                         f" {margin * 1e9:.0f} ns")
+    return locked - release
 
 
 def paired_errors(reference_edges, divided_edges):
@@ -148,22 +198,6 @@ def gain_for(magnitude, frequency, kp, ki_shift, unit_step, half_step):
     return math.sqrt(low * high)
 
 
-def gear_reset(text=None):
-    """GEAR's reset value, the first value pll_ctrl assigns to it."""
-    text = (common.ROOT / "rtl" / "pll_ctrl.sv").read_text() if text is None else text
-    match = GEAR_RESET.search(text)
-    if not match:
-        raise ValueError("no reset value of gear_setting in rtl/pll_ctrl.sv")
-    return int(match[1], 16)
-
-
-def gear_gains(gear, setting):
-    """Proportional half-units per decision and integral shift of a gear, as pll_ctrl decodes GEAR."""
-    if gear == "acquisition":
-        return (setting >> 4 & 3) + 1, 2 + (setting >> 6 & 3)
-    return (setting & 3) + 1, 4 + (setting >> 2 & 3)
-
-
 # DECK
 
 def bus(names):
@@ -214,10 +248,16 @@ def deck(run):
     if run.get("test_load"):
         connections.update(run["test_load"])
     release = run["release"]
-    oscillator = (f"xoscillator en_osc {bus(COARSE + TRACK + PROP)}\n+ clk_fb clk_hs vdda vss osc_model_digital\n"
-                  f"+ {run['tank']} vlogic={here['vddd']} phase={run['phase']}"
-                  f" edge_cap={run['edge_cap']}\n")
-    stop = f"stop when v(lock_level) > {here['vddd'] / 2:.4f}\n" if run.get("stop_at_lock") else ""
+    oscillator = (f"xoscillator en_osc {bus(COARSE + TRACK + PROP)}\n+ clk_fb clk_hs vdda vss osc_model_events\n"
+                  f"+ {run['tank']} vlogic={here['vddd']} phase={run['phase']}\n")
+    margin = run.get("lock_margin")
+    held = "" if margin is None else f"""* LOCK HELD FOR THE MARGIN, WHICH STOPS THE RUN
+alock_held lock lock_held model_lock_held
+.model model_lock_held d_buffer rise_delay={margin:.6e} fall_delay=1p input_load=1f
+alock_level [lock_held] [lock_level] model_level
+.model model_level dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1f t_rise=50p t_fall=50p
+"""
+    stop = "" if margin is None else f"stop when v(lock_level) > {here['vddd'] / 2:.4f}\n"
     events = "".join(f"eprint {node} > {node}.events\n" for node in run["events"])
     # Every block here is behavioural, so the deck takes the corner's supplies and temperature without the kit.
     return f"""russet-gear behavioural loop
@@ -228,7 +268,7 @@ def deck(run):
 .include "{MODEL / 'bbpd_model.sp'}"
 .include "{MODEL / 'refbuf_model.sp'}"
 .include "{MODEL / 'outmux_model.sp'}"
-{counter.digital_oscillator()}
+{counter.digital_oscillator("osc_model_events", "osc_model_event_core")}
 * SUPPLIES
 vground vss 0 0
 vanalog vdda vss {{vdd}}
@@ -250,14 +290,10 @@ xdivider clk_fb div_rst {bus('div_pre' + str(bit) for bit in range(5))} fb fbb d
 
 * LOGIC
 {cosim.instance("control", connections)}
-* LOCK FLAG FOR THE STOP
-alock_level [lock] [lock_level] model_level
-.model model_level dac_bridge out_low=0 out_high={{vddd}} out_undef={{vddd/2}} input_load=1f t_rise=50p t_fall=50p
-
+{held}
 .options method=trap
 .control
-pre_osdi {OSDI}
-{stop}tran {run['step']:.3e} {run['stop']:.6e} 0 {run['step']:.3e}
+{stop}tran {STEP:.3e} {run['stop']:.6e} 0 {STEP:.3e}
 rusage
 {events}.endc
 .end
@@ -294,24 +330,49 @@ def common_run(blocks):
             "release": release_time()}
 
 
-def lock_run(blocks, fit, coarse, track, phase, place):
-    """Lock from reset with 3.2 GHz put at the given codes; lock_us from the release of rst_n, None if never."""
-    release = release_time()
-    cycles = int(math.ceil((release + LOCK_SPAN - FIRST_EDGE) / REFERENCE_PERIOD)) + 1
-    fixed = oscillator_fit.fixed_for(fit, coarse, track)
-    run = dict(common_run(blocks), edges=FIRST_EDGE + np.arange(cycles) * REFERENCE_PERIOD,
-               tank=oscillator_fit.model_parameters(fit, fixed), step=LOCK_STEP, phase=phase, edge_cap="1p",
-               stop=release + LOCK_SPAN, stop_at_lock=True, events=["lock", "rst_n"] + [f"status{bit}" for bit in range(4)] + COARSE)
-    found, cpu = simulate(run, place, "lock")
-    rst_n = first_rise(*found["rst_n"], 0.0)
-    if rst_n is None:
-        raise ValueError(f"{place.name}: rst_n never rose")
-    locked = first_rise(*found["lock"], rst_n)
-    failed = first_rise(*found["status1"], rst_n)
+def lock_settings(blocks, fit, coarse, track, phase, jitter=0.0, seed=SEED):
+    """The deck settings of a lock run from reset with 3.2 GHz put at the given codes, stopped once the lock flag
+    has held for the margin, with the reference edges jittered by the given sigma from the seed."""
+    stop = release_time() + LOCK_SPAN + LOCK_MARGIN
+    cycles = int(math.ceil((stop - FIRST_EDGE) / REFERENCE_PERIOD)) + 1
+    # The bench gives the noise budget's detector jitter, as to the response runs. A noiseless loop acquires along
+    # one regular path and misses the long acquisitions that sub-picosecond jitter sets off.
+    edges = FIRST_EDGE + np.arange(cycles) * REFERENCE_PERIOD + np.random.default_rng(seed).normal(0.0, jitter, cycles)
+    tank = oscillator_fit.model_parameters(fit, oscillator_fit.fixed_for(fit, coarse, track))
+    return dict(common_run(blocks), edges=edges, tank=tank, phase=phase, stop=stop, lock_margin=LOCK_MARGIN,
+                events=["lock", "lock_held", "rst_n"] + [f"status{bit}" for bit in range(4)] + COARSE)
+
+
+def lock_run(blocks, fit, coarse, track, phase, place, jitter=0.0, seed=SEED):
+    """A lock run (lock_settings()) and its lock time, band and analysis seconds. A run that does not lock within
+    the span raises NoLock."""
+    found, cpu = simulate(lock_settings(blocks, fit, coarse, track, phase, jitter, seed), place, "lock")
+    try:
+        locked = lock_time(found)
+    except NoLock as failure:
+        cal_fail = first_rise(*found["status1"], 0.0) is not None
+        raise NoLock(f"no lock within {LOCK_SPAN * 1e6:.0f} us of the release: {failure}"
+                     f"{' (cal_fail set)' if cal_fail else ''}") from None
+    if locked > LOCK_SPAN:
+        raise NoLock(f"locked {locked * 1e6:.3f} us after the release, beyond the span of {LOCK_SPAN * 1e6:.0f} us")
     final = [int(found[name][1][-1]) for name in COARSE]
     band = None if min(final) < 0 else sum(level << bit for bit, level in enumerate(final))
-    return {"lock_us": None if locked is None else (locked - rst_n) * 1e6, "cal_fail": failed is not None, "cpu_s": cpu,
-            "c_fixed": fixed, "band": band}
+    return {"lock_us": locked * 1e6, "cpu_s": cpu, "band": band}
+
+
+def lock_summary(outcomes):
+    """A line for each lock run, the worst lock time in us, and a message for each run that failed. outcomes maps
+    (coarse, track, phase) to lock_run()'s result or the exception it raised. A failed run, one that never locked
+    among them, leaves no worst lock time."""
+    lines, times, failures = [], [], []
+    for (coarse, track, phase), outcome in outcomes.items():
+        if isinstance(outcome, Exception):
+            failures.append(f"lock run at coarse {coarse}, phase {phase}: {outcome}")
+            continue
+        times.append(outcome["lock_us"])
+        lines.append(f"lock from reset, 3.2 GHz put at coarse {coarse} track {track}, oscillator phase {phase} deg:"
+                     f" {outcome['lock_us']:.3f} us, band {outcome['band']} ({outcome['cpu_s']:.0f} s of analysis)")
+    return lines, None if failures or not times else worst(times), failures
 
 
 def response_run(blocks, fit, gear, sigma, place):
@@ -319,7 +380,7 @@ def response_run(blocks, fit, gear, sigma, place):
     jittered by sigma. Returns the complex error response at 1 MHz and the cycles used."""
     gear_bit = GEARS[gear]
     load = cosim.test_load(fit["coarse"], fit["track"], 0, 0, 4, gear_bit, 1, DIVIDER_PRESET)
-    base = dict(common_run(blocks), tank=oscillator_fit.model_parameters(fit), step=PHASE_STEP, phase=0, edge_cap="1p",
+    base = dict(common_run(blocks), tank=oscillator_fit.model_parameters(fit), phase=0,
                 test_load=load, events=["ref_a", "fb", "status3"])
     release = base["release"]
     restart_edge = RELEASE_CYCLE + 1     # the first reference edge after the release
@@ -390,18 +451,11 @@ def load_noise():
     return module
 
 
-def block_measurements(place):
-    """Oscillator fit (two ngspice workers) beside the divider's restart and the detector's threshold (one)."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        fitted = pool.submit(oscillator_fit.fit_oscillator, place / "fit", FIT_STEP_PS, 2)
-
-        def timing():
-            found = measure.divider_timing(place / "divider")
-            found.update(threshold.detector_threshold(place / "threshold", threshold.STEP))
-            return found
-
-        timed = pool.submit(timing)
-        return fitted.result(), timed.result()
+def block_timing(place):
+    """The transistor divider's restart and the detector's threshold at the corner, one ngspice run at a time."""
+    found = measure.divider_timing(place / "divider")
+    found.update(threshold.detector_threshold(place / "threshold", threshold.STEP))
+    return found
 
 
 def main():
@@ -411,26 +465,25 @@ def main():
     parser.add_argument("--no-lock", action="store_true", help="skip lock from reset")
     parser.add_argument("--no-response", action="store_true", help="skip the phase modulation runs")
     options = parser.parse_args()
-    for needed in (cosim.LIBRARY, OSDI):
-        if not Path(needed).exists():
-            print(f"model: {needed} is missing (make cosim model)", file=sys.stderr)
-            return 1
+    if not cosim.LIBRARY.exists():
+        print(f"model: {cosim.LIBRARY} is missing (make cosim)", file=sys.stderr)
+        return 1
     place = common.folder("model")
     try:
         noise = load_noise()
     except (ImportError, OSError) as failure:
         print(f"model: the noise budget cannot be loaded: {failure}", file=sys.stderr)
         return 1
-    missing = [name for name in ("budget", "bandwidth") if not hasattr(noise, name)]
+    missing = [name for name in ("budget", "bandwidth", "gear_reset", "gear_steps") if not hasattr(noise, name)]
     if missing:
-        print(f"model: model/noise.py has no {' or '.join(missing)}()", file=sys.stderr)
+        print(f"model: model/noise.py has no {', '.join(missing)}", file=sys.stderr)
         return 1
 
-    failed = []
+    # FIT, ALONE ON THE WORKERS
     try:
-        fit, blocks = block_measurements(place)
+        fit = oscillator_fit.fit_oscillator(place / "fit", FIT_STEP_PS, WORKERS)
     except FAILURES as failure:
-        print(f"model: block measurements: {failure}", file=sys.stderr)
+        print(f"model: oscillator fit: {failure}", file=sys.stderr)
         return 1
     common.report("fit_coarse", fit["coarse"])
     common.report("fit_track", fit["track"])
@@ -439,63 +492,75 @@ def main():
     common.report("fit_kprop_khz", fit["kprop_hz"] / 1e3)
     common.report("fit_push_mhz_per_v", fit["kpush_hz_per_v"] / 1e6)
     common.report("fit_cpu_s", fit["cpu_s"])
-    common.report("restart_delay_ns", blocks["restart_delay_s"] * 1e9)
-    common.report("stage_delay_ps", blocks["stage_delay_s"] * 1e12)
-    common.report("threshold_ps", blocks["threshold_s"] * 1e12)
 
-    # Each part is collected on its own, so a failed one still leaves the others' rows printed.
+    failed = []
+    try:
+        setting = noise.gear_reset()
+    except (ValueError, OSError) as failure:
+        failed.append(f"GEAR: {failure}")
+        setting = None
+
+    # Each part is collected on its own, so a failed one still leaves the others' rows printed. The lock and response
+    # runs take the detector jitter from the noise budget, which needs only the fit, so it goes first on up to two
+    # workers, and the block timing goes beside it on a third or after it.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        budget = pool.submit(noise.budget, fit, place / "noise")
-        locks = {}
-        if not options.no_lock:
+        shared = min(2, WORKERS)
+        budget = None if setting is None else pool.submit(noise.budget, fit, place / "noise", gear_setting=setting,
+                                                          workers=shared)
+        timed = pool.submit(block_timing, place) if WORKERS > shared or budget is None else None
+
+        sigma = None
+        if budget is not None:
+            try:
+                found = budget.result()
+                sigma = found["sigma_ps"] * 1e-12
+                common.report("jitter_ps", found["jitter_ps"])
+                common.report("sigma_ps", found["sigma_ps"])
+            except FAILURES as failure:
+                failed.append(f"noise budget: {failure}")
+        blocks = None
+        try:
+            blocks = (timed or pool.submit(block_timing, place)).result()
+            common.report("restart_delay_ns", blocks["restart_delay_s"] * 1e9)
+            common.report("stage_delay_ps", blocks["stage_delay_s"] * 1e12)
+            common.report("threshold_ps", blocks["threshold_s"] * 1e12)
+        except FAILURES as failure:
+            failed.append(f"block measurements: {failure}")
+        ready = sigma is not None and blocks is not None
+        if not ready and not (options.no_lock and options.no_response):
+            failed.append("the lock and response runs need the block measurements and the noise budget's sigma")
+
+        locks, responses = {}, {}
+        if ready and not options.no_lock:
+            index = 0
             for coarse, track in TARGETS[:options.targets]:
                 for phase in PHASES[:options.phases]:
                     folder = place / f"lock_c{coarse}_p{phase}"
-                    locks[(coarse, track, phase)] = pool.submit(lock_run, blocks, fit, coarse, track, phase, folder)
-
-        sigma = None
-        try:
-            found = budget.result()
-            sigma = found["sigma_ps"] * 1e-12
-            common.report("jitter_ps", found["jitter_ps"])
-            common.report("sigma_ps", found["sigma_ps"])
-        except FAILURES as failure:
-            failed.append(f"noise budget: {failure}")
-        responses = {}
-        if sigma is not None and not options.no_response:
+                    locks[(coarse, track, phase)] = pool.submit(lock_run, blocks, fit, coarse, track, phase, folder,
+                                                                sigma, SEED + index)
+                    index += 1
+        if ready and not options.no_response:
             for gear in GEARS:
                 responses[gear] = pool.submit(response_run, blocks, fit, gear, sigma, place / f"response_{gear}")
 
-        lock_times, lock_failed = [], False
-        for (coarse, track, phase), future in locks.items():
+        # LOCK FROM RESET
+        outcomes = {}
+        for key, future in locks.items():
             try:
-                result = future.result()
+                outcomes[key] = future.result()
             except FAILURES as failure:
-                failed.append(f"lock run at coarse {coarse}, phase {phase}: {failure}")
-                lock_failed = True
-                continue
-            lock_times.append(result["lock_us"])
-            shown = "never" if result["lock_us"] is None else f"{result['lock_us']:.3f} us"
-            print(f"lock from reset, 3.2 GHz put at coarse {coarse} track {track}, oscillator phase {phase} deg:"
-                  f" {shown}, band {result['band']}{', cal_fail' if result['cal_fail'] else ''}"
-                  f" ({result['cpu_s']:.0f} s CPU)")
-        if lock_times and not lock_failed:
-            slowest = worst(lock_times)
-            if slowest is None:
-                # The run's span is printed, a bound that fails the lock time row as the run itself did.
-                print(f"model: a run did not lock within {LOCK_SPAN * 1e6:.0f} us of the release", file=sys.stderr)
-                slowest = LOCK_SPAN * 1e6
-            common.report("lock_us", slowest)
+                outcomes[key] = failure
+        if outcomes:
+            lines, slowest, failures = lock_summary(outcomes)
+            print("\n".join(lines))
+            failed += failures
+            if slowest is not None:
+                common.report("lock_us", slowest)
 
-        if sigma is not None:
+        # BANDWIDTHS
+        for gear in GEARS if sigma is not None else ():
             try:
-                setting = gear_reset()
-            except (ValueError, OSError) as failure:
-                failed.append(str(failure))
-                setting = None
-        for gear in GEARS if sigma is not None and setting is not None else ():
-            try:
-                kp, ki_shift = gear_gains(gear, setting)
+                kp, ki_shift = noise.gear_steps(gear, setting)
                 linear = noise.bandwidth(fit, gear, sigma, setting)
                 common.report(f"bw_{gear}_mhz", linear["bw_mhz"])
                 common.report(f"pm_{gear}_deg", linear["phase_margin_deg"])

@@ -47,7 +47,6 @@ def main():
         common.report(name, value)
     common.report("supply_limit_nv_rthz", found["margins"]["supply_nv_rthz"])
     common.report("supply_limit_factor", found["margins"]["supply_factor"])
-    common.report("kick_transient_merged", int(found["merged"]))
     for name, (tag, source) in found["tags"].items():
         print(f"input: {name}: {tag} ({source})")
     for device, value in found["white_by_device"]:

@@ -117,7 +117,7 @@ def cells():
     """The netlist under signoff, else only the cells in use, so that a cell being edited elsewhere stays out."""
     if common.under_signoff():
         return common.netlist()
-    return "".join(f'.include "{common.ROOT / "spice" / cell}.sp"\n' for cell in CELLS)
+    return "".join(f'.include "{common.cell_file(cell)}"\n' for cell in CELLS)
 
 
 def pwl(points):

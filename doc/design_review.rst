@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and worked concrete cases
 through it by hand and with small step models; no circuit was simulated in the review. A second
-reading of the plan and the specification added cases S1 to S3, and a review of the amended plan after
-the first closed loop added A1 to A5. The plan was fixed for every case below. A case is *open* until
+reading of the plan and the specification added cases S1 to S3, a review of the amended plan after
+the first closed loop added A1 to A5, a review of the first loop's results added B1 to B11, and a review of
+the plan's second amendment added C1 to C5. The plan was fixed for every case below. A case is *open* until
 the test or run in its last column exists and passes; the state column says what has been run so far,
 and the README names each run.
 
@@ -157,6 +158,133 @@ and the README names each run.
      - The logic bench (cases that start in lock) and the Icarus reset test.
      - The settling, ten-cycle and logic runs start from the test load; the reset test finds no unknown
        output after a normal start or a test load.
+   * - B1
+     - At the detector jitter the noise budget finds (0.5 to 0.7 ps), a full-period proportional half-unit
+       with two cycles of latency puts the tracking gear at 14.5 to 17.1 MHz.
+     - Breaks the bandwidth rows
+     - A direct proportional path, windowed to the last 8 oscillator cycles of each divided period, with the
+       step set from the corners' jitter.
+     - bw_tracking, bw_acquisition, bw_tracking_check, bw_acquisition_check and lock_sign at every corner.
+     - Open: the windowed path (propwin) is not built. The bandwidth rows and their checks are listed in
+       signoff/pending with the last figures.
+   * - B2
+     - The divider's release is asynchronous to the oscillator, so no preset brings every restart's first
+       edge within half a cycle; five sweep cases read 183 to 235 ps against 156 ps.
+     - The plan's target is out of reach
+     - Calibration leaves the edge within one cycle and acquisition pulls in the rest; the half-cycle target
+       is judged as its own row, restart_edge.
+     - restart_edge and lock_time.
+     - The logic bench prints restart_edge_ps and no longer counts it among its failures. It reads 234.6 ps
+       (model, tt), unmet, with three recorded attempts under doc/attempts/restart_edge/. logic_failures is
+       0, and the planted probe comparison is caught.
+   * - B3
+     - A relock starts the band search with the output still selected, so the searching oscillator reaches
+       clk_out.
+     - Breaks the output during relock
+     - Relock, lock lost and reference lost turn the output off, or to the reference in bypass, until lock.
+     - A mode-order check in the logic bench's relock case.
+     - Open: not built.
+   * - B4
+     - The watchdog is clocked by the divided clock, which stops while the divider is held, so a stopped
+       reference in FAILED with bypass selected never sets ref_lost.
+     - A hang in bypass, and lock_time
+     - A watchdog clock that runs while the divider is held, and a reference gap restarts any search.
+     - Logic bench cases with the reference stopped in FAILED and during the band search.
+     - Open: not built.
+   * - B5
+     - The case named for the tracking end locks at code 137 and never reaches the band step after a
+       one-sided tracking search.
+     - R6's rule is untested
+     - A case that forces a one-sided end.
+     - That case in the logic bench.
+     - Open: not built.
+   * - B6
+     - The swing follows an uncompensated tail, 0.46 to 1.55 V over corners and crossings, so the buffer
+       stops at ss, -40 C, 1.71 V and the first divider stage fails at ss with low passives.
+     - The PLL fails at a legal operating point
+     - A tail reference that holds the swing over temperature, an amplitude search on a 4-bit scale, and a
+       filtered tail gate.
+     - The osc bench's swing at every corner, and the crossings as rows.
+     - Open: not built. The osc bench prints the swing at every corner.
+   * - B7
+     - The buffer's tail is in triode and its pair biased from VDDA, so clk_hs moves -19 to -62 ps/V; its
+       driver halves switch at unrelated thresholds, so clk_out's duty is 55.5 to 63.1%.
+     - Breaks supply_spur and duty
+     - A saturated tail biased from ground, one stage driving both driver gates, a filtered local rail.
+     - The supply and duty benches in sign-off, and the outbuf bench.
+     - Open: not built. The supply and duty benches run by hand only.
+   * - B8
+     - Every corner and crossing sets VDDD equal to VDDA, though each moves 5% on its own.
+     - Duty and timing unverified at a legal point
+     - The crossings add the two supplies 0.18 V apart in both directions.
+     - The crossing runs and their rows.
+     - Open: not run.
+   * - B9
+     - The benches cost about 12,000 s of CPU a corner on the schematic and CI took 6,990 of its 7,200 s, so
+       the extracted core, the supply and duty benches, power and modes could not join.
+     - Blocks the rows that need the extracted core, and the landing
+     - Static units merged on the extracted netlist, one oscillator characterisation a bench, fixed-code
+       decks loaded by the receivers' input stages, lock runs stopped at lock, a fine step only around the
+       reference edges.
+     - CI's time and the CPU table in the README.
+     - Built. Every bench that uses the oscillator simulates the extracted core. The README gives the CPU of
+       each bench before and after, and CI's time.
+   * - B10
+     - Bench figures that could not fail or came from typed numbers: the logic bench's analog parameters, a
+       lock run that never locks printed as 16 us, a bandwidth check that only printed a note, a typed GEAR
+       in the noise budget, a pending reason that named the wrong cause.
+     - Figures that don't measure what they claim
+     - Parameters over the corners' spread with their runs named, a run that never locks is an error, the
+       bandwidth checks are rows, GEAR from the RTL's reset, pending reasons true at the commit.
+     - bw_tracking_check and bw_acquisition_check; the logic bench's cases; the model bench's exit status.
+     - The model bench fails on a lock run that never locks, the noise budget reads GEAR from the RTL, the
+       bandwidth checks are rows (listed in signoff/pending), and signoff/pending says what is true at this
+       commit. Open: the logic bench's oscillator and detector parameters are still typed.
+   * - B11
+     - The ten-cycle run started 0.9 to 2.4 MHz off 3.2 GHz, so its phase error grew from 16 to 44 to 90 ps
+       and at ss_hot the loop's own period change had the wrong sign before the twin's drift came off.
+     - lock_sign rests on a cancellation
+     - The starting code and fraction set from the deck's own frequency, so that the divided period starts
+       within 0.3 ps of the reference period, printed as a figure.
+     - whole.start_period_error_ps and lock_sign at every corner.
+     - Built; the figures are in the README.
+   * - C1
+     - The acquisition gear at two windowed steps and shift 5 needs 7 to 27 us to pull in what the searches
+       leave.
+     - Breaks lock_time
+     - A slew term in the acquisition gear, and the integrator started from the tracking search's code.
+     - lock_time at every corner over three target codes and four starting phases.
+     - Open: not built.
+   * - C2
+     - At ff_cold's fitted half-unit two windowed steps give 0.185 to 0.198 ps against 0.2 ps, and the twin
+       latches the logic but not the retimed decision.
+     - Breaks lock_sign or bw_tracking
+     - The smallest setting sized from the lowest kprop, settings 10% apart, and the twin holds the retimed
+       decision.
+     - lock_sign and bw_tracking at every corner.
+     - Open: not built.
+   * - C3
+     - Sigma was the old loop's; at a 2 MHz loop it is 0.43 ps at tt and 0.86 ps at ss_hot, so no fixed step
+       holds bw_tracking everywhere.
+     - Breaks bw_tracking
+     - Sigma solved at the new loop, the reference's jitter an assumed input, the tail gate filtered.
+     - bw_tracking and bw_tracking_check at every corner.
+     - Open: not built.
+   * - C4
+     - A 12-cycle window decoded from the third to fifth stages carries the old decision above 53% reference
+       duty and leaves a runt.
+     - A step that depends on the reference duty
+     - The last 8 cycles, decoded from the last two stages, opening 7.5 ns after the divided edge.
+     - The whole bench at 45% and 55% reference duty, and propwin's own bench.
+     - Open: not built.
+   * - C5
+     - At ss the same amplitude code gives 3.92 mA cold and 7.58 mA hot, so a code found at one end fails at
+       the other.
+     - Breaks the output path at the temperature ends
+     - A tail reference that rises with temperature, the amplitude search after the band choice and at
+       every relock.
+     - A row that finds the code at one temperature end and runs it at the other, at ss and ff.
+     - Open: not built.
 
 The CPU time of the transistor closed loop could not be decided in the first review. It has been measured
 since, and the README gives the figures with the runs that made them.

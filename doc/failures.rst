@@ -119,6 +119,12 @@ Logic bench
 - An oscillator start delay of 200 ns stopped every test-load run, because no divided edge came at the
   restart. It is 20 ns.
 - The mode-order check passed when it had nothing to judge. It now fails then.
+- The first-edge check was counted among the bench's failed checks against half an oscillator cycle, so the
+  five sweep cases that miss it kept logic_failures open and the planted probe comparison could not count. It
+  is now a reading whose worst over the cases is printed as restart_edge_ps for its own row, and a case that
+  should give it and cannot fails the bench. By hand at tt (model, run s6/logic/base): 0 failures,
+  restart_edge_ps 234.6 ps in sweep_30, and the planted fault fails 84 checks (run s6/logic/fault). The row's
+  limit is 156 ps, not the old check's 156.25 ps, so mid_range (156.1 ps) is a sixth case over it.
 
 Model and noise budget
 ----------------------
@@ -413,6 +419,10 @@ Oscillator layout
 - The osc bench read the coarse bank by the schematic's hierarchical names, which the flat extracted netlist does
   not have (xvco.xcoarse_gate0 there). It now takes the names from the vco cell it is given and fails when that
   cell has neither form.
+- The re-centred fixed capacitors had waited for the models configuration to take the layout. Now that every bench
+  simulates the extracted core, the product has the 18.35 um pair: the tank bench gives +207.1, +48.0 and
+  +44.6 MHz of cover at tt, ss_hot and ff_cold (run s6/osc/tank_tt and `signoff sim` at the other two,
+  extracted), and the osc bench meets the range rows at every corner (runs s6/osc/bench_*, extracted).
 
 Duty bench
 ----------

@@ -6,7 +6,7 @@ GDS_DIR := build/gds
 
 layout: $(GDS_DIR)/vco.gds
 
-$(GDS_DIR)/vco.gds: layout/vco.py spice/vco.sp
+$(GDS_DIR)/vco.gds: layout/vco.py spice/vco.sp | build/venv/installed
 	$(PYTHON) layout/vco.py --out $@
 
 # PNG for the documents, with the klayout module of $PYTHON_EXE

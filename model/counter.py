@@ -43,8 +43,9 @@ def thermometer_bits(prefix, units, lines):
     return gates, bits
 
 
-def digital_oscillator():
-    """osc_model with digital control lines: the units on are counted in gates and reach the tank as binary levels."""
+def digital_oscillator(name="osc_model_digital", core="osc_model_core"):
+    """A core of model/osc_model.sp with digital control lines: the units on are counted in gates and reach the tank
+    as binary levels."""
     track = [f"track{unit}" for unit in range(TRACK_UNITS)]
     prop = [f"prop{unit}" for unit in range(PROP_UNITS)]
     coarse = [f"coarse{bit}" for bit in range(5)]
@@ -55,7 +56,7 @@ def digital_oscillator():
     analog = ["a_en"] + [f"a_{name}" for name in coarse] + [f"a_track{bit}" for bit in range(len(track_bits))]
     analog += [f"a_prop{bit}" for bit in range(len(prop_bits))]
 
-    lines = [".subckt osc_model_digital" + bus(ports),
+    lines = [f".subckt {name}" + bus(ports),
              "+ l_tank=1n c_fixed=2.4p c_coarse0=8f c_coarse1=16f c_coarse2=32f c_coarse3=64f c_coarse4=128f",
              "+ c_track=0.27f c_prop=0.135f push=0 vdda_nom=1.8 vlogic=1.8 phase=0 sharpness=60 smooth=0.5 edge_cap=1p",
              "", "* UNITS ON",
@@ -69,15 +70,15 @@ def digital_oscillator():
               f" t_rise={BRIDGE_EDGE:.0e} t_fall={BRIDGE_EDGE:.0e}",
               "* Binary weights into each sum node, and one unit to vss, so the node sits at vlogic times",
               "* the units on over 2^bits."]
-    for name, bits in (("track", len(track_bits)), ("prop", len(prop_bits))):
+    for bank, bits in (("track", len(track_bits)), ("prop", len(prop_bits))):
         for bit in range(bits):
-            lines.append(f"r{name}{bit} a_{name}{bit} {name}_sum {64e3 / 2 ** bit:.6g}")
-        lines.append(f"r{name}_ground {name}_sum vss 64k")
+            lines.append(f"r{bank}{bit} a_{bank}{bit} {bank}_sum {64e3 / 2 ** bit:.6g}")
+        lines.append(f"r{bank}_ground {bank}_sum vss 64k")
     lines += ["",
-              f"xcore a_en {' '.join('a_' + name for name in coarse)} track_sum prop_sum clk_fb clk_hs vdda vss osc_model_core",
+              f"xcore a_en {' '.join('a_' + bit for bit in coarse)} track_sum prop_sum clk_fb clk_hs vdda vss {core}",
               f"+ track_weight={2 ** len(track_bits)} prop_weight={2 ** len(prop_bits)}",
               "+ l_tank={l_tank} c_fixed={c_fixed} c_coarse0={c_coarse0} c_coarse1={c_coarse1}",
               "+ c_coarse2={c_coarse2} c_coarse3={c_coarse3} c_coarse4={c_coarse4} c_track={c_track} c_prop={c_prop}",
               "+ push={push} vdda_nom={vdda_nom} vlogic={vlogic} phase={phase} sharpness={sharpness} smooth={smooth}\n+ edge_cap={edge_cap}",
-              ".ends osc_model_digital", ""]
+              f".ends {name}", ""]
     return "\n".join(lines)

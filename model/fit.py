@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -131,6 +132,12 @@ def measured(states, tag, window, step_ps, workers):
     return frequencies, corrections, found[0]["swing_v"], cpu
 
 
+def measured_both(states, tag, window, step_ps, workers):
+    """As measured(), with the frequencies as the deck read them, before the correction, after the corrections."""
+    frequencies, corrections, swing, cpu = measured(states, tag, window, step_ps, workers)
+    return frequencies, corrections, [f - c for f, c in zip(frequencies, corrections)], swing, cpu
+
+
 def fit_oscillator(place, step_ps, workers):
     """osc_model parameters at this corner, with the codes nearest 3.2 GHz and the gains there.
 
@@ -157,7 +164,103 @@ def model_parameters(fit, c_fixed=None):
     return " ".join(f"{name}={value:.9e}" for name, value in values.items())
 
 
-def fixed_for(fit, coarse, track, target=TARGET):
-    """The fixed capacitance that puts the target at the given codes with the proportional term centred."""
-    banks = frequency_of(dict(fit, c_fixed=0.0, push=0.0), coarse, track, MIDDLE[1])
+def fixed_for(fit, coarse, track, target=TARGET, prop=MIDDLE[1]):
+    """The fixed capacitance that puts the target at the given codes, with the proportional term centred unless
+    prop says otherwise."""
+    banks = frequency_of(dict(fit, c_fixed=0.0, push=0.0), coarse, track, prop)
     return capacitance(target, fit["l_tank"]) - capacitance(banks, fit["l_tank"])
+
+
+# LOOP DECKS
+
+def coarse_states():
+    """The coarse bank's two ends at mid tracking."""
+    return [(0, *MIDDLE), ((1 << COARSE_BITS) - 1, *MIDDLE)]
+
+
+def track_states(coarse):
+    """The tracking bank's two ends in one band, in the short window."""
+    return [(coarse, 0, MIDDLE[1]), (coarse, osc.TRACK_UNITS, MIDDLE[1])]
+
+
+def prop_states(coarse):
+    """The proportional units' two ends at mid tracking in one band, in the long window."""
+    return [(coarse, MIDDLE[0], 0), (coarse, MIDDLE[0], osc.PROP_UNITS)]
+
+
+def nearest_band(ends, target=TARGET):
+    """The coarse code whose mid-tracking frequency is nearest the target, with the tank's capacitance taken as
+    linear in the code between the two ends of coarse_states()."""
+    if len(ends) != 2 or not all(np.isfinite(ends)) or min(ends) <= 0 or ends[1] >= ends[0]:
+        raise ValueError(f"the coarse bank's ends read {ends} Hz, not a falling pair of frequencies")
+    low, high = capacitance(ends[0]), capacitance(ends[1])
+    top = (1 << COARSE_BITS) - 1
+    return int(np.clip(round((capacitance(target) - low) / (high - low) * top), 0, top))
+
+
+def solve_band(coarse, ends, track, prop, vdda):
+    """Tank parameters in one band from the coarse bank's ends, the tracking bank's ends and the proportional
+    units' ends (coarse_states(), track_states() and prop_states(), in their order).
+
+    The coarse bits are taken as binary shares of the bank's span, which is exact at the chosen band whatever the
+    bank's own weights, since only the band's total enters. Pushing is not measured, because the loop decks hold
+    VDDA at its nominal value, so push is zero."""
+    for frequencies in (ends, track, prop):
+        if len(frequencies) != 2 or not all(np.isfinite(frequencies)) or min(frequencies) <= 0:
+            raise ValueError("a fit frequency is missing or not positive")
+    top = (1 << COARSE_BITS) - 1
+    fit = {"l_tank": L_TANK, "vdda_nom": vdda, "push": 0.0}
+    span = capacitance(ends[1]) - capacitance(ends[0])
+    for bit in range(COARSE_BITS):
+        fit[f"c_coarse{bit}"] = span * (1 << bit) / top
+    fit["c_track"] = (capacitance(track[1]) - capacitance(track[0])) / osc.TRACK_UNITS
+    fit["c_prop"] = (capacitance(prop[1]) - capacitance(prop[0])) / osc.PROP_UNITS
+    for name in ("c_track", "c_prop", "c_coarse0"):
+        if fit[name] <= 0:
+            raise ValueError(f"{name} = {fit[name]:.4g} F: the bank tunes the wrong way")
+    banks = sum(fit[f"c_coarse{bit}"] for bit in range(COARSE_BITS) if coarse >> bit & 1)
+    middle = (capacitance(prop[0]) + capacitance(prop[1])) / 2
+    fit["c_fixed"] = middle - banks - fit["c_track"] * MIDDLE[0] - fit["c_prop"] * MIDDLE[1]
+    return fit
+
+
+def track_for(fit, coarse, target=TARGET):
+    """Tracking units, not rounded, at which the band reaches the target with the proportional units centred."""
+    base = frequency_of(fit, coarse, 0, MIDDLE[1])
+    return (capacitance(target, fit["l_tank"]) - capacitance(base, fit["l_tank"])) / fit["c_track"]
+
+
+def fit_band(place, step_ps, workers, target=TARGET):
+    """The oscillator in the band nearest the target at this corner, from six states: the coarse bank's ends, then
+    the tracking bank's and the proportional units' ends in the chosen band.
+
+    The tank parameters, codes and gains describe the continuous circuit, as fit_oscillator()'s do. The keys that
+    start with step_ give the codes and gains as a deck at step_ps sees them, without the trapezoidal correction.
+    cpu_s counts every ngspice process that ends while the fit runs, so the fit must run alone."""
+    place = Path(place)
+    place.mkdir(parents=True, exist_ok=True)
+    vdda = common.corner()["vdd"]
+    before = osc.child_cpu()
+    with run_folder(place):
+        ends, _, raw_ends, _, _ = measured_both(coarse_states(), "fitcoarse", osc.RANGE_WINDOW, step_ps, workers)
+        coarse = nearest_band(raw_ends, target)
+
+        def one(job):
+            states, tag, window = job
+            return measured_both(states, tag, window, step_ps, max(1, workers // 2))
+
+        jobs = [(track_states(coarse), "fittrack", osc.RANGE_WINDOW), (prop_states(coarse), "fitprop", FINE_WINDOW)]
+        with ThreadPoolExecutor(max_workers=min(2, workers)) as pool:
+            (track, track_corrections, raw_track, _, _), (prop, prop_corrections, raw_prop, swing, _) = pool.map(one, jobs)
+    fit = solve_band(coarse, ends, track, prop, vdda)
+    fit["coarse"] = coarse
+    fit["track"] = int(np.clip(round(track_for(fit, coarse, target)), 0, osc.TRACK_UNITS))
+    fit.update(gains(fit, coarse, fit["track"]))
+    at_step = solve_band(coarse, raw_ends, raw_track, raw_prop, vdda)
+    step_track = int(np.clip(round(track_for(at_step, coarse, target)), 0, osc.TRACK_UNITS))
+    found = gains(at_step, coarse, step_track)
+    fit.update({"step_track": step_track, "step_f0": found["f_hz"], "step_ktrack": found["ktrack_hz"],
+                "step_kprop": found["kprop_hz"], "step_ps": step_ps, "cpu_s": osc.child_cpu() - before,
+                "swing_v": swing,
+                "trapezoidal_hz": float(np.mean(track_corrections + prop_corrections))})
+    return fit

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -11,12 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import common  # noqa: E402
 import osc  # noqa: E402
+import oscillator  # noqa: E402
 
 REFERENCE_FREQUENCY = 100e6
 DIVIDE_RATIO = 32
 BAND = (10e3, 40e6)            # integration band of the jitter row
 DETECTOR_LOW = 10e3            # lowest frequency counted in the detector's timing jitter
-GEAR_SETTING = 0x68
 SPUR_LIMIT_DBC = -40.0
 SPUR_FREQUENCY = 100e6
 
@@ -40,7 +41,7 @@ FIRST_SETTLE = 8.5e-9
 SETTLE_ROUNDING = 0.5e-9
 SETTLE_ATTEMPTS = 3
 FINAL_CYCLES = 4               # cycles at the end of the reference run that give the final swing
-LOAD_SHIFT_LIMIT = 10e3        # frequency change allowed for the loads left out of the kick transient
+LOAD_SHIFT_LIMIT = 10e3        # frequency difference allowed between the ripple runs of the two signs
 
 # Noise decks
 BIAS_POINTS = 12
@@ -108,8 +109,23 @@ def oscillator_fit(target=REFERENCE_FREQUENCY * DIVIDE_RATIO, workers=2):
 
 # LOOP
 
-def gear_steps(gear, gear_setting=GEAR_SETTING):
-    """Proportional step (half-units) and integral shift of a gear from the GEAR register."""
+RESET_BRANCH = re.compile(r"if\s*\(\s*!\s*rst_n\s*\)\s*begin(.*?)\bend\b", re.S)
+GEAR_RESET = re.compile(r"\bgear_setting\s*<=\s*8'h([0-9a-fA-F]{2})\s*;")
+
+
+def gear_reset(text=None):
+    """GEAR's value out of reset, from the reset branch of pll_ctrl."""
+    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text() if text is None else text
+    found = [value for branch in RESET_BRANCH.findall(text) for value in GEAR_RESET.findall(branch)]
+    if len(found) != 1:
+        raise ValueError(f"pll_ctrl has {len(found)} reset values of gear_setting, not one")
+    return int(found[0], 16)
+
+
+def gear_steps(gear, gear_setting=None):
+    """Proportional step (half-units) and integral shift of a gear from the GEAR register, by default its reset
+    value."""
+    gear_setting = gear_reset() if gear_setting is None else gear_setting
     if not isinstance(gear_setting, int) or not 0 <= gear_setting <= 0xFF:
         raise ValueError(f"GEAR is an 8-bit value, not {gear_setting!r}")
     if gear == "tracking":
@@ -119,7 +135,7 @@ def gear_steps(gear, gear_setting=GEAR_SETTING):
     raise ValueError(f"gear is tracking or acquisition, not {gear!r}")
 
 
-def loop_steps(fit, gear, gear_setting=GEAR_SETTING):
+def loop_steps(fit, gear, gear_setting=None):
     """Divided-edge moves per decision in seconds: proportional a, integral b (per decision, accumulated)."""
     check_fit(fit)
     kp, shift = gear_steps(gear, gear_setting)
@@ -208,7 +224,7 @@ def detector_gain(sigma_s):
     return math.sqrt(2 / math.pi) / sigma_s
 
 
-def bandwidth(fit, gear, sigma_s, gear_setting=GEAR_SETTING):
+def bandwidth(fit, gear, sigma_s, gear_setting=None):
     """The loop linearised with the detector gain sqrt(2/pi)/sigma, in one gear."""
     proportional, integral = loop_steps(fit, gear, gear_setting)
     found = closed_loop(detector_gain(sigma_s), proportional, integral)
@@ -238,137 +254,7 @@ def grid(low, high, per_decade=200):
     return np.geomspace(low, high, int(round(math.log10(high / low) * per_decade)) + 1)
 
 
-# NETLIST
-
-def netlist_text():
-    """The cells' netlist as text, as the oscillator bench's decks include it."""
-    return osc.netlist_text()
-
-
-def logical_lines(text):
-    """Netlist lines with continuations joined and inline comments dropped."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.strip())
-    return joined
-
-
-def subckt_blocks(lines):
-    blocks, name = {}, None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            name = words[1].lower()
-            blocks[name] = [line]
-        elif name is not None:
-            blocks[name].append(line)
-            if words[0].lower() == ".ends":
-                name = None
-    return blocks
-
-
-def merged_netlist(text):
-    """The netlist with the vco's tracking rows, and its proportional units, each replaced by two groups of
-    parallel units, on and off.
-
-    Units whose controls stay static carry the same voltages, so one unit with m on each kit device stands
-    for each group (m on a subcircuit instance is ignored when it holds kit devices). The rows' bus
-    capacitors are kept. Returns None when the netlist has no such rows, as an extracted one will not."""
-    lines = logical_lines(text)
-    blocks = subckt_blocks(lines)
-    unit, row, vco = blocks.get("vco_track_unit"), blocks.get("vco_track_row"), blocks.get("vco")
-    if not (unit and row and vco):
-        return None
-    unit_ports = unit[0].split()[2:]
-    group = [".subckt vco_track_group " + " ".join(unit_ports) + " n=1"]
-    group += [line + " m={n}" for line in unit[1:-1]] + [".ends vco_track_group"]
-
-    row_ports = [word for word in row[0].split()[2:]]
-    row_units = [line for line in row[1:-1] if line.split()[-1].lower() == "vco_track_unit"]
-    row_others = [line for line in row[1:-1] if line.split()[-1].lower() != "vco_track_unit"]
-    instances = [line for line in vco[1:-1] if line.split()[-1].lower() == "vco_track_row"]
-    if not instances or any(len(line.split()) != len(row_ports) + 2 for line in instances):
-        return None
-    units = len(instances) * len(row_units)
-    if units != osc.TRACK_UNITS or any(not line.split()[0].lower().startswith("c") for line in row_others):
-        return None
-
-    # Row bus capacitors, one set for all rows
-    first = instances[0].split()
-    mapping = dict(zip(row_ports, first[1:-1]))
-    kept = []
-    for line in row_others:
-        words = line.split()
-        nodes = [mapping.get(node, node) for node in words[1:3]]
-        if any(node not in mapping.values() and node not in ("0", "vss") for node in nodes):
-            return None
-        kept.append(f"{words[0]}_rows {nodes[0]} {nodes[1]} {' '.join(words[3:])} m={len(instances)}")
-
-    # On and off groups, driven from the first and last tracking lines
-    control = [word for word in row_units[0].split()[1:-1]]
-    unit_map = dict(zip(unit_ports, control))
-    ctrl = [port for port in unit_ports if unit_map[port] not in ("tank_p", "tank_n", "vdda", "vss")]
-    if len(ctrl) != 1:
-        return None
-    ends = (first[1 + row_ports.index(unit_map[ctrl[0]])],
-            instances[-1].split()[1 + row_ports.index(row_units[-1].split()[1:-1][unit_ports.index(ctrl[0])])])
-
-    def node(port, control_node):
-        if port == ctrl[0]:
-            return control_node
-        return mapping[unit_map[port]]
-
-    # Proportional units, on and off, driven from the first and last lines
-    prop_unit = blocks.get("vco_prop_unit")
-    props = [line for line in vco[1:-1] if line.split()[-1].lower() == "vco_prop_unit"]
-    if not prop_unit or len(props) != osc.PROP_UNITS:
-        return None
-    prop_ports = prop_unit[0].split()[2:]
-    first_prop, last_prop = props[0].split()[1:-1], props[-1].split()[1:-1]
-    if len(first_prop) != len(prop_ports) or len(last_prop) != len(prop_ports) \
-            or sum(a != b for a, b in zip(first_prop, last_prop)) != 1:
-        return None
-    group += [".subckt vco_prop_group " + " ".join(prop_ports) + " n=1"]
-    group += [line + " m={n}" for line in prop_unit[1:-1]] + [".ends vco_prop_group"]
-
-    merged_vco = [vco[0]]
-    merged_vco += [line for line in vco[1:-1] if line not in instances and line not in props]
-    merged_vco.append("xtrack_on " + " ".join(node(port, ends[0]) for port in unit_ports) + " vco_track_group n={code_t}")
-    merged_vco.append("xtrack_off " + " ".join(node(port, ends[1]) for port in unit_ports)
-                      + f" vco_track_group n={{{units}-code_t}}")
-    merged_vco.append("xprop_on " + " ".join(first_prop) + " vco_prop_group n={code_p}")
-    merged_vco.append("xprop_off " + " ".join(last_prop) + f" vco_prop_group n={{{osc.PROP_UNITS}-code_p}}")
-    merged_vco += kept + [vco[-1]]
-
-    out, skip = [], None
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1].lower() in ("vco", "vco_track_row"):
-            skip = words[1].lower()
-            if skip == "vco":
-                out += group + merged_vco
-            continue
-        if skip:
-            if words[0].lower() == ".ends":
-                skip = None
-            continue
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 # KICK TRANSIENT
-
-def cells_text():
-    """Cells for the transient decks, merged where the netlist allows, and whether it did."""
-    merged = merged_netlist(netlist_text())
-    return (merged, True) if merged is not None else (osc.netlist_lines(), False)
-
 
 def trap_frequency(fit, step):
     """The fit's frequency moved to another maximum step: trapezoidal integration lowers it by (w h)^2 / 12."""
@@ -395,58 +281,34 @@ def pulse_train(times):
     return "pwl(0 0 " + " ".join(points) + ")"
 
 
-def oscillator_lines(fit, cells, extra=""):
+def oscillator_lines(fit, extra=""):
+    """Header, cells, code sources, bias, coil and the vco with both banks in binary groups, at the fit's codes."""
     coarse, track, prop = fit["coarse"], int(fit["track"]), int(fit.get("prop", 4))
-    if not 1 <= track <= osc.TRACK_UNITS - 1:
-        raise ValueError(f"the tracking code {track} leaves no unit on each side of the merged bank")
-    lines = [common.header(), cells,
+    lines = [common.header(), oscillator.netlist_lines(), oscillator.binary_cell(),
              f".param code_c={coarse} code_t={track} code_p={prop} buffer_dv=0 tank_cm=0.8 kick=0{extra}",
-             *osc.supply_lines()]
-    lines += osc.core_lines()
-    return lines
+             *oscillator.supply_lines(binary=True)]
+    return lines + oscillator.core_lines(binary=True)
 
 
-CLK_HS_STAGES = ("postdiv", "outmux")
-
-
-def bench_lines(fit, cells, title, parameters):
-    """The oscillator bench's deck for the fit's codes, up to its control section, with its cells replaced:
-    sources, bias, coil, vco, the buffer with its loads, the start-up and the solver options."""
+def bench_lines(fit, title, parameters):
+    """The oscillator bench's deck at the fit's codes, up to its control section: sources, bias, coil, the vco with
+    both banks in binary groups, the buffer with the input stages of its receivers on clk_hs, the start-up and the
+    solver options."""
     coarse, track, prop = fit["coarse"], int(fit["track"]), int(fit.get("prop", 4))
-    if not 1 <= track <= osc.TRACK_UNITS - 1 or not 1 <= prop <= osc.PROP_UNITS - 1:
-        raise ValueError(f"tracking code {track} and proportional code {prop} leave no unit on each side of a merged bank")
-    text = osc.deck([(coarse, track, prop)], "noise", 1.0)
-    included = osc.netlist_lines()
-    if included not in text or "\n.control\n" not in text:
+    text = osc.deck([(coarse, track, prop)], "noise", 1.0, binary=True, receivers=True)
+    if "\n.control\n" not in text:
         raise ValueError("the oscillator bench's deck no longer has the expected layout")
-    text = text.replace(included, cells + "\n", 1).split("\n.control\n", 1)[0]
-    lines = text.splitlines()
+    lines = text.split("\n.control\n", 1)[0].splitlines()
     at = next(index for index, line in enumerate(lines) if line.startswith(".param code_c="))
     return [title] + lines[1:at + 1] + [f".param {parameters}"] + lines[at + 1:]
 
 
-def without_clk_hs_stages(lines):
-    """Lines without the post-dividers and multiplexer on clk_hs, and without the bench's lines that only they use."""
-    loads = set(osc.buffer_lines())
-    stages = [line for line in lines if line in loads and line.split()[-1].lower() in CLK_HS_STAGES]
-    names = {line.split()[0].lower() for line in stages}
-    nodes = {word.lower() for line in stages for word in line.split()[1:-1]} - {"clk_hs", "vss", "vdda", "vddd"}
-    kept = []
-    for line in lines:
-        words = line.lower().replace("(", " ").replace(")", " ").replace("=", " ").split()
-        if line in loads and (line in stages or any(word.split(".")[0] in names for word in words[1:])
-                              or (not words[0].startswith(".") and any(word in nodes for word in words[1:]))):
-            continue
-        kept.append(line)
-    return kept
-
-
 def buffer_on(lines, supply):
     """The buffer and the divider moved onto another supply node."""
-    loads, moved = set(osc.buffer_lines()), []
+    drivers, moved = set(oscillator.driver_lines()), []
     for line in lines:
         words = line.split()
-        if line in loads and words[-1].lower() in ("outbuf", "div2"):
+        if line in drivers and words[-1].lower() in ("outbuf", "div2"):
             line = " ".join(supply if word == "vdda" else word for word in words)
         moved.append(line)
     return moved
@@ -463,32 +325,31 @@ def transient_control(step, runs):
     return lines + ["rusage", ".endc", ".end"]
 
 
-def kick_deck(fit, plan, step, stop, cells, kicked):
-    """The reference run, with kicks scaled to nothing, or the kicked run. The post-dividers and multiplexer
-    hang off the buffer's clk_hs, not the tank, so they are left out (the multiplexer alone takes most of the
-    transient's time); read_sensitivity() checks against the ripple runs that the frequency stays put."""
-    lines = without_clk_hs_stages(bench_lines(fit, cells, "noise budget kick transient", "kick=0"))
+# Runs of the kick transient: the kick scale, the ripple's sign, whether the run lasts the whole plan (else one
+# ripple period from the first kick), the file written and its vectors.
+RIPPLE_VECTORS = "v(ind_p) v(ind_n) v(ct) v(outp) v(outn) v(clk_hs) v(clk_fb)"
+TRANSIENTS = {"reference": (REFERENCE_SCALE, 1, True, RIPPLE_VECTORS),
+              "kicked": (1.0, 1, True, "v(ind_p) v(ind_n)"),
+              "ripple_minus": (REFERENCE_SCALE, -1, False, RIPPLE_VECTORS)}
+
+
+def kick_deck(fit, plan, step, stop, run):
+    """One run of the kick transient (TRANSIENTS). The buffer and the divider sit on their own supply, rippled at
+    the spur frequency for one period from the first kick, so the reference run is also the ripple run of the plus
+    sign and a short run of the minus sign gives the buffer's delay sensitivity. The kicked run carries the same
+    ripple, so its effect on the tank cancels in the kicks' delays. The bias stays on the steady VDDA, as the
+    oscillator does."""
+    scale, sign, whole, vectors = TRANSIENTS[run]
+    start = plan[0][0]
+    lines = buffer_on(bench_lines(fit, "noise budget kick transient", "kick=0 ripple=0"), "vdda_buf")
+    lines.append(f"bbuffer vdda_buf vss v = {{vdd}} + {{ripple}} * sin({2 * np.pi * SPUR_FREQUENCY:.9e} * (time - {start:.6e}))"
+                 f" * (time > {start:.6e}) * (time < {start + 1 / SPUR_FREQUENCY:.6e})")
     for node, wave in (("ind_p", "wave_p"), ("ct", "wave_c")):
         lines.append(f"v{wave} {wave} vss " + pulse_train([time for time, target in plan if target == node]))
         lines.append(f"g{wave} vss {node} {wave} vss {{kick}}")
-    peak = KICK_CHARGE / KICK_WIDTH
-    if kicked:
-        run = ([("kick", peak)], stop, "write kicked.raw v(ind_p) v(ind_n)")
-    else:
-        run = ([("kick", peak * REFERENCE_SCALE)], stop, "write reference.raw v(ind_p) v(ind_n) v(ct)")
-    return "\n".join(lines + transient_control(step, [run])) + "\n"
-
-
-def ripple_deck(fit, step, cells, start):
-    """The oscillator with the buffer and divider on a supply rippled at the spur frequency, run with the ripple
-    in both signs for one ripple period from the start. The bias stays on the steady VDDA, as the oscillator does."""
-    lines = buffer_on(bench_lines(fit, cells, "noise budget buffer ripple", "ripple=0"), "vdda_buf")
-    lines.append(f"vbuffer vdda_buf vss dc {{vdd}} sin({{vdd}} {{ripple}} {SPUR_FREQUENCY:.6e} {start:.6e} 0 0)")
-    stop = start + 1 / SPUR_FREQUENCY
-    lines += transient_control(step, [([("ripple", sign * RIPPLE)], stop,
-                                       f"write ripple_{name}.raw v(ind_p) v(ind_n) v(outp) v(outn) v(clk_hs) v(clk_fb)")
-                                      for name, sign in (("plus", 1), ("minus", -1))])
-    return "\n".join(lines) + "\n"
+    settings = [("kick", scale * KICK_CHARGE / KICK_WIDTH), ("ripple", sign * RIPPLE)]
+    end = stop if whole else start + 1 / SPUR_FREQUENCY
+    return "\n".join(lines + transient_control(step, [(settings, end, f"write {run}.raw {vectors}")])) + "\n"
 
 
 # IMPULSE SENSITIVITY
@@ -621,14 +482,13 @@ def bias_points(place, count, start, stop):
 NODES = ("ind_p", "ind_n", "ct")
 
 
-def noise_deck(fit, points, weights, cells=None):
+def noise_deck(fit, points, weights):
     """Operating points with the tank nodes and the centre tap held at each bias point, and the noise of the
     currents into them, per node and weighted by the impulse sensitivity.
 
     The output is a noiseless behavioural sum of the holding sources' currents. ngspice's .noise breaks
     under KLU, so this deck keeps the default solver."""
-    lines = ["noise budget device noise"] + oscillator_lines(fit, cells or osc.netlist_lines(),
-                                                              " hold_p=0.9 hold_n=0.9 hold_c=0.6 wp=1 wn=0 wc=0")
+    lines = ["noise budget device noise"] + oscillator_lines(fit, " hold_p=0.9 hold_n=0.9 hold_c=0.6 wp=1 wn=0 wc=0")
     lines += ["xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf",
               "vhold_p held_p vss dc {hold_p} ac 1",
               "vsense_p held_p ind_p 0",
@@ -898,15 +758,22 @@ def ripple_sensitivity(plus, minus, period, start=RIPPLE_SETTLE, frequency=SPUR_
 
 
 def ripple_runs(place, vdd, start):
-    """Both ripple runs as (time, input p, input n, output, supply) per output, and as (time, tank wave)."""
+    """The ripple period of both signs (the reference run and the short run of the minus sign) as (time, input p,
+    input n, output, supply) per output, and as (time, tank wave)."""
     found = {}
-    for name, sign in (("plus", 1), ("minus", -1)):
-        wave = common.read_raw(Path(place) / f"ripple_{name}.raw")
-        time = wave["time"]
+    stop = start + 1 / SPUR_FREQUENCY
+    for name, run in (("plus", "reference"), ("minus", "ripple_minus")):
+        wave = common.read_raw(Path(place) / f"{run}.raw")
+        keep = wave["time"] <= stop * (1 + 1e-9)
+        time = wave["time"][keep]
+        # The reference run goes on past the period, so its last point within it may fall a step short of the end.
+        if time[-1] < stop - 1e-3 / SPUR_FREQUENCY:
+            raise common.SimulationError(f"{run}.raw ends at {time[-1] * 1e9:.3f} ns, before the ripple period does")
+        sign = TRANSIENTS[run][1]
         supply = vdd + sign * RIPPLE * np.where(time > start, np.sin(2 * np.pi * SPUR_FREQUENCY * (time - start)), 0.0)
         for output in ("clk_hs", "clk_fb"):
-            found[output, name] = (time, wave["v(outp)"], wave["v(outn)"], wave[f"v({output})"], supply)
-        found["tank", name] = (time, wave["v(ind_p)"] - wave["v(ind_n)"])
+            found[output, name] = (time, wave["v(outp)"][keep], wave["v(outn)"][keep], wave[f"v({output})"][keep], supply)
+        found["tank", name] = (time, wave["v(ind_p)"][keep] - wave["v(ind_n)"][keep])
     return found
 
 
@@ -933,7 +800,7 @@ def parallel(jobs, workers):
             future.result()
 
 
-def start_up(fit, place, cells, workers=1):
+def start_up(fit, place, workers=1):
     """The reference run, started late enough that the swing has settled before the first kick.
 
     The first try starts the kicks at FIRST_SETTLE. When the reference run's swing is still more than
@@ -943,10 +810,8 @@ def start_up(fit, place, cells, workers=1):
     settle = FIRST_SETTLE
     for _ in range(SETTLE_ATTEMPTS):
         step, period, plan, stop = kick_schedule(fit, settle)
-        jobs = [(kick_deck(fit, plan, step, stop, cells, kicked=False), place, "reference")]
-        if workers > 1:
-            jobs.append((kick_deck(fit, plan, step, stop, cells, kicked=True), place, "kicked"))
-        parallel(jobs, workers)
+        runs = ("reference", "kicked") if workers > 1 else ("reference",)
+        parallel([(kick_deck(fit, plan, step, stop, run), place, run) for run in runs], workers)
         wave = common.read_raw(place / "reference.raw")
         settled, _ = settled_time(wave["time"], wave["v(ind_p)"] - wave["v(ind_n)"])
         needed = settled + (READ_CYCLES + 0.25) * period
@@ -965,24 +830,23 @@ def schedule(place, fit):
 def measure_oscillator(fit, place, workers=1):
     """Impulse sensitivity, device noise at the bias points and the buffer's supply sensitivity at this corner.
 
-    With two workers the kicked run goes beside the reference run, and the ripple runs beside the noise
-    deck, so the CPU time of the pairs is counted together."""
+    With two workers the kicked run goes beside the reference run, and the ripple run of the minus sign beside
+    the noise deck, so the CPU time of the pairs is counted together."""
     place = Path(place)
     place.mkdir(parents=True, exist_ok=True)
     (place / "schedule.json").unlink(missing_ok=True)
-    cells, merged = cells_text()
     cpu = {}
     before = osc.child_cpu()
-    settle, kicked = start_up(fit, place, cells, workers)
+    settle, kicked = start_up(fit, place, workers)
     (place / "schedule.json").write_text(json.dumps({"settle_s": settle}) + "\n")
     step, period, plan, stop = kick_schedule(fit, settle)
     if not kicked:
-        common.run(kick_deck(fit, plan, step, stop, cells, kicked=True), place, "kicked")
+        common.run(kick_deck(fit, plan, step, stop, "kicked"), place, "kicked")
     cpu["kick"] = osc.child_cpu() - before
 
     impulse = read_impulse(place, fit)
-    ripple = (ripple_deck(fit, step, cells, settle), place, "ripple")
-    device = (noise_deck(fit, impulse["points"], impulse["weights"], cells), place, "noise")
+    ripple = (kick_deck(fit, plan, step, stop, "ripple_minus"), place, "ripple_minus")
+    device = (noise_deck(fit, impulse["points"], impulse["weights"]), place, "noise")
     before = osc.child_cpu()
     if workers > 1:
         parallel([ripple, device], workers)
@@ -995,7 +859,7 @@ def measure_oscillator(fit, place, workers=1):
         cpu["noise"] = osc.child_cpu() - before
     found = read_sensitivity(place, fit, impulse)
     found.update(read_noise(place, found))
-    found.update({"merged": merged, "cpu": cpu})
+    found["cpu"] = cpu
     return found
 
 
@@ -1034,13 +898,12 @@ def read_sensitivity(place, fit, impulse=None):
     rising = common.crossings(reference["time"], tank, 0.0, True)
     window = rising[(rising > stop - 8.5 * period) & (rising < stop)]
 
-    # The kick transient leaves out the post-dividers and multiplexer, which the ripple runs keep: over the
-    # same span the two frequencies must agree.
+    # The buffer's rippled load moves the tank by as much either way, so over the ripple period the runs of the
+    # two signs must run at one frequency.
     span = (settle, settle + 1 / SPUR_FREQUENCY)
-    loaded = np.mean([mean_frequency(*runs["tank", name], *span) for name in ("plus", "minus")])
-    shift = float(loaded - mean_frequency(reference["time"], tank, *span))
+    shift = float(mean_frequency(*runs["tank", "minus"], *span) - mean_frequency(*runs["tank", "plus"], *span))
     if abs(shift) > LOAD_SHIFT_LIMIT:
-        raise common.SimulationError(f"leaving the clk_hs stages out of the kick transient moves the frequency by "
+        raise common.SimulationError(f"the ripple runs of the two signs differ in frequency by "
                                      f"{shift / 1e3:.1f} kHz, more than {LOAD_SHIFT_LIMIT / 1e3:.0f} kHz")
     _, swing = settled_time(reference["time"], tank)
     found.update({"buffer_hs": complex(buffer["clk_hs"]["in_phase"], buffer["clk_hs"]["quadrature"]),
@@ -1061,14 +924,16 @@ def phase_noise_dbc(inputs, offset):
     return 10 * math.log10((2 * np.pi * inputs.f0) ** 2 * density / 2)
 
 
-def budget(fit, place, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETTING, workers=1):
+def budget(fit, place, supply_density=SUPPLY_DENSITY, gear_setting=None, workers=1):
     """The jitter budget at the current corner: three terms, each input tagged, and the margins."""
     check_fit(fit)
     measured = measure_oscillator(fit, place, workers)
     return combine(fit, measured, supply_density, gear_setting)
 
 
-def combine(fit, measured, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETTING):
+def combine(fit, measured, supply_density=SUPPLY_DENSITY, gear_setting=None):
+    origin = ("from the RTL", "reset value in pll_ctrl") if gear_setting is None else ("given", "by the caller")
+    gear_setting = gear_reset() if gear_setting is None else gear_setting
     proportional, integral = loop_steps(fit, "tracking", gear_setting)
     unit = fit["ktrack"] / REFERENCE_FREQUENCY / fit["f0"]
     inputs = Inputs(white=measured["white"], flicker=measured["flicker"], push=fit["push"],
@@ -1087,8 +952,7 @@ def combine(fit, measured, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETT
     fast = time_domain_check(inputs.moved(proportional=fast_proportional, integral=fast_integral), fast_kp, fast_shift)
     tracking = bandwidth(fit, "tracking", sigma, gear_setting)
     acquisition = bandwidth(fit, "acquisition", sigma, gear_setting)
-    units = ("static tracking and proportional units merged" if measured.get("merged", False)
-             else "every unit as the netlist gives it")
+    units = "tracking and proportional units merged into binary groups"
     tags = {
         "impulse sensitivity": ("simulated", f"kick transient of the oscillator deck, {units}"),
         "device noise": ("simulated", f".noise at the bias points, {units}"),
@@ -1099,8 +963,9 @@ def combine(fit, measured, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETT
         "decision dither variance 1 - 2/pi": ("hand-derived", "Bussgang split of a sign detector"),
         "modulator residue variance 1/12": ("hand-derived", "uniform residue of a first-order modulator"),
         "VDDA noise density": ("assumed", f"{supply_density * 1e9:.0f} nV/sqrt(Hz), flat"),
+        "GEAR": (origin[0], f"0x{gear_setting:02X}, {origin[1]}"),
     }
-    return {"jitter_ps": jitter * 1e12, "sigma_ps": sigma * 1e12,
+    return {"jitter_ps": jitter * 1e12, "sigma_ps": sigma * 1e12, "gear_setting": gear_setting,
             "terms_ps": {name: value * 1e12 for name, value in terms.items()},
             "tags": tags,
             "margins": {"supply_nv_rthz": supply_factor * supply_density * 1e9, "supply_factor": supply_factor,
@@ -1122,7 +987,7 @@ def combine(fit, measured, supply_density=SUPPLY_DENSITY, gear_setting=GEAR_SETT
             "white_by_device": measured.get("device", {}).get("white_by_device", []),
             "flicker_by_device": measured.get("device", {}).get("flicker_by_device", []),
             "negative_noise": measured.get("device", {}).get("negative", 0.0),
-            "settling_residue": measured.get("settling_residue", 0.0), "merged": measured.get("merged", False),
+            "settling_residue": measured.get("settling_residue", 0.0),
             "settle_ns": measured.get("settle_s", math.nan) * 1e9, "swing_v": measured.get("swing_v", math.nan),
             "load_shift_khz": measured.get("load_shift_hz", math.nan) / 1e3, "kick_spacing_cycles": KICK_SPACING,
             **{f"{name}_cpu_s": value for name, value in measured.get("cpu", {}).items()},

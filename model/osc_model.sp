@@ -25,6 +25,36 @@ ahigh [edge] [clk_hs] osc_model_bridge
 .ends osc_model_core
 
 
+* The same tank with its edges scheduled as events. The frequency is the Verilog-A model's, and d_osc
+* integrates the phase from it and queues each edge at its own instant, so no time step has to resolve an
+* edge. The phase runs while en is low, as the Verilog-A model's does, and en gates the outputs.
+.subckt osc_model_event_core en coarse0 coarse1 coarse2 coarse3 coarse4 track_sum prop_sum clk_fb clk_hs vdda vss
++ l_tank=1n c_fixed=2.4p c_coarse0=8f c_coarse1=16f c_coarse2=32f c_coarse3=64f c_coarse4=128f
++ c_track=0.27f c_prop=0.135f push=0 vdda_nom=1.8 vlogic=1.8
++ track_weight=257 prop_weight=9 phase=0 sharpness=60 smooth=0.5 edge_cap=1p c_state=1e-12
+
+* FREQUENCY, 1 V AND 1 V A GIGAHERTZ
+bfrequency frequency vss v = 1 + 1e-9 / 6.283185307179586 * (1 + {push} * (v(vdda, vss) - {vdda_nom}))
++ / sqrt({l_tank} * ({c_fixed} + ({c_coarse0} * v(coarse0, vss) + {c_coarse1} * v(coarse1, vss)
++ + {c_coarse2} * v(coarse2, vss) + {c_coarse3} * v(coarse3, vss) + {c_coarse4} * v(coarse4, vss)
++ + {c_track} * {track_weight} * v(track_sum, vss) + {c_prop} * {prop_weight} * v(prop_sum, vss)) / {vlogic}))
+
+* EDGES
+* d_osc rises half a cycle into its phase and falls at the whole cycle, so its phase lags the Verilog-A
+* model's angle by a quarter cycle for the same edges. It puts each edge out at its instant, whatever its
+* delays are set to, and the gates add their 1 ps. The control is offset by 1 V because d_osc reads it at
+* 0 V before the first iteration, where the table still gives a positive frequency.
+aclock frequency clock osc_model_event_clock
+.model osc_model_event_clock d_osc cntl_array=[0 1 11] freq_array=[1e9 0 10e9] duty_cycle=0.5
++ init_phase={phase - 90}
+aenable [en] [enabled] osc_model_event_enable
+.model osc_model_event_enable adc_bridge in_low={vlogic / 2} in_high={vlogic / 2} rise_delay=1p fall_delay=1p
+afeedback [clock enabled] clk_fb osc_model_event_gate
+ahigh [clock enabled] clk_hs osc_model_event_gate
+.model osc_model_event_gate d_and rise_delay=1p fall_delay=1p input_load=1f
+.ends osc_model_event_core
+
+
 .subckt osc_model en coarse0 coarse1 coarse2 coarse3 coarse4 track0 track1 track2 track3 track4 track5 track6 track7
 + track8 track9 track10 track11 track12 track13 track14 track15 track16 track17 track18 track19
 + track20 track21 track22 track23 track24 track25 track26 track27 track28 track29 track30 track31

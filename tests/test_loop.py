@@ -1,3 +1,5 @@
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -5,6 +7,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
 import loop  # noqa: E402
 import threshold  # noqa: E402
 
@@ -335,60 +339,6 @@ def test_sweep_offsets_alternate_from_the_ends():
 
 # MERGED OSCILLATOR
 
-CELL = """* a cell in the shape of the vco
-.subckt vco_track_unit tank_p tank_n ctrl vdda vss
-xbuf plate ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ comment
-xvar plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42
-+ l=0.31
-.ends vco_track_unit
-.subckt vco_track_row tank_p tank_n t0 t1 vdda vss
-xunit0 tank_p tank_n t0 vdda vss vco_track_unit
-xunit1 tank_p tank_n t1 vdda vss vco_track_unit
-c_row tank_p vss 2f
-.ends vco_track_row
-.subckt vco ind_p ind_n track0 track1 track2 track3 vdda vss
-xrow0 ind_p ind_n track0 track1 vdda vss vco_track_row
-xrow1 ind_p ind_n track2 track3 vdda vss vco_track_row
-xpair ind_p ind_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
-.ends vco
-"""
-
-
-def test_merged_cell_keeps_the_window_and_groups_the_rest(monkeypatch):
-    monkeypatch.setattr(loop, "TRACK", [f"track{i}" for i in range(4)])
-    text = loop.merged_vco(CELL, 1, 2)
-    cells = loop.subcircuits(text)
-    body = cells["vco_merged"][2]
-    assert [line.split()[3] for line in body if line.split()[-1] == "vco_track_unit"] == ["track1"]
-    assert any(line.endswith("vco_track_group n=1") and " track0 " in line for line in body)
-    assert any(line.endswith("vco_track_group n=2") and " track3 " in line for line in body)
-    assert sum(1 for line in body if line.startswith("c_row_")) == 2
-    assert "xpair ind_p ind_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15" in body
-    group = cells["vco_track_group"]
-    assert group[1].endswith("n=1")
-    assert all(line.endswith("m={n}") for line in group[2]) and len(group[2]) == 2
-    assert "l=0.31 m={n}" in group[2][1]
-
-
-def test_merged_cell_refuses_a_unit_holding_a_subcircuit(monkeypatch):
-    monkeypatch.setattr(loop, "TRACK", [f"track{i}" for i in range(4)])
-    with pytest.raises(ValueError):
-        loop.merged_vco(CELL.replace("sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $", "own_switch w=0.42 $"), 1, 2)
-
-
-def test_merged_cell_needs_the_cells():
-    with pytest.raises(ValueError):
-        loop.merged_vco(CELL.replace("vco_track_row", "other_row"), 1, 2)
-
-
-def test_merged_cell_of_the_project_draws_the_window():
-    text = loop.merged_vco((Path(__file__).resolve().parent.parent / "spice" / "vco.sp").read_text(), 100, 116)
-    body = loop.subcircuits(text)["vco_merged"][2]
-    drawn = [line.split()[3] for line in body if line.split()[-1] == "vco_track_unit"]
-    assert drawn == [f"track{i}" for i in range(100, 116)]
-    assert any(line.endswith("n=100") for line in body) and any(line.endswith("n=140") for line in body)
-
-
 def test_static_lines_are_the_coarse_code_and_the_window_edges():
     lines = loop.static_lines({"coarse": 13}, (196, 212))
     assert lines == {"coarse0": 1, "coarse1": 0, "coarse2": 1, "coarse3": 1, "coarse4": 0, "track195": 1, "track212": 0}
@@ -401,3 +351,223 @@ def test_a_phase_step_moves_no_earlier_corner():
     corners = [text.split("pwl(")[1].split(")")[0].split()[0::2] for text in (plain, stepped)]
     assert corners[0][:12] == corners[1][:12]
     assert corners[0][12:] != corners[1][12:]
+
+
+# FINE WINDOWS
+
+def test_fine_marks_cover_each_window_on_the_grid():
+    marks = loop.Fine(2e-12, 10e-12, 20e-12).marks([1e-9, 2e-9])
+    assert marks[0] == pytest.approx(0.99e-9) and marks[-1] == pytest.approx(2.02e-9)
+    assert marks.size == 2 * 16
+    assert np.allclose(np.diff(marks[:16]), 2e-12)
+    assert np.allclose(marks * 1e14, np.round(marks * 1e14))
+
+
+def test_fine_marks_join_overlapping_windows_and_ignore_the_order_of_edges():
+    fine = loop.Fine(2e-12, 10e-12, 20e-12)
+    marks = fine.marks([1.02e-9, 1e-9])
+    assert np.all(np.diff(marks) > 0)
+    assert marks[0] == pytest.approx(0.99e-9) and marks[-1] == pytest.approx(1.04e-9)
+    assert np.allclose(marks, fine.marks([1e-9, 1.02e-9]))
+
+
+def test_fine_marks_never_reach_time_zero():
+    assert loop.Fine(2e-12, 1e-9, 1e-12).marks([0.5e-9])[0] > 0
+
+
+@pytest.mark.parametrize("window", [(0.0, 1e-12, 1e-12), (2e-12, -1e-12, 1e-12), (2e-12, 0.0, 0.0)])
+def test_fine_window_refuses_an_empty_or_backward_window(window):
+    with pytest.raises(ValueError):
+        loop.Fine(*window)
+
+
+def test_grid_source_alternates_at_every_mark():
+    text = loop.grid_source([1e-9], loop.Fine(2e-12, 0.0, 10e-12))
+    words = text.split("pwl(", 1)[1].split(")", 1)[0].replace("+", " ").split()
+    assert words[:2] == ["0", "0"]
+    assert words[2::2] == [f"{100000 + 200 * index}e-14" for index in range(6)]
+    assert words[3::2] == ["0m", "1m", "0m", "1m", "0m", "1m"]
+
+
+# TEN-CYCLE START
+
+def test_clock_frequency_counts_the_edges_in_the_window():
+    period = 1 / 3.2e9
+    time = np.linspace(0, 20e-9, 20001)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * time / period)
+    assert loop.clock_frequency(time, wave, 0.9, 5e-9, 15e-9) == pytest.approx(3.2e9, rel=1e-5)
+    assert loop.clock_frequency(time, wave, 0.9, 5e-9, 15e-9) == pytest.approx(
+        loop.clock_frequency(time, wave, 0.9, 10e-9, 20e-9), rel=1e-5)
+
+
+def test_clock_frequency_needs_edges_in_the_window():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(ValueError):
+        loop.clock_frequency(time, np.zeros_like(time), 0.9, 5e-9, 15e-9)
+    with pytest.raises(ValueError):
+        loop.clock_frequency(time, np.where(time > 1e-9, np.nan, 0.0), 0.9, 5e-9, 15e-9)
+
+
+def test_start_code_adds_capacitance_to_a_fast_oscillator():
+    code, fraction, exact = loop.start_code(130, 3.2e9 + 3.25 * 170e3, 170e3)
+    assert exact == pytest.approx(133.25) and code == 133 and fraction == 256
+    code, fraction, exact = loop.start_code(130, 3.2e9 - 3.25 * 170e3, 170e3)
+    assert exact == pytest.approx(126.75) and code == 127 and fraction == 0
+
+
+def test_start_code_rounds_to_the_nearest_unit():
+    assert loop.start_code(130, 3.2e9 + 0.4 * 170e3, 170e3)[:2] == (130, 410)
+    assert loop.start_code(130, 3.2e9 + 0.6 * 170e3, 170e3)[:2] == (131, 0)
+
+
+@pytest.mark.parametrize("frequency, ktrack", [(3.2e9, 0.0), (3.2e9, -170e3), (np.nan, 170e3), (-1.0, 170e3)])
+def test_start_code_refuses_a_garbled_frequency_or_gain(frequency, ktrack):
+    with pytest.raises(ValueError):
+        loop.start_code(130, frequency, ktrack)
+
+
+def test_next_divided_edge_is_32_clock_periods_on():
+    clock = 1e-9 + np.arange(12) * 312.5e-12
+    assert loop.next_divided(2e-9, clock) == pytest.approx(12e-9)
+    assert loop.next_divided(2e-9, clock, 16) == pytest.approx(7e-9)
+
+
+def test_next_divided_edge_needs_a_clean_clock():
+    with pytest.raises(ValueError):
+        loop.next_divided(2e-9, np.array([1e-9, 1.3e-9]))
+    with pytest.raises(ValueError):
+        loop.next_divided(2e-9, np.array([1.0, 1.3, 1.2, 1.6, 1.9, 2.2]) * 1e-9)
+
+
+def test_start_period_error_is_the_mean_of_the_periods_before_the_correction():
+    edges = np.cumsum([0.0, 10e-9 + 0.2e-12, 10e-9 - 0.1e-12, 10e-9 + 0.54e-12])
+    assert loop.start_period_error(edges, 2) == pytest.approx(0.05e-12, abs=1e-18)
+    assert loop.start_period_error(edges, 1) == pytest.approx(0.2e-12, abs=1e-18)
+    assert loop.start_period_error(-edges[::-1], 2) == pytest.approx(0.22e-12, abs=1e-18)
+
+
+def test_start_period_error_refuses_missing_or_garbled_edges():
+    with pytest.raises(ValueError):
+        loop.start_period_error(np.array([0.0, 10e-9]), 2)
+    with pytest.raises(ValueError):
+        loop.start_period_error(np.array([0.0, 10e-9, 5e-9]), 2)
+    with pytest.raises(ValueError):
+        loop.start_period_error(np.array([0.0, 10e-9, 25e-9]), 2)
+
+
+def test_reference_corners_come_back_as_numbers_for_alter():
+    edges = np.array([1e-9, 11e-9, 28.5e-9, 40.2e-9])
+    points = loop.reference_points(edges)
+    assert points[0] == (0.0, 0.0)
+    assert [time for time, level in points if level == 0.5][::2] == pytest.approx(list(edges + 100e-12), abs=1e-17)
+    text = loop.pwl_values(points, 1.8).split()
+    assert text[:4] == ["0e-14", "0", "100000e-14", "0"] and "0.9" in text and "1.8" in text
+
+
+def test_test_sources_carry_the_code_and_fraction_bits():
+    text = loop.load_sources({"coarse": 13, "track": 133, "fraction": 256, "residue": 0, "prop": 3, "gear": 0,
+                              "lock": 1, "div": 28})
+    levels = dict(re.findall(r"(?m)^v(test_\w+) \S+ vss \{vddd\*(\d)\}", text))
+    assert sum(int(levels[f"test_track{bit}"]) << bit for bit in range(9)) == 133
+    assert sum(int(levels[f"test_fraction{bit}"]) << bit for bit in range(10)) == 256
+    assert len(levels) == len(loop.ALTERABLE)
+
+
+# OSCILLATOR FIT IN ONE BAND
+
+def band_tank():
+    found = {"l_tank": 1e-9, "c_fixed": 1.6e-12, "c_track": 0.27e-15, "c_prop": 0.135e-15, "push": 0.0, "vdda_nom": 1.8}
+    found.update({f"c_coarse{bit}": 28e-15 * 2 ** bit for bit in range(5)})
+    return found
+
+
+def band_frequencies(known, coarse):
+    ends = [fit.frequency_of(known, *state) for state in fit.coarse_states()]
+    track = [fit.frequency_of(known, *state) for state in fit.track_states(coarse)]
+    prop = [fit.frequency_of(known, *state) for state in fit.prop_states(coarse)]
+    return ends, track, prop
+
+
+def test_band_fit_recovers_a_binary_tank_and_its_codes():
+    known = band_tank()
+    coarse = fit.nearest_band(band_frequencies(known, 0)[0])
+    assert coarse == fit.nearest_codes(known)[0]
+    found = fit.solve_band(coarse, *band_frequencies(known, coarse), 1.8)
+    for name in ("c_track", "c_prop", "c_fixed", "c_coarse0", "c_coarse4"):
+        assert found[name] == pytest.approx(known[name], rel=1e-9), name
+    track = fit.track_for(found, coarse)
+    assert fit.frequency_of(found, coarse, track, 4) == pytest.approx(3.2e9, rel=1e-12)
+    assert round(track) == fit.nearest_codes(known)[1]
+
+
+def test_band_fit_is_exact_in_its_band_for_a_bank_off_its_binary_weights():
+    known = band_tank()
+    known["c_coarse3"] *= 1.1
+    coarse = fit.nearest_band(band_frequencies(known, 0)[0])
+    found = fit.solve_band(coarse, *band_frequencies(known, coarse), 1.8)
+    for track in (0, 100, 256):
+        assert fit.frequency_of(found, coarse, track, 4) == pytest.approx(fit.frequency_of(known, coarse, track, 4), rel=1e-9)
+
+
+def test_nearest_band_moves_with_the_target():
+    ends = band_frequencies(band_tank(), 0)[0]
+    assert fit.nearest_band(ends, ends[0]) == 0 and fit.nearest_band(ends, ends[1]) == 31
+    assert fit.nearest_band(ends, 3.1e9) > fit.nearest_band(ends, 3.3e9)
+
+
+@pytest.mark.parametrize("ends", [[3.0e9, 3.4e9], [3.4e9], [3.4e9, np.nan], [3.4e9, -1.0]])
+def test_nearest_band_refuses_garbled_ends(ends):
+    with pytest.raises(ValueError):
+        fit.nearest_band(ends)
+
+
+def test_band_fit_refuses_a_bank_that_tunes_the_wrong_way():
+    known = band_tank()
+    ends, track, prop = band_frequencies(known, 16)
+    with pytest.raises(ValueError):
+        fit.solve_band(16, ends, track[::-1], prop, 1.8)
+    with pytest.raises(ValueError):
+        fit.solve_band(16, ends, track, prop[::-1], 1.8)
+    with pytest.raises(ValueError):
+        fit.solve_band(16, ends, track[:1], prop, 1.8)
+
+
+def test_fixed_capacitance_can_match_a_proportional_preset():
+    known = band_tank()
+    moved = dict(known, c_fixed=fit.fixed_for(known, 16, 128, 3.21e9, 3))
+    assert fit.frequency_of(moved, 16, 128, 3) == pytest.approx(3.21e9, rel=1e-12)
+    assert fit.frequency_of(moved, 16, 128, 4) < 3.21e9
+
+
+def test_toggles_start_at_their_level_and_alternate():
+    points = loop.toggles([1e-9, 3e-9], 1.0, 10e-12)
+    assert points == [(0.0, 0.0), (1e-9, 0.0), (1.01e-9, 1.0), (3e-9, 1.0), (3.01e-9, 0.0)]
+    assert loop.toggles([1e-9, math.inf], 1.0, 10e-12, 1.0) == [(0.0, 1.0), (1e-9, 1.0), (1.01e-9, 0.0)]
+
+
+def test_toggles_refuse_times_out_of_order():
+    with pytest.raises(ValueError):
+        loop.toggles([3e-9, 1e-9], 1.0)
+    with pytest.raises(ValueError):
+        loop.toggles([1e-9, 1.05e-9], 1.0)
+
+
+def test_short_highs_halve_a_short_gap_only():
+    highs = loop.short_highs(np.array([1e-9, 4e-9, 14e-9, 16e-9]))
+    assert highs == pytest.approx([1.5e-9, 5e-9, 1e-9, 5e-9])
+    points = loop.reference_points(np.array([1e-9, 4e-9, 14e-9, 16e-9]), highs)
+    assert np.all(np.diff([time for time, _ in points]) > 0)
+
+
+def test_reference_pulses_that_overlap_are_refused():
+    with pytest.raises(ValueError):
+        loop.reference_points(np.array([1e-9, 4e-9]), [5e-9, 5e-9])
+    with pytest.raises(ValueError):
+        loop.reference_points(np.array([1e-9, 4e-9]), [1e-9])
+
+
+def test_load_level_is_the_thermometer_of_the_test_load():
+    state = {"track": 151, "prop": 3}
+    assert [loop.load_level(state, name) for name in ("track150", "track151", "prop2", "prop3")] == [1, 0, 1, 0]
+    with pytest.raises((TypeError, AttributeError, KeyError)):
+        loop.load_level(state, "coarse2")

@@ -32,6 +32,17 @@ lock
 7.250000000e-06    1s
 7.300000000e-06    0s
 8.000000000e-06    1s
+
+
+
+**** Messages ****
+
+
+**** Statistics ****
+
+Operating point analog/event alternations:  1
+Operating point load calls:                 669
+Transient analysis load calls:              14446473
 """
 
 
@@ -53,11 +64,113 @@ def test_a_garbled_or_empty_listing_fails():
         model.event_levels("lock\n0.0 high\n")
     with pytest.raises(ValueError):
         model.event_levels("")
+    with pytest.raises(ValueError):
+        model.event_levels(LISTING.split("0.000000000e+00")[0])
+
+
+@pytest.mark.parametrize("line", ["7.250000000e-06    1", "7.25O000000e-06    1s", "7.250000000e-06    1s    0s",
+                                  "simulation interrupted"])
+def test_a_garbled_line_fails_the_listing(line):
+    with pytest.raises(ValueError):
+        model.event_levels(LISTING.replace("7.250000000e-06    1s", line))
 
 
 def test_falling_event_times_fail():
     with pytest.raises(ValueError):
-        model.event_levels("1.0e-9 0s\n0.5e-9 1s\n")
+        model.event_levels(LISTING.replace("7.300000000e-06", "7.200000000e-06"))
+
+
+# LOCK FROM EVENTS
+
+RELEASE = 25.05e-9
+
+
+def listing(node, rows):
+    return f"\n**** Results Data ****\n\nTime or Step\n{node}\n\n\n" + "".join(
+        f"{time:.9e}    {level}\n" for time, level in rows)
+
+
+def lock_events(lock, held):
+    """Events of rst_n (released at RELEASE), lock and lock_held, each listed as ngspice's eprint writes it."""
+    start = [(0.0, "Us"), (1e-9, "0s")]
+    rows = {"rst_n": start + [(RELEASE, "1s")], "lock": start + lock, "lock_held": start + held}
+    return {node: model.event_levels(listing(node, found)) for node, found in rows.items()}
+
+
+def test_lock_time_is_counted_from_the_release():
+    events = lock_events([(12.72e-6, "1s")], [(12.72e-6 + model.LOCK_MARGIN, "1s")])
+    assert model.lock_time(events) == pytest.approx(12.72e-6 - RELEASE, rel=1e-9)
+
+
+def test_a_lock_flag_before_the_release_is_not_lock():
+    events = lock_events([(5e-9, "1s"), (20e-9, "0s"), (9.5e-6, "1s")], [(9.5e-6 + model.LOCK_MARGIN, "1s")])
+    assert model.lock_time(events) == pytest.approx(9.5e-6 - RELEASE, rel=1e-9)
+
+
+@pytest.mark.parametrize("lock, held", [
+    ([], []),
+    ([(12.72e-6, "1s"), (13.0e-6, "0s"), (13.5e-6, "1s")], [(13.5e-6 + model.LOCK_MARGIN, "1s")]),
+    ([(15.9e-6, "1s")], []),
+])
+def test_a_run_that_never_locks_or_drops_lock_fails(lock, held):
+    with pytest.raises(model.NoLock):
+        model.lock_time(lock_events(lock, held))
+
+
+def test_a_lock_held_flag_off_the_margin_fails():
+    with pytest.raises(ValueError):
+        model.lock_time(lock_events([(12.72e-6, "1s")], [(12.72e-6 + model.LOCK_MARGIN / 2, "1s")]))
+
+
+def test_a_run_without_a_release_fails():
+    events = lock_events([(12.72e-6, "1s")], [(12.72e-6 + model.LOCK_MARGIN, "1s")])
+    events["rst_n"] = model.event_levels(listing("rst_n", [(0.0, "0s")]))
+    with pytest.raises(ValueError):
+        model.lock_time(events)
+
+
+def run_result(lock_us):
+    return {"lock_us": lock_us, "band": 16, "cpu_s": 100.0}
+
+
+def test_lock_summary_gives_the_slowest_run_in_either_order():
+    for times in ((9.1, 12.7), (12.7, 9.1)):
+        outcomes = {(16, 128, phase): run_result(time) for phase, time in zip((0, 90), times)}
+        lines, slowest, failures = model.lock_summary(outcomes)
+        assert slowest == 12.7 and not failures and len(lines) == 2
+
+
+def test_a_run_that_never_locks_leaves_no_lock_time():
+    outcomes = {(2, 80, 0): run_result(9.1), (29, 190, 270): model.NoLock("the lock flag never rose"),
+                (16, 128, 90): run_result(12.7)}
+    lines, slowest, failures = model.lock_summary(outcomes)
+    assert slowest is None
+    assert len(lines) == 2
+    assert failures == ["lock run at coarse 29, phase 270: the lock flag never rose"]
+
+
+BLOCKS = {"threshold_s": 0.8e-12, "restart_delay_s": 115e-12, "stage_delay_s": 154e-12}
+
+
+def test_lock_deck_stops_once_the_lock_flag_has_held_for_the_margin():
+    run = model.lock_settings(BLOCKS, EVENT_FIT, 16, 128, 90, 0.5e-12, 11)
+    text = model.deck(run)
+    assert "alock_held lock lock_held model_lock_held" in text
+    assert f"rise_delay={model.LOCK_MARGIN:.6e}" in text
+    assert "alock_level [lock_held] [lock_level] model_level" in text
+    assert "stop when v(lock_level) > 0.9000" in text
+    assert f"{model.release_time() + model.LOCK_SPAN + model.LOCK_MARGIN:.6e}" in text.split("tran ", 1)[1].split()[1]
+    assert "clk_fb clk_hs vdda vss osc_model_events" in text and "pre_osdi" not in text
+
+
+def test_lock_runs_jitter_the_reference_from_their_seed():
+    nominal = model.lock_settings(BLOCKS, EVENT_FIT, 16, 128, 90)["edges"]
+    first = model.lock_settings(BLOCKS, EVENT_FIT, 16, 128, 90, 0.5e-12, 11)["edges"]
+    again = model.lock_settings(BLOCKS, EVENT_FIT, 16, 128, 90, 0.5e-12, 11)["edges"]
+    other = model.lock_settings(BLOCKS, EVENT_FIT, 16, 128, 90, 0.5e-12, 12)["edges"]
+    assert np.array_equal(first, again) and not np.array_equal(first, other)
+    assert np.std(first - nominal) == pytest.approx(0.5e-12, rel=0.1)
+    assert np.all(np.diff(nominal) == pytest.approx(PERIOD))
 
 
 # WORST LOCK TIME
@@ -65,11 +178,6 @@ def test_falling_event_times_fail():
 def test_worst_is_the_largest_in_either_order():
     assert model.worst([4.0, 9.5]) == 9.5
     assert model.worst([9.5, 4.0]) == 9.5
-
-
-def test_a_run_that_never_locked_is_the_worst():
-    assert model.worst([4.0, None]) is None
-    assert model.worst([None, 4.0]) is None
 
 
 def test_worst_of_nothing_fails():
@@ -108,19 +216,6 @@ def test_tone_needs_finite_samples():
 
 
 # LINEARISED LOOP
-
-def test_gear_gains_decode_the_register():
-    assert model.gear_gains("tracking", 0x68) == (1, 6)
-    assert model.gear_gains("acquisition", 0x68) == (3, 3)
-    assert model.gear_gains("tracking", 0x97) == (4, 5)
-    assert model.gear_gains("acquisition", 0x97) == (2, 4)
-
-
-def test_gear_reset_is_read_from_the_logic():
-    assert model.gear_reset("if (!rst_n) begin\n    gear_setting <= 8'h5A;\n    gear_setting <= 8'h11;") == 0x5A
-    with pytest.raises(ValueError):
-        model.gear_reset("gear_setting <= wdata;")
-
 
 def test_error_response_matches_the_loop_by_hand():
     gain, kp, shift, unit, half = 5e11, 1, 6, 0.53e-12, 0.27e-12
@@ -250,6 +345,64 @@ def test_thermometer_count_is_exact(units):
     for on in range(units + 1):
         levels = evaluate(gates, {line: int(index < on) for index, line in enumerate(lines)})
         assert sum(int(levels[bit]) << position for position, bit in enumerate(bits)) == on
+
+
+# EVENT OSCILLATOR
+
+EVENT_TANK = {"l_tank": 1e-9, "vdda_nom": 1.8, "c_fixed": 2.079e-12, "c_track": 2.488e-16, "c_prop": 1.243e-16,
+              "push": -7.84e-4, **{f"c_coarse{bit}": 2.43e-14 * 2 ** bit for bit in range(5)}}
+
+
+EVENT_FIT = dict(EVENT_TANK, coarse=13, track=169)
+
+
+def event_deck(phase, coarse, steps, stop):
+    """The event core alone on analog code levels: coarse bits, a tracking code that changes at the given times,
+    four proportional units, and en rising at 1 ns."""
+    points = " ".join(f"{time:.6e} {1.8 * code / 256:.9f} {time + 20e-12:.6e} {1.8 * code / 256:.9f}"
+                      for time, code in steps)
+    bits = "\n".join(f"vcoarse{bit} coarse{bit} 0 {1.8 * (coarse >> bit & 1)}" for bit in range(5))
+    return f"""event oscillator
+.include "{ROOT / 'model' / 'osc_model.sp'}"
+vdda vdda 0 1.8
+ven en 0 pwl(0 0 1e-9 0 1.02e-9 1.8)
+{bits}
+vtrack track_sum 0 pwl({points})
+vprop prop_sum 0 {1.8 * 4 / 8}
+xcore en coarse0 coarse1 coarse2 coarse3 coarse4 track_sum prop_sum fb hs vdda 0 osc_model_event_core
++ {fit.model_parameters(EVENT_TANK)} track_weight=256 prop_weight=8 phase={phase}
+.control
+tran 20p {stop:.6e}
+eprint fb > fb.events
+.endc
+.end
+"""
+
+
+def event_edges(place, phase, coarse, steps, stop):
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "event.sp").write_text(event_deck(phase, coarse, steps, stop))
+    done = subprocess.run(["ngspice", "-b", "event.sp"], cwd=place, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return model.rising_edges(*model.event_levels((place / "fb.events").read_text()))
+
+
+@pytest.mark.parametrize("phase, share", [(0, 0.75), (90, 0.5), (180, 0.25)])
+def test_event_oscillator_keeps_the_model_frequency_and_phase(tmp_path, phase, share):
+    rises = event_edges(tmp_path, phase, 13, [(0.0, 169)], 6e-9)
+    period = 1 / fit.frequency_of(EVENT_TANK, 13, 169, 4)
+    # The outputs follow en from 1 ns, and each edge leaves the gate 1 ps after its instant.
+    expected = (np.arange(40) + share) * period + 1e-12
+    expected = expected[(expected > 1.1e-9) & (expected < 6e-9)]
+    assert rises[rises > 1.1e-9][:expected.size] == pytest.approx(expected, abs=1e-15)
+
+
+def test_event_oscillator_follows_a_code_step(tmp_path):
+    rises = event_edges(tmp_path, 90, 13, [(0.0, 169), (3e-9, 177)], 8e-9)
+    before, after = (1 / fit.frequency_of(EVENT_TANK, 13, code, 4) for code in (169, 177))
+    assert np.mean(np.diff(rises[(rises > 1.1e-9) & (rises < 3e-9)])) == pytest.approx(before, rel=1e-9)
+    assert np.mean(np.diff(rises[rises > 3.1e-9])) == pytest.approx(after, rel=1e-9)
+    assert after > before
 
 
 # DIVIDER MODEL

@@ -21,6 +21,42 @@ def test_gear_register_fields():
     assert noise.gear_steps("acquisition", 0x00) == (1, 2)
 
 
+RESET = """always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            enable <= 1'b1;
+            gear_setting <= 8'h5A;
+        end else begin
+            if (wr) gear_setting <= 8'h11;
+        end
+"""
+
+
+def test_gear_reset_is_the_value_in_the_reset_branch():
+    assert noise.gear_reset(RESET) == 0x5A
+    assert noise.gear_reset(RESET.replace("8'h5A", "8'hA5")) == 0xA5
+
+
+@pytest.mark.parametrize("text", [
+    RESET.replace("gear_setting <= 8'h5A;", ""),
+    RESET.replace("gear_setting <= 8'h5A;", "gear_setting <= 8'h5A;\n            gear_setting <= 8'h6B;"),
+    RESET.replace("8'h5A", "GEAR_RESET"),
+    "",
+])
+def test_a_missing_or_doubled_gear_reset_fails(text):
+    with pytest.raises(ValueError):
+        noise.gear_reset(text)
+
+
+def test_the_loop_takes_gear_from_the_logic_unless_given(monkeypatch):
+    assert 0 <= noise.gear_reset() <= 0xFF
+    assert noise.gear_steps("tracking") == noise.gear_steps("tracking", noise.gear_reset())
+    monkeypatch.setattr(noise, "gear_reset", lambda text=None: 0x97)
+    assert noise.gear_steps("tracking") == (4, 5)
+    assert noise.gear_steps("acquisition") == (2, 4)
+    assert noise.bandwidth(FIT, "tracking", 1.5e-12)["kp_half_units"] == 4
+    assert noise.bandwidth(FIT, "tracking", 1.5e-12, 0x68)["kp_half_units"] == 1
+
+
 def test_proportional_loop_margin_and_crossover_in_closed_form():
     # L = K a z^-2 / (1 - z^-1): |L| = 1 where 2 sin(theta/2) = K a, and the phase there is -90 - 1.5 theta.
     gain, step = 0.5e12, 0.2e-12
@@ -185,50 +221,107 @@ def test_fourier_fit_recovers_a_series():
 
 # NETLIST AND NOISE VECTORS
 
-def test_merged_netlist_keeps_every_tracking_unit():
-    text = noise.merged_netlist(noise.netlist_text())
-    assert text is not None
-    assert "vco_track_row" not in text
-    assert "xtrack_on ind_p ind_n track0 vdda vss vco_track_group n={code_t}" in text
-    assert "xtrack_off ind_p ind_n track255 vdda vss vco_track_group n={256-code_t}" in text
-
-
-def test_merged_netlist_keeps_a_row_capacitor_once_for_every_row():
-    text = noise.netlist_text().replace(".ends vco_track_row", "c_row_p tank_p vss 2f\n.ends vco_track_row", 1)
-    assert "c_row_p_rows ind_p vss 2f m=16" in noise.merged_netlist(text)
-
-
-def test_merged_netlist_keeps_every_proportional_unit():
-    text = noise.merged_netlist(noise.netlist_text())
-    assert "xprop_on ind_p ind_n prop0 vdda vss vco_prop_group n={code_p}" in text
-    assert "xprop_off ind_p ind_n prop7 vdda vss vco_prop_group n={8-code_p}" in text
-    assert not any(line.split()[-1] == "vco_prop_unit" for line in text.splitlines() if line.startswith("x"))
-
-
 def deck_lines(text):
-    return [line for line in text.splitlines() if line and not line.startswith("+")]
+    """Deck lines with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line:
+            lines.append(line)
+    return lines
 
 
-def test_kick_deck_leaves_out_the_clk_hs_stages_only():
-    cells, _ = noise.cells_text()
+def names_of(lines):
+    return {line.split()[0] for line in lines if not line.startswith("*")}
+
+
+def test_kick_deck_takes_the_binary_vco_and_the_receivers_at_the_fit_codes():
     plan = noise.kick_plan(1 / 3.2e9)
-    lines = deck_lines(noise.kick_deck(FIT, plan, 1.5e-12, plan[-1][0] + 1e-9, cells, kicked=True))
-    names = {line.split()[0] for line in lines}
-    assert {"xbuf", "xdivider", "cw_clk_hs", "xbias", "xcoil", "xvco"} <= names
-    assert not {"xpost", "xmux", "xpad", ".nodeset"} & names
-    bench = deck_lines(noise.osc.deck([(FIT["coarse"], FIT["track"], 4)], "check", 1.0))
+    lines = deck_lines(noise.kick_deck(FIT, plan, 1.5e-12, plan[-1][0] + 1e-9, "kicked"))
+    instances = [line for line in lines if line.startswith("xvco ")]
+    assert len(instances) == 1 and instances[0].split()[-1] == "vco_binary"
+    assert sum(line.startswith(".subckt vco_binary ") for line in lines) == 1
+    names = names_of(lines)
+    assert {f"v{group}" for group in noise.oscillator.TRACK_GROUPS + noise.oscillator.PROP_GROUPS} <= names
+    assert not {"vtrack0", "vprop0", "xpost", "xmux", "xpad"} & names
+    assert names_of(noise.oscillator.receiver_lines()) <= names
+    assert f".param code_c={FIT['coarse']} code_t={FIT['track']} code_p=4 supply_dv=0.0 tank_cm=0.8" in lines
+    assert "write kicked.raw v(ind_p) v(ind_n)" in lines
+    bench = deck_lines(noise.osc.deck([(FIT["coarse"], FIT["track"], 4)], "check", 1.0, binary=True, receivers=True))
     for prefix in (".options", ".ic"):
         assert [line for line in lines if line.startswith(prefix)] == [line for line in bench if line.startswith(prefix)]
 
 
-def test_ripple_deck_keeps_the_bench_loads_on_the_rippled_supply():
-    cells, _ = noise.cells_text()
-    lines = deck_lines(noise.ripple_deck(FIT, 1.5e-12, cells, 3e-9))
-    names = {line.split()[0]: line for line in lines}
-    assert {"xpost", "xmux", "xpad", ".nodeset"} <= set(names)
-    assert names["xbuf"].split()[6] == "vdda_buf"
-    assert names["xdivider"].split()[6] == "vdda_buf"
-    assert "3.000000e-09" in names["vbuffer"]
+@pytest.mark.parametrize("run, sign, end", [("reference", 1, 40e-9), ("kicked", 1, 40e-9), ("ripple_minus", -1, 13e-9)])
+def test_every_kick_run_ripples_the_driver_alone_for_one_period(run, sign, end):
+    plan = noise.kick_plan(1 / 3.2e9, settle=3e-9)
+    text = noise.kick_deck(FIT, plan, 1.5e-12, 40e-9, run)
+    lines = deck_lines(text)
+    named = {line.split()[0]: line for line in lines}
+    assert named["xbuf"].split()[6] == "vdda_buf"
+    assert named["xdivider"].split()[6] == "vdda_buf"
+    assert named["xbias"].split()[4] == "vdda"
+    assert "(time > 3.000000e-09) * (time < 1.300000e-08)" in named["bbuffer"]
+    assert f"alterparam ripple={sign * noise.RIPPLE:.6e}" in lines
+    assert f"tran 1.5p {end * 1e9:.4f}n 0 1.5p" in lines
+    assert names_of(noise.oscillator.receiver_lines()) <= set(named)
+
+
+def test_ripple_runs_take_one_period_of_each_sign(tmp_path, monkeypatch):
+    start, stop = 3e-9, 3e-9 + 1 / noise.SPUR_FREQUENCY
+    calls = []
+
+    def fake_raw(path):
+        calls.append(Path(path).name)
+        time = np.linspace(0, 40e-9 if "reference" in str(path) else stop, 4001)
+        return {"time": time, **{f"v({node})": np.zeros_like(time) for node in
+                                 ("ind_p", "ind_n", "outp", "outn", "clk_hs", "clk_fb")}}
+
+    monkeypatch.setattr(noise.common, "read_raw", fake_raw)
+    runs = noise.ripple_runs(tmp_path, 1.8, start)
+    assert calls == ["reference.raw", "ripple_minus.raw"]
+    for name, sign in (("plus", 1), ("minus", -1)):
+        time, *_, supply = runs["clk_hs", name]
+        assert time[-1] == pytest.approx(stop, rel=1e-6)
+        quarter = np.argmin(np.abs(time - (start + 0.25 / noise.SPUR_FREQUENCY)))
+        assert supply[quarter] == pytest.approx(1.8 + sign * noise.RIPPLE, abs=1e-4)
+
+
+def test_a_ripple_run_cut_short_fails(tmp_path, monkeypatch):
+    def short_raw(path):
+        time = np.linspace(0, 8e-9, 801)
+        return {"time": time, **{f"v({node})": np.zeros_like(time) for node in
+                                 ("ind_p", "ind_n", "outp", "outn", "clk_hs", "clk_fb")}}
+
+    monkeypatch.setattr(noise.common, "read_raw", short_raw)
+    with pytest.raises(noise.common.SimulationError):
+        noise.ripple_runs(tmp_path, 1.8, 3e-9)
+
+
+def test_noise_deck_holds_the_binary_vco_on_the_default_solver():
+    text = noise.noise_deck(FIT, [(0.9, 0.7, 0.6)], [(1.0, -1.0, 0.5)])
+    lines = deck_lines(text)
+    instances = [line for line in lines if line.startswith("xvco ")]
+    assert len(instances) == 1 and instances[0].split()[-1] == "vco_binary"
+    assert "vtrack_group0" in names_of(lines) and "vtrack0" not in names_of(lines)
+    assert "klu" not in text.lower()
+
+
+def test_an_extracted_core_is_merged_into_groups(tmp_path, monkeypatch):
+    # The schematic's vco flattened to kit devices, with Magic's names for its inner nets, and one marker capacitor.
+    ports, elements = noise.oscillator.flat_vco(noise.oscillator.vco_text())
+    body = "\n".join(element.text() for element in elements)
+    flat = tmp_path / "vco.spice"
+    flat.write_text(f".subckt vco {' '.join(ports)}\n{body}\ncmarker ind_p vss 1.234f\n.ends vco\n")
+    monkeypatch.setenv("VCO_NETLIST", str(flat))
+    plan = noise.kick_plan(1 / 3.2e9)
+    for text in (noise.kick_deck(FIT, plan, 1.5e-12, plan[-1][0] + 1e-9, "reference"),
+                 noise.noise_deck(FIT, [(0.9, 0.7, 0.6)], [(1.0, -1.0, 0.5)])):
+        assert f'.include "{flat}"' in text and "spice/vco.sp" not in text
+        binary = text.split(".subckt vco_binary", 1)[1].split(".ends vco_binary", 1)[0]
+        assert "cmarker ind_p vss 1.234f" in binary
+        assert "m=128" in binary and "vco_track_unit" not in binary
 
 
 def test_settled_time_finds_the_swing_within_tolerance():
@@ -239,10 +332,6 @@ def test_settled_time_finds_the_swing_within_tolerance():
     settled, final = noise.settled_time(time, swing * np.sin(2 * np.pi * f0 * time))
     assert final == pytest.approx(0.9, rel=1e-3)
     assert settled == pytest.approx(2e-9 * math.log(5), abs=0.2e-9)
-
-
-def test_merged_netlist_declines_a_flat_oscillator():
-    assert noise.merged_netlist(".subckt vco a b\nx1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends vco\n") is None
 
 
 def test_leaf_sources_drop_the_totals():
@@ -299,19 +388,3 @@ def test_linearised_loop_agrees_with_the_quantised_loop():
     check = noise.time_domain_check(inputs, 1, 6)
     assert check["sigma"] == pytest.approx(sigma, rel=0.25)
     assert check["jitter"] == pytest.approx(jitter, rel=0.25)
-
-
-def test_an_extracted_core_is_simulated_unmerged(tmp_path, monkeypatch):
-    monkeypatch.setattr(noise.osc, "NETLIST", None)
-    flat = tmp_path / "vco.spice"
-    flat.write_text(".subckt vco ind_p ind_n ct vdda vss\n"
-                    "X0 xcoarse_plate0_n xcoarse_gate0 xcoarse_plate0_p vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.15\n"
-                    "C0 ind_p vss 1f\n.ends vco\n")
-    path = noise.osc.stand_in(flat, tmp_path)
-    cells, merged = noise.cells_text()
-    assert not merged
-    assert cells == f'.include "{path}"\n'
-    plan = noise.kick_plan(1 / 3.2e9)
-    deck = noise.kick_deck(FIT, plan, 1.5e-12, plan[-1][0] + 1e-9, cells, kicked=True)
-    assert f'.include "{path}"' in deck and "spice/vco.sp" not in deck
-    assert "X0 xcoarse_plate0_n" in path.read_text() and ".subckt vco_track_row" not in path.read_text()

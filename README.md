@@ -28,14 +28,16 @@ start-up sequencer, the band search by frequency count, restart calibration, the
 both gears, lock and loss of lock with the slip check, the reference watchdog, mode control and the registers. The
 behavioural model (a Verilog-A oscillator built with OpenVAF, XSPICE dividers and detector, the RTL through d_cosim
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
-jitter. The oscillator core is drawn and passes DRC and LVS, but the loop's benches still simulate its schematic. The supply and
-duty benches run by hand and are not yet in sign-off, and the power and modes benches, the logic's flow and the
-datasheet are not built yet.
-signoff/pending lists every part and row that is open, with its reason and best figure.
+jitter. The oscillator core is drawn, passes DRC and LVS, and every bench that uses the oscillator simulates its
+extracted netlist, with the coil's pi model outside it. The supply and duty benches run by hand and are not yet
+in sign-off, and the windowed proportional path, the amplitude search, the power and modes benches, the logic's
+flow and the datasheet are not built yet. signoff/pending lists every part and row that is open, with its reason
+and best figure.
 
 ## Use
 
-Two commands set everything up and run:
+Two commands set everything up and run. Each installs what it needs first (`make setup`: the system packages
+with apt-get when run as root, and NumPy, pytest and gdstk in build/venv), so a fresh machine needs only make.
 
 | Command | What it does |
 |---|---|
@@ -43,17 +45,20 @@ Two commands set everything up and run:
 | `make test` | the tests: pytest on the measurement code, then `signoff run signoff/pll.toml`, then `signoff run signoff/vco.toml` |
 
 Other targets: `make whole` runs the ten reference cycles on transistors alone, `make model-bench` the model's lock
-from reset, bandwidths and noise budget, `make logic` the self-checking logic bench, `make merge-check` the merged
-against the full tracking bank, `make osc` the oscillator bench, `make lint` Verilator and Yosys on the logic
-(mapped onto sky130_fd_sc_hd), and `make tables` the gm/ID and inverter delay tables under build/tables from which
-the first-cut sizes were read. `make layout` draws the oscillator core into build/gds/vco.gds, and `make signoff-vco` signs it off
-(signoff/vco.toml, run after the pll configuration because the two side by side run the machine out of memory). `python3 bench/noise.py` prints the noise budget at a corner, and
-`python3 bench/reset.py` runs the Icarus reset test.
+from reset, bandwidths and noise budget, `make logic` the self-checking logic bench, `make osc` the oscillator bench,
+`make lint` Verilator and Yosys on the logic (mapped onto sky130_fd_sc_hd), and `make tables` the gm/ID and
+inverter delay tables under build/tables from which the first-cut sizes were read. `make layout` draws the
+oscillator core into build/gds/vco.gds, and `make signoff-vco` signs it off (signoff/vco.toml, run after the pll
+configuration because the two side by side once ran the machine out of memory). `python3 bench/noise.py` prints
+the noise budget at a corner, and `python3 bench/reset.py` runs the Icarus reset test. Benches run by hand
+simulate the schematic oscillator unless `VCO_NETLIST` names another vco netlist, for instance the extracted core
+that `signoff extract signoff/vco.toml vco` writes to build/extracted/vco.spice.
 
 The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python
-3.11 with NumPy and pytest (and gdstk, Magic, netgen and KLayout for the layout), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
-run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in signoff/pending. `.ci/run` installs what it uses and runs `make test`, and prints its own time at the end. Its last run on a fresh clone (commit 7fc5cc9, 8 cores, with an empty HOME) took 93 minutes and exited 0: the pll configuration ended in `SIGNOFF OPEN` with 15 of its 27 specification items passed, and the drawn core's configuration in `SIGNOFF OPEN` with DRC, LVS, extraction and its layout fault passed and the cover row open. Every failed item is listed in signoff/pending. The osc, loop, whole and model tables below are from that run.
+3.11 with NumPy and pytest (and gdstk, Magic, netgen and KLayout for the layout), the sky130A kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. `.ci/run` installs make if it
+is missing, runs `make test`, and prints the open items and its own time at the end.
 
 ## Results
 
@@ -61,52 +66,52 @@ Every figure below is from a simulation of the schematic, of the extracted oscil
 the source column or heading says. "By hand" runs are the named script at the named corner, run outside sign-off,
 with the run folder under build/run or the RUN_DIR it was given.
 
-### Oscillator (schematic; `bench/osc.py` by hand, clk_hs loaded by the post-dividers and multiplexer)
+### Oscillator (extracted core; `bench/osc.py`)
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| Lowest frequency over all codes (GHz) | 2.903 | 2.729 | 3.096 | osc_low, at most 3.12 |
-| Highest frequency over all codes (GHz) | 3.593 | 3.403 | 3.800 | osc_high, at least 3.28 |
-| Smallest overlap of adjacent bands (band) | 0.509 | 0.474 | 0.546 | osc_overlap, at least 0.3334 |
-| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.189 | 3.005 | 3.389 | |
-| Differential swing, peak (V) | 0.910 | 0.880 | 0.953 | |
-| Tail current through the coil, and supply current (mA) | 6.47, 6.70 | 7.58, 7.77 | 5.90, 6.19 | |
-| Lowest voltage on an open coarse plate (V) | 0.242 | 0.197 | 0.314 | |
-| Tracking unit (kHz) | 175.8 | 160.5 | 191.7 | |
-| Proportional half-unit (kHz) | 87.8 | 81.5 | 96.0 | |
-| Coarse step near code 16 (MHz) | 21.0 | 20.6 | 21.3 | |
-| Largest voltage across a device on the tank or a coarse switch (V) | 1.70 | 1.62 | 1.83 | |
-| CPU, two workers (s) | 2741 | 2700 | 4360 | |
+| Lowest frequency over all codes (GHz) | 2.899 | 2.736 | 3.076 | osc_low, at most 3.12 |
+| Highest frequency over all codes (GHz) | 3.486 | 3.328 | 3.654 | osc_high, at least 3.28 |
+| Smallest overlap of adjacent bands (band) | 0.458 | 0.432 | 0.488 | osc_overlap, at least 0.3334 |
+| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.145 | 2.982 | 3.321 | |
+| Differential swing, peak (V) | 0.933 | 0.906 | 0.973 | |
+| Tail current through the coil, and supply current (mA) | 6.55, 6.78 | 7.63, 7.83 | 6.01, 6.29 | |
+| Lowest voltage on an open coarse plate (V) | 0.295 | 0.251 | 0.372 | |
+| Tracking unit (kHz) | 164.6 | 154.9 | 173.4 | |
+| Proportional half-unit (kHz) | 81.7 | 78.4 | 86.0 | |
+| Coarse step near code 16 (MHz) | 19.3 | 19.3 | 19.1 | |
+| Largest voltage across a device on the tank or a coarse switch (V) | 1.70 | 1.61 | 1.83 | |
+| CPU, two workers (s) | 634 | 604 | 984 | |
 
-Run: the `osc` bench of the last CI run on a fresh clone (commit 7fc5cc9, schematic without its estimated wire loads,
-coarse bank with per-plate bias). The extracted core runs lower: at tt, with the fixed tank capacitors re-centred
-for it, the same bench gave fmin 2.898, fmax 3.487 GHz and overlap 0.460 by hand (run s5/osc/signoff_osc_tt,
-extracted); see signoff/pending.
+Runs: the osc bench by hand on the extracted core (`VCO_NETLIST=build/extracted/vco.spice`, OSC_WORKERS=2), run
+folders s6/osc/bench_tt, bench_ss_hot and bench_ff_cold, with the machine's load at 3 to 5. Every state runs at
+fixed codes, so both banks are merged into binary groups of units (bench/oscillator.py) and clk_hs is loaded by
+the input stages of the post-dividers and the multiplexer. Against the full extracted deck the merged banks run
+within 2 to 5 ppm at coarse 16, track 128 and at coarse 3, track 40 (tt, runs s6/osc/e3_full_rcv_a and _b against
+e3_window_rcv_a, _b and e2_binary_rcv, e3_binary_rcv), and the receivers in place of the running output path move
+the preset state by 17 Hz (runs e2_binary_fullpath and e2_binary_rcv). The range sweep's short window reads each
+band's high end up to 4.3 MHz low and its low end up to 2.4 MHz high against a 12 ns run, so the range rows read
+on the safe side.
 
-### Oscillator layout (extracted; `make signoff-vco`)
+### Oscillator layout (extracted; the tank bench of `make signoff-vco`)
 
 The core is drawn by layout/vco.py: the pair and tail at the bottom, the coarse bank's five bits as MIM groups on
 both sides of a central spine with their switches and drivers, the 16 by 16 tracking array and the proportional
 units at the top, and the fixed tank capacitors between them (doc/vco_layout.png). It measures 111 by 351 um
-(39,005 um2).
+(39,005 um2). The fixed tank capacitors are 18.35 um squares, re-centred for the extracted core, which adds about
+150 fF from each tank node to ground and 90 fF between them, most of it in the tracking array.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Highest frequency, coarse 0, no tracking or proportional unit (MHz) | 3321.7 | 3165.9 | 3488.1 |
-| Lowest frequency, coarse 31, every unit (MHz) | 2795.0 | 2637.8 | 2968.3 |
-| Cover margin, the smaller of fmax - 3280 and 3120 - fmin (MHz) | 41.7 | -114.1 | 151.7 |
-| Same, fixed capacitors of 18.35 um, highest / lowest frequency (MHz) | 3487.5 / 2896.8 | 3328.2 / 2734.2 | 3656.6 / 3075.2 |
-| Same, cover margin (MHz) | 207.5 | 48.2 | 44.8 |
+| Highest frequency, coarse 0, no tracking or proportional unit (MHz) | 3487.1 | 3328.0 | 3655.8 |
+| Lowest frequency, coarse 31, every unit (MHz) | 2897.4 | 2734.6 | 3075.4 |
+| Cover margin, the smaller of fmax - 3280 and 3120 - fmin (MHz) | 207.1 | 48.0 | 44.6 |
 
-The first three rows come from the tank bench under `make signoff-vco` by hand (run s5/vco_signoff2), with
-the coil's pi model and the buffer's load; the schematic's estimated wire loads, since removed, do not enter an
-extracted netlist. The last two are a by-hand sign-off of a copy with the fixed tank capacitors at 18.35 um in place
-of 19.75 um (run s5/vco/signoff_pass_copy, extracted, SIGNOFF PASS). Extraction adds about 150 fF from each tank
-node to ground and 90 fF between them, most of it in the tracking array. The product keeps 19.75 um until the
-models configuration simulates the extracted core, because on the schematic 18.35 um would put fmin at ff_cold
-above 3.12 GHz (signoff/pending). DRC (the kit's KLayout deck and Magic's full rules) and extraction pass, and LVS
-matches 1,135 devices and 278 ports. The layout fault tests/faults/vco_gate_strap.patch (the coarse switches' gate
-straps start their via stack on metal 2, so the five gates float) is caught by LVS.
+Runs: the tank bench by hand at tt (run s6/osc/tank_tt, on build/extracted/vco.spice) and `signoff sim
+signoff/vco.toml tank` at ss_hot and ff_cold (extracted by signoff), with the coil's pi model and the receivers'
+load. DRC (the kit's KLayout deck and Magic's full rules) and extraction pass, and LVS matches 1,135 devices and
+278 ports. The layout fault tests/faults/vco_gate_strap.patch (the coarse switches' gate straps start their via
+stack on metal 2, so the five gates float) is caught by LVS.
 
 ### Output buffer and divider (schematic; `bench/div.py` by hand, 0.8 V peak differential input at 3.2 GHz)
 
@@ -192,17 +197,20 @@ do not, and signoff/pending lists them.
 | Verilator lint, -Wall | clean | `make lint` |
 | Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3403, 29,612 um2 | `make lint` |
 | Outputs unknown after reset and after a test load (Icarus) | 0 of 297 bits | `python3 bench/reset.py` |
-| Logic bench: cases, and checks failed | 29, 5 | `bench/logic.py` by hand, model, tt |
+| Logic bench: cases, and checks failed | 29, 0 | `bench/logic.py` by hand, model, tt (run s6/logic/base) |
+| Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 234.6 | same run |
 
 The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
 detector and reference buffer, an XSPICE oscillator with the coarse bands (the Verilog-A oscillator is too slow
 for 29 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Lock from reset at mid-range
-took 9.5 us. The five failed checks are one check in five sweep cases: after the last restart before lock, the
-first divided edge lies 183 to 235 ps from its reference edge, against half an oscillator cycle (156 ps), which
-one-cycle preset steps and sign-only decisions cannot guarantee (doc/failures.rst). Every
-other case passes, among them the bands near codes 2 and 29, 1 ns of restart latency, the tracking end and a
-drift through it, the COARSE override in lock, the reference stopped in lock and in bypass (lock clears 4.04
-periods after the last edge), two targets outside the coarse range (cal_fail, no lock) and every mode change.
+took 9.5 us. Every check passes, among them the bands near codes 2 and 29, 1 ns of restart latency, the tracking
+end and a drift through it, the COARSE override in lock, the reference stopped in lock and in bypass (lock clears
+4.04 periods after the last edge), two targets outside the coarse range (cal_fail, no lock) and every mode change.
+The planted fault tests/faults/logic_probe_compare.patch makes the same bench fail 84 checks (run s6/logic/fault).
+After the last restart before lock, the first divided edge lies up to 234.6 ps from its reference edge (sweep_30),
+against half an oscillator cycle (156 ps). The release is asynchronous to the oscillator and the detector gives
+only a sign, so no preset rule with one-cycle steps meets half a cycle; three were tried (doc/attempts/restart_edge/),
+and the restart_edge row stays open with that figure.
 
 ### Registers
 

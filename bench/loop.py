@@ -60,10 +60,10 @@ KICK_START = 20e-12          # start of the tank's kick
 TWIN_LEAD = 1e-9             # the twin's bank controls freeze this long before the first divided edge
 # Lead-in of the ten-cycle run: the loop released with its bank outputs latched, a reset that loads the start code
 # read from the lead-in, and the release of the run itself.
-LEAD_EDGES = (FIRST_EDGE, RELEASE_EDGE, 14e-9, 24e-9, 27e-9, 29.5e-9)
-LEAD_RESET = (2.5e-9, 26.2e-9, 28e-9)    # rst_n rises, falls and rises again
-LEAD_HOLD = (27.6e-9,)                   # the latches open
-LEAD_IN = 26e-9              # end of the window in which the deck's own frequency is read
+LEAD_EDGES = (FIRST_EDGE, RELEASE_EDGE, 14e-9, 24e-9, 34e-9, 37e-9, 39.5e-9)
+LEAD_RESET = (2.5e-9, 36.2e-9, 38e-9)    # rst_n rises, falls and rises again
+LEAD_HOLD = (37.6e-9,)                   # the latches open
+LEAD_IN = 36e-9              # end of the window in which the deck's own frequency is read
 LEAD_WINDOW = 10e-9
 PROBE_WINDOW = (8e-9, 14e-9)  # the first reading of the deck's own frequency, which centres the window
 PREDICT_AFTER = 12.5e-9      # the divided edge after the release is read this long after it, or later
@@ -232,10 +232,14 @@ def reference_points(edges, highs=None):
     return points
 
 
-def reference_source(edges, highs=None):
-    """The reference through 50 ohm, as a PWL with a corner at every edge's midpoint (reference_points())."""
-    return (f"vreference reference_source vss pwl({threshold.pwl(reference_points(edges, highs))})\n"
-            "rreference reference_source ref_in 50\n")
+def reference_source(edges, highs=None, spare=0):
+    """The reference through 50 ohm, as a PWL with a corner at every edge's midpoint (reference_points()). With
+    spare, that many sources in series (vlate0 and on) stand at zero for pulses that a paused run adds with alter,
+    one pulse each, since ngspice garbles an alter command of more than about a thousand characters."""
+    ends = [f"late{index}" for index in range(spare)] + ["vss"]
+    return (f"vreference reference_source {ends[0]} pwl({threshold.pwl(reference_points(edges, highs))})\n"
+            + "".join(f"vlate{index} late{index} {ends[index + 1]} 0\n" for index in range(spare))
+            + "rreference reference_source ref_in 50\n")
 
 
 def short_highs(edges):
@@ -451,13 +455,13 @@ def logic(wiring, state, controls, hold=None, alterable=False):
 
 
 def deck(blocks, state, model, edges, step, hold=None, nodeset="", fine=None, reset=None, alterable=False,
-         control=True, highs=None):
+         control=True, highs=None, spare=0):
     """The closed loop with each block behavioural or transistors, driven by the given reference edges (pulses high
     for highs, see reference_points()) and stopped a little after the last one. The logic starts from its test
     load, and rst_n starts low and toggles at the times in reset (by default it rises between the first two edges).
     hold sets latches on the logic's bridged outputs (see logic()). With fine, a Fine window, step is the largest
     step only between the windows about the reference edges. Without control the deck ends before its control
-    block, for a run that its caller drives."""
+    block, for a run that its caller drives. spare adds reference sources for a paused run (reference_source())."""
     stop = edges[-1] + TAIL
     wiring = Wiring(blocks)
     merged = blocks["oscillator"] == "transistor" and "window" in model
@@ -512,7 +516,7 @@ vanalog vdda vss {{vdd}}
 vdigital vddd vss {{vddd}}
 {statics}
 * REFERENCE AND RESET
-{reference_source(edges, highs)}vreset rst_n vss pwl({pwl_text(toggles(reset, 1.0), 'vddd')})
+{reference_source(edges, highs, spare)}vreset rst_n vss pwl({pwl_text(toggles(reset, 1.0), 'vddd')})
 
 * BLOCKS
 {parts}
@@ -778,6 +782,9 @@ class VectorInfo(ctypes.Structure):
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
 
 
+COMMAND_LIMIT = 900             # characters; a 1,500-character alter took only its first part
+
+
 class Spice:
     """ngspice loaded as a library, so that a transient paused in this process can be forked into its twin.
 
@@ -824,6 +831,8 @@ class Spice:
         return 0
 
     def command(self, text):
+        if len(text) > COMMAND_LIMIT and not text.startswith("source "):
+            raise ValueError(f"an ngspice command of {len(text)} characters would be garbled: {text[:40]}")
         start = len(Spice.output)
         Spice.library.ngSpice_Command(text.encode())
         found = [line.strip() for line in Spice.output[start:] if common.ERROR.search(line)]
@@ -925,15 +934,16 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
     given code while the divider runs, and the deck's own frequency there sets the start code and fraction. A
     reset then loads them, the latches open, and the next reference edge releases the divider. The divided edge 32
     clock periods after the last one read since the release is predicted, and the reference edges from then on are
-    placed so that the loop starts start_error from the mid-supply crossing. The twin's latches close TWIN_LEAD before the first of them. Returns the run, the twin, the start
-    and the CPU."""
+    placed so that the loop starts start_error from the mid-supply crossing. The twin's latches close TWIN_LEAD
+    before the first of them. Returns the run, the twin, the start and the CPU."""
     place = Path(place)
     place.mkdir(parents=True, exist_ok=True)
     vdd, vddd = common.corner()["vdd"], common.corner()["vddd"]
     low, high = model["window"]
     lead = np.array(LEAD_EDGES)
     release = lead[-1]
-    kwargs = dict(hold=LEAD_HOLD, reset=LEAD_RESET, alterable=True, control=False, highs=short_highs(lead))
+    kwargs = dict(hold=LEAD_HOLD, reset=LEAD_RESET, alterable=True, control=False, highs=short_highs(lead),
+                  spare=CHECK_CYCLES + 1)
     before = self_cpu() + child_cpu()
     nodeset = operating_point(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, **kwargs), place, model)
     (place / "whole.sp").write_text(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, nodeset=nodeset, **kwargs))
@@ -983,7 +993,8 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
     delay = arrivals[arrivals > release][0] - release
     first = predicted + start_error - delay
     edges = np.concatenate([lead, first + np.arange(CHECK_CYCLES + 1) * REFERENCE_PERIOD])
-    spice.command(f"alter vreference pwl = [ {pwl_values(reference_points(edges, short_highs(edges)), vdd)} ]")
+    for index, (edge, width) in enumerate(zip(edges[lead.size:], short_highs(edges)[lead.size:])):
+        spice.command(f"alter vlate{index} pwl = [ {pwl_values(reference_points([edge], [width]), vdd)} ]")
     hold = first - TWIN_LEAD
     end = edges[-1] + WHOLE_TAIL
     spice.command(f"stop when time > {hold - 0.1e-9:.6e}")
@@ -1105,6 +1116,7 @@ def whole(place):
     common.report("step_ps", step * 1e12)
     common.report("whole_lock_cycles", int(np.sum(run.locked[:CHECK_CYCLES + 1])))
     common.report("whole_cpu_s", session_cpu)
+    common.report("twin_cpu_s", started["twin_cpu"])
     # the run from time zero, and the twin from the fork
     common.report("cpu_s_per_ns", session_cpu / ((2 * started["end"] - started["hold"]) * 1e9))
 

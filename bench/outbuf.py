@@ -23,12 +23,12 @@ BIAS_NODES = ("v(xbuf.rep)", "v(xbuf.biasp)", "v(xbuf.biasn)")
 
 # DECK
 
-def deck(frequency, tag, cells):
+def deck(frequency, tag):
     """The oscillator at the preset codes with the buffer and its first divider on a rippled VDDA, run with the
     ripple in both signs for one ripple period. The divider has its own branch so the buffer's current is read
     alone, and the bias stays on the steady VDDA."""
     codes = dict(zip(("coarse", "track", "prop"), osc.PRESET))
-    lines = noise.bench_lines(codes, cells, f"outbuf bench {tag}", "ripple=0")
+    lines = noise.bench_lines(codes, f"outbuf bench {tag}", "ripple=0")
     lines = noise.buffer_on(lines, "vdda_buf")
     divider = [index for index, line in enumerate(lines) if line.lower().startswith("x") and line.split()[-1] == "div2"]
     if len(divider) != 1:
@@ -121,9 +121,9 @@ def measure(place, tag, frequency, here):
     return figures
 
 
-def simulate(frequency, place, cells, here):
+def simulate(frequency, place, here):
     tag = f"ripple{frequency / 1e6:.0f}"
-    common.run(deck(frequency, tag, cells), place, tag)
+    common.run(deck(frequency, tag), place, tag)
     return measure(place, tag, frequency, here)
 
 
@@ -134,12 +134,11 @@ def main():
     frequencies = options.frequency or list(RIPPLE_FREQUENCIES)
     here = common.corner()
     place = common.folder("outbuf")
-    cells, _ = noise.cells_text()
     figures = {}
     before = osc.child_cpu()
     try:
         with ThreadPoolExecutor(max_workers=min(2, len(frequencies))) as pool:
-            for found in pool.map(lambda frequency: simulate(frequency, place, cells, here), frequencies):
+            for found in pool.map(lambda frequency: simulate(frequency, place, here), frequencies):
                 figures.update(found)
     except (common.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"outbuf: {failure}", file=sys.stderr)

@@ -442,3 +442,18 @@ Duty bench
   oscillator edits above were half made). The multiplexer adds about 1.5% over clk_hs at tt and about 6% at ss_hot. clk_hs still drifts by
   about 0.01% a ns at 6 ns, when the bench measures. No design attempt has been made on the output path's
   duty yet.
+
+Bench time
+----------
+
+- The last two CI runs took 116 of their 120 minutes. The benches cost about 12,000 s of CPU a corner on the
+  schematic, and the flat extracted core, with every tracking unit drawn out, about 25 s per simulated ns, so the
+  extracted core could not join. Every deck at fixed codes now merges both banks into binary groups of units
+  with m on each kit device (bench/oscillator.py), the loop decks merge the units outside a window about the
+  code, clk_hs at fixed codes drives only its receivers' input stages, each bench characterises the oscillator
+  once, the settling run keeps its fine step only around the reference edges, and the model's lock runs stop at
+  lock. By hand on the extracted core, the osc bench fell from about 2,500 s (estimated from single states) to
+  634, 604 and 984 s at tt, ss_hot and ff_cold, the loop bench to 390 s at tt and the model bench from 5,063 s
+  to 1,412 s at tt (runs s6/osc/bench_*, s6/loop/loop_tt, s6/model/before_tt and model_tt, extracted).
+- At ff_cold every merged oscillator deck's operating point needs dynamic gmin stepping, about 2.5 s a state, and
+  about 20 s with the whole running output path on clk_hs.

@@ -571,3 +571,18 @@ def test_load_level_is_the_thermometer_of_the_test_load():
     assert [loop.load_level(state, name) for name in ("track150", "track151", "prop2", "prop3")] == [1, 0, 1, 0]
     with pytest.raises((TypeError, AttributeError, KeyError)):
         loop.load_level(state, "coarse2")
+
+
+def test_spare_reference_sources_stand_in_series_at_zero():
+    text = loop.reference_source(np.array([1e-9, 4e-9]), None, 2)
+    lines = text.splitlines()
+    assert lines[0].startswith("vreference reference_source late0 pwl(")
+    assert lines[1:3] == ["vlate0 late0 late1 0", "vlate1 late1 vss 0"]
+    assert loop.reference_source(np.array([1e-9, 4e-9])).splitlines()[0].startswith("vreference reference_source vss ")
+
+
+def test_a_late_pulse_fits_one_alter_command():
+    edges = np.array(loop.LEAD_EDGES + (50.3e-9,))
+    text = loop.pwl_values(loop.reference_points([edges[-1]], loop.short_highs(edges)[-1:]), 1.8)
+    assert len(text) < loop.COMMAND_LIMIT
+    assert text.split()[2:6] == ["5030000e-14", "0", "5040000e-14", "0.9"]

@@ -291,64 +291,65 @@ unmerged.
 
 ### Model and noise budget
 
-The model bench (`bench/model.py`) fits the Verilog-A oscillator at the corner to the oscillator's own decks
+The model bench (`bench/model.py`) fits the oscillator model at the corner to the extracted oscillator's own decks
 (frequency against coarse bits, tracking and proportional codes, and VDDA pushing), measures the transistor
-divider's restart latency and the detector's threshold at the corner, and runs lock from reset, band search
-included, with 3.2 GHz placed at coarse codes near 2, mid-range and near 29 (the fitted fixed capacitance is moved
-for each) and four starting phases of the oscillator each. It then checks the linearised bandwidths against the
-model's own response to a 1 MHz reference phase modulation in each gear, and runs the noise budget.
+divider's restart latency and the detector's threshold at the corner, and runs the noise budget. It then runs
+lock from reset, band search included, with 3.2 GHz placed at coarse codes near 2, mid-range and near 29 (the
+fitted fixed capacitance is moved for each) and four starting phases of the oscillator each, and checks the
+linearised bandwidths against the model's own response to a 1 MHz reference phase modulation in each gear. Both
+the lock runs and the responses carry the budget's detector jitter on the reference edges as seeded random
+displacements, and each lock run stops 1 us after lock; a run that never locks, or drops lock within that
+microsecond, fails the bench. These runs use an event-driven oscillator (XSPICE d_osc with the Verilog-A model's
+frequency law and parameters), because a lock run on the Verilog-A oscillator cost 123 to 205 s of CPU against 6 to
+11 s (tt, runs s6/model/before_tt and model_tt); over 1 us on one code sequence the two agreed to a constant 0.50 ps
+and 0.09 ps/us (run s6/model/event_check). The Verilog-A oscillator runs the model's settling and ten-cycle
+comparisons, and signoff/pending lists the difference.
 
-| Figure (model fitted at the corner; `model` bench of the last CI run) | tt | ss_hot | ff_cold |
+| Figure (model fitted at the corner to the extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 16, 76 | 7, 153 | 26, 176 |
-| Tracking unit and proportional half-unit (kHz) | 165.5, 83.8 | 180.2, 91.4 | 154.4, 78.9 |
-| VDDA pushing (MHz/V) | -1.87 | 1.61 | -10.14 |
-| Runs locked, and their lock times (us) | 12 of 12, 9.15 to 12.67 | 12 of 12, 9.19 to 13.79 | 12 of 12, 9.67 to 13.79 |
-| lock_us, row at most 15 | 12.67 | 13.79 | 13.79 |
-| jitter_ps, row at most 2.5 | 0.504 | 0.623 | 0.610 |
-| bw_tracking_mhz (row 1.4 to 2.8), phase margin | 17.1, 49 | 14.5, 54 | 14.5, 54 |
-| bw_acquisition_mhz (row at most 8), phase margin | 30.6, -35 | 29.2, -17 | 29.3, -17 |
-| Tracking gear, error at 1 MHz simulated and linearised | 0.209, 0.142 | 0.275, 0.166 | 0.232, 0.166 |
-| Acquisition gear, error at 1 MHz simulated and linearised | 0.174, 0.031 | 0.064, 0.036 | 0.025, 0.036 |
-| Bandwidth from the simulated 1 MHz response, tracking and acquisition (MHz) | 10.4, 8.9 | 6.8, 23.3 | 8.9, 32.6 |
-| CPU, four workers after the fit (s) | 3715 | 3640 | 4356 |
+| Fitted codes, coarse and tracking | 13, 168 | 5, 123 | 24, 117 |
+| Tracking unit and proportional half-unit (kHz) | 161.2, 80.4 | 177.2, 88.9 | 148.8, 74.7 |
+| VDDA pushing (MHz/V) | -2.51 | -0.09 | -9.79 |
+| Divider restart latency (ns), detector threshold (ps) | 0.115, 0.81 | 0.150, 4.88 | 0.104, -0.74 |
+| lock_us over 12 runs, all locked (row at most 15) | 12.19 | 12.35 | 13.15 |
+| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.507, 0.497 | 0.637, 0.626 | 0.594, 0.528 |
+| bw_tracking_mhz (row 1.4 to 2.8), phase margin | 16.5, 50 | 14.0, 54 | 14.0, 54 |
+| bw_acquisition_mhz (row at most 8), phase margin | 30.3, -30 | 29.0, -14 | 29.0, -14 |
+| Tracking gear, error at 1 MHz simulated and linearised | 0.143, 0.147 | 0.245, 0.169 | 0.162, 0.170 |
+| Acquisition gear, error at 1 MHz simulated and linearised | 0.093, 0.032 | 0.093, 0.036 | 0.141, 0.036 |
+| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 1.03, 0.59 | 0.58, 0.62 | 1.06, 0.40 |
+| CPU, two workers (s) | 1121 | 1285 | 1225 |
 
-Runs: the `model` bench of the last CI run on a fresh clone (commit 7fc5cc9), model fitted to the schematic. The
-bench measures each gear's 1 MHz error response in the model (501 cycles in each gear at every corner) and converts
-it to a bandwidth. The simulated tracking gear comes out at 0.47 to 0.61 times the linearised bandwidth, and the
-acquisition gear at 0.29, 0.80 and 1.11 times, so the linearised loop overstates the tracking bandwidth by up to a
-factor of two. The bench prints a note where the two differ by more than 1.5 times, and the bandwidth rows are open in any
-case. The Verilog-A oscillator's state is its phase, a ramp that the integration follows exactly at any time step, so the
-model runs at its fitted frequency: free-running at tt at codes 13, 204, 4 it ran at 3.2000090 GHz in the loop
-deck and alone, as its parameters give (run folder agreement/free). Its digital edges leave the bridges up to one
-time step late, about 0.11 ps rms at a 5 ps step (same run).
+Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders s6/model/model_tt, model_ss_hot
+and model_ff_cold, model fitted to the extracted oscillator; the ss_hot and ff_cold runs shared the machine at a
+load of up to 17. The bandwidth rows and their checks are open (signoff/pending): at the detector jitter found, a
+full-period proportional half-unit puts the tracking gear at 14 to 16.5 MHz, and the plan's windowed proportional
+path is not built yet. A 501-cycle response at a modulation of one sigma reads its 1 MHz error to about +-0.08, so
+the check ratios are coarse.
 
 The noise budget (model/noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the
 transistor oscillator (impulse sensitivity) and .noise at 12 bias points of the cycle, the dither of the
 proportional step and of the tracking step through the modulator, and supply pushing through the oscillator and
-the output buffer. Every input is simulated at the corner except the decision dither's variance (1 - 2/pi) and the
-modulator's residue (1/12), which are hand-derived, and the VDDA noise density, assumed at 1 uV/rtHz flat.
+the output buffer. The oscillator decks are the extracted core with both banks merged into binary groups. Every
+input is simulated at the corner except the decision dither's variance (1 - 2/pi) and the modulator's residue
+(1/12), which are hand-derived, the VDDA noise density, assumed at 1 uV/rtHz flat, and GEAR, which is read from
+the RTL's reset value (0x68).
 
-| Figure (schematic oscillator, model budget; `bench/noise.py` by hand) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Integrated jitter, 10 kHz to 40 MHz (ps rms), row at most 2.5 | 0.673 | 0.881 | 0.734 |
-| Oscillator, dither, modulator and supply terms (ps rms) | 0.11, 0.26, 0.17, 0.59 | 0.22, 0.29, 0.18, 0.78 | 0.03, 0.26, 0.15, 0.67 |
-| Detector jitter sigma, linearised and from the quantised loop (ps) | 0.56, 0.62 | 0.65, 0.70 | 0.62, 0.74 |
-| Free-running phase noise at 1 MHz and 10 MHz (dBc/Hz) | -106, -136 | -101, -131 | |
-| VDDA density at which the jitter row fails (uV/rtHz, 1 assumed) | 3.98 | 3.17 | 2.74 |
-| Largest 100 MHz VDDA ripple for a -40 dBc spur (mV) | 16.0 | 10.2 | 20.8 |
-| Tracking gear at sigma: closed-loop bandwidth (MHz), phase margin | 15.3, 52 | 14.1, 54 | 11.9, 57 |
-| Acquisition gear at sigma: bandwidth (MHz), phase margin | 29.7, -22 | 29.1, -15 | 27.9, -3 |
-| CPU (s) | 411 | 404 | 472 |
+| Figure (extracted oscillator, model budget; run s6/model/noise_merged3_tt) | tt |
+|---|---|
+| Integrated jitter, 10 kHz to 40 MHz (ps rms), row at most 2.5 | 0.507 |
+| Oscillator, dither, modulator and supply terms (ps rms) | 0.04, 0.25, 0.17, 0.41 |
+| Detector jitter sigma (ps) | 0.497 |
+| Free-running phase noise at 1 MHz and 10 MHz (dBc/Hz) | -117.9, -143.6 |
+| VDDA density at which the jitter row fails (uV/rtHz, 1 assumed) | 6.5 |
+| Largest 100 MHz VDDA ripple for a -40 dBc spur (mV) | 25.1 |
+| Buffer delay against VDDA at 100 MHz, clk_hs in phase and quadrature (ps/V) | -7.1, -37.8 |
+| CPU (s) | 762 |
 
-The detector jitter that the budget finds in lock is mostly the loop's own proportional dither and the modulator,
-about a third of the 1.5 ps that the plan assumed. At that jitter the loop's linearised bandwidths are far above
-their rows, which is open. Worked through the budget's loop at tt, a proportional step of a quarter of the present
-half-unit with a 1/512-unit tracking integral would give 2.2 MHz at 0.61 ps of jitter, and the acquisition gear at
-two such steps and 1/64 unit 6.4 MHz. The kit's smallest varactor and MIM capacitor cannot make such a unit, so the
-proportional path must act for a quarter of each reference period, which changes the architecture and is not built
-(doc/failures.rst). Flicker from
-the bias's reference device sets the close-in phase noise, and the loop suppresses it.
+On the same fit the unmerged extracted budget gives 0.5068 ps and sigma 0.4966 ps (run s6/model/before_tt, 2,843 s
+of CPU), within 0.2% of the merged one. The detector jitter that the budget finds in lock is mostly the loop's own
+proportional dither and the modulator, about a third of the 1.5 ps that the first plan assumed. The budget's
+ripple runs still time clk_hs at half the rippled VDDA (signoff/pending, outbuf_supply).
 
 
 ## Layout of the repository

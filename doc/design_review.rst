@@ -36,10 +36,8 @@ and the README names each run.
        from the last probe, which restarted with it.
      - The model's divider carries the transistor divider's restart latency measured at the corner; logic
        bench case restart_latency (1 ns); lock_time at every corner.
-     - restart_latency passes (first edge +38.7 ps, lock at 9.33 us, model, tt). Open: in five sweep cases
-       the first divided edge is 183 to 235 ps from its reference edge against half an oscillator cycle.
-       With one-cycle preset steps and sign-only decisions up to one cycle remains, so the half-cycle target
-       needs finer restart steps, a change for a new review (doc/failures.rst).
+     - restart_latency passes (first edge +38.7 ps, lock at 9.33 us, model, tt). The half-cycle target is the
+       restart_edge row, out of reach for an asynchronous release (B2).
    * - R3
      - A 3 mA tail gives 0.38 V of differential swing into 200 ohm, not 0.8 V, so the buffer's slope is 2.6
        times low and the first divider stage may not toggle at ss_hot.
@@ -123,18 +121,19 @@ and the README names each run.
      - Preset the proportional term to the late decision and judge the change of the divided period after
        the first correction; the fit and the decks take the same maximum step.
      - lock_sign_typical and lock_sign_corners (whole.step_ps).
-     - The whole bench presets the proportional term, uses a 6.2 ps step in the fit and the deck, and reads
-       the change against a twin run whose bank controls are held, since the transistor oscillator still
-       drifts after its start. step_ps is 0.541, 0.624 and 0.526 ps at tt, ss_hot and ff_cold (schematic, last
-       CI run; README). With the coarse bank's per-plate bias the twin's drift is a fraction of what it was.
+     - The whole bench presets the proportional term, takes the fit and the deck at one step, and reads the
+       change against a twin forked from the same paused run. On the schematic step_ps was 0.541, 0.624 and
+       0.526 ps at tt, ss_hot and ff_cold (CI run of commit 7fc5cc9). Open on the extracted core: the run stops
+       after its lead-in at this commit (README).
    * - A2
      - The settling run and the model share the oscillator, divider and logic, so the agreement row was met
        by construction.
      - A binding row met by construction
      - Add agreement_step: the model started in the ten-cycle run's state against the transistors alone.
      - agreement and agreement_step at every corner.
-     - agreement is 4.4, 2.1 and 4.1% and agreement_step 3.4, 8.6 and 6.6% at tt, ss_hot and ff_cold (last
-       CI run; README).
+     - agreement is 4.7, 2.3 and 6.0% at tt, ss_hot and ff_cold (.ci/run on commit 7b24a9b, extracted fit).
+       agreement_step was 3.4, 8.6 and 6.6% on the schematic (CI run of commit 7fc5cc9) and is open on the
+       extracted core, where the ten-cycle run does not finish.
    * - A3
      - The loop bench as one serial chain of fit, settling run, ten cycles and model takes about 35 minutes
        a corner.
@@ -227,8 +226,9 @@ and the README names each run.
        decks loaded by the receivers' input stages, lock runs stopped at lock, a fine step only around the
        reference edges.
      - CI's time and the CPU table in the README.
-     - Built. Every bench that uses the oscillator simulates the extracted core. The README gives the CPU of
-       each bench before and after, and CI's time.
+     - Built. Every bench that uses the oscillator simulates the extracted core, and the osc, loop and model
+       benches fell to 363 to 1,220 s a corner (README). Open: the ten-cycle run does not finish on the
+       extracted core.
    * - B10
      - Bench figures that could not fail or came from typed numbers: the logic bench's analog parameters, a
        lock run that never locks printed as 16 us, a bandwidth check that only printed a note, a typed GEAR
@@ -247,7 +247,9 @@ and the README names each run.
      - The starting code and fraction set from the deck's own frequency, so that the divided period starts
        within 0.3 ps of the reference period, printed as a figure.
      - whole.start_period_error_ps and lock_sign at every corner.
-     - Built; the figures are in the README.
+     - Open: the ten-cycle run reads the deck's own frequency in a lead-in and loads the start code and
+       fraction from it, but on the extracted core it stops after the lead-in at this commit (README). An
+       earlier version read a start period error of -0.39 ps at tt, outside 0.3 ps.
    * - C1
      - The acquisition gear at two windowed steps and shift 5 needs 7 to 27 us to pull in what the searches
        leave.

@@ -290,6 +290,18 @@ Closed loop on transistors
   agreement_pct from 1.9 to 16.3% at tt (s5/whole/sch_tt). Not kept: the bench still runs the schematic with
   its twin.
 
+- On the extracted core the ten-cycle run's divided period still settled from start-up with a time constant of
+  about 10 ns, so a run started from the operating point read step_ps 1.72 ps. The run now starts with a lead-in
+  whose bank outputs are latched, reads the deck's own frequency there, loads the start code and fraction from it
+  and then releases the loop; the twin is forked from the same paused ngspice process, so it carries the same
+  state. An earlier version of this read step_ps 0.458 ps and agreement_pct 8.6% at tt with a start period error
+  of -0.39 ps, outside the 0.3 ps aimed for (run s6/loop/exp/smoke5, extracted).
+- ngspice took only the first part of an alter command of about 1,500 characters, so a paused run lost most of the
+  reference pulses it was given. Each added pulse now has a source of its own in series with the reference.
+- At this commit the ten-cycle run stops after its lead-in on "a reference edge has no divided edge within
+  5e-09 s" at tt by hand (run s6/loop/whole_tt_2, extracted) and in the run of .ci/run on commit 7b24a9b. Not
+  fixed; the ten-cycle rows are listed in signoff/pending.
+
 Reference buffer and detector
 -----------------------------
 

@@ -62,9 +62,35 @@ is missing, runs `make test`, and prints the open items and its own time at the 
 
 ## Results
 
-Every figure below is from a simulation of the schematic, of the extracted oscillator core where a heading says so, or of the behavioural model, as
-the source column or heading says. "By hand" runs are the named script at the named corner, run outside sign-off,
-with the run folder under build/run or the RUN_DIR it was given.
+Every figure below is from a simulation of the extracted oscillator core, of a block's schematic, or of the
+behavioural model, as each heading or its run line says. "By hand" runs are the named script at the named corner,
+run outside sign-off, with the run folder under build/run or the RUN_DIR it was given.
+
+### CPU of the benches
+
+One thread a ngspice run; each figure is the bench's own cpu_s (the CPU of its ngspice processes) at tt, ss_hot
+and ff_cold.
+
+| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on commit 7b24a9b, extracted (s) | Plan's budget (s) |
+|---|---|---|---|
+| osc, two workers | 2741, 2700, 4360 | 653, 616, 837 | 1,200 |
+| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 378, 383, 363 | 1,200 |
+| whole | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | did not finish (see the ten-cycle run) | 2,000 |
+| model | 3715, 3640, 4356 | 1144, 1133, 1220 | 1,800 |
+| logic, once | not recorded | 399 | 900 |
+
+The before column ran with every bench of the three corners side by side, at a load of about 22 on 8 cores, and
+the 7fc5cc9 run took 93 minutes; the two CI runs after it took 116 of their 120 minutes. On the extracted core by
+hand at tt, before the changes, the model bench took 5,063 s (run s6/model/before_tt, load 2 to 4) and the osc
+bench about 2,500 s (estimated from single states, runs s6/osc/t0_full_fullpath_*). The after column ran with the
+same benches side by side at a load of 10 to 17 early on, falling to about 6 once the shorter benches had ended.
+The run of .ci/run on a fresh clone of commit 7b24a9b (with an empty HOME, and by-hand runs sharing the machine
+at first) was stopped after 53 minutes, before it ended: by then pytest, the build, the osc, loop, model and logic
+benches had finished at every corner with the figures in the tables below, the ten-cycle run had not finished
+at tt or ss_hot, and at ff_cold its operating point had run for 30 minutes. Its time-out is now 45 minutes, so a
+failing run cannot hold CI past its time; the time of a whole run of .ci/run with both configurations was not
+measured at this commit, and the drawn core's configuration did not run in it (its tank bench ran by hand at every
+corner, below).
 
 ### Oscillator (extracted core; `bench/osc.py`)
 
@@ -152,9 +178,11 @@ was wrong.
 | clk_out duty cycle, worst of the fixed-seed mismatch samples (%) | 55.5 (19 samples) | 63.1 (6 samples) | duty, 50 +/- 3 |
 
 `bench/supply.py` (runs timing/tt_final and timing/ss_hot) and `bench/duty.py` (runs duty/tt20 and
-duty/ss_hot_snap) ran while the buffer and oscillator edits of this round were half made, so each figure is
-indicative of the design, not a sign-off figure. ff_cold was not run. The supply rows are judged on the extracted
-oscillator, so the supply bench goes into sign-off when the models configuration simulates it.
+duty/ss_hot_snap) ran in an earlier session on the schematic oscillator, while the buffer and oscillator edits of
+that round were half made, so each figure is indicative of the design, not a sign-off figure. ff_cold was not run.
+Both benches now take the extracted core by hand (the supply bench with its banks merged) and were not run in
+full since. They are not configured in sign-off until the output buffer is reworked for its supply rejection and
+duty (signoff/pending).
 
 ### Reference buffer and detector (schematic; `bench/bbpd.py` by hand)
 
@@ -238,56 +266,46 @@ holding 32 cycles would take about 6 h a corner. Lock on transistors therefore t
 form, as two benches of one script, bench/loop.py, that run side by side at every corner.
 
 The settling run (bench `loop`) has the oscillator and divider behavioural (XSPICE), fitted at the corner from the
-oscillator's own decks at a 6.2 ps step, and the reference buffer, detector and logic as in the product. It starts
-from the fitted codes in the tracking gear with lock asserted (the logic's test load), locks for 40 cycles, then
-delays the reference by 30 ps and runs 110 cycles more. The phase error is counted from the threshold that the
-run reads from its own decisions. The model's settling from the same step gives the agreement.
+extracted oscillator's own decks, and the reference buffer, detector and logic as in the product. One fit serves
+the behavioural oscillator and the Verilog-A model. The run starts from the fitted codes in the tracking gear with
+lock asserted (the logic's test load), locks for 40 cycles, then delays the reference by 30 ps and runs 110 cycles
+more. Its largest step is 50 ps, and a PWL source with a corner every 2 ps holds the step fine for 0.5 ns from
+each reference edge, where the detector decides. The phase error is counted from the threshold that the run reads
+from its own decisions. The model's settling from the same step gives the agreement.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 15, 184 | 7, 128 | 26, 119 |
-| Tracking unit and proportional half-unit at the fit (kHz) | 176.9, 88.4 | 185.5, 93.8 | 169.1, 84.3 |
+| Fitted codes, coarse and tracking | 13, 159 | 5, 123 | 24, 98 |
+| Tracking unit and proportional half-unit at the fit (kHz) | 168.9, 84.2 | 180.7, 90.7 | 158.7, 79.8 |
 | Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.7 |
-| Start of the step from the threshold (ps) | 30.6 | 30.0 | 30.7 |
-| Cycles to settle within 10 ps, and overshoot (ps) | 45, 4.1 | 47, 4.1 | 49, 3.6 |
-| settle_hold_cycles, row at least 32 | 65 | 63 | 61 |
-| Model: cycles to settle, and agreement_pct (row at most 20) | 47, 4.4 | 46, 2.1 | 51, 4.1 |
-| CPU of the settling run with its threshold (s) | 1614 | 1626 | 838 |
+| Start of the step from the threshold (ps) | 29.5 | 30.2 | 30.1 |
+| Cycles to settle within 10 ps, and overshoot (ps) | 43, 4.8 | 44, 4.2 | 50, 4.7 |
+| settle_hold_cycles, row at least 32 | 67 | 66 | 60 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 45, 4.7 | 43, 2.3 | 53, 6.0 |
+| CPU of the bench (s) | 378 | 383 | 363 |
 
-Runs: the `loop` bench of the last CI run on a fresh clone (commit 7fc5cc9). The settling runs are schematic for refbuf and bbpd and model for the oscillator and
-divider; the agreement compares them with the model.
+Runs: the `loop` bench in a run of .ci/run on a fresh clone of commit 7b24a9b (8 cores shared by every bench of the
+three corners), extracted core for the fit, schematic refbuf and bbpd, model oscillator and divider.
 
-The ten-cycle run (bench `whole`) has every block as transistors. It first finds the detector's threshold from a
-short run of the transistor reference buffer and detector alone, with fb and fbb from a transistor divider stage,
-and then starts the loop with lock asserted in the tracking gear, the divided edge 15 ps early of that threshold
-and the proportional term on the late decision. The tracking units whose controls stay static are merged into two
-groups with `m` on each kit device, and 16 units around the fitted code are drawn one by one; the run fails if the
-code leaves them. The transient starts from the deck's own operating point (found by a separate `op` of the same
-deck and given as `.nodeset`) with a 100 fC kick into the tank.
+The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
+outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
+threshold from a short run of the transistor reference buffer and detector alone, and reads the deck's own
+frequency from a short probe. It then runs a lead-in with the logic's bank outputs latched, reads the deck's own
+frequency there, loads the start code and fraction that put the divided period on the reference period through
+the logic's test load, and releases the loop with lock asserted in the tracking gear, the divided edge 15 ps early
+of that threshold and the proportional term on the late decision. The run is paused at the twin's hold and the
+ngspice process forked, so the twin, whose bank controls are latched a nanosecond before the first divided edge,
+continues from exactly the same state; step_ps is the loop's change of the divided period after the first
+correction less the twin's.
 
-The transistor oscillator is still settling during the ten cycles: its coarse plates and the output buffer's input
-move for more than 100 ns after the start, and the divided period drifts by up to 0.6 ps a cycle, more than the
-correction being measured. The bench therefore runs a twin of the loop from the same start, whose logic outputs to
-the banks are latched a nanosecond before the first divided edge. The twin carries the same drift and no
-correction, and step_ps is the change of the divided period after the first correction less the twin's change.
-The model's divided edges are taken on its oscillator's own phase, since the model's bridges place each digital
-edge up to one time step late, which scattered single periods by a few tenths of a picosecond.
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Threshold, fb edges from a transistor divider stage (ps) | -0.81 | -4.88 | 0.74 |
-| count_errors, row exactly 0 | 0 | 0 | 0 |
-| Change of the divided period after the first correction, loop and twin (ps) | 0.269, -0.272 | -0.893, -1.517 | 0.427, -0.099 |
-| step_ps, row at least 0.2 | 0.541 | 0.624 | 0.526 |
-| Model from the same state: step (ps) and agreement_pct (row at most 20) | 0.522, 3.4 | 0.570, 8.6 | 0.491, 6.6 |
-| CPU of the loop, its twin, the find run and the threshold, and per simulated ns of the loop (s) | 2733, 10.1 | 2321, 8.5 | 3081, 11.5 |
-
-Runs: the `whole` bench of the last CI run on a fresh clone (commit 7fc5cc9), schematic, with the coarse bank's per-plate bias; its CPU figures are inflated by the other benches that shared the machine. Every divided period counts 32 oscillator cycles and lock is held throughout. On the extracted core the oscillator's start-up drift is larger, and without the twin a by-hand run at tt read step_ps 1.72 and agreement_pct 69% (run s5/whole/ext_klu_tt, doc/failures.rst).
-
-The merged bank was checked against the full one by `make merge-check` at tt (codes 13 and 204, 12 ns free-running,
-run folder merge_tt): both run at 3.2015597 GHz, a difference under 1e-7. The full deck took 7.8 s and the merged
-one 5.2 s of CPU per simulated ns there; in the closed loop the merged deck takes about 6 to 9 s per ns against 25 s
-unmerged.
+The bench does not finish on the extracted core at this commit. In the run of .ci/run on commit 7b24a9b, and by
+hand at tt (run s6/loop/whole_tt_2, extracted), it stops after the lead-in on "a reference edge has no divided edge
+within 5e-09 s", so count_errors, step_ps and agreement_pct are not printed and the five rows of the ten-cycle
+run are open (signoff/pending). An earlier version of the same bench completed by hand at tt (run
+s6/loop/exp/smoke5, extracted, merged): deck frequency 3.2004 GHz, start code 144 with a fraction of 293/1024,
+start period error -0.39 ps against the 0.3 ps aimed for, count_errors 0, loop change 0.524 ps against the twin's
+0.066 ps, step_ps 0.458 ps, model step 0.498 ps and agreement_pct 8.6%, at 1,840 s of CPU for the ten-cycle session
+(22 s per simulated ns). On the schematic the bench met its rows at every corner (CI run of commit 7fc5cc9).
 
 ### Model and noise budget
 

@@ -63,6 +63,9 @@ TWIN_LEAD = 1e-9             # the twin's bank controls freeze this long before 
 LEAD_EDGES = (FIRST_EDGE, RELEASE_EDGE, 14e-9, 24e-9, 34e-9, 37e-9, 39.5e-9)
 LEAD_RESET = (2.5e-9, 36.2e-9, 38e-9)    # rst_n rises, falls and rises again
 LEAD_HOLD = (37.6e-9,)                   # the latches open
+# The release edge stays high past the first divided edge after it. The logic samples its count of divided edges
+# on the falling reference edge, and a reference period holding two of them reads as a cycle slip, which drops lock.
+RELEASE_HIGH = 14e-9
 LEAD_IN = 36e-9              # end of the window in which the deck's own frequency is read
 LEAD_WINDOW = 10e-9
 PROBE_WINDOW = (8e-9, 14e-9)  # the first reading of the deck's own frequency, which centres the window
@@ -508,6 +511,9 @@ def deck(blocks, state, model, edges, step, hold=None, nodeset="", fine=None, re
     events = "".join(f"eprint {net} > {net}.events\n" for net in ("ref_a", "fb") if net not in analog)
     events += "".join(f"eprint {net} > {net}.events\n" for net in watched)
     reset = (release_time(),) if reset is None else reset
+    # As in the oscillator decks: the op of the extracted core with the whole output path failed at ff_cold under
+    # the default gmin of 1 pS, and 0.1 nS is nothing beside the tank's few mS of loss.
+    options = ".options gmin=1e-10\n" if blocks["oscillator"] == "transistor" else ""
     text = f"""russet-gear closed loop
 {common.header()}{includes}
 * SUPPLIES
@@ -523,7 +529,7 @@ vdigital vddd vss {{vddd}}
 * LOGIC
 {logic_part}
 * BRIDGES
-{''.join(wiring.bridges.values())}{wiring.loads_and_models()}{nodeset}{grid}"""
+{''.join(wiring.bridges.values())}{wiring.loads_and_models()}{nodeset}{grid}{options}"""
     if not control:
         return text + ".end\n"
     return text + f"""
@@ -639,17 +645,32 @@ def operating_point(text, place, model):
 
     Under HSPICE compatibility the transient's own operating point of the transistor loop failed at ff_cold in gmin
     and source stepping, and ngspice then fell back on a pseudo-transient of 10 us, while the op command on the same
-    deck converges by source stepping. The transient starts from that answer."""
-    text = text[:text.rindex(".end")] + ".control\nop\nwrite op.raw all\n.endc\n.end\n"
+    deck converges by source stepping. The transient starts from that answer. With the extracted core and the whole
+    output path the op itself failed at ff_cold while the first divider stage took its clock from the buffer, so a
+    first op holds that clock at ground and seeds the second."""
+    text = text[:text.rindex(".end")]
     place = Path(place)
     write_merged(place, model)
-    (place / "op.raw").unlink(missing_ok=True)
-    common.run(text, place, "op")
-    voltages = [(name[2:-1], values[0]) for name, values in common.read_raw(place / "op.raw").items()
-                if re.fullmatch(r"v\([a-z0-9_.]+\)", name) and name != "v(vss)"]
+    held = clock_held(text)
+    nodeset = node_voltages(held, place, "op_held", {"op_clock_held"}) if held else ""
+    return node_voltages(text + nodeset, place, "op", set())
+
+
+def clock_held(text):
+    """The deck with the first transistor divider stage clocked from a source at ground, or None without one."""
+    held, count = re.subn(r"(?m)^(xdiv0 )\S+", r"\1op_clock_held", text)
+    return held + "vop_clock_held op_clock_held vss 0\n" if count == 1 else None
+
+
+def node_voltages(text, place, name, left_out):
+    """.nodeset lines from the op of a deck given without its control block and .end."""
+    (place / f"{name}.raw").unlink(missing_ok=True)
+    common.run(text + f".control\nop\nwrite {name}.raw all\n.endc\n.end\n", place, name)
+    voltages = [(node[2:-1], values[0]) for node, values in common.read_raw(place / f"{name}.raw").items()
+                if re.fullmatch(r"v\([a-z0-9_.]+\)", node) and node != "v(vss)" and node[2:-1] not in left_out]
     if not voltages:
         raise ValueError("the loop deck's operating point holds no node voltage")
-    return "".join(".nodeset " + " ".join(f"v({name})={value:.9g}" for name, value in voltages[start:start + 8]) + "\n"
+    return "".join(".nodeset " + " ".join(f"v({node})={value:.9g}" for node, value in voltages[start:start + 8]) + "\n"
                    for start in range(0, len(voltages), 8))
 
 
@@ -942,8 +963,8 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
     low, high = model["window"]
     lead = np.array(LEAD_EDGES)
     release = lead[-1]
-    kwargs = dict(hold=LEAD_HOLD, reset=LEAD_RESET, alterable=True, control=False, highs=short_highs(lead),
-                  spare=CHECK_CYCLES + 1)
+    highs = short_highs(lead)[:-1] + [RELEASE_HIGH]
+    kwargs = dict(hold=LEAD_HOLD, reset=LEAD_RESET, alterable=True, control=False, highs=highs, spare=CHECK_CYCLES + 1)
     before = self_cpu() + child_cpu()
     nodeset = operating_point(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, **kwargs), place, model)
     (place / "whole.sp").write_text(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, nodeset=nodeset, **kwargs))
@@ -992,6 +1013,9 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
     # ref_a's delay from the start of ref_in's edge, from the release edge
     delay = arrivals[arrivals > release][0] - release
     first = predicted + start_error - delay
+    if first < release + RELEASE_HIGH + REFERENCE_EDGE or rises[0] > release + RELEASE_HIGH:
+        raise ValueError(f"the divided edges at {rises[0] * 1e9:.2f} and {predicted * 1e9:.2f} ns do not straddle the"
+                         f" fall of the release edge at {(release + RELEASE_HIGH) * 1e9:.2f} ns")
     edges = np.concatenate([lead, first + np.arange(CHECK_CYCLES + 1) * REFERENCE_PERIOD])
     for index, (edge, width) in enumerate(zip(edges[lead.size:], short_highs(edges)[lead.size:])):
         spice.command(f"alter vlate{index} pwl = [ {pwl_values(reference_points([edge], [width]), vdd)} ]")
@@ -1089,12 +1113,12 @@ def whole(place):
     # the divided edge nearest each reference edge
     near = reference - run.errors[:CHECK_CYCLES + 1]
     held_near = held.reference[:CHECK_CYCLES + 1] - held.errors[:CHECK_CYCLES + 1]
-    # The first update of the filter comes at the edge after the first divided edge. A divided edge between the
-    # release and that one closes another period at the start code.
+    # The first update of the filter comes at the edge after the first divided edge. The period before that one
+    # starts at the divider's first edge after its release and ran 1.6 ps shorter than the next at tt, in the twin
+    # as well, so the start period is the one from the first divided edge on.
     step = step_against_twin(near, held_near, 1, sign)
     drift = period_step(held_near, 1, sign)
-    before = run.divided[(run.divided > LEAD_EDGES[-1]) & (run.divided < near[0] - REFERENCE_PERIOD / 2)][-1:]
-    start_error = start_period_error(np.concatenate([before, near[:2]]), before.size + 1)
+    start_error = start_period_error(near[:2], 1)
     decisions = run.decisions()
     np.savetxt(place / "whole_cycles.txt",
                np.column_stack([errors * 1e12, run.locked[:CHECK_CYCLES + 1], np.append(decisions, -1)[:CHECK_CYCLES + 1],

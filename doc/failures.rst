@@ -298,9 +298,31 @@ Closed loop on transistors
   of -0.39 ps, outside the 0.3 ps aimed for (run s6/loop/exp/smoke5, extracted).
 - ngspice took only the first part of an alter command of about 1,500 characters, so a paused run lost most of the
   reference pulses it was given. Each added pulse now has a source of its own in series with the reference.
-- At this commit the ten-cycle run stops after its lead-in on "a reference edge has no divided edge within
-  5e-09 s" at tt by hand (run s6/loop/whole_tt_2, extracted) and in the run of .ci/run on commit 7b24a9b. Not
-  fixed; the ten-cycle rows are listed in signoff/pending.
+- The ten-cycle run then stopped after its lead-in on "a reference edge has no divided edge within 5e-09 s" (runs
+  s6/loop/whole_tt_2 and whole_ss_hot_1, extracted). The release edge's pulse was as short as the lead-in's other
+  pulses, so the reference period that the logic counts from it (the count is sampled on the falling reference
+  edge) held both the divider's first edge after the release and the next one. The slip check read that as a
+  cycle slip, lock fell at 80.8 ns at ss_hot and the restart that followed dropped a divided edge. The same fault
+  shows in 5 s on the deck with every block behavioural (run s7/lead). At tt lock did not come back after the
+  second reset at all; that run was not analysed further. The release edge now stays high for 14 ns, past the
+  divider's first edge, and the bench fails if the first two divided edges do not straddle its fall. Lock then
+  holds for all eleven edges at every corner (runs s7/loop/whole_tt, whole_ss_hot and whole_ff_cold, extracted).
+- At ff_cold the op of the ten-cycle and probe decks on the merged extracted core failed in gmin and source
+  stepping, and ngspice sat in its pseudo-transient for over 30 minutes of CPU (CI run of commit 7b24a9b, and
+  by hand in run s7/op_ff). Taken apart, the oscillator with the whole output path converged only with gmin at
+  0.1 nS, as the oscillator bench's decks use, and the whole deck converged with that gmin only when the first
+  divider stage's clock was held at ground (op 31 s). The loop decks with the transistor oscillator now run at a
+  gmin of 0.1 nS, and the op runs twice: first with that clock held, then on the deck itself from the first
+  answer as .nodeset, which converges at once (19 s).
+- Still missed: the start period at ss_hot. The lead-in read 3.20112 GHz at code 108, so the run started at code
+  114 with a fraction of 181/1024, and its first period was 0.48 ps short of the reference period against the
+  0.3 ps aimed for (run s7/loop/whole_ss_hot, extracted; tt and ff_cold read +0.16 and -0.12 ps). The twin shows
+  the deck at 3.20014 GHz from 42 ns on at code 114, 0.58 of a unit above the prediction. Two causes add: the
+  frequency was still rising through the reading window (3.20103 and 3.20115 GHz in its last two 6 ns blocks),
+  and the probe, read at 8 to 14 ns while the oscillator still settles, put the lead-in's code 6 units from the
+  start code, so the fit's unit (180.7 kHz) carried the move. Since the start period sees only the code, rounding
+  alone can leave up to half a unit (0.28 ps at ss_hot) even with an exact prediction. Not changed at this
+  commit; a probe read at the end of a full lead-in would bring the lead-in's code within a unit of the start code.
 
 Reference buffer and detector
 -----------------------------

@@ -586,3 +586,15 @@ def test_a_late_pulse_fits_one_alter_command():
     text = loop.pwl_values(loop.reference_points([edges[-1]], loop.short_highs(edges)[-1:]), 1.8)
     assert len(text) < loop.COMMAND_LIMIT
     assert text.split()[2:6] == ["5030000e-14", "0", "5040000e-14", "0.9"]
+
+
+def test_operating_point_holds_only_the_first_divider_clock():
+    text = "xdiv0 clk_fb div_rst div_pre0 div0 div0b vdda vss div2\nxdiv1 div0 div_rst div_pre1 div1 div1b vdda vss div2\n"
+    held = loop.clock_held(text)
+    assert held.splitlines()[0] == "xdiv0 op_clock_held div_rst div_pre0 div0 div0b vdda vss div2"
+    assert held.splitlines()[1].startswith("xdiv1 div0 ")
+    assert "vop_clock_held op_clock_held vss 0" in held
+
+
+def test_operating_point_holds_nothing_with_a_behavioural_divider():
+    assert loop.clock_held("xdivider d_clk_fb d_div_rst fb fbb vdda vss div_behav\n") is None

@@ -75,7 +75,7 @@ and ff_cold.
 |---|---|---|---|
 | osc, two workers | 2741, 2700, 4360 | 653, 616, 837 | 1,200 |
 | loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 378, 383, 363 | 1,200 |
-| whole | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | did not finish (see the ten-cycle run) | 2,000 |
+| whole | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | did not finish; by hand 2024, 1640, 2372 (runs s7/loop/whole_*) | 2,000 |
 | model | 3715, 3640, 4356 | 1144, 1133, 1220 | 1,800 |
 | logic, once | not recorded | 399 | 900 |
 
@@ -87,10 +87,9 @@ same benches side by side at a load of 10 to 17 early on, falling to about 6 onc
 The run of .ci/run on a fresh clone of commit 7b24a9b (with an empty HOME, and by-hand runs sharing the machine
 at first) was stopped after 53 minutes, before it ended: by then pytest, the build, the osc, loop, model and logic
 benches had finished at every corner with the figures in the tables below, the ten-cycle run had not finished
-at tt or ss_hot, and at ff_cold its operating point had run for 30 minutes. Its time-out is now 45 minutes, so a
-failing run cannot hold CI past its time; the time of a whole run of .ci/run with both configurations was not
-measured at this commit, and the drawn core's configuration did not run in it (its tank bench ran by hand at every
-corner, below).
+at tt or ss_hot, and at ff_cold its operating point had run for 30 minutes. The ten-cycle run now finishes at
+every corner (below), in 26 to 34 minutes by hand, and its time-out is 60 minutes. `signoff run signoff/vco.toml`
+ended in SIGNOFF PASS by hand on the extracted core (log s7/vco_signoff.log).
 
 ### Oscillator (extracted core; `bench/osc.py`)
 
@@ -298,14 +297,29 @@ ngspice process forked, so the twin, whose bank controls are latched a nanosecon
 continues from exactly the same state; step_ps is the loop's change of the divided period after the first
 correction less the twin's.
 
-The bench does not finish on the extracted core at this commit. In the run of .ci/run on commit 7b24a9b, and by
-hand at tt (run s6/loop/whole_tt_2, extracted), it stops after the lead-in on "a reference edge has no divided edge
-within 5e-09 s", so count_errors, step_ps and agreement_pct are not printed and the five rows of the ten-cycle
-run are open (signoff/pending). An earlier version of the same bench completed by hand at tt (run
-s6/loop/exp/smoke5, extracted, merged): deck frequency 3.2004 GHz, start code 144 with a fraction of 293/1024,
-start period error -0.39 ps against the 0.3 ps aimed for, count_errors 0, loop change 0.524 ps against the twin's
-0.066 ps, step_ps 0.458 ps, model step 0.498 ps and agreement_pct 8.6%, at 1,840 s of CPU for the ten-cycle session
-(22 s per simulated ns). On the schematic the bench met its rows at every corner (CI run of commit 7fc5cc9).
+The release edge stays high for 14 ns, past the divider's first edge, so that the logic's count of divided edges
+sees one edge a reference period. The op of the deck runs twice, first with the first divider stage's clock held at
+ground and then on the deck itself from that answer, because at ff_cold the op failed with the stage clocked from
+the buffer (doc/failures.rst).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Deck's own frequency at the end of the lead-in (GHz), and the start code and fraction | 3.20048; 145, 0 | 3.20112; 114, 181 | 3.20005; 81, 296 |
+| start_period_error_ps, aimed within 0.3 ps | +0.156 | -0.480 | -0.125 |
+| Phase error from the threshold at the first and the eleventh edge (ps) | 16.5, 10.0 | 16.9, 15.0 | 16.5, 11.8 |
+| count_errors (lock_count rows, exactly 0) | 0 | 0 | 0 |
+| Lock asserted at the eleven edges | 11 | 11 | 11 |
+| Loop's change of the divided period, and the twin's (ps) | 0.548, 0.035 | 0.739, 0.079 | 0.664, 0.019 |
+| step_ps (lock_sign rows, at least 0.2) | 0.513 | 0.660 | 0.644 |
+| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.523, 2.1 | 0.686, 3.9 | 0.658, 2.1 |
+| CPU of the ten-cycle session and its twin, and of the bench (s) | 1757, 677; 2024 | 1393, 524; 1640 | 2068, 792; 2372 |
+
+Runs: the whole bench by hand on the extracted core (`VCO_NETLIST=build/extracted/vco.spice`), run folders
+s7/loop/whole_tt, whole_ss_hot and whole_ff_cold, at a load of 3 to 6; the tt run was made before the op's two
+steps and the 0.1 nS gmin, which the other two have. At ss_hot the start period misses the 0.3 ps aimed for. The
+deck's frequency was still rising through the lead-in's reading window (by 0.12 MHz in its last 6 ns) and the code
+moved 6 units from the lead-in's on the fit's unit, which left the start code 0.58 of a unit off the deck's own
+(doc/failures.rst).
 
 ### Model and noise budget
 

@@ -250,7 +250,8 @@ and the README names each run.
      - The ten-cycle run reads the deck's own frequency in a lead-in and loads the start code and fraction
        from it. The start period error is +0.16, -0.48 and -0.12 ps at tt, ss_hot and ff_cold, and the phase
        error moves from about 16.5 ps to 10.0, 15.0 and 11.8 ps over the ten cycles (by hand, runs
-       s7/loop/whole_*, extracted). Open: ss_hot misses the 0.3 ps (doc/failures.rst).
+       s7/loop/whole_*, extracted). Open: ss_hot misses the 0.3 ps after three start rules, because the
+       deck's frequency moves by about half a unit after the second reset (doc/failures.rst).
    * - C1
      - The acquisition gear at two windowed steps and shift 5 needs 7 to 27 us to pull in what the searches
        leave.

@@ -321,8 +321,15 @@ Closed loop on transistors
   frequency was still rising through the reading window (3.20103 and 3.20115 GHz in its last two 6 ns blocks),
   and the probe, read at 8 to 14 ns while the oscillator still settles, put the lead-in's code 6 units from the
   start code, so the fit's unit (180.7 kHz) carried the move. Since the start period sees only the code, rounding
-  alone can leave up to half a unit (0.28 ps at ss_hot) even with an exact prediction. Not changed at this
-  commit; a probe read at the end of a full lead-in would bring the lead-in's code within a unit of the start code.
+  alone can leave up to half a unit (0.28 ps at ss_hot) even with an exact prediction. A probe run through the
+  whole lead-in and read, as the lead-in is, over its last 6 ns was tried (runs s7/loop/whole2_tt, whole2_ss_hot
+  and whole2_ff_cold, extracted). The lead-in then ran at the start code itself at every corner (145, 114 and 81
+  or 82), but the start period errors stayed +0.160, -0.465 and -0.125 ps. At ss_hot the lead-in read 3.20007 GHz
+  at code 114 and the start period, at the same code, 0.44 of a unit faster, so the deck's frequency moves after
+  the second reset by about that much (at tt by 0.3 of a unit the other way). Counting the earlier version's
+  -0.39 ps at tt (run s6/loop/exp/smoke5), this is the third start rule that misses 0.3 ps at one corner. The
+  longer probe cost 120 to 220 s more CPU a corner and was not kept; the rows of the ten-cycle run were met in
+  every one of these runs.
 
 Reference buffer and detector
 -----------------------------

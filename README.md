@@ -269,8 +269,11 @@ extracted oscillator's own decks, and the reference buffer, detector and logic a
 the behavioural oscillator and the Verilog-A model. The run starts from the fitted codes in the tracking gear with
 lock asserted (the logic's test load), locks for 40 cycles, then delays the reference by 30 ps and runs 110 cycles
 more. Its largest step is 50 ps, and a PWL source with a corner every 2 ps holds the step fine for 0.5 ns from
-each reference edge, where the detector decides. The phase error is counted from the threshold that the run reads
-from its own decisions. The model's settling from the same step gives the agreement.
+each reference edge, where the detector decides. Against a 2 ps step everywhere this moved the phase errors by
+at most 0.008 ps over 150 cycles, with the same decisions, at 175 against 507 s of CPU (A/B by hand at tt with the
+oscillator at typed gains, coarse 16 and track 128, runs s6/loop/exp/settle_A and settle_B2, behavioural
+oscillator and divider, schematic refbuf and bbpd). The phase error is counted from the threshold that the run
+reads from its own decisions. The model's settling from the same step gives the agreement.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

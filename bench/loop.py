@@ -820,10 +820,10 @@ class Spice:
         if Spice.library is None:
             Spice.start()
         self.place, self.name, self.first = Path(place), name, len(Spice.output)
-        if not common.under_signoff():
-            # signoff gives the same lines through its own .spiceinit
-            for line in common.SPICEINIT:
-                self.command(line)
+        # The library reads no .spiceinit from SPICE_USERINIT_DIR, as the program does under sign-off. Without
+        # num_threads=1 the session ran two OpenMP threads, and the forked twin then hung in libgomp.
+        for line in common.SPICEINIT:
+            self.command(line)
 
     @classmethod
     def start(cls):

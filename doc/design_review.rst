@@ -124,16 +124,16 @@ and the README names each run.
      - The whole bench presets the proportional term, takes the fit and the deck at one step, and reads the
        change against a twin forked from the same paused run. On the schematic step_ps was 0.541, 0.624 and
        0.526 ps at tt, ss_hot and ff_cold (CI run of commit 7fc5cc9), and 0.513, 0.660 and 0.644 ps on the
-       extracted core (by hand, runs s7/loop/whole_*).
+       extracted core (.ci/run on a fresh clone of commit 19aa5d7).
    * - A2
      - The settling run and the model share the oscillator, divider and logic, so the agreement row was met
        by construction.
      - A binding row met by construction
      - Add agreement_step: the model started in the ten-cycle run's state against the transistors alone.
      - agreement and agreement_step at every corner.
-     - agreement is 4.7, 2.3 and 6.0% at tt, ss_hot and ff_cold (.ci/run on commit 7b24a9b, extracted fit).
+     - agreement is 4.7, 2.3 and 6.0% at tt, ss_hot and ff_cold (.ci/run on commits 7b24a9b and 19aa5d7, extracted fit).
        agreement_step was 3.4, 8.6 and 6.6% on the schematic (CI run of commit 7fc5cc9), and 2.1, 3.9 and 2.1%
-       on the extracted core (by hand, runs s7/loop/whole_*).
+       on the extracted core (.ci/run on a fresh clone of commit 19aa5d7).
    * - A3
      - The loop bench as one serial chain of fit, settling run, ten cycles and model takes about 35 minutes
        a corner.
@@ -227,8 +227,8 @@ and the README names each run.
        reference edges.
      - CI's time and the CPU table in the README.
      - Built. Every bench that uses the oscillator simulates the extracted core, and the osc, loop and model
-       benches fell to 363 to 1,220 s a corner (README). The ten-cycle run takes 1,640 to 2,372 s a corner on
-       the extracted core (by hand, runs s7/loop/whole_*).
+       benches fell to 282 to 929 s a corner and the ten-cycle run takes 2,192 to 3,147 s with its twin, and
+       .ci/run on a fresh clone of commit 19aa5d7 passed in 46 minutes with both configurations (README).
    * - B10
      - Bench figures that could not fail or came from typed numbers: the logic bench's analog parameters, a
        lock run that never locks printed as 16 us, a bandwidth check that only printed a note, a typed GEAR
@@ -249,8 +249,8 @@ and the README names each run.
      - whole.start_period_error_ps and lock_sign at every corner.
      - The ten-cycle run reads the deck's own frequency in a lead-in and loads the start code and fraction
        from it. The start period error is +0.16, -0.48 and -0.12 ps at tt, ss_hot and ff_cold, and the phase
-       error moves from about 16.5 ps to 10.0, 15.0 and 11.8 ps over the ten cycles (by hand, runs
-       s7/loop/whole_*, extracted). Open: ss_hot misses the 0.3 ps after three start rules, because the
+       error moves from about 16.5 ps to 10.1, 15.0 and 11.8 ps over the ten cycles (.ci/run on a fresh clone
+       of commit 19aa5d7, extracted). Open: ss_hot misses the 0.3 ps after three start rules, because the
        deck's frequency moves by about half a unit after the second reset (doc/failures.rst).
    * - C1
      - The acquisition gear at two windowed steps and shift 5 needs 7 to 27 us to pull in what the searches

@@ -315,11 +315,12 @@ Closed loop on transistors
   gmin of 0.1 nS, and the op runs twice: first with that clock held, then on the deck itself from the first
   answer as .nodeset, which converges at once (19 s).
 - Under sign-off the ten-cycle run's twin never ran: the forked process hung in libgomp at 0% CPU while the run
-  itself went on (clean-clone run of .ci/run on commit 1a8c383, stopped after 20 minutes; the same fault made the
-  bench time out in the two CI runs before). The bench's ngspice session is the library, which reads no
-  .spiceinit from SPICE_USERINIT_DIR as the ngspice program does, and the session skipped its own set-up lines
-  under sign-off, so it ran two OpenMP threads, and a fork keeps only the calling thread. The session now sets
-  num_threads=1 and the other lines itself everywhere. A three-inverter ring paused, forked and resumed under the
+  itself went on (clean-clone run of .ci/run on commit 1a8c383, stopped after 20 minutes). The same hang would
+  hold the bench to its time-out, which fits the clean-clone run of commit 7b24a9b, where the bench had not
+  finished at tt and ss_hot after 50 minutes; that run was not examined for it. The bench's ngspice session is
+  the library, which reads no .spiceinit from SPICE_USERINIT_DIR as the ngspice program does, and the session
+  skipped its own set-up lines under sign-off, so it ran two OpenMP threads, and a fork keeps only the calling
+  thread. The session now sets num_threads=1 and the other lines itself everywhere. A three-inverter ring paused, forked and resumed under the
   sign-off environment hung without the change and finished with it (run s7/forktest).
 - Still missed: the start period at ss_hot. The lead-in read 3.20112 GHz at code 108, so the run started at code
   114 with a fraction of 181/1024, and its first period was 0.48 ps short of the reference period against the

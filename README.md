@@ -71,25 +71,26 @@ run outside sign-off, with the run folder under build/run or the RUN_DIR it was 
 One thread a ngspice run; each figure is the bench's own cpu_s (the CPU of its ngspice processes) at tt, ss_hot
 and ff_cold.
 
-| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on commit 7b24a9b, extracted (s) | Plan's budget (s) |
+| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on a fresh clone of commit 19aa5d7, extracted (s) | Plan's budget (s) |
 |---|---|---|---|
-| osc, two workers | 2741, 2700, 4360 | 653, 616, 837 | 1,200 |
-| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 378, 383, 363 | 1,200 |
-| whole | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | did not finish; by hand 2024, 1640, 2372 (runs s7/loop/whole_*) | 2,000 |
-| model | 3715, 3640, 4356 | 1144, 1133, 1220 | 1,800 |
-| logic, once | not recorded | 399 | 900 |
+| osc, two workers | 2741, 2700, 4360 | 503, 473, 623 | 1,200 |
+| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 285, 285, 282 | 1,200 |
+| whole, with its twin | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | 2518, 2192, 3147 | 2,000 |
+| model, two workers | 3715, 3640, 4356 | 852, 853, 929 | 1,800 |
+| logic, once | not recorded | 345 | 900 |
 
 The before column ran with every bench of the three corners side by side, at a load of about 22 on 8 cores, and
 the 7fc5cc9 run took 93 minutes; the two CI runs after it took 116 of their 120 minutes. On the extracted core by
 hand at tt, before the changes, the model bench took 5,063 s (run s6/model/before_tt, load 2 to 4) and the osc
-bench about 2,500 s (estimated from single states, runs s6/osc/t0_full_fullpath_*). The after column ran with the
-same benches side by side at a load of 10 to 17 early on, falling to about 6 once the shorter benches had ended.
-The run of .ci/run on a fresh clone of commit 7b24a9b (with an empty HOME, and by-hand runs sharing the machine
-at first) was stopped after 53 minutes, before it ended: by then pytest, the build, the osc, loop, model and logic
-benches had finished at every corner with the figures in the tables below, the ten-cycle run had not finished
-at tt or ss_hot, and at ff_cold its operating point had run for 30 minutes. The ten-cycle run now finishes at
-every corner (below), in 26 to 34 minutes by hand, and its time-out is 60 minutes. `signoff run signoff/vco.toml`
-ended in SIGNOFF PASS by hand on the extracted core (log s7/vco_signoff.log).
+bench about 2,500 s (estimated from single states, runs s6/osc/t0_full_fullpath_*).
+
+The after column is a run of .ci/run on a fresh clone of commit 19aa5d7 with an empty HOME and nothing else on the
+machine. It passed in 46 minutes with both configurations: pytest and the build, then `signoff run
+signoff/pll.toml` (SIGNOFF OPEN, 16 of 30 specification rows met, every failing row listed in signoff/pending,
+the logic fault caught) in 44 minutes, then `signoff run signoff/vco.toml` (SIGNOFF PASS) in under a minute.
+Sign-off ran eight bench jobs at a time, so the load was about 12 for the first ten minutes, while the osc,
+model and loop benches ran, and 2 to 6 after. The ten-cycle runs started 8 minutes in and took 29, 25 and 36
+minutes at tt, ss_hot and ff_cold, and set the time; their time-out is 60 minutes.
 
 ### Oscillator (extracted core; `bench/osc.py`)
 
@@ -109,7 +110,8 @@ ended in SIGNOFF PASS by hand on the extracted core (log s7/vco_signoff.log).
 | CPU, two workers (s) | 634 | 604 | 984 | |
 
 Runs: the osc bench by hand on the extracted core (`VCO_NETLIST=build/extracted/vco.spice`, OSC_WORKERS=2), run
-folders s6/osc/bench_tt, bench_ss_hot and bench_ff_cold, with the machine's load at 3 to 5. Every state runs at
+folders s6/osc/bench_tt, bench_ss_hot and bench_ff_cold, with the machine's load at 3 to 5; the run of .ci/run on
+a fresh clone of commit 19aa5d7 read the same range ends and overlaps at 503, 473 and 623 s of CPU. Every state runs at
 fixed codes, so both banks are merged into binary groups of units (bench/oscillator.py) and clk_hs is loaded by
 the input stages of the post-dividers and the multiplexer. Against the full extracted deck the merged banks run
 within 2 to 5 ppm at coarse 16, track 128 and at coarse 3, track 40 (tt, runs s6/osc/e3_full_rcv_a and _b against
@@ -284,10 +286,11 @@ reads from its own decisions. The model's settling from the same step gives the 
 | Cycles to settle within 10 ps, and overshoot (ps) | 43, 4.8 | 44, 4.2 | 50, 4.7 |
 | settle_hold_cycles, row at least 32 | 67 | 66 | 60 |
 | Model: cycles to settle, and agreement_pct (row at most 20) | 45, 4.7 | 43, 2.3 | 53, 6.0 |
-| CPU of the bench (s) | 378 | 383 | 363 |
+| CPU of the bench (s) | 285 | 285 | 282 |
 
-Runs: the `loop` bench in a run of .ci/run on a fresh clone of commit 7b24a9b (8 cores shared by every bench of the
-three corners), extracted core for the fit, schematic refbuf and bbpd, model oscillator and divider.
+Runs: the `loop` bench in the run of .ci/run on a fresh clone of commit 19aa5d7 (the same figures as in the run on
+commit 7b24a9b, at 363 to 383 s of CPU there), extracted core for the fit, schematic refbuf and bbpd, model
+oscillator and divider.
 
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
 outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
@@ -308,18 +311,20 @@ the buffer (doc/failures.rst).
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Deck's own frequency at the end of the lead-in (GHz), and the start code and fraction | 3.20048; 145, 0 | 3.20112; 114, 181 | 3.20005; 81, 296 |
-| start_period_error_ps, aimed within 0.3 ps | +0.156 | -0.480 | -0.125 |
-| Phase error from the threshold at the first and the eleventh edge (ps) | 16.5, 10.0 | 16.9, 15.0 | 16.5, 11.8 |
+| start_period_error_ps, aimed within 0.3 ps | +0.157 | -0.480 | -0.125 |
+| Phase error from the threshold at the first and the eleventh edge (ps) | 16.5, 10.1 | 16.9, 15.0 | 16.5, 11.8 |
 | count_errors (lock_count rows, exactly 0) | 0 | 0 | 0 |
 | Lock asserted at the eleven edges | 11 | 11 | 11 |
-| Loop's change of the divided period, and the twin's (ps) | 0.548, 0.035 | 0.739, 0.079 | 0.664, 0.019 |
+| Loop's change of the divided period, and the twin's (ps) | 0.547, 0.034 | 0.739, 0.079 | 0.664, 0.019 |
 | step_ps (lock_sign rows, at least 0.2) | 0.513 | 0.660 | 0.644 |
 | Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.523, 2.1 | 0.686, 3.9 | 0.658, 2.1 |
-| CPU of the ten-cycle session and its twin, and of the bench (s) | 1757, 677; 2024 | 1393, 524; 1640 | 2068, 792; 2372 |
+| CPU of the ten-cycle session and its twin, and of the bench (s) | 2241, 863; 2518 | 1930, 724; 2192 | 2787, 1095; 3147 |
 
-Runs: the whole bench by hand on the extracted core (`VCO_NETLIST=build/extracted/vco.spice`), run folders
-s7/loop/whole_tt, whole_ss_hot and whole_ff_cold, at a load of 3 to 6; the tt run was made before the op's two
-steps and the 0.1 nS gmin, which the other two have. At ss_hot the start period misses the 0.3 ps aimed for. The
+Runs: the whole bench in the run of .ci/run on a fresh clone of commit 19aa5d7, extracted core, schematic for the
+other blocks, model for the model's step. By hand (runs s7/loop/whole_tt, whole_ss_hot and whole_ff_cold, at a
+load of 3 to 6 and 1,640 to 2,372 s of CPU) the bench gave the same figures at ss_hot and ff_cold, and at tt,
+which ran before the op's two steps and the 0.1 nS gmin, figures within 0.06 ps. At ss_hot the start period
+misses the 0.3 ps aimed for. The
 deck's frequency was still rising through the lead-in's reading window (by 0.12 MHz in its last 6 ns) and the code
 moved 6 units from the lead-in's on the fit's unit, which left the start code 0.58 of a unit off the deck's own
 (doc/failures.rst).
@@ -354,6 +359,9 @@ comparisons, and signoff/pending lists the difference.
 | Acquisition gear, error at 1 MHz simulated and linearised | 0.093, 0.032 | 0.093, 0.036 | 0.141, 0.036 |
 | bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 1.03, 0.59 | 0.58, 0.62 | 1.06, 0.40 |
 | CPU, two workers (s) | 1121 | 1285 | 1225 |
+
+In the run of .ci/run on a fresh clone of commit 19aa5d7 the bench gave the same lock_us, jitter_ps, bandwidths and
+check ratios at 852, 853 and 929 s of CPU.
 
 Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders s6/model/model_tt, model_ss_hot
 and model_ff_cold, model fitted to the extracted oscillator; the ss_hot and ff_cold runs shared the machine at a

@@ -57,17 +57,17 @@ CHECK_CYCLES = 10
 CHECK_PHASE = 15e-12         # divided edge early of the detector's threshold at the start
 WINDOW = 10                  # tracking units drawn one by one either side of the start code
 KICK_START = 20e-12          # start of the tank's kick
-TWIN_LEAD = 1e-9             # the twin's bank controls freeze this long before the first divided edge
-# Lead-in of the ten-cycle run: the loop released with its bank outputs latched, a reset that loads the start code
-# read from the lead-in, and the release of the run itself.
-LEAD_EDGES = (FIRST_EDGE, RELEASE_EDGE, 14e-9, 24e-9, 34e-9, 37e-9, 39.5e-9)
-LEAD_RESET = (2.5e-9, 36.2e-9, 38e-9)    # rst_n rises, falls and rises again
-LEAD_HOLD = (37.6e-9,)                   # the latches open
+TWIN_AHEAD = 1e-9            # the twin's bank controls freeze this long before the first divided edge
+# Warm-up of the ten-cycle run: the loop released with its bank outputs latched, a reset that loads the start code
+# read from the warm-up, and the release of the run itself.
+WARMUP_EDGES = (FIRST_EDGE, RELEASE_EDGE, 14e-9, 24e-9, 34e-9, 37e-9, 39.5e-9)
+WARMUP_RESET = (2.5e-9, 36.2e-9, 38e-9)  # rst_n rises, falls and rises again
+WARMUP_HOLD = (37.6e-9,)                 # the latches open
 # The release edge stays high past the first divided edge after it. The logic samples its count of divided edges
 # on the falling reference edge, and a reference period holding two of them reads as a cycle slip, which drops lock.
 RELEASE_HIGH = 14e-9
-LEAD_IN = 36e-9              # end of the window in which the deck's own frequency is read
-LEAD_WINDOW = 10e-9
+WARMUP_END = 36e-9           # end of the window in which the deck's own frequency is read
+WARMUP_WINDOW = 10e-9
 PROBE_WINDOW = (8e-9, 14e-9)  # the first reading of the deck's own frequency, which centres the window
 PREDICT_AFTER = 12.5e-9      # the divided edge after the release is read this long after it, or later
 PREDICT_LATEST = 24e-9
@@ -511,9 +511,7 @@ def deck(blocks, state, model, edges, step, hold=None, nodeset="", fine=None, re
     events = "".join(f"eprint {net} > {net}.events\n" for net in ("ref_a", "fb") if net not in analog)
     events += "".join(f"eprint {net} > {net}.events\n" for net in watched)
     reset = (release_time(),) if reset is None else reset
-    # As in the oscillator decks: the op of the extracted core with the whole output path failed at ff_cold under
-    # the default gmin of 1 pS, and 0.1 nS is nothing beside the tank's few mS of loss.
-    options = ".options gmin=1e-10\n" if blocks["oscillator"] == "transistor" else ""
+    options = f".options gmin={oscillator.GMIN:g}\n" if blocks["oscillator"] == "transistor" else ""
     text = f"""russet-gear closed loop
 {common.header()}{includes}
 * SUPPLIES
@@ -926,14 +924,14 @@ def start_period_error(divided_edges, first, period=REFERENCE_PERIOD):
 
 
 def probe_frequency(state, model, place):
-    """The deck's own frequency early in its lead-in (PROBE_WINDOW), with the window of drawn units at the given
+    """The deck's own frequency early in its warm-up (PROBE_WINDOW), with the window of drawn units at the given
     code, and the CPU."""
     place = Path(place)
-    lead = np.array(LEAD_EDGES[:3])
-    kwargs = dict(hold=(), highs=short_highs(lead), control=False)
+    warmup = np.array(WARMUP_EDGES[:3])
+    kwargs = dict(hold=(), highs=short_highs(warmup), control=False)
     before = child_cpu()
-    nodeset = operating_point(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, **kwargs), place, model)
-    text = deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, nodeset=nodeset, **kwargs)
+    nodeset = operating_point(deck(WHOLE_BLOCKS, state, model, warmup, OSC_STEP, **kwargs), place, model)
+    text = deck(WHOLE_BLOCKS, state, model, warmup, OSC_STEP, nodeset=nodeset, **kwargs)
     (place / "probe.raw").unlink(missing_ok=True)
     common.run(text[:text.rindex(".end")] + f""".control
 save v(clk_fb)
@@ -951,34 +949,34 @@ write probe.raw v(clk_fb)
 def ten_cycle_session(state, model, ktrack, start_error, place):
     """The ten-cycle run and its twin, from one ngspice session forked at the twin's hold.
 
-    The loop first runs a lead-in with its bank outputs latched on the test load, so that the oscillator keeps the
+    The loop first runs a warm-up with its bank outputs latched on the test load, so that the oscillator keeps the
     given code while the divider runs, and the deck's own frequency there sets the start code and fraction. A
     reset then loads them, the latches open, and the next reference edge releases the divider. The divided edge 32
     clock periods after the last one read since the release is predicted, and the reference edges from then on are
-    placed so that the loop starts start_error from the mid-supply crossing. The twin's latches close TWIN_LEAD
+    placed so that the loop starts start_error from the mid-supply crossing. The twin's latches close TWIN_AHEAD
     before the first of them. Returns the run, the twin, the start and the CPU."""
     place = Path(place)
     place.mkdir(parents=True, exist_ok=True)
     vdd, vddd = common.corner()["vdd"], common.corner()["vddd"]
     low, high = model["window"]
-    lead = np.array(LEAD_EDGES)
-    release = lead[-1]
-    highs = short_highs(lead)[:-1] + [RELEASE_HIGH]
-    kwargs = dict(hold=LEAD_HOLD, reset=LEAD_RESET, alterable=True, control=False, highs=highs, spare=CHECK_CYCLES + 1)
+    warmup = np.array(WARMUP_EDGES)
+    release = warmup[-1]
+    highs = short_highs(warmup)[:-1] + [RELEASE_HIGH]
+    kwargs = dict(hold=WARMUP_HOLD, reset=WARMUP_RESET, alterable=True, control=False, highs=highs, spare=CHECK_CYCLES + 1)
     before = self_cpu() + child_cpu()
-    nodeset = operating_point(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, **kwargs), place, model)
-    (place / "whole.sp").write_text(deck(WHOLE_BLOCKS, state, model, lead, OSC_STEP, nodeset=nodeset, **kwargs))
+    nodeset = operating_point(deck(WHOLE_BLOCKS, state, model, warmup, OSC_STEP, **kwargs), place, model)
+    (place / "whole.sp").write_text(deck(WHOLE_BLOCKS, state, model, warmup, OSC_STEP, nodeset=nodeset, **kwargs))
     latest = release + PREDICT_LATEST + (CHECK_CYCLES + 2) * REFERENCE_PERIOD
     spice = Spice(place, "whole")
     probes = "v(ref_a) v(fb) v(early) v(clk_fb)"
     spice.command(f"source {place / 'whole.sp'}")
     spice.command(f"save {probes}")
-    spice.command(f"stop when time > {LEAD_IN:.6e}")
+    spice.command(f"stop when time > {WARMUP_END:.6e}")
     spice.command(f"tran {OSC_STEP:.3e} {latest:.6e} 0 {OSC_STEP:.3e}")
 
     # START CODE
     time, clock = spice.vector("time"), spice.vector("v(clk_fb)")
-    deck_frequency = clock_frequency(time, clock, vdd / 2, LEAD_IN - LEAD_WINDOW, LEAD_IN)
+    deck_frequency = clock_frequency(time, clock, vdd / 2, WARMUP_END - WARMUP_WINDOW, WARMUP_END)
     code, fraction, exact = start_code(state["track"], deck_frequency, ktrack)
     # The code can move a unit either way in ten cycles, and the units next to the window are tied.
     if not low + 2 <= code <= high - 2:
@@ -1004,7 +1002,7 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
         rises = common.crossings(time, wave, vdd / 2)
         rises = rises[rises > release + 0.5e-9]
         predicted = next_divided(rises[-1], clock) if rises.size else None
-        if predicted is not None and predicted - time[-1] > TWIN_LEAD + 0.5e-9:
+        if predicted is not None and predicted - time[-1] > TWIN_AHEAD + 0.5e-9:
             break
         stop += 1e-9
         if stop > release + PREDICT_LATEST:
@@ -1016,10 +1014,10 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
     if first < release + RELEASE_HIGH + REFERENCE_EDGE or rises[0] > release + RELEASE_HIGH:
         raise ValueError(f"the divided edges at {rises[0] * 1e9:.2f} and {predicted * 1e9:.2f} ns do not straddle the"
                          f" fall of the release edge at {(release + RELEASE_HIGH) * 1e9:.2f} ns")
-    edges = np.concatenate([lead, first + np.arange(CHECK_CYCLES + 1) * REFERENCE_PERIOD])
-    for index, (edge, width) in enumerate(zip(edges[lead.size:], short_highs(edges)[lead.size:])):
+    edges = np.concatenate([warmup, first + np.arange(CHECK_CYCLES + 1) * REFERENCE_PERIOD])
+    for index, (edge, width) in enumerate(zip(edges[warmup.size:], short_highs(edges)[warmup.size:])):
         spice.command(f"alter vlate{index} pwl = [ {pwl_values(reference_points([edge], [width]), vdd)} ]")
-    hold = first - TWIN_LEAD
+    hold = first - TWIN_AHEAD
     end = edges[-1] + WHOLE_TAIL
     spice.command(f"stop when time > {hold - 0.1e-9:.6e}")
     spice.command("resume")
@@ -1034,7 +1032,7 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
         try:
             spice.place, spice.name = place / "whole1", "whole1"
             spice.place.mkdir(exist_ok=True)
-            closing = toggles(list(LEAD_HOLD) + [hold], 1.0, 10e-12)
+            closing = toggles(list(WARMUP_HOLD) + [hold], 1.0, 10e-12)
             spice.command(f"alter vhold pwl = [ {pwl_values(closing, vddd)} ]")
             finish(spice, end, probes, start, model)
             status = 0
@@ -1054,7 +1052,7 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
     # The twin, once waited for, counts among the children.
     cpu = self_cpu() + child_cpu() - before
     twin_cpu = usage.ru_utime + usage.ru_stime
-    runs = [Run(WHOLE_BLOCKS, edges, place / f"whole{index}", f"whole{index}", len(lead)) for index in (0, 1)]
+    runs = [Run(WHOLE_BLOCKS, edges, place / f"whole{index}", f"whole{index}", len(warmup)) for index in (0, 1)]
     return runs, {"state": start, "deck_hz": deck_frequency, "exact": exact, "predicted": predicted, "hold": hold,
                   "end": end, "twin_cpu": twin_cpu}, cpu
 
@@ -1085,7 +1083,7 @@ def whole(place):
     common.report("whole_threshold_overlap_ps", found["overlap_s"] * 1e12)
 
     # The deck runs a few megahertz off the oscillator bench's fixed-code decks, so its own frequency, read first
-    # in a short run, centres the window of units drawn one by one, and the lead-in of the run sets the start code.
+    # in a short run, centres the window of units drawn one by one, and the warm-up of the run sets the start code.
     state = loaded_state({"coarse": fitted["coarse"], "track": fitted["step_track"]}, PROP_CENTRE - TRACKING_KP)
     probed, probe_cpu = probe_frequency(state, {"window": window(state["track"])}, place / "probe")
     centre, _, _ = start_code(state["track"], probed, fitted["step_ktrack"])
@@ -1094,7 +1092,7 @@ def whole(place):
     common.report("probe_cpu_s", probe_cpu)
     state = dict(state, track=int(np.clip(centre, 0, len(TRACK))))
     model = {"window": window(state["track"])}
-    # The divided period still settles for about 25 ns after the start. The lead-in runs past that, and the twin,
+    # The divided period still settles for about 25 ns after the start. The warm-up runs past that, and the twin,
     # held from just before the first divided edge of the loop, carries whatever drift is left and no correction,
     # so the step is read against it.
     (run, held), started, session_cpu = ten_cycle_session(state, model, fitted["step_ktrack"],
@@ -1102,7 +1100,7 @@ def whole(place):
     state = started["state"]
     # The logic presents its test values from the release edge on.
     for name, level in static_lines(state, model["window"]).items():
-        run.steady(f"logic_{name}", level, LEAD_EDGES[-1] + 1e-9)
+        run.steady(f"logic_{name}", level, WARMUP_EDGES[-1] + 1e-9)
 
     wave = common.read_raw(run.place / "loop.raw")
     clock = common.crossings(wave["time"], wave["v(clk_fb)"], run.vdd / 2)

@@ -27,6 +27,10 @@ GROUND = ("0", "gnd")
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$", re.I)
 JUNCTIONS = ("ad", "as", "pd", "ps")
 KICK_V = 0.05  # differential .ic of 0.1 V starts the tank near its final swing
+# With the multiplexer passing clk_hs, the first time point after the operating point failed at ss_hot ("timestep
+# too small") under the default gmin of 1 pS, and the loop decks' op failed at ff_cold. 0.1 nS is nothing beside
+# the tank's few mS of loss.
+GMIN = 1e-10
 
 
 # NETLIST
@@ -450,10 +454,8 @@ def receiver_lines(text=None):
 
 def start_lines():
     """The tank's kick about its common mode, the integration options and the start of the control block."""
-    # With the multiplexer passing clk_hs, the first time point after the operating point failed at ss_hot
-    # ("timestep too small") under the default gmin of 1e-12 S. 0.1 nS is nothing beside the tank's few mS of loss.
     return [f".ic v(ind_p)={{tank_cm+{KICK_V}}} v(ind_n)={{tank_cm-{KICK_V}}}",
-            ".options method=trap klu gmin=1e-10",
+            f".options method=trap klu gmin={GMIN:g}",
             ".control",
             "set filetype=binary"]
 

@@ -247,7 +247,7 @@ and the README names each run.
      - The starting code and fraction set from the deck's own frequency, so that the divided period starts
        within 0.3 ps of the reference period, printed as a figure.
      - whole.start_period_error_ps and lock_sign at every corner.
-     - The ten-cycle run reads the deck's own frequency in a lead-in and loads the start code and fraction
+     - The ten-cycle run reads the deck's own frequency in a warm-up and loads the start code and fraction
        from it. The start period error is +0.16, -0.48 and -0.12 ps at tt, ss_hot and ff_cold, and the phase
        error moves from about 16.5 ps to 10.1, 15.0 and 11.8 ps over the ten cycles (.ci/run on a fresh clone
        of commit 19aa5d7, extracted). Open: ss_hot misses the 0.3 ps after three start rules, because the

@@ -263,9 +263,9 @@ Closed loop on transistors
 - The ten-cycle run read step_ps = -0.57 ps at tt, because the transistor oscillator is still settling. Over a
   free-running run of 118 ns its frequency rose by 0.54 MHz, still 3 kHz a nanosecond at the end, while the coarse
   plates' rest level and the buffer's AC-coupled gate crept back (the off plates rectify on the negative peaks and
-  pull their shared rest level from 0.2 to 0.13 V). Three ways were weighed: a lead-in of free-running oscillator
+  pull their shared rest level from 0.2 to 0.13 V). Three ways were weighed: a warm-up of free-running oscillator
   before the loop starts (the drift is still 3 kHz/ns after 100 ns, so 300 ns or more, about 40 min of CPU a corner
-  for the run and its find run), ngspice's pseudo-transient as a lead-in (tried: its operating point kept the
+  for the run and its find run), ngspice's pseudo-transient as a warm-up (tried: its operating point kept the
   oscillator's bias at 0.43 V against 0.56 V and the drift went on), and a twin run whose bank controls are held.
   The bench now runs the twin beside the loop and subtracts its change of period: 0.554, 0.600 and 0.409 ps at
   tt, ss_hot and ff_cold in the last CI run, with twin drifts of -1.29, -2.99 and -0.29 ps. The rectifying coarse plates remain a
@@ -291,19 +291,19 @@ Closed loop on transistors
   its twin.
 
 - On the extracted core the ten-cycle run's divided period still settled from start-up with a time constant of
-  about 10 ns, so a run started from the operating point read step_ps 1.72 ps. The run now starts with a lead-in
+  about 10 ns, so a run started from the operating point read step_ps 1.72 ps. The run now starts with a warm-up
   whose bank outputs are latched, reads the deck's own frequency there, loads the start code and fraction from it
   and then releases the loop; the twin is forked from the same paused ngspice process, so it carries the same
   state. An earlier version of this read step_ps 0.458 ps and agreement_pct 8.6% at tt with a start period error
   of -0.39 ps, outside the 0.3 ps aimed for (run s6/loop/exp/smoke5, extracted).
 - ngspice took only the first part of an alter command of about 1,500 characters, so a paused run lost most of the
   reference pulses it was given. Each added pulse now has a source of its own in series with the reference.
-- The ten-cycle run then stopped after its lead-in on "a reference edge has no divided edge within 5e-09 s" (runs
-  s6/loop/whole_tt_2 and whole_ss_hot_1, extracted). The release edge's pulse was as short as the lead-in's other
+- The ten-cycle run then stopped after its warm-up on "a reference edge has no divided edge within 5e-09 s" (runs
+  s6/loop/whole_tt_2 and whole_ss_hot_1, extracted). The release edge's pulse was as short as the warm-up's other
   pulses, so the reference period that the logic counts from it (the count is sampled on the falling reference
   edge) held both the divider's first edge after the release and the next one. The slip check read that as a
   cycle slip, lock fell at 80.8 ns at ss_hot and the restart that followed dropped a divided edge. The same fault
-  shows in 5 s on the deck with every block behavioural (run s7/lead). At tt lock did not come back after the
+  shows in 5 s on the deck with every block behavioural (run s7/warmup). At tt lock did not come back after the
   second reset at all; that run was not analysed further. The release edge now stays high for 14 ns, past the
   divider's first edge, and the bench fails if the first two divided edges do not straddle its fall. Lock then
   holds for all eleven edges at every corner (runs s7/loop/whole_tt, whole_ss_hot and whole_ff_cold, extracted).
@@ -322,17 +322,17 @@ Closed loop on transistors
   skipped its own set-up lines under sign-off, so it ran two OpenMP threads, and a fork keeps only the calling
   thread. The session now sets num_threads=1 and the other lines itself everywhere. A three-inverter ring paused, forked and resumed under the
   sign-off environment hung without the change and finished with it (run s7/forktest).
-- Still missed: the start period at ss_hot. The lead-in read 3.20112 GHz at code 108, so the run started at code
+- Still missed: the start period at ss_hot. The warm-up read 3.20112 GHz at code 108, so the run started at code
   114 with a fraction of 181/1024, and its first period was 0.48 ps short of the reference period against the
   0.3 ps aimed for (run s7/loop/whole_ss_hot, extracted; tt and ff_cold read +0.16 and -0.12 ps). The twin shows
   the deck at 3.20014 GHz from 42 ns on at code 114, 0.58 of a unit above the prediction. Two causes add: the
   frequency was still rising through the reading window (3.20103 and 3.20115 GHz in its last two 6 ns blocks),
-  and the probe, read at 8 to 14 ns while the oscillator still settles, put the lead-in's code 6 units from the
+  and the probe, read at 8 to 14 ns while the oscillator still settles, put the warm-up's code 6 units from the
   start code, so the fit's unit (180.7 kHz) carried the move. Since the start period sees only the code, rounding
   alone can leave up to half a unit (0.28 ps at ss_hot) even with an exact prediction. A probe run through the
-  whole lead-in and read, as the lead-in is, over its last 6 ns was tried (runs s7/loop/whole2_tt, whole2_ss_hot
-  and whole2_ff_cold, extracted). The lead-in then ran at the start code itself at every corner (145, 114 and 81
-  or 82), but the start period errors stayed +0.160, -0.465 and -0.125 ps. At ss_hot the lead-in read 3.20007 GHz
+  whole warm-up and read, as the warm-up is, over its last 6 ns was tried (runs s7/loop/whole2_tt, whole2_ss_hot
+  and whole2_ff_cold, extracted). The warm-up then ran at the start code itself at every corner (145, 114 and 81
+  or 82), but the start period errors stayed +0.160, -0.465 and -0.125 ps. At ss_hot the warm-up read 3.20007 GHz
   at code 114 and the start period, at the same code, 0.44 of a unit faster, so the deck's frequency moves after
   the second reset by about that much (at tt by 0.3 of a unit the other way). Counting the earlier version's
   -0.39 ps at tt (run s6/loop/exp/smoke5), this is the third start rule that misses 0.3 ps at one corner. The

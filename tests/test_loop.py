@@ -582,7 +582,7 @@ def test_spare_reference_sources_stand_in_series_at_zero():
 
 
 def test_a_late_pulse_fits_one_alter_command():
-    edges = np.array(loop.LEAD_EDGES + (50.3e-9,))
+    edges = np.array(loop.WARMUP_EDGES + (50.3e-9,))
     text = loop.pwl_values(loop.reference_points([edges[-1]], loop.short_highs(edges)[-1:]), 1.8)
     assert len(text) < loop.COMMAND_LIMIT
     assert text.split()[2:6] == ["5030000e-14", "0", "5040000e-14", "0.9"]

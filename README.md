@@ -79,8 +79,8 @@ and ff_cold.
 | model, two workers | 3715, 3640, 4356 | 852, 853, 929 | 1,800 |
 | logic, once | not recorded | 345 | 900 |
 
-The before column ran with every bench of the three corners side by side, at a load of about 22 on 8 cores, and
-the 7fc5cc9 run took 93 minutes; the two CI runs after it took 116 of their 120 minutes. On the extracted core by
+The before column ran with every bench of the three corners side by side, at a load of about 22 on 8 cores, in the
+CI run of commit 7fc5cc9, and left CI too little of its time for the benches still to come. On the extracted core by
 hand at tt, before the changes, the model bench took 5,063 s (run s6/model/before_tt, load 2 to 4) and the osc
 bench about 2,500 s (estimated from single states, runs s6/osc/t0_full_fullpath_*).
 
@@ -295,7 +295,7 @@ oscillator and divider.
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
 outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
 threshold from a short run of the transistor reference buffer and detector alone, and reads the deck's own
-frequency from a short probe. It then runs a lead-in with the logic's bank outputs latched, reads the deck's own
+frequency from a short probe. It then runs a warm-up with the logic's bank outputs latched, reads the deck's own
 frequency there, loads the start code and fraction that put the divided period on the reference period through
 the logic's test load, and releases the loop with lock asserted in the tracking gear, the divided edge 15 ps early
 of that threshold and the proportional term on the late decision. The run is paused at the twin's hold and the
@@ -310,7 +310,7 @@ the buffer (doc/failures.rst).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Deck's own frequency at the end of the lead-in (GHz), and the start code and fraction | 3.20048; 145, 0 | 3.20112; 114, 181 | 3.20005; 81, 296 |
+| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction | 3.20048; 145, 0 | 3.20112; 114, 181 | 3.20005; 81, 296 |
 | start_period_error_ps, aimed within 0.3 ps | +0.157 | -0.480 | -0.125 |
 | Phase error from the threshold at the first and the eleventh edge (ps) | 16.5, 10.1 | 16.9, 15.0 | 16.5, 11.8 |
 | count_errors (lock_count rows, exactly 0) | 0 | 0 | 0 |
@@ -325,8 +325,8 @@ other blocks, model for the model's step. By hand (runs s7/loop/whole_tt, whole_
 load of 3 to 6 and 1,640 to 2,372 s of CPU) the bench gave the same figures at ss_hot and ff_cold, and at tt,
 which ran before the op's two steps and the 0.1 nS gmin, figures within 0.06 ps. At ss_hot the start period
 misses the 0.3 ps aimed for. The
-deck's frequency was still rising through the lead-in's reading window (by 0.12 MHz in its last 6 ns) and the code
-moved 6 units from the lead-in's on the fit's unit, which left the start code 0.58 of a unit off the deck's own
+deck's frequency was still rising through the warm-up's reading window (by 0.12 MHz in its last 6 ns) and the code
+moved 6 units from the warm-up's on the fit's unit, which left the start code 0.58 of a unit off the deck's own
 (doc/failures.rst).
 
 ### Model and noise budget

@@ -91,6 +91,8 @@ the logic fault caught) in 44 minutes, then `signoff run signoff/vco.toml` (SIGN
 Sign-off ran eight bench jobs at a time, so the load was about 12 for the first ten minutes, while the osc,
 model and loop benches ran, and 2 to 6 after. The ten-cycle runs started 8 minutes in and took 29, 25 and 36
 minutes at tt, ss_hot and ff_cold, and set the time; their time-out is 60 minutes.
+A second run on a fresh clone of commit 55fbcd5, after the ten-cycle bench's names and its gmin constant were
+tidied, passed in 43 minutes with the same verdicts and the same figures of the ten-cycle run.
 
 ### Oscillator (extracted core; `bench/osc.py`)
 

@@ -36,6 +36,9 @@ logic: cosim model
 osc:
 	$(PYTHON) bench/osc.py
 
+propwin:
+	$(PYTHON) bench/propwin.py
+
 tables:
 	$(PYTHON) scripts/tables.py
 

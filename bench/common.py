@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -108,7 +109,13 @@ def run(deck, place, name, limit_points=None):
     (place / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     if not under_signoff():
-        (place / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        # Runs side by side share a folder's .spiceinit, and one that read it while another rewrote it ran
+        # without the kit's compatibility mode, so the file is only ever replaced whole.
+        init, text = place / ".spiceinit", "\n".join(SPICEINIT) + "\n"
+        if not init.exists() or init.read_text() != text:
+            fresh = place / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+            fresh.write_text(text)
+            os.replace(fresh, init)
         environment["SPICE_USERINIT_DIR"] = str(place)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr

@@ -10,20 +10,21 @@ WRAPPER = ROOT / "rtl" / "pll_ctrl_cosim.sv"
 # Vectors in d_cosim's order (Verilator's, which mk/rtl.mk checks), fields from the most significant bit.
 # A field is (port, msb, lsb), with msb None for a one-bit port.
 INPUTS = [
-    ("in_codes", [("test_coarse", 4, 0), ("test_div", 4, 0), ("test_prop", 3, 0), ("test_lock", None, None)]),
+    ("in_codes", [("test_coarse", 4, 0), ("test_div", 4, 0), ("test_track", 8, 0), ("test_gear", None, None),
+                  ("test_lock", None, None)]),
     ("in_port", [("ref_d", None, None), ("fb", None, None), ("rst_n", None, None), ("early", None, None),
                  ("wr", None, None), ("addr", 2, 0), ("wdata", 7, 0), ("ack", 4, 0), ("test_load", None, None)]),
-    ("in_state", [("test_track", 8, 0), ("test_fraction", 9, 0), ("test_residue", 9, 0), ("test_gear", None, None)]),
+    ("in_state", [("test_fraction", 11, 0), ("test_residue", 11, 0)]),
 ]
 OUTPUTS = [
-    ("out_loop", [("div_rst", None, None), ("div_pre", 4, 0), ("coarse", 4, 0), ("prop", 7, 0),
+    ("out_loop", [("div_rst", None, None), ("div_pre", 4, 0), ("coarse", 4, 0), ("prop_en", 3, 0),
                   ("lock", None, None), ("status", 3, 0)]),
     ("out_mode", [("en_osc", None, None), ("mux_rst_n", None, None), ("off", None, None), ("sel", 2, 0),
                   ("pden", 2, 0), ("rdata", 7, 0)]),
 ] + [(f"out_track{word}", [("track", 32 * word + 31, 32 * word)]) for word in reversed(range(8))]
 
-TEST_FIELDS = (("test_coarse", 5), ("test_track", 9), ("test_fraction", 10), ("test_residue", 10),
-               ("test_prop", 4), ("test_gear", 1), ("test_lock", 1), ("test_div", 5))
+TEST_FIELDS = (("test_coarse", 5), ("test_track", 9), ("test_fraction", 12), ("test_residue", 12),
+               ("test_gear", 1), ("test_lock", 1), ("test_div", 5))
 
 
 def field_bits(port, msb, lsb):
@@ -145,15 +146,15 @@ def instance(name, connections, delay="400p"):
             f"a{name}_zero {zero} {name}_cosim_pulldown\n.model {name}_cosim_pulldown d_pulldown load=1f\n")
 
 
-def test_load(coarse, track, fraction, residue, prop, gear, lock, div):
+def test_load(coarse, track, fraction, residue, gear, lock, div):
     """Test load values as constant connections, with test_load itself high."""
-    values = dict(zip((field for field, _ in TEST_FIELDS), (coarse, track, fraction, residue, prop, gear, lock, div)))
+    values = dict(zip((field for field, _ in TEST_FIELDS), (coarse, track, fraction, residue, gear, lock, div)))
     bits = {"test_load": "1"}
     for field, width in TEST_FIELDS:
         value = int(values[field])
         if not 0 <= value < 1 << width:
             raise ValueError(f"{field} = {value} does not fit {width} bits")
-        if field == "test_track" and value > 256 or field == "test_prop" and value > 8:
+        if field == "test_track" and value > 256:
             raise ValueError(f"{field} = {value} is past the bank")
         if width == 1:
             bits[field] = str(value)

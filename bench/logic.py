@@ -11,8 +11,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
 import common  # noqa: E402
 import cosim  # noqa: E402
+import linear_loop  # noqa: E402
 
 CASES = common.ROOT / "tests" / "cases" / "logic.toml"
 MODEL = common.ROOT / "model"
@@ -29,6 +31,7 @@ LOGIC_EDGE = 100e-12
 
 TRACK = [f"track{i}" for i in range(256)]
 PROP = [f"prop{i}" for i in range(8)]
+PROP_EN = [f"prop_en{i}" for i in range(4)]
 COARSE = [f"coarse{i}" for i in range(5)]
 ADDR = [f"addr{i}" for i in range(3)]
 WDATA = [f"wdata{i}" for i in range(8)]
@@ -43,7 +46,7 @@ PORT = ["rst_n", "test_load", "wr"] + ADDR + WDATA
 
 # Nodes whose every change is written out
 WATCHED = (["lock", "en_osc", "off", "mux_rst_n", "div_rst", "ref_a", "fb", "rst_n", "test_load", "wr"]
-           + SEL + PDEN + ACK + ENABLE + STATUS + RDATA)
+           + SEL + PDEN + ACK + ENABLE + STATUS + RDATA + PROP_EN + ["early"])
 CODES = ("coarse_code", "track_code", "prop_code", "tune")
 
 IDLE_ADDRESS = 3             # STATUS, so that rdata shows the state between writes
@@ -91,6 +94,9 @@ def load_cases(path=CASES):
         start = case.get("start", "reset")
         if start not in ("reset", "test_load"):
             raise ValueError(f"{path}: case {name}: start must be reset or test_load")
+        read = case.get("read", IDLE_ADDRESS)
+        if not (type(read) is int and 0 <= read < 8):
+            raise ValueError(f"{path}: case {name}: read must be a register address from 0 to 7")
     return blocks, cases
 
 
@@ -149,9 +155,11 @@ def port_schedule(case, starts):
     """Levels of rst_n, test_load, wr, addr and wdata over time, as (time, {bit: level}) rows.
 
     A write is set up half a period after a reference edge and held for one period, so the logic takes it
-    on the next edge. A reset starts and ends in the middle of a reference cycle."""
+    on the next edge. A reset starts and ends in the middle of a reference cycle. Between writes the address
+    is the case's read address."""
+    read = case.get("read", IDLE_ADDRESS)
     idle = {"rst_n": 0, "test_load": int(case.get("start") == "test_load"), "wr": 0,
-            **{f"addr{i}": IDLE_ADDRESS >> i & 1 for i in range(3)}, **{f"wdata{i}": 0 for i in range(8)}}
+            **{f"addr{i}": read >> i & 1 for i in range(3)}, **{f"wdata{i}": 0 for i in range(8)}}
     rows = [(0.0, dict(idle))]
     level = dict(idle, rst_n=1)
     rows.append((release_time(), dict(level)))
@@ -229,7 +237,8 @@ def loop_blocks(model):
     return (
         "xrefbuf ref_in ref_a ref_d vdda vddd vss refbuf_model\n"
         f"xdetector ref_a fb fbb early bbpd_model offset={model['offset']:.4e}\n"
-        f"xdivider clk_fb div_rst {' '.join(DIV_PRE)} fb fbb div_model restart_delay={model['restart_delay']:.4e}\n"
+        f"xdivider clk_fb div_rst {' '.join(DIV_PRE)} fb fbb q4 div_model restart_delay={model['restart_delay']:.4e}\n"
+        f"xwindow q4 fb early {' '.join(PROP_EN)} {' '.join(PROP)} propwin_model\n"
     )
 
 
@@ -287,11 +296,11 @@ def multiplexer():
 
 def logic(case, model):
     connections = {"ref_d": "ref_d", "fb": "fb", "early": "early", **{bit: bit for bit in PORT}}
-    connections.update({name: name for name in ACK + RDATA + SEL + PDEN + STATUS + COARSE + TRACK + PROP + DIV_PRE})
+    connections.update({name: name for name in ACK + RDATA + SEL + PDEN + STATUS + COARSE + TRACK + PROP_EN + DIV_PRE})
     connections.update({name: name for name in ("off", "mux_rst_n", "en_osc", "div_rst", "lock")})
     if case.get("start") == "test_load":
         coarse, track = start_codes(case, model)
-        connections.update(cosim.test_load(coarse, track, 0, 0, 4, 0, 1, model.get("preset", DIVIDER_PRESET)))
+        connections.update(cosim.test_load(coarse, track, 0, 0, 0, 1, model.get("preset", DIVIDER_PRESET)))
     return cosim.instance("logic", connections)
 
 
@@ -307,7 +316,8 @@ def start_codes(case, model):
 def deck(case, model, place, stop, starts):
     place.mkdir(parents=True, exist_ok=True)
     (place / "port.txt").write_text(port_file(port_schedule(case, starts)))
-    includes = "".join(f'.include "{MODEL / name}"\n' for name in ("refbuf_model.sp", "bbpd_model.sp", "div_model.sp"))
+    blocks = ("refbuf_model.sp", "bbpd_model.sp", "div_model.sp", "propwin_model.sp")
+    includes = "".join(f'.include "{MODEL / name}"\n' for name in blocks)
     events = "".join(f"eprint {node} > {node}.events\n" for node in WATCHED)
     return f"""russet-gear logic bench, case {case['name']}
 {includes}.param vdd=1.8 vddd=1.8
@@ -688,6 +698,198 @@ def check_falls(trace, case, model, node="en_osc", after_us=0.0, within_us=1.0):
     return delay <= within_us * 1e-6, f"{node} fell {delay * 1e6:.3f} us after {after_us} us (limit {within_us} us)"
 
 
+# PROPORTIONAL PATH
+
+GEAR_ADDRESS = 1
+TRACK_ADDRESS = 5
+ACQUISITION_PAIRS = 0b1111
+TRACKING_PAIRS = {0b0001: 1, 0b0011: 2}
+SLEW_RUN = 12                # agreeing decisions that start the slew term
+SLEW_HOLDOFF = 64            # edges from the end of a slew before the next may start
+
+
+def cycle_readings(trace, after=0.0, before=None):
+    """Every reference edge after release and the time: the decision the logic takes on it, and the enabled pairs,
+    bank code, gear and register reading it sets for the period that follows, read half a period later."""
+    end = trace.stop if before is None else before
+    edges = trace.rises("ref_a", max(after, release_time()))
+    edges = edges[edges + REFERENCE_PERIOD / 2 < end]
+    middle = edges + REFERENCE_PERIOD / 2
+    return {"edge": edges, "early": trace.level("early", edges), "pairs": trace.bus("prop_en", 4, middle),
+            "track": trace.code("track_code", middle), "gear": trace.level("status3", middle),
+            "integral": trace.bus("rdata", 8, middle)}
+
+
+def tracking_pairs(values):
+    """Mean enabled pairs of prop_en readings and the number of readings that are not one or two pairs from bit 0."""
+    values = np.asarray(values)
+    if values.size == 0:
+        raise ValueError("no prop_en reading")
+    counts = np.array([TRACKING_PAIRS.get(int(value), 0) for value in values])
+    return counts.mean(), int(np.count_nonzero(counts == 0))
+
+
+def check_step_settings(trace, case, model, settle_periods=3):
+    """After each GEAR write of the case, the tracking gear's mean of enabled pairs up to the next write is
+    (13 + GEAR[1:0]) / 8. A first-order modulator keeps the mean of N periods within 1/N of its rate, so that is
+    the tolerance. prop_en must hold one or two pairs at every reading and every change."""
+    writes = sorted((event["at_us"] * 1e-6, event["write"][1]) for event in case.get("events", [])
+                    if "write" in event and event["write"][0] == GEAR_ADDRESS)
+    if not writes:
+        raise ValueError("the case writes no GEAR setting")
+    ends = [when for when, _ in writes[1:]] + [trace.stop]
+    passed, figures = True, []
+    for (when, value), end in zip(writes, ends):
+        start = when + (settle_periods + 1) * REFERENCE_PERIOD
+        cycles = cycle_readings(trace, start, end)
+        count = cycles["edge"].size
+        if count < 16:
+            raise ValueError(f"only {count} reference periods after the GEAR write at {when * 1e6:.2f} us")
+        mean, wrong = tracking_pairs(cycles["pairs"])
+        changes = trace.change_times(PROP_EN)
+        changes = changes[(changes > start) & (changes < end)]
+        wrong += tracking_pairs(trace.bus("prop_en", 4, changes))[1] if changes.size else 0
+        acquiring = int(np.count_nonzero(cycles["gear"] != 0))
+        expected = (13 + (value & 3)) / 8
+        ok = abs(mean - expected) < 1 / count and wrong == 0 and acquiring == 0
+        passed &= ok
+        figures.append(f"setting {value & 3}: {mean:.4f} pairs over {count} periods ({expected:.4f} +/- {1 / count:.4f}),"
+                       f" {wrong} readings not 1 or 2 pairs" + (f", {acquiring} periods not in tracking" if acquiring else ""))
+    return bool(passed), "; ".join(figures)
+
+
+def gear_value(case, running_from):
+    """The GEAR value the case runs with: its last GEAR write, or the reset value. A write that reaches the logic
+    after the filter has started to run would change the rule inside the run, so it is refused."""
+    writes = sorted((event["at_us"] * 1e-6, event["write"][1]) for event in case.get("events", [])
+                    if "write" in event and event["write"][0] == GEAR_ADDRESS)
+    if writes and writes[-1][0] + 2 * REFERENCE_PERIOD >= running_from:
+        raise ValueError(f"GEAR written at {writes[-1][0] * 1e6:.2f} us, after the filter started to run")
+    return writes[-1][1] if writes else linear_loop.gear_reset()
+
+
+def slew_readings(cycles):
+    """Per period: the bank code less the integrator's whole units, the run of agreeing decisions that the logic
+    counts, and whether the period opens a stretch in which the filter runs (a pair enabled). The pairs are
+    enabled from the edge at which the filter starts to run, and the decision on that edge is not counted."""
+    early, pairs, integral = cycles["early"], cycles["pairs"], cycles["integral"]
+    if np.any(early < 0) or np.any(pairs < 0) or np.any(integral < 0):
+        raise ValueError("unknown decision, prop_en or rdata level")
+    track = np.round(cycles["track"]).astype(int)
+    if np.any(np.abs(cycles["track"] - track) > 0.1):
+        raise ValueError("a bank code between whole units")
+    running = pairs != 0
+    opens = running & ~np.concatenate([[False], running[:-1]])
+    run = np.zeros(early.size, int)
+    for index in range(1, early.size):
+        if running[index] and not opens[index]:
+            agrees = run[index - 1] > 0 and early[index] == early[index - 1]
+            run[index] = run[index - 1] + 1 if agrees else 1
+    return track - integral, run, opens
+
+
+def slew_rule(early, run, opens, acquiring, units):
+    """The slew offset the logic should add in each period, and the periods in which a run of SLEW_RUN or more
+    agreeing decisions is kept off by the hold-off. The hold-off counts reference edges from the decision that
+    ended the last episode and starts afresh with every stretch."""
+    expected, held_off = np.zeros(early.size, int), np.zeros(early.size, bool)
+    ended, slewing = None, False
+    for index in range(early.size):
+        if opens[index] or run[index] == 0:
+            ended, slewing = None, False
+            continue
+        wanted = acquiring[index] and run[index] >= SLEW_RUN
+        free = ended is None or index - ended >= SLEW_HOLDOFF
+        held_off[index] = wanted and not free
+        if slewing and not (wanted and free):
+            ended = index
+        slewing = wanted and free
+        if slewing:
+            expected[index] = units if early[index] == 1 else -units
+    return expected, held_off
+
+
+def check_slew(trace, case, model):
+    """In the acquisition gear the bank code carries GEAR[7:6] * 4 units in the decisions' direction (early adds
+    units) from the twelfth agreeing decision of a run up to the first decision that disagrees. Within SLEW_HOLDOFF
+    edges of the decision that ended the last episode no slew starts, and a run that is still going when the
+    hold-off ends slews from there. It never holds in the tracking gear. The integrator's whole units are read on
+    rdata, so the case reads TRACK between writes, and the bank code is that plus the fraction modulator's bit
+    (0 or 1) plus the offset."""
+    if case.get("read") != TRACK_ADDRESS:
+        raise ValueError(f"the case must read TRACK (address {TRACK_ADDRESS}) between writes")
+    cycles = cycle_readings(trace)
+    running = cycles["pairs"] > 0
+    if not running.any():
+        raise ValueError("the filter never ran")
+    value = gear_value(case, cycles["edge"][np.argmax(running)])
+    units = 4 * (value >> 6)
+    if units == 0:
+        raise ValueError(f"GEAR 0x{value:02x} turns the slew term off")
+    difference, run, opens = slew_readings(cycles)
+    early, acquiring = cycles["early"], cycles["pairs"] == ACQUISITION_PAIRS
+    expected, held_off = slew_rule(early, run, opens, acquiring, units)
+    fraction = difference - expected
+    wrong = int(np.count_nonzero(running & ((fraction < 0) | (fraction > 1))))
+
+    # Episodes as read: the offset is the difference less the modulator's bit
+    offset = np.where(running, units * np.round((difference - 0.5) / units).astype(int), 0)
+    on = np.nonzero(running & ~opens & (offset != 0) & (np.concatenate([[0], offset[:-1]]) == 0))[0]
+    off = np.nonzero(running & ~opens & (offset == 0) & (np.concatenate([[0], offset[:-1]]) != 0))[0]
+    if on.size == 0:
+        return False, f"the slew term never came on (GEAR 0x{value:02x}, {units} units)"
+    stretch = np.cumsum(opens)
+    waits = []
+    for start in on:
+        before = off[(off < start) & (stretch[off] == stretch[start])]
+        if before.size:
+            waits.append(int(start - before[-1]))
+    inside = sum(wait < SLEW_HOLDOFF for wait in waits)
+    kept = int(np.count_nonzero(held_off & ~np.concatenate([[False], held_off[:-1]])))
+    starts, ends = sorted(set(run[on].tolist())), sorted(set(run[off].tolist()))
+    tracking = running & ~acquiring
+    held = int(np.count_nonzero(tracking & (offset != 0)))
+    chances = int(np.count_nonzero(tracking & (run >= SLEW_RUN)))
+    wait = f"shortest wait {min(waits)} edges" if waits else "no second start in a stretch"
+    passed = wrong == 0 and held == 0 and bool(np.all(np.abs(offset[on]) == units))
+    return passed, (f"{on.size} slew episodes of {units} units (GEAR 0x{value:02x}), on at decision {starts} of a run"
+                    f" and off at decision {ends}; {kept} runs of {SLEW_RUN} kept off by the hold-off, {inside} slews"
+                    f" started inside it, {wait}; {wrong} periods differ from the rule; offset held in {held} of"
+                    f" {int(tracking.sum())} tracking periods, {chances} of them after {SLEW_RUN} or more agreeing"
+                    f" decisions")
+
+
+def divided_errors(trace, model, after=0.0):
+    """Each divided edge after the time and how far it comes early of the detector's threshold, which lies the
+    detector's offset after the nearest reference edge."""
+    divided, reference = trace.rises("fb", after), trace.rises("ref_a")
+    if divided.size == 0 or reference.size < 2:
+        raise ValueError("no divided or reference edges")
+    right = np.clip(np.searchsorted(reference, divided), 1, reference.size - 1)
+    nearest = np.where(np.abs(reference[right] - divided) < np.abs(reference[right - 1] - divided),
+                       reference[right], reference[right - 1])
+    return divided, nearest - divided + model["offset"]
+
+
+def check_shift_phase(trace, case, model, before=32, after=16):
+    """The shift from acquisition to tracking costs no phase: over the divided edges after the last shift, the
+    phase moves by no more a period, and strays no further from the threshold, than over those before it."""
+    shifts = trace.falls("status3", release_time())
+    if shifts.size == 0:
+        raise ValueError("the gear never shifted into tracking")
+    edges, errors = divided_errors(trace, model, release_time())
+    first = int(np.searchsorted(edges, shifts[-1]))
+    if first < before + 1 or first + after > edges.size:
+        raise ValueError(f"fewer than {before} divided edges before the shift or {after} after it")
+    ahead, behind = errors[first - before:first], errors[first - 1:first + after]
+    step_before, step_after = np.abs(np.diff(ahead)).max(), np.abs(np.diff(behind)).max()
+    spread_before, spread_after = np.abs(ahead).max(), np.abs(behind[1:]).max()
+    passed = step_after <= step_before and spread_after <= spread_before + step_before
+    return passed, (f"shift at {shifts[-1] * 1e6:.3f} us: steps up to {step_after * 1e12:.2f} ps after, "
+                    f"{step_before * 1e12:.2f} ps before; phase within {spread_after * 1e12:.2f} ps after, "
+                    f"{spread_before * 1e12:.2f} ps before")
+
+
 STATUS_NAMES = ("lol", "cal_fail", "ref_lost", "gear")
 CHECKS = {
     "lock_within": check_lock_within, "lock_holds": check_lock_holds, "band": check_band,
@@ -696,7 +898,8 @@ CHECKS = {
     "band_step": check_band_step, "coarse_follows": check_coarse_follows, "fall_at_end": check_fall_at_end,
     "lock_clears": check_lock_clears_after_reference, "reference_released": check_reference_released,
     "status_clears": check_status_clears, "mode_order": check_mode_order, "selected": check_selected,
-    "deselected": check_deselected, "falls": check_falls,
+    "deselected": check_deselected, "falls": check_falls, "step_settings": check_step_settings,
+    "slew": check_slew, "shift_phase": check_shift_phase,
 }
 READINGS = {"first_edge": read_first_edge}
 

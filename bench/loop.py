@@ -14,19 +14,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
+import budget  # noqa: E402
 import common  # noqa: E402
 import cosim  # noqa: E402
+import linear_loop  # noqa: E402
 import osc  # noqa: E402
 import oscillator  # noqa: E402
 import threshold  # noqa: E402
 from threshold import decision_threshold, phase_errors  # noqa: E402,F401
 
 BEHAVIOURAL = common.ROOT / "model"
-BLOCKS = ("oscillator", "divider", "detector", "refbuf")
+BLOCKS = ("oscillator", "divider", "detector", "refbuf", "window")
 MODEL_FILES = {"oscillator": "osc_behav.sp", "divider": "div_behav.sp", "detector": "bbpd_behav.sp",
-               "refbuf": "refbuf_behav.sp"}
+               "refbuf": "refbuf_behav.sp", "window": "propwin_model.sp"}
 CELLS = {"oscillator": ("coil", "vco", "bias", "outbuf", "postdiv", "outmux"), "divider": ("div2",), "detector": ("bbpd",),
-         "refbuf": ("refbuf",)}
+         "refbuf": ("refbuf",), "window": ("propwin",)}
 
 REFERENCE_PERIOD = threshold.REFERENCE_PERIOD
 REFERENCE_EDGE = 200e-12
@@ -41,13 +43,13 @@ PHASE_LIMIT = 10e-12
 ANALOG_EDGE = 30e-12         # bridged edges into transistors on VDDA
 LOGIC_EDGE = 100e-12         # bridged logic outputs on VDDD
 PROP_CENTRE = 4
-TRACKING_KP = 1              # proportional half-units of the tracking gear at the GEAR reset value
+FRACTION_BITS = 12           # of the integrator
 
 # Settling run
 SETTLE_STEP = 49.99e-12      # largest step between the fine windows, off the PWL corners' grid (threshold.pwl)
 SETTLE_FINE = (2e-12, 0.0, 0.5e-9)   # breakpoint spacing, and the window from ref_in's edge on
 LOCK_CYCLES = 40             # lock before the step
-STEP_CYCLES = 110            # after the step
+STEP_CYCLES = 200            # after the step
 PHASE_STEP = 30e-12          # reference edges come this much later from the step on
 
 # Ten-cycle run
@@ -57,37 +59,49 @@ CHECK_CYCLES = 10
 CHECK_PHASE = 15e-12         # divided edge early of the detector's threshold at the start
 WINDOW = 10                  # tracking units drawn one by one either side of the start code
 KICK_START = 20e-12          # start of the tank's kick
-TWIN_AHEAD = 1e-9            # the twin's bank controls freeze this long before the first divided edge
+TWIN_AHEAD = 1e-9            # the twin's decision into propwin freezes this long before the first divided edge
 # Warm-up of the ten-cycle run: the loop released with its bank outputs latched, a reset that loads the start code
 # read from the warm-up, and the release of the run itself.
 WARMUP_EDGES = (FIRST_EDGE, RELEASE_EDGE, 14e-9, 24e-9, 34e-9, 37e-9, 39.5e-9)
 WARMUP_RESET = (2.5e-9, 36.2e-9, 38e-9)  # rst_n rises, falls and rises again
 WARMUP_HOLD = (37.6e-9,)                 # the latches open
-# The release edge stays high past the first divided edge after it. The logic samples its count of divided edges
-# on the falling reference edge, and a reference period holding two of them reads as a cycle slip, which drops lock.
-RELEASE_HIGH = 14e-9
+# The release edge stays high past the first divided edge after it, and falls before the next. The logic samples its
+# count of divided edges on the falling reference edge, and a reference period holding two of them reads as a cycle
+# slip, which drops lock. The divider is still held when the release edge rises, and the preset keeps fb low, so
+# the detector's decision there is late, and its retiming on the falling edge puts the late decision into the
+# proportional window of the period before the loop's first divided edge.
+RELEASE_HIGH = 7e-9
+WHOLE_PRESET = 4             # fb low, the first divided edge five clock periods after the release
 WARMUP_END = 36e-9           # end of the window in which the deck's own frequency is read
 WARMUP_WINDOW = 10e-9
 PROBE_WINDOW = (8e-9, 14e-9)  # the first reading of the deck's own frequency, which centres the window
-PREDICT_AFTER = 12.5e-9      # the divided edge after the release is read this long after it, or later
+PREDICT_AFTER = 8e-9         # the divided edge after the release is read this long after it, or later
 PREDICT_LATEST = 24e-9
 WHOLE_TAIL = 1e-9            # past the last reference edge, for its divided edge
+# The loop's reference edges stay high for the longest duty cycle allowed, which retimes the decision latest
+# and so leaves it least time before the proportional window opens.
+LOOP_DUTY = 0.55
 MERGE_CHECK_NS = 12.0
 MERGE_SETTLE_NS = 4.0
 
 TRACK = [f"track{i}" for i in range(256)]
 PROP = [f"prop{i}" for i in range(8)]
+PROP_EN = [f"prop_en{i}" for i in range(4)]
 COARSE = [f"coarse{i}" for i in range(5)]
 DIV_PRE = [f"div_pre{i}" for i in range(5)]
 
 # Timed nets between the slots: driver, receivers and the supply of their levels.
 NETS = {"ref_a": ("refbuf", ("detector",), "vdd"), "ref_d": ("refbuf", ("logic",), "vddd"),
-        "clk_fb": ("oscillator", ("divider",), "vdd"), "fb": ("divider", ("detector", "logic"), "vdd"),
-        "fbb": ("divider", ("detector",), "vdd"), "early": ("detector", ("logic",), "vdd"),
-        "div_rst": ("logic", ("divider",), "vddd"), **{name: ("logic", ("divider",), "vddd") for name in DIV_PRE}}
+        "clk_fb": ("oscillator", ("divider",), "vdd"), "fb": ("divider", ("detector", "logic", "window"), "vdd"),
+        "fbb": ("divider", ("detector",), "vdd"), "early": ("detector", ("logic", "window"), "vdd"),
+        "q4": ("divider", ("window",), "vdd"),
+        "div_rst": ("logic", ("divider",), "vddd"), **{name: ("logic", ("divider",), "vddd") for name in DIV_PRE},
+        **{name: ("logic", ("window",), "vddd") for name in PROP_EN},
+        **{name: ("window", ("oscillator",), "vdd") for name in PROP}}
 
 # Wire load estimates, the same as in pll_top, placed wherever the net is analog
-WIRE_LOADS = {"clk_fb": 8e-15, "fb": 6e-15, "fbb": 6e-15, "ref_a": 10e-15, "ref_d": 30e-15, "early": 20e-15}
+WIRE_LOADS = {"clk_fb": 8e-15, "fb": 6e-15, "fbb": 6e-15, "ref_a": 10e-15, "ref_d": 30e-15, "early": 20e-15,
+              "q4": 4e-15, **{name: 20e-15 for name in PROP_EN}, **{name: 6e-15 for name in PROP}}
 
 
 # MEASUREMENTS
@@ -192,13 +206,17 @@ def period_step(divided_edges, first, sign):
     return sign * (np.mean(periods[first:]) - periods[first - 1])
 
 
-def step_against_twin(divided_edges, twin_edges, first, sign):
-    """period_step of a run less that of its twin, whose logic outputs were held, on the same edge indices. Drift
-    that both runs share cancels."""
-    divided_edges, twin_edges = np.asarray(divided_edges, float), np.asarray(twin_edges, float)
-    if divided_edges.shape != twin_edges.shape:
+def step_against_twin(divided_edges, twin_edges, sign):
+    """Mean change of the divided periods from the twin's, on the same edges from the first divided edge of the loop
+    on, times sign. The twin's proportional window keeps the late decision of the period before the first
+    correction, so its periods continue that state, and drift that both runs share cancels."""
+    divided_edges = threshold.edge_times(divided_edges, "divided clock")
+    twin_edges = threshold.edge_times(twin_edges, "twin's divided clock")
+    if sign not in (1, -1):
+        raise ValueError("sign must be +1 or -1")
+    if divided_edges.shape != twin_edges.shape or divided_edges.size < 2:
         raise ValueError(f"{divided_edges.size} divided edges against the twin's {twin_edges.size}")
-    return period_step(divided_edges, first, sign) - period_step(twin_edges, first, sign)
+    return sign * float(np.mean(np.diff(divided_edges) - np.diff(twin_edges)))
 
 
 def rising_edges(times, levels):
@@ -364,16 +382,39 @@ def detector(kind, wiring):
 def divider(kind, wiring, model):
     clock = wiring.receiver("clk_fb", "divider")
     restart = [wiring.receiver(net, "divider") for net in ["div_rst"] + DIV_PRE]
-    fb, fbb = wiring.driver("fb"), wiring.driver("fbb")
+    fb, fbb, q4 = wiring.driver("fb"), wiring.driver("fbb"), wiring.driver("q4")
     if kind == "behavioural":
-        return (f"xdivider {clock} {' '.join(restart)} {fb} {fbb} vdda vss div_behav"
+        return (f"xdivider {clock} {' '.join(restart)} {fb} {fbb} {q4} vdda vss div_behav"
                 f" restart_delay={model['restart_delay']:.4e}\n")
     stages = []
     for index in range(5):
-        out = (fb, fbb) if index == 4 else (f"div{index}", f"div{index}b")
+        out = (fb, fbb) if index == 4 else (q4, "div3b") if index == 3 else (f"div{index}", f"div{index}b")
         stages.append(f"xdiv{index} {clock} {restart[0]} {restart[1 + index]} {out[0]} {out[1]} vdda vss div2\n")
         clock = out[0]
     return "".join(stages)
+
+
+def proportional_window(kind, wiring, hold):
+    """propwin between the divider's last two stages, the detector's decision and the logic's prop_en, driving the
+    proportional lines. With hold, a list of times, the decision reaches it through a latch that opens and closes at
+    those times in turn (vdecision), which the twin of the ten-cycle run closes before its first reference edge."""
+    early, latch = wiring.receiver("early", "window"), ""
+    if hold is not None:
+        analog = wiring.analog("early")
+        source = "d_window_early" if analog else early
+        level = f"pwl({pwl_text(toggles(hold, 1.0, 10e-12), 'vddd')})" if len(hold) else "0"
+        latch = (f"vdecision decision_level vss {level}\nadecision [decision_level] [decision_open] bridge_vddd_in\n"
+                 + (f"awindow_early_in [early] [d_window_early] bridge_vdd_in\n" if analog else ""))
+        latch += f"ahold_window_early {source} decision_open NULL NULL h_window_early NULL hold_latch0\n"
+        early = "h_window_early"
+        if not wiring.digital["window"]:
+            latch += f"awindow_early_out [h_window_early] [window_early] bridge_vdd_out_{ANALOG_EDGE * 1e12:.0f}\n"
+            early = "window_early"
+    ports = ([wiring.receiver("q4", "window"), wiring.receiver("fb", "window"), early]
+             + [wiring.receiver(name, "window") for name in PROP_EN] + [wiring.driver(name) for name in PROP])
+    if kind == "behavioural":
+        return latch + f"xwindow {common.bus(ports)} propwin_model\n"
+    return latch + f"xwindow {common.bus(ports)} vdda vss propwin\n"
 
 
 def oscillator_lines(cell, clk_fb, controls):
@@ -396,19 +437,26 @@ def oscillator_lines(cell, clk_fb, controls):
 def oscillator_part(kind, wiring, model, controls):
     clk_fb = wiring.driver("clk_fb")
     if kind == "behavioural":
-        return (f"xoscillator vddd {common.bus(COARSE + TRACK + PROP)}\n+ {clk_fb} clk_hs vdda vss osc_behav"
-                f" f0={model['f0']:.9e} ktrack={model['ktrack']:.6e} kprop={model['kprop']:.6e} preset={model['preset']}\n")
+        # The behavioural oscillator sums its lines through resistors, so the proportional lines reach it at full
+        # level through a bridge rather than loading propwin's outputs.
+        lines = [wiring.receiver(name, "oscillator") for name in PROP]
+        restore = (f"arestore [{common.bus(lines)}]\n+ [{common.bus('b_' + name for name in PROP)}]"
+                   f" bridge_vdd_out_{ANALOG_EDGE * 1e12:.0f}\n")
+        return restore + (f"xoscillator vddd {common.bus(COARSE + TRACK + ['b_' + name for name in PROP])}\n"
+                          f"+ {clk_fb} clk_hs vdda vss osc_behav"
+                          f" f0={model['f0']:.9e} ktrack={model['ktrack']:.6e} kprop={model['kprop']:.6e}"
+                          f" preset={model['preset']}\n")
     return oscillator_lines("vco_merged" if "window" in model else "vco", clk_fb, controls)
 
 
-ALTERABLE = [f"test_track{bit}" for bit in range(9)] + [f"test_fraction{bit}" for bit in range(10)]
+ALTERABLE = [f"test_track{bit}" for bit in range(9)] + [f"test_fraction{bit}" for bit in range(FRACTION_BITS)]
 
 
 def load_sources(state):
     """Sources for the test load's tracking code and fraction, which a paused run can alter (vtest_track0 and so
     on), bridged into the logic."""
-    bits = cosim.test_load(state["coarse"], state["track"], state["fraction"], state["residue"], state["prop"],
-                           state["gear"], state["lock"], state["div"])
+    bits = cosim.test_load(state["coarse"], state["track"], state["fraction"], state["residue"], state["gear"],
+                           state["lock"], state["div"])
     lines = [f"v{name} {name}_level vss {{vddd*{bits[name]}}}" for name in ALTERABLE]
     lines.append(f"atest [{common.bus(f'{name}_level' for name in ALTERABLE)}]\n+ [{common.bus(ALTERABLE)}] bridge_vddd_in")
     return "\n".join(lines) + "\n"
@@ -424,12 +472,17 @@ def logic(wiring, state, controls, hold=None, alterable=False):
     """The RTL through d_cosim, started by its test load. Its bank outputs are bridged to VDDD levels on the nodes
     in controls; the others, and the watched window edges, stay digital. With hold, a list of times, each bridged
     output passes a latch that starts closed on the test load's level, and opens and closes again at those times
-    in turn. With alterable, the tracking code and fraction of the test load come from load_sources()."""
+    in turn. prop_en passes latches of its own on hold_enable_open, which open and close with the others. With
+    alterable, the tracking code and fraction of the test load come from load_sources()."""
     connections = {"ref_d": wiring.receiver("ref_d", "logic"), "fb": wiring.receiver("fb", "logic"),
                    "rst_n": "d_rst_n", "early": wiring.receiver("early", "logic"), "lock": "lock",
                    "div_rst": wiring.driver("div_rst"), **{name: wiring.driver(name) for name in DIV_PRE}}
     connections.update(cosim.test_load(state["coarse"], state["track"], state["fraction"], state["residue"],
-                                       state["prop"], state["gear"], state["lock"], state["div"]))
+                                       state["gear"], state["lock"], state["div"]))
+    if hold is None:
+        connections.update({name: wiring.driver(name) for name in PROP_EN})
+    else:
+        connections.update({name: f"d_{name}" for name in PROP_EN})
     if alterable:
         connections.update({name: name for name in ALTERABLE})
     connections.update({name: f"d_{name}" for name in controls})
@@ -444,8 +497,15 @@ def logic(wiring, state, controls, hold=None, alterable=False):
         latches = (f"vhold hold_level vss {level}\nahold [hold_level] [hold_open] bridge_vddd_in\n"
                    + "".join(f"ahold_{name} d_{name} hold_open NULL NULL h_{name} NULL hold_latch{load_level(state, name)}\n"
                              for name in bridged)
-                   + "".join(f".model hold_latch{level} d_dlatch data_delay=1p enable_delay=1p set_delay=1p"
-                             f" reset_delay=1p rise_delay=1p fall_delay=1p ic={level}\n" for level in (0, 1)))
+                   + f"vhold_enable hold_enable_level vss {level}\n"
+                   + "ahold_enable [hold_enable_level] [hold_enable_open] bridge_vddd_in\n")
+        for name in PROP_EN:
+            out = f"h_{name}" if wiring.analog(name) else name
+            latches += f"ahold_{name} d_{name} hold_enable_open NULL NULL {out} NULL hold_latch0\n"
+            if wiring.analog(name):
+                latches += f"adrive_{name} [{out}] [{name}] logic_drive\n"
+        latches += ("".join(f".model hold_latch{level} d_dlatch data_delay=1p enable_delay=1p set_delay=1p"
+                            f" reset_delay=1p rise_delay=1p fall_delay=1p ic={level}\n" for level in (0, 1)))
     # dac_bridge fails to allocate with 200 or more ports, so the control lines go in groups.
     drives = "".join(f"adrive{start} [{common.bus(source + name for name in bridged[start:start + 32])}]\n"
                      f"+ [{common.bus(bridged[start:start + 32])}] logic_drive\n" for start in range(0, len(bridged), 32))
@@ -468,21 +528,23 @@ def deck(blocks, state, model, edges, step, hold=None, nodeset="", fine=None, re
     stop = edges[-1] + TAIL
     wiring = Wiring(blocks)
     merged = blocks["oscillator"] == "transistor" and "window" in model
-    controls = list(COARSE + TRACK + PROP)
-    vco_nodes = list(COARSE + TRACK + PROP)
+    controls = list(COARSE + TRACK)
+    vco_nodes = list(COARSE + TRACK) + [wiring.receiver(name, "oscillator") for name in PROP]
     statics = ""
     if merged:
         # The coarse code and the merged units hold still for the whole run, so they are tied from time zero and
         # the oscillator starts in its own band.
         low, high = model["window"]
-        controls = TRACK[low:high] + PROP
+        controls = TRACK[low:high]
         for index in list(range(low)) + list(range(high, len(TRACK))):
             vco_nodes[len(COARSE) + index] = "static_on" if index < low else "static_off"
         for bit in range(len(COARSE)):
             vco_nodes[bit] = "static_on" if state["coarse"] >> bit & 1 else "static_off"
         statics = "vstatic_on static_on vss {vddd}\nvstatic_off static_off vss 0\n"
     parts = (refbuf(blocks["refbuf"], wiring) + detector(blocks["detector"], wiring)
-             + divider(blocks["divider"], wiring, model) + oscillator_part(blocks["oscillator"], wiring, model, vco_nodes))
+             + divider(blocks["divider"], wiring, model)
+             + proportional_window(blocks["window"], wiring, hold)
+             + oscillator_part(blocks["oscillator"], wiring, model, vco_nodes))
     logic_part = logic(wiring, state, controls, hold, alterable)
     watched = ["lock"]
     if merged:
@@ -719,15 +781,15 @@ def report_fit(fitted, at_step):
         common.report(name, value)
 
 
-def loaded_state(codes, prop=PROP_CENTRE, fraction=0):
-    return {"coarse": codes["coarse"], "track": codes["track"], "fraction": fraction, "residue": 0, "prop": prop,
-            "gear": 0, "lock": 1, "div": DIVIDER_PRESET}
+def loaded_state(codes, fraction=0, div=DIVIDER_PRESET):
+    return {"coarse": codes["coarse"], "track": codes["track"], "fraction": fraction, "residue": 0, "gear": 0, "lock": 1,
+            "div": div}
 
 
 # SETTLING RUN
 
 SETTLING_BLOCKS = {"oscillator": "behavioural", "divider": "behavioural", "detector": "transistor",
-                   "refbuf": "transistor"}
+                   "refbuf": "transistor", "window": "transistor"}
 
 
 def settling_model(fitted):
@@ -746,7 +808,10 @@ def settling(place):
     # locked well before the step.
     fitted, found = characterise(place, "bridge")
     report_fit(fitted, at_step=False)
-    state, model = loaded_state(fitted), settling_model(fitted)
+    # The fit's code leaves up to half a unit of frequency, more than the tracking gear's windowed steps hold, so
+    # the integrator starts with the fraction that puts the oscillator at 3.2 GHz.
+    code, fraction, _ = start_code(fitted["track"], fitted["f0"], fitted["ktrack"])
+    state, model = loaded_state(dict(fitted, track=code), fraction), settling_model(fitted)
     common.report("settle_start_threshold_ps", found["error_s"] * 1e12)
     cycles = LOCK_CYCLES + STEP_CYCLES
     steps = [(FIRST_DIVIDED + LOCK_CYCLES, PHASE_STEP)]
@@ -891,7 +956,7 @@ def clock_frequency(time, wave, level, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def start_code(track, frequency, ktrack, target=TARGET, bits=10):
+def start_code(track, frequency, ktrack, target=TARGET, bits=FRACTION_BITS):
     """Tracking code and integrator fraction that put an oscillator running at frequency with track units on at the
     target, a unit moving it by ktrack. The code is rounded, since the first divided periods see only the code, and
     the fraction keeps what rounding up cannot carry. Returns the code, the fraction and the exact units."""
@@ -909,6 +974,15 @@ def next_divided(divided, clock_edges, count=32):
     if clock_edges.size < 5:
         raise ValueError(f"{clock_edges.size} clock edges give no period")
     return divided + count * (clock_edges[-1] - clock_edges[0]) / (clock_edges.size - 1)
+
+
+def with_previous(divided, near):
+    """The divided edges nearest the reference edges, with the divided edge before the first of them put in front."""
+    divided, near = np.asarray(divided, float), np.asarray(near, float)
+    before = divided[divided < near[0] - REFERENCE_PERIOD / 2]
+    if before.size == 0:
+        raise ValueError("no divided edge before the first one of the loop")
+    return np.concatenate([before[-1:], near])
 
 
 def start_period_error(divided_edges, first, period=REFERENCE_PERIOD):
@@ -953,8 +1027,10 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
     given code while the divider runs, and the deck's own frequency there sets the start code and fraction. A
     reset then loads them, the latches open, and the next reference edge releases the divider. The divided edge 32
     clock periods after the last one read since the release is predicted, and the reference edges from then on are
-    placed so that the loop starts start_error from the mid-supply crossing. The twin's latches close TWIN_AHEAD
-    before the first of them. Returns the run, the twin, the start and the CPU."""
+    placed so that the loop starts start_error from the mid-supply crossing. The twin's decision into propwin is
+    held from TWIN_AHEAD before the first of them, on the release edge's late decision. The logic runs on in both:
+    its decisions stay early in both, so its outputs stay alike, while holding them would stop the integral
+    modulator's carries of a whole unit. Returns the run, the twin, the start and the CPU."""
     place = Path(place)
     place.mkdir(parents=True, exist_ok=True)
     vdd, vddd = common.corner()["vdd"], common.corner()["vddd"]
@@ -984,8 +1060,8 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
                          f" the start code is {exact:.1f}, outside the window of units drawn one by one ({low} to"
                          f" {high - 1})")
     start = dict(state, track=code, fraction=fraction)
-    bits = cosim.test_load(start["coarse"], start["track"], start["fraction"], start["residue"], start["prop"],
-                           start["gear"], start["lock"], start["div"])
+    bits = cosim.test_load(start["coarse"], start["track"], start["fraction"], start["residue"], start["gear"],
+                           start["lock"], start["div"])
     for name in ALTERABLE:
         spice.command(f"alter v{name} dc = {vddd * int(bits[name]):.6g}")
     spice.command("delete all")
@@ -1015,7 +1091,8 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
         raise ValueError(f"the divided edges at {rises[0] * 1e9:.2f} and {predicted * 1e9:.2f} ns do not straddle the"
                          f" fall of the release edge at {(release + RELEASE_HIGH) * 1e9:.2f} ns")
     edges = np.concatenate([warmup, first + np.arange(CHECK_CYCLES + 1) * REFERENCE_PERIOD])
-    for index, (edge, width) in enumerate(zip(edges[warmup.size:], short_highs(edges)[warmup.size:])):
+    for index, edge in enumerate(edges[warmup.size:]):
+        width = LOOP_DUTY * REFERENCE_PERIOD
         spice.command(f"alter vlate{index} pwl = [ {pwl_values(reference_points([edge], [width]), vdd)} ]")
     hold = first - TWIN_AHEAD
     end = edges[-1] + WHOLE_TAIL
@@ -1033,7 +1110,7 @@ def ten_cycle_session(state, model, ktrack, start_error, place):
             spice.place, spice.name = place / "whole1", "whole1"
             spice.place.mkdir(exist_ok=True)
             closing = toggles(list(WARMUP_HOLD) + [hold], 1.0, 10e-12)
-            spice.command(f"alter vhold pwl = [ {pwl_values(closing, vddd)} ]")
+            spice.command(f"alter vdecision pwl = [ {pwl_values(closing, vddd)} ]")
             finish(spice, end, probes, start, model)
             status = 0
         except BaseException as failure:  # noqa: BLE001 - the twin reports through its log and exit status
@@ -1084,7 +1161,7 @@ def whole(place):
 
     # The deck runs a few megahertz off the oscillator bench's fixed-code decks, so its own frequency, read first
     # in a short run, centres the window of units drawn one by one, and the warm-up of the run sets the start code.
-    state = loaded_state({"coarse": fitted["coarse"], "track": fitted["step_track"]}, PROP_CENTRE - TRACKING_KP)
+    state = loaded_state({"coarse": fitted["coarse"], "track": fitted["step_track"]}, div=WHOLE_PRESET)
     probed, probe_cpu = probe_frequency(state, {"window": window(state["track"])}, place / "probe")
     centre, _, _ = start_code(state["track"], probed, fitted["step_ktrack"])
     common.report("probe_ghz", probed / 1e9)
@@ -1093,8 +1170,8 @@ def whole(place):
     state = dict(state, track=int(np.clip(centre, 0, len(TRACK))))
     model = {"window": window(state["track"])}
     # The divided period still settles for about 25 ns after the start. The warm-up runs past that, and the twin,
-    # held from just before the first divided edge of the loop, carries whatever drift is left and no correction,
-    # so the step is read against it.
+    # whose proportional window keeps the late decision from just before the first divided edge of the loop on,
+    # carries whatever drift is left and the late step in every period, so the step is read against it.
     (run, held), started, session_cpu = ten_cycle_session(state, model, fitted["step_ktrack"],
                                                           found["error_s"] + CHECK_PHASE, place / "whole")
     state = started["state"]
@@ -1108,22 +1185,24 @@ def whole(place):
     errors = run.errors[:CHECK_CYCLES + 1] - found["error_s"]
     failed = count_errors(clock, run.divided, reference, CHECK_CYCLES)
     sign = int(np.sign(errors[0]))
-    # the divided edge nearest each reference edge
+    # The divided edge nearest each reference edge. The decision at the first reference edge moves the next divided
+    # edge through the proportional window, so the period before the first correction is the one that ends at the
+    # first divided edge, which the twin shares; the drift is the twin's change from it.
     near = reference - run.errors[:CHECK_CYCLES + 1]
     held_near = held.reference[:CHECK_CYCLES + 1] - held.errors[:CHECK_CYCLES + 1]
-    # The first update of the filter comes at the edge after the first divided edge. The period before that one
-    # starts at the divider's first edge after its release and ran 1.6 ps shorter than the next at tt, in the twin
-    # as well, so the start period is the one from the first divided edge on.
-    step = step_against_twin(near, held_near, 1, sign)
-    drift = period_step(held_near, 1, sign)
-    start_error = start_period_error(near[:2], 1)
+    step = step_against_twin(near, held_near, sign)
+    drift = period_step(with_previous(held.divided, held_near), 1, sign)
+    # The twin is the loop frozen in its start state, late window and integral modulator included; the first period
+    # after the divider's release, shared by both runs, ran about 1.6 ps short at tt and is left out.
+    start_error = start_period_error(held_near, CHECK_CYCLES)
     decisions = run.decisions()
     np.savetxt(place / "whole_cycles.txt",
                np.column_stack([errors * 1e12, run.locked[:CHECK_CYCLES + 1], np.append(decisions, -1)[:CHECK_CYCLES + 1],
                                 np.append(np.diff(near) * 1e12, np.nan), np.append(np.diff(held_near) * 1e12, np.nan)]),
                fmt="%.4f %d %d %.4f %.4f",
                header="phase error from the threshold ps (positive: divided clock early), lock, detector decision"
-                      " (-1 not read), divided period ps, divided period of the twin run with the logic's outputs held ps")
+                      " (-1 not read), divided period from the edge ps, the same in the twin run, whose decision into"
+                      " the proportional window was held, ps")
     for index, error in enumerate(errors):
         print(f"# cycle {index}: phase error {error * 1e12:.3f} ps from the threshold")
     common.report("whole_deck_ghz", started["deck_hz"] / 1e9)
@@ -1136,27 +1215,32 @@ def whole(place):
     common.report("loop_change_ps", (step + drift) * 1e12)
     common.report("drift_change_ps", drift * 1e12)
     common.report("step_ps", step * 1e12)
+    common.report("step_above_min_ps", step * 1e12 - budget.spec_row("lock_sign_corners")["min"])
     common.report("whole_lock_cycles", int(np.sum(run.locked[:CHECK_CYCLES + 1])))
     common.report("whole_cpu_s", session_cpu)
     common.report("twin_cpu_s", started["twin_cpu"])
     # the run from time zero, and the twin from the fork
     common.report("cpu_s_per_ns", session_cpu / ((2 * started["end"] - started["hold"]) * 1e9))
 
-    # Started in the same state: the same codes and fraction, the model's fixed capacitance set so that its first
-    # periods match the transistors' (whose error from the reference period is start_error), and the same threshold
-    # and start.
-    start_frequency = 32 / (REFERENCE_PERIOD + start_error)
+    # Started in the same state: the same codes and fraction, the model's fixed capacitance set so that its frozen
+    # start state runs at the twin's mean period (start_error from the reference period), and the same threshold and
+    # start. The tank is fitted at the whole code with the proportional lines at their centre, so the fraction's
+    # units and the late window's pairs are taken off the twin's frequency.
+    pairs, _ = linear_loop.gear_steps("tracking")
+    start_frequency = (32 / (REFERENCE_PERIOD + start_error) + state["fraction"] / (1 << FRACTION_BITS) * fitted["step_ktrack"]
+                       - pairs * fitted["step_kprop"] * linear_loop.WINDOW_CYCLES / 32)
     tank = oscillator_fit.model_parameters(fitted, oscillator_fit.fixed_for(
-        fitted, state["coarse"], state["track"], start_frequency, state["prop"]))
+        fitted, state["coarse"], state["track"], start_frequency, PROP_CENTRE))
     run = {"state": state, "offset": found["threshold_s"], "restart_delay": found["restart_delay_s"],
            "stage_delay": found["stage_delay_s"], "phase": True, "tank": tank}
-    model = placed_model_run(run, CHECK_CYCLES, errors[0] + found["error_s"], [], place / "whole_model", "whole_model")
-    model_near = model.reference[:CHECK_CYCLES + 1] - model.errors[:CHECK_CYCLES + 1]
+    model, model_twin = placed_model_run(run, CHECK_CYCLES, errors[0] + found["error_s"], [], place / "whole_model",
+                                         "whole_model", twin=True)
+    model_near, model_held = (one.reference[:CHECK_CYCLES + 1] - one.errors[:CHECK_CYCLES + 1] for one in (model, model_twin))
     model_errors = model.errors[:CHECK_CYCLES + 1] - found["error_s"]
-    model_step = period_step(model_near, 1, int(np.sign(model_errors[0])))
+    model_step = step_against_twin(model_near, model_held, int(np.sign(model_errors[0])))
     common.report("model_start_ps", model_errors[0] * 1e12)
     common.report("model_step_ps", model_step * 1e12)
-    common.report("model_cpu_s", model.cpu)
+    common.report("model_cpu_s", model.cpu + model_twin.cpu)
     common.report("agreement_pct", abs(model_step - step) / abs(step) * 100)
 
 
@@ -1183,14 +1267,23 @@ def model_deck(run):
     import counter
     here = common.corner()
     state = run["state"]
-    connections = {name: name for name in ["ref_d", "fb", "rst_n", "early", "lock", "div_rst"]
-                   + DIV_PRE + COARSE + TRACK + PROP}
+    connections = {name: name for name in ["ref_d", "fb", "rst_n", "early", "lock", "div_rst"] + DIV_PRE + PROP_EN
+                   + COARSE + TRACK}
     connections.update(cosim.test_load(state["coarse"], state["track"], state["fraction"], state["residue"],
-                                       state["prop"], state["gear"], state["lock"], state["div"]))
+                                       state["gear"], state["lock"], state["div"]))
     release = release_time()
     stop = run["edges"][-1] + run.get("tail", 2e-9)
     events = "".join(f"eprint {node} > {node}.events\n" for node in ("ref_a", "fb", "early", "lock"))
     phase = "save v(xoscillator.xcore.angle)\n" if run.get("phase") else ""
+    window_early, held = "early", ""
+    if run.get("hold"):
+        # The twin: the decision into the window passes a latch that closes at the hold.
+        window_early = "window_early"
+        held = (f"vhold hold_level vss pwl(0 {{vddd}} {run['hold']:.12e} {{vddd}} {run['hold'] + 10e-12:.12e} 0)\n"
+                "ahold [hold_level] [hold_open] model_sense\n"
+                "ahold_early early hold_open NULL NULL window_early NULL model_hold\n"
+                ".model model_hold d_dlatch data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
+                " rise_delay=1p fall_delay=1p\n")
     written = "write phase.raw v(xoscillator.xcore.angle)\n" if run.get("phase") else ""
     return f"""russet-gear model loop
 .param vdd={here['vdd']} vddd={here['vddd']}
@@ -1199,6 +1292,7 @@ def model_deck(run):
 .include "{MODEL / 'div_model.sp'}"
 .include "{MODEL / 'bbpd_model.sp'}"
 .include "{MODEL / 'refbuf_model.sp'}"
+.include "{MODEL / 'propwin_model.sp'}"
 {counter.digital_oscillator()}
 * SUPPLIES
 vground vss 0 0
@@ -1213,9 +1307,10 @@ areset [rst_level] [rst_n] model_sense
 * BLOCKS
 xrefbuf ref_in ref_a ref_d vdda vddd vss refbuf_model
 xdetector ref_a fb fbb early bbpd_model offset={run['offset']:.6e}
-xdivider clk_fb div_rst {' '.join(DIV_PRE)} fb fbb div_model
+xdivider clk_fb div_rst {' '.join(DIV_PRE)} fb fbb q4 div_model
 + restart_delay={run['restart_delay']:.4e} stage_delay={run['stage_delay']:.4e}
-* The oscillator is enabled from time zero, as in the transistor decks.
+xwindow q4 fb {window_early} {common.bus(PROP_EN + PROP)} propwin_model
+{held}* The oscillator is enabled from time zero, as in the transistor decks.
 aenable enable model_enable
 .model model_enable d_pullup load=1f
 xoscillator enable {common.bus(COARSE + TRACK + PROP)}
@@ -1287,8 +1382,9 @@ def phase_edges(time, angle, edges):
     return exact + np.mean(edges - exact)
 
 
-def placed_model_run(run, cycles, start_error, steps, place, name):
-    """As placed_run, for the model."""
+def placed_model_run(run, cycles, start_error, steps, place, name, twin=False):
+    """As placed_run, for the model. With twin, a second run whose detector decision into the proportional window is
+    held from TWIN_AHEAD before the loop's first reference edge on; both are returned."""
     # The model's first divided edge can fall anywhere in the period, and its runs are cheap, so the search
     # runs on for half a period.
     found = ModelRun(dict(run, edges=reference_edges(FIRST_DIVIDED + 1), tail=REFERENCE_PERIOD / 2), place,
@@ -1299,7 +1395,10 @@ def placed_model_run(run, cycles, start_error, steps, place, name):
     edges = reference_edges(FIRST_DIVIDED + cycles + 1, [(FIRST_DIVIDED, shift)] + list(steps))
     model = ModelRun(dict(run, edges=edges), place, name)
     model.cpu += found.cpu
-    return model
+    if not twin:
+        return model
+    held = ModelRun(dict(run, edges=edges, hold=edges[FIRST_DIVIDED] - TWIN_AHEAD), Path(place) / "twin", f"{name}_twin")
+    return model, held
 
 
 # MERGE CHECK
@@ -1378,7 +1477,7 @@ def merge_check(place, codes=None):
 def by_hand(options):
     chosen = set(BLOCKS) if "all" in options.transistor else set(options.transistor)
     blocks = {block: "transistor" if block in chosen else "behavioural" for block in BLOCKS}
-    state = {"coarse": options.coarse, "track": options.track, "fraction": 0, "residue": 0, "prop": PROP_CENTRE,
+    state = {"coarse": options.coarse, "track": options.track, "fraction": 0, "residue": 0,
              "gear": int(options.gear == "acquisition"), "lock": int(not options.unlocked and options.gear == "tracking"),
              "div": options.div}
     model = {"f0": TARGET, "ktrack": 170e3, "kprop": 85e3, "preset": options.track, "restart_delay": 0.5e-9}

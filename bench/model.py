@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import importlib.util
 import math
 import os
 import re
@@ -16,7 +15,9 @@ sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
 import common  # noqa: E402
 import cosim  # noqa: E402
 import counter  # noqa: E402
+import budget as noise_budget  # noqa: E402
 import fit as oscillator_fit  # noqa: E402
+import linear_loop  # noqa: E402
 import measure  # noqa: E402
 import threshold  # noqa: E402
 
@@ -42,9 +43,12 @@ PHASES = (0, 90, 180, 270)   # oscillator phase at time zero, degrees
 
 # RESPONSE TO REFERENCE PHASE MODULATION
 MODULATION = 1e6
-AMPLITUDE = 1.0              # reference phase modulation, in detector jitter sigmas
+AMPLITUDE = 0.5              # reference phase modulation, in detector jitter sigmas
 SETTLE_CYCLES = 100          # dropped from the fit
-MEASURE_CYCLES = 500
+MEASURE_CYCLES = 2000
+# The acquisition gear shifts on a 256-cycle window that happens to balance exactly, a few percent of them, so
+# its measurement may end early; it needs at least this many cycles.
+LEAST_CYCLES = 500
 SEED = 7
 AGREEMENT = 1.5              # largest ratio of simulated to linearised bandwidth, either way
 LOCKCFG_HOLD = 0xF0          # 256-cycle windows with zero imbalance: a loaded acquisition gear holds 512 cycles or more
@@ -53,6 +57,7 @@ DIVIDER_PRESET = 28
 
 TRACK = [f"track{unit}" for unit in range(256)]
 PROP = [f"prop{unit}" for unit in range(8)]
+PROP_EN = [f"prop_en{pair}" for pair in range(4)]
 COARSE = [f"coarse{bit}" for bit in range(5)]
 
 
@@ -172,26 +177,20 @@ def tone(times, values, frequency):
     return complex(cosine, -sine)
 
 
-def error_response(frequency, gain, kp, ki_shift, unit_step, half_step, period=REFERENCE_PERIOD):
-    """Phase error over reference phase of the loop linearised with detector gain (1/s), at one frequency.
-
-    The decision taken at one edge sets the codes from the next edge on, so it first moves the divided edge
-    two edges later. unit_step and half_step are the divided edge's shift per reference cycle for one tracking
-    unit and one proportional half-unit (s)."""
-    z = np.exp(2j * math.pi * frequency * period)
-    accumulate = 1 - 1 / z
-    correction = gain * (unit_step * 2.0 ** -ki_shift / accumulate + half_step * kp) / z ** 2
-    return accumulate / (accumulate + correction)
+def error_response(frequency, gain, proportional, integral):
+    """Phase error over reference phase of the loop linearised with detector gain (1/s), at one frequency, for the
+    divided edge's moves per decision (s) of the gear."""
+    return 1 / (1 + linear_loop.loop_gain(frequency, gain, proportional, integral))
 
 
-def gain_for(magnitude, frequency, kp, ki_shift, unit_step, half_step):
+def gain_for(magnitude, frequency, proportional, integral):
     """Detector gain at which the linearised loop's error response has the given magnitude (bisection, in log)."""
     if not 0 < magnitude < 1:
         raise ValueError(f"an error response of {magnitude:.3g} cannot be matched")
     low, high = 1e6, 1e16
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(error_response(frequency, middle, kp, ki_shift, unit_step, half_step)) > magnitude:
+        if abs(error_response(frequency, middle, proportional, integral)) > magnitude:
             low = middle
         else:
             high = middle
@@ -241,7 +240,7 @@ def deck(run):
     connections = {name: name for name in ["ref_d", "fb", "rst_n", "early"] + [f"ack{bit}" for bit in range(5)]}
     if run.get("writes"):
         connections.update({name: name for name in ["wr"] + [f"addr{bit}" for bit in range(3)] + [f"wdata{bit}" for bit in range(8)]})
-    outputs = (["en_osc", "off", "mux_rst_n", "div_rst", "lock"] + COARSE + TRACK + PROP
+    outputs = (["en_osc", "off", "mux_rst_n", "div_rst", "lock"] + COARSE + TRACK + PROP_EN
                + [f"sel{bit}" for bit in range(3)] + [f"pden{bit}" for bit in range(3)]
                + [f"div_pre{bit}" for bit in range(5)] + [f"status{bit}" for bit in range(4)])
     connections.update({name: name for name in outputs})
@@ -268,6 +267,7 @@ alock_level [lock_held] [lock_level] model_level
 .include "{MODEL / 'bbpd_model.sp'}"
 .include "{MODEL / 'refbuf_model.sp'}"
 .include "{MODEL / 'outmux_model.sp'}"
+.include "{MODEL / 'propwin_model.sp'}"
 {counter.digital_oscillator("osc_model_events", "osc_model_event_core")}
 * SUPPLIES
 vground vss 0 0
@@ -284,8 +284,9 @@ areset [rst_level] [rst_n] model_sense
 * BLOCKS
 xrefbuf ref_in ref_a ref_d vdda vddd vss refbuf_model
 xdetector ref_a fb fbb early bbpd_model offset={run['offset']:.4e}
-xdivider clk_fb div_rst {bus('div_pre' + str(bit) for bit in range(5))} fb fbb div_model
+xdivider clk_fb div_rst {bus('div_pre' + str(bit) for bit in range(5))} fb fbb q4 div_model
 + restart_delay={run['restart_delay']:.4e} stage_delay={run['stage_delay']:.4e}
+xwindow q4 fb early {bus(PROP_EN + PROP)} propwin_model
 {oscillator}xmultiplexer clk_hs ref_d sel0 sel1 sel2 off mux_rst_n pden0 pden1 pden2 ack0 ack1 ack2 ack3 ack4 outmux_model
 
 * LOGIC
@@ -379,7 +380,7 @@ def response_run(blocks, fit, gear, sigma, place):
     """The loop started locked in the gear by the test load, with the reference phase modulated at 1 MHz and
     jittered by sigma. Returns the complex error response at 1 MHz and the cycles used."""
     gear_bit = GEARS[gear]
-    load = cosim.test_load(fit["coarse"], fit["track"], 0, 0, 4, gear_bit, 1, DIVIDER_PRESET)
+    load = cosim.test_load(fit["coarse"], fit["track"], 0, 0, gear_bit, 1, DIVIDER_PRESET)
     base = dict(common_run(blocks), tank=oscillator_fit.model_parameters(fit), phase=0,
                 test_load=load, events=["ref_a", "fb", "status3"])
     release = base["release"]
@@ -429,8 +430,8 @@ def response_run(blocks, fit, gear, sigma, place):
     elif shifted is not None:
         raise ValueError("tracking: the loop shifted into the acquisition gear")
     samples = reference[window]
-    if samples.size < MEASURE_CYCLES // 2:
-        raise ValueError(f"{gear}: {samples.size} cycles before the gear changed, {MEASURE_CYCLES // 2} needed")
+    if samples.size < LEAST_CYCLES:
+        raise ValueError(f"{gear}: {samples.size} cycles before the gear changed, {LEAST_CYCLES} needed")
     errors = paired_errors(samples, divided)
     # The modulation and jitter are known at ref_in, and ref_a follows it by the buffer's fixed delay.
     index = np.rint((samples - FIRST_EDGE - shift) / REFERENCE_PERIOD).astype(int)
@@ -442,14 +443,6 @@ def response_run(blocks, fit, gear, sigma, place):
 
 
 # BLOCKS AT THE CORNER
-
-def load_noise():
-    """model/noise.py by its path, because bench/ holds a script of the same name."""
-    spec = importlib.util.spec_from_file_location("model_noise", MODEL / "noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 def block_timing(place):
     """The transistor divider's restart and the detector's threshold at the corner, one ngspice run at a time."""
@@ -469,16 +462,6 @@ def main():
         print(f"model: {cosim.LIBRARY} is missing (make cosim)", file=sys.stderr)
         return 1
     place = common.folder("model")
-    try:
-        noise = load_noise()
-    except (ImportError, OSError) as failure:
-        print(f"model: the noise budget cannot be loaded: {failure}", file=sys.stderr)
-        return 1
-    missing = [name for name in ("budget", "bandwidth", "gear_reset", "gear_steps") if not hasattr(noise, name)]
-    if missing:
-        print(f"model: model/noise.py has no {', '.join(missing)}", file=sys.stderr)
-        return 1
-
     # FIT, ALONE ON THE WORKERS
     try:
         fit = oscillator_fit.fit_oscillator(place / "fit", FIT_STEP_PS, WORKERS)
@@ -495,7 +478,7 @@ def main():
 
     failed = []
     try:
-        setting = noise.gear_reset()
+        setting = linear_loop.gear_reset()
     except (ValueError, OSError) as failure:
         failed.append(f"GEAR: {failure}")
         setting = None
@@ -505,8 +488,8 @@ def main():
     # workers, and the block timing goes beside it on a third or after it.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         shared = min(2, WORKERS)
-        budget = None if setting is None else pool.submit(noise.budget, fit, place / "noise", gear_setting=setting,
-                                                          workers=shared)
+        budget = None if setting is None else pool.submit(noise_budget.budget, fit, place / "noise",
+                                                          gear_setting=setting, workers=shared)
         timed = pool.submit(block_timing, place) if WORKERS > shared or budget is None else None
 
         sigma = None
@@ -560,15 +543,18 @@ def main():
         # BANDWIDTHS
         for gear in GEARS if sigma is not None else ():
             try:
-                kp, ki_shift = noise.gear_steps(gear, setting)
-                linear = noise.bandwidth(fit, gear, sigma, setting)
+                proportional, integral = linear_loop.loop_steps(fit, gear, setting)
+                linear = linear_loop.bandwidth(fit, gear, sigma, setting)
                 common.report(f"bw_{gear}_mhz", linear["bw_mhz"])
                 common.report(f"pm_{gear}_deg", linear["phase_margin_deg"])
+                low, high = noise_budget.bandwidth_limits()[gear]
+                if low is not None:
+                    common.report(f"bw_{gear}_above_min_mhz", linear["bw_mhz"] - low / 1e6)
+                if high is not None:
+                    common.report(f"bw_{gear}_below_max_mhz", high / 1e6 - linear["bw_mhz"])
                 if gear not in responses:
                     continue
-                unit_step = REFERENCE_PERIOD * fit["ktrack_hz"] / fit["f_hz"]
-                half_step = REFERENCE_PERIOD * fit["kprop_hz"] / fit["f_hz"]
-                expected = error_response(MODULATION, math.sqrt(2 / math.pi) / sigma, kp, ki_shift, unit_step, half_step)
+                expected = error_response(MODULATION, linear_loop.detector_gain(sigma), proportional, integral)
                 result = responses[gear].result()
                 measured = abs(result["error"])
                 common.report(f"error_{gear}_1mhz", measured)
@@ -578,8 +564,8 @@ def main():
                 common.report(f"response_{gear}_cycles", result["cycles"])
                 common.report(f"response_{gear}_sigma_ps", result["sigma_s"] * 1e12)
                 common.report(f"response_{gear}_cpu_s", result["cpu_s"])
-                gain = gain_for(measured, MODULATION, kp, ki_shift, unit_step, half_step)
-                simulated = noise.bandwidth(fit, gear, math.sqrt(2 / math.pi) / gain, setting)["bw_mhz"]
+                gain = gain_for(measured, MODULATION, proportional, integral)
+                simulated = linear_loop.bandwidth(fit, gear, math.sqrt(2 / math.pi) / gain, setting)["bw_mhz"]
                 common.report(f"bw_{gear}_sim_mhz", simulated)
                 ratio = simulated / linear["bw_mhz"]
                 common.report(f"bw_{gear}_check_ratio", ratio)

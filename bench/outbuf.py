@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import common  # noqa: E402
-import noise  # noqa: E402
+import phase_noise  # noqa: E402
 import osc  # noqa: E402
 
 RIPPLE = 0.02  # peak on the buffer's VDDA
@@ -28,8 +28,8 @@ def deck(frequency, tag):
     ripple in both signs for one ripple period. The divider has its own branch so the buffer's current is read
     alone, and the bias stays on the steady VDDA."""
     codes = dict(zip(("coarse", "track", "prop"), osc.PRESET))
-    lines = noise.bench_lines(codes, f"outbuf bench {tag}", "ripple=0")
-    lines = noise.buffer_on(lines, "vdda_buf")
+    lines = phase_noise.bench_lines(codes, f"outbuf bench {tag}", "ripple=0")
+    lines = phase_noise.buffer_on(lines, "vdda_buf")
     divider = [index for index, line in enumerate(lines) if line.lower().startswith("x") and line.split()[-1] == "div2"]
     if len(divider) != 1:
         raise ValueError("the oscillator bench's deck no longer has one divider on the buffer")
@@ -39,7 +39,7 @@ def deck(frequency, tag):
     stop = SETTLE + 1 / frequency
     saves = "v(ind_p) v(ind_n) v(outp) v(outn) v(clk_hs) v(clk_fb) i(vbuffer) i(vdivider) " + " ".join(BIAS_NODES)
     runs = [([("ripple", sign * RIPPLE)], stop, f"write {tag}_{name}.raw {saves}") for name, sign in SIGNS]
-    return "\n".join(lines + noise.transient_control(STEP, runs)) + "\n"
+    return "\n".join(lines + phase_noise.transient_control(STEP, runs)) + "\n"
 
 
 # MEASUREMENT
@@ -76,10 +76,10 @@ def measure(place, tag, frequency, here):
                 raise common.SimulationError(f"{tag}_{name}: {node} leaves the rails, the operating point failed")
     stop = SETTLE + 1 / frequency
     tanks = {name: (wave["time"], wave["v(ind_p)"] - wave["v(ind_n)"]) for name, wave in waves.items()}
-    settled, swing = noise.settled_time(*tanks["plus"])
+    settled, swing = phase_noise.settled_time(*tanks["plus"])
     if settled > SETTLE:
         raise common.SimulationError(f"{tag}: the tank's swing settles at {settled * 1e9:.2f} ns, after the ripple starts")
-    oscillation = np.mean([noise.mean_frequency(*tanks[name], SETTLE, stop) for name, _ in SIGNS])
+    oscillation = np.mean([phase_noise.mean_frequency(*tanks[name], SETTLE, stop) for name, _ in SIGNS])
     period = 1 / oscillation
 
     # Edges against the tank, where the receivers switch
@@ -93,7 +93,7 @@ def measure(place, tag, frequency, here):
             runs[output, name] = (wave["time"], wave["v(outp)"], wave["v(outn)"], wave[f"v({output})"], levels[output])
     label = f"{frequency / 1e6:.0f}mhz"
     for output in ("clk_hs", "clk_fb"):
-        found = noise.ripple_sensitivity(runs[output, "plus"], runs[output, "minus"], period, SETTLE, frequency, RIPPLE)
+        found = phase_noise.ripple_sensitivity(runs[output, "plus"], runs[output, "minus"], period, SETTLE, frequency, RIPPLE)
         figures[f"{output}_ps_per_v_{label}"] = found["in_phase"] * 1e12
         figures[f"{output}_quadrature_ps_per_v_{label}"] = found["quadrature"] * 1e12
         figures[f"{output}_delay_ps_{label}"] = found["delay"] * 1e12

@@ -10,10 +10,10 @@ module reset_tb;
     logic         test_load = 1'b0;
     logic [4:0]   test_coarse = 5'd21, test_div = 5'd28;
     logic [8:0]   test_track = 9'd100;
-    logic [9:0]   test_fraction = 10'd512, test_residue = 10'd3;
-    logic [3:0]   test_prop = 4'd5;
+    logic [11:0]  test_fraction = 12'd2048, test_residue = 12'd3;
     logic         test_gear = 1'b0, test_lock = 1'b1;
-    logic [7:0]   rdata, prop;
+    logic [7:0]   rdata;
+    logic [3:0]   prop_en;
     logic [2:0]   sel, pden;
     logic         off, mux_rst_n, en_osc, div_rst, lock;
     logic [4:0]   coarse, div_pre;
@@ -31,10 +31,10 @@ module reset_tb;
 
     // CHECK
 
-    logic [296:0] outputs;
+    logic [292:0] outputs;
     integer       unknowns = 0;
 
-    assign outputs = {rdata, sel, off, mux_rst_n, pden, en_osc, coarse, track, prop, div_rst, div_pre, lock, status};
+    assign outputs = {rdata, sel, off, mux_rst_n, pden, en_osc, coarse, track, prop_en, div_rst, div_pre, lock, status};
 
     task automatic count_unknowns(input string label);
         integer found;

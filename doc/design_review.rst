@@ -164,8 +164,12 @@ and the README names each run.
      - A direct proportional path, windowed to the last 8 oscillator cycles of each divided period, with the
        step set from the corners' jitter.
      - bw_tracking, bw_acquisition, bw_tracking_check, bw_acquisition_check and lock_sign at every corner.
-     - Open: the windowed path (propwin) is not built. The bandwidth rows and their checks are listed in
-       signoff/pending with the last figures.
+     - Built: propwin switches pairs of proportional units from the detector's decision for the last 8 cycles of
+       each divided period, and the logic sets 1.625 to 2 pairs in the tracking gear and 4 in the acquisition gear.
+       By hand on the extracted core (model): bw_tracking 2.39, 1.82 and 1.76 MHz and bw_acquisition 6.69, 5.07 and
+       4.91 MHz at tt, ss_hot and ff_cold, checks 1.20, 1.27, 1.20 and 0.74, 0.90, 1.23 (runs s8/model/tt3,
+       ss_hot4, ff_cold3); lock_sign 0.227 and 0.220 ps at tt and ss_hot (s8/loop/whole3_tt, whole3_ss_hot). The
+       README gives the sign-off run.
    * - B2
      - The divider's release is asynchronous to the oscillator, so no preset brings every restart's first
        edge within half a cycle; five sweep cases read 183 to 235 ps against 156 ps.
@@ -258,7 +262,11 @@ and the README names each run.
      - Breaks lock_time
      - A slew term in the acquisition gear, and the integrator started from the tracking search's code.
      - lock_time at every corner over three target codes and four starting phases.
-     - Open: not built.
+     - Built, changed: the slew as reviewed (8 units on six agreeing decisions) cycled at the logic's two-edge
+       latency, so the slew is 4 units, starts on the twelfth agreeing decision and waits 64 edges after each
+       episode, and a window with a slew never shifts the gear (doc/failures.rst). lock_us 11.39, 11.71 and 13.11
+       us by hand (s8/model/tt3, ss_hot4, ff_cold3); every logic bench case locks in 9.31 to 14.43 us
+       (s8/rtl3/full).
    * - C2
      - At ff_cold's fitted half-unit two windowed steps give 0.185 to 0.198 ps against 0.2 ps, and the twin
        latches the logic but not the retimed decision.
@@ -266,21 +274,31 @@ and the README names each run.
      - The smallest setting sized from the lowest kprop, settings 10% apart, and the twin holds the retimed
        decision.
      - lock_sign and bw_tracking at every corner.
-     - Open: not built.
+     - Built: settings of 1.625, 1.75, 1.875 and 2 pairs (7 to 8% apart), the smallest giving 0.203 ps for two
+       steps at ff_cold's kprop; the reset is 1.75 pairs, which keeps about 10% on lock_sign and bw_tracking
+       (doc/failures.rst). The twin holds the detector's decision into propwin; the logic runs on in both, since
+       holding its outputs stopped the integral modulator's carries.
    * - C3
      - Sigma was the old loop's; at a 2 MHz loop it is 0.43 ps at tt and 0.86 ps at ss_hot, so no fixed step
        holds bw_tracking everywhere.
      - Breaks bw_tracking
      - Sigma solved at the new loop, the reference's jitter an assumed input, the tail gate filtered.
      - bw_tracking and bw_tracking_check at every corner.
-     - Open: not built.
+     - Sigma is solved at the new loop with the reference floor as an assumed input, whose allowed move the budget
+       prints; sigma by hand is 0.67, 0.97 and 0.85 ps (s8/model/tt3, ss_hot4, ff_cold3, before the tail filter).
+       The tail gate is filtered at 101 kHz: noise decks read at 1 MHz give -124.8 against -115.4 dBc/Hz at tt and
+       -116.8 against -97.1 at ss_hot (s8/tail/hand_*, extracted), but the budget reads its flicker at 100 kHz and
+       moves less (doc/failures.rst).
    * - C4
      - A 12-cycle window decoded from the third to fifth stages carries the old decision above 53% reference
        duty and leaves a runt.
      - A step that depends on the reference duty
      - The last 8 cycles, decoded from the last two stages, opening 7.5 ns after the divided edge.
      - The whole bench at 45% and 55% reference duty, and propwin's own bench.
-     - Open: not built.
+     - Built: the window is decoded from q4 and fb, opens 7.54 to 7.58 ns after the divided edge, and early has
+       settled 1.27 ns before it at 55% duty at ss_hot, with no runt on any line (bench/propwin.py at 45% and 55%,
+       runs s8/propwin/tt, ss_hot and ff_cold, schematic). The whole bench runs its loop at 55% duty, the late
+       case, and not at 45%.
    * - C5
      - At ss the same amplitude code gives 3.92 mA cold and 7.58 mA hot, so a code found at one end fails at
        the other.

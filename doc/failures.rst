@@ -58,6 +58,23 @@ Oscillator and bias
   (coarse/final_preset_*, preset state). Still open: it needs a tail reference with little temperature
   coefficient, or an amplitude loop.
 
+- The tail gate is filtered at 101 kHz (331 kohm xhigh_po and 3.2 pF), with a transmission gate across the
+  resistor until a timer ends it, because through the resistor alone the tail came within 1% only after about 9 us
+  against the 1 us that the logic waits. A plain RC was too slow, and a timer of 0.19 pF with an NMOS-only bypass
+  opened before the capacitor had settled, leaving 0.4% on the tail (runs s8/tail/standin, schematic bias). A 2 um
+  NMOS bypass dumped 0.15 mV onto pbias when it opened; it is 1 um. The minimum pull-up that holds pbias high in
+  power-down leaked 8 nA through the resistor at ff_hot and moved the tail by 2%; at L = 0.5 um it moves it by 1%.
+- With a pfet gate capacitor on the filtered node, oscillator and fit decks stopped on "timestep too small" 6 to
+  50 fs into the transient, at the ss_hot fit state at coarse 5, track 256, and in tt gain states (runs
+  s8/tail/after_*). In one ss_hot state run with VDDA nudged from -4 to +4 mV it failed 2 times in 9, and never with
+  a linear capacitor, without the bypass, or with the bias unfiltered (s8/tail2/rep). The capacitor is a 40 by
+  40 um MIM capacitor, and the osc bench and the noise fit then ran clean at tt, ss_hot and ff_cold (s8/tail2/osc_*
+  and noise_*, extracted). The solver's mechanism was not found.
+- The noise budget reads the oscillator's flicker at 100 kHz and takes it as 1/f from there, so it sees little of a
+  filter whose pole is at 101 kHz: it reads L(1 MHz) -116.5 against -118.1 dBc/Hz before at tt, and -104.9 against
+  -100.9 at ss_hot (s8/tail2/noise_*), while noise decks read at 1 MHz itself give -124.8 against -115.4 and -116.8
+  against -97.1 dBc/Hz (s8/tail/hand_*). Not fixed; the budget should read its flicker term at 1 MHz.
+
 Loop logic and cosimulation
 ---------------------------
 
@@ -168,7 +185,8 @@ Model and noise budget
 - The time-domain flicker generator of the budget's check had twice the intended power; a spectrum check
   caught it.
 - A kick landing on a zero crossing read its phase as 0.99999 instead of 0. Phases are compared on the circle.
-- Still failing: the bandwidth rows. The detector jitter that the budget finds in lock is about 0.55 ps at tt
+- Failed with the first loop (the windowed proportional path below replaced it): the bandwidth rows. The detector
+  jitter that the budget finds in lock is about 0.55 ps at tt
   (0.65 ps at ss_hot), most of it the loop's own proportional dither and the modulator, not the 1.5 ps the plan
   assumed. Linearised at that sigma, the tracking gear's closed-loop bandwidth is 16.6 MHz (tt) against 1.4 to
   2.8 MHz, and the acquisition gear has a negative phase margin. Three settings were worked through the
@@ -398,7 +416,7 @@ Output buffer and divider
   VDDD, the buffer's clk_hs edge moves by -28.4 ps/V in phase at 100 MHz at tt (run s5/outbuf/ob_tt_c11,
   schematic), not -5.8, so the 25 ps/V budget is missed at tt too. The bench now times clk_hs at half VDDD,
   starts the ripple at 8 ns because the tank at ss, -40 C settles at 5.7 ns, and fails a run whose bias nodes
-  leave the rails. The noise budget's ripple runs (model/noise.py) still time clk_hs at half the rippled VDDA.
+  leave the rails. The noise budget's ripple runs (model/phase_noise.py) still time clk_hs at half the rippled VDDA.
 - Rerun on the buffer after its supply mend, the ss, -40 C, 1.71 V crossing still stops the buffer, driven by
   the oscillator's own 0.48 V swing (s5/outbuf/ob_ss_cold_c11). The first stage's tail sits at 0.20 to 0.32 V
   in triode, so its output swings only 0.55 V; the clk_hs converter side bp swings 0.12 to 0.88 V while bn goes
@@ -491,6 +509,87 @@ Duty bench
   oscillator edits above were half made). The multiplexer adds about 1.5% over clk_hs at tt and about 6% at ss_hot. clk_hs still drifts by
   about 0.01% a ns at 6 ns, when the bench measures. No design attempt has been made on the output path's
   duty yet.
+
+Windowed proportional path
+--------------------------
+
+- The slew term as first sized (8 tracking units after six agreeing decisions) turned into a limit cycle. A decision
+  reaches the bank's code at the next reference edge and the divided edge one later, so the slew stays on for two
+  periods past the threshold and overshoots by about 8.5 ps. The four pairs of the acquisition gear (0.27 ps a
+  decision) need about 30 periods to take that back, so a new run of six always followed, and the limit cycle
+  balanced the 16-cycle windows well enough to shift the gear with the integrator 2.5 units off. The tracking gear
+  could not pull that in and the phase ran off by 400 ps: 17 of 20 lock cases of the logic bench never locked
+  (runs s8/rtl/try1 and s8/rtl/full, model). Holding the gear while a run of six came in the window never let it
+  shift (s8/rtl/try2), 4 units without a wait still cycled at about 4 ps (s8/rtl/try3_g45), and no slew at all
+  rang at about 200 ps with a 5 us period (s8/rtl/try4_g05). A step model of the logic's exact latency
+  (s8/slew/step.py) found 4 units with a wait of 64 edges after each slew settling within 10 ps in at most 318
+  cycles at 0, 0.6 and 1.0 ps of detector jitter, while 8 units failed to lock in 3 of 64 cases. The slew is now 4
+  units at reset (GEAR[7:6]), and a new slew waits 64 edges after the last one ends. Every logic bench case then
+  locks, in 9.15 to 13.79 us (s8/rtl2/full2).
+- With the tracking integral at 1/512 unit (GEAR 0x49) the case near_code_29 never locked (s8/slew/logic49): the gear
+  shifted on a window that straddled the end of a slew, whose runs either side of the threshold balanced it, with
+  about a unit of frequency left, and the tracking gear's 0.12 ps steps cannot hold the 0.5 ps a cycle that a unit
+  drifts. A window in which the slew ran now never shifts the gear, and every case locks again at 0x49, in 9.15 to
+  13.79 us (s8/slew/logic49w).
+- The model oscillator counted its proportional lines as a thermometer code, from the code's boundaries. Inside
+  the window a late decision turns off the centre-on lines from the bottom, which is no thermometer code, so late
+  steps were miscounted: the model's ten-cycle step read 0.127 ps against the transistors' 0.33 ps and its 1 MHz
+  response put the tracking gear at 0.53 times the linearised bandwidth (runs s8/loop/whole_tt and s8/model/tt1,
+  model). Each proportional line now reaches the model tank as a level of its own, and the check reads 1.20
+  (s8/model/tt2).
+- The ten-cycle run's twin first held the logic's outputs as before, with the decision into propwin. Holding the
+  tracking lines stops the integral modulator's carries, which in the run itself lengthen a period by a whole
+  unit (0.53 ps) about a quarter of the time at the start fraction, so step_ps read 0.33 ps where the windowed steps
+  give about 0.23 ps (s8/loop/whole_tt, extracted). The logic's decisions stay early in both runs, so its outputs
+  stay alike; the twin now holds only the decision into propwin.
+- The first decision of the ten-cycle run must be the late one, held by the twin. With the divider's preset of 28,
+  fb sits high while the divider is held, so the detector read the release edge as early, and that decision
+  reached the window of the period before the loop's first divided edge. The whole deck now presets 4, which
+  keeps fb low, and its release edge falls after 7 ns, between the first two divided edges.
+- propwin's window is 7.80 to 7.88 oscillator cycles long, not 8: the fourth divider stage's output falls 44 to
+  82 ps later after its clock than it rises, so q4 is low for 7.74 to 7.86 cycles (bench/propwin.py, runs
+  s8/propwin/tt, ss_hot and ff_cold, schematic). The step is 1.5 to 2.5% under 8 kprop/f0^2. Not fixed; it would
+  need the stage balanced in div2.sp.
+- Part of each window acts one period late. The window closes when q4 rises, four stage delays after the clock
+  edge that makes the next divided edge, so 0.62 to 1.05 ns of it (2.0 to 3.4 cycles) moves the divided edge after
+  next, and 55 to 75% of a step reaches the next edge. The loop's margin at 2 to 3 MHz hardly moves, and the
+  ten-cycle run reads the mean over ten periods. Not fixed.
+- The tracking step settings trade lock_sign against bw_tracking. The smallest setting, 1.625 pairs, gives 0.210 ps
+  at ff_cold's kprop in the model's reading of the ten-cycle run, 5% over 0.2 ps, and 2.52, 1.91 and 2.49 MHz at
+  tt, ss_hot and ff_cold with a 1/256-unit integral; 1.75 pairs gives 0.226 ps and 2.68, 2.08 and 2.65 MHz
+  (sizing by scripts/proportional_sweep.py on runs s8/noise/tt, ss_hot and ff_cold, model on the extracted core).
+  GEAR's reset is 1.75 pairs with a 1/512-unit integral (0x49, 2.54, 1.83 and 2.51 MHz), which keeps about 10% on
+  both rows.
+- With the slew starting on the sixth agreeing decision, the acquisition gear's 1 MHz response read 3.8 times the
+  linearised bandwidth at ss_hot (19.3 against 5.1 MHz), at a phase of -136 against 129 degrees (run s8/model/ss_hot2,
+  model). Near lock a run of six comes once in 32 decisions, and each slew moves the phase by two steps of 2.2 ps. The
+  same response with the slew written off read 1.17 (s8/model/acq_diag). The slew now starts on the twelfth
+  agreeing decision, which near lock comes about once in 2,000; in the step model it acquires as fast (at most 495
+  cycles over 64 starts at 0, 0.6 and 1.0 ps of jitter, s8/slew), and every logic bench case still locks, in 9.31
+  to 14.43 us (s8/rtl3/full).
+- The settling run started from the fit's whole tracking code, up to half a unit (80 kHz) off 3.2 GHz. The tracking
+  gear's windowed steps (0.12 ps) cannot hold the 0.25 ps a cycle that half a unit drifts, so at ff_cold the loop
+  never reached the threshold in its 40 lock cycles or after the step, and the bench stopped on a detector that never
+  changed its decision (s8/loop/settle2_ff_cold). The integrator now starts with the fraction that puts the
+  oscillator at 3.2 GHz, as the ten-cycle run's does.
+- The model's ten-cycle step is read against its own twin. Its divided edges are moved onto the oscillator's phase
+  from the loop's first divided edge on, but the period before the first correction starts one edge earlier, whose
+  raw event time scatters by a few tenths of a picosecond, so the model's step read 0.345 ps against the transistors'
+  0.227 ps (s8/loop/whole2_tt). Moving that edge too failed at ss_hot, because the first edge after the divider's
+  release is off the oscillator's grid (s8/loop/whole3_ss_hot). Both runs share the period before the first
+  correction, so the step is now the mean change of the periods after it from the twin's, and the earlier edge is
+  not read.
+- By hand, two runs side by side in one folder share its .spiceinit, and each rewrote it before starting. A run
+  that read the file while another had just emptied it ran without the kit's compatibility mode, and the noise
+  budget's ripple runs at ss_hot then differed by 48 kHz between their two signs, so the model bench stopped (run
+  s8/model/ss_hot3; the same decks had passed in s8/model/ss_hot2). The file is now replaced whole, and only when
+  it changes. Under sign-off the benches write no .spiceinit.
+- The acquisition gear's 1 MHz response, lengthened to 2,000 cycles, ended after 925 at ff_cold, where a 256-cycle
+  window balanced exactly and shifted the gear (s8/model/ff_cold2). The measurement keeps what came before the shift
+  and needs 500 cycles.
+- The bandwidth rows rest on the assumed reference floor. At tt and ff_cold the floor of -150 dBc/Hz makes 0.52 ps
+  of the detector's 0.63 to 0.66 ps, so a floor 2 dB lower puts bw_acquisition over 8 MHz and one 6 dB higher puts
+  bw_tracking under 1.4 MHz (bench/noise.py prints both moves). The datasheet must state the reference's noise.
 
 Bench time
 ----------

@@ -1,7 +1,7 @@
 * Behavioural divide-by-32 with restart to a preset count, digital ports
 
 * Stage k+1 is clocked by the q of stage k, and rst holds every q at its pre bit.
-.subckt div_behav clk rst pre0 pre1 pre2 pre3 pre4 fb fbb vdda vss restart_delay=0.5n
+.subckt div_behav clk rst pre0 pre1 pre2 pre3 pre4 fb fbb q4 vdda vss restart_delay=0.5n
 
 * Restart path latency
 alatency rst restart div_latency
@@ -30,8 +30,8 @@ areset4 [restart clear4] reset4 div_gate
 astage0 qb0 clk set0 reset0 q0 qb0 div_stage
 astage1 qb1 q0 set1 reset1 q1 qb1 div_stage
 astage2 qb2 q1 set2 reset2 q2 qb2 div_stage
-astage3 qb3 q2 set3 reset3 q3 qb3 div_stage
-astage4 fbb q3 set4 reset4 fb fbb div_stage
+astage3 qb3 q2 set3 reset3 q4 qb3 div_stage
+astage4 fbb q4 set4 reset4 fb fbb div_stage
 .model div_stage d_dff clk_delay=15p set_delay=15p reset_delay=15p rise_delay=1p fall_delay=1p
 
 .ends

@@ -4,7 +4,7 @@
 * when it wraps from 0 to 31. rst holds every q at its pre bit, and the stages follow clk again
 * restart_delay after rst falls, which is the transistor chain's restart latency up to its first
 * counted clock edge. stage_delay is one stage's clock-to-output delay.
-.subckt div_model clk rst pre0 pre1 pre2 pre3 pre4 fb fbb restart_delay=1n stage_delay=60p
+.subckt div_model clk rst pre0 pre1 pre2 pre3 pre4 fb fbb q4 restart_delay=1n stage_delay=60p
 
 * RESTART PATH
 alatency rst restart div_model_latency
@@ -30,8 +30,8 @@ areset4 [restart ~pre4] reset4 div_model_gate
 astage0 qb0 clk set0 reset0 q0 qb0 div_model_stage
 astage1 qb1 q0 set1 reset1 q1 qb1 div_model_stage
 astage2 qb2 q1 set2 reset2 q2 qb2 div_model_stage
-astage3 qb3 q2 set3 reset3 q3 qb3 div_model_stage
-astage4 fbb q3 set4 reset4 fb fbb div_model_stage
+astage3 qb3 q2 set3 reset3 q4 qb3 div_model_stage
+astage4 fbb q4 set4 reset4 fb fbb div_model_stage
 .model div_model_stage d_dff clk_delay={stage_delay - 1p} set_delay={stage_delay} reset_delay={stage_delay}
 + rise_delay=1p fall_delay=1p
 + data_load=1f clk_load=1f set_load=1f reset_load=1f

@@ -95,7 +95,7 @@ def gains(fit, coarse, track):
              "ktrack_hz": f - frequency_of(fit, coarse, track + 1, MIDDLE[1]),
              "kprop_hz": f - frequency_of(fit, coarse, track, MIDDLE[1] + 1),
              "kpush_hz_per_v": f * fit["push"]}
-    # the names model/noise.py reads
+    # the names model/linear_loop.py and model/budget.py read
     found.update(f0=found["f_hz"], ktrack=found["ktrack_hz"], kprop=found["kprop_hz"], prop=MIDDLE[1])
     return found
 

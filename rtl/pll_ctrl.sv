@@ -17,7 +17,7 @@ module pll_ctrl (
     output logic         en_osc,
     output logic [4:0]   coarse,
     output logic [255:0] track,
-    output logic [7:0]   prop,
+    output logic [3:0]   prop_en,        // proportional pairs enabled in the coming window
     output logic         div_rst,
     output logic [4:0]   div_pre,
     output logic         lock,
@@ -25,20 +25,21 @@ module pll_ctrl (
     input  logic         test_load,
     input  logic [4:0]   test_coarse,
     input  logic [8:0]   test_track,
-    input  logic [9:0]   test_fraction,
-    input  logic [9:0]   test_residue,
-    input  logic [3:0]   test_prop,
+    input  logic [11:0]  test_fraction,
+    input  logic [11:0]  test_residue,
     input  logic         test_gear,
     input  logic         test_lock,
     input  logic [4:0]   test_div
 );
 
     localparam int UNITS = 256;
-    localparam int FRACTION = 10;
+    localparam int FRACTION = 12;
     localparam int EDGE_MARGIN = 8;
     localparam int ONE_SIDED = 256;
-    localparam logic [18:0] FULL_SCALE = 19'(UNITS) << FRACTION;
-    localparam logic [3:0] PROP_CENTRE = 4'd4;
+    localparam logic [20:0] FULL_SCALE = 21'(UNITS) << FRACTION;
+    localparam logic [3:0] ACQUISITION_PAIRS = 4'b1111;
+    localparam logic [8:0] SLEW_RUN = 9'd12;        // agreeing decisions before the slew term
+    localparam logic [5:0] SLEW_HOLDOFF = 6'd63;    // edges after a slew before the next may start
     localparam logic [8:0] TRACK_MID = 9'd128;
     localparam logic [4:0] BAND_MID = 5'd16;
     localparam logic [4:0] PRESET_START = 5'd28;   // restart preset before calibration
@@ -68,12 +69,6 @@ module pll_ctrl (
     function automatic logic [UNITS-1:0] track_thermometer(input logic [8:0] count);
         logic [UNITS-1:0] bits;
         for (int i = 0; i < UNITS; i++) bits[i] = 9'(i) < count;
-        return bits;
-    endfunction
-
-    function automatic logic [7:0] prop_thermometer(input logic [3:0] count);
-        logic [7:0] bits;
-        for (int i = 0; i < 8; i++) bits[i] = 4'(i) < count;
         return bits;
     endfunction
 
@@ -119,7 +114,7 @@ module pll_ctrl (
             bypass <= 1'b0;
             out_sel <= 2'd0;
             relock <= 1'b0;
-            gear_setting <= 8'h68;
+            gear_setting <= 8'h49;
             lock_setting <= 8'h03;
             override_code <= BAND_MID;
             override <= 1'b0;
@@ -244,44 +239,51 @@ module pll_ctrl (
 
     // GEARS
 
-    // GEAR holds the tracking gear in [3:0] and the acquisition gear in [7:4]. In each
-    // half the low field is kp - 1 and the high field is added to a base shift of 4 or 2.
+    // GEAR fields: [1:0] tracking step setting, [3:2] tracking integral shift above 7,
+    // [5:4] acquisition integral shift above 5, [7:6] slew in steps of 4 units.
     logic       gear;
-    logic [3:0] kp;            // proportional step in half-units
-    logic [2:0] ki_shift;      // integral step is 2^-ki_shift units
+    logic [3:0] ki_shift;      // integral step is 2^-ki_shift units
+    logic [3:0] step_rate;     // eighths of a second pair in the tracking gear
+    logic [8:0] slew_units;
 
-    assign kp = gear ? 4'(gear_setting[5:4]) + 4'd1 : 4'(gear_setting[1:0]) + 4'd1;
-    assign ki_shift = gear ? 3'd2 + 3'(gear_setting[7:6]) : 3'd4 + 3'(gear_setting[3:2]);
+    assign ki_shift = gear ? 4'd5 + 4'(gear_setting[5:4]) : 4'd7 + 4'(gear_setting[3:2]);
+    assign step_rate = 4'd5 + 4'(gear_setting[1:0]);
+    assign slew_units = {5'd0, gear_setting[7:6], 2'd0};
 
     // INTEGRAL PATH
 
-    logic [18:0] integral, integral_next, step;
-    logic [19:0] raised;
-    logic [9:0]  residue, residue_next;
+    logic [20:0] integral, integral_next, step;
+    logic [21:0] raised;
+    logic [11:0] residue, residue_next;
     logic        carry;
     logic [8:0]  units_next;
 
-    assign step = 19'(1) << (5'(FRACTION) - 5'(ki_shift));
+    assign step = 21'(1) << (5'(FRACTION) - 5'(ki_shift));
     assign raised = {1'b0, integral} + {1'b0, step};
 
     // Early means the divided clock leads, so capacitance is added.
-    assign integral_next = early ? ((raised > {1'b0, FULL_SCALE}) ? FULL_SCALE : raised[18:0]) :
+    assign integral_next = early ? ((raised > {1'b0, FULL_SCALE}) ? FULL_SCALE : raised[20:0]) :
                                    ((integral < step) ? '0 : integral - step);
 
     // A full-scale integral has no fraction, so the carry never takes the code past the bank.
     assign {carry, residue_next} = {1'b0, residue} + {1'b0, integral_next[FRACTION-1:0]};
-    assign units_next = integral_next[18:FRACTION] + 9'(carry);
+    assign units_next = integral_next[20:FRACTION] + 9'(carry);
 
     // PROPORTIONAL PATH
 
-    logic [3:0] prop_units;
+    // The lines follow early inside the divider's window, so only the number of pairs is
+    // set here. The tracking gear's step modulator enables a second pair on its carry.
+    logic [2:0] step_phase, step_phase_next;
+    logic       second_pair;
 
-    assign prop_units = early ? PROP_CENTRE + kp : PROP_CENTRE - kp;
+    assign {second_pair, step_phase_next} = {1'b0, step_phase} + step_rate;
 
     // LOCK DETECTOR
 
     logic       running, running_next;   // filter running
     logic       window_seen;             // a whole window has passed since acquisition began
+    logic       window_slewed;           // the slew term was on in this window
+    logic       slew_ready, slewing;     // a run long enough for the slew term, and the term on from this edge
 
     // The window is 16 * (LOCKCFG[7:4] + 1) cycles and the threshold is LOCKCFG[3:0].
     logic [8:0] window_length, half_window;
@@ -312,8 +314,8 @@ module pll_ctrl (
     assign run_next = (early != last_early || run_length == '0) ? 9'd1 :
                       (run_length == 9'(ONE_SIDED)) ? run_length : run_length + 9'd1;
     assign one_sided = run_next == 9'(ONE_SIDED);
-    assign near_low = integral[18:FRACTION] <= 9'(EDGE_MARGIN);
-    assign near_end = near_low || integral[18:FRACTION] >= 9'(UNITS - EDGE_MARGIN);
+    assign near_low = integral[20:FRACTION] <= 9'(EDGE_MARGIN);
+    assign near_end = near_low || integral[20:FRACTION] >= 9'(UNITS - EDGE_MARGIN);
 
     always_comb begin
         balanced_windows_next = balanced_windows;
@@ -435,9 +437,11 @@ module pll_ctrl (
 
         // Gear shift and lock. The gear stays until a second window has ended, because the
         // first one after the search holds decisions taken where the last probe left the phase.
+        // A window in which the slew term ran can balance its runs either side of the threshold
+        // while the integrator is still a unit or more off, so it never shifts the gear.
         if (running && !loss) begin
             if (gear) begin
-                if (window_end && balanced && window_seen) gear_next = 1'b0;
+                if (window_end && balanced && window_seen && !(window_slewed || slew_ready)) gear_next = 1'b0;
             end else if (balanced_windows_next == 2'd2) begin
                 locked_next = 1'b1;
                 ready_next = 1'b1;
@@ -685,6 +689,28 @@ module pll_ctrl (
 
     assign en_osc = osc_on || test_load;
 
+    // SLEW TERM
+
+    // In the acquisition gear a run of agreeing decisions offsets the bank's code in their
+    // direction, up to the ends of the bank. The integrator itself is left alone. Near lock a
+    // run of twelve comes once in about 2,000 edges; runs of six came once in 32, and their
+    // slews made the gear's 1 MHz response nearly four times as wide as the linear loop's.
+    // A decision reaches the code at the next edge and the divided edge one later, so the
+    // slew ends two periods past the threshold and overshoots by twice its step. A new slew
+    // waits 64 edges, long enough for the proportional steps to take that overshoot back;
+    // without the wait the slew restarted itself as a limit cycle.
+    logic       slewed;
+    logic [5:0] slew_wait;
+    logic [9:0] raised_code;
+    logic [8:0] bank_code;
+
+    assign slew_ready = gear && run_next >= SLEW_RUN && slew_wait == '0;
+    assign slewing = slew_ready && gear_next;
+    assign raised_code = {1'b0, units_next} + {1'b0, slew_units};
+    assign bank_code = !slewing ? units_next :
+                       early ? ((raised_code > 10'(UNITS)) ? 9'(UNITS) : raised_code[8:0]) :
+                       (units_next < slew_units) ? 9'd0 : units_next - slew_units;
+
     // LOOP DATA
 
     // These registers have no reset: while the logic is in reset every reference edge
@@ -695,17 +721,15 @@ module pll_ctrl (
                 integral <= (test_track >= 9'(UNITS)) ? FULL_SCALE : {test_track, test_fraction};
                 residue <= test_residue;
                 track <= track_thermometer(test_track);
-                prop <= prop_thermometer(test_prop > 4'd8 ? 4'd8 : test_prop);
                 band <= test_coarse;
                 band_out <= test_coarse;
                 code <= test_track;
                 div_pre <= test_div;
                 preset <= test_div;
             end else begin
-                integral <= {TRACK_MID, 10'd0};
+                integral <= {TRACK_MID, 12'd0};
                 residue <= '0;
                 track <= track_thermometer(TRACK_MID);
-                prop <= prop_thermometer(PROP_CENTRE);
                 band <= BAND_MID;
                 band_out <= BAND_MID;
                 code <= TRACK_MID;
@@ -713,6 +737,10 @@ module pll_ctrl (
                 preset <= PRESET_START;
             end
             restart_preset <= PRESET_START;
+            prop_en <= '0;
+            step_phase <= '0;
+            slewed <= 1'b0;
+            slew_wait <= '0;
         end else begin
             band <= band_next;
             band_out <= band_out_next;
@@ -720,22 +748,37 @@ module pll_ctrl (
             preset <= preset_next;
             restart_preset <= restart_preset_next;
             if (filter_start) begin
-                integral <= {code_next, 10'd0};
+                integral <= {code_next, 12'd0};
                 residue <= '0;
                 track <= track_thermometer(code_next);
-                prop <= prop_thermometer(PROP_CENTRE);
                 div_pre <= preset_next;
+                slewed <= 1'b0;
+                slew_wait <= '0;
             end else if (phase == LOOP && phase_next == LOOP) begin
                 if (running) begin
                     integral <= integral_next;
                     residue <= residue_next;
-                    track <= track_thermometer(units_next);
-                    prop <= prop_thermometer(prop_units);
+                    track <= track_thermometer(bank_code);
+                    slewed <= slewing;
+                    if (slewed && !slewing) slew_wait <= SLEW_HOLDOFF;
+                    else if (slew_wait != '0) slew_wait <= slew_wait - 6'd1;
                 end
             end else begin
                 track <= track_thermometer(code_next);
-                prop <= prop_thermometer(PROP_CENTRE);
                 div_pre <= (phase_next == RESTART) ? restart_preset_next : preset_next;
+            end
+
+            // The window of the coming period carries the decision taken at this edge, so the
+            // pairs follow the filter from the edge at which it starts to run.
+            if (running_next && phase_next == LOOP) begin
+                if (gear_next) begin
+                    prop_en <= ACQUISITION_PAIRS;
+                end else begin
+                    prop_en <= {2'b00, second_pair, 1'b1};
+                    step_phase <= step_phase_next;
+                end
+            end else begin
+                prop_en <= '0;
             end
         end
     end
@@ -754,7 +797,9 @@ module pll_ctrl (
             last_early <= 1'b0;
             run_length <= '0;
             window_seen <= 1'b0;
+            window_slewed <= 1'b0;
         end else if (in_reset) begin
+            window_slewed <= 1'b0;
             balanced_windows <= test_load && test_lock ? 2'd2 : 2'd0;
             // A test load into the acquisition gear starts that gear as the search does:
             // it stays until a second window has ended.
@@ -764,6 +809,7 @@ module pll_ctrl (
             early_count <= '0;
             change_count <= '0;
             run_length <= '0;
+            window_slewed <= 1'b0;
             if (filter_start) begin
                 balanced_windows <= '0;
                 window_seen <= 1'b0;
@@ -773,6 +819,7 @@ module pll_ctrl (
             cycle_count <= window_end ? '0 : cycle_count + 8'd1;
             early_count <= window_end ? '0 : early_total;
             change_count <= window_end ? '0 : change_total;
+            window_slewed <= !window_end && (window_slewed || slewing);
             last_early <= early;
             run_length <= run_next;
             if (loss) balanced_windows <= '0;
@@ -876,7 +923,7 @@ module pll_ctrl (
 
     logic [8:0] tracking_code;
 
-    assign tracking_code = phase == LOOP ? integral[18:FRACTION] : code;
+    assign tracking_code = phase == LOOP ? integral[20:FRACTION] : code;
 
     always_comb begin
         case (addr)

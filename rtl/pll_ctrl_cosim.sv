@@ -5,10 +5,10 @@
 // of at most 32 bits and the build checks their order. bench/cosim.py holds
 // the same packing.
 module pll_ctrl_cosim (
-    input  logic [14:0] in_codes,    // test_coarse test_div test_prop test_lock
+    input  logic [20:0] in_codes,    // test_coarse test_div test_track test_gear test_lock
     input  logic [21:0] in_port,     // ref_d fb rst_n early wr addr wdata ack test_load
-    input  logic [29:0] in_state,    // test_track test_fraction test_residue test_gear
-    output logic [23:0] out_loop,    // div_rst div_pre coarse prop lock status
+    input  logic [23:0] in_state,    // test_fraction test_residue
+    output logic [19:0] out_loop,    // div_rst div_pre coarse prop_en lock status
     output logic [16:0] out_mode,    // en_osc mux_rst_n off sel pden rdata
     output logic [31:0] out_track7,  // track[255:224]
     output logic [31:0] out_track6,
@@ -25,11 +25,11 @@ module pll_ctrl_cosim (
     logic [7:0]   wdata;
     logic [4:0]   ack;
     logic [8:0]   test_track;
-    logic [9:0]   test_fraction, test_residue;
+    logic [11:0]  test_fraction, test_residue;
     logic         test_gear, test_lock;
     logic [4:0]   test_coarse, test_div;
-    logic [3:0]   test_prop;
-    logic [7:0]   rdata, prop;
+    logic [7:0]   rdata;
+    logic [3:0]   prop_en;
     logic [2:0]   sel, pden;
     logic         off, mux_rst_n, en_osc, div_rst, lock;
     logic [4:0]   coarse, div_pre;
@@ -37,8 +37,8 @@ module pll_ctrl_cosim (
     logic [3:0]   status;
 
     assign {ref_d, fb, rst_n, early, wr, addr[2:0], wdata[7:0], ack[4:0], test_load} = in_port;
-    assign {test_track[8:0], test_fraction[9:0], test_residue[9:0], test_gear} = in_state;
-    assign {test_coarse[4:0], test_div[4:0], test_prop[3:0], test_lock} = in_codes;
+    assign {test_fraction[11:0], test_residue[11:0]} = in_state;
+    assign {test_coarse[4:0], test_div[4:0], test_track[8:0], test_gear, test_lock} = in_codes;
 
     pll_ctrl control (
         .ref_d         (ref_d),
@@ -57,7 +57,7 @@ module pll_ctrl_cosim (
         .en_osc        (en_osc),
         .coarse        (coarse),
         .track         (track),
-        .prop          (prop),
+        .prop_en       (prop_en),
         .div_rst       (div_rst),
         .div_pre       (div_pre),
         .lock          (lock),
@@ -67,13 +67,12 @@ module pll_ctrl_cosim (
         .test_track    (test_track),
         .test_fraction (test_fraction),
         .test_residue  (test_residue),
-        .test_prop     (test_prop),
         .test_gear     (test_gear),
         .test_lock     (test_lock),
         .test_div      (test_div)
     );
 
-    assign out_loop = {div_rst, div_pre[4:0], coarse[4:0], prop[7:0], lock, status[3:0]};
+    assign out_loop = {div_rst, div_pre[4:0], coarse[4:0], prop_en[3:0], lock, status[3:0]};
     assign out_mode = {en_osc, mux_rst_n, off, sel[2:0], pden[2:0], rdata[7:0]};
     assign {out_track7, out_track6, out_track5, out_track4,
             out_track3, out_track2, out_track1, out_track0} = track;

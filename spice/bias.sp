@@ -24,8 +24,27 @@ xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 p
 xs_kick pcore start ncore vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ injects until ncore is up
 
 * TAIL REFERENCE
-xn_tail pbias ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x n_ref, 88 uA, so the tail gate settles in a few ns
-xp_tail pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 m=4 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 10 uA/um, vsg 1.24, gm/gds 50, table pfet L=0.35
+xn_tail tail_ref ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x n_ref, 88 uA, slews the filtered tail gate in about 70 ns
+xp_tail tail_ref tail_ref vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 m=4 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 10 uA/um, vsg 1.24, gm/gds 50, table pfet L=0.35
+
+* TAIL GATE FILTER
+* The core's flicker noise, mirrored onto the tail gate, sets the phase noise at 1 MHz. A pole at 100 kHz
+* takes it 20 dB down there. The capacitor returns to vdda, the tail's own source.
+xr_filter pbias tail_ref vss sky130_fd_pr__res_xhigh_po w=0.69 l=105 $ 331 kohm, with 4.7 pF (this and the tail gate) a pole at 101 kHz
+* The capacitor is a MIM capacitor, linear in its voltage. With a pfet gate capacitor of the same value
+* (w=10 l=2 m=24) some oscillator decks stopped on "timestep too small" in their first femtoseconds.
+xc_filter pbias vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF at 2 fF/um2, linear
+
+* FILTER BYPASS
+* Through the resistor alone the tail would come within 1% of its current only after about 9 us.
+* A transmission gate shorts the resistor from enable until a timer, charged from the core's mirror once the
+* core runs, reaches the inverter's threshold. It then stays off, so the core's noise sees the filter only.
+xb_n tail_ref bypass pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts at the final level, 1.3 kohm
+xb_p tail_ref timer pbias vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts near vdda, at the start
+xt_charge timer pcore vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1/48 of p_diode's W/L
+xt_cap vss timer vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.23 pF, ends the bypass about 0.2 us after the core starts
+xt_n bypass timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
+xt_p bypass timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp/Wn 2 (table inverter)
 
 * BUFFER REFERENCE
 * nbias sits near 1.35 V, where a 1 um / 0.5 um nfet in saturation carries about 100 uA.
@@ -36,7 +55,8 @@ xn_buf nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xd_core ncore en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds ncore low
 xd_start start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps s_kick off
 xd_pcore pcore en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds pcore high
-xd_pbias pbias en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds pbias high
+xd_pbias pbias en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds pbias high, long L for little leakage through the filter resistor
+xd_timer timer en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, empties the timer, so the bypass is on at the next enable
 xd_nbias nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds nbias low
 
 * WIRE LOADS

@@ -16,7 +16,7 @@
 + track208 track209 track210 track211 track212 track213 track214 track215 track216 track217 track218 track219 track220 track221 track222 track223
 + track224 track225 track226 track227 track228 track229 track230 track231 track232 track233 track234 track235 track236 track237 track238 track239
 + track240 track241 track242 track243 track244 track245 track246 track247 track248 track249 track250 track251 track252 track253 track254 track255
-+ prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7
++ prop_en0 prop_en1 prop_en2 prop_en3
 + pre0 pre1 pre2 pre3 pre4
 + pden0 pden1 pden2
 + sel0 sel1 sel2
@@ -60,6 +60,10 @@ xdiv5 q4 div_rst pre4 fb fbb vdda vss div2
 xref ref_in ref_a ref_d vdda vddd vss refbuf
 xpd ref_a fb fbb early vdda vss bbpd
 
+* PROPORTIONAL WINDOW
+xwin q4 fb early prop_en0 prop_en1 prop_en2 prop_en3 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 vdda
++ vss propwin
+
 * OUTPUT PATH
 xpost clk_hs pden0 pden1 pden2 d2 d4 d8 vddd vss postdiv
 xmux clk_hs d2 d4 d8 ref_d sel0 sel1 sel2 off rst_n ack0 ack1 ack2 ack3 ack4 clk_out vddd vss outmux
@@ -74,4 +78,17 @@ cw_ref_a ref_a vss 10f $ reference buffer to detector, 50 um
 cw_ref_d ref_d vss 30f $ reference to logic and multiplexer, 150 um
 cw_early early vss 20f $ detector to logic, 100 um
 cw_clk_out clk_out vss 10f $ multiplexer to output pin driver, 50 um
+cw_q4 q4 vss 4f $ fourth divider stage to window decoder, 20 um
+cw_prop_en0 prop_en0 vss 20f $ logic to window gates, 100 um
+cw_prop_en1 prop_en1 vss 20f $ as prop_en0
+cw_prop_en2 prop_en2 vss 20f $ as prop_en0
+cw_prop_en3 prop_en3 vss 20f $ as prop_en0
+cw_prop0 prop0 vss 6f $ window gates to the oscillator's line buffers, 30 um
+cw_prop1 prop1 vss 6f $ as prop0
+cw_prop2 prop2 vss 6f $ as prop0
+cw_prop3 prop3 vss 6f $ as prop0
+cw_prop4 prop4 vss 6f $ as prop0
+cw_prop5 prop5 vss 6f $ as prop0
+cw_prop6 prop6 vss 6f $ as prop0
+cw_prop7 prop7 vss 6f $ as prop0
 .ends pll_top

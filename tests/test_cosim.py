@@ -29,42 +29,45 @@ def test_the_build_checks_the_same_port_order():
 
 def test_known_positions_of_inputs_and_outputs():
     inputs, outputs = cosim.input_bits(), cosim.output_bits()
-    assert len(inputs) == 67 and len(outputs) == 297
-    # in_codes comes first: test_coarse[4:0], test_div[4:0], test_prop[3:0], test_lock
+    assert len(inputs) == 67 and len(outputs) == 293
+    # in_codes comes first: test_coarse[4:0], test_div[4:0], test_track[8:0], test_gear, test_lock
     assert inputs[:5] == [f"test_coarse{bit}" for bit in range(4, -1, -1)]
-    assert inputs[14] == "test_lock"
-    assert inputs[15:19] == ["ref_d", "fb", "rst_n", "early"]
-    assert inputs[-1] == "test_gear"
+    assert inputs[10] == "test_track8" and inputs[19:21] == ["test_gear", "test_lock"]
+    assert inputs[21:25] == ["ref_d", "fb", "rst_n", "early"]
+    assert inputs[43] == "test_fraction11" and inputs[-1] == "test_residue0"
     assert outputs[:2] == ["div_rst", "div_pre4"]
-    assert outputs[24:27] == ["en_osc", "mux_rst_n", "off"]
-    assert outputs[41] == "track255" and outputs[-1] == "track0"
+    assert outputs[11:15] == ["prop_en3", "prop_en2", "prop_en1", "prop_en0"]
+    assert outputs[20:23] == ["en_osc", "mux_rst_n", "off"]
+    assert outputs[37] == "track255" and outputs[-1] == "track0"
 
 
 def test_instance_places_each_node_and_ties_the_rest():
     text = cosim.instance("ctl", {"ref_d": "ref", "rst_n": "reset", "wdata3": "1", "lock": "locked", "track0": "t0"})
     inputs, outputs = device_nodes(text)
-    assert len(inputs) == 67 and len(outputs) == 297
-    assert inputs[15] == "ref" and inputs[17] == "reset"
+    assert len(inputs) == 67 and len(outputs) == 293
+    assert inputs[21] == "ref" and inputs[23] == "reset"
     assert inputs[cosim.input_bits().index("wdata3")] == "ctl_cosim_one"
-    assert inputs[16] == "ctl_cosim_zero"
+    assert inputs[22] == "ctl_cosim_zero"
     assert outputs[cosim.output_bits().index("lock")] == "locked" and outputs[-1] == "t0"
     assert outputs[0] == "ctl_div_rst"
     assert "d_pullup" in text and "d_pulldown" in text and str(cosim.LIBRARY) in text
 
 
 def test_test_load_bits():
-    bits = cosim.test_load(coarse=21, track=256, fraction=0x201, residue=3, prop=8, gear=1, lock=0, div=28)
+    bits = cosim.test_load(coarse=21, track=256, fraction=0x801, residue=3, gear=1, lock=0, div=28)
     assert bits["test_load"] == "1"
     assert [bits[f"test_coarse{bit}"] for bit in range(5)] == list("10101")
     assert bits["test_track8"] == "1" and bits["test_track0"] == "0"
-    assert bits["test_fraction9"] == "1" and bits["test_fraction0"] == "1" and bits["test_fraction1"] == "0"
+    assert bits["test_fraction11"] == "1" and bits["test_fraction0"] == "1" and bits["test_fraction1"] == "0"
+    assert bits["test_residue1"] == "1" and bits["test_residue11"] == "0"
     assert bits["test_gear"] == "1" and bits["test_lock"] == "0"
-    assert len(bits) == 1 + 5 + 9 + 10 + 10 + 4 + 1 + 1 + 5
+    assert len(bits) == 1 + 5 + 9 + 12 + 12 + 1 + 1 + 5
 
 
-@pytest.mark.parametrize("values", [dict(track=257), dict(prop=9), dict(coarse=32), dict(fraction=-1)])
+@pytest.mark.parametrize("values", [dict(track=257), dict(fraction=4096), dict(residue=4096), dict(coarse=32),
+                                    dict(fraction=-1)])
 def test_test_load_refuses_values_past_their_field(values):
-    arguments = dict(coarse=16, track=128, fraction=0, residue=0, prop=4, gear=0, lock=1, div=28) | values
+    arguments = dict(coarse=16, track=128, fraction=0, residue=0, gear=0, lock=1, div=28) | values
     with pytest.raises(ValueError):
         cosim.test_load(**arguments)
 
@@ -89,6 +92,7 @@ def test_a_swapped_output_field_is_caught():
 
 def test_a_resized_vector_is_caught():
     text = cosim.WRAPPER.read_text().replace("[16:0] out_mode", "[17:0] out_mode", 1)
+    assert text != cosim.WRAPPER.read_text()
     with pytest.raises(ValueError):
         cosim.check(text)
 
@@ -117,3 +121,11 @@ def test_a_missing_or_garbled_reset_count_raises(output):
     import reset
     with pytest.raises(reset.ResetTestError):
         reset.parse(output)
+
+
+def test_prop_en_out_of_place_is_caught():
+    text = cosim.WRAPPER.read_text()
+    swapped = text.replace("coarse[4:0], prop_en[3:0]", "prop_en[3:0], coarse[4:0]", 1)
+    assert swapped != text
+    with pytest.raises(ValueError, match="out_loop"):
+        cosim.check(swapped)

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import logic  # noqa: E402
+import linear_loop  # noqa: E402
 
 PERIOD = logic.REFERENCE_PERIOD
 NOMINAL = {"f_coarse16_ghz": 3.157, "coarse_step_mhz": 19.1, "track_unit_khz": 170.3, "prop_half_unit_khz": 85.3,
@@ -49,6 +50,9 @@ def test_target_placement_known_answer():
     'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
     '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
     'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_nevr" }]\n',
+    '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\ntarget = [16, 128]\nread = 8\nstop_us = 1\n'
+    'checks = [{ kind = "lock_never" }]\n',
     '[model]\nf_coarse16_ghz = -3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
     'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
 ])
@@ -72,6 +76,15 @@ def test_a_write_is_held_across_exactly_one_reference_edge():
     level = dict(rows[[time for time, _ in rows].index(up[0])][1])
     assert [level[f"wdata{bit}"] for bit in range(8)] == [1, 0, 1, 0, 0, 0, 0, 0]
     assert [level[f"addr{bit}"] for bit in range(3)] == [0, 0, 0]
+
+
+def test_the_read_address_is_held_between_writes():
+    starts = logic.reference_edges({}, 3e-6)
+    rows = logic.port_schedule({"name": "r", "read": 5, "events": [{"at_us": 1.0, "write": [1, 0x45]}]}, starts)
+    addresses = [sum(level[f"addr{bit}"] << bit for bit in range(3)) for _, level in rows]
+    writing = [level["wr"] for _, level in rows]
+    assert [address for address, wr in zip(addresses, writing) if not wr] == [5] * (len(rows) - 1)
+    assert [address for address, wr in zip(addresses, writing) if wr] == [1]
 
 
 def test_reference_gap_removes_edges_and_a_write_inside_it_is_refused():
@@ -229,3 +242,226 @@ def test_a_check_that_cannot_be_made_fails():
     case = {"checks": [{"kind": "lock_clears", "periods": 5.0}]}
     ((name, passed, figure),), readings = logic.judge(trace(ref_a=[(1e-6, 1)]), case, {})
     assert not passed and "could not be made" in figure and readings == {}
+
+
+# PROPORTIONAL PATH
+
+START = 1e-6                 # first reference edge of the made-up period readings
+
+
+def periods(count, pairs=None, early=None, track=None, gear=None, fb_errors=None, gear_fall=None, rdata=None):
+    """A trace of reference periods from START: pairs (prop_en), the bank code and rdata set on each edge, the
+    decision early holds on it, and the gear, each a list with one value a period. fb_errors puts a divided edge
+    that far early of each reference edge (no detector offset)."""
+    edges = START + np.arange(count) * PERIOD
+    nodes = {"ref_a": [(edge, 1) for edge in edges] + [(edge + PERIOD / 2, 0) for edge in edges]}
+    for prefix, width, values in (("prop_en", 4, pairs), ("rdata", 8, rdata)):
+        if values is None:
+            continue
+        for bit in range(width):
+            nodes[f"{prefix}{bit}"] = [(edge + 0.5e-9, int(value) >> bit & 1 if value >= 0 else -1)
+                                       for edge, value in zip(edges, values)]
+    if early is not None:
+        nodes["early"] = [(edge - PERIOD / 2, value) for edge, value in zip(edges, early)]
+    if gear is not None:
+        nodes["status3"] = [(edge + 0.5e-9, value) for edge, value in zip(edges, gear)]
+    if gear_fall is not None:
+        nodes["status3"] = [(0.1e-6, 1), (gear_fall, 0)]
+    if fb_errors is not None:
+        nodes["fb"] = [(edge - error, 1) for edge, error in zip(edges, fb_errors)] + \
+                      [(edge - error + 5e-9, 0) for edge, error in zip(edges, fb_errors)]
+    stop = edges[-1] + PERIOD
+    changes = {}
+    for node in logic.WATCHED:
+        rows = [(0.0, 0)] + sorted(nodes.get(node, []))
+        changes[node] = (np.array([time for time, _ in rows]), np.array([level for _, level in rows]))
+    grid = np.concatenate([[0.0], np.ravel(np.column_stack([edges + 0.5e-9, edges + PERIOD - 0.5e-9])), [stop]])
+    codes = np.full(count, 128.0) if track is None else np.asarray(track, float)
+    values = {"time": grid, "track_code": np.concatenate([[codes[0]], np.repeat(codes, 2), [codes[-1]]])}
+    for name in ("coarse_code", "prop_code", "tune"):
+        values[name] = np.zeros(grid.shape)
+    return logic.Trace(changes, values, stop)
+
+
+def modulated(setting, count, phase=0):
+    """prop_en of the tracking gear's step modulator: a second pair on each carry of a 3-bit accumulator."""
+    values = []
+    for _ in range(count):
+        phase += 5 + setting
+        values.append(0b0011 if phase >= 8 else 0b0001)
+        phase %= 8
+    return values
+
+
+def step_case(settings, spacing=100):
+    return {"events": [{"at_us": (START + index * spacing * PERIOD) * 1e6 - 0.005, "write": [1, 0x44 | setting]}
+                       for index, setting in enumerate(settings)]}
+
+
+def test_step_settings_known_answer():
+    sequence = sum((modulated(setting, 100) for setting in range(4)), [])
+    passed, figure = logic.check_step_settings(periods(400, pairs=sequence, gear=[0] * 400), step_case(range(4)), {})
+    assert passed, figure
+    assert "setting 0: 1.6" in figure and "setting 3: 2.0000" in figure
+
+
+@pytest.mark.parametrize("fault", ["swapped", "doubled", "three_pairs"])
+def test_step_settings_catch_a_wrong_rate_or_pair_count(fault):
+    settings = [0, 1, 2, 3]
+    if fault == "swapped":
+        sequence = sum((modulated(setting, 100) for setting in reversed(settings)), [])
+    elif fault == "doubled":
+        # Twice the pairs: the modulator's carry drives two bits each
+        sequence = [0b1111 if value == 0b0011 else 0b0011 for setting in settings for value in modulated(setting, 100)]
+    else:
+        sequence = sum((modulated(setting, 100) for setting in settings), [])
+        sequence[250] = 0b0111
+    passed, _ = logic.check_step_settings(periods(400, pairs=sequence, gear=[0] * 400), step_case(settings), {})
+    assert not passed
+
+
+def test_step_settings_without_a_write_or_with_unknown_lines_fail():
+    sequence = modulated(1, 100)
+    with pytest.raises(ValueError):
+        logic.check_step_settings(periods(100, pairs=sequence, gear=[0] * 100), {"events": []}, {})
+    sequence[40] = -1
+    passed, figure = logic.check_step_settings(periods(100, pairs=sequence, gear=[0] * 100), step_case([1]), {})
+    assert not passed and "2 readings not 1 or 2 pairs" in figure
+
+
+def alternating(count, first=1):
+    return [(first + index) % 2 for index in range(count)]
+
+
+# Period 0 idle, period 1 opens the stretch. A run of sixteen slews from decision 12 and ends at 18. The runs of
+# fourteen late decisions (twelve reached at 29) and of fifteen early ones (twelve reached at 81, 63 edges after
+# the end) fall inside the hold-off, and the latter slews from period 82. A run of thirteen at 156 slews again.
+SLEW_DECISIONS = ([0, 0] + [1] * 16 + [0] * 14 + alternating(38) + [1] * 15 + [0] + alternating(70) + [1] * 13
+                  + [0, 1, 0])
+SLEW_CASE = {"read": logic.TRACK_ADDRESS}
+BASE = 130
+
+
+def slewed(decisions, units=4, start_run=12, holdoff=64, sign=1, linger=0):
+    """Bank codes as the logic should set them on the integrator's BASE units: the stretch opens at period 1,
+    whose decision is not counted, the fraction modulator's bit alternates, and the offset comes on from the
+    start_run-th agreeing decision unless an episode ended fewer than holdoff edges before. linger keeps each
+    episode's offset that many periods too long."""
+    offsets, run, ended, slewing = [0, 0], 0, None, False
+    for index in range(2, len(decisions)):
+        run = run + 1 if run and decisions[index] == decisions[index - 1] else 1
+        on = run >= start_run and (ended is None or index - ended >= holdoff)
+        if slewing and not on:
+            ended = index
+        slewing = on
+        offsets.append(sign * (units if decisions[index] else -units) if on else 0)
+    if linger:
+        for index in [index for index in range(1, len(offsets)) if offsets[index] == 0 and offsets[index - 1]]:
+            offsets[index:index + linger] = [offsets[index - 1]] * len(offsets[index:index + linger])
+    return [BASE + index % 2 + offset for index, offset in enumerate(offsets)]
+
+
+def slew_trace(codes, decisions=SLEW_DECISIONS, pairs=None, rdata=None):
+    count = len(decisions)
+    pairs = [0] + [logic.ACQUISITION_PAIRS] * (count - 1) if pairs is None else pairs
+    return periods(count, pairs=pairs, early=decisions, track=codes, rdata=[BASE] * count if rdata is None else rdata)
+
+
+def gear_written(value):
+    return dict(SLEW_CASE, events=[{"at_us": 0.1, "write": [logic.GEAR_ADDRESS, value]}])
+
+
+def test_slew_known_answer():
+    passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS)), SLEW_CASE, {})
+    assert passed, figure
+    assert figure.startswith(f"3 slew episodes of 4 units (GEAR {linear_loop.gear_reset():#04x}), on at decision [12, 13]"
+                             " of a run and off at"
+                             " decision [1]; 2 runs of 12 kept off by the hold-off, 0 slews started inside it,"
+                             " shortest wait 64 edges; 0 periods differ")
+
+
+def test_slew_size_is_read_from_the_gear_written():
+    passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS, units=8)), gear_written(0x85), {})
+    assert passed and "of 8 units (GEAR 0x85)" in figure
+    passed, _ = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS)), gear_written(0x85), {})
+    assert not passed
+
+
+@pytest.mark.parametrize("codes", [
+    slewed(SLEW_DECISIONS, sign=-1),                           # sign swapped
+    slewed(SLEW_DECISIONS, units=8),                           # twice the slew
+    slewed(SLEW_DECISIONS, units=2),                           # half the slew
+    slewed(SLEW_DECISIONS, start_run=11),                      # on a decision early
+    slewed(SLEW_DECISIONS, start_run=13),                      # on a decision late
+    slewed(SLEW_DECISIONS, linger=1),                          # off a decision late
+    slewed(SLEW_DECISIONS, holdoff=63),                        # hold-off an edge short
+    slewed(SLEW_DECISIONS, holdoff=65),                        # hold-off an edge long
+])
+def test_slew_catches_a_wrong_sign_size_start_or_end(codes):
+    passed, _ = logic.check_slew(slew_trace(codes), SLEW_CASE, {})
+    assert not passed
+
+
+def test_slew_inside_the_hold_off_fails():
+    passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS, holdoff=0)), SLEW_CASE, {})
+    assert not passed
+    assert "2 slews started inside it, shortest wait 11 edges" in figure
+
+
+def test_slew_held_in_the_tracking_gear_fails():
+    pairs = [0] + [0b0011] * (len(SLEW_DECISIONS) - 1)
+    passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS), pairs=pairs), SLEW_CASE, {})
+    assert not passed and "held in" in figure
+
+
+@pytest.mark.parametrize("fault", ["decision", "rdata", "between_units", "no_read", "slew_off", "late_write"])
+def test_slew_with_garbled_readings_or_setting_fails(fault):
+    decisions, codes, rdata, case = list(SLEW_DECISIONS), slewed(SLEW_DECISIONS), [BASE] * len(SLEW_DECISIONS), SLEW_CASE
+    if fault == "decision":
+        decisions[4] = -1
+    elif fault == "rdata":
+        rdata[30] = -1
+    elif fault == "between_units":
+        codes[30] += 0.5
+    elif fault == "no_read":
+        case = {}
+    elif fault == "slew_off":
+        case = gear_written(0x05)
+    else:
+        case = dict(SLEW_CASE, events=[{"at_us": START * 1e6 + 0.05, "write": [logic.GEAR_ADDRESS, 0x45]}])
+    with pytest.raises(ValueError):
+        logic.check_slew(slew_trace(codes, decisions=decisions, rdata=rdata), case, {})
+
+
+def test_slew_that_never_comes_on_fails():
+    codes = [BASE + index % 2 for index in range(len(SLEW_DECISIONS))]
+    passed, figure = logic.check_slew(slew_trace(codes), SLEW_CASE, {})
+    assert not passed and "never came on" in figure
+
+
+def shift_errors(jump=0.0):
+    """Divided edges dithering by 0.3 ps in acquisition, then by 0.1 ps in tracking from period 40 on."""
+    return [(0.3e-12 if index % 2 else -0.3e-12) if index < 40 else (0.1e-12 if index % 2 else -0.1e-12) + jump
+            for index in range(60)]
+
+
+def test_shift_phase_known_answer():
+    trace = periods(60, fb_errors=shift_errors(), gear_fall=START + 39.5 * PERIOD)
+    passed, figure = logic.check_shift_phase(trace, {}, {"offset": 0.0})
+    assert passed, figure
+    assert "steps up to 0.40 ps after, 0.60 ps before" in figure
+
+
+@pytest.mark.parametrize("jump", [2e-12, -2e-12])
+def test_shift_phase_catches_a_phase_step_either_way(jump):
+    trace = periods(60, fb_errors=shift_errors(jump), gear_fall=START + 39.5 * PERIOD)
+    passed, _ = logic.check_shift_phase(trace, {}, {"offset": 0.0})
+    assert not passed
+
+
+def test_shift_phase_without_a_shift_or_edges_fails():
+    with pytest.raises(ValueError):
+        logic.check_shift_phase(periods(60, fb_errors=shift_errors()), {}, {"offset": 0.0})
+    with pytest.raises(ValueError):
+        logic.check_shift_phase(periods(60, fb_errors=shift_errors(), gear_fall=START + 10.5 * PERIOD), {},
+                                {"offset": 0.0})

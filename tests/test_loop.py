@@ -275,19 +275,33 @@ def test_period_step_refuses_missing_or_garbled_input():
 
 
 def test_step_against_twin_removes_a_drift_that_both_runs_share():
-    drift = np.array([10000.0, 9999.8, 9999.6, 9999.4, 9999.2]) * 1e-12
-    correction = np.array([0.0, 0.5, 0.5, 0.6, 0.7]) * 1e-12
+    drift = np.array([10000.0, 9999.8, 9999.6, 9999.4]) * 1e-12
+    correction = np.array([0.1, 0.5, 0.6, 0.8]) * 1e-12
     twin = np.concatenate([[0.0], np.cumsum(drift)])
     run = np.concatenate([[0.0], np.cumsum(drift + correction)])
-    assert loop.step_against_twin(run, twin, 1, 1) == pytest.approx(0.575e-12, abs=1e-18)
-    assert loop.step_against_twin(run, twin, 1, -1) == pytest.approx(-0.575e-12, abs=1e-18)
-    assert loop.step_against_twin(twin, run, 1, 1) == pytest.approx(-0.575e-12, abs=1e-18)
+    assert loop.step_against_twin(run, twin, 1) == pytest.approx(0.5e-12, abs=1e-18)
+    assert loop.step_against_twin(run, twin, -1) == pytest.approx(-0.5e-12, abs=1e-18)
+    assert loop.step_against_twin(twin, run, 1) == pytest.approx(-0.5e-12, abs=1e-18)
+    # a factor of two in the correction doubles the step
+    doubled = np.concatenate([[0.0], np.cumsum(drift + 2 * correction)])
+    assert loop.step_against_twin(doubled, twin, 1) == pytest.approx(1.0e-12, abs=1e-18)
 
 
-def test_step_against_twin_refuses_unequal_runs():
+def test_step_against_twin_refuses_unequal_or_garbled_runs():
     edges = np.arange(6) * 10e-9
     with pytest.raises(ValueError):
-        loop.step_against_twin(edges, edges[:5], 1, 1)
+        loop.step_against_twin(edges, edges[:5], 1)
+    with pytest.raises(ValueError):
+        loop.step_against_twin(edges, edges, 0)
+    with pytest.raises(ValueError):
+        loop.step_against_twin(np.where(edges == 20e-9, np.nan, edges), edges, 1)
+
+
+def test_with_previous_puts_the_edge_before_the_first_in_front():
+    divided = np.array([3.0, 13.0, 23.0, 33.0]) * 1e-9
+    assert loop.with_previous(divided, divided[1:]) == pytest.approx(divided)
+    with pytest.raises(ValueError):
+        loop.with_previous(divided[1:], divided[1:])
 
 
 def test_phase_edges_recover_exact_periods_from_late_digital_edges():
@@ -410,13 +424,13 @@ def test_clock_frequency_needs_edges_in_the_window():
 
 def test_start_code_adds_capacitance_to_a_fast_oscillator():
     code, fraction, exact = loop.start_code(130, 3.2e9 + 3.25 * 170e3, 170e3)
-    assert exact == pytest.approx(133.25) and code == 133 and fraction == 256
+    assert exact == pytest.approx(133.25) and code == 133 and fraction == 1024
     code, fraction, exact = loop.start_code(130, 3.2e9 - 3.25 * 170e3, 170e3)
     assert exact == pytest.approx(126.75) and code == 127 and fraction == 0
 
 
 def test_start_code_rounds_to_the_nearest_unit():
-    assert loop.start_code(130, 3.2e9 + 0.4 * 170e3, 170e3)[:2] == (130, 410)
+    assert loop.start_code(130, 3.2e9 + 0.4 * 170e3, 170e3)[:2] == (130, 1638)
     assert loop.start_code(130, 3.2e9 + 0.6 * 170e3, 170e3)[:2] == (131, 0)
 
 

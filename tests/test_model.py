@@ -218,24 +218,27 @@ def test_tone_needs_finite_samples():
 # LINEARISED LOOP
 
 def test_error_response_matches_the_loop_by_hand():
-    gain, kp, shift, unit, half = 5e11, 1, 6, 0.53e-12, 0.27e-12
+    # the windowed step moves the next divided edge, the integral the one after
+    gain, step, integral = 5e11, 0.118e-12, 0.53e-12 / 256
     z = np.exp(2j * math.pi * 1e6 * PERIOD)
-    open_loop = gain * z ** -2 / (1 - 1 / z) * (kp * half + unit * 2.0 ** -shift / (1 - 1 / z))
-    assert model.error_response(1e6, gain, kp, shift, unit, half) == pytest.approx(1 / (1 + open_loop), rel=1e-9)
+    open_loop = gain / (z - 1) * (step + integral / (z - 1))
+    assert model.error_response(1e6, gain, step, integral) == pytest.approx(1 / (1 + open_loop), rel=1e-9)
+    late = gain / (z - 1) / z * (step + integral / (z - 1))
+    assert model.error_response(1e6, gain, step, integral) != pytest.approx(1 / (1 + late), rel=1e-3)
 
 
 def test_more_detector_gain_means_less_error_at_one_megahertz():
-    low = abs(model.error_response(1e6, 2e11, 1, 6, 0.53e-12, 0.27e-12))
-    high = abs(model.error_response(1e6, 4e11, 1, 6, 0.53e-12, 0.27e-12))
+    low = abs(model.error_response(1e6, 2e11, 0.118e-12, 0.53e-12 / 256))
+    high = abs(model.error_response(1e6, 4e11, 0.118e-12, 0.53e-12 / 256))
     assert high < low
 
 
 def test_gain_for_inverts_the_error_response():
-    gain = math.sqrt(2 / math.pi) / 1.5e-12
-    magnitude = abs(model.error_response(1e6, gain, 1, 6, 0.53e-12, 0.27e-12))
-    assert model.gain_for(magnitude, 1e6, 1, 6, 0.53e-12, 0.27e-12) == pytest.approx(gain, rel=1e-6)
+    gain = math.sqrt(2 / math.pi) / 0.65e-12
+    magnitude = abs(model.error_response(1e6, gain, 0.118e-12, 0.53e-12 / 256))
+    assert model.gain_for(magnitude, 1e6, 0.118e-12, 0.53e-12 / 256) == pytest.approx(gain, rel=1e-6)
     with pytest.raises(ValueError):
-        model.gain_for(1.2, 1e6, 1, 6, 0.53e-12, 0.27e-12)
+        model.gain_for(1.2, 1e6, 0.118e-12, 0.53e-12 / 256)
 
 
 # OSCILLATOR FIT
@@ -347,6 +350,17 @@ def test_thermometer_count_is_exact(units):
         assert sum(int(levels[bit]) << position for position, bit in enumerate(bits)) == on
 
 
+def test_proportional_lines_are_summed_line_by_line():
+    # Inside the window a late decision turns off the centre-on lines from the bottom, which is no thermometer code,
+    # so each line must reach the sum on its own, with equal weight, and the weight must count them and the ground.
+    text = counter.digital_oscillator()
+    resistors = re.findall(r"^r(prop\d+) a_prop\d+ prop_sum (\S+)$", text, re.M)
+    assert sorted(name for name, _ in resistors) == [f"prop{line}" for line in range(8)]
+    assert {value for _, value in resistors} == {"64k"}
+    assert re.search(r"^rprop_ground prop_sum vss 64k$", text, re.M)
+    assert "prop_weight=9" in text and "count_prop" not in text
+
+
 # EVENT OSCILLATOR
 
 EVENT_TANK = {"l_tank": 1e-9, "vdda_nom": 1.8, "c_fixed": 2.079e-12, "c_track": 2.488e-16, "c_prop": 1.243e-16,
@@ -431,7 +445,7 @@ vreset rst_level 0 pwl({' '.join(points)})
 {levels}
 abridge [clock_level rst_level {' '.join(f'pre{bit}_level' for bit in range(5))}] [clk rst {bits}] sense
 .model sense adc_bridge in_low=0.9 in_high=0.9
-xdivider clk rst {bits} fb fbb div_model restart_delay={RESTART_DELAY} stage_delay={STAGE_DELAY}
+xdivider clk rst {bits} fb fbb q4 div_model restart_delay={RESTART_DELAY} stage_delay={STAGE_DELAY}
 .control
 tran 10p {(2 * len(offsets) + 2) * TRIAL:.6e}
 eprint fb > fb.events

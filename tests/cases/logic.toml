@@ -14,7 +14,8 @@ restart_delay_ns = 1.186     # every case that sets none
 detector_offset_ps = 33.9
 
 # A check's kind names its function in the bench, and its other keys are the function's settings.
-# Registers: CTRL 0 (enable 1, bypass 2, out_sel 4 times), STATUS 3, COARSE 4 (override 0x20).
+# Registers: CTRL 0 (enable 1, bypass 2, out_sel 4 times), GEAR 1, STATUS 3, COARSE 4 (override 0x20), TRACK 5.
+# A case reads STATUS between writes unless its read key names another address.
 # Status pins: 0 lol, 1 cal_fail, 2 ref_lost, 3 gear. Acknowledges: 0 clk_hs, 1 d2, 2 d4, 3 d8, 4 reference.
 
 # LOCK FROM RESET
@@ -33,6 +34,7 @@ checks = [
   { kind = "first_edge" },
   { kind = "mode_order" },
   { kind = "selected", input = 0 },
+  { kind = "shift_phase" },
 ]
 
 [[case]]
@@ -346,6 +348,53 @@ checks = [
   { kind = "relock", after_us = 0.5, within_us = 15.0 },
   { kind = "band", within = 0 },
   { kind = "status_never", bit = 1 },
+]
+
+# PROPORTIONAL PATH
+
+# Each tracking step setting in turn, 100 periods apiece, from lock in the tracking gear. The other GEAR
+# fields keep their reset values.
+[[case]]
+name = "step_settings"
+about = "mean enabled pairs of the tracking gear at each GEAR[1:0] setting"
+target = [16, 128]
+start = "test_load"
+events = [
+  { at_us = 0.5, write = [1, 0x48] },
+  { at_us = 1.5, write = [1, 0x49] },
+  { at_us = 2.5, write = [1, 0x4a] },
+  { at_us = 3.5, write = [1, 0x4b] },
+]
+stop_us = 4.5
+checks = [
+  { kind = "step_settings" },
+]
+
+# GEAR keeps its reset value, a slew of 4 units. TRACK is read between writes, so that rdata shows the
+# integrator's whole units and the slew is read as the bank code's offset from them.
+[[case]]
+name = "slew_term"
+about = "slew term through acquisition from reset, 3.2 GHz at coarse 12.5, track 140"
+target = [12.5, 140]
+phase_deg = 60
+read = 5
+stop_us = 15.1
+checks = [
+  { kind = "slew" },
+  { kind = "shift_phase" },
+]
+
+# A second episode here comes in a run that is still going when the hold-off ends, so it starts later than the
+# twelfth decision of its run.
+[[case]]
+name = "slew_holdoff"
+about = "slew term through acquisition from reset, 3.2 GHz at coarse 16, track 128"
+target = [16, 128]
+read = 5
+stop_us = 15.1
+checks = [
+  { kind = "slew" },
+  { kind = "lock_within", limit_us = 15.0 },
 ]
 
 # MODE CHANGES

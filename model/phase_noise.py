@@ -1,8 +1,6 @@
 import json
 import math
-import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,16 +8,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.append(str(ROOT / "model"))
 import common  # noqa: E402
 import osc  # noqa: E402
 import oscillator  # noqa: E402
+from linear_loop import DIVIDE_RATIO, REFERENCE_FREQUENCY  # noqa: E402
 
-REFERENCE_FREQUENCY = 100e6
-DIVIDE_RATIO = 32
-BAND = (10e3, 40e6)            # integration band of the jitter row
-DETECTOR_LOW = 10e3            # lowest frequency counted in the detector's timing jitter
-SPUR_LIMIT_DBC = -40.0
-SPUR_FREQUENCY = 100e6
+SPUR_FREQUENCY = 100e6         # ripple frequency of the buffer's supply runs
 
 # Kick transient
 KICK_PHASES = 10               # per kicked node, so 20 kicks in one transient
@@ -47,43 +42,11 @@ LOAD_SHIFT_LIMIT = 10e3        # frequency difference allowed between the ripple
 BIAS_POINTS = 12
 FLICKER_FREQUENCY = 100e3
 
-# Assumed inputs
-SUPPLY_DENSITY = 1e-6          # V/sqrt(Hz) on VDDA, flat to half the reference rate
-
 FIT_SPAN = 8
 PUSH_OFFSET = 0.05
 
 
-# LIMITS
-
-def jitter_limit():
-    """The jitter row's limit in seconds, from the locked limits."""
-    rows = tomllib.loads(common.LIMITS.read_text())["spec"]
-    found = [row for row in rows if row["name"] == "jitter"]
-    if len(found) != 1 or "max" not in found[0]:
-        raise ValueError(f"{common.LIMITS}: no single jitter row with a max")
-    return found[0]["max"] * 1e-12
-
-
 # FIT
-
-FIT_KEYS = ("f0", "ktrack", "kprop", "push", "coarse", "track")
-
-
-def check_fit(fit):
-    if not isinstance(fit, dict):
-        raise ValueError("the fit must be a dict")
-    missing = [key for key in FIT_KEYS if key not in fit]
-    if missing:
-        raise ValueError(f"the fit lacks {', '.join(missing)}")
-    for key in ("f0", "ktrack", "kprop", "push"):
-        value = fit[key]
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"fit {key} is not a finite number: {value!r}")
-    if fit["f0"] <= 0 or fit["ktrack"] <= 0 or fit["kprop"] <= 0:
-        raise ValueError(f"fit f0, ktrack and kprop must be positive: {fit['f0']}, {fit['ktrack']}, {fit['kprop']}")
-    return fit
-
 
 def oscillator_fit(target=REFERENCE_FREQUENCY * DIVIDE_RATIO, workers=2):
     """Codes nearest the target and the oscillator's gains there, from the oscillator bench's decks.
@@ -105,153 +68,6 @@ def oscillator_fit(target=REFERENCE_FREQUENCY * DIVIDE_RATIO, workers=2):
     f0 = centre - ktrack * (nearest - track)
     return {"coarse": coarse, "track": nearest, "prop": 4, "f0": f0, "ktrack": ktrack, "kprop": kprop,
             "push": (f[5] - f[4]) / (2 * PUSH_OFFSET) / f0, "step_ps": osc.STEP_PS, "cpu_s": cpu}
-
-
-# LOOP
-
-RESET_BRANCH = re.compile(r"if\s*\(\s*!\s*rst_n\s*\)\s*begin(.*?)\bend\b", re.S)
-GEAR_RESET = re.compile(r"\bgear_setting\s*<=\s*8'h([0-9a-fA-F]{2})\s*;")
-
-
-def gear_reset(text=None):
-    """GEAR's value out of reset, from the reset branch of pll_ctrl."""
-    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text() if text is None else text
-    found = [value for branch in RESET_BRANCH.findall(text) for value in GEAR_RESET.findall(branch)]
-    if len(found) != 1:
-        raise ValueError(f"pll_ctrl has {len(found)} reset values of gear_setting, not one")
-    return int(found[0], 16)
-
-
-def gear_steps(gear, gear_setting=None):
-    """Proportional step (half-units) and integral shift of a gear from the GEAR register, by default its reset
-    value."""
-    gear_setting = gear_reset() if gear_setting is None else gear_setting
-    if not isinstance(gear_setting, int) or not 0 <= gear_setting <= 0xFF:
-        raise ValueError(f"GEAR is an 8-bit value, not {gear_setting!r}")
-    if gear == "tracking":
-        return (gear_setting & 3) + 1, 4 + ((gear_setting >> 2) & 3)
-    if gear == "acquisition":
-        return ((gear_setting >> 4) & 3) + 1, 2 + ((gear_setting >> 6) & 3)
-    raise ValueError(f"gear is tracking or acquisition, not {gear!r}")
-
-
-def loop_steps(fit, gear, gear_setting=None):
-    """Divided-edge moves per decision in seconds: proportional a, integral b (per decision, accumulated)."""
-    check_fit(fit)
-    kp, shift = gear_steps(gear, gear_setting)
-    period = 1 / REFERENCE_FREQUENCY
-    return kp * fit["kprop"] * period / fit["f0"], fit["ktrack"] * 2.0 ** -shift * period / fit["f0"]
-
-
-def filter_path(frequency, proportional, integral):
-    """Divided-edge time per decision, G(z) = z^-2 / (1 - z^-1) (a + b / (1 - z^-1)), at the reference rate.
-
-    A decision made at one reference edge sets the codes at the next, and they move the divided edge
-    from the one after: one cycle of latency beside the phase's own accumulation."""
-    z = np.exp(2j * np.pi * np.asarray(frequency, float) / REFERENCE_FREQUENCY)
-    inverse = 1 / z
-    return inverse ** 2 / (1 - inverse) * (proportional + integral / (1 - inverse))
-
-
-def loop_gain(frequency, gain, proportional, integral):
-    return gain * filter_path(frequency, proportional, integral)
-
-
-def characteristic_roots(gain, proportional, integral):
-    """Closed-loop poles: roots of z^3 - 2z^2 + (1 + K(a+b)) z - K a, or z^2 - z + K a without the integral."""
-    if integral == 0:
-        return np.roots([1.0, -1.0, gain * proportional])
-    return np.roots([1.0, -2.0, 1.0 + gain * (proportional + integral), -gain * proportional])
-
-
-def closed_loop(gain, proportional, integral, points=4000):
-    """-3 dB bandwidth (Hz), phase margin (degrees), unity-gain frequency and stability of the linearised loop."""
-    if not (gain > 0 and proportional > 0 and integral >= 0):
-        raise ValueError(f"loop gains must be positive: K {gain}, a {proportional}, b {integral}")
-    nyquist = REFERENCE_FREQUENCY / 2
-    grid = np.geomspace(nyquist * 1e-6, nyquist, points)
-    open_loop = loop_gain(grid, gain, proportional, integral)
-    closed = np.abs(open_loop / (1 + open_loop))
-    stable = bool(np.all(np.abs(characteristic_roots(gain, proportional, integral)) < 1))
-
-    # Bandwidth: the last fall through -3 dB, refined by bisection
-    above = np.nonzero(closed >= 1 / math.sqrt(2))[0]
-    if above.size == 0:
-        raise ValueError("the closed loop is below -3 dB at every frequency")
-    last = above[-1]
-    if last == grid.size - 1:
-        bandwidth, bounded = nyquist, False
-    else:
-        low, high = grid[last], grid[last + 1]
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            value = loop_gain(middle, gain, proportional, integral)
-            if abs(value / (1 + value)) >= 1 / math.sqrt(2):
-                low = middle
-            else:
-                high = middle
-        bandwidth, bounded = math.sqrt(low * high), True
-
-    # Phase margin at each fall of |L| through 1, the smallest kept; the phase is unwrapped from the lowest
-    # frequency, where it starts near -90 (proportional) or -180 degrees (with the integral).
-    magnitude = np.abs(open_loop)
-    phase = np.degrees(np.unwrap(np.angle(open_loop)))
-    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    margins, crossings = [], []
-    for index in falls:
-        low, high = grid[index], grid[index + 1]
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            if abs(loop_gain(middle, gain, proportional, integral)) >= 1:
-                low = middle
-            else:
-                high = middle
-        crossing = math.sqrt(low * high)
-        turn = np.degrees(np.angle(loop_gain(crossing, gain, proportional, integral) / open_loop[index]))
-        margins.append(float(180.0 + phase[index] + turn))
-        crossings.append(crossing)
-    if not margins:
-        # |L| stays above 1 up to half the reference rate: the margin there is the best the loop has.
-        margins, crossings = [float(180.0 + phase[-1])], [nyquist]
-    worst = int(np.argmin(margins))
-    return {"bw_hz": bandwidth, "bounded": bounded, "phase_margin_deg": margins[worst], "unity_hz": crossings[worst],
-            "stable": stable}
-
-
-def detector_gain(sigma_s):
-    if not (isinstance(sigma_s, (int, float)) and math.isfinite(sigma_s) and sigma_s > 0):
-        raise ValueError(f"the detector's timing jitter must be a positive number of seconds, not {sigma_s!r}")
-    return math.sqrt(2 / math.pi) / sigma_s
-
-
-def bandwidth(fit, gear, sigma_s, gear_setting=None):
-    """The loop linearised with the detector gain sqrt(2/pi)/sigma, in one gear."""
-    proportional, integral = loop_steps(fit, gear, gear_setting)
-    found = closed_loop(detector_gain(sigma_s), proportional, integral)
-    kp, shift = gear_steps(gear, gear_setting)
-    return {"bw_mhz": found["bw_hz"] / 1e6, "phase_margin_deg": found["phase_margin_deg"], "stable": found["stable"],
-            "bounded": found["bounded"], "unity_mhz": found["unity_hz"] / 1e6, "kp_half_units": kp, "ki_shift": shift,
-            "proportional_ps": proportional * 1e12, "integral_ps": integral * 1e12}
-
-
-# SPECTRA
-
-def integrate(frequency, density, low, high):
-    """Integral of a one-sided density over [low, high], trapezoids in log frequency."""
-    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
-        raise ValueError("frequency and density must be one-dimensional arrays of one length")
-    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
-        raise ValueError("a density must be finite and non-negative")
-    if np.any(np.diff(frequency) <= 0) or low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
-        raise ValueError(f"the grid must rise and cover {low:g} to {high:g} Hz")
-    keep = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    f, s = frequency[keep], density[keep]
-    return float(np.trapezoid(s * f, np.log(f)))
-
-
-def grid(low, high, per_decade=200):
-    return np.geomspace(low, high, int(round(math.log10(high / low) * per_decade)) + 1)
 
 
 # KICK TRANSIENT
@@ -582,140 +398,7 @@ def read_device_noise(place, phases, weights):
             "negative": negative / len(phases)}
 
 
-# BUDGET
-
-class Inputs:
-    """What the budget combines, in seconds, hertz and volts.
-
-    white, flicker: the oscillator's free-running timing-rate density, white (1/Hz) and the coefficient
-    of 1/f; push: relative frequency change per volt of VDDA; buffer_hs, buffer_fb: delay of clk_hs and
-    clk_fb per volt of VDDA, complex (in phase with the ripple, and a quarter cycle
-    after it, as the ripple run finds them); supply: assumed VDDA density (V/sqrt(Hz)); proportional, integral: divided-edge
-    moves per decision; unit: the move of one tracking unit in one reference cycle."""
-
-    def __init__(self, white, flicker, push, buffer_hs, buffer_fb, supply, proportional, integral, unit, f0):
-        for name, value in (("white", white), ("flicker", flicker), ("supply", supply), ("unit", unit), ("f0", f0)):
-            if not (math.isfinite(value) and value >= 0):
-                raise ValueError(f"{name} must be finite and non-negative, not {value!r}")
-        self.white, self.flicker, self.push = white, flicker, push
-        self.buffer_hs, self.buffer_fb, self.supply = buffer_hs, buffer_fb, supply
-        self.proportional, self.integral, self.unit, self.f0 = proportional, integral, unit, f0
-
-    def moved(self, **changes):
-        values = dict(vars(self))
-        values.update(changes)
-        return Inputs(**values)
-
-
-def densities(inputs, frequency, gain):
-    """One-sided densities (s^2/Hz) of each term at the clk_hs output, and of the divided edge's timing at the
-    detector, at loop gain K = gain."""
-    f = np.asarray(frequency, float)
-    path = filter_path(f, inputs.proportional, inputs.integral)
-    open_loop = gain * path
-    error = 1 / (1 + open_loop)
-    closed = open_loop / (1 + open_loop)
-    free = (inputs.white + inputs.flicker / f) / (2 * np.pi * f) ** 2
-    sample = 2 / REFERENCE_FREQUENCY
-    # The decisions less their linear part are white at the reference rate, with variance 1 - 2/pi.
-    dither = np.abs(path * error) ** 2 * (1 - 2 / np.pi) * sample
-    # A first-order modulator leaves a white residue of one tracking unit, variance 1/12, on the edge.
-    modulator = np.abs(error) ** 2 * inputs.unit ** 2 / 12 * sample
-    pushing = -inputs.push / (2j * np.pi * f)
-    output_supply = np.abs(pushing * error + inputs.buffer_hs - inputs.buffer_fb * closed) ** 2 * inputs.supply ** 2
-    detector_supply = np.abs((pushing + inputs.buffer_fb) * error) ** 2 * inputs.supply ** 2
-    return {"oscillator": free * np.abs(error) ** 2, "dither": dither, "modulator": modulator, "supply": output_supply,
-            "detector_supply": detector_supply}
-
-
-def detector_sigma(inputs, gain):
-    """Timing jitter of the divided edge at the detector: every term from DETECTOR_LOW to half the reference
-    rate, and the free-running oscillator from there to half its own frequency, which the sampling folds in."""
-    f = grid(DETECTOR_LOW, REFERENCE_FREQUENCY / 2)
-    parts = densities(inputs, f, gain)
-    total = sum(integrate(f, parts[name], f[0], f[-1]) for name in ("oscillator", "dither", "modulator", "detector_supply"))
-    nyquist, top = REFERENCE_FREQUENCY / 2, inputs.f0 / 2
-    total += inputs.white / (2 * np.pi) ** 2 * (1 / nyquist - 1 / top)
-    total += inputs.flicker / (2 * np.pi) ** 2 / 2 * (1 / nyquist ** 2 - 1 / top ** 2)
-    return math.sqrt(total)
-
-
-def self_consistent_sigma(inputs):
-    """The detector jitter sigma that the loop linearised at gain sqrt(2/pi)/sigma itself produces.
-
-    Scanned from 10 fs to 100 ps; the largest crossing at which the loop is stable is kept."""
-    trial = np.geomspace(1e-14, 1e-10, 121)
-    gap = []
-    for sigma in trial:
-        gain = detector_gain(float(sigma))
-        stable = np.all(np.abs(characteristic_roots(gain, inputs.proportional, inputs.integral)) < 1)
-        gap.append(detector_sigma(inputs, gain) - sigma if stable else np.inf)
-    gap = np.array(gap)
-    signs = np.nonzero((gap[:-1] > 0) & (gap[1:] <= 0))[0]
-    if signs.size == 0:
-        raise ValueError("no detector jitter between 10 fs and 100 ps is consistent with a stable loop")
-    low, high = float(trial[signs[-1]]), float(trial[signs[-1] + 1])
-    for _ in range(50):
-        middle = math.sqrt(low * high)
-        if detector_sigma(inputs, detector_gain(middle)) - middle > 0:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
-def jitter_terms(inputs, sigma):
-    f = grid(*BAND)
-    parts = densities(inputs, f, detector_gain(sigma))
-    return {name: math.sqrt(integrate(f, parts[name], *BAND)) for name in ("oscillator", "dither", "modulator", "supply")}
-
-
-def total_jitter(inputs):
-    sigma = self_consistent_sigma(inputs)
-    terms = jitter_terms(inputs, sigma)
-    return math.sqrt(sum(value ** 2 for value in terms.values())), sigma, terms
-
-
-def largest_before_failure(inputs, names, limit):
-    """The factor on one or more inputs, scaled together, at which the jitter reaches the limit (bisection)."""
-    names = (names,) if isinstance(names, str) else tuple(names)
-    start = {name: getattr(inputs, name) for name in names}
-    if not any(start.values()):
-        raise ValueError(f"{', '.join(names)} are zero, so they cannot be scaled")
-
-    def over(scale):
-        try:
-            return total_jitter(inputs.moved(**{name: value * scale for name, value in start.items()}))[0] > limit
-        except ValueError:
-            return True
-    low = high = 1.0
-    if over(1.0):
-        while over(low) and low > 1e-6:
-            low /= 2
-        high = low * 2
-    else:
-        while not over(high):
-            if high >= 1e6:
-                return math.inf
-            high *= 2
-        low = high / 2
-    for _ in range(40):
-        middle = math.sqrt(low * high)
-        if over(middle):
-            high = middle
-        else:
-            low = middle
-    return math.sqrt(low * high)
-
-
-def spur_ripple(push, f0, buffer_hs, limit_dbc=SPUR_LIMIT_DBC, frequency=SPUR_FREQUENCY):
-    """Largest VDDA ripple amplitude (V) at the spur frequency for a spur of limit_dbc, with the oscillator's
-    frequency modulation (beta = push f0 A / fm) and the buffer's phase modulation (2 pi f0 s A) added in phase."""
-    per_volt = abs(push) * f0 / frequency + 2 * np.pi * f0 * abs(buffer_hs)
-    if per_volt <= 0:
-        raise ValueError("neither pushing nor buffer sensitivity is present")
-    return 2 * 10 ** (limit_dbc / 20) / per_volt
-
+# BUFFER RIPPLE
 
 def edge_delays(time, inputs_p, inputs_n, output, supply, rising, start=RIPPLE_SETTLE):
     """Rising edges of an output after the start and their delays from the last input crossing of one direction."""
@@ -784,6 +467,8 @@ def mean_frequency(time, wave, start, stop):
         raise common.SimulationError("too few cycles to read the frequency")
     return (rising.size - 1) / (rising[-1] - rising[0])
 
+
+# RUNS
 
 def kick_schedule(fit, settle=FIRST_SETTLE):
     """Time step, expected period, kick plan and stop time of the kick transient."""
@@ -918,150 +603,9 @@ def read_noise(place, found):
     return {"white": device["white"], "flicker": device["flicker"], "device": device}
 
 
+# FREE-RUNNING PHASE NOISE
+
 def phase_noise_dbc(inputs, offset):
     """Free-running single-sideband phase noise (dBc/Hz) at an offset: L = (2 pi f0)^2 S_x / 2."""
     density = (inputs.white + inputs.flicker / offset) / (2 * np.pi * offset) ** 2
     return 10 * math.log10((2 * np.pi * inputs.f0) ** 2 * density / 2)
-
-
-def budget(fit, place, supply_density=SUPPLY_DENSITY, gear_setting=None, workers=1):
-    """The jitter budget at the current corner: three terms, each input tagged, and the margins."""
-    check_fit(fit)
-    measured = measure_oscillator(fit, place, workers)
-    return combine(fit, measured, supply_density, gear_setting)
-
-
-def combine(fit, measured, supply_density=SUPPLY_DENSITY, gear_setting=None):
-    origin = ("from the RTL", "reset value in pll_ctrl") if gear_setting is None else ("given", "by the caller")
-    gear_setting = gear_reset() if gear_setting is None else gear_setting
-    proportional, integral = loop_steps(fit, "tracking", gear_setting)
-    unit = fit["ktrack"] / REFERENCE_FREQUENCY / fit["f0"]
-    inputs = Inputs(white=measured["white"], flicker=measured["flicker"], push=fit["push"],
-                    buffer_hs=measured["buffer_hs"], buffer_fb=measured["buffer_fb"], supply=supply_density,
-                    proportional=proportional, integral=integral, unit=unit, f0=fit["f0"])
-    jitter, sigma, terms = total_jitter(inputs)
-    limit = jitter_limit()
-    supply_factor = largest_before_failure(inputs, "supply", limit)
-    buffer_factor = largest_before_failure(inputs, ("buffer_hs", "buffer_fb"), limit)
-    push_factor = largest_before_failure(inputs, "push", limit) if inputs.push else math.inf
-    ripple = spur_ripple(fit["push"], fit["f0"], abs(measured["buffer_hs"]))
-    kp, shift = gear_steps("tracking", gear_setting)
-    check = time_domain_check(inputs, kp, shift)
-    fast_kp, fast_shift = gear_steps("acquisition", gear_setting)
-    fast_proportional, fast_integral = loop_steps(fit, "acquisition", gear_setting)
-    fast = time_domain_check(inputs.moved(proportional=fast_proportional, integral=fast_integral), fast_kp, fast_shift)
-    tracking = bandwidth(fit, "tracking", sigma, gear_setting)
-    acquisition = bandwidth(fit, "acquisition", sigma, gear_setting)
-    units = "tracking and proportional units merged into binary groups"
-    tags = {
-        "impulse sensitivity": ("simulated", f"kick transient of the oscillator deck, {units}"),
-        "device noise": ("simulated", f".noise at the bias points, {units}"),
-        "ktrack": ("simulated", "oscillator fit"),
-        "kprop": ("simulated", "oscillator fit"),
-        "push": ("simulated", "oscillator fit, VDDA offset states"),
-        "buffer sensitivity": ("simulated", "buffer and divider on a VDDA rippled at 100 MHz, applied at every frequency"),
-        "decision dither variance 1 - 2/pi": ("hand-derived", "Bussgang split of a sign detector"),
-        "modulator residue variance 1/12": ("hand-derived", "uniform residue of a first-order modulator"),
-        "VDDA noise density": ("assumed", f"{supply_density * 1e9:.0f} nV/sqrt(Hz), flat"),
-        "GEAR": (origin[0], f"0x{gear_setting:02X}, {origin[1]}"),
-    }
-    return {"jitter_ps": jitter * 1e12, "sigma_ps": sigma * 1e12, "gear_setting": gear_setting,
-            "terms_ps": {name: value * 1e12 for name, value in terms.items()},
-            "tags": tags,
-            "margins": {"supply_nv_rthz": supply_factor * supply_density * 1e9, "supply_factor": supply_factor,
-                        "buffer_factor": buffer_factor, "push_factor": push_factor},
-            "spur_ripple_mv": ripple * 1e3,
-            "white": measured["white"], "flicker": measured["flicker"],
-            "phase_noise_1mhz_dbc": phase_noise_dbc(inputs, 1e6), "phase_noise_10mhz_dbc": phase_noise_dbc(inputs, 10e6),
-            "flicker_corner_hz": measured["flicker"] / measured["white"] if measured["white"] > 0 else math.inf,
-            "buffer_hs_ps_per_v": complex(measured["buffer_hs"]).real * 1e12,
-            "buffer_hs_quadrature_ps_per_v": complex(measured["buffer_hs"]).imag * 1e12,
-            "buffer_fb_ps_per_v": complex(measured["buffer_fb"]).real * 1e12,
-            "buffer_fb_quadrature_ps_per_v": complex(measured["buffer_fb"]).imag * 1e12,
-            "push_mhz_per_v": fit["push"] * fit["f0"] / 1e6,
-            "proportional_ps": proportional * 1e12, "unit_ps": unit * 1e12,
-            "bw_tracking_mhz": tracking["bw_mhz"], "pm_tracking_deg": tracking["phase_margin_deg"],
-            "bw_acquisition_mhz": acquisition["bw_mhz"], "pm_acquisition_deg": acquisition["phase_margin_deg"],
-            "sigma_check_ps": check["sigma"] * 1e12, "jitter_check_ps": check["jitter"] * 1e12,
-            "sigma_check_acquisition_ps": fast["sigma"] * 1e12, "jitter_check_acquisition_ps": fast["jitter"] * 1e12,
-            "white_by_device": measured.get("device", {}).get("white_by_device", []),
-            "flicker_by_device": measured.get("device", {}).get("flicker_by_device", []),
-            "negative_noise": measured.get("device", {}).get("negative", 0.0),
-            "settling_residue": measured.get("settling_residue", 0.0),
-            "settle_ns": measured.get("settle_s", math.nan) * 1e9, "swing_v": measured.get("swing_v", math.nan),
-            "load_shift_khz": measured.get("load_shift_hz", math.nan) / 1e3, "kick_spacing_cycles": KICK_SPACING,
-            **{f"{name}_cpu_s": value for name, value in measured.get("cpu", {}).items()},
-            "cpu_s": sum(measured.get("cpu", {}).values())}
-
-
-# TIME-DOMAIN CHECK
-
-def quantised_loop(inputs, kp, shift, cycles=1 << 17, seed=1, fraction=0.37):
-    """The loop as the logic runs it, one reference cycle a step: sign decisions, the proportional half-units,
-    the integral with 10 fraction bits and its first-order modulator, one cycle of latency, with the
-    oscillator's white and flicker frequency noise and the supply noise drawn from a fixed seed.
-
-    The oscillator starts `fraction` of a tracking unit fast, so the modulator carries a fraction in lock.
-    Returns the detector's timing error (s, positive when the divided edge is early) and the clk_hs timing."""
-    random = np.random.default_rng(seed)
-    period = 1 / REFERENCE_FREQUENCY
-    unit_step = inputs.unit                     # edge move of one tracking unit in one cycle
-    half_step = inputs.proportional / kp        # edge move of one proportional half-unit in one cycle
-
-    # Free-running edge increments per cycle
-    white = random.normal(0.0, math.sqrt(inputs.white / 2 * period), cycles)
-    spectrum = np.fft.rfftfreq(cycles, period)
-    shaped = random.normal(size=spectrum.size) + 1j * random.normal(size=spectrum.size)
-    shaped[0] = 0.0
-    shaped[1:] *= np.sqrt(inputs.flicker / spectrum[1:] / 4 * cycles / period) * period
-    flicker = np.fft.irfft(shaped, cycles)
-    supply = random.normal(0.0, inputs.supply * math.sqrt(REFERENCE_FREQUENCY / 2), cycles)
-    drift = white + flicker - inputs.push * supply * period - fraction * unit_step
-    # A white supply has no single phase, so a complex delay sensitivity enters with its size and the sign of its
-    # in-phase part.
-    buffer_hs, buffer_fb = (math.copysign(abs(value), complex(value).real) for value in (inputs.buffer_hs, inputs.buffer_fb))
-
-    one = 1 << 10
-    integral = 128 * one
-    residue = 0
-    step = 1 << (10 - shift)
-    units, prop = 128, 0
-    late = 0.0                                  # divided edge lateness, seconds
-    error = np.empty(cycles)
-    output = np.empty(cycles)
-    decision = 1
-    for n in range(cycles):
-        seen = late + buffer_fb * supply[n]
-        error[n] = -seen
-        output[n] = late + buffer_hs * supply[n]
-        # codes set at this edge from the decision of the previous one
-        integral = integral + step if decision > 0 else max(integral - step, 0)
-        total = residue + (integral & (one - 1))
-        carry, residue = total >> 10, total & (one - 1)
-        units = (integral >> 10) + carry
-        prop = kp if decision > 0 else -kp
-        decision = 1 if error[n] > 0 else -1
-        late += (units - 128) * unit_step + prop * half_step + drift[n]
-    return error, output
-
-
-def time_domain_check(inputs, kp, shift, cycles=1 << 17, seed=1):
-    """Detector jitter and in-band output jitter of the quantised loop, after the first quarter of the run."""
-    error, output = quantised_loop(inputs, kp, shift, cycles, seed)
-    keep = cycles // 4
-    error, output = error[keep:], output[keep:]
-    segment = 1 << 14
-    count = output.size // segment
-    if count < 2:
-        raise ValueError("the run is too short for a spectrum down to the band's low edge")
-    window = np.hanning(segment)
-    power = np.zeros(segment // 2 + 1)
-    for index in range(count):
-        piece = output[index * segment:(index + 1) * segment]
-        piece = piece - np.mean(piece)
-        power += np.abs(np.fft.rfft(piece * window)) ** 2
-    density = 2 * power / count / (REFERENCE_FREQUENCY * np.sum(window ** 2))
-    frequency = np.fft.rfftfreq(segment, 1 / REFERENCE_FREQUENCY)
-    inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
-    jitter = math.sqrt(np.sum(density[inside]) * frequency[1])
-    return {"sigma": float(np.std(error)), "jitter": jitter, "mean_error": float(np.mean(error))}

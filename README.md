@@ -3,18 +3,22 @@
 russet-gear is a 3.2 GHz bang-bang digital PLL for a SKY130 system on chip, meant as the chip's general
 clock generator. An NMOS cross-coupled LC oscillator is divided by 32 in five TSPC stages, a sense-amplifier
 detector compares the divided clock with the 100 MHz reference, and a proportional-integral filter in
-SystemVerilog sets a unary tracking bank of switched MOS capacitors. A 5-bit MIM bank sets the band. The filter
-runs in two gears: the acquisition gear is about four times wider than the tracking gear, and the integrator is
-never rescaled at the shift, so the shift costs no phase. Post-dividers and a glitch-free multiplexer give 3.2,
+SystemVerilog sets a unary tracking bank of switched MOS capacitors. A 5-bit MIM bank sets the band. The
+proportional path bypasses the logic: the detector's decision switches pairs of proportional units for the last
+eight oscillator cycles of each divided period (propwin), so it moves the very next divided edge, and the logic
+only chooses how many pairs follow it. The filter runs in two gears: the acquisition gear is about three times
+wider than the tracking gear and adds a slew term on long runs of agreeing decisions, and the integrator is never
+rescaled at the shift, so the shift costs no phase. Post-dividers and a glitch-free multiplexer give 3.2,
 1.6, 0.8 or 0.4 GHz, or the reference in bypass.
 
 ```
  ref_in --50 ohm--> refbuf --ref_a--> bbpd <--fb/fbb-- div2 x5 <--clk_fb--+
-                      |                | early                           |
-                      | ref_d          v                                 |
-                      +----------> pll_ctrl (RTL, 100 MHz, VDDD)         |
-                      |                | coarse[4:0] track[255:0] prop[7:0]
-                      |                v                                 |
+                      |                | early   q4, fb |                |
+                      | ref_d          +-----> propwin <+                |
+                      +----------> pll_ctrl     ^   | prop[7:0]          |
+                      |                | prop_en[3:0] |                  |
+                      |                | coarse[4:0] track[255:0]         |
+                      |                v            v                    |
                       |   coil --- vco (pair, tail, banks) --> outbuf ---+
                       |             ^ pbias                       | clk_hs
                       |            bias                           v
@@ -24,14 +28,15 @@ never rescaled at the shift, so the shift costs no phase. Post-dividers and a gl
 ```
 
 Every analog block exists as a hand-written SPICE subcircuit on the kit's devices. The loop logic in RTL holds the
-start-up sequencer, the band search by frequency count, restart calibration, the tracking search, the PI filter in
-both gears, lock and loss of lock with the slip check, the reference watchdog, mode control and the registers. The
-behavioural model (a Verilog-A oscillator built with OpenVAF, XSPICE dividers and detector, the RTL through d_cosim
+start-up sequencer, the band search by frequency count, restart calibration, the tracking search, the integral
+path in both gears with the step settings of the proportional path and the acquisition gear's slew term, lock and
+loss of lock with the slip check, the reference watchdog, mode control and the registers. The behavioural model (a
+Verilog-A oscillator built with OpenVAF, XSPICE dividers, detector and proportional window, the RTL through d_cosim
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
 jitter. The oscillator core is drawn, passes DRC and LVS, and every bench that uses the oscillator simulates its
 extracted netlist, with the coil's pi model outside it. The supply and duty benches run by hand and are not yet
-in sign-off, and the windowed proportional path, the amplitude search, the power and modes benches, the logic's
-flow and the datasheet are not built yet. signoff/pending lists every part and row that is open, with its reason
+in sign-off, and the amplitude search, the power and modes benches, the logic's flow and the datasheet are not
+built yet. signoff/pending lists every part and row that is open, with its reason
 and best figure.
 
 ## Use
@@ -250,7 +255,7 @@ The register port is synchronous to the reference, so it needs the reference run
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | RW | [0] enable (reset 1), [1] bypass, [3:2] out_sel (3.2, 1.6, 0.8, 0.4 GHz), [4] relock (clears itself) |
-| 1 | GEAR | RW | [1:0] tracking kp - 1, [3:2] tracking integral shift above 4, [5:4] acquisition kp - 1, [7:6] acquisition integral shift above 2 (reset 0x68) |
+| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x49) |
 | 2 | LOCKCFG | RW | [3:0] balance threshold, [7:4] window of 16 (n + 1) cycles (reset 0x03) |
 | 3 | STATUS | RO, W1C | [0] lock, [1] lol (sticky), [2] cal_fail, [3] ref_lost (sticky), [4] gear, [7:5] state |
 | 4 | COARSE | RW | [4:0] override value, reads the code in use, [5] override enable |
@@ -261,6 +266,28 @@ The state field reads 0 off or oscillator start, 1 band search, 2 restart calibr
 search, 4 acquisition gear, 5 tracking gear, 6 locked and 7 failed. The status pins are lol, cal_fail, ref_lost and
 gear.
 
+### Proportional window (schematic; `bench/propwin.py` by hand)
+
+propwin opens its window when the fourth divider stage falls in the second half of the divided period, and closes it
+when that stage rises again, so both edges pass the same gates. Inside the window each enabled pair follows the
+detector's retimed decision: its centre-on line falls on a late decision and its centre-off line rises on an early
+one. The bench drives the transistor buffer and divider chain from a 3.2 GHz input and the transistor reference
+buffer and detector from a reference placed a few ps either side of the detector's threshold, so that the decision
+changes every cycle, and steps prop_en through 1, 2, 4 and 0 pairs.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Window length (oscillator cycles) | 7.82 to 7.84 | 7.80 to 7.82 | 7.86 to 7.88 |
+| Window opening after the divided edge (ns) | 7.55 | 7.57 | 7.54 |
+| Window end after the clock edge that makes the next divided edge (ps) | 792 | 1048 | 618 |
+| Decision settled before the window opens, 45% and 55% reference duty (ns) | 2.45, 1.43 | 2.29, 1.27 | 2.54, 1.53 |
+| Runts, lines off their state, lines off centre outside the window | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| CPU (s) | 199 | 185 | 192 |
+
+Runs s8/propwin/tt, ss_hot and ff_cold. The window is 2 to 2.5% short of 8 cycles because the fourth stage's output
+falls later after its clock than it rises, and its last 2 to 3.4 cycles move the divided edge after next
+(doc/failures.rst).
+
 ### Closed loop on transistors
 
 The closed loop with every analog block as transistors runs at about 25 s of CPU per simulated ns with all 256
@@ -269,67 +296,58 @@ holding 32 cycles would take about 6 h a corner. Lock on transistors therefore t
 form, as two benches of one script, bench/loop.py, that run side by side at every corner.
 
 The settling run (bench `loop`) has the oscillator and divider behavioural (XSPICE), fitted at the corner from the
-extracted oscillator's own decks, and the reference buffer, detector and logic as in the product. One fit serves
-the behavioural oscillator and the Verilog-A model. The run starts from the fitted codes in the tracking gear with
-lock asserted (the logic's test load), locks for 40 cycles, then delays the reference by 30 ps and runs 110 cycles
-more. Its largest step is 50 ps, and a PWL source with a corner every 2 ps holds the step fine for 0.5 ns from
-each reference edge, where the detector decides. Against a 2 ps step everywhere this moved the phase errors by
-at most 0.008 ps over 150 cycles, with the same decisions, at 175 against 507 s of CPU (A/B by hand at tt with the
-oscillator at typed gains, coarse 16 and track 128, runs s6/loop/exp/settle_A and settle_B2, behavioural
-oscillator and divider, schematic refbuf and bbpd). The phase error is counted from the threshold that the run
-reads from its own decisions. The model's settling from the same step gives the agreement.
+extracted oscillator's own decks, and the reference buffer, detector, proportional window and logic as in the
+product. One fit serves the behavioural oscillator and the Verilog-A model. The run starts in the tracking gear with
+lock asserted (the logic's test load) from the fitted code and the fraction that puts the oscillator at 3.2 GHz,
+locks for 40 cycles, then delays the reference by 30 ps and runs 200 cycles more. Its largest step is 50 ps, and a
+PWL source with a corner every 2 ps holds the step fine for 0.5 ns from each reference edge, where the detector
+decides. The phase error is counted from the threshold that the run reads from its own decisions. The model's
+settling from the same step gives the agreement.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Fitted codes, coarse and tracking | 13, 159 | 5, 123 | 24, 98 |
 | Tracking unit and proportional half-unit at the fit (kHz) | 168.9, 84.2 | 180.7, 90.7 | 158.7, 79.8 |
-| Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.7 |
-| Start of the step from the threshold (ps) | 29.5 | 30.2 | 30.1 |
-| Cycles to settle within 10 ps, and overshoot (ps) | 43, 4.8 | 44, 4.2 | 50, 4.7 |
-| settle_hold_cycles, row at least 32 | 67 | 66 | 60 |
-| Model: cycles to settle, and agreement_pct (row at most 20) | 45, 4.7 | 43, 2.3 | 53, 6.0 |
-| CPU of the bench (s) | 285 | 285 | 282 |
+| Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.8 |
+| Cycles to settle within 10 ps, and overshoot (ps) | 87, 4.1 | 106, 1.1 | 119, 1.4 |
+| settle_hold_cycles, row at least 32 | 113 | 94 | 81 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 86, 1.1 | 108, 1.9 | 119, 0.0 |
+| CPU of the bench (s) | 839 | 829 | 819 |
 
-Runs: the `loop` bench in the run of .ci/run on a fresh clone of commit 19aa5d7 (the same figures as in the run on
-commit 7b24a9b, at 363 to 383 s of CPU there), extracted core for the fit, schematic refbuf and bbpd, model
-oscillator and divider.
+Runs: the `loop` bench by hand, runs s8/loop/settle3_tt, settle3_ss_hot and settle3_ff_cold, extracted core for the
+fit (bias before its tail filter), schematic refbuf, bbpd and propwin, model oscillator and divider.
 
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
 outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
 threshold from a short run of the transistor reference buffer and detector alone, and reads the deck's own
-frequency from a short probe. It then runs a warm-up with the logic's bank outputs latched, reads the deck's own
-frequency there, loads the start code and fraction that put the divided period on the reference period through
-the logic's test load, and releases the loop with lock asserted in the tracking gear, the divided edge 15 ps early
-of that threshold and the proportional term on the late decision. The run is paused at the twin's hold and the
-ngspice process forked, so the twin, whose bank controls are latched a nanosecond before the first divided edge,
-continues from exactly the same state; step_ps is the loop's change of the divided period after the first
-correction less the twin's.
-
-The release edge stays high for 14 ns, past the divider's first edge, so that the logic's count of divided edges
-sees one edge a reference period. The op of the deck runs twice, first with the first divider stage's clock held at
-ground and then on the deck itself from that answer, because at ff_cold the op failed with the stage clocked from
-the buffer (doc/failures.rst).
+frequency from a short probe. It then runs a warm-up with the logic's bank outputs and prop_en latched, reads the
+deck's own frequency there, loads the start code and fraction that put the divided period on the reference period
+through the logic's test load, and releases the loop with lock asserted in the tracking gear and the divided edge
+15 ps early of that threshold. The divider is preset to 4, so fb is low while it is held and the detector decides
+late on the release edge, whose fall 7 ns later retimes that decision into the proportional window of the period
+before the loop's first divided edge. The loop's reference edges stay high for 55% of the period, the latest
+retiming allowed. The run is paused a nanosecond before the first divided edge and the ngspice process forked; the
+twin continues from exactly the same state with the decision into propwin held at late. The logic runs on in both
+runs, whose decisions stay early, so step_ps, the mean change of the ten divided periods from the twin's, is the
+correction that the decisions make through the window.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction | 3.20048; 145, 0 | 3.20112; 114, 181 | 3.20005; 81, 296 |
-| start_period_error_ps, aimed within 0.3 ps | +0.157 | -0.480 | -0.125 |
-| Phase error from the threshold at the first and the eleventh edge (ps) | 16.5, 10.1 | 16.9, 15.0 | 16.5, 11.8 |
-| count_errors (lock_count rows, exactly 0) | 0 | 0 | 0 |
-| Lock asserted at the eleven edges | 11 | 11 | 11 |
-| Loop's change of the divided period, and the twin's (ps) | 0.547, 0.034 | 0.739, 0.079 | 0.664, 0.019 |
-| step_ps (lock_sign rows, at least 0.2) | 0.513 | 0.660 | 0.644 |
-| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.523, 2.1 | 0.686, 3.9 | 0.658, 2.1 |
-| CPU of the ten-cycle session and its twin, and of the bench (s) | 2241, 863; 2518 | 1930, 724; 2192 | 2787, 1095; 3147 |
+| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20038; 144, 1107 | 3.20120; 114, 0 | not run |
+| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -0.107 | -0.247 | |
+| Phase error from the threshold at the first and the eleventh edge (ps) | 16.3, 15.1 | 16.7, 17.0 | |
+| count_errors (lock_count rows, exactly 0) | 0 | 0 | |
+| Lock asserted at the eleven edges | 11 | 11 | |
+| step_ps (lock_sign rows, at least 0.2) | 0.227 | 0.220 | |
+| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.224, 1.3 | 0.241, 9.5 | |
+| CPU of the ten-cycle session and its twin (s) | 2858, 1185 | 2458, 951 | |
 
-Runs: the whole bench in the run of .ci/run on a fresh clone of commit 19aa5d7, extracted core, schematic for the
-other blocks, model for the model's step. By hand (runs s7/loop/whole_tt, whole_ss_hot and whole_ff_cold, at a
-load of 3 to 6 and 1,640 to 2,372 s of CPU) the bench gave the same figures at ss_hot and ff_cold, and at tt,
-which ran before the op's two steps and the 0.1 nS gmin, figures within 0.06 ps. At ss_hot the start period
-misses the 0.3 ps aimed for. The
-deck's frequency was still rising through the warm-up's reading window (by 0.12 MHz in its last 6 ns) and the code
-moved 6 units from the warm-up's on the fit's unit, which left the start code 0.58 of a unit off the deck's own
-(doc/failures.rst).
+Runs: the whole bench by hand, runs s8/loop/whole3_tt and whole3_ss_hot (extracted core, bias before its tail
+filter, schematic for the other blocks, at a load of 8 to 13); its model part stopped there on a refinement of the
+model's edges that has since been removed, and the model's step was read again from the same start by
+s8/loop/modelpart. The tracking gear's step is 1.75 pairs, so two steps are 0.23 ps at tt; the periods after the
+first correction differ from the twin's by 0.13 or 0.26 ps as the step modulator enables one or two pairs, and the
+first by about half that, because part of the window moves the divided edge after next.
 
 ### Model and noise budget
 
@@ -338,64 +356,50 @@ The model bench (`bench/model.py`) fits the oscillator model at the corner to th
 divider's restart latency and the detector's threshold at the corner, and runs the noise budget. It then runs
 lock from reset, band search included, with 3.2 GHz placed at coarse codes near 2, mid-range and near 29 (the
 fitted fixed capacitance is moved for each) and four starting phases of the oscillator each, and checks the
-linearised bandwidths against the model's own response to a 1 MHz reference phase modulation in each gear. Both
-the lock runs and the responses carry the budget's detector jitter on the reference edges as seeded random
-displacements, and each lock run stops 1 us after lock; a run that never locks, or drops lock within that
-microsecond, fails the bench. These runs use an event-driven oscillator (XSPICE d_osc with the Verilog-A model's
-frequency law and parameters), because a lock run on the Verilog-A oscillator cost 123 to 205 s of CPU against 6 to
-11 s (tt, runs s6/model/before_tt and model_tt); over 1 us on one code sequence the two agreed to a constant 0.50 ps
-and 0.09 ps/us (run s6/model/event_check). The Verilog-A oscillator runs the model's settling and ten-cycle
-comparisons, and signoff/pending lists the difference.
+linearised bandwidths against the model's own 2,000-cycle response to a 1 MHz reference phase modulation of half
+the budget's detector jitter in each gear. Both the lock runs and the responses carry the budget's detector jitter
+on the reference edges as seeded random displacements, and each lock run stops 1 us after lock; a run that never
+locks, or drops lock within that microsecond, fails the bench. The model's proportional window is XSPICE gates on
+the model divider's fourth stage and fb. These runs use an event-driven oscillator (XSPICE d_osc with the Verilog-A
+model's frequency law and parameters), because a lock run on the Verilog-A oscillator cost 123 to 205 s of CPU
+against 6 to 11 s (tt, runs s6/model/before_tt and model_tt); over 1 us on one code sequence the two agreed to a
+constant 0.50 ps and 0.09 ps/us (run s6/model/event_check). The Verilog-A oscillator runs the model's settling and
+ten-cycle comparisons, and signoff/pending lists the difference.
 
 | Figure (model fitted at the corner to the extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 13, 168 | 5, 123 | 24, 117 |
-| Tracking unit and proportional half-unit (kHz) | 161.2, 80.4 | 177.2, 88.9 | 148.8, 74.7 |
-| VDDA pushing (MHz/V) | -2.51 | -0.09 | -9.79 |
-| Divider restart latency (ns), detector threshold (ps) | 0.115, 0.81 | 0.150, 4.88 | 0.104, -0.74 |
-| lock_us over 12 runs, all locked (row at most 15) | 12.19 | 12.35 | 13.15 |
-| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.507, 0.497 | 0.637, 0.626 | 0.594, 0.528 |
-| bw_tracking_mhz (row 1.4 to 2.8), phase margin | 16.5, 50 | 14.0, 54 | 14.0, 54 |
-| bw_acquisition_mhz (row at most 8), phase margin | 30.3, -30 | 29.0, -14 | 29.0, -14 |
-| Tracking gear, error at 1 MHz simulated and linearised | 0.143, 0.147 | 0.245, 0.169 | 0.162, 0.170 |
-| Acquisition gear, error at 1 MHz simulated and linearised | 0.093, 0.032 | 0.093, 0.036 | 0.141, 0.036 |
-| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 1.03, 0.59 | 0.58, 0.62 | 1.06, 0.40 |
-| CPU, two workers (s) | 1121 | 1285 | 1225 |
+| lock_us over 12 runs, all locked (row at most 15) | 11.39 | 11.71 | 13.11 |
+| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.454, 0.665 | 0.840, 0.971 | 0.743, 0.845 |
+| bw_tracking_mhz (row 1.4 to 2.8), phase margin (degrees) | 2.39, 82 | 1.82, 82 | 1.76, 82 |
+| bw_tracking above 1.4 and below 2.8 MHz (MHz) | 0.99, 0.41 | 0.42, 0.98 | 0.36, 1.04 |
+| bw_acquisition_mhz (row at most 8) | 6.69 | 5.07 | 4.91 |
+| Tracking gear, error at 1 MHz simulated and linearised | 0.392, 0.460 | 0.475, 0.577 | 0.512, 0.592 |
+| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 1.20, 0.74 | 1.27, 0.90 | 1.20, 1.23 |
+| CPU, two workers (s) | 1022 | 1037 | 1110 |
 
-In the run of .ci/run on a fresh clone of commit 19aa5d7 the bench gave the same lock_us, jitter_ps, bandwidths and
-check ratios at 852, 853 and 929 s of CPU.
+Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders s8/model/tt3, ss_hot4 and ff_cold3,
+bias before its tail filter, at a load of 8 to 13.
 
-Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders s6/model/model_tt, model_ss_hot
-and model_ff_cold, model fitted to the extracted oscillator; the ss_hot and ff_cold runs shared the machine at a
-load of up to 17. The bandwidth rows and their checks are open (signoff/pending): at the detector jitter found, a
-full-period proportional half-unit puts the tracking gear at 14 to 16.5 MHz, and the plan's windowed proportional
-path is not built yet. A 501-cycle response at a modulation of one sigma reads its 1 MHz error to about +-0.08, so
-the check ratios are coarse.
+The noise budget (model/budget.py, with the linearised loop in model/linear_loop.py and the oscillator's phase
+noise in model/phase_noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the
+transistor oscillator (impulse sensitivity) and .noise at 12 bias points of the cycle, the dither of the windowed
+proportional step and of the step modulator, the tracking step through the integral modulator, supply pushing
+through the oscillator and the output buffer, and the reference's own noise. The linearised loop is
+G(z) = z^-1 / (1 - z^-1) (a + b z^-1 / (1 - z^-1)), with a the enabled pairs times 8 kprop / f0^2 and b the
+integral step, at the detector gain sqrt(2/pi)/sigma, and sigma is solved so that the loop at that gain gives it.
+The oscillator decks are the extracted core with both banks merged into binary groups. Every input is simulated at
+the corner except the decision dither's variance (1 - 2/pi) and the modulators' residues, which are hand-derived,
+the VDDA noise density, assumed at 1 uV/rtHz flat, the reference's phase noise floor, assumed at -150 dBc/Hz flat,
+and GEAR, which is read from the RTL's reset value (0x49). `python3 bench/noise.py` prints how far the floor may move
+before a bandwidth row or the jitter row fails: by hand at GEAR 0x58 it could rise 6.2, 2.8 and 5.6 dB and fall 2.3
+and 2.1 dB at tt and ff_cold (runs s8/noise/tt, ss_hot and ff_cold), so the bandwidth rows rest on that assumption,
+and the datasheet must state the reference's noise. The detector's jitter at tt and ff_cold is mostly the
+assumed reference floor (0.52 of 0.63 ps), and at ss_hot the bias's flicker.
 
-The noise budget (model/noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the
-transistor oscillator (impulse sensitivity) and .noise at 12 bias points of the cycle, the dither of the
-proportional step and of the tracking step through the modulator, and supply pushing through the oscillator and
-the output buffer. The oscillator decks are the extracted core with both banks merged into binary groups. Every
-input is simulated at the corner except the decision dither's variance (1 - 2/pi) and the modulator's residue
-(1/12), which are hand-derived, the VDDA noise density, assumed at 1 uV/rtHz flat, and GEAR, which is read from
-the RTL's reset value (0x68).
-
-| Figure (extracted oscillator, model budget; run s6/model/noise_merged3_tt) | tt |
-|---|---|
-| Integrated jitter, 10 kHz to 40 MHz (ps rms), row at most 2.5 | 0.507 |
-| Oscillator, dither, modulator and supply terms (ps rms) | 0.04, 0.25, 0.17, 0.41 |
-| Detector jitter sigma (ps) | 0.497 |
-| Free-running phase noise at 1 MHz and 10 MHz (dBc/Hz) | -117.9, -143.6 |
-| VDDA density at which the jitter row fails (uV/rtHz, 1 assumed) | 6.5 |
-| Largest 100 MHz VDDA ripple for a -40 dBc spur (mV) | 25.1 |
-| Buffer delay against VDDA at 100 MHz, clk_hs in phase and quadrature (ps/V) | -7.1, -37.8 |
-| CPU (s) | 762 |
-
-On the same fit the unmerged extracted budget gives 0.5068 ps and sigma 0.4966 ps (run s6/model/before_tt, 2,843 s
-of CPU), within 0.2% of the merged one. The detector jitter that the budget finds in lock is mostly the loop's own
-proportional dither and the modulator, about a third of the 1.5 ps that the first plan assumed. The budget's
-ripple runs still time clk_hs at half the rippled VDDA (signoff/pending, outbuf_supply).
-
+The tail gate is filtered at 101 kHz (a 331 kohm xhigh_po resistor and a 3.2 pF MIM capacitor, with a timed bypass
+for start-up). Noise decks read at 1 MHz give the oscillator's phase noise there as -124.8 against -115.4 dBc/Hz
+before the filter at tt, and -116.8 against -97.1 dBc/Hz at ss_hot (runs s8/tail/hand_*, extracted). The budget
+reads its flicker term at 100 kHz, on the filter's pole, and shows less of it (doc/failures.rst).
 
 ## Layout of the repository
 

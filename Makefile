@@ -4,7 +4,7 @@ export CORNER
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all setup loop whole merge-check model-bench logic osc tables cosim lint test pytest signoff signoff-vco clean
+.PHONY: all setup loop whole merge-check model-bench logic osc propwin tables cosim lint test pytest signoff signoff-vco clean
 
 all: loop
 

@@ -46,6 +46,9 @@ MODULATION = 1e6
 AMPLITUDE = 0.5              # reference phase modulation, in detector jitter sigmas
 SETTLE_CYCLES = 100          # dropped from the fit
 MEASURE_CYCLES = 2000
+# The response of a bang-bang loop to a modulation below its jitter scatters from one noise record to the next, and
+# in the acquisition gear a slew now and then adds to it, so each gear's response is the mean of four seeded runs.
+RESPONSE_SEEDS = (7, 17, 27, 37)
 # The acquisition gear shifts on a 256-cycle window that happens to balance exactly, a few percent of them, so
 # its measurement may end early; it needs at least this many cycles.
 LEAST_CYCLES = 500
@@ -181,6 +184,20 @@ def error_response(frequency, gain, proportional, integral):
     """Phase error over reference phase of the loop linearised with detector gain (1/s), at one frequency, for the
     divided edge's moves per decision (s) of the gear."""
     return 1 / (1 + linear_loop.loop_gain(frequency, gain, proportional, integral))
+
+
+def mean_response(results):
+    """The runs' complex error responses averaged with their cycles as weights, with the cycles and CPU summed and
+    the spreads' root mean square."""
+    if not results:
+        raise ValueError("no response run to average")
+    cycles = np.array([result["cycles"] for result in results], float)
+    if np.any(cycles <= 0):
+        raise ValueError("a response run used no cycles")
+    return {"error": complex(np.sum([result["error"] * count for result, count in zip(results, cycles)]) / cycles.sum()),
+            "cycles": int(cycles.sum()), "cpu_s": float(sum(result["cpu_s"] for result in results)),
+            "sigma_s": float(np.sqrt(np.sum([result["sigma_s"] ** 2 * count for result, count in zip(results, cycles)])
+                                     / cycles.sum()))}
 
 
 def gain_for(magnitude, frequency, proportional, integral):
@@ -376,9 +393,9 @@ def lock_summary(outcomes):
     return lines, None if failures or not times else worst(times), failures
 
 
-def response_run(blocks, fit, gear, sigma, place):
+def response_run(blocks, fit, gear, sigma, place, seed=SEED):
     """The loop started locked in the gear by the test load, with the reference phase modulated at 1 MHz and
-    jittered by sigma. Returns the complex error response at 1 MHz and the cycles used."""
+    jittered by sigma from the seed. Returns the complex error response at 1 MHz and the cycles used."""
     gear_bit = GEARS[gear]
     load = cosim.test_load(fit["coarse"], fit["track"], 0, 0, gear_bit, 1, DIVIDER_PRESET)
     base = dict(common_run(blocks), tank=oscillator_fit.model_parameters(fit), phase=0,
@@ -407,7 +424,7 @@ def response_run(blocks, fit, gear, sigma, place):
     nominal = FIRST_EDGE + np.arange(cycles) * REFERENCE_PERIOD
     moved = np.where(np.arange(cycles) > restart_edge, shift, 0.0)
     start = nominal[restart_edge + 1]
-    generator = np.random.default_rng(SEED + gear_bit)
+    generator = np.random.default_rng(seed + gear_bit)
     amplitude = AMPLITUDE * sigma
     modulation = np.where(nominal > start, amplitude * np.sin(2 * math.pi * MODULATION * (nominal - start)), 0.0)
     jitter = np.where(nominal > start, generator.normal(0.0, sigma, cycles), 0.0)
@@ -524,7 +541,8 @@ def main():
                     index += 1
         if ready and not options.no_response:
             for gear in GEARS:
-                responses[gear] = pool.submit(response_run, blocks, fit, gear, sigma, place / f"response_{gear}")
+                responses[gear] = [pool.submit(response_run, blocks, fit, gear, sigma, place / f"response_{gear}_{seed}",
+                                               seed) for seed in RESPONSE_SEEDS]
 
         # LOCK FROM RESET
         outcomes = {}
@@ -555,7 +573,7 @@ def main():
                 if gear not in responses:
                     continue
                 expected = error_response(MODULATION, linear_loop.detector_gain(sigma), proportional, integral)
-                result = responses[gear].result()
+                result = mean_response([future.result() for future in responses[gear]])
                 measured = abs(result["error"])
                 common.report(f"error_{gear}_1mhz", measured)
                 common.report(f"error_{gear}_1mhz_linear", abs(expected))

@@ -166,10 +166,9 @@ and the README names each run.
      - bw_tracking, bw_acquisition, bw_tracking_check, bw_acquisition_check and lock_sign at every corner.
      - Built: propwin switches pairs of proportional units from the detector's decision for the last 8 cycles of
        each divided period, and the logic sets 1.625 to 2 pairs in the tracking gear and 4 in the acquisition gear.
-       By hand on the extracted core (model): bw_tracking 2.39, 1.82 and 1.76 MHz and bw_acquisition 6.69, 5.07 and
-       4.91 MHz at tt, ss_hot and ff_cold, checks 1.20, 1.27, 1.20 and 0.74, 0.90, 1.23 (runs s8/model/tt3,
-       ss_hot4, ff_cold3); lock_sign 0.227 and 0.220 ps at tt and ss_hot (s8/loop/whole3_tt, whole3_ss_hot). The
-       README gives the sign-off run.
+       By hand on the extracted core (model): bw_tracking 2.55, 2.39 and 2.04 MHz and bw_acquisition 6.67, 6.23 and
+       5.35 MHz at tt, ss_hot and ff_cold, checks 1.19, 0.97, 1.02 and 1.08, 0.90, 0.84 (runs s8/model/tt7,
+       ss_hot7, ff_cold7). The README gives the sign-off run.
    * - B2
      - The divider's release is asynchronous to the oscillator, so no preset brings every restart's first
        edge within half a cycle; five sweep cases read 183 to 235 ps against 156 ps.
@@ -264,9 +263,9 @@ and the README names each run.
      - lock_time at every corner over three target codes and four starting phases.
      - Built, changed: the slew as reviewed (8 units on six agreeing decisions) cycled at the logic's two-edge
        latency, so the slew is 4 units, starts on the twelfth agreeing decision and waits 64 edges after each
-       episode, and a window with a slew never shifts the gear (doc/failures.rst). lock_us 11.39, 11.71 and 13.11
-       us by hand (s8/model/tt3, ss_hot4, ff_cold3); every logic bench case locks in 9.31 to 14.43 us
-       (s8/rtl3/full).
+       episode, and a window with a slew never shifts the gear (doc/failures.rst). lock_us 12.23, 11.71 and 14.07
+       us by hand (s8/model/tt7, ss_hot7, ff_cold7); every logic bench case locks in 9.3 to 14.0 us
+       (s8/slew/logic4a).
    * - C2
      - At ff_cold's fitted half-unit two windowed steps give 0.185 to 0.198 ps against 0.2 ps, and the twin
        latches the logic but not the retimed decision.
@@ -275,8 +274,8 @@ and the README names each run.
        decision.
      - lock_sign and bw_tracking at every corner.
      - Built: settings of 1.625, 1.75, 1.875 and 2 pairs (7 to 8% apart), the smallest giving 0.203 ps for two
-       steps at ff_cold's kprop; the reset is 1.75 pairs, which keeps about 10% on lock_sign and bw_tracking
-       (doc/failures.rst). The twin holds the detector's decision into propwin; the logic runs on in both, since
+       steps at ff_cold's kprop; the reset is 1.875 pairs, because at 1.75 pairs the ten-cycle run read 0.191 ps
+       at ff_cold (s8/loop/whole3_ff_cold; doc/failures.rst). The twin holds the detector's decision into propwin; the logic runs on in both, since
        holding its outputs stopped the integral modulator's carries.
    * - C3
      - Sigma was the old loop's; at a 2 MHz loop it is 0.43 ps at tt and 0.86 ps at ss_hot, so no fixed step
@@ -285,7 +284,8 @@ and the README names each run.
      - Sigma solved at the new loop, the reference's jitter an assumed input, the tail gate filtered.
      - bw_tracking and bw_tracking_check at every corner.
      - Sigma is solved at the new loop with the reference floor as an assumed input, whose allowed move the budget
-       prints; sigma by hand is 0.67, 0.97 and 0.85 ps (s8/model/tt3, ss_hot4, ff_cold3, before the tail filter).
+       prints; sigma by hand is 0.67, 0.97 and 0.85 ps before the tail filter and 0.67, 0.79 and 0.77 ps after it
+       (s8/model/tt3, ss_hot4, ff_cold3 and tt7, ss_hot7, ff_cold7).
        The tail gate is filtered at 101 kHz: noise decks read at 1 MHz give -124.8 against -115.4 dBc/Hz at tt and
        -116.8 against -97.1 at ss_hot (s8/tail/hand_*, extracted), but the budget reads its flicker at 100 kHz and
        moves less (doc/failures.rst).

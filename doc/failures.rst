@@ -558,8 +558,14 @@ Windowed proportional path
   at ff_cold's kprop in the model's reading of the ten-cycle run, 5% over 0.2 ps, and 2.52, 1.91 and 2.49 MHz at
   tt, ss_hot and ff_cold with a 1/256-unit integral; 1.75 pairs gives 0.226 ps and 2.68, 2.08 and 2.65 MHz
   (sizing by scripts/proportional_sweep.py on runs s8/noise/tt, ss_hot and ff_cold, model on the extracted core).
-  GEAR's reset is 1.75 pairs with a 1/512-unit integral (0x49, 2.54, 1.83 and 2.51 MHz), which keeps about 10% on
-  both rows.
+  GEAR's reset was first 1.75 pairs with a 1/512-unit integral (0x49, 2.54, 1.83 and 2.51 MHz there).
+- At 1.75 pairs the ten-cycle run read step_ps 0.227, 0.220 and 0.191 ps at tt, ss_hot and ff_cold (runs
+  s8/loop/whole3_*, extracted), so lock_sign failed at ff_cold. Three things took the 8% that the sizing had left:
+  the window is 7.87 cycles there, not 8; its last 2 cycles move the divided edge after next, so the first period
+  after the correction carries about half a step and the tenth gives part of its step away; and the step modulator,
+  started at zero, enabled 17 pairs in the ten periods, not 17.5. GEAR's reset is now 1.875 pairs (0x4a), and the
+  modulator starts at half scale, so that the pairs of the first periods round the setting instead of truncating
+  it.
 - With the slew starting on the sixth agreeing decision, the acquisition gear's 1 MHz response read 3.8 times the
   linearised bandwidth at ss_hot (19.3 against 5.1 MHz), at a phase of -136 against 129 degrees (run s8/model/ss_hot2,
   model). Near lock a run of six comes once in 32 decisions, and each slew moves the phase by two steps of 2.2 ps. The
@@ -586,7 +592,9 @@ Windowed proportional path
   it changes. Under sign-off the benches write no .spiceinit.
 - The acquisition gear's 1 MHz response, lengthened to 2,000 cycles, ended after 925 at ff_cold, where a 256-cycle
   window balanced exactly and shifted the gear (s8/model/ff_cold2). The measurement keeps what came before the shift
-  and needs 500 cycles.
+  and needs 500 cycles. From one seeded run the acquisition check then read 0.74 and 1.53 at tt, against 0.667 to
+  1.5, for the same acquisition gear on fits before and after the tail filter (s8/model/tt3 and tt6, the second
+  ending at 925 cycles), so each gear's response is now the mean of four seeded runs.
 - The bandwidth rows rest on the assumed reference floor. At tt and ff_cold the floor of -150 dBc/Hz makes 0.52 ps
   of the detector's 0.63 to 0.66 ps, so a floor 2 dB lower puts bw_acquisition over 8 MHz and one 6 dB higher puts
   bw_tracking under 1.4 MHz (bench/noise.py prints both moves). The datasheet must state the reference's noise.

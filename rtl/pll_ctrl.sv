@@ -114,7 +114,7 @@ module pll_ctrl (
             bypass <= 1'b0;
             out_sel <= 2'd0;
             relock <= 1'b0;
-            gear_setting <= 8'h49;
+            gear_setting <= 8'h4a;
             lock_setting <= 8'h03;
             override_code <= BAND_MID;
             override <= 1'b0;
@@ -272,7 +272,10 @@ module pll_ctrl (
     // PROPORTIONAL PATH
 
     // The lines follow early inside the divider's window, so only the number of pairs is
-    // set here. The tracking gear's step modulator enables a second pair on its carry.
+    // set here. The tracking gear's step modulator enables a second pair on its carry. It
+    // starts at half scale, so the pairs of the first N periods round N times the setting
+    // instead of truncating it.
+    localparam logic [2:0] STEP_START = 3'd4;
     logic [2:0] step_phase, step_phase_next;
     logic       second_pair;
 
@@ -738,7 +741,7 @@ module pll_ctrl (
             end
             restart_preset <= PRESET_START;
             prop_en <= '0;
-            step_phase <= '0;
+            step_phase <= STEP_START;
             slewed <= 1'b0;
             slew_wait <= '0;
         end else begin
@@ -752,6 +755,7 @@ module pll_ctrl (
                 residue <= '0;
                 track <= track_thermometer(code_next);
                 div_pre <= preset_next;
+                step_phase <= STEP_START;
                 slewed <= 1'b0;
                 slew_wait <= '0;
             end else if (phase == LOOP && phase_next == LOOP) begin

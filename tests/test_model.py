@@ -233,6 +233,20 @@ def test_more_detector_gain_means_less_error_at_one_megahertz():
     assert high < low
 
 
+def test_mean_response_weighs_each_run_by_its_cycles():
+    runs = [{"error": 0.2 + 0.1j, "cycles": 1000, "cpu_s": 10.0, "sigma_s": 0.6e-12},
+            {"error": 0.5 - 0.2j, "cycles": 500, "cpu_s": 5.0, "sigma_s": 0.9e-12}]
+    found = model.mean_response(runs)
+    assert found["error"] == pytest.approx(0.3 + 0.0j)
+    assert found["cycles"] == 1500 and found["cpu_s"] == pytest.approx(15.0)
+    assert found["sigma_s"] == pytest.approx(math.sqrt((1000 * 0.36 + 500 * 0.81) / 1500) * 1e-12)
+    assert model.mean_response(runs[::-1])["error"] == pytest.approx(found["error"])
+    with pytest.raises(ValueError):
+        model.mean_response([])
+    with pytest.raises(ValueError):
+        model.mean_response([dict(runs[0], cycles=0)])
+
+
 def test_gain_for_inverts_the_error_response():
     gain = math.sqrt(2 / math.pi) / 0.65e-12
     magnitude = abs(model.error_response(1e6, gain, 0.118e-12, 0.53e-12 / 256))

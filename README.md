@@ -51,7 +51,8 @@ with apt-get when run as root, and NumPy, pytest and gdstk in build/venv), so a 
 
 Other targets: `make whole` runs the ten reference cycles on transistors alone, `make model-bench` the model's lock
 from reset, bandwidths and noise budget, `make logic` the self-checking logic bench, `make osc` the oscillator bench,
-`make lint` Verilator and Yosys on the logic (mapped onto sky130_fd_sc_hd), and `make tables` the gm/ID and
+`make propwin` the proportional window's block bench, `make lint` Verilator and Yosys on the logic (mapped onto
+sky130_fd_sc_hd), and `make tables` the gm/ID and
 inverter delay tables under build/tables from which the first-cut sizes were read. `make layout` draws the
 oscillator core into build/gds/vco.gds, and `make signoff-vco` signs it off (signoff/vco.toml, run after the pll
 configuration because the two side by side once ran the machine out of memory). `python3 bench/noise.py` prints
@@ -231,19 +232,22 @@ do not, and signoff/pending lists them.
 | Figure | Value | Run |
 |---|---|---|
 | Verilator lint, -Wall | clean | `make lint` |
-| Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3403, 29,612 um2 | `make lint` |
-| Outputs unknown after reset and after a test load (Icarus) | 0 of 297 bits | `python3 bench/reset.py` |
-| Logic bench: cases, and checks failed | 29, 0 | `bench/logic.py` by hand, model, tt (run s6/logic/base) |
-| Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 234.6 | same run |
+| Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3508, 30,428 um2 | `make lint` |
+| Outputs unknown after reset and after a test load (Icarus) | 0 of 293 bits | `python3 bench/reset.py` |
+| Logic bench: cases, and checks failed | 32, 0 | `bench/logic.py` by hand, model, tt (run s8/slew/logic4a) |
+| Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 234.4 | same run |
 
 The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
-detector and reference buffer, an XSPICE oscillator with the coarse bands (the Verilog-A oscillator is too slow
-for 29 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Lock from reset at mid-range
-took 9.5 us. Every check passes, among them the bands near codes 2 and 29, 1 ns of restart latency, the tracking
-end and a drift through it, the COARSE override in lock, the reference stopped in lock and in bypass (lock clears
-4.04 periods after the last edge), two targets outside the coarse range (cal_fail, no lock) and every mode change.
-The planted fault tests/faults/logic_probe_compare.patch makes the same bench fail 84 checks (run s6/logic/fault).
-After the last restart before lock, the first divided edge lies up to 234.6 ps from its reference edge (sweep_30),
+detector, reference buffer and proportional window, an XSPICE oscillator with the coarse bands (the Verilog-A
+oscillator is too slow for 32 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Every
+lock from reset takes 9.3 to 14.0 us. Every check passes, among them the bands near codes 2 and 29, 1 ns of restart
+latency, the tracking end and a drift through it, the COARSE override in lock, the reference stopped in lock and in
+bypass (lock clears 4.04 periods after the last edge), two targets outside the coarse range (cal_fail, no lock),
+every mode change, the mean pairs of each tracking step setting (1.625 to 2 pairs, exact over 96 periods), the slew
+term starting on the twelfth agreeing decision and ending on the first that disagrees, with its 64-edge hold-off,
+and the gear shift costing no phase. The planted fault tests/faults/logic_probe_compare.patch made the same bench fail
+84 checks before the proportional path was changed (run s6/logic/fault), and sign-off plants it in a copy in every run.
+After the last restart before lock, the first divided edge lies up to 234.4 ps from its reference edge (sweep_30),
 against half an oscillator cycle (156 ps). The release is asynchronous to the oscillator and the detector gives
 only a sign, so no preset rule with one-cycle steps meets half a cycle; three were tried (doc/attempts/restart_edge/),
 and the restart_edge row stays open with that figure.
@@ -255,7 +259,7 @@ The register port is synchronous to the reference, so it needs the reference run
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | RW | [0] enable (reset 1), [1] bypass, [3:2] out_sel (3.2, 1.6, 0.8, 0.4 GHz), [4] relock (clears itself) |
-| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x49) |
+| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x4a) |
 | 2 | LOCKCFG | RW | [3:0] balance threshold, [7:4] window of 16 (n + 1) cycles (reset 0x03) |
 | 3 | STATUS | RO, W1C | [0] lock, [1] lol (sticky), [2] cal_fail, [3] ref_lost (sticky), [4] gear, [7:5] state |
 | 4 | COARSE | RW | [4:0] override value, reads the code in use, [5] override enable |
@@ -314,8 +318,9 @@ settling from the same step gives the agreement.
 | Model: cycles to settle, and agreement_pct (row at most 20) | 86, 1.1 | 108, 1.9 | 119, 0.0 |
 | CPU of the bench (s) | 839 | 829 | 819 |
 
-Runs: the `loop` bench by hand, runs s8/loop/settle3_tt, settle3_ss_hot and settle3_ff_cold, extracted core for the
-fit (bias before its tail filter), schematic refbuf, bbpd and propwin, model oscillator and divider.
+Runs: the `loop` bench by hand at GEAR 0x49 (1.75 pairs), runs s8/loop/settle3_tt, settle3_ss_hot and
+settle3_ff_cold, extracted core for the fit (bias before its tail filter), schematic refbuf, bbpd and propwin, model
+oscillator and divider.
 
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
 outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
@@ -333,21 +338,24 @@ correction that the decisions make through the window.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20038; 144, 1107 | 3.20120; 114, 0 | not run |
-| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -0.107 | -0.247 | |
-| Phase error from the threshold at the first and the eleventh edge (ps) | 16.3, 15.1 | 16.7, 17.0 | |
-| count_errors (lock_count rows, exactly 0) | 0 | 0 | |
-| Lock asserted at the eleven edges | 11 | 11 | |
-| step_ps (lock_sign rows, at least 0.2) | 0.227 | 0.220 | |
-| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.224, 1.3 | 0.241, 9.5 | |
-| CPU of the ten-cycle session and its twin (s) | 2858, 1185 | 2458, 951 | |
+| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20038; 144, 1107 | 3.20120; 114, 0 | 3.20013; 81, 0 |
+| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -0.107 | -0.247 | +0.030 |
+| Phase error from the threshold at the first and the eleventh edge (ps) | 16.3, 15.1 | 16.7, 17.0 | 16.4, 14.2 |
+| count_errors (lock_count rows, exactly 0) | 0 | 0 | 0 |
+| Lock asserted at the eleven edges | 11 | 11 | 11 |
+| step_ps (lock_sign rows, at least 0.2) | 0.227 | 0.220 | 0.191 |
+| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.224, 1.3 | 0.241, 9.5 | not read |
+| CPU of the ten-cycle session and its twin (s) | 2858, 1185 | 2458, 951 | 3466, 1406 |
 
-Runs: the whole bench by hand, runs s8/loop/whole3_tt and whole3_ss_hot (extracted core, bias before its tail
-filter, schematic for the other blocks, at a load of 8 to 13); its model part stopped there on a refinement of the
-model's edges that has since been removed, and the model's step was read again from the same start by
-s8/loop/modelpart. The tracking gear's step is 1.75 pairs, so two steps are 0.23 ps at tt; the periods after the
-first correction differ from the twin's by 0.13 or 0.26 ps as the step modulator enables one or two pairs, and the
-first by about half that, because part of the window moves the divided edge after next.
+Runs: the whole bench by hand at GEAR 0x49 (1.75 pairs), runs s8/loop/whole3_tt, whole3_ss_hot and whole3_ff_cold
+(extracted core, bias before its tail filter, schematic for the other blocks, at a load of 8 to 13); its model part
+stopped there on a refinement of the model's edges that has since been removed, and the model's step was read again
+from the same start by s8/loop/modelpart at tt and ss_hot. The periods after the first correction differ from the
+twin's by about 0.13 or 0.26 ps at tt as the step modulator enables one or two pairs, and the first by about half
+that, because part of the window moves the divided edge after next. At ff_cold step_ps missed 0.2 ps, and GEAR's
+reset is now 1.875 pairs with the step modulator starting at half scale (doc/failures.rst). So set, with the filtered
+bias, ff_cold read start_period_error -0.104 ps, count_errors 0, lock at all eleven edges, step_ps 0.222 ps, the
+model's step 0.237 ps and agreement_pct 6.5 (run s8/loop/whole6_ff_cold, 3,560 s of CPU).
 
 ### Model and noise budget
 
@@ -356,8 +364,8 @@ The model bench (`bench/model.py`) fits the oscillator model at the corner to th
 divider's restart latency and the detector's threshold at the corner, and runs the noise budget. It then runs
 lock from reset, band search included, with 3.2 GHz placed at coarse codes near 2, mid-range and near 29 (the
 fitted fixed capacitance is moved for each) and four starting phases of the oscillator each, and checks the
-linearised bandwidths against the model's own 2,000-cycle response to a 1 MHz reference phase modulation of half
-the budget's detector jitter in each gear. Both the lock runs and the responses carry the budget's detector jitter
+linearised bandwidths against the model's own response to a 1 MHz reference phase modulation of half the budget's
+detector jitter in each gear, the mean of four seeded runs of up to 2,000 cycles. Both the lock runs and the responses carry the budget's detector jitter
 on the reference edges as seeded random displacements, and each lock run stops 1 us after lock; a run that never
 locks, or drops lock within that microsecond, fails the bench. The model's proportional window is XSPICE gates on
 the model divider's fourth stage and fb. These runs use an event-driven oscillator (XSPICE d_osc with the Verilog-A
@@ -368,17 +376,21 @@ ten-cycle comparisons, and signoff/pending lists the difference.
 
 | Figure (model fitted at the corner to the extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock_us over 12 runs, all locked (row at most 15) | 11.39 | 11.71 | 13.11 |
-| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.454, 0.665 | 0.840, 0.971 | 0.743, 0.845 |
-| bw_tracking_mhz (row 1.4 to 2.8), phase margin (degrees) | 2.39, 82 | 1.82, 82 | 1.76, 82 |
-| bw_tracking above 1.4 and below 2.8 MHz (MHz) | 0.99, 0.41 | 0.42, 0.98 | 0.36, 1.04 |
-| bw_acquisition_mhz (row at most 8) | 6.69 | 5.07 | 4.91 |
-| Tracking gear, error at 1 MHz simulated and linearised | 0.392, 0.460 | 0.475, 0.577 | 0.512, 0.592 |
-| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 1.20, 0.74 | 1.27, 0.90 | 1.20, 1.23 |
-| CPU, two workers (s) | 1022 | 1037 | 1110 |
+| Fitted codes, coarse and tracking | 13, 169 | 5, 123 | 24, 118 |
+| Tracking unit and proportional half-unit (kHz) | 161.0, 80.2 | 177.2, 88.8 | 148.5, 74.4 |
+| lock_us over 12 runs, all locked (row at most 15) | 12.23 | 11.71 | 14.07 |
+| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.453, 0.666 | 0.622, 0.787 | 0.652, 0.769 |
+| bw_tracking_mhz (row 1.4 to 2.8), phase margin (degrees) | 2.55, 83 | 2.39, 83 | 2.04, 83 |
+| bw_tracking above 1.4 and below 2.8 MHz (MHz) | 1.15, 0.25 | 0.99, 0.41 | 0.64, 0.76 |
+| bw_acquisition_mhz (row at most 8) | 6.67 | 6.23 | 5.35 |
+| Tracking gear, error at 1 MHz simulated and linearised | 0.372, 0.433 | 0.471, 0.458 | 0.511, 0.521 |
+| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 1.19, 1.08 | 0.97, 0.90 | 1.02, 0.84 |
+| CPU, two workers (s) | 1044 | 1091 | 1116 |
 
-Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders s8/model/tt3, ss_hot4 and ff_cold3,
-bias before its tail filter, at a load of 8 to 13.
+Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders s8/model/tt7, ss_hot7 and ff_cold7,
+at GEAR 0x4a with the filtered bias. The same runs at GEAR 0x49 before the tail filter (s8/model/tt3, ss_hot4 and
+ff_cold3) gave bw_tracking 2.39, 1.82 and 1.76 MHz and lock_us 11.39, 11.71 and 13.11; the filter lowers the
+detector's jitter at ss_hot and ff_cold, where the bias's flicker set most of it.
 
 The noise budget (model/budget.py, with the linearised loop in model/linear_loop.py and the oscillator's phase
 noise in model/phase_noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the
@@ -390,7 +402,7 @@ integral step, at the detector gain sqrt(2/pi)/sigma, and sigma is solved so tha
 The oscillator decks are the extracted core with both banks merged into binary groups. Every input is simulated at
 the corner except the decision dither's variance (1 - 2/pi) and the modulators' residues, which are hand-derived,
 the VDDA noise density, assumed at 1 uV/rtHz flat, the reference's phase noise floor, assumed at -150 dBc/Hz flat,
-and GEAR, which is read from the RTL's reset value (0x49). `python3 bench/noise.py` prints how far the floor may move
+and GEAR, which is read from the RTL's reset value (0x4a). `python3 bench/noise.py` prints how far the floor may move
 before a bandwidth row or the jitter row fails: by hand at GEAR 0x58 it could rise 6.2, 2.8 and 5.6 dB and fall 2.3
 and 2.1 dB at tt and ff_cold (runs s8/noise/tt, ss_hot and ff_cold), so the bandwidth rows rest on that assumption,
 and the datasheet must state the reference's noise. The detector's jitter at tt and ff_cold is mostly the

@@ -1535,4 +1535,9 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # The ngspice library loaded for the ten-cycle run aborted in its own teardown at exit (munmap_chunk(): invalid
+    # pointer) after every figure had been printed, so the process leaves without running it.
+    status = main()
+    sys.stdout.flush()
+    sys.stderr.flush()
+    os._exit(status)

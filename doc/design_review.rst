@@ -275,7 +275,9 @@ and the README names each run.
      - lock_sign and bw_tracking at every corner.
      - Built: settings of 1.625, 1.75, 1.875 and 2 pairs (7 to 8% apart), the smallest giving 0.203 ps for two
        steps at ff_cold's kprop; the reset is 1.875 pairs, because at 1.75 pairs the ten-cycle run read 0.191 ps
-       at ff_cold (s8/loop/whole3_ff_cold; doc/failures.rst). The twin holds the detector's decision into propwin; the logic runs on in both, since
+       at ff_cold (s8/loop/whole3_ff_cold; doc/failures.rst). At 1.875 pairs the ten-cycle run printed step_ps
+       0.248, 0.248 and 0.222 ps and bw_tracking read 2.55, 2.39 and 2.04 MHz in the .ci/run of commit a50868b,
+       where the bench then aborted at exit at tt and ss_hot (since mended, doc/failures.rst). The twin holds the detector's decision into propwin; the logic runs on in both, since
        holding its outputs stopped the integral modulator's carries.
    * - C3
      - Sigma was the old loop's; at a 2 MHz loop it is 0.43 ps at tt and 0.86 ps at ss_hot, so no fixed step

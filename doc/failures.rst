@@ -590,6 +590,11 @@ Windowed proportional path
   budget's ripple runs at ss_hot then differed by 48 kHz between their two signs, so the model bench stopped (run
   s8/model/ss_hot3; the same decks had passed in s8/model/ss_hot2). The file is now replaced whole, and only when
   it changes. Under sign-off the benches write no .spiceinit.
+- In the clean-clone run of .ci/run on commit a50868b the ten-cycle bench printed every figure at tt and ss_hot and
+  then aborted at exit in the ngspice library's own teardown ("munmap_chunk(): invalid pointer", "double free or
+  corruption"), so sign-off took its figures as missing and the run ended in SIGNOFF ERROR; ff_cold exited cleanly.
+  The same abort had shown at tt by hand (s8/loop/whole2_tt) and was missed there. bench/loop.py now flushes its
+  output and leaves through os._exit, so the library's teardown never runs.
 - The acquisition gear's 1 MHz response, lengthened to 2,000 cycles, ended after 925 at ff_cold, where a 256-cycle
   window balanced exactly and shifted the gear (s8/model/ff_cold2). The measurement keeps what came before the shift
   and needs 500 cycles. From one seeded run the acquisition check then read 0.74 and 1.53 at tt, against 0.667 to

@@ -77,13 +77,13 @@ run outside sign-off, with the run folder under build/run or the RUN_DIR it was 
 One thread a ngspice run; each figure is the bench's own cpu_s (the CPU of its ngspice processes) at tt, ss_hot
 and ff_cold.
 
-| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on a fresh clone of commit 19aa5d7, extracted (s) | Plan's budget (s) |
-|---|---|---|---|
-| osc, two workers | 2741, 2700, 4360 | 503, 473, 623 | 1,200 |
-| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 285, 285, 282 | 1,200 |
-| whole, with its twin | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | 2518, 2192, 3147 | 2,000 |
-| model, two workers | 3715, 3640, 4356 | 852, 853, 929 | 1,800 |
-| logic, once | not recorded | 345 | 900 |
+| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on a fresh clone of commit 19aa5d7, extracted (s) | Windowed path: .ci/run on a fresh clone of commit a50868b, extracted (s) | Plan's budget (s) |
+|---|---|---|---|---|
+| osc, two workers | 2741, 2700, 4360 | 503, 473, 623 | 434, 400, 519 | 1,200 |
+| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 285, 285, 282 | 606, 589, 555 | 1,200 |
+| whole, with its twin | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | 2518, 2192, 3147 | 2650, 2262, 3561 | 2,000 |
+| model, two workers | 3715, 3640, 4356 | 852, 853, 929 | 829, 808, 879 | 1,800 |
+| logic, once | not recorded | 345 | 353 | 900 |
 
 The before column ran with every bench of the three corners side by side, at a load of about 22 on 8 cores, in the
 CI run of commit 7fc5cc9, and left CI too little of its time for the benches still to come. On the extracted core by
@@ -311,16 +311,18 @@ settling from the same step gives the agreement.
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Fitted codes, coarse and tracking | 13, 159 | 5, 123 | 24, 98 |
-| Tracking unit and proportional half-unit at the fit (kHz) | 168.9, 84.2 | 180.7, 90.7 | 158.7, 79.8 |
-| Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.8 |
-| Cycles to settle within 10 ps, and overshoot (ps) | 87, 4.1 | 106, 1.1 | 119, 1.4 |
-| settle_hold_cycles, row at least 32 | 113 | 94 | 81 |
-| Model: cycles to settle, and agreement_pct (row at most 20) | 86, 1.1 | 108, 1.9 | 119, 0.0 |
-| CPU of the bench (s) | 839 | 829 | 819 |
+| Tracking unit and proportional half-unit at the fit (kHz) | 168.8, 84.2 | 180.6, 90.7 | 158.6, 79.8 |
+| Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.7 |
+| Cycles to settle within 10 ps, and overshoot (ps) | 109, 1.1 | 102, 0.8 | 116, 1.0 |
+| settle_hold_cycles, row at least 32 | 91 | 98 | 84 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 112, 2.8 | 104, 2.0 | 118, 1.7 |
+| CPU of the bench (s) | 606 | 589 | 555 |
 
-Runs: the `loop` bench by hand at GEAR 0x49 (1.75 pairs), runs s8/loop/settle3_tt, settle3_ss_hot and
-settle3_ff_cold, extracted core for the fit (bias before its tail filter), schematic refbuf, bbpd and propwin, model
-oscillator and divider.
+Runs: the `loop` bench in the run of .ci/run on a fresh clone of commit a50868b (GEAR 0x4a, filtered bias), extracted
+core for the fit, schematic refbuf, bbpd and propwin, model oscillator and divider. By hand at GEAR 0x49 before the
+tail filter (runs s8/loop/settle3_tt, settle3_ss_hot and settle3_ff_cold) the run settled in 87, 106 and 119 cycles
+and held 113, 94 and 81, with agreement_pct 1.1, 1.9 and 0.0, at 819 to 839 s of CPU. The settling is slower than
+the first loop's 43 to 50 cycles, because the windowed step slews the 30 ps at about 0.13 ps a cycle.
 
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
 outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
@@ -338,24 +340,23 @@ correction that the decisions make through the window.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20038; 144, 1107 | 3.20120; 114, 0 | 3.20013; 81, 0 |
-| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -0.107 | -0.247 | +0.030 |
-| Phase error from the threshold at the first and the eleventh edge (ps) | 16.3, 15.1 | 16.7, 17.0 | 16.4, 14.2 |
+| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20035; 144, 295 | 3.20089; 113, 0 | 3.20002; 81, 418 |
+| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -0.109 | -0.280 | -0.104 |
+| Phase error from the threshold at the first and the eleventh edge (ps) | 16.3, 14.9 | 16.7, 17.0 | 16.5, 15.3 |
 | count_errors (lock_count rows, exactly 0) | 0 | 0 | 0 |
 | Lock asserted at the eleven edges | 11 | 11 | 11 |
-| step_ps (lock_sign rows, at least 0.2) | 0.227 | 0.220 | 0.191 |
-| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.224, 1.3 | 0.241, 9.5 | not read |
-| CPU of the ten-cycle session and its twin (s) | 2858, 1185 | 2458, 951 | 3466, 1406 |
+| step_ps (lock_sign rows, at least 0.2) | 0.248 | 0.248 | 0.222 |
+| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.250, 0.9 | 0.269, 8.6 | 0.237, 6.5 |
+| CPU of the ten-cycle session and its twin, and of the bench (s) | 2414, 1012; 2650 | 2049, 878; 2262 | 3267, 1300; 3561 |
 
-Runs: the whole bench by hand at GEAR 0x49 (1.75 pairs), runs s8/loop/whole3_tt, whole3_ss_hot and whole3_ff_cold
-(extracted core, bias before its tail filter, schematic for the other blocks, at a load of 8 to 13); its model part
-stopped there on a refinement of the model's edges that has since been removed, and the model's step was read again
-from the same start by s8/loop/modelpart at tt and ss_hot. The periods after the first correction differ from the
-twin's by about 0.13 or 0.26 ps at tt as the step modulator enables one or two pairs, and the first by about half
-that, because part of the window moves the divided edge after next. At ff_cold step_ps missed 0.2 ps, and GEAR's
-reset is now 1.875 pairs with the step modulator starting at half scale (doc/failures.rst). So set, with the filtered
-bias, ff_cold read start_period_error -0.104 ps, count_errors 0, lock at all eleven edges, step_ps 0.222 ps, the
-model's step 0.237 ps and agreement_pct 6.5 (run s8/loop/whole6_ff_cold, 3,560 s of CPU).
+Runs: the whole bench in the run of .ci/run on a fresh clone of commit a50868b (GEAR 0x4a, filtered bias, extracted
+core, schematic for the other blocks, model for the model's step). At tt and ss_hot the bench printed these figures
+and then aborted in the ngspice library's teardown at exit, so sign-off recorded them as missing; the bench now leaves
+without that teardown (doc/failures.rst). The periods after the first correction differ from the twin's by about
+0.14 or 0.28 ps as the step modulator enables one or two pairs, and the first by about half that, because part of the
+window moves the divided edge after next. By hand at GEAR 0x49 before the tail filter (runs s8/loop/whole3_tt,
+whole3_ss_hot and whole3_ff_cold) step_ps read 0.227, 0.220 and 0.191 ps, missing lock_sign at ff_cold, which set
+the reset step at 1.875 pairs with the step modulator starting at half scale (doc/failures.rst).
 
 ### Model and noise budget
 

@@ -49,9 +49,9 @@ MEASURE_CYCLES = 2000
 # The response of a bang-bang loop to a modulation below its jitter scatters from one noise record to the next, and
 # in the acquisition gear a slew now and then adds to it, so each gear's response is the mean of four seeded runs.
 RESPONSE_SEEDS = (7, 17, 27, 37)
-# The acquisition gear shifts on a 256-cycle window that happens to balance exactly, a few percent of them, so
-# its measurement may end early; it needs at least this many cycles.
-LEAST_CYCLES = 500
+# The acquisition gear shifts on a 256-cycle window that happens to balance exactly, a few percent of them, so a
+# run's measurement may end early. Each run needs one period of the modulation, and a gear's runs together this many.
+LEAST_CYCLES = 2000
 SEED = 7
 AGREEMENT = 1.5              # largest ratio of simulated to linearised bandwidth, either way
 LOCKCFG_HOLD = 0xF0          # 256-cycle windows with zero imbalance: a loaded acquisition gear holds 512 cycles or more
@@ -447,8 +447,8 @@ def response_run(blocks, fit, gear, sigma, place, seed=SEED):
     elif shifted is not None:
         raise ValueError("tracking: the loop shifted into the acquisition gear")
     samples = reference[window]
-    if samples.size < LEAST_CYCLES:
-        raise ValueError(f"{gear}: {samples.size} cycles before the gear changed, {LEAST_CYCLES} needed")
+    if samples.size < round(1 / (MODULATION * REFERENCE_PERIOD)):
+        raise ValueError(f"{gear}: {samples.size} cycles before the gear changed, less than a modulation period")
     errors = paired_errors(samples, divided)
     # The modulation and jitter are known at ref_in, and ref_a follows it by the buffer's fixed delay.
     index = np.rint((samples - FIRST_EDGE - shift) / REFERENCE_PERIOD).astype(int)
@@ -574,6 +574,8 @@ def main():
                     continue
                 expected = error_response(MODULATION, linear_loop.detector_gain(sigma), proportional, integral)
                 result = mean_response([future.result() for future in responses[gear]])
+                if result["cycles"] < LEAST_CYCLES:
+                    raise ValueError(f"{gear}: {result['cycles']} cycles measured over the runs, {LEAST_CYCLES} needed")
                 measured = abs(result["error"])
                 common.report(f"error_{gear}_1mhz", measured)
                 common.report(f"error_{gear}_1mhz_linear", abs(expected))

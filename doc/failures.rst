@@ -596,10 +596,14 @@ Windowed proportional path
   The same abort had shown at tt by hand (s8/loop/whole2_tt) and was missed there. bench/loop.py now flushes its
   output and leaves through os._exit, so the library's teardown never runs.
 - The acquisition gear's 1 MHz response, lengthened to 2,000 cycles, ended after 925 at ff_cold, where a 256-cycle
-  window balanced exactly and shifted the gear (s8/model/ff_cold2). The measurement keeps what came before the shift
-  and needs 500 cycles. From one seeded run the acquisition check then read 0.74 and 1.53 at tt, against 0.667 to
-  1.5, for the same acquisition gear on fits before and after the tail filter (s8/model/tt3 and tt6, the second
-  ending at 925 cycles), so each gear's response is now the mean of four seeded runs.
+  window balanced exactly and shifted the gear (s8/model/ff_cold2). The measurement keeps what came before the shift.
+  From one seeded run the acquisition check then read 0.74 and 1.53 at tt, against 0.667 to 1.5, for the same
+  acquisition gear on fits before and after the tail filter (s8/model/tt3 and tt6, the second ending at 925 cycles),
+  so each gear's response is now the mean of four seeded runs. In the clean-clone run of commit a50868b the planted
+  proportional varactor fault doubled kprop and put bw_tracking at 5.08, 4.96 and 4.48 MHz, but at tt one of the
+  four acquisition runs ended after 413 cycles against the 500 each then needed, the model bench exited 1, and
+  sign-off counted that corner as no value, so the fault was not counted as caught. Each run now needs one period
+  of the modulation, and a gear's four runs 2,000 cycles together.
 - The bandwidth rows rest on the assumed reference floor. At tt and ff_cold the floor of -150 dBc/Hz makes 0.52 ps
   of the detector's 0.63 to 0.66 ps, so a floor 2 dB lower puts bw_acquisition over 8 MHz and one 6 dB higher puts
   bw_tracking under 1.4 MHz (bench/noise.py prints both moves). The datasheet must state the reference's noise.

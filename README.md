@@ -100,6 +100,17 @@ minutes at tt, ss_hot and ff_cold, and set the time; their time-out is 60 minute
 A second run on a fresh clone of commit 55fbcd5, after the ten-cycle bench's names and its gmin constant were
 tidied, passed in 43 minutes with the same verdicts and the same figures of the ten-cycle run.
 
+The windowed-path column is a run of .ci/run on a fresh clone of commit a50868b, with an empty HOME and a by-hand
+ten-cycle run beside it for its last 8 minutes. It took 59 minutes and failed: `signoff run signoff/pll.toml` ended
+in SIGNOFF FAIL after 50 minutes of benches and 9 of faults, and `signoff run signoff/vco.toml` was not reached
+(by hand on the same cells it passed). Every row that its benches measured was met, among them every bandwidth row
+and check, lock_time, jitter and the settling and ten-cycle rows, but two commands failed after printing:
+- the ten-cycle bench at tt and ss_hot aborted at exit in the ngspice library's teardown, so sign-off counted its
+  figures as missing (SIGNOFF ERROR in spec);
+- under the planted proportional varactor fault, which doubled kprop and put bw_tracking at 5.08, 4.96 and 4.48 MHz,
+  the model bench at tt exited 1 on a short acquisition response run, so sign-off did not count the fault as caught.
+Both commands were mended after the run (doc/failures.rst); no clean-clone run has been made since.
+
 ### Oscillator (extracted core; `bench/osc.py`)
 
 | Figure | tt | ss_hot | ff_cold | Row |

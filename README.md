@@ -109,7 +109,9 @@ and check, lock_time, jitter and the settling and ten-cycle rows, but two comman
   figures as missing (SIGNOFF ERROR in spec);
 - under the planted proportional varactor fault, which doubled kprop and put bw_tracking at 5.08, 4.96 and 4.48 MHz,
   the model bench at tt exited 1 on a short acquisition response run, so sign-off did not count the fault as caught.
-Both commands were mended after the run (doc/failures.rst); no clean-clone run has been made since.
+Both commands were mended after the run (doc/failures.rst). By hand after the mends, the ten-cycle bench at tt exited 0
+with the same figures (run s8/loop/whole7_tt) and the model bench's responses at tt gave the same checks (run
+s8/model/tt8, without the lock runs); no clean-clone run and no fault run has been made since.
 
 ### Oscillator (extracted core; `bench/osc.py`)
 

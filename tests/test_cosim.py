@@ -82,12 +82,14 @@ def test_a_swapped_bit_in_the_wrapper_is_caught():
         cosim.check(swapped)
 
 
-def test_a_swapped_output_field_is_caught():
+@pytest.mark.parametrize("fields, swapped", [("lock, status[3:0]", "status[3:0], lock"),
+                                             ("coarse[4:0], prop_en[3:0]", "prop_en[3:0], coarse[4:0]")])
+def test_a_swapped_output_field_is_caught(fields, swapped):
     text = cosim.WRAPPER.read_text()
-    swapped = text.replace("lock, status[3:0]", "status[3:0], lock", 1)
-    assert swapped != text
+    changed = text.replace(fields, swapped, 1)
+    assert changed != text
     with pytest.raises(ValueError, match="out_loop"):
-        cosim.check(swapped)
+        cosim.check(changed)
 
 
 def test_a_resized_vector_is_caught():
@@ -121,11 +123,3 @@ def test_a_missing_or_garbled_reset_count_raises(output):
     import reset
     with pytest.raises(reset.ResetTestError):
         reset.parse(output)
-
-
-def test_prop_en_out_of_place_is_caught():
-    text = cosim.WRAPPER.read_text()
-    swapped = text.replace("coarse[4:0], prop_en[3:0]", "prop_en[3:0], coarse[4:0]", 1)
-    assert swapped != text
-    with pytest.raises(ValueError, match="out_loop"):
-        cosim.check(swapped)

@@ -1,6 +1,6 @@
+import argparse
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import common
@@ -40,7 +40,10 @@ def reset_unknowns(place):
 
 
 def main():
-    place = Path(sys.argv[1]) if len(sys.argv) > 1 else common.folder("reset")
+    parser = argparse.ArgumentParser(description="Reset test of the logic in Icarus: counts unknown output bits")
+    parser.add_argument("place", nargs="?", type=Path, help="run folder (default: RUN_DIR or build/run/reset)")
+    options = parser.parse_args()
+    place = options.place or common.folder("reset")
     print(f"reset_unknowns = {reset_unknowns(place)}")
 
 

@@ -170,8 +170,8 @@ and the README names each run.
        5.35 MHz at tt, ss_hot and ff_cold, checks 1.19, 0.97, 1.02 and 1.08, 0.90, 0.84 (runs s8/model/tt7,
        ss_hot7, ff_cold7). The README gives the sign-off run.
    * - B2
-     - The divider's release is asynchronous to the oscillator, so no preset brings every restart's first
-       edge within half a cycle; five sweep cases read 183 to 235 ps against 156 ps.
+     - The oscillator's phase at each release of the divider is new, so no whole-cycle preset brings every
+       restart's first edge within half a cycle; five sweep cases read 183 to 235 ps against 156 ps.
      - The plan's target is out of reach
      - Calibration leaves the edge within one cycle and acquisition pulls in the rest; the half-cycle target
        is judged as its own row, restart_edge.

@@ -115,17 +115,16 @@ Loop logic and cosimulation
   four-edge count. The reference count is now sampled on the falling fb edge and three more rising fb edges
   raise the alarm, which gives 4.04 periods.
 - Still failing: after the last restart before lock, the first divided edge came 183 to 235 ps early in five
-  sweep cases of the logic bench against half an oscillator cycle (156 ps). The release is asynchronous to
-  the free-running oscillator, so each restart places the first edge anywhere in a window one oscillator
-  cycle wide, about 100 ps early of centre in the model, and a preset moves that window only in whole cycles.
+  sweep cases of the logic bench against half an oscillator cycle (156 ps). The oscillator runs on while the
+  divider is held, so each restart places the first edge anywhere in a window one oscillator cycle wide, about 100 ps early of centre in the model, and a preset moves that window only in whole cycles.
   Three preset rules were tried: counting early reads of P+1 against late reads of P (5 of 13 first-edge
   cases failing, the same preset in every case), up to eight tries of P+1 (3 failing, calibration 0.52 us)
   and preferring P+1 unless P reads late (8 failing). The first rule is kept. Worked through, the plan's target
   of half a cycle cannot be met with one-cycle preset steps: the detector gives only the sign, so of the two
   presets whose first edges straddle the reference edge the logic cannot tell which is nearer, and the release
-  finds the oscillator at a new phase each time, so up to one cycle remains. Half a cycle needs finer restart
-  steps, for example a restart that can also land on the falling clock edge, a change of the divider and the
-  logic that goes to the design review before it is built.
+  finds the oscillator at a new phase each time, so up to one cycle remains, and a release synchronous to the
+  oscillator would leave the same window. Only a delay of the release finer than one oscillator cycle could
+  meet half a cycle, and the design has none.
 
 Logic bench
 -----------

@@ -13,8 +13,9 @@ tries of P+1 and keeps P+1 if any try reads early. A run of the logic bench by h
 
 The rule cannot meet half a cycle:
 
-- The divider's release is asynchronous to the oscillator, so the first edge of each restart lies anywhere
-  in a window one cycle wide. A preset only moves the centre of that window.
+- The oscillator runs on while the divider is held, so its phase at each release is new, and the first edge
+  of each restart lies anywhere in a window one cycle wide. A release synchronous to the oscillator would
+  leave the same window. A preset only moves the centre of that window.
 - The detector gives the sign of each reading and no distance, so the count cannot tell which of the two
   presets that straddle the reference edge is nearer.
 - The bound is half a cycle plus half a preset step, 312 ps with whole-cycle steps. Even with half-cycle

@@ -11,8 +11,8 @@ architecture's Start-up and lock section gives it, and the rule was not kept.
 
 More tries only sample the same window more often. They do not narrow it:
 
-- The release stays asynchronous to the oscillator, and the last restart before lock draws its phase again
-  after calibration has ended. Its first edge still lies anywhere in a window one cycle wide.
+- The oscillator's phase at each release is new, and the last restart before lock draws it again after
+  calibration has ended. Its first edge still lies anywhere in a window one cycle wide.
 - Every try gives only the detector's sign, so the extra reads still cannot say how far the edge is.
 - With whole-cycle steps the bound stays half a cycle plus half a step, 312 ps. Fewer cases failed, but
   with the same bound another draw of the release phase can put any of them outside half a cycle.

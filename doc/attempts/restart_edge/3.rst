@@ -9,9 +9,10 @@ cycle (156 ps), against 5 with attempt 1. The rule was dropped.
 A fixed lean toward one preset cannot replace a measurement:
 
 - A lean toward P+1 helps only the cases whose nearer preset is P+1, and the others end up to a cycle
-  further out. The release is asynchronous to the oscillator, so the first edge of each restart lies
+  further out. The oscillator's phase at each release is new, so the first edge of each restart lies
   anywhere in a window one cycle wide, and the lean cannot know which case it is in.
 - The detector gives only the sign, so no reading of P tells the logic by how much P is early or late.
 - The bound is half a cycle plus half a preset step, 312 ps with whole-cycle steps and 234 ps with
-  half-cycle steps, both above half a cycle. Only a release synchronous to the oscillator removes the
-  window, and that changes the divider and the logic.
+  half-cycle steps, both above half a cycle. A release synchronous to the oscillator would leave the same
+  window, because the oscillator runs on while the divider is held. Only a delay of the release finer than
+  one oscillator cycle could meet half a cycle, and the design has no such delay.

@@ -261,9 +261,11 @@ term starting on the twelfth agreeing decision and ending on the first that disa
 and the gear shift costing no phase. The planted fault tests/faults/logic_probe_compare.patch made the same bench fail
 84 checks before the proportional path was changed (run s6/logic/fault), and sign-off plants it in a copy in every run.
 After the last restart before lock, the first divided edge lies up to 234.4 ps from its reference edge (sweep_30),
-against half an oscillator cycle (156 ps). The release is asynchronous to the oscillator and the detector gives
-only a sign, so no preset rule with one-cycle steps meets half a cycle; three were tried (doc/attempts/restart_edge/),
-and the restart_edge row stays open with that figure.
+against half an oscillator cycle (156 ps). The oscillator's phase at each release is new and the detector gives
+only a sign, so no preset rule with one-cycle steps meets half a cycle, whether the release is synchronous to the
+oscillator or not; only a delay of the release finer than one cycle could. Three rules were tried
+(doc/attempts/restart_edge/), and the restart_edge row is recorded out of reach in the limits and stays open with
+that figure.
 
 ### Registers
 

@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had no part in it and wo
 through it by hand and with small step models; no circuit was simulated in the review. A second
 reading of the plan and the specification added cases S1 to S3, a review of the amended plan after
 the first closed loop added A1 to A5, a review of the first loop's results added B1 to B11, and a review of
-the plan's second amendment added C1 to C5. The plan was fixed for every case below. A case is *open* until
+the plan's second amendment added C1 to C5, and a review of the fourth landing added D1 to D5. The plan was fixed for every case below. A case is *open* until
 the test or run in its last column exists and passes; the state column says what has been run so far,
 and the README names each run.
 
@@ -309,6 +309,47 @@ and the README names each run.
        every relock.
      - A row that finds the code at one temperature end and runs it at the other, at ss and ff.
      - Open: not built.
+   * - D1
+     - The tail gate's filter (331 kohm, 3.2 pF, 1.58 us) is bypassed only for about 0.2 us after enable, so a
+       250 ns amplitude step moves the tail 15% of the way and a binary search ends at code 0 or 15.
+     - A wrong swing after every search, and lock_time
+     - The logic holds the bypass on for the first reference cycles of each step through an active-low settle
+       line into the bias; ampdet's hold node discharges within a step.
+     - The amplitude search's logic case, and a transistor run of the bias, oscillator and ampdet through a
+       search at ss and ff.
+     - Open: not built.
+   * - D2
+     - The model's slowest lock from reset is 14.07 us at ff_cold without an amplitude search, and four 250 ns
+       steps after the band choice put it at 15.07 us.
+     - Breaks lock_time
+     - The search runs inside the start wait with the bypass held, at the coarse code with the least swing,
+       and again at every relock.
+     - lock_time at every corner with the search in the logic and its time in the model.
+     - Open: not built.
+   * - D3
+     - A code found at 0.8 V at one temperature end runs at 0.68 V at the other, below the first divider
+       stage's 0.7 V at 4.3 GHz.
+     - The divider fails at a temperature end
+     - A target of at least 0.85 V plus ampdet's offset, scale steps near 10%, and the largest code checked
+       against 1.95 V across any device.
+     - The swing row that finds the code at one temperature end and runs it at the other.
+     - Open: not built.
+   * - D4
+     - outbuf has no enable, so in power-down its replica carries about 90 uA, the converters sit at their
+       trip point and clk_hs and clk_fb rest at no defined level.
+     - Power-down current, and undefined clocks into the dividers
+     - An enable from the oscillator's enable that stops the replica, pulls the bias lines to their rails and
+       holds both outputs low.
+     - The power bench's power-down current, and the modes bench's power-down and power-up.
+     - Open: not built.
+   * - D5
+     - The restart records and the plan said that a release synchronous to the oscillator would meet half a
+       cycle, but the oscillator's phase at each release is new, so the window stays one cycle wide.
+     - A wrong claim in the records
+     - The records say that only a delay of the release finer than one cycle could meet half a cycle.
+     - restart_edge, printed unmet.
+     - Done: the three records under doc/attempts/restart_edge/ and doc/failures.rst say so, and the limits
+       record restart_edge as out of reach with them.
 
 The CPU time of the transistor closed loop could not be decided in the first review. It has been measured
 since, and the README gives the figures with the runs that made them.

@@ -422,7 +422,7 @@ def oscillator_lines(cell, clk_fb, controls):
     return ("xcoil ind_p ind_n ct vss coil\n"
             f"xvco ind_p ind_n ct outp outn vddd {common.bus(controls)}\n+ pbias vdda vss {cell}\n"
             "xbias vddd pbias nbias vdda vss bias\n"
-            f"xoutbuf outp outn {clk_fb} clk_hs nbias vdda vss outbuf\n"
+            f"xoutbuf outp outn vddd {clk_fb} clk_hs nbias vdda vss outbuf\n"
             "cw_clk_hs clk_hs vss 20f\n"
             "* stopped post-dividers, and the multiplexer passing clk_hs into the output load\n"
             "xpostdiv clk_hs vss vss vss d2 d4 d8 vddd vss postdiv\n"

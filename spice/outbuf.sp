@@ -38,16 +38,18 @@ xrgn gn vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ as xrgp
 xm1 o1n gp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 0.3 mA a side at balance, table nfet L=0.15
 xm2 o1p gn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ as xm1
 xmt tail vt vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 $ 8x the tail diode, 0.68 mA at tt, 0.33 V or more across it against 0.2 V of saturation voltage
-xl1 vdda o1n vss sky130_fd_pr__res_high_po_1p41 l=8.7 $ 2.4 kohm, 1 V of swing at ss, -40 C, where the converter is weakest
-xl2 vdda o1p vss sky130_fd_pr__res_high_po_1p41 l=8.7 $ as xl1
+xl1 vfil o1n vss sky130_fd_pr__res_high_po_1p41 l=8.7 $ 2.4 kohm, 1 V of swing at ss, -40 C, where the converter is weakest
+xl2 vfil o1p vss sky130_fd_pr__res_high_po_1p41 l=8.7 $ as xl1
 cw_o1n o1n vss 3f $ wire estimate, 15 um to the converter
 cw_o1p o1p vss 3f $ wire estimate, 15 um to the converter
 
 * LOCAL RAIL
-* The converter and both drivers sit on vfil. Their CMOS edges move by about -100 ps/V on vdda itself,
-* because clk_hs is read at half of vddd and the pull-ups gain drive with vdda.
-xrfil vdda vfil vss sky130_fd_pr__res_high_po_5p73 l=1 $ 130 ohm, 0.15 V drop at 1.2 mA
-xcfil vss vfil vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=25 $ 80 pF of gate, pole near 15 MHz with xrfil
+* The input stage's loads, the converter and both drivers sit on vfil. On vdda itself their CMOS edges moved
+* by about -100 ps/V, because clk_hs is read at half of vddd and the pull-ups gain drive with vdda.
+* The loads must share the rail: on vdda, their ripple reached the converter's gates through its coupling
+* capacitors against bias lines held to vfil, and clk_hs moved by +78 ps/V in quadrature at ss_hot.
+xrfil vdda vfil vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, 0.1 to 0.2 V drop at 1.1 to 2 mA
+xcfil vss vfil vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=40 $ 130 pF of gate, pole near 12 MHz with xrfil
 
 * CONVERTER BIAS
 * Both gate bias nodes sit at the trip point of a replica, filtered below 1 MHz. The pfet node is held

@@ -431,6 +431,26 @@ Output buffer and divider
 - At ff, 125 C and 1.71 V, a reset released 97 ps before a rising clk_fb edge gave the first stage a short
   internal clock pulse, because rstb rises in about 120 ps, and the stage gained or lost a cycle. The error
   stays within the one cycle that an asynchronous release allows, so the divider was left as it is.
+- The buffer's first ground-referenced reference mirrored the bias cell's unit device into a 4 um / 1 um pfet
+  diode, which needed about 1.6 V at 100 uA, so the copy ran in triode at 48 uA and the tail carried 0.27 mA.
+  The diode is now 40 um / 0.5 um (runs outbuf/quick/tt, sine-driven buffer deck, schematic).
+- A pre-driver whose pull-up gate sat on o1n and whose pull-down came from an nfet mirror fed by a pfet on o1p,
+  so that neither drive referred to vdda, never switched. The kit's pfets carry only 20 to 30 uA/um at the
+  input stage's 1 V of swing, and the mirror's gate reached 0.17 to 0.72 V (runs outbuf/quick/tt). Dropped.
+- With both gates of the clk_hs driver on the converter's bp, clk_hs moved by -52 ps/V in phase and -31 ps/V in
+  quadrature at 100 MHz at tt, and stopped at ss, -40 C and at ss_hot, because bp could not drive the driver
+  (outbuf/quick/base, b_sscold, b_sshot43, 0.85 V sine). A pre-driver on bn switched at every corner once the
+  input stage carried 0.68 mA into 2.4 kohm, but on vdda the chain moved by -106 ps/V at tt and -250 ps/V at
+  ss, -40 C (outbuf/quick/v7_*, v9_*), since its pull-ups gain drive with vdda while clk_hs is read at half
+  VDDD. The earlier AC-coupled pull-up behind the new input stage stopped at ss, -40 C as well (v4_ss_cold).
+- clk_fb taken from bn beside the clk_hs pre-driver reached only 1.6 V at 4.3 GHz at ss_hot, and the first
+  divider stage stopped (v7_ss_hot4.3e9). Three inverters from bp keep it full swing there (v9_ss_hot4.3e9).
+- The converter and drivers were first put alone on a filtered rail (130 ohm, 80 pF). The input stage's loads
+  stayed on vdda, their ripple reached the converter's gates through the coupling capacitors against bias
+  lines held to the rail, and clk_hs moved by +78 ps/V in quadrature at 100 MHz at ss_hot (final_ss_hot_0.85).
+  With the loads on the rail too, at 100 ohm and 130 pF, it moves by -19 and -26 ps/V in phase and +14 ps/V
+  in quadrature at tt and ss_hot (v13_*), but by -62 and -67 ps/V in phase and +51 and +56 ps/V in quadrature
+  at 20 MHz, where the rail's 12 MHz pole filters little. Not fixed.
 
 Post-dividers and output multiplexer
 ------------------------------------

@@ -451,6 +451,17 @@ Output buffer and divider
   With the loads on the rail too, at 100 ohm and 130 pF, it moves by -19 and -26 ps/V in phase and +14 ps/V
   in quadrature at tt and ss_hot (v13_*), but by -62 and -67 ps/V in phase and +51 and +56 ps/V in quadrature
   at 20 MHz, where the rail's 12 MHz pole filters little. Not fixed.
+- On the oscillator the buffer moves clk_hs by -28.6 ps/V in phase at 100 MHz at ss_hot (run outbuf/ob_ss_hot,
+  extracted core), over the 25 ps/V budget, and the supply bench reads 3.33 ps of TIE there against 3 ps (run
+  outbuf/supply_ss_hot). Not fixed.
+- At ss, -40 C and 1.71 V the oscillator still swings 0.48 V, below the 0.85 V that the amplitude search is to
+  hold, and clk_hs stays under 0.19 V while clk_fb switches (run outbuf/ob_ss_cold). With a 0.85 V and a 1.3 V
+  peak sine the buffer switches there, but clk_hs reaches only 1.41 V at 36.5% and 38.1% duty, and moves by -78
+  and -72 ps/V at 100 MHz (outbuf/quick/v13_ss_cold_*), because the rail drops 0.15 V and the converter is
+  weakest there. Not fixed.
+- The supply bench's 20 MHz runs covered two and a half ripple periods, about 2,000 s of CPU a corner. They now cover
+  one period after the input coupling settles (25 to 77.5 ns), since a sinusoidal error reaches its peak-to-peak
+  within one period. The bench then took 1,128 s at tt, but 1,423 s at ss_hot and 1,739 s at ff_cold.
 
 Post-dividers and output multiplexer
 ------------------------------------

@@ -22,7 +22,7 @@ xcvt vt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds the tail gate a
 xvtoff vt en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ minimum, holds the tail off
 
 * Input level
-* The pair's gates sit one pair gate-source voltage above 0.35 V, so the tail keeps 0.1 V or more above its
+* The pair's gates sit one pair gate-source voltage above 0.35 V, so the tail stays above its
 * saturation voltage at every corner, and nothing in the level refers to vdda.
 xcr vc vc vx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ pair's density at 50 uA, 50 uA/um
 xrx vx vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.1 $ 7 kohm, 0.35 V at 50 uA
@@ -37,7 +37,7 @@ xrgp gp vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ 147 kohm, input corner nea
 xrgn gn vc vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ as xrgp
 xm1 o1n gp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 0.3 mA a side at balance, table nfet L=0.15
 xm2 o1p gn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ as xm1
-xmt tail vt vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 $ 8x the tail diode, 0.68 mA at tt, 0.33 V or more across it against 0.2 V of saturation voltage
+xmt tail vt vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=1 $ 8x the tail diode, 0.68 mA at tt, 0.3 V or more across it against about 0.2 V of saturation voltage
 xl1 vfil o1n vss sky130_fd_pr__res_high_po_1p41 l=8.7 $ 2.4 kohm, 1 V of swing at ss, -40 C, where the converter is weakest
 xl2 vfil o1p vss sky130_fd_pr__res_high_po_1p41 l=8.7 $ as xl1
 cw_o1n o1n vss 3f $ wire estimate, 15 um to the converter

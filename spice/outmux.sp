@@ -250,8 +250,10 @@ Xreq4 off sel2b sel1 sel0 req4 vddd vss outmux_nor4
 * clocks the flops only. The 3.2 GHz path is tapered at fan-out 2, because at fan-out 3 an inverter at
 * ss_hot takes 115 ps from 10% to 90% and no longer swings fully within a half period.
 Cw_clk_hs clk_hs vss 3f $ wire estimate, 30 um from the buffer
-* 3.2 GHz input, 17 fF of delay line, flops and clear at fan-out 2, ratio 2.6 (inverter table wn 1.0)
-Xc0n clk_hs c0n vddd vss outmux_inv wn=2.5 wp=6.5
+* At ss_hot each stage of the 3.2 GHz path takes 35 to 70 ps from 20 to 80%, so the path widens any duty error
+* that clk_hs brings. With the earlier delay line and drivers a clk_hs of 44% left clk_out at 38%.
+* 3.2 GHz input, delay line and flop clock at fan-out 1 to keep its edges short, ratio 2.6 (inverter table wn 1.0)
+Xc0n clk_hs c0n vddd vss outmux_inv wn=3 wp=7.8
 * clock of the channel's two single-phase flops, fan-out 2
 Xc0p c0n c0p vddd vss outmux_inv wn=1.5 wp=3.9
 * The clk_hs gate sees c0n four inverters late and its latch two, so that the enable, which leaves its
@@ -261,7 +263,7 @@ Xc0p c0n c0p vddd vss outmux_inv wn=1.5 wp=3.9
 * lengthened the high phase by 2.5% at ss_hot.
 Xc0d c0n c0d vddd vss outmux_inv wn=1.25 wp=3.25
 * fan-out 2 into the next stage and the latch nfets
-Xc0e c0d c0e vddd vss outmux_inv wn=1.5 wp=3.9
+Xc0e c0d c0e vddd vss outmux_inv wn=2 wp=5.2
 * fan-out 2 into the last delay stage
 Xc0f c0e c0f vddd vss outmux_inv wn=3 wp=7.8
 * 45 fF of bus and gate at fan-out 2
@@ -321,7 +323,7 @@ XK4 k4 en3 k3 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 XK5 bus en4 k4 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 Cw_bus bus vss 2f $ wire estimate, 20 um joining five gates
 * fan-out 2 into the next stage
-Xdrive1 bus drivea vddd vss outmux_inv wn=3 wp=7.6
+Xdrive1 bus drivea vddd vss outmux_inv wn=4 wp=10.4
 * fan-out 2 into the last stage, ratio 3 sets the path's duty between tt and the two extremes
 Xdrive2 drivea driveb vddd vss outmux_inv wn=6 wp=18
 * 65 fF of load, wire and MIM edge at fan-out 2

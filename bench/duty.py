@@ -24,8 +24,8 @@ STEP_PS = 5.0  # as the oscillator bench; at 2 ps one sample moved by 0.02%
 # wait out: at seed 1, tt, on an earlier buffer, clk_out moved from 46.80% at 7 ns to 47.48% at 52 ns, still
 # rising by 0.01% a ns.
 SETTLE_NS = 6.0
-CYCLES = 12  # whole periods of clk_out measured after settling
-STOP_NS = 11.0  # room for CYCLES + 1 periods at 2.6 GHz
+CYCLES = 10  # whole periods of clk_out measured after settling
+STOP_NS = 9.8  # room for CYCLES + 1 periods at 3.0 GHz
 RESET_NS = 1.5  # multiplexer reset released, after the stopped post-dividers have come to rest
 
 

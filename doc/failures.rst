@@ -477,6 +477,24 @@ Post-dividers and output multiplexer
   phases and 6 d2 low phases fell under the 90% limits (crossings/mux_ss_cold, short sequence). Not fixed.
 - At ff, -40 C and 1.89 V with high passives, the d2 channel came up enabled while d2 was stopped low, and its
   clear waits for a high clock, so clk_hs was never passed (crossings/mux_ff_high_passives). Not fixed.
+- The 3.2 GHz path added +1.3, +3.8 and +1.0% of duty over clk_hs at tt, ss_hot and ff_cold with the buffer of
+  that time driven by a sine in place of the tank (runs duty/diag/base_*, schematic). The 3/7 clk_hs gate left the
+  bus at 0.04 to 1.60 V at ss_hot with 67 and 82 ps edges from 20 to 80%, and the inverter after it moved the duty
+  by 2.7%. A 5/12 gate behind a 6/15.6 last delay stage lets the bus swing fully.
+- A first driver of 2/5.2, to unload the bus, slowed drivea and the path added 5.5% at ss_hot (duty/diag/A_*).
+  A 1/3.4 second delay stage added 10% at ss_hot (duty/diag/F_*), because one stage's ratio moves the path's duty
+  by about 3% per 30% of ratio there. The delay line keeps ratio 2.6, with the second stage at 1.25/3.25, and the
+  second driver at ratio 3 set the path at -0.6, +0.9 and +0.5% (duty/diag/M_*).
+- Those sizes failed with the reworked buffer. Its clk_hs reaches only 1.58 V at ss_hot from the buffer's filtered
+  rail and reads 44.1% at half VDDD, and the path took it to 38.4% (duty/diag/merged_ss_hot). Each stage there takes
+  35 to 70 ps from 20 to 80%, about half the half period, so the path widens whatever duty error it is given,
+  starting at the first inverter, which switches near 0.9 V on every corner while half VDDD is 0.855 V at ss_hot.
+  A stronger input inverter (3/7.8), third delay stage (2/5.2) and first driver (4/10.4) bring the path to -0.85,
+  -2.9 and -1.4% at tt, ss_hot and ff_cold (duty/diag/N_*). Still over 1% at ss_hot.
+- With those drivers the d2 channel's 24 short high phases at ss_hot in the block bench's short sequence are
+  271 to 272 ps (the first 243 ps) against 277 to 278 ps (260 ps) before, at the same times and against the
+  same 281 ps limit (runs duty/mux_before_ss_hot and duty/mux_after2_ss_hot, schematic). The larger clk_hs gate
+  and first driver load the bus that the 1.5/3.5 d2 gate drives. Not fixed.
 
 Oscillator layout
 -----------------
@@ -523,11 +541,17 @@ Duty bench
   cells.
 - Seed 7 at tt never converged: its operating point failed gmin and source stepping, and the transient's own
   operating point ran 39 minutes of CPU before it was stopped. Not fixed.
-- The duty row is missed: at tt clk_out spans 51.1 to 55.5% over 19 samples (mean 53.7%, sigma 1.1%), and at
-  ss_hot 55.6 to 63.1% over 6 samples (duty/tt20 and duty/ss_hot_snap, schematic, taken while the buffer and
-  oscillator edits above were half made). The multiplexer adds about 1.5% over clk_hs at tt and about 6% at ss_hot. clk_hs still drifts by
-  about 0.01% a ns at 6 ns, when the bench measures. No design attempt has been made on the output path's
-  duty yet.
+- The duty row was missed at tt with 51.1 to 55.5% over 19 samples and at ss_hot with 55.6 to 63.1% over 6
+  (duty/tt20 and duty/ss_hot_snap of an earlier session, schematic, taken while the buffer and oscillator edits
+  were half made), with the multiplexer adding about 1.5% at tt and 6% at ss_hot. See the multiplexer's entries
+  above for the design attempts.
+- The bench ran the extracted core with every bank unit drawn out, at the oscillator bench's preset codes, which
+  put the core at 2.98 GHz at ss_hot and 3.32 GHz at ff_cold. It now runs the binary-grouped core at codes
+  that put each locked corner at 3.19 to 3.20 GHz, ten periods after 6 ns, at 29 to 63 s of ngspice analysis a
+  sample (run duty/duty20_tt, extracted core).
+- Seed 2 at ss_hot and seed 1 at ff_cold never converged with the merged buffer and multiplexer: the operating
+  point failed gmin and source stepping, and the transient's own operating point ran 17 and 8 minutes of CPU
+  before it was stopped (duty/duty20_ss_hot, duty20_ff_cold). Not fixed.
 
 Windowed proportional path
 --------------------------

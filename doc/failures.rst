@@ -549,8 +549,8 @@ Duty bench
   put the core at 2.98 GHz at ss_hot and 3.32 GHz at ff_cold. It now runs the binary-grouped core at codes
   that put each locked corner at 3.19 to 3.20 GHz, ten periods after 6 ns, at 29 to 63 s of ngspice analysis a
   sample (run duty/duty20_tt, extracted core).
-- Seed 2 at ss_hot and seed 1 at ff_cold never converged with the merged buffer and multiplexer: the operating
-  point failed gmin and source stepping, and the transient's own operating point ran 17 and 8 minutes of CPU
+- Seed 2 at ss_hot and seeds 1 and 6 at ff_cold never converged with the merged buffer and multiplexer: the operating
+  point failed gmin and source stepping, and the transient's own operating point ran 17, 8 and 15 minutes of CPU
   before it was stopped (duty/duty20_ss_hot, duty20_ff_cold). Not fixed.
 
 Windowed proportional path

@@ -513,6 +513,7 @@ checks = [
   { kind = "falls", node = "en_osc", after_us = 15.7, within_us = 0.5 },
   { kind = "relock", after_us = 15.6, within_us = 16.0 },
   { kind = "selected", input = 2 },
+  { kind = "amp_search", bands = [31, 31] },
 ]
 
 # The test load holds the oscillator on, so the reset case starts from reset too.
@@ -531,6 +532,7 @@ checks = [
   { kind = "relock", after_us = 15.6, within_us = 15.4 },
   { kind = "selected", input = 0 },
   { kind = "status_never", bit = 1 },
+  { kind = "amp_search", bands = [31, 31] },
 ]
 
 # AMPLITUDE SEARCH

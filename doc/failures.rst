@@ -125,6 +125,9 @@ Loop logic and cosimulation
   finds the oscillator at a new phase each time, so up to one cycle remains, and a release synchronous to the
   oscillator would leave the same window. Only a delay of the release finer than one oscillator cycle could
   meet half a cycle, and the design has none.
+- A relock started the band search with the tracking code that the last tracking search had left, not at mid,
+  which moves the band search's frequency by up to about one coarse step. This was found by reading the logic,
+  not in a run. The relock now sets the code to mid when it starts the amplitude search that comes first.
 
 Logic bench
 -----------
@@ -141,6 +144,14 @@ Logic bench
   should give it and cannot fails the bench. By hand at tt (model, run s6/logic/base): 0 failures,
   restart_edge_ps 234.6 ps in sweep_30, and the planted fault fails 84 checks (run s6/logic/fault). The row's
   limit is 156 ps, not the old check's 156.25 ps, so mid_range (156.1 ps) is a sixth case over it.
+- The amplitude search's check first required the divider's restart within half a period of the search's
+  last compare, and failed a correct made-up run from reset: there the divider is held through the start wait
+  and is released one edge into the first probe. The check now allows up to one period, and its timing from
+  reset is judged against the edge that leaves reset (cycles 40 to 100 of the 100-cycle wait).
+- The drift case first expected its loss-of-lock search at band 17 and failed (run logic/bench1). Lock falls
+  there on the one-sided rule with the tracking code at 247, one unit inside the end margin, so the band is
+  stepped only by the tracking search that follows, and the amplitude search rightly ran at band 16. The case
+  now expects 16.
 
 Model and noise budget
 ----------------------

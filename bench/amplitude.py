@@ -13,9 +13,9 @@ TARGET_V = 0.90
 # Every coarse bit in, tracking at mid: the coarse code with the least swing at every corner run (osc bench)
 SEARCH_STATE = (31, 128, 4)
 
-# Settling time and cycles counted (ns). From the kick the swing comes down to within 1% of its final value
-# by about 4 ns.
-SEARCH_WINDOW = (4.0, 5, 5.8)
+# Settling time, cycles counted and stop time (ns), with room for the cycles at 2.6 GHz. From the kick the swing
+# comes down to within 1% of its final value by about 4 ns.
+SEARCH_WINDOW = (4.0, 4, 6.0)
 
 
 def search(swing_of, target=TARGET_V):

@@ -40,7 +40,7 @@ RANGE_WINDOW = (0.6, 3, 2.2)
 
 # The swing comes down from the kick to within 1% of its final value by about 5 ns, so the swing figures are read
 # later than the frequencies, at coarse codes across the bank.
-SWING_WINDOW = (5.0, 6, 7.2)
+SWING_WINDOW = (5.0, 5, 7.4)
 SWING_COARSE = (0, 8, 16, 24, 31)
 
 

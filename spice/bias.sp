@@ -50,19 +50,26 @@ xs_load start en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.12
 xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice n_ref's W/L, beats s_load at a tenth of the core current
 xs_kick pcore start ncore vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ injects until ncore is up
 
+* SCALE GATE LINE
+* The scale's gates hang on a diode of their own, fed from the core's mirror, rather than on ncore. Switching
+* a branch kicks its gates through the drain, and on ncore the core took over 100 ns to recover, so a step
+* released after 60 ns was left 3% off and crept back through the filter (settle runs).
+xp_line line pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x p_copy, 44 uA
+xn_line line line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units, so a unit below carries n_ref's current
+
 * TAIL REFERENCE
 * Ten units always on and a binary scale of 1, 2, 4 and 8 units, so a code step is 10% at code 0 and 4% at
-* code 15. Each unit copies n_ref, and each branch has a switch scaled to its current, so every branch sees
+* code 15. Each unit copies n_line's, and each branch has a switch scaled to its current, so every branch sees
 * the same drain voltage.
-xn_base base ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 units of n_ref
+xn_base base line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 units of n_ref
 xs_base tail_ref vdda base vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ always on, 0.5 um a unit as the switches
-xn_amp0 drain0 ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit
+xn_amp0 drain0 line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit
 xs_amp0 tail_ref amp0_a drain0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 um a unit, under 20 mV at ss
-xn_amp1 drain1 ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units
+xn_amp1 drain1 line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 units
 xs_amp1 tail_ref amp1_a drain1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um a unit
-xn_amp2 drain2 ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units
+xn_amp2 drain2 line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units
 xs_amp2 tail_ref amp2_a drain2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um a unit
-xn_amp3 drain3 ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units
+xn_amp3 drain3 line vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units
 xs_amp3 tail_ref amp3_a drain3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 um a unit
 xp_tail tail_ref tail_ref vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 m=7 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ tail is 50x, 0.5 mA a unit at tt, 11 uA/um at code 5
 
@@ -97,6 +104,7 @@ xn_buf nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 
 * POWER-DOWN
 xd_core ncore en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds ncore low
+xd_line line en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the scale's gates low
 xd_start start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps s_kick off
 xd_pcore pcore en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds pcore high
 xd_pbias pbias en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds pbias high, long L for little leakage through the filter resistor

@@ -30,15 +30,14 @@ xsettle_an settle_a settle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xsettle_ap settle_a settle_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as amp0
 
 * CORE
-* The devices sit in weak inversion, where the current is n VT ln 4 / R, rising as the absolute temperature.
-* The resistor rises nearly as fast: n+ diffusion at +1400 ppm/K and isolated p-well at +3500 ppm/K. The rest
-* leaves the tail rising about 20% from -40 to 125 C, as the tank's loss asks (osc bench, ss_cold against
-* ss_hot and ff_cold against ff_hot). In weak inversion the current does not follow the mobility, so ss and ff
-* differ by under 10%, and the resistor's corner is most of the spread.
+* The devices sit in weak inversion, where the current is n VT ln 4 / R and rises as the absolute temperature.
+* The n+ diffusion resistor rises at +1400 ppm/K, which leaves the core rising about 14% from -40 to 125 C and
+* the tail about 20%, as the tank's loss asks (osc bench, ss_cold against ss_hot and ff_cold against ff_hot).
+* In weak inversion the current does not follow the mobility, so ss and ff differ by under 10%, and the
+* resistor's corner is most of the spread.
 xn_ref ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.4 uA/um, vgs 0.64, weak inversion
 xn_wide pcore ncore rsrc vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ K = 4 against n_ref
-xr_well rsrc rdiff vdda sky130_fd_pr__res_iso_pw w=10 l=1.6 $ 0.8 kohm, +3500 ppm/K, deep n-well on vdda
-xr_diff rdiff vss vss sky130_fd_pr__res_generic_nd w=1 l=39 $ 4.7 kohm, +1400 ppm/K; with r_well 11 uA at tt, 1.10x from -40 to 125 C
+xr_src rsrc vss vss sky130_fd_pr__res_generic_nd w=1 l=46 $ 5.5 kohm at 120 ohm/sq sets 11 uA at tt, 1 um wide against the active CD's corners
 xp_diode pcore pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.1 uA/um, vsg 1.18, table pfet L=1
 xp_copy ncore pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches p_diode
 
@@ -46,8 +45,8 @@ xp_copy ncore pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=
 * The probe pulls the core out of its zero-current state and lets go once the core carries a tenth of
 * its current. With a sense device of 1 um the probe stayed on at ss_cold and held the tail at a fifth
 * of its current, a second operating point that the solver can land on.
-xs_load start en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA pull-up, long L
-xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice n_ref's W/L, beats s_load at a tenth of the core current
+xs_load start en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ under 1 uA pull-up, long L
+xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x n_ref's W/L, beats s_load below a tenth of the core current
 xs_kick pcore start ncore vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ injects until ncore is up
 
 * SCALE GATE LINE
@@ -86,8 +85,8 @@ xc_filter pbias vdda sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF at 2 fF/um2, 
 * A transmission gate shorts the resistor from enable until a timer, charged from the core's mirror once the
 * core runs, reaches the gate's threshold, and again while settle_n is low, so an amplitude step settles in
 * tens of ns. Otherwise it stays off, so the core's noise sees the filter only.
-xb_n tail_ref bypass pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts at the final level, 1.3 kohm
-xb_p tail_ref bypass_b pbias vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts near vdda, at the start
+xb_n tail_ref bypass pbias vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ conducts at the final level, 0.45 kohm at tt, so a step at ss_hot is within 1% in 60 ns
+xb_p tail_ref bypass_b pbias vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ conducts near vdda, at the start
 xt_charge timer pcore vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1/48 of p_diode's W/L
 xt_cap vss timer vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.23 pF, ends the bypass about 0.2 us after the core starts
 xt_nt bypass timer hold vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND stack, twice the minimum

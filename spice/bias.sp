@@ -45,8 +45,8 @@ xp_copy ncore pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=
 * The probe pulls the core out of its zero-current state and lets go once the core carries a tenth of
 * its current. With a sense device of 1 um the probe stayed on at ss_cold and held the tail at a fifth
 * of its current, a second operating point that the solver can land on.
-xs_load start en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ under 1 uA pull-up, long L
-xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x n_ref's W/L, beats s_load below a tenth of the core current
+xs_load start en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA pull-up, long L
+xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7x n_ref's W/L at little drain area, beats s_load below a tenth of the core current
 xs_kick pcore start ncore vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ injects until ncore is up
 
 * SCALE GATE LINE

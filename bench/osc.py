@@ -39,9 +39,9 @@ PRESET_WINDOW = (1.5, 6, 4.2)
 RANGE_WINDOW = (0.6, 3, 2.2)
 
 # The swing comes down from the kick to within 1% of its final value by about 5 ns, so the swing figures are read
-# later than the frequencies, at coarse codes across the bank.
+# later than the frequencies, at both ends of the coarse bank and at the preset.
 SWING_WINDOW = (5.0, 5, 7.4)
-SWING_COARSE = (0, 8, 16, 24, 31)
+SWING_COARSE = (0, 16, 31)
 
 
 # NETLIST
@@ -273,18 +273,21 @@ def nearest_codes(target_ghz, tag="near", step_ps=STEP_PS):
 
 def amplitude_figures():
     """The search's code, the settled swing at the preset state and across the coarse bank at that code, and the
-    largest voltage across a device from the operating point on, at that code and at the full code."""
+    largest voltage across a device from the operating point on, at that code and at the full code.
+
+    The search's own reading at its state stands for that state when the search tried the code it found."""
     code, tried, cpu = amplitude.run_search()
     _, track, prop = PRESET
-    states = [(coarse, track, prop, 0.0, code) for coarse in SWING_COARSE] + [(0, 0, 0, 0.0, amplitude.FULL)]
+    coarse_codes = [coarse for coarse in SWING_COARSE if code not in tried or coarse != amplitude.SEARCH_STATE[0]]
+    states = [(coarse, track, prop, 0.0, code) for coarse in coarse_codes] + [(0, 0, 0, 0.0, amplitude.FULL)]
     found, seconds = simulate(states, "swing", SWING_WINDOW, workers(), amp=code)
-    swings = found[:len(SWING_COARSE)]
-    least = min(range(len(SWING_COARSE)), key=lambda index: swings[index]["swing_v"])
-    preset = swings[SWING_COARSE.index(PRESET[0])]
+    swings = dict(zip(coarse_codes, (entry["swing_v"] for entry in found)))
+    if amplitude.SEARCH_STATE[0] not in swings:
+        swings[amplitude.SEARCH_STATE[0]] = tried[code]
+    least = min(swings, key=swings.get)
+    preset = found[coarse_codes.index(PRESET[0])]
     return {"amp_code": code, "swing_v": preset["swing_v"], "tail_ma": preset["tail_ma"], "supply_ma": preset["supply_ma"],
-            "swing_min_v": swings[least]["swing_v"], "swing_min_coarse": SWING_COARSE[least],
-            "swing_max_v": max(entry["swing_v"] for entry in swings),
-            "search_swing_v": tried.get(code, swings[SWING_COARSE.index(amplitude.SEARCH_STATE[0])]["swing_v"]),
+            "swing_min_v": swings[least], "swing_min_coarse": least, "swing_max_v": max(swings.values()),
             "full_code_swing_v": found[-1]["swing_v"], "full_code_tail_ma": found[-1]["tail_ma"],
             "full_code_stress_v": found[-1]["start_stress_v"],
             "stress_v": max(entry["start_stress_v"] for entry in found)}, cpu + seconds

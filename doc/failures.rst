@@ -57,6 +57,32 @@ Oscillator and bias
   leaves the spread. The swing is 0.46 V at ff with high passives and 1.55 V at ss with low passives
   (coarse/final_preset_*, preset state). Still open: it needs a tail reference with little temperature
   coefficient, or an amplitude loop.
+- Swing over the crossings, attempt 3: the beta multiplier's xhigh_po resistor was mixed with n+ diffusion to
+  cancel its -2500 ppm/K. In a DC run of the bias and the tail device the current still rose 1.5 to 1.7 times from
+  -40 to 125 C with up to 60% of the resistor in diffusion (runs tc/m1 to m4, schematic bias), because the core
+  sits near weak inversion, where the current is proportional to the absolute temperature over R.
+- Swing over the crossings, attempt 4: the core in moderate inversion (2 um / 1.5 um devices, 11.5 kohm of n+
+  diffusion) held the swing at coarse 31 within +14% at ss and +1% at ff from -40 to 125 C (runs env/a_*,
+  extracted core), but its current followed the mobility, so ss and ff differed by 1.48 times at one resistor
+  corner. At ss with low passives code 0 gave 1.06 V at coarse 31 and code 15 put 2.41 V across a device (env/b_ss_lp).
+  The core now runs in weak inversion (8 um / 1 um devices) on 5.5 kohm of n+ diffusion, where ss and ff differ by
+  under 10% and the resistor's corner is most of the spread.
+- With part of the resistor in isolated p-well (+3500 ppm/K) for a flatter core, one of the tt range states stopped
+  on "timestep too small" at 56 fs, with the p-well's junction to its deep n-well named (run osc_tt, first
+  attempt). The isolated p-well resistor was dropped; diffusion alone leaves the swing within +11% over temperature.
+- The weak-inversion core had a second operating point at ss, -40 C, 1.71 V with the start-up probe on and the tail
+  at 0.48 mA (op/ss_cold_plain). A start-up sense device of 32 um / 0.5 um with a 16 um pull-up removed it but
+  left the core off for 0.7 us after enable at tt and over 1 us at ss_cold (settle runs). The sense device is
+  now 8 um / 0.15 um, seven times n_ref's W/L on little drain area, with the 8 um pull-up: every corner and
+  crossing lands on the right operating point from either start (op runs), and the tail is up 0.6 us after enable.
+- The amplitude scale first hung its gates on ncore. A code step kicked ncore through the switched branches'
+  drains, the core took over 100 ns to recover, and a step with settle_n released after 60 ns was left 3% off and
+  crept back through the filter over microseconds (settle runs, tt). The scale's gates now hang on a diode of
+  their own, fed from the core's mirror.
+- With 1 um bypass devices the filter's bypass left a step 3.4% off at ss_hot when settle_n rose after 60 ns; with
+  3 um devices it is within 0.3% at every corner run (settle runs).
+- The amplitude search's first window counted 5 cycles after 4 ns in a 5.8 ns run, which left 5 crossings at
+  coarse 31 and failed the bench (osc_tt, first attempt). Its windows now leave room for their cycles at 2.6 GHz.
 
 - The tail gate is filtered at 101 kHz (331 kohm xhigh_po and 3.2 pF), with a transmission gate across the
   resistor until a timer ends it, because through the resistor alone the tail came within 1% only after about 9 us

@@ -69,18 +69,27 @@ Oscillator and bias
   under 10% and the resistor's corner is most of the spread.
 - With part of the resistor in isolated p-well (+3500 ppm/K) for a flatter core, one of the tt range states stopped
   on "timestep too small" at 56 fs, with the p-well's junction to its deep n-well named (run osc_tt, first
-  attempt). The isolated p-well resistor was dropped; diffusion alone leaves the swing within +11% over temperature.
+  attempt). The isolated p-well resistor was dropped. Diffusion alone holds the swing at one code within +4% from
+  ff_cold to ff_hot, but it rises 19% at ss from -40 to 125 C (0.764 to 0.910 V at code 8, coarse 31, runs
+  temps_ss), over the 15% intended. Still open: a resistor share with a steeper temperature coefficient, once it
+  runs clean in the oscillator decks.
 - The weak-inversion core had a second operating point at ss, -40 C, 1.71 V with the start-up probe on and the tail
   at 0.48 mA (op/ss_cold_plain). A start-up sense device of 32 um / 0.5 um with a 16 um pull-up removed it but
   left the core off for 0.7 us after enable at tt and over 1 us at ss_cold (settle runs). The sense device is
   now 8 um / 0.15 um, seven times n_ref's W/L on little drain area, with the 8 um pull-up: every corner and
-  crossing lands on the right operating point from either start (op runs), and the tail is up 0.6 us after enable.
+  crossing lands on the right operating point from either start (op runs), and the tail is up within 0.6 us
+  of enable at tt and ss_cold (settle runs).
 - The amplitude scale first hung its gates on ncore. A code step kicked ncore through the switched branches'
   drains, the core took over 100 ns to recover, and a step with settle_n released after 60 ns was left 3% off and
   crept back through the filter over microseconds (settle runs, tt). The scale's gates now hang on a diode of
   their own, fed from the core's mirror.
 - With 1 um bypass devices the filter's bypass left a step 3.4% off at ss_hot when settle_n rose after 60 ns; with
   3 um devices it is within 0.3% at every corner run (settle runs).
+- The scale spans 2.5 to 1 so that a code puts the swing at 0.90 V at every corner run (codes 1 to 13), so its full
+  code drives the tank far past that where the reference runs strong: 2.24 V across a device at ss with low
+  passives and 1.98 V at ff_hot (runs osc_ss_low_passives, osc_ff_hot), against 1.95 V. Still open: the search
+  never reaches code 15 there unless a lower code reads low, so a limit on the code in the logic, or a reference
+  with less of the resistor's corner, would close it.
 - The amplitude search's first window counted 5 cycles after 4 ns in a 5.8 ns run, which left 5 crossings at
   coarse 31 and failed the bench (osc_tt, first attempt). Its windows now leave room for their cycles at 2.6 GHz.
 

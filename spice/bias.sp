@@ -31,10 +31,10 @@ xsettle_ap settle_a settle_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 
 * CORE
 * The devices sit in weak inversion, where the current is n VT ln 4 / R and rises as the absolute temperature.
-* The n+ diffusion resistor rises at +1400 ppm/K, which leaves the core rising about 14% from -40 to 125 C and
-* the tail about 20%, as the tank's loss asks (osc bench, ss_cold against ss_hot and ff_cold against ff_hot).
-* In weak inversion the current does not follow the mobility, so ss and ff differ by under 10%, and the
-* resistor's corner is most of the spread.
+* The n+ diffusion resistor rises at +1400 ppm/K, which leaves the tail rising 1.34 times from -40 to 125 C at ss
+* and 1.23 times from ff_cold to ff_hot, against the tank's loss: the swing at one code rises 19% at ss and 4% at
+* ff (osc bench). In weak inversion the current does not follow the mobility, so ss and ff differ by under 10%,
+* and the resistor's corner is most of the spread.
 xn_ref ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.4 uA/um, vgs 0.64, weak inversion
 xn_wide pcore ncore rsrc vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ K = 4 against n_ref
 xr_src rsrc vss vss sky130_fd_pr__res_generic_nd w=1 l=46 $ 5.5 kohm at 120 ohm/sq sets 11 uA at tt, 1 um wide against the active CD's corners

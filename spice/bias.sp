@@ -37,7 +37,7 @@ xsettle_ap settle_a settle_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 * and the resistor's corner is most of the spread.
 xn_ref ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.4 uA/um, vgs 0.64, weak inversion
 xn_wide pcore ncore rsrc vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ K = 4 against n_ref
-xr_src rsrc vss vss sky130_fd_pr__res_generic_nd w=1 l=46 $ 5.5 kohm at 120 ohm/sq sets 11 uA at tt, 1 um wide against the active CD's corners
+xr_src rsrc vss vss sky130_fd_pr__res_generic_nd w=1 l=46 $ 5.5 kohm at 120 ohm/sq sets 10 uA at tt, 1 um wide against the active CD's corners
 xp_diode pcore pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.1 uA/um, vsg 1.18, table pfet L=1
 xp_copy ncore pcore vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches p_diode
 

@@ -17,6 +17,7 @@ STEP = 2e-12
 MAX_STEP = 5e-12
 SAMPLES = 16  # mismatch copies at tt
 SEED = 7
+MISMATCH_SPAN = 0.12  # each mismatched trip is searched this far either side of the nominal one (V)
 SETTLE_EDGES = 3  # rising edges left for the detector and the level to settle
 READ_EDGES = 3  # rising edges on which every copy is read
 STEP_HIGH = 1.2  # swing before the step down (V, differential peak)
@@ -231,13 +232,13 @@ def measured_swings(raw, copies, start, stop):
     return [swing(t, raw[f"v(ipc{k})"], raw[f"v(inc{k})"], start, stop) for k in range(copies)]
 
 
-def search(place, spent, here, header=None, copies=1, name="search"):
-    """Trip of each of copies copies by bisection between 0.5 and 1.5 V, all in one deck a step."""
-    low, high = [0.5] * copies, [1.5] * copies
+def search(place, spent, here, header=None, copies=1, name="search", window=(0.5, 1.5), resolution=0.002):
+    """Trip of each of copies copies by bisection over the window (source amplitudes, V), all in one deck a step."""
+    low, high = [window[0]] * copies, [window[1]] * copies
     stop = edges(SETTLE_EDGES + READ_EDGES, 1)[0]
     moments = [m - 0.5e-9 for m in edges(SETTLE_EDGES, READ_EDGES)]
     quiet_all, step = [], 0
-    while max(h - l for l, h in zip(low, high)) > 0.002:
+    while max(h - l for l, h in zip(low, high)) > resolution:
         probes = [(l + h) / 2 for l, h in zip(low, high)]
         raw = simulate(probes, stop, place, f"{name}{step}", spent, header)
         found, quiet = readings(raw, copies, moments, here["vddd"])
@@ -252,6 +253,8 @@ def search(place, spent, here, header=None, copies=1, name="search"):
             else:
                 low[index] = probes[index]
         step += 1
+    if any(l <= window[0] or h >= window[1] for l, h in zip(low, high)):
+        raise SystemExit(f"{name}: a trip lies outside {window[0]:.3f} to {window[1]:.3f} V")
     # the source's amplitude is scaled to the swing at the pins, which the load lowers slightly
     scale = np.array(real) / np.array(probes)
     trips = (np.array(low) + np.array(high)) / 2 * scale
@@ -295,7 +298,10 @@ def main():
             raise SystemExit("the mismatch run is by hand only")
         place = place.with_name(f"{here['name']}_mismatch")
         place.mkdir(parents=True, exist_ok=True)
-        trips, _, _ = search(place, spent, here, mismatch_header(here), SAMPLES, "mismatch")
+        nominal, _, _ = search(place, spent, here)
+        common.report("trip_v", nominal[0])
+        window = (nominal[0] - MISMATCH_SPAN, nominal[0] + MISMATCH_SPAN)
+        trips, _, _ = search(place, spent, here, mismatch_header(here), SAMPLES, "mismatch", window, 0.004)
         figures["trip_mismatch_mean_v"] = np.mean(trips)
         figures["trip_mismatch_sigma_v"] = np.std(trips, ddof=1)
         figures["trip_mismatch_low_v"] = np.min(trips)
@@ -305,6 +311,7 @@ def main():
         place.mkdir(parents=True, exist_ok=True)
         trips, raw, quiet = search(place, spent, here)
         figures["trip_v"] = trips[0]
+        common.report("trip_v", trips[0])
 
         # load on each tank node and supply current, at the last probe
         t = raw["time"]
@@ -324,7 +331,8 @@ def main():
 
     figures["cpu_s"] = sum(seconds for _, seconds in spent)
     for key, value in figures.items():
-        common.report(key, value)
+        if key != "trip_v":
+            common.report(key, value)
     for name, seconds in spent:
         print(f"# {name}: {seconds:.1f} s of analysis")
     return 0

@@ -18,8 +18,8 @@ xc_vgs gate_ref vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, compensates the 
 * level above the tank's mean.
 xp_sum_ptat level ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ half of p_ptat
 xp_sum_ctat level ctat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to p_ctat
-xr_sense_p ind_p level vss sky130_fd_pr__res_xhigh_po w=0.35 l=34.4 $ 150 kohm, with its twin 75 kohm for the level
-xr_sense_n ind_n level vss sky130_fd_pr__res_xhigh_po w=0.35 l=34.4 $ matches r_sense_p
+xr_sense_p ind_p level vss sky130_fd_pr__res_xhigh_po w=0.35 l=25.4 $ 150 kohm, with its twin 75 kohm for the level
+xr_sense_n ind_n level vss sky130_fd_pr__res_xhigh_po w=0.35 l=25.4 $ matches r_sense_p
 xc_level level vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF, the tank's second harmonic under 1 mV
 
 * BLEED

@@ -4,36 +4,37 @@
 * The bias's current rises by about 60% from -40 to 125 C and the kit's xhigh_po holds its value, so a copy
 * of it alone would move the trip as much. A second current, an nfet's gate voltage over a resistor, falls with
 * temperature, and the sum of the two is held within a few percent.
-xn_copy ptat nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 6 uA at tt, gate only on nbias, 1/8 of the unit's W/L
-xp_ptat ptat ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vsg about 0.75 V at 6 uA, long L for matching
-xp_seed gate_ref ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of p_ptat, 1.5 uA into the reference nfet
-xn_vgs gate_ref vgs vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 1.5 uA, vgs about 0.5 V, -1 mV/K
-xn_follow ctat gate_ref vgs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries vgs over r_vgs, loop gain of n_vgs holds it
-xr_vgs vgs vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=29 $ 166 kohm, about 3 uA
-xp_ctat ctat ctat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the falling current
-xc_vgs gate_ref vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, compensates the two-nfet loop
+xn_copy ptat nbias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 6.4 uA at tt, 1/17 of the unit's W/L, long for matching against it
+xp_ptat ptat ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the rising current, lvt so the reference loop below fits under it
+xp_seed gate_ref ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of p_ptat, 1.6 uA into the reference nfet
+xn_vgs gate_ref vgs vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 keeps it in weak inversion at 1.6 uA, vgs 0.56 V falling 0.6 mV/K
+xn_follow ctat gate_ref vgs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries vgs over r_vgs, the loop gain of n_vgs holds it
+xr_vgs vgs vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=29 $ about 210 kohm, 2.6 uA at tt
+xp_ctat ctat ctat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the falling current
+xc_vgs gate_ref vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, steadies the two-nfet loop
 
 * LEVEL
 * The sum flows into the midpoint of two resistors from the tank nodes, so the replica's gate sits a fixed
 * level above the tank's mean.
-xp_sum_ptat level ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ half of p_ptat
-xp_sum_ctat level ctat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to p_ctat
-xr_sense_p ind_p level vss sky130_fd_pr__res_xhigh_po w=0.35 l=25.4 $ 150 kohm, with its twin 75 kohm for the level
-xr_sense_n ind_n level vss sky130_fd_pr__res_xhigh_po w=0.35 l=25.4 $ matches r_sense_p
-xc_level level vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF, the tank's second harmonic under 1 mV
+xp_sum_ptat level ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 1.5 uA, the share that leaves the sum flat from -40 to 125 C (dc sweep)
+xp_sum_ctat level ctat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.6 uA, equal to p_ctat
+xr_sense_p ind_p level vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.4 $ 158 kohm, with its twin 79 kohm, 0.32 V at 4.1 uA
+xr_sense_n ind_n level vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.4 $ matches r_sense_p
+xc_level level vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF, holds the tank's second harmonic under 1 mV
 
 * BLEED
-xp_seed_bleed bleed ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 uA
-xn_bleed bleed bleed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low overdrive, so the sinks stay saturated at 0.3 V
-xn_sink_hold hold bleed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 uA empties 110 fF by 0.14 V in about 10 ns
+xp_seed_bleed bleed ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.7 uA, lvt as p_ptat
+xn_bleed bleed bleed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low overdrive, so the sinks stay saturated at 0.3 V
+xn_sink_hold hold bleed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.2 uA empties 110 fF by 0.14 V in about 13 ns
 xn_sink_ref ref bleed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches n_sink_hold
 
 * PEAK DETECTOR
-* The two followers sit beside the tank, and the 100 um line to the comparator carries hold.
-xn_peak_p vdda ind_p hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 fF on the tank
+* The followers and the sense resistors sit beside the tank, so the 100 um lines to the comparator carry
+* hold and level and add nothing to the tank.
+xn_peak_p vdda ind_p hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.7 fF a tank node with the stub and sense resistor (bench)
 xn_peak_n vdda ind_n hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches n_peak_p
 xc_hold hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, ripple about 2 mV over half a cycle
-xn_replica vdda level ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the followers, carries the bleed steadily
+xn_replica vdda level ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8x the followers' width offsets part of their higher vgs at the narrow peaks
 xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches c_hold, so both inputs take the same kickback
 
 * COMPARATOR

@@ -621,3 +621,20 @@ Bench time
   to 1,412 s at tt (runs s6/osc/bench_*, s6/loop/loop_tt, s6/model/before_tt and model_tt, extracted).
 - At ff_cold every merged oscillator deck's operating point needs dynamic gmin stepping, about 2.5 s a state, and
   about 20 s with the whole running output path on clk_hs.
+
+Amplitude detector
+------------------
+
+- A copy of the bias's buffer current alone (an nfet on nbias into a pfet mirror) rises 32% from -40 to 125 C,
+  and the kit's xhigh_po holds its value over temperature in the models, so a level taken from that current in a
+  kit resistor would move the trip about as much (operating points at tt, ss and ff, run ampdet/probe). The level
+  current is now the sum of that copy and an nfet's gate voltage over a resistor, which falls with temperature.
+- The first gate-voltage reference sat under standard pfet diodes, whose 1.35 V of source-gate voltage at 5 uA
+  left the reference loop's follower 30 mV of drain voltage at -40 C. The loop lost its gain and the reference
+  voltage rose with temperature (0.47 to 0.60 V at tt) instead of falling. The level's mirrors are now lvt pfets
+  and the reference nfet has a W/L of 10, and the level holds 0.457 to 0.489 V over tt, ss and ff from -40 to
+  125 C (run ampdet/probe).
+- The first transient search put the trip at 1.342 V at tt (run ampdet/r1/tt), because at the narrow 3.2 GHz
+  peaks the followers' gate-source voltage is about 150 mV above the replica's, and hold rises only about 0.75 V
+  per volt of peak. The step test then found amp_high low at 1.2 V and the bench exited 1. The level was cut from
+  0.475 to 0.32 V, which puts the trip at 1.014 V at tt (run ampdet/r3/tt).

@@ -285,15 +285,70 @@ def step_down(trip_swing, place, spent, here):
     return edges_to_fall(after[0]), held, raw, quiet
 
 
+# ON THE OSCILLATOR
+
+OSCILLATOR_STATES = [(31, 128, 4), (16, 128, 4), (8, 128, 4), (0, 128, 4)]  # coarse, track, prop; least swing first
+OSCILLATOR_STOP_NS = 45.0
+WATCHED = "v(amp_high) v(ref_d) v(xamp.hold) v(xamp.ref) "
+
+
+def oscillator_deck():
+    """The oscillator deck at fixed codes (bench/osc.py) with the reference path and the detector on the tank."""
+    import osc
+    text = osc.deck(OSCILLATOR_STATES, "tank", OSCILLATOR_STOP_NS, binary=True, receivers=True)
+    lines = [f"vsrc src vss pulse(0 {REF_SWING} 1n 200p 200p 4.8n {PERIOD:g})",
+             f"rref src rin {REF_SOURCE:g}", f"cpad rin vss {PAD}",
+             "xrb rin ref_a ref_d vdda vddd vss refbuf",
+             "xpd ref_a vss vdda early vdda vss bbpd",
+             "xamp ind_p ind_n ref_a nbias amp_high vdda vss ampdet",
+             "xload ref_a ref_d amp_high vddd vss next_stage"]
+    if "ampdet" not in common.cells():
+        lines.insert(0, f'.include "{common.ROOT / "spice" / "ampdet.sp"}"')
+    marker = "\n.options method=trap"
+    if text.count(marker) != 1 or text.count("v(outp) v(outn) ") < 2:
+        raise SystemExit("the oscillator deck has changed; the detector is not placed")
+    text = text.replace(marker, "\n" + "\n".join(lines + SUBCIRCUITS.strip().splitlines()) + marker)
+    return text.replace("v(outp) v(outn) ", WATCHED + "v(outp) v(outn) ")
+
+
+def oscillator_check(place, spent, here):
+    """Swing and amp_high readings of the detector on the oscillator's own tank, one state a code."""
+    log = common.run(oscillator_deck(), place, "tank")
+    seconds = common.cpu_seconds(log)
+    if seconds is None:
+        raise SystemExit("tank: ngspice printed no analysis time")
+    spent.append(("tank", seconds))
+    found = []
+    for index, state in enumerate(OSCILLATOR_STATES):
+        raw = common.read_raw(place / f"tank_{index}.raw")
+        t = raw["time"]
+        held = swing(t, raw["v(ind_p)"], raw["v(ind_n)"], t[-1] - 10e-9, t[-1])
+        moments = [m for m in edges(2, 3) if m < t[-1] - 1e-9]
+        rises = common.crossings(t, raw["v(ref_d)"], here["vddd"] / 2, True)
+        sampled = [rises[rises > moment][0] for moment in moments if np.any(rises > moment)]
+        if len(sampled) != len(moments):
+            raise SystemExit(f"tank state {state}: ref_d has too few rising edges")
+        found.append((state, held, samples(t, raw["v(amp_high)"], sampled, here["vddd"] / 2)))
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mismatch", action="store_true", help=f"trip of {SAMPLES} mismatched copies at the corner")
+    parser.add_argument("--oscillator", action="store_true", help="the detector on the oscillator's tank at four coarse codes")
     options = parser.parse_args()
     here = common.corner()
     place = common.folder("ampdet") / here["name"]
     spent, figures = [], {}
 
-    if options.mismatch:
+    if options.oscillator:
+        place = place.with_name(f"{here['name']}_oscillator")
+        place.mkdir(parents=True, exist_ok=True)
+        for state, held, readings_here in oscillator_check(place, spent, here):
+            print(f"# coarse {state[0]}: swing {held:.4f} V, amp_high {readings_here}")
+            figures[f"tank_swing_coarse{state[0]}_v"] = held
+            figures[f"tank_amp_high_coarse{state[0]}"] = np.mean(readings_here)
+    elif options.mismatch:
         if common.under_signoff():
             raise SystemExit("the mismatch run is by hand only")
         place = place.with_name(f"{here['name']}_mismatch")

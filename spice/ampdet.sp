@@ -38,9 +38,9 @@ xn_replica vdda level ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0
 xc_ref ref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches c_hold, so both inputs take the same kickback
 
 * COMPARATOR
-* A pfet sense amplifier, because hold and ref sit near 0.5 V. It decides while ref_a is low, half a period
+* A pfet sense amplifier, because hold and ref sit near 0.4 V. It decides while ref_a is low, half a period
 * away from the edge on which the logic samples amp_high.
-xc_tail tail ref_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 uA while deciding
+xc_tail tail ref_a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while ref_a is low, about 3 fF on ref_a with the four clears
 xc_in_a xa hold tail vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for a few mV of offset
 xc_in_b xb ref tail vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches c_in_a
 xc_pa outa outb xa vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regeneration

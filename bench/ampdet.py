@@ -245,10 +245,10 @@ def search(place, spent, here, header=None, copies=1, name="search", window=(0.5
         quiet_all += quiet
         real = measured_swings(raw, copies, moments[0], stop)
         for index, readings_here in enumerate(found):
-            share = np.mean(readings_here)
-            if share == 0.5 or 0 < share < 1 and step < 3:
-                raise SystemExit(f"{name}{step}: copy {index} reads {readings_here} at {real[index]:.4f} V")
-            if share > 0.5:
+            if len(readings_here) % 2 == 0:
+                raise SystemExit(f"{name}{step}: an even number of readings has no majority")
+            # a copy within a millivolt or two of its trip may read both ways; the majority decides
+            if np.mean(readings_here) > 0.5:
                 high[index] = probes[index]
             else:
                 low[index] = probes[index]

@@ -17,7 +17,8 @@ STEP = 2e-12
 MAX_STEP = 5e-12
 SAMPLES = 16  # mismatch copies at tt
 SEED = 7
-MISMATCH_SPAN = 0.12  # each mismatched trip is searched this far either side of the nominal one (V)
+MISMATCH_SPAN = 0.1  # each mismatched trip is searched this far either side of the nominal one (V)
+MISMATCH_RESOLUTION = 0.007  # five halvings
 SETTLE_EDGES = 3  # rising edges left for the detector and the level to settle
 READ_EDGES = 3  # rising edges on which every copy is read
 STEP_HIGH = 1.2  # swing before the step down (V, differential peak)
@@ -80,8 +81,9 @@ def drive(copy, amplitude, mean):
             f"vn{copy} gn{copy} 0 sin({mean} {-amplitude / 2:.6g} {FREQUENCY:g})"]
 
 
-def deck(amplitudes, stop, title, header, mean, extra=()):
-    """One copy of bias, reference buffer, detector and loads for each amplitude."""
+def deck(amplitudes, stop, title, header, mean, extra=(), detector=True):
+    """One copy of bias, reference buffer, detector and loads for each amplitude. Without detector, ref_a
+    carries only its wire, which the trip does not feel, to save the time of many copies."""
     lines = [title, header, cells(),
              "vdda_amp vdda_amp 0 {vdd}", "vdda_bias vdda_bias 0 {vdd}", "vdda_ref vdda_ref 0 {vdd}",
              "vddd vddd 0 {vddd}", "ven en 0 {vddd}",
@@ -93,7 +95,7 @@ def deck(amplitudes, stop, title, header, mean, extra=()):
                   f"vip{c} tp{c} ip{c} 0", f"vin{c} tn{c} in{c} 0",
                   f"rref{c} src rin{c} {REF_SOURCE:g}", f"cpad{c} rin{c} 0 {PAD}",
                   f"xrb{c} rin{c} a{c} d{c} vdda_ref vddd 0 refbuf",
-                  f"xpd{c} a{c} 0 vdda_ref early{c} vdda_ref 0 bbpd",
+                  *([f"xpd{c} a{c} 0 vdda_ref early{c} vdda_ref 0 bbpd"] if detector else []),
                   bias_line(c),
                   f"xdet{c} ip{c} in{c} a{c} nbias{c} h{c} vdda_amp 0 ampdet",
                   f"xload{c} a{c} d{c} h{c} vddd 0 next_stage",
@@ -200,8 +202,8 @@ def edges(first, count):
     return [FIRST_EDGE + PERIOD * (first + k) for k in range(count)]
 
 
-def simulate(amplitudes, stop, place, name, spent, header=None, extra=()):
-    text = deck(amplitudes, stop, f"ampdet {name}", header or common.header(), mean_level(), extra)
+def simulate(amplitudes, stop, place, name, spent, header=None, extra=(), detector=True):
+    text = deck(amplitudes, stop, f"ampdet {name}", header or common.header(), mean_level(), extra, detector)
     log = common.run(text, place, name)
     seconds = common.cpu_seconds(log)
     if seconds is None:
@@ -232,7 +234,8 @@ def measured_swings(raw, copies, start, stop):
     return [swing(t, raw[f"v(ipc{k})"], raw[f"v(inc{k})"], start, stop) for k in range(copies)]
 
 
-def search(place, spent, here, header=None, copies=1, name="search", window=(0.5, 1.5), resolution=0.002):
+def search(place, spent, here, header=None, copies=1, name="search", window=(0.5, 1.5), resolution=0.002,
+           detector=True):
     """Trip of each of copies copies by bisection over the window (source amplitudes, V), all in one deck a step."""
     low, high = [window[0]] * copies, [window[1]] * copies
     stop = edges(SETTLE_EDGES + READ_EDGES, 1)[0]
@@ -240,7 +243,7 @@ def search(place, spent, here, header=None, copies=1, name="search", window=(0.5
     quiet_all, step = [], 0
     while max(h - l for l, h in zip(low, high)) > resolution:
         probes = [(l + h) / 2 for l, h in zip(low, high)]
-        raw = simulate(probes, stop, place, f"{name}{step}", spent, header)
+        raw = simulate(probes, stop, place, f"{name}{step}", spent, header, detector=detector)
         found, quiet = readings(raw, copies, moments, here["vddd"])
         quiet_all += quiet
         real = measured_swings(raw, copies, moments[0], stop)
@@ -335,6 +338,8 @@ def oscillator_check(place, spent, here):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mismatch", action="store_true", help=f"trip of {SAMPLES} mismatched copies at the corner")
+    parser.add_argument("--centre", type=float, help="nominal trip (V) about which the mismatch run searches, "
+                        "in place of its own search")
     parser.add_argument("--oscillator", action="store_true", help="the detector on the oscillator's tank at four coarse codes")
     options = parser.parse_args()
     here = common.corner()
@@ -353,10 +358,15 @@ def main():
             raise SystemExit("the mismatch run is by hand only")
         place = place.with_name(f"{here['name']}_mismatch")
         place.mkdir(parents=True, exist_ok=True)
-        nominal, _, _ = search(place, spent, here)
-        common.report("trip_v", nominal[0])
-        window = (nominal[0] - MISMATCH_SPAN, nominal[0] + MISMATCH_SPAN)
-        trips, _, _ = search(place, spent, here, mismatch_header(here), SAMPLES, "mismatch", window, 0.004)
+        if options.centre is None:
+            nominal, _, _ = search(place, spent, here)
+            centre = nominal[0]
+            common.report("trip_v", centre)
+        else:
+            centre = options.centre
+        window = (centre - MISMATCH_SPAN, centre + MISMATCH_SPAN)
+        trips, _, _ = search(place, spent, here, mismatch_header(here), SAMPLES, "mismatch", window, MISMATCH_RESOLUTION,
+                             detector=False)
         figures["trip_mismatch_mean_v"] = np.mean(trips)
         figures["trip_mismatch_sigma_v"] = np.std(trips, ddof=1)
         figures["trip_mismatch_low_v"] = np.min(trips)

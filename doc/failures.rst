@@ -638,3 +638,12 @@ Amplitude detector
   peaks the followers' gate-source voltage is about 150 mV above the replica's, and hold rises only about 0.75 V
   per volt of peak. The step test then found amp_high low at 1.2 V and the bench exited 1. The level was cut from
   0.475 to 0.32 V, which puts the trip at 1.014 V at tt (run ampdet/r3/tt).
+- With a level held flat over temperature in the operating point, the trip still rose with temperature: 0.963,
+  0.982, 1.014, 1.035 and 1.045 V at ss_cold, ff_cold, tt, ff_hot and ss_hot (runs ampdet/r3/*), because the
+  followers' offset at the narrow peaks grows from about 180 to 205 mV as the devices slow. The rising share of the
+  level current was cut from 1.5 to 0.6 uA, so the level falls 8% from -40 to 125 C, and the sense resistors were
+  lengthened to keep the level at 0.31 V.
+- On the oscillator's own tank at tt the detector read low at 1.062 V and high at 1.184 V of swing (run
+  ampdet/r3/tt_oscillator), above the 1.014 V that the bench's sine gives, because the tank's upper peak lies only
+  0.46 to 0.50 of the differential swing above its mean (oscillator deck, runs ampdet/tankcm). The followers see
+  only the upper peaks, so the swing at the trip on the real tank is up to 8% above the bench's figure.

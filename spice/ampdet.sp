@@ -1,9 +1,10 @@
 .subckt ampdet ind_p ind_n ref_a nbias amp_high vdda vss
 
 * LEVEL CURRENT
-* The bias's current rises by about 60% from -40 to 125 C and the kit's xhigh_po holds its value, so a copy
-* of it alone would move the trip as much. A second current, an nfet's gate voltage over a resistor, falls with
-* temperature, and the sum of the two is held within a few percent.
+* A copy of the bias's current rises by about 30% from -40 to 125 C and the kit's xhigh_po holds its value,
+* so a level from that copy alone would move the trip as much. A second current, an nfet's gate voltage over a resistor, falls with
+* temperature. The sum is weighted so that the level falls a little with temperature, because the followers'
+* offset at the narrow peaks rises.
 xn_copy ptat nbias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 6.4 uA at tt, 1/17 of the unit's W/L, long for matching against it
 xp_ptat ptat ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the rising current, lvt so the reference loop below fits under it
 xp_seed gate_ref ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of p_ptat, 1.6 uA into the reference nfet
@@ -16,10 +17,10 @@ xc_vgs gate_ref vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, steadies the two
 * LEVEL
 * The sum flows into the midpoint of two resistors from the tank nodes, so the replica's gate sits a fixed
 * level above the tank's mean.
-xp_sum_ptat level ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 1.5 uA, the share that leaves the sum flat from -40 to 125 C (dc sweep)
+xp_sum_ptat level ptat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.74 l=4 ad=0.215 as=0.215 pd=2.06 ps=2.06 $ 0.6 uA, so the level falls 8% from -40 to 125 C against the followers' rising offset
 xp_sum_ctat level ctat vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.6 uA, equal to p_ctat
-xr_sense_p ind_p level vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.4 $ 158 kohm, with its twin 79 kohm, 0.32 V at 4.1 uA
-xr_sense_n ind_n level vss sky130_fd_pr__res_xhigh_po w=0.35 l=21.4 $ matches r_sense_p
+xr_sense_p ind_p level vss sky130_fd_pr__res_xhigh_po w=0.35 l=26 $ 193 kohm, with its twin 97 kohm, 0.31 V at 3.2 uA
+xr_sense_n ind_n level vss sky130_fd_pr__res_xhigh_po w=0.35 l=26 $ matches r_sense_p
 xc_level level vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF, holds the tank's second harmonic under 1 mV
 
 * BLEED

@@ -32,7 +32,7 @@ xn_sink_ref ref bleed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 * PEAK DETECTOR
 * The followers and the sense resistors sit beside the tank, so the 100 um lines to the comparator carry
 * hold and level and add nothing to the tank.
-xn_peak_p vdda ind_p hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.7 fF a tank node with the stub and sense resistor (bench)
+xn_peak_p vdda ind_p hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.6 to 2.8 fF a tank node with the stub and sense resistor (bench)
 xn_peak_n vdda ind_n hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches n_peak_p
 xc_hold hold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, ripple about 2 mV over half a cycle
 xn_replica vdda level ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8x the followers' width offsets part of their higher vgs at the narrow peaks

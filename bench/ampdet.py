@@ -81,9 +81,10 @@ def drive(copy, amplitude, mean):
             f"vn{copy} gn{copy} 0 sin({mean} {-amplitude / 2:.6g} {FREQUENCY:g})"]
 
 
-def deck(amplitudes, stop, title, header, mean, extra=(), detector=True):
-    """One copy of bias, reference buffer, detector and loads for each amplitude. Without detector, ref_a
-    carries only its wire, which the trip does not feel, to save the time of many copies."""
+def deck(amplitudes, stop, title, header, mean, extra=(), phase_detector=True):
+    """One copy of the bias, the reference buffer, the phase detector on ref_a, the amplitude detector and the loads
+    for each amplitude. Without phase_detector, ref_a carries only its wire, which the trip does not feel, to save
+    the time of many copies."""
     lines = [title, header, cells(),
              "vdda_amp vdda_amp 0 {vdd}", "vdda_bias vdda_bias 0 {vdd}", "vdda_ref vdda_ref 0 {vdd}",
              "vddd vddd 0 {vddd}", "ven en 0 {vddd}",
@@ -95,7 +96,7 @@ def deck(amplitudes, stop, title, header, mean, extra=(), detector=True):
                   f"vip{c} tp{c} ip{c} 0", f"vin{c} tn{c} in{c} 0",
                   f"rref{c} src rin{c} {REF_SOURCE:g}", f"cpad{c} rin{c} 0 {PAD}",
                   f"xrb{c} rin{c} a{c} d{c} vdda_ref vddd 0 refbuf",
-                  *([f"xpd{c} a{c} 0 vdda_ref early{c} vdda_ref 0 bbpd"] if detector else []),
+                  *([f"xpd{c} a{c} 0 vdda_ref early{c} vdda_ref 0 bbpd"] if phase_detector else []),
                   bias_line(c),
                   f"xdet{c} ip{c} in{c} a{c} nbias{c} h{c} vdda_amp 0 ampdet",
                   f"xload{c} a{c} d{c} h{c} vddd 0 next_stage",
@@ -202,8 +203,8 @@ def edges(first, count):
     return [FIRST_EDGE + PERIOD * (first + k) for k in range(count)]
 
 
-def simulate(amplitudes, stop, place, name, spent, header=None, extra=(), detector=True):
-    text = deck(amplitudes, stop, f"ampdet {name}", header or common.header(), mean_level(), extra, detector)
+def simulate(amplitudes, stop, place, name, spent, header=None, extra=(), phase_detector=True):
+    text = deck(amplitudes, stop, f"ampdet {name}", header or common.header(), mean_level(), extra, phase_detector)
     log = common.run(text, place, name)
     seconds = common.cpu_seconds(log)
     if seconds is None:
@@ -235,7 +236,7 @@ def measured_swings(raw, copies, start, stop):
 
 
 def search(place, spent, here, header=None, copies=1, name="search", window=(0.5, 1.5), resolution=0.002,
-           detector=True):
+           phase_detector=True):
     """Trip of each of copies copies by bisection over the window (source amplitudes, V), all in one deck a step."""
     low, high = [window[0]] * copies, [window[1]] * copies
     stop = edges(SETTLE_EDGES + READ_EDGES, 1)[0]
@@ -243,7 +244,7 @@ def search(place, spent, here, header=None, copies=1, name="search", window=(0.5
     quiet_all, step = [], 0
     while max(h - l for l, h in zip(low, high)) > resolution:
         probes = [(l + h) / 2 for l, h in zip(low, high)]
-        raw = simulate(probes, stop, place, f"{name}{step}", spent, header, detector=detector)
+        raw = simulate(probes, stop, place, f"{name}{step}", spent, header, phase_detector=phase_detector)
         found, quiet = readings(raw, copies, moments, here["vddd"])
         quiet_all += quiet
         real = measured_swings(raw, copies, moments[0], stop)
@@ -366,7 +367,7 @@ def main():
             centre = options.centre
         window = (centre - MISMATCH_SPAN, centre + MISMATCH_SPAN)
         trips, _, _ = search(place, spent, here, mismatch_header(here), SAMPLES, "mismatch", window, MISMATCH_RESOLUTION,
-                             detector=False)
+                             phase_detector=False)
         figures["trip_mismatch_mean_v"] = np.mean(trips)
         figures["trip_mismatch_sigma_v"] = np.std(trips, ddof=1)
         figures["trip_mismatch_low_v"] = np.min(trips)

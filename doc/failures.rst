@@ -647,3 +647,7 @@ Amplitude detector
   ampdet/r3/tt_oscillator), above the 1.014 V that the bench's sine gives, because the tank's upper peak lies only
   0.46 to 0.50 of the differential swing above its mean (oscillator deck, runs ampdet/tankcm). The followers see
   only the upper peaks, so the swing at the trip on the real tank is up to 8% above the bench's figure.
+- The first mismatch run, with every copy's own phase detector on ref_a, took 443 s of CPU for one step of 16
+  copies (run ampdet/r3/tt_mismatch), so its six steps would have taken about 45 minutes, and it was stopped. The
+  mismatched copies now leave the phase detector out, since the trip does not depend on ref_a's load, and the
+  search starts from the nominal trip with five halvings.

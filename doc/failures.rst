@@ -651,3 +651,7 @@ Amplitude detector
   copies (run ampdet/r3/tt_mismatch), so its six steps would have taken about 45 minutes, and it was stopped. The
   mismatched copies now leave the phase detector out, since the trip does not depend on ref_a's load, and the
   search starts from the nominal trip with five halvings.
+- Under the kit's mismatch (16 copies at tt, seed 7, each with its own bias cell, run ampdet/r4/tt_mismatch) the
+  trip spreads 42 mV a sigma about a mean of 0.979 V, from 0.913 to 1.044 V. The search's target of 0.85 V plus
+  three sigma is then 0.977 V, which tt (0.998 V) meets and ss_cold (0.967 V) misses. Which devices carry the
+  spread has not yet been worked out.

@@ -722,3 +722,37 @@ Bench time
   to 1,412 s at tt (runs s6/osc/bench_*, s6/loop/loop_tt, s6/model/before_tt and model_tt, extracted).
 - At ff_cold every merged oscillator deck's operating point needs dynamic gmin stepping, about 2.5 s a state, and
   about 20 s with the whole running output path on clk_hs.
+
+Amplitude detector
+------------------
+
+- A copy of the bias's buffer current alone (an nfet on nbias into a pfet mirror) rises 32% from -40 to 125 C,
+  and the kit's xhigh_po holds its value over temperature in the models, so a level taken from that current in a
+  kit resistor would move the trip about as much (operating points at tt, ss and ff, run ampdet/probe). The level
+  current is now the sum of that copy and an nfet's gate voltage over a resistor, which falls with temperature.
+- The first gate-voltage reference sat under standard pfet diodes, whose 1.35 V of source-gate voltage at 5 uA
+  left the reference loop's follower 30 mV of drain voltage at -40 C. The loop lost its gain and the reference
+  voltage rose with temperature (0.47 to 0.60 V at tt) instead of falling. The level's mirrors are now lvt pfets
+  and the reference nfet has a W/L of 10, and the level holds 0.457 to 0.489 V over tt, ss and ff from -40 to
+  125 C (run ampdet/probe).
+- The first transient search put the trip at 1.342 V at tt (run ampdet/r1/tt), because at the narrow 3.2 GHz
+  peaks the followers' gate-source voltage is about 150 mV above the replica's, and hold rises only about 0.75 V
+  per volt of peak. The step test then found amp_high low at 1.2 V and the bench exited 1. The level was cut from
+  0.475 to 0.32 V, which puts the trip at 1.014 V at tt (run ampdet/r3/tt).
+- With a level held flat over temperature in the operating point, the trip still rose with temperature: 0.963,
+  0.982, 1.014, 1.035 and 1.045 V at ss_cold, ff_cold, tt, ff_hot and ss_hot (runs ampdet/r3/*), because the
+  followers' offset at the narrow peaks grows from about 180 to 205 mV as the devices slow. The rising share of the
+  level current was cut from 1.5 to 0.6 uA, so the level falls 8% from -40 to 125 C, and the sense resistors were
+  lengthened to keep the level at 0.31 V.
+- On the oscillator's own tank at tt the detector read low at 1.062 V and high at 1.184 V of swing (run
+  ampdet/r3/tt_oscillator), above the 1.014 V that the bench's sine gives, because the tank's upper peak lies only
+  0.46 to 0.50 of the differential swing above its mean (oscillator deck, runs ampdet/tankcm). The followers see
+  only the upper peaks, so the swing at the trip on the real tank is up to 8% above the bench's figure.
+- The first mismatch run, with every copy's own phase detector on ref_a, took 443 s of CPU for one step of 16
+  copies (run ampdet/r3/tt_mismatch), so its six steps would have taken about 45 minutes, and it was stopped. The
+  mismatched copies now leave the phase detector out, since the trip does not depend on ref_a's load, and the
+  search starts from the nominal trip with five halvings.
+- Under the kit's mismatch (16 copies at tt, seed 7, each with its own bias cell, run ampdet/r4/tt_mismatch) the
+  trip spreads 42 mV a sigma about a mean of 0.979 V, from 0.913 to 1.044 V. The search's target of 0.85 V plus
+  three sigma is then 0.977 V, which tt (0.998 V) meets and ss_cold (0.967 V) misses. Which devices carry the
+  spread has not yet been worked out.

@@ -22,7 +22,7 @@
 + sel0 sel1 sel2
 + early ref_d fb clk_out
 + ack0 ack1 ack2 ack3 ack4
-+ amp0 amp1 amp2 amp3 settle_n
++ amp0 amp1 amp2 amp3 settle_n amp_high
 + vdda vddd vss
 
 * BIAS AND OSCILLATOR
@@ -49,6 +49,7 @@ xvco ind_p ind_n ct outp outn en_osc
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7
 + pbias vdda vss vco
 xbuf outp outn en_osc clk_fb clk_hs nbias vdda vss outbuf
+xamp ind_p ind_n ref_a nbias amp_high vdda vss ampdet
 
 * FEEDBACK DIVIDER
 xdiv1 clk_fb div_rst pre0 q1 q1b vdda vss div2
@@ -76,6 +77,7 @@ cw_clk_hs clk_hs vss 20f $ buffer to output path, 100 um
 cw_fb fb vss 6f $ divider to detector, 30 um
 cw_fbb fbb vss 6f $ divider to detector, 30 um
 cw_ref_a ref_a vss 10f $ reference buffer to detector, 50 um
+cw_amp_high amp_high vss 20f $ amplitude detector to logic, 100 um
 cw_ref_d ref_d vss 30f $ reference to logic and multiplexer, 150 um
 cw_early early vss 20f $ detector to logic, 100 um
 cw_clk_out clk_out vss 10f $ multiplexer to output pin driver, 50 um

@@ -14,7 +14,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "model"))
-import amplitude  # noqa: E402
 import budget  # noqa: E402
 import common  # noqa: E402
 import cosim  # noqa: E402
@@ -418,15 +417,11 @@ def proportional_window(kind, wiring, hold):
     return latch + f"xwindow {common.bus(ports)} vdda vss propwin\n"
 
 
-def oscillator_lines(cell, clk_fb, controls, amp=None):
-    """The transistor oscillator with its bias, buffer and the stopped output path as load. The amplitude code and
-    settle_n are tied, from a deck parameter, to the code found for this corner (amplitude.fixed_code()) unless
-    amp is given."""
-    amp = amplitude.fixed_code() if amp is None else amp
+def oscillator_lines(cell, clk_fb, controls):
+    """The transistor oscillator with its bias, buffer and the stopped output path as load."""
     return ("xcoil ind_p ind_n ct vss coil\n"
             f"xvco ind_p ind_n ct outp outn vddd {common.bus(controls)}\n+ pbias vdda vss {cell}\n"
-            + "\n".join(oscillator.amplitude_lines(amp)) + "\n"
-            f"xbias vddd {' '.join(oscillator.AMP)} settle_n pbias nbias vdda vss bias\n"
+            "xbias vddd pbias nbias vdda vss bias\n"
             f"xoutbuf outp outn vddd {clk_fb} clk_hs nbias vdda vss outbuf\n"
             "cw_clk_hs clk_hs vss 20f\n"
             "* stopped post-dividers, and the multiplexer passing clk_hs into the output load\n"

@@ -11,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import amplitude  # noqa: E402
 import common  # noqa: E402
 from oscillator import (CENTRE, KICK_V, PROP_UNITS, TRACK_UNITS, bank_path, binary_cell, buffer_lines,  # noqa: E402,F401
                         control_sources, core_lines, netlist_lines, netlist_text, receiver_lines, stand_in, start_lines,
@@ -38,11 +37,6 @@ PROBE_LIMIT = 0.3  # the bias's start-up probe must have let go (V)
 PRESET_WINDOW = (1.5, 6, 4.2)
 RANGE_WINDOW = (0.6, 3, 2.2)
 
-# The swing comes down from the kick to within 1% of its final value by about 5 ns, so the swing figures are read
-# later than the frequencies, at both ends of the coarse bank and at the preset.
-SWING_WINDOW = (5.0, 5, 7.4)
-SWING_COARSE = (0, 16, 31)
-
 
 # NETLIST
 
@@ -66,48 +60,37 @@ def saved(path):
 
 
 def state_codes(state):
-    """(coarse, track, prop), with an optional supply offset in volts and amplitude code, as four numbers: the
-    codes and the offset."""
-    if len(state) not in (3, 4, 5):
-        raise ValueError(f"a state holds three codes, an optional supply offset and amplitude code, not {state}")
+    """(coarse, track, prop) or (coarse, track, prop, supply offset in volts), as four numbers."""
+    if len(state) not in (3, 4):
+        raise ValueError(f"a state holds three codes and an optional supply offset, not {state}")
     coarse, track, prop = state[:3]
-    return coarse, track, prop, float(state[3]) if len(state) >= 4 else 0.0
+    return coarse, track, prop, float(state[3]) if len(state) == 4 else 0.0
 
 
-def state_amp(state, amp):
-    """A state's own amplitude code, or the deck's."""
-    return int(state[4]) if len(state) == 5 else int(amp)
-
-
-def deck(states, tag, stop_ns, step_ps=STEP_PS, binary=False, receivers=False, amp=None):
+def deck(states, tag, stop_ns, step_ps=STEP_PS, binary=False, receivers=False):
     """One ngspice session that runs each state from its own start, with step_ps as the largest time step.
 
     With binary, the vco is the binary-grouped cell, so that the codes change by alterparam alone; with
-    receivers, clk_hs drives its receivers' input stages in place of the running output path. amp is the
-    amplitude code of states that carry none (by default the one found for this corner)."""
+    receivers, clk_hs drives its receivers' input stages in place of the running output path."""
     codes = [state_codes(state) for state in states]
-    if amp is None and any(len(state) < 5 for state in states):
-        import amplitude
-        amp = amplitude.fixed_code()
-    amps = [state_amp(state, amp) for state in states]
     coarse, track, prop, shift = codes[0]
     names = " ".join(saved(bank(binary)))
     lines = [f"osc bench {tag}", common.header(), netlist_lines()]
     if binary:
         lines.append(binary_cell())
     lines += [f".param code_c={coarse} code_t={track} code_p={prop} supply_dv={shift} tank_cm=0.8",
-              *supply_lines("{vdd+supply_dv}", binary=binary, amp=amps[0])]
+              *supply_lines("{vdd+supply_dv}", binary=binary)]
     lines += core_lines(binary=binary)
     lines += receiver_lines() if receivers else buffer_lines()
     lines += start_lines() + [f"save {names}"]
-    # The tank's common mode follows the supply and the tail but not the bank codes, so the operating point is
-    # found again only when the supply offset or the amplitude code changes.
+    # The tank's common mode follows the supply but not the codes, so the operating point is found again
+    # only when the supply offset changes.
     centred = None
-    for index, ((coarse, track, prop, shift), code) in enumerate(zip(codes, amps)):
-        if (shift, code) != centred:
-            lines += [f"alterparam supply_dv={shift}", f"alterparam code_a={code}", "reset", "op", "let centre = v(ind_p)",
-                      "alterparam tank_cm=$&centre", "destroy all"]
-            centred = (shift, code)
+    for index, (coarse, track, prop, shift) in enumerate(codes):
+        if shift != centred:
+            lines += [f"alterparam supply_dv={shift}", "reset", "op", "let centre = v(ind_p)", "alterparam tank_cm=$&centre",
+                      "destroy all"]
+            centred = shift
         lines += [f"alterparam code_c={coarse}", f"alterparam code_t={track}", f"alterparam code_p={prop}", "reset",
                   f"tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p",
                   f"write {tag}_{index}.raw {names}",
@@ -124,7 +107,7 @@ def bank_state(wave, coarse, window, path):
     Returns the lowest voltage on an open plate and the largest across a coarse switch; raises
     SimulationError when a gate is off its rail or a bit's plates are off their rest level."""
     rail = wave["v(vdda_osc)"]
-    faults, open_low = [], np.inf
+    faults, open_low, stress = [], np.inf, 0.0
     for bit in range(5):
         closed = bool(coarse >> bit & 1)
         gate = wave[bank_node(path, "gate", bit)]
@@ -140,33 +123,16 @@ def bank_state(wave, coarse, window, path):
         mean = np.mean(level[window]) - np.mean(intended_rest[window])
         if abs(mean) > WINDOW_TOLERANCE:
             faults.append(f"{name} plates {mean:+.3f} V off their rest level over the measured cycles")
-        if not closed:
-            open_low = min(open_low, plates[0][window].min(), plates[1][window].min())
+        lowest = min(plates[0][window].min(), plates[1][window].min())
+        highest = max(plates[0][window].max(), plates[1][window].max())
+        if closed:
+            stress = max(stress, (gate[window] - np.minimum(plates[0][window], plates[1][window])).max())
+        else:
+            open_low = min(open_low, lowest)
+            stress = max(stress, highest - gate[window].min())
     if faults:
         raise common.SimulationError(f"coarse code {coarse} is not in its intended state: {'; '.join(faults)}")
-    return open_low, switch_stress(wave, coarse, window, path)
-
-
-def switch_stress(wave, coarse, window, path):
-    """Largest voltage across a coarse switch over the window: gate to the lower plate when closed, the higher
-    plate to the gate when open."""
-    stress = 0.0
-    for bit in range(5):
-        gate = wave[bank_node(path, "gate", bit)][window]
-        plates = (wave[bank_node(path, "plate", bit, "_p")][window], wave[bank_node(path, "plate", bit, "_n")][window])
-        if coarse >> bit & 1:
-            stress = max(stress, (gate - np.minimum(*plates)).max())
-        else:
-            stress = max(stress, max(plates[0].max(), plates[1].max()) - gate.min())
-    return stress
-
-
-def tank_stress(wave, window):
-    """Largest voltage across a device on the tank over the window: an off varactor (plate at the rail), the pair
-    and the tail."""
-    rail, positive, negative = wave["v(vdda_osc)"][window], wave["v(ind_p)"][window], wave["v(ind_n)"][window]
-    tank = np.concatenate([positive, negative])
-    return max(rail.max() - tank.min(), tank.max(), np.abs(positive - negative).max(), (rail - wave["v(ct)"][window]).max())
+    return open_low, stress
 
 
 def winding_resistance():
@@ -194,7 +160,7 @@ def measure(path, settle_ns, cycles, coarse, bank_prefix):
     if max(probe[0], probe[window].max()) > PROBE_LIMIT:
         raise common.SimulationError(f"{path}: the bias's start-up probe is still on ({probe[0]:.3f} V at the operating point)")
     try:
-        open_low, _ = bank_state(wave, coarse, window, bank_prefix)
+        open_low, switch_stress = bank_state(wave, coarse, window, bank_prefix)
     except common.SimulationError as failure:
         raise common.SimulationError(f"{path}: {failure}") from None
     peaks, troughs = [], []
@@ -206,19 +172,22 @@ def measure(path, settle_ns, cycles, coarse, bank_prefix):
     def mean(signal):
         return np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0])
 
-    # Largest voltage across a device once started, and from the operating point on
+    # Largest voltage across a device on the tank once started: an off varactor (plate at the rail), the pair,
+    # the tail and a coarse switch.
     late = time >= settle_ns * 1e-9
-    whole = np.ones_like(time, dtype=bool)
+    rail, positive, negative = wave["v(vdda_osc)"][late], wave["v(ind_p)"][late], wave["v(ind_n)"][late]
+    tank = np.concatenate([positive, negative])
+    stress = max(rail.max() - tank.min(), tank.max(), np.abs(positive - negative).max(), (rail - wave["v(ct)"][late]).max(),
+                 switch_stress)
     return {"f_ghz": cycles / (stop - start) / 1e9,
-            "stress_v": max(tank_stress(wave, late), switch_stress(wave, coarse, late, bank_prefix)),
-            "start_stress_v": max(tank_stress(wave, whole), switch_stress(wave, coarse, whole, bank_prefix)),
+            "stress_v": stress,
             "swing_v": (np.mean(peaks) - np.mean(troughs)) / 2,
             "tail_ma": mean(2 * wave["v(ct)"] - wave["v(xcoil.mid_p)"] - wave["v(xcoil.mid_n)"]) / winding_resistance() * 1e3,
             "supply_ma": mean(-wave["i(vosc)"]) * 1e3,
             "open_plate_min_v": open_low}
 
 
-def simulate(states, tag, window, workers=1, step_ps=STEP_PS, binary=True, receivers=True, amp=None):
+def simulate(states, tag, window, workers=1, step_ps=STEP_PS, binary=True, receivers=True):
     """Measures every state; the states are shared among parallel ngspice sessions. By default the decks take the
     binary-grouped vco and the receivers on clk_hs (see deck())."""
     settle, cycles, stop = window
@@ -229,7 +198,7 @@ def simulate(states, tag, window, workers=1, step_ps=STEP_PS, binary=True, recei
     def session(number):
         indices = groups[number]
         name = f"{tag}{number}"
-        common.run(deck([states[index] for index in indices], name, stop, step_ps, binary, receivers, amp), place, name)
+        common.run(deck([states[index] for index in indices], name, stop, step_ps, binary, receivers), place, name)
         return {index: measure(place / f"{name}_{position}.raw", settle, cycles, state_codes(states[index])[0], prefix)
                 for position, index in enumerate(indices)}
 
@@ -271,47 +240,26 @@ def nearest_codes(target_ghz, tag="near", step_ps=STEP_PS):
 
 # FIGURES
 
-def amplitude_figures():
-    """The search's code, the settled swing at the preset state and across the coarse bank at that code, and the
-    largest voltage across a device from the operating point on, at that code and at the full code.
-
-    The search's own reading at its state stands for that state when the search tried the code it found."""
-    code, tried, cpu = amplitude.run_search()
-    _, track, prop = PRESET
-    coarse_codes = [coarse for coarse in SWING_COARSE if code not in tried or coarse != amplitude.SEARCH_STATE[0]]
-    states = [(coarse, track, prop, 0.0, code) for coarse in coarse_codes] + [(0, 0, 0, 0.0, amplitude.FULL)]
-    found, seconds = simulate(states, "swing", SWING_WINDOW, workers(), amp=code)
-    swings = dict(zip(coarse_codes, (entry["swing_v"] for entry in found)))
-    if amplitude.SEARCH_STATE[0] not in swings:
-        swings[amplitude.SEARCH_STATE[0]] = tried[code]
-    least = min(swings, key=swings.get)
-    preset = found[coarse_codes.index(PRESET[0])]
-    return {"amp_code": code, "swing_v": preset["swing_v"], "tail_ma": preset["tail_ma"], "supply_ma": preset["supply_ma"],
-            "swing_min_v": swings[least], "swing_min_coarse": least, "swing_max_v": max(swings.values()),
-            "full_code_swing_v": found[-1]["swing_v"], "full_code_tail_ma": found[-1]["tail_ma"],
-            "full_code_stress_v": found[-1]["start_stress_v"],
-            "stress_v": max(entry["start_stress_v"] for entry in found)}, cpu + seconds
-
-
-def preset_figures(amp):
+def preset_figures():
     coarse, track, prop = PRESET
     states = [PRESET,
               (coarse, track - 32, prop), (coarse, track + 32, prop),
               (coarse, track, 0), (coarse, track, PROP_UNITS),
               (coarse - 1, track, prop), (coarse + 1, track, prop)]
-    found, cpu = simulate(states, "preset", PRESET_WINDOW, workers(), amp=amp)
+    found, cpu = simulate(states, "preset", PRESET_WINDOW, workers())
     mhz = [entry["f_ghz"] * 1e3 for entry in found]
     # Gains are the frequency drop for one unit switched in, so they are positive.
-    return {"fpreset_ghz": found[0]["f_ghz"],
+    return {"fpreset_ghz": found[0]["f_ghz"], "swing_v": found[0]["swing_v"], "tail_ma": found[0]["tail_ma"],
+            "supply_ma": found[0]["supply_ma"],
             "stress_v": max(entry["stress_v"] for entry in found),
             "open_plate_min_v": min(entry["open_plate_min_v"] for entry in found),
             "ktrack_khz": (mhz[1] - mhz[2]) / 64 * 1e3, "kprop_khz": (mhz[3] - mhz[4]) / PROP_UNITS * 1e3,
             "coarse_lsb_mhz": (mhz[5] - mhz[6]) / 2}, cpu
 
 
-def range_figures(amp):
+def range_figures():
     states = [(coarse, 0, 0) for coarse in range(COARSE_CODES)] + [(coarse, TRACK_UNITS, PROP_UNITS) for coarse in range(COARSE_CODES)]
-    found, cpu = simulate(states, "range", RANGE_WINDOW, workers(), amp=amp)
+    found, cpu = simulate(states, "range", RANGE_WINDOW, workers())
     high = np.array([entry["f_ghz"] for entry in found[:COARSE_CODES]])
     low = np.array([entry["f_ghz"] for entry in found[COARSE_CODES:]])
     return {"fmin_ghz": low.min(), "fmax_ghz": high.max(), "overlap_min": overlap(high, low),
@@ -337,13 +285,9 @@ def main():
     try:
         if options.vco and not common.under_signoff():
             stand_in(options.vco, common.folder("osc"))
-        figures, cpu = amplitude_figures()
-        preset, seconds = preset_figures(figures["amp_code"])
-        cpu += seconds
-        preset["stress_v"] = max(preset["stress_v"], figures["stress_v"])
-        figures.update(preset)
+        figures, cpu = preset_figures()
         if not options.preset_only:
-            more, seconds = range_figures(figures["amp_code"])
+            more, seconds = range_figures()
             more["stress_v"] = max(more["stress_v"], figures["stress_v"])
             more["open_plate_min_v"] = min(more["open_plate_min_v"], figures["open_plate_min_v"])
             figures.update(more)

@@ -11,11 +11,9 @@ import common
 TRACK_UNITS = 256
 PROP_UNITS = 8
 COARSE_BITS = 5
-AMP_BITS = 4
 TRACK = [f"track{unit}" for unit in range(TRACK_UNITS)]
 PROP = [f"prop{unit}" for unit in range(PROP_UNITS)]
 COARSE = [f"coarse{bit}" for bit in range(COARSE_BITS)]
-AMP = [f"amp{bit}" for bit in range(AMP_BITS)]
 
 # Binary groups that stand for a bank at any code, so that one netlist serves every code of a fixed-code deck.
 # The last group of each bank repeats the smallest one, so that the full code is reached without a group of none.
@@ -358,40 +356,22 @@ def group_sources(code_t="code_t", code_p="code_p", supply="vddd", ground="vss")
 
 # SOURCES
 
-def bit_sources(names, code):
-    """Sources that drive a binary bus from a deck parameter, on VDDD."""
-    return [f"v{name} {name} vss {{vddd*(floor({code}/{1 << bit})-2*floor({code}/{2 << bit}))}}"
-            for bit, name in enumerate(names)]
-
-
-def amplitude_lines(amp):
-    """The amplitude code as a deck parameter (code_a) with its sources, and settle_n high, as a fixed-code deck
-    holds them."""
-    if not 0 <= int(amp) < 1 << AMP_BITS:
-        raise ValueError(f"amplitude code {amp} lies outside 0 to {(1 << AMP_BITS) - 1}")
-    return [f".param code_a={int(amp)}", *bit_sources(AMP, "code_a"), "vsettle settle_n vss {vddd}"]
-
-
 def control_sources(binary=False):
     """Code sources: the coarse bits, and each tracking and proportional unit, or each binary group."""
-    lines = bit_sources(COARSE, "code_c")
+    lines = [f"vcoarse{bit} coarse{bit} vss {{vddd*(floor(code_c/{1 << bit})-2*floor(code_c/{2 << bit}))}}"
+             for bit in range(COARSE_BITS)]
     if binary:
         return lines + group_sources()
     lines += [f"vtrack{unit} track{unit} vss {{vddd*(code_t>{unit})}}" for unit in range(TRACK_UNITS)]
     return lines + [f"vprop{unit} prop{unit} vss {{vddd*(code_p>{unit})}}" for unit in range(PROP_UNITS)]
 
 
-def supply_lines(vdda="{vdd}", rail=True, binary=False, amp=None):
-    """Ground, VDDA (and the oscillator's own rail from the same value), VDDD, the enable and the code sources,
-    with the amplitude code given or found for this corner (amplitude.fixed_code())."""
-    if amp is None:
-        import amplitude
-        amp = amplitude.fixed_code()
+def supply_lines(vdda="{vdd}", rail=True, binary=False):
+    """Ground, VDDA (and the oscillator's own rail from the same value), VDDD, the enable and the code sources."""
     lines = ["vground vss 0 0", f"vsupply vdda vss {vdda}"]
     if rail:
         lines.append(f"vosc vdda_osc vss {vdda}")
-    return (lines + ["vdigital vddd vss {vddd}", "venable en vss {vddd}"] + control_sources(binary)
-            + amplitude_lines(amp))
+    return lines + ["vdigital vddd vss {vddd}", "venable en vss {vddd}"] + control_sources(binary)
 
 
 # CORE
@@ -407,7 +387,7 @@ def core_lines(rail="vdda_osc", cell="vco", binary=False):
     tracks, props = (TRACK_GROUPS, PROP_GROUPS) if binary else (TRACK, PROP)
     cell = "vco_binary" if binary and cell == "vco" else cell
     ports = "\n+ ".join(" ".join(names) for names in (COARSE, tracks, props))
-    return [f"xbias en {' '.join(AMP)} settle_n pbias nbias vdda vss bias",
+    return ["xbias en pbias nbias vdda vss bias",
             "xcoil ind_p ind_n ct vss coil",
             f"xvco ind_p ind_n ct outp outn en\n+ {ports}\n+ pbias {rail} vss {cell}"]
 

@@ -22,11 +22,11 @@
 + sel0 sel1 sel2
 + early ref_d fb clk_out
 + ack0 ack1 ack2 ack3 ack4
-+ amp0 amp1 amp2 amp3 settle_n amp_high
++ amp_high
 + vdda vddd vss
 
 * BIAS AND OSCILLATOR
-xbias en_osc amp0 amp1 amp2 amp3 settle_n pbias nbias vdda vss bias
+xbias en_osc pbias nbias vdda vss bias
 xcoil ind_p ind_n ct vss coil
 xvco ind_p ind_n ct outp outn en_osc
 + coarse0 coarse1 coarse2 coarse3 coarse4

@@ -133,7 +133,7 @@ def test_every_kick_run_ripples_the_driver_alone_for_one_period(run, sign, end):
     named = {line.split()[0]: line for line in lines}
     assert named["xbuf"].split()[7] == "vdda_buf"
     assert named["xdivider"].split()[6] == "vdda_buf"
-    assert named["xbias"].split()[-3] == "vdda"
+    assert named["xbias"].split()[4] == "vdda"
     assert "(time > 3.000000e-09) * (time < 1.300000e-08)" in named["bbuffer"]
     assert f"alterparam ripple={sign * noise.RIPPLE:.6e}" in lines
     assert f"tran 1.5p {end * 1e9:.4f}n 0 1.5p" in lines

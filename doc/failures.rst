@@ -756,3 +756,21 @@ Amplitude detector
   trip spreads 42 mV a sigma about a mean of 0.979 V, from 0.913 to 1.044 V. The search's target of 0.85 V plus
   three sigma is then 0.977 V, which tt (0.998 V) meets and ss_cold (0.967 V) misses. Which devices carry the
   spread has not yet been worked out.
+
+Integration of the output path and the amplitude scale
+------------------------------------------------------
+
+- With the reworked bias, buffer, multiplexer and logic together, the model bench at ss_hot read bw_tracking
+  3.08 MHz and bw_acquisition 8.10 MHz, over their rows, at a solved detector jitter of 0.644 ps, and at tt two of
+  the twelve lock runs from reset never locked within 16 us (runs integ/model_ss_hot and integ/model_tt, extracted
+  core, GEAR 0x4a). The reworked bias was taken out of the product again, so the bias cell is the beta multiplier
+  of before, with no amplitude scale and no settle_n. The bias entries above from the weak-inversion core onward
+  describe that withdrawn design (its codes 1 to 13 put the swing at coarse 31 at 0.91 to 0.95 V over the corners
+  and crossings). Still open: the bias's scale with a loop gain set for it.
+- The reworked buffer alone lowered the solved detector jitter from 0.666 and 0.787 ps to 0.583 and 0.662 ps at tt
+  and ss_hot, because clk_fb now moves with VDDA by +5.8 and +14.9 ps/V instead of -43.9 and -57.6 ps/V, and the
+  budget's assumed VDDA noise reaches the detector less. At the tracking step of 1.875 pairs bw_tracking read 2.93
+  and 2.85 MHz, over the 2.8 MHz row (runs integ/nb_model_tt and nb_model_ss_hot, extracted core). The tracking
+  step's reset is now 1.75 pairs (GEAR 0x49), about 7% less gain. The ten-cycle correction falls with it, by
+  about 5% over ten periods with the step modulator starting at half scale, against 11% of margin over the
+  lock_sign row at ff_cold at 1.875 pairs. The README gives the runs at the new setting.

@@ -214,7 +214,11 @@ and the README names each run.
      - Breaks supply_spur and duty
      - A saturated tail biased from ground, one stage driving both driver gates, a filtered local rail.
      - The supply and duty benches in sign-off, and the outbuf bench.
-     - Open: not built. The supply and duty benches run by hand only.
+     - Partly built: the tail and pair are biased from ground, the clk_hs driver's gates hang on one
+       pre-driver, and the stages sit on a filtered rail. clk_hs moves by -16.7, -28.6 and -11.6 ps/V at
+       100 MHz (runs outbuf/ob_*, extracted core), and the supply bench is in sign-off: supply_spur is met at
+       every corner and supply_tie missed at ss_hot (3.33 ps, run outbuf/supply_ss_hot). The duty bench runs by
+       hand and misses at ss_hot (39.1 to 50.6%, run duty/duty20_ss_hot).
    * - B8
      - Every corner and crossing sets VDDD equal to VDDA, though each moves 5% on its own.
      - Duty and timing unverified at a legal point
@@ -317,7 +321,9 @@ and the README names each run.
        line into the bias; ampdet's hold node discharges within a step.
      - The amplitude search's logic case, and a transistor run of the bias, oscillator and ampdet through a
        search at ss and ff.
-     - Open: not built.
+     - Partly built: the logic holds settle_n low for the first 5 of each step's 15 cycles, checked by the
+       logic bench's search cases (model). The bias's settle_n and scale were withdrawn with the scale
+       (doc/failures.rst), and the transistor run through a search is not built.
    * - D2
      - The model's slowest lock from reset is 14.07 us at ff_cold without an amplitude search, and four 250 ns
        steps after the band choice put it at 15.07 us.
@@ -325,7 +331,10 @@ and the README names each run.
      - The search runs inside the start wait with the bypass held, at the coarse code with the least swing,
        and again at every relock.
      - lock_time at every corner with the search in the logic and its time in the model.
-     - Open: not built.
+     - Built in the logic: the search takes cycles 40 to 100 of the start wait (logic bench, model), so lock
+       from reset is not longer; lock_time is judged at every corner by the model bench with the search in
+       the RTL. The code's effect on the oscillator's frequency is not in the model, since the bias has no
+       scale yet.
    * - D3
      - A code found at 0.8 V at one temperature end runs at 0.68 V at the other, below the first divider
        stage's 0.7 V at 4.3 GHz.
@@ -341,7 +350,8 @@ and the README names each run.
      - An enable from the oscillator's enable that stops the replica, pulls the bias lines to their rails and
        holds both outputs low.
      - The power bench's power-down current, and the modes bench's power-down and power-up.
-     - Open: not built.
+     - Built: with en low the buffer draws 3.8, 3.5 and 4.5 uA at tt, ss_hot and ff_cold and holds both
+       clocks under 1 uV (outbuf bench, runs outbuf/ob_*). The power and modes benches are not built.
    * - D5
      - The restart records and the plan said that a release synchronous to the oscillator would meet half a
        cycle, but the oscillator's phase at each release is new, so the window stays one cycle wide.

@@ -20,8 +20,9 @@ rescaled at the shift, so the shift costs no phase. Post-dividers and a glitch-f
                       |                | coarse[4:0] track[255:0]         |
                       |                v            v                    |
                       |   coil --- vco (pair, tail, banks) --> outbuf ---+
-                      |             ^ pbias                       | clk_hs
-                      |            bias                           v
+                      |    |        ^ pbias                       | clk_hs
+                      |  ampdet    bias                           v
+                      |    | amp_high to pll_ctrl                 |
                       +----------------------------> outmux <-- postdiv /2 /4 /8
                                                         |
                                                      clk_out
@@ -34,9 +35,10 @@ loss of lock with the slip check, the reference watchdog, mode control and the r
 Verilog-A oscillator built with OpenVAF, XSPICE dividers, detector and proportional window, the RTL through d_cosim
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
 jitter. The oscillator core is drawn, passes DRC and LVS, and every bench that uses the oscillator simulates its
-extracted netlist, with the coil's pi model outside it. The supply and duty benches run by hand and are not yet
-in sign-off, and the amplitude search, the power and modes benches, the logic's flow and the datasheet are not
-built yet. signoff/pending lists every part and row that is open, with its reason
+extracted netlist, with the coil's pi model outside it. The supply bench is in sign-off, and the duty bench runs by
+hand. The logic holds the amplitude search and ampdet is drawn as a schematic with its own bench, but the bias cell
+has no amplitude scale yet, so the swing still follows the bias's current. The power and modes benches, the logic's
+flow and the datasheet are not built yet. signoff/pending lists every part and row that is open, with its reason
 and best figure.
 
 ## Use
@@ -259,7 +261,7 @@ them as `CORNER=name` by hand.
 
 | Block and bench | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|
-| Output buffer and divider chain (`div.py`) | fails: the buffer stops switching | works, toggles to 5.0 GHz | fails: clk_fb reaches 1.30 V at 4.3 GHz | works, toggles to 5.0 GHz |
+| Output buffer before its rework, and divider chain (`div.py`) | fails: the buffer stops switching | works, toggles to 5.0 GHz | fails: clk_fb reaches 1.30 V at 4.3 GHz | works, toggles to 5.0 GHz |
 | Detector (`bbpd.py`), offset (ps) | 43.8 | 33.6 | 47.6 | 25.2 |
 | Detector threshold (`threshold.py`) | works | works | works | works |
 | Multiplexer (`mux.py --short`), short phases | 42 | 0 | 24 | run failed: a stopped channel came up enabled |
@@ -472,7 +474,7 @@ reads its flicker term at 100 kHz, on the filter's pole, and shows less of it (d
 | spice/ | one subcircuit a file, and pll_top.sp joining them |
 | rtl/ | pll_ctrl.sv and its d_cosim wrapper |
 | model/ | the behavioural model: Verilog-A oscillator, XSPICE divider, detector, reference buffer and multiplexer, the fit, the block measurements and the noise budget |
-| bench/ | the benches (osc, loop with whole, model, logic, div, bbpd, mux, noise, outbuf, supply, duty, tank) and their shared and measurement code |
+| bench/ | the benches (osc, loop with whole, model, logic, div, bbpd, mux, noise, outbuf, ampdet, supply, duty, tank) and their shared and measurement code |
 | layout/ | the gdstk script that draws the oscillator core |
 | mk/ | make fragments for the logic, the model and the layout |
 | scripts/ | the sizing tables, the layout plot and the bandwidth sweep of the linearised loop |

@@ -279,7 +279,7 @@ do not, and signoff/pending lists them.
 | Verilator lint, -Wall | clean | `make lint` |
 | Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3731, 31,953 um2 | `make lint` |
 | Outputs unknown after reset and after a test load (Icarus) | 0 of 298 bits | `python3 bench/reset.py` |
-| Logic bench: cases, and checks failed | 35, 0 | `bench/logic.py` by hand, model, tt (run logic/bench2, GEAR reset 0x4a) |
+| Logic bench: cases, and checks failed | 35, 0 | `bench/logic.py` by hand, model, tt (run integ2/logic) |
 | Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 194.4 | same run |
 
 The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
@@ -378,7 +378,7 @@ and held 113, 94 and 81, with agreement_pct 1.1, 1.9 and 0.0, at 819 to 839 s of
 the first loop's 43 to 50 cycles, because the windowed step slews the 30 ps at about 0.13 ps a cycle.
 
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
-outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
+outside a window of 32 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
 threshold from a short run of the transistor reference buffer and detector alone, and reads the deck's own
 frequency from a short probe. It then runs a warm-up with the logic's bank outputs and prop_en latched, reads the
 deck's own frequency there, loads the start code and fraction that put the divided period on the reference period

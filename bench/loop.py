@@ -57,8 +57,8 @@ OSC_STEP = threshold.STEP    # about fifty trapezoidal steps a cycle, in the fit
 FIT_WORKERS = 2
 CHECK_CYCLES = 10
 CHECK_PHASE = 15e-12         # divided edge early of the detector's threshold at the start
-# The output buffer's filtered rail is still settling during the short probe, which read 1.8 MHz (ten units) off
-# the warm-up's own frequency at ss_hot, so the window is wider than the probe's error.
+# With the output buffer on its filtered rail the short probe read 1.8 MHz (ten units) off the warm-up's own
+# frequency at ss_hot, so the window is wider than that.
 WINDOW = 16                  # tracking units drawn one by one either side of the start code
 KICK_START = 20e-12          # start of the tank's kick
 TWIN_AHEAD = 1e-9            # the twin's decision into propwin freezes this long before the first divided edge

@@ -776,5 +776,6 @@ Integration of the output path and the amplitude scale
   lock_sign row at ff_cold at 1.875 pairs. The README gives the runs at the new setting.
 - The ten-cycle run at ss_hot stopped before its loop: the warm-up ran at 3.20178 GHz where the short probe had
   read 3.19996 GHz, so the start code (108.9) fell outside the window of units drawn one by one (89 to 108) (run
-  integ2/whole_ss_hot, extracted core). The reworked buffer's filtered rail (a 13 ns time constant) is still
-  settling during the probe's 8 to 14 ns. The window is now 16 units either side of the probe's code.
+  integ2/whole_ss_hot, extracted core). The difference came with the reworked buffer, whose filtered rail has a
+  13 ns time constant, about the probe's start; its cause was not run down. The window is now 16 units either
+  side of the probe's code.

@@ -265,14 +265,6 @@ def search(place, spent, here, header=None, copies=1, name="search", window=(0.5
     return trips, raw, quiet_all
 
 
-def mismatch_header(here):
-    lines = common.header().splitlines()
-    if not lines[0].startswith(".lib ") or not lines[0].endswith(f" {here['process']}"):
-        raise SystemExit(f"unexpected model line: {lines[0]}")
-    lines[0] += "_mm"
-    return "\n".join(lines + [f".option seed={SEED}"]) + "\n"
-
-
 def step_down(trip_swing, place, spent, here):
     """Edges from the step of the swing down to just under the trip until amp_high reads low."""
     settle = edges(SETTLE_EDGES, 1)[0]
@@ -366,7 +358,7 @@ def main():
         else:
             centre = options.centre
         window = (centre - MISMATCH_SPAN, centre + MISMATCH_SPAN)
-        trips, _, _ = search(place, spent, here, mismatch_header(here), SAMPLES, "mismatch", window, MISMATCH_RESOLUTION,
+        trips, _, _ = search(place, spent, here, common.mismatch_header(SEED), SAMPLES, "mismatch", window, MISMATCH_RESOLUTION,
                              phase_detector=False)
         figures["trip_mismatch_mean_v"] = np.mean(trips)
         figures["trip_mismatch_sigma_v"] = np.std(trips, ddof=1)

@@ -240,18 +240,9 @@ def flip(results, step):
     return (low + high) / 2, high - low + step
 
 
-def mismatch_header(here):
-    """The corner's header with the kit's mismatch section and a fixed seed."""
-    lines = common.header().splitlines()
-    if not lines[0].startswith(".lib ") or not lines[0].endswith(f" {here['process']}"):
-        raise SystemExit(f"unexpected model line: {lines[0]}")
-    lines[0] += "_mm"
-    return "\n".join(lines + [f".option seed={SEED}"]) + "\n"
-
-
 def mismatch(here, centre, place, spent):
     """Flip of each of SAMPLES mismatched copies, by bisection from 15 ps either side of the nominal flip."""
-    header = mismatch_header(here)
+    header = common.mismatch_header(SEED)
     low = [centre - 15e-12] * SAMPLES
     high = [centre + 15e-12] * SAMPLES
     delays_seen = None

@@ -74,6 +74,16 @@ def header():
     return "\n".join(lines) + "\n"
 
 
+def mismatch_header(seed):
+    """The corner's header with the kit's mismatch section in place of its process section, and a fixed seed."""
+    lines = header().splitlines()
+    process = corner()["process"]
+    if not lines[0].startswith(".lib ") or not lines[0].endswith(f" {process}"):
+        raise SimulationError(f"unexpected model line: {lines[0]}")
+    lines[0] += "_mm"
+    return "\n".join(lines + [f".option seed={seed}"]) + "\n"
+
+
 def cells():
     """The cells of the models configuration, whose schematics the benches include by hand."""
     return tomllib.loads((ROOT / "signoff" / "pll.toml").read_text())["library"]["cells"]

@@ -96,3 +96,18 @@ def test_unknown_corner_fails(monkeypatch):
     monkeypatch.setenv("CORNER", "nokit")
     with pytest.raises(KeyError):
         common.header()
+
+
+def test_mismatch_header_takes_the_kit_mismatch_section_and_seed(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("CORNER", "ss_hot")
+    lines = common.mismatch_header(7).splitlines()
+    assert lines[0].endswith(" ss_mm")
+    assert lines[-1] == ".option seed=7"
+    assert any("parameters_res_high" in line for line in lines)
+
+
+def test_mismatch_header_refuses_an_unexpected_model_line(monkeypatch):
+    monkeypatch.setattr(common, "header", lambda: ".include nokit.spice\n")
+    with pytest.raises(common.SimulationError):
+        common.mismatch_header(1)

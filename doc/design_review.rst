@@ -214,11 +214,10 @@ and the README names each run.
      - Breaks supply_spur and duty
      - A saturated tail biased from ground, one stage driving both driver gates, a filtered local rail.
      - The supply and duty benches in sign-off, and the outbuf bench.
-     - Partly built: the tail and pair are biased from ground, the clk_hs driver's gates hang on one
-       pre-driver, and the stages sit on a filtered rail. clk_hs moves by -16.7, -28.6 and -11.6 ps/V at
-       100 MHz (runs outbuf/ob_*, extracted core), and the supply bench is in sign-off: supply_spur is met at
-       every corner and supply_tie missed at ss_hot (3.33 ps, run outbuf/supply_ss_hot). The duty bench runs by
-       hand and misses at ss_hot (39.1 to 50.6%, run duty/duty20_ss_hot).
+     - Open: a buffer with the tail and pair biased from ground, one pre-driver for the clk_hs driver and a
+       filtered rail moved clk_hs by -16.7, -28.6 and -11.6 ps/V at 100 MHz (runs outbuf/ob_*, extracted core)
+       and met supply_spur at every corner, but was withdrawn because the model's fit at ff_cold never
+       finished with it (doc/failures.rst). The supply and duty benches run by hand only.
    * - B8
      - Every corner and crossing sets VDDD equal to VDDA, though each moves 5% on its own.
      - Duty and timing unverified at a legal point
@@ -322,7 +321,7 @@ and the README names each run.
      - The amplitude search's logic case, and a transistor run of the bias, oscillator and ampdet through a
        search at ss and ff.
      - Partly built: the logic holds settle_n low for the first 5 of each step's 15 cycles, checked by the
-       logic bench's search cases (model). The bias's settle_n and scale were withdrawn with the scale
+       logic bench's search cases (model). The bias's settle_n and scale were built and withdrawn
        (doc/failures.rst), and the transistor run through a search is not built.
    * - D2
      - The model's slowest lock from reset is 14.07 us at ff_cold without an amplitude search, and four 250 ns
@@ -350,8 +349,9 @@ and the README names each run.
      - An enable from the oscillator's enable that stops the replica, pulls the bias lines to their rails and
        holds both outputs low.
      - The power bench's power-down current, and the modes bench's power-down and power-up.
-     - Built: with en low the buffer draws 3.8, 3.5 and 4.5 uA at tt, ss_hot and ff_cold and holds both
-       clocks under 1 uV (outbuf bench, runs outbuf/ob_*). The power and modes benches are not built.
+     - Open: the withdrawn buffer's enable drew 3.8, 3.5 and 4.5 uA at tt, ss_hot and ff_cold with both
+       clocks held low (runs outbuf/ob_*); the buffer in the product has no enable. The power and modes
+       benches are not built.
    * - D5
      - The restart records and the plan said that a release synchronous to the oscillator would meet half a
        cycle, but the oscillator's phase at each release is new, so the window stays one cycle wide.

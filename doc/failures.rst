@@ -763,19 +763,25 @@ Integration of the output path and the amplitude scale
 - With the reworked bias, buffer, multiplexer and logic together, the model bench at ss_hot read bw_tracking
   3.08 MHz and bw_acquisition 8.10 MHz, over their rows, at a solved detector jitter of 0.644 ps, and at tt two of
   the twelve lock runs from reset never locked within 16 us (runs integ/model_ss_hot and integ/model_tt, extracted
-  core, GEAR 0x4a). The reworked bias was taken out of the product again, so the bias cell is the beta multiplier
-  of before, with no amplitude scale and no settle_n. The bias entries above from the weak-inversion core onward
-  describe that withdrawn design (its codes 1 to 13 put the swing at coarse 31 at 0.91 to 0.95 V over the corners
-  and crossings). Still open: the bias's scale with a loop gain set for it.
+  core, GEAR 0x4a). The reworked bias was withdrawn, so the bias cell is the beta multiplier of before, with no
+  amplitude scale and no settle_n. The bias entries above from the weak-inversion core onward describe that
+  withdrawn design (its codes 1 to 13 put the swing at coarse 31 at 0.91 to 0.95 V over the corners and
+  crossings). Still open: the bias's scale with a loop gain set for it.
 - The reworked buffer alone lowered the solved detector jitter from 0.666 and 0.787 ps to 0.583 and 0.662 ps at tt
-  and ss_hot, because clk_fb now moves with VDDA by +5.8 and +14.9 ps/V instead of -43.9 and -57.6 ps/V, and the
+  and ss_hot, because clk_fb moves with VDDA by +5.8 and +14.9 ps/V instead of -43.9 and -57.6 ps/V, and the
   budget's assumed VDDA noise reaches the detector less. At the tracking step of 1.875 pairs bw_tracking read 2.93
-  and 2.85 MHz, over the 2.8 MHz row (runs integ/nb_model_tt and nb_model_ss_hot, extracted core). The tracking
-  step's reset is now 1.75 pairs (GEAR 0x49), about 7% less gain. The ten-cycle correction falls with it, by
-  about 5% over ten periods with the step modulator starting at half scale, against 11% of margin over the
-  lock_sign row at ff_cold at 1.875 pairs. The README gives the runs at the new setting.
-- The ten-cycle run at ss_hot stopped before its loop: the warm-up ran at 3.20178 GHz where the short probe had
-  read 3.19996 GHz, so the start code (108.9) fell outside the window of units drawn one by one (89 to 108) (run
-  integ2/whole_ss_hot, extracted core). The difference came with the reworked buffer, whose filtered rail has a
-  13 ns time constant, about the probe's start; its cause was not run down. The window is now 16 units either
-  side of the probe's code.
+  and 2.85 MHz, over the 2.8 MHz row (runs integ/nb_model_tt and nb_model_ss_hot, extracted core). At 1.75 pairs
+  (GEAR 0x49) it read 2.74 and 2.64 MHz with lock_us 11.59 and 11.71 (runs integ2/model_tt and model_ss_hot, and
+  the same figures in the clean-clone run of commit 716eeb1).
+- With the reworked buffer and the old bias, the model bench at ff_cold never finished its oscillator fit: one
+  transient of the fit (fitfine1) ran over 27 minutes of CPU after gmin and source stepping, where the whole fit
+  had taken 352 s with the reworked bias (runs integ/nb_model_ff_cold, integ2/model_ff_cold and the clean-clone
+  run of 716eeb1, whose model bench at ff_cold was stopped). Its cause was not found in the session, so the
+  reworked buffer was withdrawn with the multiplexer's resizing made for it and the duty bench's sign-off
+  sample mode, and the tracking step's reset went back to 1.875 pairs (GEAR 0x4a). The buffer entries above from
+  the ground-referenced reference onward, and the multiplexer entries made with it, describe those withdrawn
+  designs.
+- The ten-cycle run at ss_hot by hand with the reworked buffer stopped before its loop: the warm-up ran at 3.20178 GHz where the short probe had read 3.19996 GHz, so the start
+  code (108.9) fell outside the window of units drawn one by one (89 to 108) (run integ2/whole_ss_hot, extracted
+  core). The difference came with the buffer's filtered rail, whose 13 ns time constant is about the probe's
+  start; it went with the buffer.

@@ -35,9 +35,9 @@ loss of lock with the slip check, the reference watchdog, mode control and the r
 Verilog-A oscillator built with OpenVAF, XSPICE dividers, detector and proportional window, the RTL through d_cosim
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
 jitter. The oscillator core is drawn, passes DRC and LVS, and every bench that uses the oscillator simulates its
-extracted netlist, with the coil's pi model outside it. The supply bench is in sign-off, and the duty bench runs by
-hand. The logic holds the amplitude search and ampdet is drawn as a schematic with its own bench, but the bias cell
-has no amplitude scale yet, so the swing still follows the bias's current. The power and modes benches, the logic's
+extracted netlist, with the coil's pi model outside it. The supply and duty benches run by hand and are not yet in
+sign-off. The logic holds the amplitude search and ampdet is drawn as a schematic with its own bench, but the bias
+cell has no amplitude scale yet, so the swing still follows the bias's current. The power and modes benches, the logic's
 flow and the datasheet are not built yet. signoff/pending lists every part and row that is open, with its reason
 and best figure.
 
@@ -166,55 +166,50 @@ load. DRC (the kit's KLayout deck and Magic's full rules) and extraction pass, a
 278 ports. The layout fault tests/faults/vco_gate_strap.patch (the coarse switches' gate straps start their via
 stack on metal 2, so the five gates float) is caught by LVS.
 
-### Output buffer (schematic buffer on the extracted core; `bench/outbuf.py` by hand, 100 MHz ripple of 20 mV peak)
-
-The buffer's input pair takes the tank through coupling capacitors and sits on a ground-referenced level, with its
-tail biased from ground through a copy of nbias, so neither moves with VDDA. Its loads, the converter and both
-drivers sit on a local rail filtered by 100 ohm and 130 pF (a pole near 12 MHz). Both gates of the clk_hs driver
-are DC-coupled to one pre-driver, so its two halves switch at one threshold, and clk_fb is restored to full swing by
-three inverters. en, the oscillator's enable restored on VDDA, stops the replica and the reference, pulls the bias
-lines to their rails and holds clk_hs and clk_fb low.
+### Output buffer and divider (schematic; `bench/div.py` by hand, 0.8 V peak differential input at 3.2 GHz)
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| clk_hs rising-edge delay against VDDA, in phase / quadrature (ps/V), budget 25 | -16.7 / +11.7 | -28.6 / +20.0 | -11.6 / +7.8 |
-| clk_fb rising-edge delay against VDDA, in phase / quadrature (ps/V) | +5.8 / +18.4 | +14.9 / +19.3 | +2.1 / +12.5 |
-| clk_hs duty cycle (%) | 50.3 | 45.6 | 50.1 |
-| Buffer power (mW) | 2.66 | 2.32 | 3.06 |
-| Current in power-down (uA) | 3.8 | 3.5 | 4.5 |
+| Division ratio | 32 | 32 | 32 |
+| Restart latency, preset 0 (ns) | 1.186 | 1.426 | 1.000 |
+| Output buffer power (mW) | 2.38 | 1.74 | 3.01 |
+| Divider chain power (mW) | 0.80 | 0.74 | 0.86 |
+| clk_hs duty cycle (%) | 51.5 | 61.1 | 49.3 |
+| clk_hs delay sensitivity to VDDA, mean (ps/V) | -35.5 | 0.3 | -26.1 |
+| First stage's highest toggle frequency (GHz) | 5.0 | 4.3 | 6.4 |
 
-Runs outbuf/ob_tt, ob_ss_hot and ob_ff_cold (the power-down current at tt from outbuf/powerdown_tt). clk_hs is timed
-at half VDDD, where its receivers switch. The 20 MHz ripple was not run on this bench; a sine-driven deck of the
-buffer (schematic) moves clk_hs by -62 and -67 ps/V in phase at 20 MHz at tt and ss_hot, because the rail's pole
-takes little of that ripple. At ss_hot the rail leaves clk_hs at 1.58 V, hence its 45.6% at half VDDD. clk_fb swings
-0.10 to 1.70 V at 4.3 GHz at ss_hot from a 0.85 V sine and the first divider stage toggles (outbuf/quick/v13_ss_hot_43).
-The earlier buffer moved clk_hs by -19 to -62 ps/V and clk_fb by -30 to -58 ps/V (doc/failures.rst).
+These figures are from the buffer before its supply mend. The 61.1% at ss_hot comes from the bench's 0.8 V sine:
+driven by the oscillator itself, the same buffer gave 51.4%.
 
-### Supply (extracted core, schematic buffer; bench `supply` in sign-off)
-
-| Figure | tt | ss_hot | ff_cold | Row |
-|---|---|---|---|---|
-| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 2.71 | 3.33 | 1.81 | supply_tie, at most 3 |
-| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -44.9 | -43.9 | -45.3 | supply_spur, at most -40 |
-| CPU (s) | 1,128 | 1,423 | 1,739 | |
-
-Runs: `signoff sim signoff/pll.toml supply --corner tt` and the bench by hand at ss_hot and ff_cold (runs
-outbuf/supply_ss_hot and supply_ff_cold), before the multiplexer's input stage was resized. The TIE run covers one
-20 MHz period after the buffer's input coupling settles. supply_tie is missed at ss_hot, where the filtered rail
-takes little of a 20 MHz ripple (signoff/pending).
-
-### Duty (extracted core, schematic output path; `bench/duty.py` by hand, 20 fixed-seed mismatch samples)
+### Output buffer driven by the oscillator (schematic; `bench/outbuf.py` by hand, 100 MHz ripple of 20 mV peak)
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| clk_out duty cycle, lowest to highest (%) | 48.20 to 53.13 | 39.09 to 50.62 (19 samples) | 48.22 to 49.23 (seeds 2 to 5) |
-| clk_hs duty cycle, lowest to highest (%) | 49.06 to 52.81 | 42.78 to 49.19 | 49.94 to 50.46 |
-| Multiplexer's share, clk_out less clk_hs, per sample (%) | -1.80 to +0.96 | -4.56 to +2.50 | -1.72 to -1.10 |
+| clk_hs rising-edge delay against VDDA, in phase / quadrature (ps/V) | -28.4 / -36.7 | -19.2 / -61.6 | -20.2 / -22.8 |
+| clk_fb rising-edge delay against VDDA, in phase (ps/V) | -43.9 | -57.6 | -30.3 |
+| Duty cycle, clk_hs / clk_fb (%) | 50.8 / 56.1 | 51.0 / 57.3 | 49.8 / 55.8 |
+| Buffer power (mW) | 2.59 | 2.10 | 3.10 |
 
-Runs duty/duty20_tt, duty20_ss_hot and duty20_ff_cold, at codes that put each corner at 3.19 to 3.20 GHz. The
-multiplexer's 3.2 GHz path was resized so that its bus swings fully at ss_hot, but every stage there takes about
-half the half period, so the path widens the duty error it is given. Seed 2 at ss_hot and seeds 1 and 6 at ff_cold
-never converged, so the bench is not in sign-off and the duty row stays open (signoff/pending).
+clk_hs is timed at half VDDD, where its receivers switch, and clk_fb at half the rippled VDDA. Runs s5/outbuf/check_bench_tt
+(the bench as committed) and s5/outbuf/base_ob_ss_hot and base_ob_ff_cold (the same buffer, with the ripple started
+at 12 ns). The buffer's budget is 25 ps/V, missed at tt in phase and at every corner in quadrature. The 20 MHz figures
+were not run on this bench. An earlier reading of -7.5, +1.9 and -2.3 ps/V timed clk_hs at half the rippled VDDA and
+was wrong.
+
+### Supply and duty (schematic, by hand; not yet in sign-off)
+
+| Figure | tt | ss_hot | Row |
+|---|---|---|---|
+| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 1.20 | 2.36 | supply_tie, at most 3 (extracted oscillator) |
+| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -36.7 | -32.6 | supply_spur, at most -40 |
+| clk_out duty cycle, worst of the fixed-seed mismatch samples (%) | 55.5 (19 samples) | 63.1 (6 samples) | duty, 50 +/- 3 |
+
+`bench/supply.py` (runs timing/tt_final and timing/ss_hot) and `bench/duty.py` (runs duty/tt20 and
+duty/ss_hot_snap) ran in an earlier session on the schematic oscillator, while the buffer and oscillator edits of
+that round were half made, so each figure is indicative of the design, not a sign-off figure. ff_cold was not run.
+Both benches now take the extracted core by hand (the supply bench with its banks merged) and were not run in
+full since. They are not configured in sign-off until the output buffer is reworked for its supply rejection and
+duty (signoff/pending).
 
 ### Amplitude detector (schematic; `bench/ampdet.py` by hand)
 
@@ -261,7 +256,7 @@ them as `CORNER=name` by hand.
 
 | Block and bench | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|
-| Output buffer before its rework, and divider chain (`div.py`) | fails: the buffer stops switching | works, toggles to 5.0 GHz | fails: clk_fb reaches 1.30 V at 4.3 GHz | works, toggles to 5.0 GHz |
+| Output buffer and divider chain (`div.py`) | fails: the buffer stops switching | works, toggles to 5.0 GHz | fails: clk_fb reaches 1.30 V at 4.3 GHz | works, toggles to 5.0 GHz |
 | Detector (`bbpd.py`), offset (ps) | 43.8 | 33.6 | 47.6 | 25.2 |
 | Detector threshold (`threshold.py`) | works | works | works | works |
 | Multiplexer (`mux.py --short`), short phases | 42 | 0 | 24 | run failed: a stopped channel came up enabled |
@@ -279,7 +274,7 @@ do not, and signoff/pending lists them.
 | Verilator lint, -Wall | clean | `make lint` |
 | Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3731, 31,953 um2 | `make lint` |
 | Outputs unknown after reset and after a test load (Icarus) | 0 of 298 bits | `python3 bench/reset.py` |
-| Logic bench: cases, and checks failed | 35, 0 | `bench/logic.py` by hand, model, tt (run integ2/logic) |
+| Logic bench: cases, and checks failed | 35, 0 | `bench/logic.py` by hand, model, tt (run logic/bench2) |
 | Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 194.4 | same run |
 
 The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
@@ -311,7 +306,7 @@ The register port is synchronous to the reference, so it needs the reference run
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | RW | [0] enable (reset 1), [1] bypass, [3:2] out_sel (3.2, 1.6, 0.8, 0.4 GHz), [4] relock (clears itself) |
-| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x49) |
+| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x4a) |
 | 2 | LOCKCFG | RW | [3:0] balance threshold, [7:4] window of 16 (n + 1) cycles (reset 0x03) |
 | 3 | STATUS | RO, W1C | [0] lock, [1] lol (sticky), [2] cal_fail, [3] ref_lost (sticky), [4] gear, [7:5] state |
 | 4 | COARSE | RW | [4:0] override value, reads the code in use, [5] override enable |
@@ -378,7 +373,7 @@ and held 113, 94 and 81, with agreement_pct 1.1, 1.9 and 0.0, at 819 to 839 s of
 the first loop's 43 to 50 cycles, because the windowed step slews the 30 ps at about 0.13 ps a cycle.
 
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
-outside a window of 32 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
+outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
 threshold from a short run of the transistor reference buffer and detector alone, and reads the deck's own
 frequency from a short probe. It then runs a warm-up with the logic's bank outputs and prop_en latched, reads the
 deck's own frequency there, loads the start code and fraction that put the divided period on the reference period

@@ -320,9 +320,8 @@ and the README names each run.
        line into the bias; ampdet's hold node discharges within a step.
      - The amplitude search's logic case, and a transistor run of the bias, oscillator and ampdet through a
        search at ss and ff.
-     - Partly built: the logic holds settle_n low for the first 5 of each step's 15 cycles, checked by the
-       logic bench's search cases (model). The bias's settle_n and scale were built and withdrawn
-       (doc/failures.rst), and the transistor run through a search is not built.
+     - Open: the logic's settle_n (low for the first 5 of each step's 15 cycles) and the bias's settle_n and
+       scale were built and withdrawn (doc/failures.rst); the transistor run through a search is not built.
    * - D2
      - The model's slowest lock from reset is 14.07 us at ff_cold without an amplitude search, and four 250 ns
        steps after the band choice put it at 15.07 us.
@@ -330,10 +329,9 @@ and the README names each run.
      - The search runs inside the start wait with the bypass held, at the coarse code with the least swing,
        and again at every relock.
      - lock_time at every corner with the search in the logic and its time in the model.
-     - Built in the logic: the search takes cycles 40 to 100 of the start wait (logic bench, model), so lock
-       from reset is not longer; lock_time is judged at every corner by the model bench with the search in
-       the RTL. The code's effect on the oscillator's frequency is not in the model, since the bias has no
-       scale yet.
+     - Open: a search in cycles 40 to 100 of the start wait added no cycles to lock from reset, but at
+       coarse 31 it moved the model's slowest lock at ff_cold to 15.43 us (run integ3/model_ff_cold), so it
+       was withdrawn (doc/failures.rst).
    * - D3
      - A code found at 0.8 V at one temperature end runs at 0.68 V at the other, below the first divider
        stage's 0.7 V at 4.3 GHz.

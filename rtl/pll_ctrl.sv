@@ -15,9 +15,6 @@ module pll_ctrl (
     output logic         mux_rst_n,
     output logic [2:0]   pden,
     output logic         en_osc,
-    output logic [3:0]   amp,            // tail current scale, about 10% a step
-    output logic         settle_n,       // holds the tail filter's bypass on while low
-    input  logic         amp_high,       // swing above the detector's trip, settled at each rising edge
     output logic [4:0]   coarse,
     output logic [255:0] track,
     output logic [3:0]   prop_en,        // proportional pairs enabled in the coming window
@@ -47,11 +44,6 @@ module pll_ctrl (
     localparam logic [4:0] BAND_MID = 5'd16;
     localparam logic [4:0] PRESET_START = 5'd28;   // restart preset before calibration
     localparam logic [6:0] START_CYCLES = 7'd100;   // bias and oscillator start, 1 us
-    localparam logic [3:0] AMP_START = 4'd7;        // reset code, the search's first trial
-    localparam logic [4:0] AMP_BAND = 5'd31;        // every coarse plate on, the least swing
-    localparam logic [3:0] AMP_STEP = 4'd15;        // reference cycles an amplitude step
-    localparam logic [2:0] AMP_SETTLE = 3'd5;       // cycles of each step with the filter bypassed
-    localparam logic [6:0] AMP_FIRST = START_CYCLES - 7'd4 * 7'(AMP_STEP);
     localparam logic [6:0] BAND_PROBE = 7'd40;
     localparam logic [6:0] TRACK_PROBE = 7'd50;
     localparam logic [6:0] RESTART_PROBE = 7'd1;
@@ -115,8 +107,6 @@ module pll_ctrl (
     logic [1:0] out_sel;
     logic [4:0] override_code;
     logic       override;
-    logic [3:0] amp_override_code;
-    logic       amp_override;
 
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
@@ -128,8 +118,6 @@ module pll_ctrl (
             lock_setting <= 8'h03;
             override_code <= BAND_MID;
             override <= 1'b0;
-            amp_override_code <= AMP_START;
-            amp_override <= 1'b0;
         end else begin
             relock <= wr && addr == 3'd0 && wdata[4];
             if (wr) begin
@@ -138,7 +126,6 @@ module pll_ctrl (
                     3'd1: gear_setting <= wdata;
                     3'd2: lock_setting <= wdata;
                     3'd4: {override, override_code} <= wdata[5:0];
-                    3'd7: {amp_override, amp_override_code} <= wdata[4:0];
                     default: ;
                 endcase
             end
@@ -384,13 +371,6 @@ module pll_ctrl (
     logic [8:0] code, code_next;
     logic [4:0] preset, preset_next;
     logic [4:0] restart_preset, restart_preset_next;
-    logic       resume, resume_next;     // the amplitude search leads to the tracking search, not the band search
-    logic       amp_begin;               // an amplitude search starts on this edge
-    logic       amp_step;                // an amplitude step starts on this edge
-    logic [3:0] amp_code, amp_code_next; // the search's code
-    logic [3:0] amp_found, amp_found_next;
-    logic [3:0] amp_bit, amp_bit_next;   // bit under trial
-    logic [3:0] amp_wait, amp_wait_next; // edges left in the step
     logic [6:0] probe_length, probe_count;
     logic       probe_done, fast, loss;
     logic       osc_free;
@@ -440,13 +420,6 @@ module pll_ctrl (
         code_next = code;
         preset_next = preset;
         restart_preset_next = restart_preset;
-        resume_next = resume;
-        amp_begin = 1'b0;
-        amp_step = 1'b0;
-        amp_code_next = amp_code;
-        amp_found_next = amp_found;
-        amp_bit_next = amp_bit;
-        amp_wait_next = amp_wait;
 
         // Probe timing: the divider is held on the first edge, restarts on the next
         // one (R), and the result is read on edge R + k + 2.
@@ -485,40 +458,15 @@ module pll_ctrl (
                     osc_on_next = 1'b1;
                     count_next = '0;
                     cal_fail_next = 1'b0;
-                    resume_next = 1'b0;
                 end
             end
 
-            // The amplitude search takes the last four steps of the start wait. Each trial sets the
-            // bits below the one under trial, and a swing below the trip keeps that bit, so the
-            // search ends on the smallest code that reaches the trip. From reset it runs at the
-            // coarse code with the least swing, and after a relock or loss of lock at the current band.
             START: begin
                 count_next = count + 7'd1;
-                if (count == AMP_FIRST - 7'd1) begin
-                    amp_begin = 1'b1;
-                    band_out_next = AMP_BAND;
-                end else if (amp_bit != '0) begin
-                    if (amp_wait != '0) begin
-                        amp_wait_next = amp_wait - 4'd1;
-                    end else begin
-                        amp_found_next = amp_high ? amp_found : amp_found | amp_bit;
-                        amp_bit_next = amp_bit >> 1;
-                        amp_code_next = amp_bit[0] ? amp_found_next : amp_found_next | (amp_bit_next - 4'd1);
-                        amp_wait_next = AMP_STEP - 4'd1;
-                        amp_step = !amp_bit[0];
-                    end
-                end
                 if (count == START_CYCLES - 7'd1) begin
-                    if (resume) begin
-                        phase_next = SEARCH;
-                        code_next = TRACK_MID;
-                        trial_next = 8'h80;
-                    end else begin
-                        phase_next = BAND;
-                        band_next = BAND_MID;
-                        trial_next = 8'h10;
-                    end
+                    phase_next = BAND;
+                    band_next = BAND_MID;
+                    trial_next = 8'h10;
                 end
             end
 
@@ -611,16 +559,13 @@ module pll_ctrl (
                     locked_next = 1'b0;
                     lol_set = locked;
                     running_next = 1'b0;
-                    phase_next = START;
-                    count_next = AMP_FIRST;
-                    amp_begin = 1'b1;
-                    resume_next = 1'b1;
+                    phase_next = SEARCH;
                     code_next = TRACK_MID;
+                    trial_next = 8'h80;
                     if (near_end) begin
                         if (near_low && band != 5'd0) band_next = band - 5'd1;
                         if (!near_low && band != 5'd31) band_next = band + 5'd1;
                     end
-                    band_out_next = band_next;
                 end
             end
 
@@ -650,21 +595,10 @@ module pll_ctrl (
             end
         end
 
-        // A reference gap in the amplitude search starts it again
-        if (alarm_event && phase == START && count >= AMP_FIRST) begin
-            count_next = AMP_FIRST;
-            amp_begin = 1'b1;
-        end
-
-        // A relock runs the amplitude search at the current band, then the band search with the
-        // tracking code at mid.
         if (relock && phase != OFF && phase != START) begin
-            phase_next = START;
-            count_next = AMP_FIRST;
-            amp_begin = 1'b1;
-            resume_next = 1'b0;
-            code_next = TRACK_MID;
-            band_out_next = band;
+            phase_next = BAND;
+            band_next = BAND_MID;
+            trial_next = 8'h10;
             locked_next = 1'b0;
             running_next = 1'b0;
             cal_fail_next = 1'b0;
@@ -683,20 +617,6 @@ module pll_ctrl (
                 probing_next = 1'b0;
             end
         end
-
-        // The search leaves an overridden code alone
-        if (amp_begin && phase_next == START) begin
-            amp_found_next = '0;
-            amp_bit_next = 4'b1000;
-            amp_code_next = AMP_START;
-            amp_wait_next = AMP_STEP - 4'd1;
-            amp_step = 1'b1;
-        end
-        if (amp_override || phase_next != START) begin
-            amp_bit_next = '0;
-            amp_step = 1'b0;
-        end
-        if (amp_override) amp_code_next = amp_code;
 
         // A new probe starts on every edge that enters or continues a search
         if ((phase_next == BAND || phase_next == RESTART || phase_next == CHOOSE || phase_next == SEARCH) &&
@@ -730,12 +650,10 @@ module pll_ctrl (
             ref_lost <= 1'b0;
             ready <= 1'b0;
             gear <= 1'b1;
-            resume <= 1'b0;
         end else if (in_reset) begin
             count <= '0;
             probing <= 1'b0;
             trial <= '0;
-            resume <= 1'b0;
             if (test_load) begin
                 phase <= LOOP;
                 restart <= 1'b0;
@@ -760,7 +678,6 @@ module pll_ctrl (
             ref_lost <= ref_lost_set || (ref_lost && !(status_write && wdata[3]));
             ready <= ready_next;
             gear <= gear_next;
-            resume <= resume_next;
         end
     end
 
@@ -774,47 +691,6 @@ module pll_ctrl (
     end
 
     assign en_osc = osc_on || test_load;
-
-    // AMPLITUDE
-
-    // The code follows the search, or the override at once. A step of the search, and every other
-    // change of the code, holds the tail filter's bypass on for AMP_SETTLE cycles, because through
-    // the filter a step would take microseconds to settle.
-    logic [3:0] amp_wanted;
-    logic [2:0] settle_left;
-    logic       settle_start;
-
-    assign amp_wanted = amp_override ? amp_override_code : in_reset ? AMP_START : amp_code_next;
-    assign settle_start = !in_reset && (amp_step || amp_wanted != amp);
-
-    always_ff @(posedge ref_d) begin
-        if (in_reset) begin
-            amp_code <= AMP_START;
-            amp_found <= '0;
-            amp_bit <= '0;
-            amp_wait <= '0;
-        end else begin
-            amp_code <= amp_code_next;
-            amp_found <= amp_found_next;
-            amp_bit <= amp_bit_next;
-            amp_wait <= amp_wait_next;
-        end
-        amp <= amp_wanted;
-    end
-
-    always_ff @(posedge ref_d or negedge rst_n) begin
-        if (!rst_n) begin
-            settle_n <= 1'b1;
-            settle_left <= '0;
-        end else if (settle_start) begin
-            settle_n <= 1'b0;
-            settle_left <= AMP_SETTLE - 3'd1;
-        end else if (settle_left != '0) begin
-            settle_left <= settle_left - 3'd1;
-        end else begin
-            settle_n <= 1'b1;
-        end
-    end
 
     // SLEW TERM
 
@@ -1062,7 +938,7 @@ module pll_ctrl (
             3'd4: rdata = {2'd0, override, coarse};
             3'd5: rdata = tracking_code[8] ? 8'hff : tracking_code[7:0];
             3'd6: rdata = {3'd0, preset};
-            3'd7: rdata = {3'd0, amp_override, amp};
+            default: rdata = 8'd0;
         endcase
     end
 

@@ -22,7 +22,7 @@ rescaled at the shift, so the shift costs no phase. Post-dividers and a glitch-f
                       |   coil --- vco (pair, tail, banks) --> outbuf ---+
                       |    |        ^ pbias                       | clk_hs
                       |  ampdet    bias                           v
-                      |    | amp_high to pll_ctrl                 |
+                      |    | amp_high                             |
                       +----------------------------> outmux <-- postdiv /2 /4 /8
                                                         |
                                                      clk_out
@@ -36,8 +36,8 @@ Verilog-A oscillator built with OpenVAF, XSPICE dividers, detector and proportio
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
 jitter. The oscillator core is drawn, passes DRC and LVS, and every bench that uses the oscillator simulates its
 extracted netlist, with the coil's pi model outside it. The supply and duty benches run by hand and are not yet in
-sign-off. The logic holds the amplitude search and ampdet is drawn as a schematic with its own bench, but the bias
-cell has no amplitude scale yet, so the swing still follows the bias's current. The power and modes benches, the logic's
+sign-off. ampdet, the amplitude detector, is drawn as a schematic with its own bench, but the logic's amplitude
+search and the bias's amplitude scale are not in the product yet, so the swing still follows the bias's current. The power and modes benches, the logic's
 flow and the datasheet are not built yet. signoff/pending lists every part and row that is open, with its reason
 and best figure.
 
@@ -230,8 +230,8 @@ Runs ampdet/r4/*. Under mismatch at tt the trip is 0.979 V on average with a sig
 (0.913 to 1.044 V, run ampdet/r4/tt_mismatch), so 0.85 V plus three sigma is 0.977 V, which the trip misses at
 ss_cold. On the oscillator's own tank the trip read about 5 to 10% above the bench's sine at tt (run
 ampdet/r3/tt_oscillator, an earlier design), because the tank's upper peak is 0.46 to 0.50 of the differential
-swing. ampdet is placed in pll_top, but the bias cell has no amplitude scale yet, so no bench closes the search
-through it (signoff/pending).
+swing. ampdet is placed in pll_top with amp_high as a port for the logic, but neither the logic's search nor the
+bias's scale is in the product yet, so no bench closes the search through it (signoff/pending).
 
 ### Reference buffer and detector (schematic; `bench/bbpd.py` by hand)
 
@@ -272,27 +272,22 @@ do not, and signoff/pending lists them.
 | Figure | Value | Run |
 |---|---|---|
 | Verilator lint, -Wall | clean | `make lint` |
-| Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3731, 31,953 um2 | `make lint` |
-| Outputs unknown after reset and after a test load (Icarus) | 0 of 298 bits | `python3 bench/reset.py` |
-| Logic bench: cases, and checks failed | 35, 0 | `bench/logic.py` by hand, model, tt (run logic/bench2) |
-| Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 194.4 | same run |
+| Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3508, 30,428 um2 | `make lint` |
+| Outputs unknown after reset and after a test load (Icarus) | 0 of 293 bits | `python3 bench/reset.py` |
+| Logic bench: cases, and checks failed | 32, 0 | `bench/logic.py` by hand, model, tt (run s8/slew/logic4a) |
+| Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 234.4 | same run |
 
 The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
 detector, reference buffer and proportional window, an XSPICE oscillator with the coarse bands (the Verilog-A
-oscillator is too slow for 35 runs of up to 31 us), an XSPICE model of the multiplexer's enable flops, and an XSPICE
-amplitude detector whose swing is s0 (1 + 0.1 code) against its trip, with s0 set for each case. Every lock from
-reset takes 9.3 to 14.0 us. Every check passes, among them the bands near codes 2 and 29, 1 ns of restart
+oscillator is too slow for 32 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Every
+lock from reset takes 9.3 to 14.0 us. Every check passes, among them the bands near codes 2 and 29, 1 ns of restart
 latency, the tracking end and a drift through it, the COARSE override in lock, the reference stopped in lock and in
 bypass (lock clears 4.04 periods after the last edge), two targets outside the coarse range (cal_fail, no lock),
 every mode change, the mean pairs of each tracking step setting (1.625 to 2 pairs, exact over 96 periods), the slew
 term starting on the twelfth agreeing decision and ending on the first that disagrees, with its 64-edge hold-off,
-the gear shift costing no phase, and the amplitude search: its trial codes against a binary search and its result
-against a scan for the smallest code that reaches the trip, for a law that needs code 1 and one that needs code 13,
-its settle_n pulses of 5 cycles 15 cycles apart within cycles 40 to 100 of the start wait, the search again at a
-relock and at a loss of lock at the current band, the code fixed in lock, and an AMP override held through lock. The
-planted fault tests/faults/logic_probe_compare.patch made the same bench fail
-98 checks with the amplitude search in (run logic/fault), and sign-off plants it in a copy in every run.
-After the last restart before lock, the first divided edge lies up to 194.4 ps from its reference edge (sweep_5),
+and the gear shift costing no phase. The planted fault tests/faults/logic_probe_compare.patch made the same bench fail
+84 checks before the proportional path was changed (run s6/logic/fault), and sign-off plants it in a copy in every run.
+After the last restart before lock, the first divided edge lies up to 234.4 ps from its reference edge (sweep_30),
 against half an oscillator cycle (156 ps). The oscillator's phase at each release is new and the detector gives
 only a sign, so no preset rule with one-cycle steps meets half a cycle, whether the release is synchronous to the
 oscillator or not; only a delay of the release finer than one cycle could. Three rules were tried
@@ -312,9 +307,8 @@ The register port is synchronous to the reference, so it needs the reference run
 | 4 | COARSE | RW | [4:0] override value, reads the code in use, [5] override enable |
 | 5 | TRACK | RO | integrator's integer part in the loop, the search code otherwise, saturated at 255 |
 | 6 | PRESET | RO | calibrated divider preset |
-| 7 | AMP | RW | [3:0] override value, reads the amplitude code in use, [4] override enable (reset 0x07) |
 
-The state field reads 0 off, oscillator start or amplitude search, 1 band search, 2 restart calibration, 3 band choice and tracking
+The state field reads 0 off or oscillator start, 1 band search, 2 restart calibration, 3 band choice and tracking
 search, 4 acquisition gear, 5 tracking gear, 6 locked and 7 failed. The status pins are lol, cal_fail, ref_lost and
 gear.
 

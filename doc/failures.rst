@@ -786,7 +786,7 @@ Integration of the output path and the amplitude scale
   core). The difference came with the buffer's filtered rail, whose 13 ns time constant is about the probe's
   start; it went with the buffer.
 - The logic's amplitude search in cycles 40 to 100 of the start wait, at coarse 31, passed the logic bench (35 cases,
-  run logic/bench2) and kept lock_us at 11.59 us at tt, but with the old buffer and bias the model's slowest lock
+  run logic/bench2) and kept lock_us at 12.07 us at tt (run logic/model_tt2), but the model's slowest lock
   from reset became 13.31 us at ss_hot and 15.43 us at ff_cold, against 15 us (3.2 GHz near coarse 29, phases 0 and
   270 degrees, runs integ3/model_ss_hot and model_ff_cold, extracted core), where it was 11.71 and 14.07 us. The
   search leaves the oscillator at coarse 31 until the band search, so the oscillator's phase at the first release

@@ -794,4 +794,4 @@ Integration of the output path and the amplitude scale
   new ports and the logic bench's cases for them were withdrawn with it. Two finds of that work are still open:
   a relock starts the band search with the tracking code that the last search left instead of mid, found by
   reading the logic; and lock_time needs the band and tracking searches to win back time before the search can
-  run, as the architecture's start-up table says.
+  run, as the architecture's Start-up and lock section says.

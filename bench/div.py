@@ -137,7 +137,7 @@ def restart_deck(here):
         time = release + (code + 4) / FREQUENCY + 2e-9
     stop = time + (RATIO_PERIODS + 1) * 32 / FREQUENCY
     body = [supplies(here), tank(FREQUENCY, SWING, COMMON_MODE),
-            "xbuf inp inn clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
+            "xbuf inp inn vddd clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
             chain(5, "rst", [f"pre{bit}" for bit in range(5)]), "xpd fb fbb 0 bench_detector",
             control("rst", rst_points)]
     body += [control(f"pre{bit}", pre_points[bit]) for bit in range(5)]
@@ -209,7 +209,7 @@ def sensitivity(here, place):
     """Delay modulation of the buffer's edges under a 20 MHz ripple on its VDDA, fitted over the last period."""
     stop = 2e-9 + 2 / RIPPLE_FREQUENCY
     body = [supplies(here, RIPPLE), tank(FREQUENCY, SWING, COMMON_MODE),
-            "xbuf inp inn clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
+            "xbuf inp inn vddd clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
             "vrst rst 0 0", "vpre pre 0 0", "xdiv1 clk_fb rst pre q1 q1b vdda_div 0 div2",
             "xdiv2 q1 rst pre q2 q2b vdda_div 0 div2", "cw_clk_fb clk_fb 0 8f"]
     common.run(deck("ripple", "\n".join(body), stop, "v(inp) v(inn) v(clk_hs) v(clk_fb)"), place, "ripple")
@@ -245,7 +245,7 @@ def divides(here, place, frequency, swing):
     cycles = 60
     stop = cycles / frequency
     body = [supplies(here), tank(frequency, swing, COMMON_MODE),
-            "xbuf inp inn clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
+            "xbuf inp inn vddd clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
             "vrst rst 0 0", "vpre pre 0 0", "xdiv1 clk_fb rst pre q1 q1b vdda_div 0 div2",
             "xdiv2 q1 rst pre q2 q2b vdda_div 0 div2", "cw_clk_fb clk_fb 0 8f"]
     name = f"toggle{frequency / 1e9:.1f}_{swing:.1f}".replace(".", "p")
@@ -297,7 +297,7 @@ def input_range(here, place):
     for common_mode, swing in INPUT_CASES:
         stop = 40 / FREQUENCY
         body = [supplies(here), tank(FREQUENCY, swing, common_mode),
-                "xbuf inp inn clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
+                "xbuf inp inn vddd clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
                 "vrst rst 0 0", "vpre pre 0 0", "xdiv1 clk_fb rst pre q1 q1b vdda_div 0 div2",
                 "xdiv2 q1 rst pre q2 q2b vdda_div 0 div2", "cw_clk_fb clk_fb 0 8f"]
         name = f"range{common_mode:.1f}".replace(".", "p")

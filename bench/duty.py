@@ -16,13 +16,16 @@ import oscillator  # noqa: E402
 import timing  # noqa: E402
 
 SAMPLES = 20  # by hand, seeds 1 to SAMPLES
+# Codes that put the extracted core at 3.2 GHz at each locked corner (the loop bench's fit, proportional at
+# half scale). Other corners take the oscillator bench's preset.
+CODES = {"tt": (13, 159, 4), "ss_hot": (5, 123, 4), "ff_cold": (24, 98, 4)}
 STEP_PS = 5.0  # as the oscillator bench; at 2 ps one sample moved by 0.02%
 # clk_hs moves by 5% in the first 4 ns after the tank starts. A slower tail follows, which the bench does not
 # wait out: at seed 1, tt, on an earlier buffer, clk_out moved from 46.80% at 7 ns to 47.48% at 52 ns, still
 # rising by 0.01% a ns.
 SETTLE_NS = 6.0
-CYCLES = 12  # whole periods of clk_out measured after settling
-STOP_NS = 11.0  # room for CYCLES + 1 periods at 2.6 GHz
+CYCLES = 10  # whole periods of clk_out measured after settling
+STOP_NS = 9.8  # room for CYCLES + 1 periods at 3.0 GHz
 RESET_NS = 1.5  # multiplexer reset released, after the stopped post-dividers have come to rest
 
 
@@ -77,13 +80,15 @@ def netlist(cells=None):
     return "".join(f'.include "{Path(cells).resolve() / name}.sp"\n' for name in names)
 
 
-def deck(seed, tag, codes=osc.PRESET, stop_ns=STOP_NS, step_ps=STEP_PS, cells=None):
-    """The oscillator at fixed codes driving the output path into clk_out's pad load, one mismatch sample."""
-    coarse, track, prop = codes
-    lines = [f"duty bench {tag}", header(seed), netlist(cells),
+def deck(seed, tag, codes=None, stop_ns=STOP_NS, step_ps=STEP_PS, cells=None):
+    """The oscillator at fixed codes driving the output path into clk_out's pad load, one mismatch sample.
+
+    The banks are merged into binary groups (oscillator.binary_vco), which the fixed codes allow."""
+    coarse, track, prop = codes or corner_codes()
+    lines = [f"duty bench {tag}", header(seed), netlist(cells), oscillator.binary_cell(),
              f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
-             *oscillator.supply_lines()]
-    lines += oscillator.core_lines()
+             *oscillator.supply_lines(binary=True)]
+    lines += oscillator.core_lines(binary=True)
     lines += output_path()
     # The tank starts from a small differential kick about its own common mode, read from an operating point first.
     # The sample's mismatch stays the same across alterparam and reset.
@@ -94,6 +99,10 @@ def deck(seed, tag, codes=osc.PRESET, stop_ns=STOP_NS, step_ps=STEP_PS, cells=No
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def corner_codes():
+    return CODES.get(common.corner_name(), osc.PRESET)
 
 
 # MEASUREMENT
@@ -121,6 +130,7 @@ def measure(path, vddd, settle_ns=SETTLE_NS, cycles=CYCLES):
     start_hs, stop_hs = window(time, wave["v(clk_hs)"], level, settle_ns * 1e-9, cycles)
     inside = (time >= start_hs - margin) & (time <= stop_hs + margin)
     figures["clk_hs_duty_pct"] = timing.duty_cycle(time[inside], wave["v(clk_hs)"][inside], level)
+    figures["mux_share_pct"] = figures["duty_pct"] - figures["clk_hs_duty_pct"]
     return figures
 
 
@@ -162,11 +172,11 @@ def main():
     parser.add_argument("--settle-ns", type=float, default=SETTLE_NS)
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--step-ps", type=float, default=STEP_PS)
-    parser.add_argument("--codes", type=int, nargs=3, default=osc.PRESET, metavar=("COARSE", "TRACK", "PROP"))
+    parser.add_argument("--codes", type=int, nargs=3, metavar=("COARSE", "TRACK", "PROP"), help="default: the corner's own")
     parser.add_argument("--cells", help="folder of copies of the cells' schematics, so that every sample runs the same deck")
     options = parser.parse_args()
     place = common.folder("duty")
-    codes = tuple(options.codes)
+    codes = tuple(options.codes) if options.codes else None
 
     if common.under_signoff():
         seeds = [int(os.environ.get("SIGNOFF_SEED") or 0)]  # no seed: signoff's header draws no mismatch
@@ -191,7 +201,7 @@ def main():
         if failure:
             print(f"duty: seed {seeds[0]}: {failure}", file=sys.stderr)
             return 1
-        for name in ("duty_pct", "clk_hs_duty_pct", "f_ghz"):
+        for name in ("duty_pct", "clk_hs_duty_pct", "mux_share_pct", "f_ghz"):
             common.report(name, figures[name])
         common.report("cpu_s", cpu)
         return 0
@@ -202,6 +212,7 @@ def main():
             print(f"seed {seed:3d}: failed, {failure}", flush=True)
         else:
             print(f"seed {seed:3d}: clk_out {figures['duty_pct']:.3f} %, clk_hs {figures['clk_hs_duty_pct']:.3f} %, "
+                  f"multiplexer {figures['mux_share_pct']:+.3f} %, "
                   f"{figures['f_ghz']:.4f} GHz, ngspice {figures['ngspice_s']:.0f} s", flush=True)
     measured = [(seed, figures) for seed, (figures, failure) in zip(seeds, results) if not failure]
     failed = len(seeds) - len(measured)
@@ -217,6 +228,8 @@ def main():
     common.report("duty_pct", duties[index])
     hs = [figures["clk_hs_duty_pct"] for _, figures in measured]
     common.report("clk_hs_duty_pct", hs[worst(hs)])
+    shares = [figures["mux_share_pct"] for _, figures in measured]
+    common.report("mux_share_pct", shares[worst(shares, 0.0)])
     common.report("f_ghz", measured[index][1]["f_ghz"])
     common.report("cpu_s", cpu)
     return 0

@@ -57,7 +57,9 @@ OSC_STEP = threshold.STEP    # about fifty trapezoidal steps a cycle, in the fit
 FIT_WORKERS = 2
 CHECK_CYCLES = 10
 CHECK_PHASE = 15e-12         # divided edge early of the detector's threshold at the start
-WINDOW = 10                  # tracking units drawn one by one either side of the start code
+# With the output buffer on its filtered rail the short probe read 1.8 MHz (ten units) off the warm-up's own
+# frequency at ss_hot, so the window is wider than that.
+WINDOW = 16                  # tracking units drawn one by one either side of the start code
 KICK_START = 20e-12          # start of the tank's kick
 TWIN_AHEAD = 1e-9            # the twin's decision into propwin freezes this long before the first divided edge
 # Warm-up of the ten-cycle run: the loop released with its bank outputs latched, a reset that loads the start code
@@ -422,7 +424,7 @@ def oscillator_lines(cell, clk_fb, controls):
     return ("xcoil ind_p ind_n ct vss coil\n"
             f"xvco ind_p ind_n ct outp outn vddd {common.bus(controls)}\n+ pbias vdda vss {cell}\n"
             "xbias vddd pbias nbias vdda vss bias\n"
-            f"xoutbuf outp outn {clk_fb} clk_hs nbias vdda vss outbuf\n"
+            f"xoutbuf outp outn vddd {clk_fb} clk_hs nbias vdda vss outbuf\n"
             "cw_clk_hs clk_hs vss 20f\n"
             "* stopped post-dividers, and the multiplexer passing clk_hs into the output load\n"
             "xpostdiv clk_hs vss vss vss d2 d4 d8 vddd vss postdiv\n"

@@ -396,7 +396,7 @@ def core_lines(rail="vdda_osc", cell="vco", binary=False):
 
 def driver_lines():
     """The output buffer with the first divider on clk_fb, and the wire estimates of both clocks."""
-    return ["xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf",
+    return ["xbuf outp outn en clk_fb clk_hs nbias vdda vss outbuf",
             "xdivider clk_fb vss vss fb_q fb_qb vdda vss div2",
             "cw_clk_fb clk_fb vss 8f",  # wire estimates as at the top level
             "cw_clk_hs clk_hs vss 20f"]

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -42,7 +43,38 @@ def deck(frequency, tag):
     return "\n".join(lines + phase_noise.transient_control(STEP, runs)) + "\n"
 
 
+def powerdown_deck():
+    """The same circuit with the oscillator's enable low: the operating point gives the buffer's own current."""
+    codes = dict(zip(("coarse", "track", "prop"), osc.PRESET))
+    lines = phase_noise.bench_lines(codes, "outbuf bench powerdown", "ripple=0")
+    lines = [line.replace(" vdda_buf ", " vdda ") if line.split()[-1:] == ["div2"] else line
+             for line in phase_noise.buffer_on(lines, "vdda_buf")]
+    enable = [index for index, line in enumerate(lines) if line.split()[:3] == ["venable", "en", "vss"]]
+    if len(enable) != 1:
+        raise ValueError("the oscillator bench's deck no longer has one enable source")
+    lines[enable[0]] = "venable en vss 0"
+    lines += ["vbuffer vdda_buf vss {vdd}",
+              ".control", "op",
+              "print i(vbuffer) v(clk_hs) v(clk_fb)",
+              "rusage", ".endc", ".end"]
+    return "\n".join(line for line in lines if not line.startswith(".ic ")) + "\n"
+
+
 # MEASUREMENT
+
+def powerdown(text, vdd):
+    """Buffer current (A) and both clocks (V) from the power-down operating point's printout."""
+    found = {}
+    for name, number in re.findall(rf"(?m)^\s*([iv]\(\w+\))\s*=\s*({common.NUMBER})\s*$", text):
+        found[name.lower()] = float(number)
+    missing = [name for name in ("i(vbuffer)", "v(clk_hs)", "v(clk_fb)") if name not in found]
+    if missing:
+        raise common.SimulationError(f"the power-down run printed no {', '.join(missing)}")
+    current = -found["i(vbuffer)"]
+    for name in ("v(clk_hs)", "v(clk_fb)"):
+        if not -0.05 <= found[name] <= vdd + 0.05:
+            raise common.SimulationError(f"{name} sits at {found[name]:.3g} V in power-down, off the rails")
+    return {"powerdown_ua": current * 1e6, "powerdown_clk_hs_v": found["v(clk_hs)"], "powerdown_clk_fb_v": found["v(clk_fb)"]}
 
 def supply_wave(time, vdd, sign, frequency):
     return vdd + sign * RIPPLE * np.where(time > SETTLE, np.sin(2 * np.pi * frequency * (time - SETTLE)), 0.0)
@@ -127,6 +159,10 @@ def simulate(frequency, place, here):
     return measure(place, tag, frequency, here)
 
 
+def simulate_powerdown(place, here):
+    return powerdown(common.run(powerdown_deck(), place, "powerdown"), here["vdd"])
+
+
 def main():
     parser = argparse.ArgumentParser(description="Output buffer bench at the current corner, driven by the oscillator")
     parser.add_argument("--frequency", type=float, action="append", help="ripple frequency in Hz (20e6 and 100e6 if none)")
@@ -140,6 +176,7 @@ def main():
         with ThreadPoolExecutor(max_workers=min(2, len(frequencies))) as pool:
             for found in pool.map(lambda frequency: simulate(frequency, place, here), frequencies):
                 figures.update(found)
+        figures.update(simulate_powerdown(place, here))
     except (common.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"outbuf: {failure}", file=sys.stderr)
         return 1

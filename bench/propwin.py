@@ -75,7 +75,7 @@ def deck(title, rises, duty, changes, stop):
              "vanalog vdda 0 {vdd}", "vdigital vddd 0 {vddd}", "vbias_ref vref 0 {vdd}",
              "xbias nbias vref 0 bench_bias", div.tank(FREQUENCY, div.SWING, div.COMMON_MODE),
              "* BUFFER AND DIVIDER",
-             "xbuf inp inn clk_fb clk_hs nbias vdda 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
+             "xbuf inp inn vddd clk_fb clk_hs nbias vdda 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
              f"vrestart restart_n 0 pwl({pwl([(0.0, 0), (RELEASE, 0), (RELEASE + LOGIC_EDGE, 1)], 'vddd')})",
              "xrestart restart_n rst vddd 0 bench_logic", "vpreset pre 0 0",
              "xdiv1 clk_fb rst pre q1 q1b vdda 0 div2", "xdiv2 q1 rst pre q2 q2b vdda 0 div2",

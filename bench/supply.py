@@ -20,8 +20,9 @@ SPUR_HZ = 100e6
 STEP_PS = 1.5  # 200 points a cycle at 3.2 GHz
 
 # Ripple start, measurement start and stop (ns). The ripple starts once the tank has reached its swing, and
-# the measurement waits 25 ns more for the buffer's input coupling (about 19 ns) and the coarse plates' rest level.
-TIE_WINDOW = (5.0, 30.0, 155.0)  # two and a half periods of 20 MHz
+# the measurement waits 20 ns more for the buffer's input coupling (about 19 ns) and the coarse plates' rest level.
+# One period of 20 MHz holds the peak-to-peak of a sinusoidal error, so the TIE window is one period and a little.
+TIE_WINDOW = (5.0, 25.0, 77.5)
 SPUR_WINDOW = (5.0, 25.0, 90.0)  # 65 ns resolves 15 MHz
 
 RUNS = {"clean": (0.0, TIE_HZ, TIE_WINDOW),
@@ -107,7 +108,8 @@ def main():
     parser.add_argument("--vco", type=Path, help="by hand, a vco netlist (an extracted one) in place of spice/vco.sp")
     options = parser.parse_args()
     place = common.folder("supply")
-    level = common.corner()["vdd"] / 2
+    # clk_hs is read at half VDDD, where its receivers switch
+    level = common.corner()["vddd"] / 2
     before = child_cpu()
     try:
         if options.vco and not common.under_signoff():

@@ -33,7 +33,7 @@ def restart_deck(here, releases):
         points += div.edge(0.0, vddd, release + SPACING - HOLD, rising=False, width=50e-12)
     stop = releases[-1] + SPACING - HOLD
     body = [div.supplies(here), div.tank(CLOCK, div.SWING, div.COMMON_MODE),
-            "xbuf inp inn clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
+            "xbuf inp inn vddd clk_fb clk_hs nbias vdda_buf 0 outbuf", "xhs clk_hs vddd 0 bench_hs_load",
             div.chain(5, "rst", ["pre"] * 5), "xpd fb fbb 0 bench_detector",
             div.control("rst", points), div.control("pre", [(0, vddd)])]
     saves = "v(clk_fb) v(rst) v(q1) v(q2) v(q3) v(q4) v(fb)"

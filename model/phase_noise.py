@@ -305,7 +305,7 @@ def noise_deck(fit, points, weights):
     The output is a noiseless behavioural sum of the holding sources' currents. ngspice's .noise breaks
     under KLU, so this deck keeps the default solver."""
     lines = ["noise budget device noise"] + oscillator_lines(fit, " hold_p=0.9 hold_n=0.9 hold_c=0.6 wp=1 wn=0 wc=0")
-    lines += ["xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf",
+    lines += ["xbuf outp outn en clk_fb clk_hs nbias vdda vss outbuf",
               "vhold_p held_p vss dc {hold_p} ac 1",
               "vsense_p held_p ind_p 0",
               "vhold_n held_n vss {hold_n}",

@@ -250,21 +250,24 @@ Xreq4 off sel2b sel1 sel0 req4 vddd vss outmux_nor4
 * clocks the flops only. The 3.2 GHz path is tapered at fan-out 2, because at fan-out 3 an inverter at
 * ss_hot takes 115 ps from 10% to 90% and no longer swings fully within a half period.
 Cw_clk_hs clk_hs vss 3f $ wire estimate, 30 um from the buffer
-* 3.2 GHz input, 17 fF of delay line, flops and clear at fan-out 2, ratio 2.6 (inverter table wn 1.0)
-Xc0n clk_hs c0n vddd vss outmux_inv wn=2.5 wp=6.5
+* At ss_hot each stage of the 3.2 GHz path takes 35 to 70 ps from 20 to 80%, so the path widens any duty error
+* that clk_hs brings. With the earlier delay line and drivers a clk_hs of 44% left clk_out at 38%.
+* 3.2 GHz input, delay line and flop clock at fan-out 1 to keep its edges short, ratio 2.6 (inverter table wn 1.0)
+Xc0n clk_hs c0n vddd vss outmux_inv wn=3 wp=7.8
 * clock of the channel's two single-phase flops, fan-out 2
 Xc0p c0n c0p vddd vss outmux_inv wn=1.5 wp=3.9
 * The clk_hs gate sees c0n four inverters late and its latch two, so that the enable, which leaves its
 * flop up to 130 ps after clk_hs rises at tt, waits at the latch, and the latch's 110 ps falls inside
 * the gate's high half period.
-* fan-out 2 into the next stage and the latch pfets
-Xc0d c0n c0d vddd vss outmux_inv wn=1 wp=2.6
+* fan-out 2 into the next stage and the latch pfets. At 1/2.6 it was the slowest stage of the delay line and
+* lengthened the high phase by 2.5% at ss_hot.
+Xc0d c0n c0d vddd vss outmux_inv wn=1.25 wp=3.25
 * fan-out 2 into the next stage and the latch nfets
-Xc0e c0d c0e vddd vss outmux_inv wn=1.5 wp=3.9
+Xc0e c0d c0e vddd vss outmux_inv wn=2 wp=5.2
 * fan-out 2 into the last delay stage
-Xc0f c0e c0f vddd vss outmux_inv wn=2.5 wp=6.5
-* 30 fF of bus and gate at fan-out 2
-Xc0g c0f c0g vddd vss outmux_inv wn=4 wp=10.4
+Xc0f c0e c0f vddd vss outmux_inv wn=3 wp=7.8
+* 45 fF of bus and gate at fan-out 2
+Xc0g c0f c0g vddd vss outmux_inv wn=6 wp=15.6
 * 1.6 GHz input, the bus at fan-out 4 through its gate, enough at half the rate of clk_hs
 Xc1n d2 c1n vddd vss outmux_inv wn=1.5 wp=3.9
 * two flops, minimum ratio 2
@@ -292,11 +295,11 @@ Xc4p c4n c4p vddd vss outmux_inv wn=0.84 wp=1.68
 Xclear1 rstb c1p clear1 vddd vss outmux_nand2 wn=0.42 wp=0.42
 Xclear2 rstb c2p clear2 vddd vss outmux_nand2 wn=0.42 wp=0.42
 Xclear3 rstb c3p clear3 vddd vss outmux_nand2 wn=0.42 wp=0.42
-* clk_hs gate, about 500 ohm into 22 fF of bus with the pfet sized for equal edges, and its latch and
-* gate drivers at fan-out 2
-Xch0 c0p c0g c0e c0d req0 en1 en2 en3 en4 rstb vddd en0 bus vddd vss outmux_fastchannel gaten=3 gatep=7
+* clk_hs gate, about 300 ohm into the bus with the pfet sized for equal edges. At 3/7 the bus reached only
+* 1.60 V at ss_hot and its slow edges moved clk_out's duty by up to 2.7% at the next inverter.
+Xch0 c0p c0g c0e c0d req0 en1 en2 en3 en4 rstb vddd en0 bus vddd vss outmux_fastchannel gaten=5 gatep=12
 + latchn=2 latchp=4 enn=1 enp=3.2
-* d2 gate, half of the clk_hs gate. The default gates once had pfets of 1.3 um, and the slow rise of the
+* d2 gate. The default gates once had pfets of 1.3 um, and the slow rise of the
 * bus cut the low half period of d4 at clk_out to 560 ps.
 Xch1 c1p c1n c1n c1n c1p req1 en0 en2 en3 en4 rst_n clear1 vddd en1 bus vddd vss outmux_channel gaten=1.5 gatep=3.5
 * slower clocks, default gates with the pfet at 2.5x for equal edges on the bus
@@ -319,10 +322,10 @@ XK4 k4 en3 k3 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * see XK1
 XK5 bus en4 k4 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 Cw_bus bus vss 2f $ wire estimate, 20 um joining five gates
-* fan-out 2 into the next stage, ratios 2.5 and 2.8 set for 50% duty at tt, ss_hot and ff_cold
-Xdrive1 bus drivea vddd vss outmux_inv wn=3 wp=7.6
-* fan-out 2 into the last stage
-Xdrive2 drivea driveb vddd vss outmux_inv wn=6 wp=17
+* fan-out 2 into the next stage
+Xdrive1 bus drivea vddd vss outmux_inv wn=4 wp=10.4
+* fan-out 2 into the last stage, ratio 3 sets the path's duty between tt and the two extremes
+Xdrive2 drivea driveb vddd vss outmux_inv wn=6 wp=18
 * 65 fF of load, wire and MIM edge at fan-out 2
 Xdrive3 driveb clk_out vddd vss outmux_inv wn=12 wp=31
 Cw_clk_out clk_out vss 5f $ wire estimate, 50 um to the pad ring

@@ -48,7 +48,7 @@ xvco ind_p ind_n ct outp outn en_osc
 + track240 track241 track242 track243 track244 track245 track246 track247 track248 track249 track250 track251 track252 track253 track254 track255
 + prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7
 + pbias vdda vss vco
-xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf
+xbuf outp outn en_osc clk_fb clk_hs nbias vdda vss outbuf
 xamp ind_p ind_n ref_a nbias amp_high vdda vss ampdet
 
 * FEEDBACK DIVIDER

@@ -91,6 +91,26 @@ def test_deck_runs_the_output_path_into_the_pad_and_writes_clk_out(monkeypatch):
     assert text.index("\nop\n") < text.index("alterparam tank_cm") < text.index("\nreset\n") < text.index("\ntran ")
 
 
+def test_each_locked_corner_takes_its_own_codes(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    found = {}
+    for name in ("tt", "ss_hot", "ff_cold", "ss_cold"):
+        monkeypatch.setenv("CORNER", name)
+        found[name] = duty.corner_codes()
+    assert found["tt"] == (13, 159, 4) and found["ss_hot"] == (5, 123, 4) and found["ff_cold"] == (24, 98, 4)
+    assert found["ss_cold"] == duty.osc.PRESET
+
+
+def test_deck_runs_the_binary_grouped_core_at_the_corner_codes(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("CORNER", "ss_hot")
+    text = duty.deck(2, "case", stop_ns=6, step_ps=2)
+    assert ".subckt vco_binary" in text and " vco_binary\n" in text
+    assert ".param code_c=5 code_t=123 code_p=4 " in text
+    assert "vtrack_group0 " in text and "vtrack0 " not in text
+
+
 # MEASUREMENT
 
 def write_raw(path, vectors):
@@ -113,6 +133,7 @@ def test_measure_reads_both_clocks_after_settling(tmp_path):
     assert found["duty_pct"] == pytest.approx(47.0, abs=0.05)
     assert found["clk_hs_duty_pct"] == pytest.approx(53.0, abs=0.05)
     assert found["f_ghz"] == pytest.approx(3.2, rel=1e-6)
+    assert found["mux_share_pct"] == pytest.approx(-6.0, abs=0.05)
 
 
 def test_measure_fails_when_clk_out_stays_high(tmp_path):
@@ -156,17 +177,19 @@ def fake_samples(monkeypatch, table):
 
 def test_by_hand_the_worst_sample_is_printed(monkeypatch, capsys):
     def figures(duty_pct, hs):
-        return {"duty_pct": duty_pct, "clk_hs_duty_pct": hs, "f_ghz": 3.2, "ngspice_s": 90.0}, None
+        return {"duty_pct": duty_pct, "clk_hs_duty_pct": hs, "mux_share_pct": duty_pct - hs, "f_ghz": 3.2,
+                "ngspice_s": 90.0}, None
     fake_samples(monkeypatch, {1: figures(50.4, 49.0), 2: figures(48.2, 50.3), 3: figures(51.1, 52.5)})
     monkeypatch.setattr(sys, "argv", ["duty.py", "--samples", "3"])
     assert duty.main() == 0
     found = common.values(capsys.readouterr().out)
     assert found["duty_pct"] == pytest.approx(48.2)
     assert found["clk_hs_duty_pct"] == pytest.approx(52.5)
+    assert found["mux_share_pct"] == pytest.approx(-2.1)
 
 
 def test_by_hand_a_failed_sample_fails_the_run_and_gives_no_figure(monkeypatch, capsys):
-    good = {"duty_pct": 50.4, "clk_hs_duty_pct": 49.0, "f_ghz": 3.2, "ngspice_s": 90.0}
+    good = {"duty_pct": 50.4, "clk_hs_duty_pct": 49.0, "mux_share_pct": 1.4, "f_ghz": 3.2, "ngspice_s": 90.0}
     fake_samples(monkeypatch, {1: (good, None), 2: (None, "SimulationError: 0 rising edges"), 3: (good, None)})
     monkeypatch.setattr(sys, "argv", ["duty.py", "--samples", "3"])
     assert duty.main() == 1

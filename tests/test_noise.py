@@ -131,7 +131,7 @@ def test_every_kick_run_ripples_the_driver_alone_for_one_period(run, sign, end):
     text = noise.kick_deck(FIT, plan, 1.5e-12, 40e-9, run)
     lines = deck_lines(text)
     named = {line.split()[0]: line for line in lines}
-    assert named["xbuf"].split()[6] == "vdda_buf"
+    assert named["xbuf"].split()[7] == "vdda_buf"
     assert named["xdivider"].split()[6] == "vdda_buf"
     assert named["xbias"].split()[4] == "vdda"
     assert "(time > 3.000000e-09) * (time < 1.300000e-08)" in named["bbuffer"]

@@ -237,6 +237,6 @@ def test_binary_deck_loads_clk_hs_with_the_receivers_only():
     text = osc.deck([(16, 128, 4)], "case", 2.0, binary=True, receivers=True)
     assert "xpost_div2 clk_hs vss post_d2 post_run0 vddd vss postdiv_first" in text
     assert "xmux_c0n clk_hs mux_c0n vddd vss outmux_inv" in text
-    assert "xbuf outp outn clk_fb clk_hs nbias vdda vss outbuf" in text
+    assert "xbuf outp outn en clk_fb clk_hs nbias vdda vss outbuf" in text
     assert "xdivider clk_fb vss vss fb_q fb_qb vdda vss div2" in text
     assert "xpost clk_hs" not in text and "xmux clk_hs" not in text and ".nodeset" not in text

@@ -394,10 +394,18 @@ def core_lines(rail="vdda_osc", cell="vco", binary=False):
 
 # OUTPUT PATH
 
+# The first divider starts in reset, as the logic holds it while the oscillator starts. Out of reset on a still
+# clk_fb its dynamic nodes have no DC path, so at ff, -40 C the operating point failed every stepping and fell back
+# on ngspice's transient operating point, 10 us of the kicked tank and hours of CPU.
+DIVIDER_RELEASE = (100e-12, 150e-12)  # reset's fall, ahead of every settling window
+
+
 def driver_lines():
     """The output buffer with the first divider on clk_fb, and the wire estimates of both clocks."""
+    start, end = DIVIDER_RELEASE
     return ["xbuf outp outn en clk_fb clk_hs nbias vdda vss outbuf",
-            "xdivider clk_fb vss vss fb_q fb_qb vdda vss div2",
+            f"vdivider_rst divider_rst vss pwl(0 {{vddd}} {start:.4g} {{vddd}} {end:.4g} 0)",
+            "xdivider clk_fb divider_rst vss fb_q fb_qb vdda vss div2",
             "cw_clk_fb clk_fb vss 8f",  # wire estimates as at the top level
             "cw_clk_hs clk_hs vss 20f"]
 

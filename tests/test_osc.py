@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import osc  # noqa: E402
+import oscillator  # noqa: E402
 
 BANK = "xvco.xcoarse."
 
@@ -238,5 +240,16 @@ def test_binary_deck_loads_clk_hs_with_the_receivers_only():
     assert "xpost_div2 clk_hs vss post_d2 post_run0 vddd vss postdiv_first" in text
     assert "xmux_c0n clk_hs mux_c0n vddd vss outmux_inv" in text
     assert "xbuf outp outn en clk_fb clk_hs nbias vdda vss outbuf" in text
-    assert "xdivider clk_fb vss vss fb_q fb_qb vdda vss div2" in text
+    assert "xdivider clk_fb divider_rst vss fb_q fb_qb vdda vss div2" in text
     assert "xpost clk_hs" not in text and "xmux clk_hs" not in text and ".nodeset" not in text
+
+
+def test_first_divider_starts_in_reset_and_leaves_it_before_any_window():
+    lines = osc.receiver_lines()
+    divider = next(line.split() for line in lines if line.split()[0] == "xdivider")
+    source = next(line for line in lines if line.startswith("v") and line.split()[1] == divider[2])
+    points = re.fullmatch(r"\S+ \S+ vss pwl\((.*)\)", source)[1].split()
+    times = [oscillator.number(time) for time in points[::2]]
+    assert times[0] == 0 and points[1] == "{vddd}" and points[-1] == "0"
+    assert times == sorted(times)
+    assert times[-1] < min(osc.RANGE_WINDOW[0], osc.PRESET_WINDOW[0]) * 1e-9

@@ -262,7 +262,7 @@ def test_binary_core_connects_the_groups():
 
 def test_receivers_take_the_schematics_input_stages():
     lines = oscillator.receiver_lines()
-    assert lines[:4] == oscillator.driver_lines()
+    assert lines[:len(oscillator.driver_lines())] == oscillator.driver_lines()
     assert "xpost_div2 clk_hs vss post_d2 post_run0 vddd vss postdiv_first" in lines
     assert "xmux_c0n clk_hs mux_c0n vddd vss outmux_inv wn=3 wp=7.8" in lines
     assert "xmux_c0p mux_c0n mux_c0p vddd vss outmux_inv wn=1.5 wp=3.9" in lines

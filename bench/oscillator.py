@@ -331,6 +331,54 @@ def binary_vco(text, name="vco_binary"):
     return merged_cell(cell, groups, name, ports[:at] + TRACK_GROUPS + PROP_GROUPS + ports[at:])
 
 
+def fingers_merged(cell_text):
+    """A cell's text with the kit MOS devices that share their model, size, gate and bulk and join the same two nets
+    (in either order) standing as one line: m summed, the junctions at the group's mean with drain and source put in
+    one order. The extracted core draws the tail and the pair as many fingers, and a deck without mismatch gives
+    every finger the same currents, so merging changes no total and saves most of the model evaluations.
+
+    A mismatch deck must keep its fingers, since each draws its own sample."""
+    lines, groups, order = [], {}, []
+    for line in joined_lines(cell_text):
+        element = Element(line) if line[0].lower() == "x" else None
+        if element is None or not element.kit() or not MOS.match(element.cell):
+            lines.append(line)
+            continue
+        if len(element.nodes) != 4:
+            raise ValueError(f"{element.name} is a kit MOS device on {len(element.nodes)} nodes")
+        nodes = list(element.nodes)
+        parameters = {key.lower(): value for key, value in element.parameters.items()}
+        if nodes[2] < nodes[0]:
+            nodes[0], nodes[2] = nodes[2], nodes[0]
+            for drain, source in (("ad", "as"), ("pd", "ps")):
+                parameters[drain], parameters[source] = parameters.get(source), parameters.get(drain)
+            parameters = {key: value for key, value in parameters.items() if value is not None}
+        size = tuple(sorted((key, value) for key, value in parameters.items() if key not in JUNCTIONS + ("m",)))
+        key = (element.cell.lower(), tuple(nodes), size)
+        if key not in groups:
+            groups[key] = (element, [])
+            order.append(key)
+            lines.append(key)
+        groups[key][1].append(parameters)
+
+    merged = []
+    for line in lines:
+        if not isinstance(line, tuple):
+            merged.append(line)
+            continue
+        first, devices = groups[line]
+        parameters = dict(line[2])
+        counts = [number(device.get("m", "1")) for device in devices]
+        for junction in JUNCTIONS:
+            found = [device.get(junction) for device in devices]
+            if all(value is not None for value in found):
+                total = sum(count * number(value) for count, value in zip(counts, found))
+                parameters[junction] = f"{total / sum(counts):.9g}"
+        parameters["m"] = f"{sum(counts):g}"
+        merged.append(first.text(list(line[1]), parameters))
+    return "\n".join(merged) + "\n"
+
+
 def group_codes(code, sizes):
     """Which binary groups are on for a code: the first groups by bit, and the spare smallest one for the full
     code."""

@@ -69,7 +69,12 @@ def duty_cycle(time, signal, level):
 # TIME-INTERVAL ERROR
 
 def interval_error(edges, reference_edges):
-    """Each edge less the same edge of the reference run, with the mean offset removed (s).
+    return paired_interval_error(edges, reference_edges)[1]
+
+
+def paired_interval_error(edges, reference_edges):
+    """Each edge less the same edge of the reference run, with the mean offset removed (s), and the times of the
+    edges so paired, as (times, error).
 
     The later of the two first edges is paired with the nearest edge of the other list and the rest follow one
     by one, so the lists may start at different cycles but must not miss or add an edge. The result starts at
@@ -89,7 +94,7 @@ def interval_error(edges, reference_edges):
     error = edges[start:start + count] - reference[reference_start:reference_start + count]
     if np.any(np.abs(error - error[0]) > period / 2):
         raise common.SimulationError("an edge moved by more than half a period against the reference, so one was missed or added")
-    return error - error.mean()
+    return edges[start:start + count], error - error.mean()
 
 
 def tie_peak_to_peak(edges, reference_edges):

@@ -292,3 +292,56 @@ def test_receivers_fail_without_their_cells():
 
 def test_bank_path_of_the_binary_cell_is_flat():
     assert oscillator.bank_path(oscillator.binary_vco(made_up()), "vco_binary") == "xvco.xcoarse_"
+
+
+# FINGERS
+
+FINGERS = """.subckt cell ct vdda tail_gate ind_p ind_n vss
+X1 ct tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=11 l=0.35 ad=1.5 as=2.0 pd=11 ps=12
+X2 vdda tail_gate ct vdda sky130_fd_pr__pfet_01v8 w=11 l=0.35 ad=3.0 as=1.0 pd=14 ps=10
+X3 ct tail_gate vdda vdda sky130_fd_pr__pfet_01v8 w=11 l=0.35 ad=1.0 as=2.0 pd=11 ps=12 m=2
+X4 ind_p ind_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.7 as=0.8 pd=5 ps=6
+X5 ind_p ind_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.7 as=0.8 pd=5 ps=6
+X6 ind_n ind_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.7 as=0.8 pd=5 ps=6
+X7 ind_p ind_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+X8 ind_p ind_n sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+C9 ct vss 2f
+.ends cell
+"""
+
+
+def merged_devices(text):
+    return {element.name: element for element in element_lines(text, "x")}
+
+
+def test_fingers_merge_with_their_totals():
+    merged = oscillator.fingers_merged(FINGERS)
+    devices = merged_devices(merged)
+    assert set(devices) == {"X1", "X4", "X5", "X6", "X7", "X8"}
+    tail = devices["X1"]
+    assert tail.nodes == ["ct", "tail_gate", "vdda", "vdda"]
+    assert float(tail.parameters["m"]) == 4
+    # X2 is drawn mirrored: ct carries 1.5 + 1.0 + 1.0 twice, vdda 2.0 + 3.0 + 2.0 twice, over 4 devices
+    assert float(tail.parameters["ad"]) == pytest.approx(4.5 / 4)
+    assert float(tail.parameters["as"]) == pytest.approx(9.0 / 4)
+    assert float(tail.parameters["pd"]) == pytest.approx(43 / 4)
+    assert float(tail.parameters["ps"]) == pytest.approx(50 / 4)
+    assert float(devices["X4"].parameters["m"]) == 1 and float(devices["X6"].parameters["m"]) == 1
+    assert "C9 ct vss 2f" in merged and merged.count("sky130_fd_pr__cap_mim_m3_1") == 2
+    assert merged.startswith(".subckt cell ") and merged.rstrip().endswith(".ends cell")
+
+
+def test_fingers_merge_keeps_the_units_of_the_binary_cell():
+    merged = oscillator.fingers_merged(oscillator.binary_vco(made_up()))
+    before = sum(float(element.parameters.get("m", 1)) for element in element_lines(oscillator.binary_vco(made_up()), "x")
+                 if oscillator.MOS.match(element.cell))
+    after = sum(float(element.parameters.get("m", 1)) for element in element_lines(merged, "x")
+                if oscillator.MOS.match(element.cell))
+    assert after == before
+
+
+def test_fingers_merge_refuses_a_garbled_line():
+    with pytest.raises(ValueError):
+        oscillator.fingers_merged(FINGERS.replace("X4 ind_p ind_n vss vss", "X4 ind_p ind_n vss"))
+    with pytest.raises(ValueError):
+        oscillator.fingers_merged(FINGERS.replace("ad=0.7", "ad=wide", 1))

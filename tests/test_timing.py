@@ -135,6 +135,16 @@ def test_interval_error_pairs_from_the_nearest_first_edge():
     assert error[2] - error[1] == pytest.approx(3e-12)
 
 
+def test_paired_interval_error_gives_the_times_of_its_edges():
+    reference = np.arange(50) * PERIOD
+    edges = reference[7:30] + 100e-12
+    times, error = timing.paired_interval_error(edges, reference)
+    assert np.array_equal(times, edges)
+    times, error = timing.paired_interval_error(reference[:20], reference[3:] + 5e-12)
+    assert np.array_equal(times, reference[3:20])
+    assert error.size == times.size
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_peak_to_peak_spans_unequal_excursions_in_either_order(order):
     reference = np.arange(20) * PERIOD

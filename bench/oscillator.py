@@ -338,7 +338,7 @@ def fingers_merged(cell_text):
     every finger the same currents, so merging changes no total and saves most of the model evaluations.
 
     A mismatch deck must keep its fingers, since each draws its own sample."""
-    lines, groups, order = [], {}, []
+    lines, groups = [], {}
     for line in joined_lines(cell_text):
         element = Element(line) if line[0].lower() == "x" else None
         if element is None or not element.kit() or not MOS.match(element.cell):
@@ -357,7 +357,6 @@ def fingers_merged(cell_text):
         key = (element.cell.lower(), tuple(nodes), size)
         if key not in groups:
             groups[key] = (element, [])
-            order.append(key)
             lines.append(key)
         groups[key][1].append(parameters)
 
@@ -374,6 +373,8 @@ def fingers_merged(cell_text):
             if all(value is not None for value in found):
                 total = sum(count * number(value) for count, value in zip(counts, found))
                 parameters[junction] = f"{total / sum(counts):.9g}"
+            elif any(value is not None for value in found):
+                raise ValueError(f"{first.name} and its parallel fingers do not all give {junction}")
         parameters["m"] = f"{sum(counts):g}"
         merged.append(first.text(list(line[1]), parameters))
     return "\n".join(merged) + "\n"

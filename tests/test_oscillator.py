@@ -345,3 +345,5 @@ def test_fingers_merge_refuses_a_garbled_line():
         oscillator.fingers_merged(FINGERS.replace("X4 ind_p ind_n vss vss", "X4 ind_p ind_n vss"))
     with pytest.raises(ValueError):
         oscillator.fingers_merged(FINGERS.replace("ad=0.7", "ad=wide", 1))
+    with pytest.raises(ValueError, match="pd"):
+        oscillator.fingers_merged(FINGERS.replace("ad=3.0 as=1.0 pd=14 ps=10", "ad=3.0 as=1.0 pd=14"))

@@ -49,7 +49,7 @@ cw_o1p o1p vss 3f $ wire estimate, 15 um to the converter
 * The loads must share the rail: on vdda, their ripple reached the converter's gates through its coupling
 * capacitors against bias lines held to vfil, and clk_hs moved by +78 ps/V in quadrature at ss_hot.
 xrfil vdda vfil vss sky130_fd_pr__res_high_po_5p73 l=0.5 $ 100 ohm, 0.1 to 0.2 V drop at 1.1 to 2 mA
-xcfil vss vfil vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=40 $ 130 pF of gate, pole near 12 MHz with xrfil
+xcfil vss vfil vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 m=80 $ 260 pF of gate, pole near 6 MHz with xrfil, where 12 MHz passed half of a 20 MHz ripple
 
 * CONVERTER BIAS
 * Both gate bias nodes sit at the trip point of a replica, filtered below 1 MHz. The pfet node is held

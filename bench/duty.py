@@ -19,14 +19,23 @@ SAMPLES = 20  # by hand, seeds 1 to SAMPLES
 # Codes that put the extracted core at 3.2 GHz at each locked corner (the loop bench's fit, proportional at
 # half scale). Other corners take the oscillator bench's preset.
 CODES = {"tt": (13, 159, 4), "ss_hot": (5, 123, 4), "ff_cold": (24, 98, 4)}
-STEP_PS = 5.0  # as the oscillator bench; at 2 ps one sample moved by 0.02%
+# At 10 ps clk_out moved by -0.15% at tt and -0.03% at ss_hot against 5 ps, and the tank read 0.25% slower, at
+# about half the CPU (runs duty/E_* and E10_*, nominal).
+STEP_PS = 10.0
 # clk_hs moves by 5% in the first 4 ns after the tank starts. A slower tail follows, which the bench does not
-# wait out: at seed 1, tt, on an earlier buffer, clk_out moved from 46.80% at 7 ns to 47.48% at 52 ns, still
-# rising by 0.01% a ns.
+# wait out: with the buffer's rail held at its settled level, clk_out still moved by -0.05%/ns at tt and
+# -0.2%/ns at ss_hot between 7 and 15 ns (runs duty/long_*, nominal).
 SETTLE_NS = 6.0
-CYCLES = 10  # whole periods of clk_out measured after settling
-STOP_NS = 9.8  # room for CYCLES + 1 periods at 3.0 GHz
+CYCLES = 5  # whole periods of clk_out measured after settling, within 0.01% of ten at ss_hot (run duty/E5c_ss_hot)
+STOP_NS = 8.1  # room for CYCLES + 1 periods at 3.0 GHz
 RESET_NS = 1.5  # multiplexer reset released, after the stopped post-dividers have come to rest
+KICK_START_PS = 20.0  # start of the tank's kick
+# The buffer's filtered rail settles with a time constant of 10 to 14 ns once the buffer switches, and moved
+# clk_out by about 0.08% a mV at ss_hot, so the operating point holds it at the rail's settled level at each
+# locked corner (three-point exponential fits over 3 to 9.8 ns, outmux with the 3.5/7.8 input inverter, runs
+# duty/stage/C_*_s0). The crossings start from the rail's static level instead.
+RAIL_V = {"tt": 1.645, "ss_hot": 1.544, "ff_cold": 1.752}
+RAIL_DRIFT_MV = 2.0  # largest move of the rail's mean across the window; a level 17 mV off moves 2 mV over five periods
 
 
 # DECK
@@ -49,7 +58,21 @@ def output_path():
                     ".ends",
                     f"vreset reset_source vss pwl(0 {{vddd}} {RESET_NS:g}n {{vddd}} {RESET_NS + 0.1:g}n 0)",
                     "xreset reset_source rst_n vddd vss duty_inv",
-                    ".ic " + " ".join(f"v(xmux.xch{channel}.flopped)=0" for channel in range(1, 4))]
+                    ".ic " + " ".join(f"v(xmux.xch{channel}.flopped)=0" for channel in range(1, 4)),
+                    *operating_point_lines()]
+
+
+def operating_point_lines():
+    """The converter outputs held through the transient's operating point, and the tank's kick after it.
+
+    At DC the buffer's AC-coupled converters sit at their replica's trip point, which is also the metastable
+    point of the complement keeper between bp and bn, and every stage after them sits near its own threshold.
+    The operating point is held at the state that the buffer's holders give when it is off (bp high, bn low),
+    and the hold is released at time zero."""
+    kick = KICK_START_PS * 1e-12
+    rail = RAIL_V.get(common.corner_name())
+    return [".ic v(xbuf.bp)={vdd} v(xbuf.bn)=0" + (f" v(xbuf.vfil)={rail:g}" if rail else ""),
+            f"ikick ind_p ind_n pwl(0 0 {kick:.3e} 0 {kick + 10e-12:.3e} 2m {kick + 50e-12:.3e} 2m {kick + 60e-12:.3e} 0)"]
 
 
 def header(seed):
@@ -86,15 +109,14 @@ def deck(seed, tag, codes=None, stop_ns=STOP_NS, step_ps=STEP_PS, cells=None):
     The banks are merged into binary groups (oscillator.binary_vco), which the fixed codes allow."""
     coarse, track, prop = codes or corner_codes()
     lines = [f"duty bench {tag}", header(seed), netlist(cells), oscillator.binary_cell(),
-             f".param code_c={coarse} code_t={track} code_p={prop} tank_cm=0.8",
+             f".param code_c={coarse} code_t={track} code_p={prop}",
              *oscillator.supply_lines(binary=True)]
     lines += oscillator.core_lines(binary=True)
     lines += output_path()
-    # The tank starts from a small differential kick about its own common mode, read from an operating point first.
-    # The sample's mismatch stays the same across alterparam and reset.
-    lines += oscillator.start_lines() + oscillator.CENTRE
+    # A .ic on the tank pinned the cross-coupled pair off balance, so it starts from a 100 fC kick instead.
+    lines += [f".options method=trap klu gmin={oscillator.GMIN:g}", ".control", "set filetype=binary"]
     lines += [f"tran {step_ps:g}p {stop_ns:g}n 0 {step_ps:g}p",
-              f"write {tag}.raw v(clk_out) v(clk_hs) v(outp) v(outn)",
+              f"write {tag}.raw v(clk_out) v(clk_hs) v(outp) v(outn) v(xbuf.vfil)",
               "rusage",
               ".endc",
               ".end"]
@@ -131,7 +153,21 @@ def measure(path, vddd, settle_ns=SETTLE_NS, cycles=CYCLES):
     inside = (time >= start_hs - margin) & (time <= stop_hs + margin)
     figures["clk_hs_duty_pct"] = timing.duty_cycle(time[inside], wave["v(clk_hs)"][inside], level)
     figures["mux_share_pct"] = figures["duty_pct"] - figures["clk_hs_duty_pct"]
+    figures["rail_drift_mv"] = rail_drift(time, wave["v(xbuf.vfil)"], start, stop, cycles)
+    if abs(figures["rail_drift_mv"]) > RAIL_DRIFT_MV:
+        raise common.SimulationError(f"the buffer's rail moved by {figures['rail_drift_mv']:.2f} mV across the window, "
+                                     f"more than {RAIL_DRIFT_MV:g} mV, so it still settles")
     return figures
+
+
+def rail_drift(time, rail, start, stop, cycles):
+    """Mean of the rail over the window's last period less its mean over the first (mV)."""
+    period = (stop - start) / cycles
+    first = (time >= start) & (time < start + period)
+    last = (time >= stop - period) & (time < stop)
+    if first.sum() < 2 or last.sum() < 2:
+        raise common.SimulationError("too few rail samples in the window's first or last period")
+    return 1e3 * (np.trapezoid(rail[last], time[last]) / np.ptp(time[last]) - np.trapezoid(rail[first], time[first]) / np.ptp(time[first]))
 
 
 def worst(duties, centre=50.0):
@@ -201,7 +237,7 @@ def main():
         if failure:
             print(f"duty: seed {seeds[0]}: {failure}", file=sys.stderr)
             return 1
-        for name in ("duty_pct", "clk_hs_duty_pct", "mux_share_pct", "f_ghz"):
+        for name in ("duty_pct", "clk_hs_duty_pct", "mux_share_pct", "f_ghz", "rail_drift_mv"):
             common.report(name, figures[name])
         common.report("cpu_s", cpu)
         return 0
@@ -213,14 +249,16 @@ def main():
         else:
             print(f"seed {seed:3d}: clk_out {figures['duty_pct']:.3f} %, clk_hs {figures['clk_hs_duty_pct']:.3f} %, "
                   f"multiplexer {figures['mux_share_pct']:+.3f} %, "
-                  f"{figures['f_ghz']:.4f} GHz, ngspice {figures['ngspice_s']:.0f} s", flush=True)
+                  f"{figures['f_ghz']:.4f} GHz, rail {figures['rail_drift_mv']:+.2f} mV, ngspice {figures['ngspice_s']:.0f} s",
+                  flush=True)
     measured = [(seed, figures) for seed, (figures, failure) in zip(seeds, results) if not failure]
     failed = len(seeds) - len(measured)
     if len(measured) >= 2:
         duties = [figures["duty_pct"] for _, figures in measured]
         index = worst(duties)
         print(f"clk_out over {len(measured)} measured samples: worst {duties[index]:.3f} % at seed {measured[index][0]}, "
-              f"mean {np.mean(duties):.3f} %, sigma {np.std(duties, ddof=1):.3f} %", flush=True)
+              f"{min(duties):.3f} to {max(duties):.3f} %, mean {np.mean(duties):.3f} %, sigma {np.std(duties, ddof=1):.3f} %",
+              flush=True)
     if failed:
         print(f"duty: {failed} of {len(seeds)} samples failed, so no figure is given", file=sys.stderr)
         common.report("cpu_s", cpu)

@@ -252,8 +252,11 @@ Xreq4 off sel2b sel1 sel0 req4 vddd vss outmux_nor4
 Cw_clk_hs clk_hs vss 3f $ wire estimate, 30 um from the buffer
 * At ss_hot each stage of the 3.2 GHz path takes 35 to 70 ps from 20 to 80%, so the path widens any duty error
 * that clk_hs brings. With the earlier delay line and drivers a clk_hs of 44% left clk_out at 38%.
-* 3.2 GHz input, delay line and flop clock at fan-out 1 to keep its edges short, ratio 2.6 (inverter table wn 1.0)
-Xc0n clk_hs c0n vddd vss outmux_inv wn=3 wp=7.8
+* 3.2 GHz input, delay line and flop clock at fan-out 1 to keep its edges short. clk_hs swings only to the
+* buffer's filtered rail, 0.14 to 0.17 V below VDDD, so the nfet is widened to ratio 1.7 to bring the threshold
+* down towards its mid-swing. At ratio 2.6 the inverter cut clk_hs's high phase, and clk_out read 43% at ss_hot.
+* The path's gain at ss_hot sets the ratio: 2.2 gave 50.1% at tt and 43.1% at ss_hot, 1.56 gave 53.6 and 49.3%.
+Xc0n clk_hs c0n vddd vss outmux_inv wn=4.5 wp=7.8
 * clock of the channel's two single-phase flops, fan-out 2
 Xc0p c0n c0p vddd vss outmux_inv wn=1.5 wp=3.9
 * The clk_hs gate sees c0n four inverters late and its latch two, so that the enable, which leaves its

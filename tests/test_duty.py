@@ -88,7 +88,20 @@ def test_deck_runs_the_output_path_into_the_pad_and_writes_clk_out(monkeypatch):
     assert "tran 2p 6n 0 2p" in text
     assert "write case.raw v(clk_out)" in text
     assert ".option seed=4" in text
-    assert text.index("\nop\n") < text.index("alterparam tank_cm") < text.index("\nreset\n") < text.index("\ntran ")
+
+
+def test_deck_holds_the_converter_outputs_through_the_operating_point_and_kicks_the_tank(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("CORNER", "tt")
+    text = duty.deck(4, "case", stop_ns=6, step_ps=2)
+    lines = text.splitlines()
+    assert ".ic v(xbuf.bp)={vdd} v(xbuf.bn)=0 v(xbuf.vfil)=1.645" in lines
+    kick = [line for line in lines if line.startswith("ikick ind_p ind_n pwl(")]
+    assert len(kick) == 1 and " 2m " in kick[0]
+    # the transient's own operating point is the only one, and nothing pins the tank
+    assert "\nop\n" not in text and "v(ind_p)=" not in text and "tank_cm" not in text
+    assert text.index("ikick ") < text.index(".control") < text.index("\ntran ")
 
 
 def test_each_locked_corner_takes_its_own_codes(monkeypatch):
@@ -107,7 +120,7 @@ def test_deck_runs_the_binary_grouped_core_at_the_corner_codes(monkeypatch):
     monkeypatch.setenv("CORNER", "ss_hot")
     text = duty.deck(2, "case", stop_ns=6, step_ps=2)
     assert ".subckt vco_binary" in text and " vco_binary\n" in text
-    assert ".param code_c=5 code_t=123 code_p=4 " in text
+    assert ".param code_c=5 code_t=123 code_p=4\n" in text
     assert "vtrack_group0 " in text and "vtrack0 " not in text
 
 
@@ -128,17 +141,55 @@ def test_measure_reads_both_clocks_after_settling(tmp_path):
     _, fast = square(0.53, cycles=30, delay=40e-12)
     # clk_out sits high before the multiplexer opens, which must not count
     out[time < 2e-9] = 1.8
-    write_raw(tmp_path / "case.raw", {"time": time, "v(clk_out)": out, "v(clk_hs)": fast})
+    write_raw(tmp_path / "case.raw", {"time": time, "v(clk_out)": out, "v(clk_hs)": fast, "v(xbuf.vfil)": np.full_like(time, 1.6)})
     found = duty.measure(tmp_path / "case.raw", 1.8, settle_ns=3.0, cycles=12)
     assert found["duty_pct"] == pytest.approx(47.0, abs=0.05)
     assert found["clk_hs_duty_pct"] == pytest.approx(53.0, abs=0.05)
     assert found["f_ghz"] == pytest.approx(3.2, rel=1e-6)
     assert found["mux_share_pct"] == pytest.approx(-6.0, abs=0.05)
+    assert found["rail_drift_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+# RAIL
+
+def test_rail_drift_is_the_last_period_less_the_first():
+    time = np.linspace(0, 10e-9, 10001)
+    # falls by 1 mV a ns, with a 3.2 GHz ripple that whole periods average out
+    rail = 1.6 - 1e6 * time + 0.02 * np.sin(2 * np.pi * 3.2e9 * time)
+    start, cycles = 4e-9, 8
+    stop = start + cycles * 312.5e-12
+    # the two period means are 7 periods apart, 2.1875 ns
+    assert duty.rail_drift(time, rail, start, stop, cycles) == pytest.approx(-2.1875, abs=0.01)
+    assert duty.rail_drift(time, rail[::-1].copy(), start, stop, cycles) == pytest.approx(2.1875, abs=0.01)
+
+
+def test_measure_fails_while_the_rail_still_settles(tmp_path):
+    time, out = square(0.5, cycles=30)
+    rail = 1.6 - 1e6 * time  # 1 mV a ns, so about 3.4 mV across twelve periods
+    write_raw(tmp_path / "case.raw", {"time": time, "v(clk_out)": out, "v(clk_hs)": out, "v(xbuf.vfil)": rail})
+    with pytest.raises(common.SimulationError, match="rail"):
+        duty.measure(tmp_path / "case.raw", 1.8, settle_ns=3.0, cycles=12)
+
+
+def test_rail_drift_refuses_a_window_without_samples():
+    time = np.linspace(0, 1e-9, 3)
+    with pytest.raises(common.SimulationError):
+        duty.rail_drift(time, np.full_like(time, 1.6), 4e-9, 6.5e-9, 8)
+
+
+def test_each_locked_corner_holds_its_rail_and_a_crossing_does_not(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    for name, level in (("tt", "1.645"), ("ss_hot", "1.544"), ("ff_cold", "1.752")):
+        monkeypatch.setenv("CORNER", name)
+        assert f" v(xbuf.vfil)={level}" in duty.operating_point_lines()[0]
+    monkeypatch.setenv("CORNER", "ss_cold")
+    assert "vfil" not in duty.operating_point_lines()[0]
 
 
 def test_measure_fails_when_clk_out_stays_high(tmp_path):
     time, fast = square(0.5, cycles=30)
-    write_raw(tmp_path / "case.raw", {"time": time, "v(clk_out)": np.full_like(time, 1.8), "v(clk_hs)": fast})
+    write_raw(tmp_path / "case.raw", {"time": time, "v(clk_out)": np.full_like(time, 1.8), "v(clk_hs)": fast,
+                                      "v(xbuf.vfil)": np.full_like(time, 1.6)})
     with pytest.raises(common.SimulationError):
         duty.measure(tmp_path / "case.raw", 1.8, settle_ns=3.0, cycles=12)
 
@@ -178,7 +229,7 @@ def fake_samples(monkeypatch, table):
 def test_by_hand_the_worst_sample_is_printed(monkeypatch, capsys):
     def figures(duty_pct, hs):
         return {"duty_pct": duty_pct, "clk_hs_duty_pct": hs, "mux_share_pct": duty_pct - hs, "f_ghz": 3.2,
-                "ngspice_s": 90.0}, None
+                "rail_drift_mv": 0.4, "ngspice_s": 90.0}, None
     fake_samples(monkeypatch, {1: figures(50.4, 49.0), 2: figures(48.2, 50.3), 3: figures(51.1, 52.5)})
     monkeypatch.setattr(sys, "argv", ["duty.py", "--samples", "3"])
     assert duty.main() == 0
@@ -189,7 +240,8 @@ def test_by_hand_the_worst_sample_is_printed(monkeypatch, capsys):
 
 
 def test_by_hand_a_failed_sample_fails_the_run_and_gives_no_figure(monkeypatch, capsys):
-    good = {"duty_pct": 50.4, "clk_hs_duty_pct": 49.0, "mux_share_pct": 1.4, "f_ghz": 3.2, "ngspice_s": 90.0}
+    good = {"duty_pct": 50.4, "clk_hs_duty_pct": 49.0, "mux_share_pct": 1.4, "f_ghz": 3.2, "rail_drift_mv": 0.4,
+            "ngspice_s": 90.0}
     fake_samples(monkeypatch, {1: (good, None), 2: (None, "SimulationError: 0 rising edges"), 3: (good, None)})
     monkeypatch.setattr(sys, "argv", ["duty.py", "--samples", "3"])
     assert duty.main() == 1

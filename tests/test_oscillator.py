@@ -264,7 +264,7 @@ def test_receivers_take_the_schematics_input_stages():
     lines = oscillator.receiver_lines()
     assert lines[:4] == oscillator.driver_lines()
     assert "xpost_div2 clk_hs vss post_d2 post_run0 vddd vss postdiv_first" in lines
-    assert "xmux_c0n clk_hs mux_c0n vddd vss outmux_inv wn=3 wp=7.8" in lines
+    assert "xmux_c0n clk_hs mux_c0n vddd vss outmux_inv wn=4.5 wp=7.8" in lines
     assert "xmux_c0p mux_c0n mux_c0p vddd vss outmux_inv wn=1.5 wp=3.9" in lines
     assert "cmux_w_clk_hs clk_hs vss 3f" in lines and "cpost_w_input clk_hs vss 3f" in lines
     assert not any(line.split()[-1] in ("postdiv", "outmux") for line in lines if line[0] in "xX")

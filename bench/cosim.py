@@ -13,12 +13,13 @@ INPUTS = [
     ("in_codes", [("test_coarse", 4, 0), ("test_div", 4, 0), ("test_track", 8, 0), ("test_gear", None, None),
                   ("test_lock", None, None)]),
     ("in_port", [("ref_d", None, None), ("fb", None, None), ("rst_n", None, None), ("early", None, None),
-                 ("wr", None, None), ("addr", 2, 0), ("wdata", 7, 0), ("ack", 4, 0), ("test_load", None, None)]),
+                 ("amp_high", None, None), ("wr", None, None), ("addr", 2, 0), ("wdata", 7, 0), ("ack", 4, 0),
+                 ("test_load", None, None)]),
     ("in_state", [("test_fraction", 11, 0), ("test_residue", 11, 0)]),
 ]
 OUTPUTS = [
     ("out_loop", [("div_rst", None, None), ("div_pre", 4, 0), ("coarse", 4, 0), ("prop_en", 3, 0),
-                  ("lock", None, None), ("status", 3, 0)]),
+                  ("lock", None, None), ("status", 3, 0), ("amp", 3, 0), ("settle_n", None, None)]),
     ("out_mode", [("en_osc", None, None), ("mux_rst_n", None, None), ("off", None, None), ("sel", 2, 0),
                   ("pden", 2, 0), ("rdata", 7, 0)]),
 ] + [(f"out_track{word}", [("track", 32 * word + 31, 32 * word)]) for word in reversed(range(8))]

@@ -42,11 +42,12 @@ ACK = [f"ack{i}" for i in range(5)]
 ENABLE = [f"enable{i}" for i in range(5)]
 STATUS = [f"status{i}" for i in range(4)]
 DIV_PRE = [f"div_pre{i}" for i in range(5)]
+AMP = [f"amp{i}" for i in range(4)]
 PORT = ["rst_n", "test_load", "wr"] + ADDR + WDATA
 
 # Nodes whose every change is written out
 WATCHED = (["lock", "en_osc", "off", "mux_rst_n", "div_rst", "ref_a", "fb", "rst_n", "test_load", "wr"]
-           + SEL + PDEN + ACK + ENABLE + STATUS + RDATA + PROP_EN + ["early"])
+           + SEL + PDEN + ACK + ENABLE + STATUS + RDATA + PROP_EN + ["early"] + AMP + ["settle_n", "amp_high"])
 CODES = ("coarse_code", "track_code", "prop_code", "tune")
 
 IDLE_ADDRESS = 3             # STATUS, so that rdata shows the state between writes
@@ -63,7 +64,7 @@ def load_cases(path=CASES):
     if not isinstance(blocks, dict):
         raise ValueError(f"{path}: no [model] table")
     for key in ("f_coarse16_ghz", "coarse_step_mhz", "track_unit_khz", "prop_half_unit_khz", "restart_delay_ns",
-                "detector_offset_ps"):
+                "detector_offset_ps", "swing_v", "swing_step", "trip_v"):
         if not isinstance(blocks.get(key), (int, float)) or blocks[key] <= 0:
             raise ValueError(f"{path}: model.{key} must be a positive number")
     cases = data.get("case")
@@ -94,6 +95,9 @@ def load_cases(path=CASES):
         start = case.get("start", "reset")
         if start not in ("reset", "test_load"):
             raise ValueError(f"{path}: case {name}: start must be reset or test_load")
+        swing = case.get("swing_v", blocks["swing_v"])
+        if not isinstance(swing, (int, float)) or swing <= 0:
+            raise ValueError(f"{path}: case {name}: swing_v must be a positive number")
         read = case.get("read", IDLE_ADDRESS)
         if not (type(read) is int and 0 <= read < 8):
             raise ValueError(f"{path}: case {name}: read must be a register address from 0 to 7")
@@ -110,11 +114,19 @@ def model_of(case, nominal):
             "half_unit": nominal["prop_half_unit_khz"] * 1e3,
             "restart_delay": case.get("restart_delay_ns", nominal["restart_delay_ns"]) * 1e-9,
             "offset": nominal["detector_offset_ps"] * 1e-12,
-            "phase": case.get("phase_deg", 0.0)}
+            "phase": case.get("phase_deg", 0.0),
+            "swing": case.get("swing_v", nominal["swing_v"]), "swing_step": nominal["swing_step"],
+            "trip": nominal["trip_v"]}
 
 
 def frequency(model, coarse, track, prop=4):
     return model["f16"] - model["step"] * (coarse - 16) - model["unit"] * (track - 128) - model["half_unit"] * (prop - 4)
+
+
+def amplitude_detector(model):
+    """The detector's law, swing = s0 * (1 + step * code) against the trip, on the amplitude code."""
+    return (f"xampdet {' '.join(AMP)} ref_a amp_high ampdet_model s0={model['swing']:.6g}"
+            f" step={model['swing_step']:.6g} trip={model['trip']:.6g}\n")
 
 
 def nearest_band(model):
@@ -297,7 +309,8 @@ def multiplexer():
 def logic(case, model):
     connections = {"ref_d": "ref_d", "fb": "fb", "early": "early", **{bit: bit for bit in PORT}}
     connections.update({name: name for name in ACK + RDATA + SEL + PDEN + STATUS + COARSE + TRACK + PROP_EN + DIV_PRE})
-    connections.update({name: name for name in ("off", "mux_rst_n", "en_osc", "div_rst", "lock")})
+    connections.update({name: name for name in ("off", "mux_rst_n", "en_osc", "div_rst", "lock", "settle_n", "amp_high")
+                        + tuple(AMP)})
     if case.get("start") == "test_load":
         coarse, track = start_codes(case, model)
         connections.update(cosim.test_load(coarse, track, 0, 0, 0, 1, model.get("preset", DIVIDER_PRESET)))
@@ -316,7 +329,7 @@ def start_codes(case, model):
 def deck(case, model, place, stop, starts):
     place.mkdir(parents=True, exist_ok=True)
     (place / "port.txt").write_text(port_file(port_schedule(case, starts)))
-    blocks = ("refbuf_model.sp", "bbpd_model.sp", "div_model.sp", "propwin_model.sp")
+    blocks = ("refbuf_model.sp", "bbpd_model.sp", "div_model.sp", "propwin_model.sp", "ampdet_model.sp")
     includes = "".join(f'.include "{MODEL / name}"\n' for name in blocks)
     events = "".join(f"eprint {node} > {node}.events\n" for node in WATCHED)
     return f"""russet-gear logic bench, case {case['name']}
@@ -332,7 +345,7 @@ vdigital vddd vss {{vddd}}
 .model port_source d_source input_file="{place / 'port.txt'}"
 {drift_source(case)}
 * LOOP
-{loop_blocks(model)}{oscillator(model)}
+{loop_blocks(model)}{amplitude_detector(model)}{oscillator(model)}
 * OUTPUT CLOCKS
 {post_dividers()}{multiplexer()}
 * LOGIC
@@ -524,6 +537,27 @@ def check_relock(trace, case, model, after_us=0.0, within_us=15.0):
         f"lock back {again * 1e6:.2f} us after it fell (limit {within_us} us), {later.size} falls after"
 
 
+BAND_STATE = 1                # STATUS state[2:0] during the band search
+
+
+def check_band_search_code(trace, case, model, after_us=0.0):
+    """At every reference edge after the time at which STATUS reads the band search's state, the tracking code is
+    at mid (128). The case must read STATUS."""
+    if case.get("read", IDLE_ADDRESS) != IDLE_ADDRESS:
+        raise ValueError("the band search's state is read on STATUS, which the case does not read")
+    edges = trace.rises("ref_a", after_us * 1e-6) + 2e-9
+    states = trace.bus("rdata", 8, edges)
+    if np.any(states < 0):
+        raise ValueError("STATUS has unknown bits after the time")
+    searching = edges[(states >> 5) == BAND_STATE]
+    if searching.size == 0:
+        return False, f"no band search after {after_us} us"
+    codes = trace.code("track_code", searching)
+    off = codes[np.abs(codes - 128) > 0.5]
+    return off.size == 0, (f"tracking code {codes.min():.0f} to {codes.max():.0f} over {searching.size} edges of band"
+                           f" search after {after_us} us (128 expected)")
+
+
 def check_band_step(trace, case, model, after_us=0.0, step=1):
     before = int(round(trace.code("coarse_code", after_us * 1e-6)))
     after, _ = final_codes(trace)
@@ -696,6 +730,141 @@ def check_falls(trace, case, model, node="en_osc", after_us=0.0, within_us=1.0):
         return False, f"{node} did not fall after {after_us} us"
     delay = falls[0] - after_us * 1e-6
     return delay <= within_us * 1e-6, f"{node} fell {delay * 1e6:.3f} us after {after_us} us (limit {within_us} us)"
+
+
+# AMPLITUDE SEARCH
+
+AMP_ADDRESS = 7
+AMP_STEPS = 4
+AMP_STEP = 15                # reference cycles a step
+AMP_SETTLE = 5               # cycles of each step with settle_n low
+AMP_BAND = 31                # coarse code of the search from reset
+START_CYCLES = 100           # start wait, from the edge that leaves reset
+SEARCH_WINDOW = 60           # the search's share of the start wait, cycles
+
+
+def reaches(model, code):
+    return model["swing"] * (1 + model["swing_step"] * code) >= model["trip"]
+
+
+def smallest_code(model):
+    """The smallest code whose swing reaches the trip, or 15 when none does."""
+    return next((code for code in range(16) if reaches(model, code)), 15)
+
+
+def search_trials(model):
+    """The codes a binary search for the smallest reaching code tries, each with the bits below the one under trial
+    set, and the code it ends on."""
+    found, trials = 0, []
+    for bit in (8, 4, 2, 1):
+        trials.append(found | (bit - 1))
+        if not reaches(model, trials[-1]):
+            found |= bit
+    return trials, found
+
+
+def settle_pulses(trace, after=0.0):
+    """Start and end times of each low pulse of settle_n after the time."""
+    falls = trace.falls("settle_n", after)
+    rises = trace.rises("settle_n", after)
+    ends = [rises[rises > fall][0] if np.any(rises > fall) else np.nan for fall in falls]
+    return falls, np.array(ends)
+
+
+def amplitude_searches(trace):
+    """The settle_n pulses grouped into searches: runs of pulses that start AMP_STEP periods apart. A fifth pulse in a
+    run, when the search's last compare changed the code, is left to the search it ends."""
+    falls, ends = settle_pulses(trace, release_time())
+    searches, current = [], []
+    for fall, end in zip(falls, ends):
+        if current and abs((fall - current[-1][0]) / REFERENCE_PERIOD - AMP_STEP) < 0.5 and len(current) <= AMP_STEPS:
+            current.append((fall, end))
+        else:
+            if current:
+                searches.append(current)
+            current = [(fall, end)]
+    if current:
+        searches.append(current)
+    return [search for search in searches if len(search) >= AMP_STEPS]
+
+
+def check_amp_search(trace, case, model, bands=(AMP_BAND,)):
+    """Each amplitude search of the run, in order, at the given coarse codes: four steps AMP_STEP periods apart, each
+    with settle_n low for AMP_SETTLE periods from its start, trying the codes of a binary search for the smallest code
+    whose swing reaches the trip and ending on it, with the oscillator enabled throughout. The next search (band or
+    tracking) starts its first probe on the last compare's edge, and the divider's restart follows within a period:
+    at that edge when it was running, one edge later when it was held. A search from reset takes the last
+    SEARCH_WINDOW cycles of the START_CYCLES wait, counted from the edge that leaves reset."""
+    trials, found = search_trials(model)
+    best = smallest_code(model)
+    searches = amplitude_searches(trace)
+    if len(searches) != len(bands):
+        raise ValueError(f"{len(searches)} amplitude searches in the run, {len(bands)} expected")
+    passed, figures = found == best, []
+    references = trace.rises("ref_a")
+    leave = references[references > release_time()][0]
+    for search, band in zip(searches, bands):
+        starts = np.array([fall for fall, _ in search[:AMP_STEPS]])
+        widths = np.array([(end - fall) / REFERENCE_PERIOD for fall, end in search[:AMP_STEPS]])
+        spacing = np.diff(starts) / REFERENCE_PERIOD
+        tried = [int(trace.bus("amp", 4, start + LOGIC_EDGE)) for start in starts]
+        end = starts[0] + AMP_STEPS * AMP_STEP * REFERENCE_PERIOD
+        final = int(trace.bus("amp", 4, end + 2 * LOGIC_EDGE))
+        coarse = [int(round(trace.code("coarse_code", start + 5 * LOGIC_EDGE))) for start in starts]
+        changes = trace.change_times(["div_rst"])
+        following = changes[changes > starts[0]]
+        probe = (following[0] - end) / REFERENCE_PERIOD if following.size else np.nan
+        enabled = trace.level("en_osc", np.linspace(starts[0] - LOGIC_EDGE, end, 64))
+        ok = (np.all(np.abs(widths - AMP_SETTLE) < 0.1) and np.all(np.abs(spacing - AMP_STEP) < 0.1)
+              and tried == trials and final == found and all(code == band for code in coarse)
+              and np.all(enabled == 1) and -0.1 < probe < 1.1)
+        figure = (f"steps at {starts[0] * 1e6:.3f} us every {spacing.mean():.2f} periods, settle_n low"
+                  f" {widths.min():.2f} to {widths.max():.2f} periods, codes {tried} (expected {trials}), code {final}"
+                  f" after (smallest reaching {best}), coarse {sorted(set(coarse))} (expected {band}), next probe"
+                  f" {probe:.2f} periods after the last compare")
+        if len(search) > AMP_STEPS:
+            figure += ", a fifth pulse for the last compare's change"
+            ok = ok and tried[-1] != final
+        if search is searches[0] and case.get("start", "reset") == "reset":
+            first, last = (starts[0] - leave) / REFERENCE_PERIOD, (end - leave) / REFERENCE_PERIOD
+            ok = ok and abs(first - (START_CYCLES - SEARCH_WINDOW)) < 0.5 and abs(last - START_CYCLES) < 0.5
+            figure += f"; from reset, cycles {first:.1f} to {last:.1f} of the {START_CYCLES}-cycle wait"
+        passed &= bool(ok)
+        figures.append(figure)
+    return passed, "; ".join(figures)
+
+
+def check_amp_fixed(trace, case, model):
+    """amp and settle_n do not change while lock is asserted."""
+    rises, falls = trace.rises("lock", release_time()), trace.falls("lock", release_time())
+    if rises.size == 0:
+        return False, "lock never asserted"
+    changes, stretches = 0, 0
+    times = trace.change_times(AMP + ["settle_n"])
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if later.size else trace.stop
+        changes += int(np.count_nonzero((times > rise) & (times < end)))
+        stretches += 1
+    code = int(trace.bus("amp", 4, trace.stop))
+    return changes == 0, f"{changes} changes of amp or settle_n in {stretches} stretches of lock, code {code} at the end"
+
+
+def check_amp_held(trace, case, model, value=0, after_us=0.0):
+    """From the time on, amp holds the value, settle_n stays high, and AMP reads the value with the override on when
+    the case reads AMP."""
+    after = after_us * 1e-6
+    times = np.concatenate([[after], trace.change_times(AMP + ["settle_n"])])
+    times = times[times >= after]
+    codes = trace.bus("amp", 4, times)
+    low = int(np.count_nonzero(trace.level("settle_n", times) != 1))
+    passed = bool(np.all(codes == value)) and low == 0
+    figure = f"codes {sorted(set(codes.tolist()))} after {after_us} us (override {value}), settle_n low at {low} changes"
+    if case.get("read") == AMP_ADDRESS:
+        read = int(trace.bus("rdata", 8, trace.stop))
+        passed &= read == 0x10 | value
+        figure += f", AMP reads 0x{read:02x}"
+    return passed, figure
 
 
 # PROPORTIONAL PATH
@@ -899,7 +1068,9 @@ CHECKS = {
     "lock_clears": check_lock_clears_after_reference, "reference_released": check_reference_released,
     "status_clears": check_status_clears, "mode_order": check_mode_order, "selected": check_selected,
     "deselected": check_deselected, "falls": check_falls, "step_settings": check_step_settings,
-    "slew": check_slew, "shift_phase": check_shift_phase,
+    "slew": check_slew, "shift_phase": check_shift_phase, "amp_search": check_amp_search,
+    "band_search_code": check_band_search_code,
+    "amp_fixed": check_amp_fixed, "amp_held": check_amp_held,
 }
 READINGS = {"first_edge": read_first_edge}
 

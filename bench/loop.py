@@ -479,6 +479,9 @@ def logic(wiring, state, controls, hold=None, alterable=False):
                    "div_rst": wiring.driver("div_rst"), **{name: wiring.driver(name) for name in DIV_PRE}}
     connections.update(cosim.test_load(state["coarse"], state["track"], state["fraction"], state["residue"],
                                        state["gear"], state["lock"], state["div"]))
+    # The test load starts in lock, where the amplitude code is fixed, and the bias here has no amplitude ports
+    # yet, so amp and settle_n stay on digital nodes of their own and the detector's input is held low.
+    connections["amp_high"] = "0"
     if hold is None:
         connections.update({name: wiring.driver(name) for name in PROP_EN})
     else:
@@ -1271,6 +1274,7 @@ def model_deck(run):
                    + COARSE + TRACK}
     connections.update(cosim.test_load(state["coarse"], state["track"], state["fraction"], state["residue"],
                                        state["gear"], state["lock"], state["div"]))
+    connections["amp_high"] = "0"
     release = release_time()
     stop = run["edges"][-1] + run.get("tail", 2e-9)
     events = "".join(f"eprint {node} > {node}.events\n" for node in ("ref_a", "fb", "early", "lock"))

@@ -62,6 +62,10 @@ TRACK = [f"track{unit}" for unit in range(256)]
 PROP = [f"prop{unit}" for unit in range(8)]
 PROP_EN = [f"prop_en{pair}" for pair in range(4)]
 COARSE = [f"coarse{bit}" for bit in range(5)]
+AMP = [f"amp{bit}" for bit in range(4)]
+# Amplitude detector's law: 0.6 V of swing at code 0 and 10% more a step against a 0.85 V trip, so the amplitude
+# search ends on code 5. The oscillator model's frequency does not depend on the code.
+SWING_LAW = "s0=0.6 step=0.1 trip=0.85"
 
 
 FAILURES = (common.SimulationError, ValueError, KeyError, OSError, ArithmeticError)
@@ -254,10 +258,11 @@ def deck(run):
     """One behavioural closed loop: model reference buffer, detector, divider, oscillator and multiplexer, the
     RTL through d_cosim."""
     here = common.corner()
-    connections = {name: name for name in ["ref_d", "fb", "rst_n", "early"] + [f"ack{bit}" for bit in range(5)]}
+    connections = {name: name for name in ["ref_d", "fb", "rst_n", "early", "amp_high"]
+                   + [f"ack{bit}" for bit in range(5)]}
     if run.get("writes"):
         connections.update({name: name for name in ["wr"] + [f"addr{bit}" for bit in range(3)] + [f"wdata{bit}" for bit in range(8)]})
-    outputs = (["en_osc", "off", "mux_rst_n", "div_rst", "lock"] + COARSE + TRACK + PROP_EN
+    outputs = (["en_osc", "off", "mux_rst_n", "div_rst", "lock", "settle_n"] + COARSE + TRACK + PROP_EN + AMP
                + [f"sel{bit}" for bit in range(3)] + [f"pden{bit}" for bit in range(3)]
                + [f"div_pre{bit}" for bit in range(5)] + [f"status{bit}" for bit in range(4)])
     connections.update({name: name for name in outputs})
@@ -285,6 +290,7 @@ alock_level [lock_held] [lock_level] model_level
 .include "{MODEL / 'refbuf_model.sp'}"
 .include "{MODEL / 'outmux_model.sp'}"
 .include "{MODEL / 'propwin_model.sp'}"
+.include "{MODEL / 'ampdet_model.sp'}"
 {counter.digital_oscillator("osc_model_events", "osc_model_event_core")}
 * SUPPLIES
 vground vss 0 0
@@ -304,6 +310,7 @@ xdetector ref_a fb fbb early bbpd_model offset={run['offset']:.4e}
 xdivider clk_fb div_rst {bus('div_pre' + str(bit) for bit in range(5))} fb fbb q4 div_model
 + restart_delay={run['restart_delay']:.4e} stage_delay={run['stage_delay']:.4e}
 xwindow q4 fb early {bus(PROP_EN + PROP)} propwin_model
+xampdet {bus(AMP)} ref_a amp_high ampdet_model {SWING_LAW}
 {oscillator}xmultiplexer clk_hs ref_d sel0 sel1 sel2 off mux_rst_n pden0 pden1 pden2 ack0 ack1 ack2 ack3 ack4 outmux_model
 
 * LOGIC

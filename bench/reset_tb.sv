@@ -7,7 +7,7 @@ module reset_tb;
     logic [2:0]   addr = 3'd0;
     logic [7:0]   wdata = 8'd0;
     logic [4:0]   ack = 5'd0;
-    logic         test_load = 1'b0;
+    logic         test_load = 1'b0, amp_high = 1'b0;
     logic [4:0]   test_coarse = 5'd21, test_div = 5'd28;
     logic [8:0]   test_track = 9'd100;
     logic [11:0]  test_fraction = 12'd2048, test_residue = 12'd3;
@@ -18,7 +18,8 @@ module reset_tb;
     logic         off, mux_rst_n, en_osc, div_rst, lock;
     logic [4:0]   coarse, div_pre;
     logic [255:0] track;
-    logic [3:0]   status;
+    logic [3:0]   status, amp;
+    logic         settle_n;
 
     pll_ctrl control (.*);
 
@@ -28,13 +29,14 @@ module reset_tb;
     always #5000 ref_d = !ref_d;
     always #4850 fb = !fb;
     always @(negedge ref_d) early <= !early;
+    always @(negedge ref_d) amp_high <= !amp_high;
 
     // CHECK
 
-    logic [292:0] outputs;
+    logic [297:0] outputs;
     integer       unknowns = 0;
 
-    assign outputs = {rdata, sel, off, mux_rst_n, pden, en_osc, coarse, track, prop_en, div_rst, div_pre, lock, status};
+    assign outputs = {rdata, sel, off, mux_rst_n, pden, en_osc, amp, settle_n, coarse, track, prop_en, div_rst, div_pre, lock, status};
 
     task automatic count_unknowns(input string label);
         integer found;

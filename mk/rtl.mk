@@ -6,8 +6,8 @@ RTL_SYNTH_DIR := build/rtl
 RTL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # Port lines that vlnggen must find, in d_cosim's order.
-RTL_COSIM_PORTS := VL_DATA(,in_codes,20,0) VL_DATA(,in_port,21,0) VL_DATA(,in_state,23,0) \
-	VL_DATA(,out_loop,19,0) VL_DATA(,out_mode,16,0) \
+RTL_COSIM_PORTS := VL_DATA(,in_codes,20,0) VL_DATA(,in_port,22,0) VL_DATA(,in_state,23,0) \
+	VL_DATA(,out_loop,24,0) VL_DATA(,out_mode,16,0) \
 	VL_DATA(,out_track7,31,0) VL_DATA(,out_track6,31,0) VL_DATA(,out_track5,31,0) VL_DATA(,out_track4,31,0) \
 	VL_DATA(,out_track3,31,0) VL_DATA(,out_track2,31,0) VL_DATA(,out_track1,31,0) VL_DATA(,out_track0,31,0)
 

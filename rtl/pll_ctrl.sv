@@ -15,6 +15,9 @@ module pll_ctrl (
     output logic         mux_rst_n,
     output logic [2:0]   pden,
     output logic         en_osc,
+    output logic [3:0]   amp,            // tail current scale, about 10% a step
+    output logic         settle_n,       // holds the tail filter's bypass on while low
+    input  logic         amp_high,       // swing above the detector's trip, settled at each rising edge
     output logic [4:0]   coarse,
     output logic [255:0] track,
     output logic [3:0]   prop_en,        // proportional pairs enabled in the coming window
@@ -44,8 +47,17 @@ module pll_ctrl (
     localparam logic [4:0] BAND_MID = 5'd16;
     localparam logic [4:0] PRESET_START = 5'd28;   // restart preset before calibration
     localparam logic [6:0] START_CYCLES = 7'd100;   // bias and oscillator start, 1 us
+    localparam logic [3:0] AMP_START = 4'd7;        // reset code, the search's first trial
+    localparam logic [4:0] AMP_BAND = 5'd31;        // every coarse plate on, the least swing
+    localparam logic [3:0] AMP_STEP = 4'd15;        // reference cycles an amplitude step
+    localparam logic [2:0] AMP_SETTLE = 3'd5;       // cycles of each step with the filter bypassed
+    localparam logic [6:0] AMP_FIRST = START_CYCLES - 7'd4 * 7'(AMP_STEP);
     localparam logic [6:0] BAND_PROBE = 7'd40;
-    localparam logic [6:0] TRACK_PROBE = 7'd50;
+    // The first divided edge of a tracking probe lies anywhere in about one oscillator cycle,
+    // so a probe of 64 edges misreads a code within about ten units of the target whatever its
+    // trial. Trials below four units would only follow that scatter, so the search ends there.
+    localparam logic [6:0] TRACK_PROBE = 7'd64;
+    localparam logic [7:0] TRACK_LAST = 8'h04;      // last trial of the tracking search
     localparam logic [6:0] RESTART_PROBE = 7'd1;
     localparam logic [1:0] WATCH_LIMIT = 2'd3;
 
@@ -107,6 +119,8 @@ module pll_ctrl (
     logic [1:0] out_sel;
     logic [4:0] override_code;
     logic       override;
+    logic [3:0] amp_override_code;
+    logic       amp_override;
 
     always_ff @(posedge ref_d or negedge rst_n) begin
         if (!rst_n) begin
@@ -114,10 +128,12 @@ module pll_ctrl (
             bypass <= 1'b0;
             out_sel <= 2'd0;
             relock <= 1'b0;
-            gear_setting <= 8'h4a;
+            gear_setting <= 8'h8a;
             lock_setting <= 8'h03;
             override_code <= BAND_MID;
             override <= 1'b0;
+            amp_override_code <= AMP_START;
+            amp_override <= 1'b0;
         end else begin
             relock <= wr && addr == 3'd0 && wdata[4];
             if (wr) begin
@@ -126,6 +142,7 @@ module pll_ctrl (
                     3'd1: gear_setting <= wdata;
                     3'd2: lock_setting <= wdata;
                     3'd4: {override, override_code} <= wdata[5:0];
+                    3'd7: {amp_override, amp_override_code} <= wdata[4:0];
                     default: ;
                 endcase
             end
@@ -294,7 +311,7 @@ module pll_ctrl (
     logic [8:0] early_count, early_total;
     logic [8:0] change_count, change_total;
     logic [8:0] imbalance;
-    logic       window_end, balanced;
+    logic       window_end, balanced, quiet;
     logic [1:0] balanced_windows, balanced_windows_next;
     logic       last_early;
     logic [8:0] run_length, run_next;
@@ -320,10 +337,14 @@ module pll_ctrl (
     assign near_low = integral[20:FRACTION] <= 9'(EDGE_MARGIN);
     assign near_end = near_low || integral[20:FRACTION] >= 9'(UNITS - EDGE_MARGIN);
 
+    // In the acquisition gear a window counts only once the first has passed, and only when the
+    // slew term stayed off through it.
+    assign quiet = balanced && (!gear || (window_seen && !(window_slewed || slew_ready)));
+
     always_comb begin
         balanced_windows_next = balanced_windows;
         if (window_end) begin
-            if (!balanced) balanced_windows_next = 2'd0;
+            if (!quiet) balanced_windows_next = 2'd0;
             else if (balanced_windows != 2'd2) balanced_windows_next = balanced_windows + 2'd1;
         end
     end
@@ -371,6 +392,13 @@ module pll_ctrl (
     logic [8:0] code, code_next;
     logic [4:0] preset, preset_next;
     logic [4:0] restart_preset, restart_preset_next;
+    logic       resume, resume_next;     // the amplitude search leads to the tracking search, not the band search
+    logic       amp_begin;               // an amplitude search starts on this edge
+    logic       amp_step;                // an amplitude step starts on this edge
+    logic [3:0] amp_code, amp_code_next; // the search's code
+    logic [3:0] amp_found, amp_found_next;
+    logic [3:0] amp_bit, amp_bit_next;   // bit under trial
+    logic [3:0] amp_wait, amp_wait_next; // edges left in the step
     logic [6:0] probe_length, probe_count;
     logic       probe_done, fast, loss;
     logic       osc_free;
@@ -420,6 +448,13 @@ module pll_ctrl (
         code_next = code;
         preset_next = preset;
         restart_preset_next = restart_preset;
+        resume_next = resume;
+        amp_begin = 1'b0;
+        amp_step = 1'b0;
+        amp_code_next = amp_code;
+        amp_found_next = amp_found;
+        amp_bit_next = amp_bit;
+        amp_wait_next = amp_wait;
 
         // Probe timing: the divider is held on the first edge, restarts on the next
         // one (R), and the result is read on edge R + k + 2.
@@ -438,13 +473,16 @@ module pll_ctrl (
             running_next = !restart;
         end
 
-        // Gear shift and lock. The gear stays until a second window has ended, because the
-        // first one after the search holds decisions taken where the last probe left the phase.
+        // Gear shift and lock, each after two balanced windows in a row. The first window after
+        // the search holds decisions taken where the last probe left the phase, so it never counts.
         // A window in which the slew term ran can balance its runs either side of the threshold
-        // while the integrator is still a unit or more off, so it never shifts the gear.
+        // while the integrator is still a unit or more off, and so can a single window in which
+        // the phase slews through zero. The tracking gear holds no more than half a unit of
+        // frequency error, and its integrator takes about 500 cycles a unit, so a shift on
+        // such a window cost up to 3 us before lock.
         if (running && !loss) begin
             if (gear) begin
-                if (window_end && balanced && window_seen && !(window_slewed || slew_ready)) gear_next = 1'b0;
+                if (window_end && balanced_windows_next == 2'd2) gear_next = 1'b0;
             end else if (balanced_windows_next == 2'd2) begin
                 locked_next = 1'b1;
                 ready_next = 1'b1;
@@ -458,15 +496,41 @@ module pll_ctrl (
                     osc_on_next = 1'b1;
                     count_next = '0;
                     cal_fail_next = 1'b0;
+                    resume_next = 1'b0;
                 end
             end
 
+            // The amplitude search takes the last four steps of the start wait. Each trial sets the
+            // bits below the one under trial, and a swing below the trip keeps that bit, so the
+            // search ends on the smallest code that reaches the trip. From reset it runs at the
+            // coarse code with the least swing, and after a relock or loss of lock at the current band.
             START: begin
                 count_next = count + 7'd1;
+                if (count == AMP_FIRST - 7'd1) begin
+                    amp_begin = 1'b1;
+                    band_out_next = AMP_BAND;
+                end else if (amp_bit != '0) begin
+                    if (amp_wait != '0) begin
+                        amp_wait_next = amp_wait - 4'd1;
+                    end else begin
+                        amp_found_next = amp_high ? amp_found : amp_found | amp_bit;
+                        amp_bit_next = amp_bit >> 1;
+                        amp_code_next = amp_bit[0] ? amp_found_next : amp_found_next | (amp_bit_next - 4'd1);
+                        amp_wait_next = AMP_STEP - 4'd1;
+                        amp_step = !amp_bit[0];
+                    end
+                end
                 if (count == START_CYCLES - 7'd1) begin
-                    phase_next = BAND;
-                    band_next = BAND_MID;
-                    trial_next = 8'h10;
+                    if (resume) begin
+                        phase_next = SEARCH;
+                        code_next = TRACK_MID;
+                        trial_next = 8'h80;
+                    end else begin
+                        phase_next = BAND;
+                        band_next = BAND_MID;
+                        code_next = TRACK_MID;
+                        trial_next = 8'h10;
+                    end
                 end
             end
 
@@ -529,7 +593,7 @@ module pll_ctrl (
                     trial_next = trial >> 1;
                     // A search that ends as near an end as loss of lock allows is one-sided: the
                     // band steps toward that end and the search runs again.
-                    if (trial[0]) begin
+                    if (trial == TRACK_LAST) begin
                         if (code_next <= 9'(EDGE_MARGIN)) begin
                             if (band == 5'd0) phase_next = FAILED;
                             else band_next = band - 5'd1;
@@ -559,13 +623,16 @@ module pll_ctrl (
                     locked_next = 1'b0;
                     lol_set = locked;
                     running_next = 1'b0;
-                    phase_next = SEARCH;
+                    phase_next = START;
+                    count_next = AMP_FIRST;
+                    amp_begin = 1'b1;
+                    resume_next = 1'b1;
                     code_next = TRACK_MID;
-                    trial_next = 8'h80;
                     if (near_end) begin
                         if (near_low && band != 5'd0) band_next = band - 5'd1;
                         if (!near_low && band != 5'd31) band_next = band + 5'd1;
                     end
+                    band_out_next = band_next;
                 end
             end
 
@@ -591,14 +658,26 @@ module pll_ctrl (
             end else if (phase == RESTART) begin
                 phase_next = BAND;
                 band_next = BAND_MID;
+                code_next = TRACK_MID;
                 trial_next = 8'h10;
             end
         end
 
+        // A reference gap in the amplitude search starts it again
+        if (alarm_event && phase == START && count >= AMP_FIRST) begin
+            count_next = AMP_FIRST;
+            amp_begin = 1'b1;
+        end
+
+        // A relock runs the amplitude search at the current band, then the band search with the
+        // tracking code at mid.
         if (relock && phase != OFF && phase != START) begin
-            phase_next = BAND;
-            band_next = BAND_MID;
-            trial_next = 8'h10;
+            phase_next = START;
+            count_next = AMP_FIRST;
+            amp_begin = 1'b1;
+            resume_next = 1'b0;
+            code_next = TRACK_MID;
+            band_out_next = band;
             locked_next = 1'b0;
             running_next = 1'b0;
             cal_fail_next = 1'b0;
@@ -617,6 +696,20 @@ module pll_ctrl (
                 probing_next = 1'b0;
             end
         end
+
+        // The search leaves an overridden code alone
+        if (amp_begin && phase_next == START) begin
+            amp_found_next = '0;
+            amp_bit_next = 4'b1000;
+            amp_code_next = AMP_START;
+            amp_wait_next = AMP_STEP - 4'd1;
+            amp_step = 1'b1;
+        end
+        if (amp_override || phase_next != START) begin
+            amp_bit_next = '0;
+            amp_step = 1'b0;
+        end
+        if (amp_override) amp_code_next = amp_code;
 
         // A new probe starts on every edge that enters or continues a search
         if ((phase_next == BAND || phase_next == RESTART || phase_next == CHOOSE || phase_next == SEARCH) &&
@@ -650,10 +743,12 @@ module pll_ctrl (
             ref_lost <= 1'b0;
             ready <= 1'b0;
             gear <= 1'b1;
+            resume <= 1'b0;
         end else if (in_reset) begin
             count <= '0;
             probing <= 1'b0;
             trial <= '0;
+            resume <= 1'b0;
             if (test_load) begin
                 phase <= LOOP;
                 restart <= 1'b0;
@@ -678,6 +773,7 @@ module pll_ctrl (
             ref_lost <= ref_lost_set || (ref_lost && !(status_write && wdata[3]));
             ready <= ready_next;
             gear <= gear_next;
+            resume <= resume_next;
         end
     end
 
@@ -691,6 +787,47 @@ module pll_ctrl (
     end
 
     assign en_osc = osc_on || test_load;
+
+    // AMPLITUDE
+
+    // The code follows the search, or the override at once. A step of the search, and every other
+    // change of the code, holds the tail filter's bypass on for AMP_SETTLE cycles, because through
+    // the filter a step would take microseconds to settle.
+    logic [3:0] amp_wanted;
+    logic [2:0] settle_left;
+    logic       settle_start;
+
+    assign amp_wanted = amp_override ? amp_override_code : in_reset ? AMP_START : amp_code_next;
+    assign settle_start = !in_reset && (amp_step || amp_wanted != amp);
+
+    always_ff @(posedge ref_d) begin
+        if (in_reset) begin
+            amp_code <= AMP_START;
+            amp_found <= '0;
+            amp_bit <= '0;
+            amp_wait <= '0;
+        end else begin
+            amp_code <= amp_code_next;
+            amp_found <= amp_found_next;
+            amp_bit <= amp_bit_next;
+            amp_wait <= amp_wait_next;
+        end
+        amp <= amp_wanted;
+    end
+
+    always_ff @(posedge ref_d or negedge rst_n) begin
+        if (!rst_n) begin
+            settle_n <= 1'b1;
+            settle_left <= '0;
+        end else if (settle_start) begin
+            settle_n <= 1'b0;
+            settle_left <= AMP_SETTLE - 3'd1;
+        end else if (settle_left != '0) begin
+            settle_left <= settle_left - 3'd1;
+        end else begin
+            settle_n <= 1'b1;
+        end
+    end
 
     // SLEW TERM
 
@@ -826,8 +963,8 @@ module pll_ctrl (
             window_slewed <= !window_end && (window_slewed || slewing);
             last_early <= early;
             run_length <= run_next;
-            if (loss) balanced_windows <= '0;
-            else if (!gear) balanced_windows <= balanced_windows_next;
+            if (loss || gear_next != gear) balanced_windows <= '0;
+            else balanced_windows <= balanced_windows_next;
         end
     end
 
@@ -938,7 +1075,7 @@ module pll_ctrl (
             3'd4: rdata = {2'd0, override, coarse};
             3'd5: rdata = tracking_code[8] ? 8'hff : tracking_code[7:0];
             3'd6: rdata = {3'd0, preset};
-            default: rdata = 8'd0;
+            3'd7: rdata = {3'd0, amp_override, amp};
         endcase
     end
 

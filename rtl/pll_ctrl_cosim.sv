@@ -6,9 +6,9 @@
 // the same packing.
 module pll_ctrl_cosim (
     input  logic [20:0] in_codes,    // test_coarse test_div test_track test_gear test_lock
-    input  logic [21:0] in_port,     // ref_d fb rst_n early wr addr wdata ack test_load
+    input  logic [22:0] in_port,     // ref_d fb rst_n early amp_high wr addr wdata ack test_load
     input  logic [23:0] in_state,    // test_fraction test_residue
-    output logic [19:0] out_loop,    // div_rst div_pre coarse prop_en lock status
+    output logic [24:0] out_loop,    // div_rst div_pre coarse prop_en lock status amp settle_n
     output logic [16:0] out_mode,    // en_osc mux_rst_n off sel pden rdata
     output logic [31:0] out_track7,  // track[255:224]
     output logic [31:0] out_track6,
@@ -20,7 +20,7 @@ module pll_ctrl_cosim (
     output logic [31:0] out_track0   // track[31:0]
 );
 
-    logic         ref_d, fb, rst_n, early, wr, test_load;
+    logic         ref_d, fb, rst_n, early, amp_high, wr, test_load;
     logic [2:0]   addr;
     logic [7:0]   wdata;
     logic [4:0]   ack;
@@ -34,9 +34,10 @@ module pll_ctrl_cosim (
     logic         off, mux_rst_n, en_osc, div_rst, lock;
     logic [4:0]   coarse, div_pre;
     logic [255:0] track;
-    logic [3:0]   status;
+    logic [3:0]   status, amp;
+    logic         settle_n;
 
-    assign {ref_d, fb, rst_n, early, wr, addr[2:0], wdata[7:0], ack[4:0], test_load} = in_port;
+    assign {ref_d, fb, rst_n, early, amp_high, wr, addr[2:0], wdata[7:0], ack[4:0], test_load} = in_port;
     assign {test_fraction[11:0], test_residue[11:0]} = in_state;
     assign {test_coarse[4:0], test_div[4:0], test_track[8:0], test_gear, test_lock} = in_codes;
 
@@ -55,6 +56,9 @@ module pll_ctrl_cosim (
         .mux_rst_n     (mux_rst_n),
         .pden          (pden),
         .en_osc        (en_osc),
+        .amp           (amp),
+        .settle_n      (settle_n),
+        .amp_high      (amp_high),
         .coarse        (coarse),
         .track         (track),
         .prop_en       (prop_en),
@@ -72,7 +76,7 @@ module pll_ctrl_cosim (
         .test_div      (test_div)
     );
 
-    assign out_loop = {div_rst, div_pre[4:0], coarse[4:0], prop_en[3:0], lock, status[3:0]};
+    assign out_loop = {div_rst, div_pre[4:0], coarse[4:0], prop_en[3:0], lock, status[3:0], amp[3:0], settle_n};
     assign out_mode = {en_osc, mux_rst_n, off, sel[2:0], pden[2:0], rdata[7:0]};
     assign {out_track7, out_track6, out_track5, out_track4,
             out_track3, out_track2, out_track1, out_track0} = track;

@@ -29,22 +29,23 @@ def test_the_build_checks_the_same_port_order():
 
 def test_known_positions_of_inputs_and_outputs():
     inputs, outputs = cosim.input_bits(), cosim.output_bits()
-    assert len(inputs) == 67 and len(outputs) == 293
+    assert len(inputs) == 68 and len(outputs) == 298
     # in_codes comes first: test_coarse[4:0], test_div[4:0], test_track[8:0], test_gear, test_lock
     assert inputs[:5] == [f"test_coarse{bit}" for bit in range(4, -1, -1)]
     assert inputs[10] == "test_track8" and inputs[19:21] == ["test_gear", "test_lock"]
-    assert inputs[21:25] == ["ref_d", "fb", "rst_n", "early"]
-    assert inputs[43] == "test_fraction11" and inputs[-1] == "test_residue0"
+    assert inputs[21:26] == ["ref_d", "fb", "rst_n", "early", "amp_high"]
+    assert inputs[44] == "test_fraction11" and inputs[-1] == "test_residue0"
     assert outputs[:2] == ["div_rst", "div_pre4"]
     assert outputs[11:15] == ["prop_en3", "prop_en2", "prop_en1", "prop_en0"]
-    assert outputs[20:23] == ["en_osc", "mux_rst_n", "off"]
-    assert outputs[37] == "track255" and outputs[-1] == "track0"
+    assert outputs[20:25] == ["amp3", "amp2", "amp1", "amp0", "settle_n"]
+    assert outputs[25:28] == ["en_osc", "mux_rst_n", "off"]
+    assert outputs[42] == "track255" and outputs[-1] == "track0"
 
 
 def test_instance_places_each_node_and_ties_the_rest():
     text = cosim.instance("ctl", {"ref_d": "ref", "rst_n": "reset", "wdata3": "1", "lock": "locked", "track0": "t0"})
     inputs, outputs = device_nodes(text)
-    assert len(inputs) == 67 and len(outputs) == 293
+    assert len(inputs) == 68 and len(outputs) == 298
     assert inputs[21] == "ref" and inputs[23] == "reset"
     assert inputs[cosim.input_bits().index("wdata3")] == "ctl_cosim_one"
     assert inputs[22] == "ctl_cosim_zero"
@@ -83,7 +84,8 @@ def test_a_swapped_bit_in_the_wrapper_is_caught():
 
 
 @pytest.mark.parametrize("fields, swapped", [("lock, status[3:0]", "status[3:0], lock"),
-                                             ("coarse[4:0], prop_en[3:0]", "prop_en[3:0], coarse[4:0]")])
+                                             ("coarse[4:0], prop_en[3:0]", "prop_en[3:0], coarse[4:0]"),
+                                             ("amp[3:0], settle_n", "settle_n, amp[3:0]")])
 def test_a_swapped_output_field_is_caught(fields, swapped):
     text = cosim.WRAPPER.read_text()
     changed = text.replace(fields, swapped, 1)

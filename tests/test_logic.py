@@ -10,7 +10,7 @@ import linear_loop  # noqa: E402
 
 PERIOD = logic.REFERENCE_PERIOD
 NOMINAL = {"f_coarse16_ghz": 3.157, "coarse_step_mhz": 19.1, "track_unit_khz": 170.3, "prop_half_unit_khz": 85.3,
-           "restart_delay_ns": 0.5, "detector_offset_ps": 33.9}
+           "restart_delay_ns": 0.5, "detector_offset_ps": 33.9, "swing_v": 0.55, "swing_step": 0.1, "trip_v": 0.85}
 
 
 def trace(stop=2e-6, codes=None, **nodes):
@@ -47,14 +47,24 @@ def test_target_placement_known_answer():
     "",
     "[model]\nf_coarse16_ghz = 3.157\n",
     '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
-    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\nswing_v = 0.55\nswing_step = 0.1\ntrip_v = 0.85\n'
+    '[[case]]\nname = "a"\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
     '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
-    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_nevr" }]\n',
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\nswing_v = 0.55\nswing_step = 0.1\ntrip_v = 0.85\n'
+    '[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_nevr" }]\n',
     '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
-    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\ntarget = [16, 128]\nread = 8\nstop_us = 1\n'
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\nswing_v = 0.55\nswing_step = 0.1\ntrip_v = 0.85\n'
+    '[[case]]\nname = "a"\ntarget = [16, 128]\nread = 8\nstop_us = 1\n'
     'checks = [{ kind = "lock_never" }]\n',
     '[model]\nf_coarse16_ghz = -3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
-    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\n[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\nswing_v = 0.55\nswing_step = 0.1\ntrip_v = 0.85\n'
+    '[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
+    '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\nswing_step = 0.1\ntrip_v = 0.85\n'
+    '[[case]]\nname = "a"\ntarget = [16, 128]\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
+    '[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
+    'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\nswing_v = 0.55\nswing_step = 0.1\ntrip_v = 0.85\n'
+    '[[case]]\nname = "a"\ntarget = [16, 128]\nswing_v = -0.5\nstop_us = 1\nchecks = [{ kind = "lock_never" }]\n',
 ])
 def test_a_garbled_case_file_is_refused(tmp_path, text):
     path = tmp_path / "cases.toml"
@@ -176,6 +186,41 @@ def test_band_step_catches_a_step_the_wrong_way():
     passed, _ = logic.check_band_step(trace(codes={"coarse_code": np.array([16] * 5 + [17] * 6)}), {}, {},
                                       after_us=0.1, step=1)
     assert passed
+
+
+def band_search_trace(track, state_from=0.6e-6, state_to=1.4e-6, unknown=False):
+    """Reference edges every 100 ns, STATUS reading the band search's state between the two times."""
+    edges = [(step * 100e-9 + 1e-9, level) for step in range(20) for level in (1,)] + \
+            [(step * 100e-9 + 6e-9, 0) for step in range(20)]
+    state = [(state_from, 1), (state_to, 0)]
+    nodes = {"ref_a": edges, "rdata5": state}
+    if unknown:
+        nodes["rdata7"] = [(1.0e-6, -1)]
+    return trace(codes={"track_code": np.array(track)}, **nodes)
+
+
+def test_band_search_code_known_answer():
+    mid = [200, 200, 200, 128, 128, 128, 128, 128, 200, 200, 200]
+    passed, figure = logic.check_band_search_code(band_search_trace(mid), {}, {}, after_us=0.1)
+    assert passed and "128 to 128 over 8 edges" in figure
+
+
+@pytest.mark.parametrize("track", [
+    [200] * 11,                                              # left at the last tracking code
+    [200, 200, 200, 128, 128, 127, 128, 128, 200, 200, 200],  # a unit off in the middle
+])
+def test_band_search_code_catches_a_code_off_mid(track):
+    passed, figure = logic.check_band_search_code(band_search_trace(track), {}, {}, after_us=0.1)
+    assert not passed and "128 expected" in figure
+
+
+def test_band_search_code_without_a_search_or_with_unknown_status_fails():
+    passed, figure = logic.check_band_search_code(band_search_trace([128] * 11), {}, {}, after_us=1.5)
+    assert not passed and "no band search" in figure
+    with pytest.raises(ValueError):
+        logic.check_band_search_code(band_search_trace([128] * 11, unknown=True), {}, {}, after_us=0.1)
+    with pytest.raises(ValueError):
+        logic.check_band_search_code(band_search_trace([128] * 11), {"read": 5}, {}, after_us=0.1)
 
 
 def test_fall_at_end_reads_the_code_before_lock_falls():
@@ -342,7 +387,7 @@ SLEW_CASE = {"read": logic.TRACK_ADDRESS}
 BASE = 130
 
 
-def slewed(decisions, units=4, start_run=12, holdoff=64, sign=1, linger=0):
+def slewed(decisions, units=8, start_run=12, holdoff=64, sign=1, linger=0):
     """Bank codes as the logic should set them on the integrator's BASE units: the stretch opens at period 1,
     whose decision is not counted, the fraction modulator's bit alternates, and the offset comes on from the
     start_run-th agreeing decision unless an episode ended fewer than holdoff edges before. linger keeps each
@@ -374,23 +419,23 @@ def gear_written(value):
 def test_slew_known_answer():
     passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS)), SLEW_CASE, {})
     assert passed, figure
-    assert figure.startswith(f"3 slew episodes of 4 units (GEAR {linear_loop.gear_reset():#04x}), on at decision [12, 13]"
+    assert figure.startswith(f"3 slew episodes of 8 units (GEAR {linear_loop.gear_reset():#04x}), on at decision [12, 13]"
                              " of a run and off at"
                              " decision [1]; 2 runs of 12 kept off by the hold-off, 0 slews started inside it,"
                              " shortest wait 64 edges; 0 periods differ")
 
 
 def test_slew_size_is_read_from_the_gear_written():
-    passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS, units=8)), gear_written(0x85), {})
-    assert passed and "of 8 units (GEAR 0x85)" in figure
-    passed, _ = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS)), gear_written(0x85), {})
+    passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS, units=4)), gear_written(0x45), {})
+    assert passed and "of 4 units (GEAR 0x45)" in figure
+    passed, _ = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS)), gear_written(0x45), {})
     assert not passed
 
 
 @pytest.mark.parametrize("codes", [
     slewed(SLEW_DECISIONS, sign=-1),                           # sign swapped
-    slewed(SLEW_DECISIONS, units=8),                           # twice the slew
-    slewed(SLEW_DECISIONS, units=2),                           # half the slew
+    slewed(SLEW_DECISIONS, units=12),                          # one and a half times the slew
+    slewed(SLEW_DECISIONS, units=4),                           # half the slew
     slewed(SLEW_DECISIONS, start_run=11),                      # on a decision early
     slewed(SLEW_DECISIONS, start_run=13),                      # on a decision late
     slewed(SLEW_DECISIONS, linger=1),                          # off a decision late
@@ -465,3 +510,113 @@ def test_shift_phase_without_a_shift_or_edges_fails():
     with pytest.raises(ValueError):
         logic.check_shift_phase(periods(60, fb_errors=shift_errors(), gear_fall=START + 10.5 * PERIOD), {},
                                 {"offset": 0.0})
+
+
+# AMPLITUDE SEARCH
+
+LAW = {"swing_step": 0.1, "trip": 0.85}
+
+
+@pytest.mark.parametrize("swing, trials, code", [(0.8, [7, 3, 1, 0], 1), (0.37, [7, 11, 13, 12], 13),
+                                                 (0.65, [7, 3, 5, 4], 4), (2.0, [7, 3, 1, 0], 0),
+                                                 (0.1, [7, 11, 13, 14], 15)])
+def test_search_trials_known_answer(swing, trials, code):
+    assert logic.search_trials(dict(LAW, swing=swing)) == (trials, code)
+
+
+def test_the_binary_search_ends_on_the_smallest_reaching_code_for_every_code():
+    for target in range(16):
+        # A swing that puts the trip a tenth of a step above code target - 1
+        swing = 0.85 / (1 + 0.1 * (target - 0.9))
+        model = dict(LAW, swing=swing)
+        assert logic.smallest_code(model) == target
+        assert logic.search_trials(model)[1] == target
+
+
+def amp_nodes(changes):
+    """amp0..amp3 rows from (time, code) changes."""
+    return {f"amp{bit}": [(time, code >> bit & 1) for time, code in changes] for bit in range(4)}
+
+
+def search_trace(trials, final, band=31, width=5, spacing=15, first=40, start="reset", shift=0):
+    """A run with one amplitude search: the logic leaves reset on the first reference edge after the release, and
+    the search's steps start first cycles later, spacing apart, each with settle_n low for width cycles. shift
+    moves the divider's release after the search by that many cycles."""
+    leave = logic.DELAY + 3 * PERIOD
+    edges = logic.DELAY + np.arange(400) * PERIOD
+    starts = [leave + (first + spacing * index) * PERIOD + 0.4e-9 for index in range(len(trials))]
+    end = starts[0] + logic.AMP_STEPS * logic.AMP_STEP * PERIOD
+    pulses = [(start, 0) for start in starts] + [(start + width * PERIOD, 1) for start in starts]
+    codes = list(zip(starts, trials))
+    if final != trials[-1]:
+        pulses += [(end, 0), (end + width * PERIOD, 1)]
+        codes.append((end, final))
+    release = end + (1 + shift) * PERIOD
+    divider = [(0.0, 1), (release, 0)] if start == "reset" else [(release - PERIOD, 1), (release, 0)]
+    nodes = {"ref_a": [(edge, 1) for edge in edges] + [(edge + PERIOD / 2, 0) for edge in edges],
+             "settle_n": [(1e-9, 1)] + pulses, "en_osc": [(1e-9, 1)], "div_rst": divider,
+             **amp_nodes([(1e-9, 7)] + codes)}
+    return trace(stop=edges[-1], codes={"coarse_code": band}, **nodes)
+
+
+def test_amp_search_known_answer():
+    model = dict(LAW, swing=0.37)
+    passed, figure = logic.check_amp_search(search_trace([7, 11, 13, 12], 13), {}, model)
+    assert passed, figure
+    assert "codes [7, 11, 13, 12]" in figure and "cycles 40.0 to 100.0" in figure
+
+
+@pytest.mark.parametrize("fault", [dict(trials=[7, 3, 1, 0], final=1), dict(final=12), dict(band=16),
+                                   dict(width=10), dict(width=2), dict(spacing=7), dict(first=20), dict(shift=3)])
+def test_amp_search_catches_a_wrong_code_band_pulse_or_timing(fault):
+    settings = dict(trials=[7, 11, 13, 12], final=13) | fault
+    case = {"checks": [{"kind": "amp_search", "bands": [31]}]}
+    ((_, passed, figure),), _ = logic.judge(search_trace(**settings), case, dict(LAW, swing=0.37))
+    assert not passed, figure
+
+
+def test_amp_search_counts_the_searches():
+    with pytest.raises(ValueError):
+        logic.check_amp_search(search_trace([7, 11, 13, 12], 13), {}, dict(LAW, swing=0.37), bands=[31, 16])
+    with pytest.raises(ValueError):
+        logic.check_amp_search(search_trace([7, 11, 13], 13), {}, dict(LAW, swing=0.37))
+
+
+def locked_trace(amp_changes, settle=()):
+    return trace(stop=10e-6, lock=[(2e-6, 1), (6e-6, 0), (7e-6, 1)], settle_n=[(1e-9, 1)] + list(settle),
+                 **amp_nodes([(1e-9, 5)] + amp_changes))
+
+
+def test_amp_fixed_passes_changes_outside_lock_and_catches_one_inside():
+    passed, figure = logic.check_amp_fixed(locked_trace([(6.5e-6, 9)], [(6.5e-6, 0), (6.55e-6, 1)]), {}, {})
+    assert passed, figure
+    for changes, settle in (([(4e-6, 9)], ()), ([], [(8e-6, 0), (8.05e-6, 1)])):
+        passed, figure = logic.check_amp_fixed(locked_trace(changes, settle), {}, {})
+        assert not passed, figure
+
+
+def test_amp_fixed_without_lock_fails():
+    passed, _ = logic.check_amp_fixed(trace(), {}, {})
+    assert not passed
+
+
+def test_amp_held_reads_the_code_and_the_register():
+    rdata = [(1e-9, 0x1c >> bit & 1) for bit in range(8)]
+    nodes = {**amp_nodes([(1e-9, 7), (0.12e-6, 12)]), "settle_n": [(1e-9, 1), (0.12e-6, 0), (0.17e-6, 1)],
+             **{f"rdata{bit}": [row] for bit, row in enumerate(rdata)}}
+    case = {"read": 7}
+    assert logic.check_amp_held(trace(**nodes), case, {}, value=12, after_us=0.2)[0]
+    assert not logic.check_amp_held(trace(**nodes), case, {}, value=12, after_us=0.15)[0]
+    assert not logic.check_amp_held(trace(**nodes), case, {}, value=7, after_us=0.2)[0]
+    late = dict(nodes, **amp_nodes([(1e-9, 7), (0.12e-6, 12), (1e-6, 13)]))
+    assert not logic.check_amp_held(trace(**late), case, {}, value=12, after_us=0.2)[0]
+    unread = dict(nodes, **{f"rdata{bit}": [] for bit in range(8)})
+    assert not logic.check_amp_held(trace(**unread), case, {}, value=12, after_us=0.2)[0]
+
+
+def test_amp_search_after_a_relock_is_judged_at_its_band_without_the_start_wait():
+    trace = search_trace([7, 3, 5, 4], 4, band=16, first=77, start="test_load")
+    passed, figure = logic.check_amp_search(trace, {"start": "test_load"}, dict(LAW, swing=0.65), bands=[16])
+    assert passed, figure
+    assert "next probe 0.00 periods" in figure
+    assert not logic.check_amp_search(trace, {"start": "test_load"}, dict(LAW, swing=0.65), bands=[31])[0]

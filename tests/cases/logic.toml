@@ -12,9 +12,15 @@ track_unit_khz = 170.3
 prop_half_unit_khz = 85.3
 restart_delay_ns = 1.186     # every case that sets none
 detector_offset_ps = 33.9
+# Amplitude detector's law: swing = swing_v * (1 + swing_step * code), compared with trip_v. A case may set its own
+# swing_v. The default puts the smallest code that reaches the trip at 6.
+swing_v = 0.55
+swing_step = 0.1
+trip_v = 0.85
 
 # A check's kind names its function in the bench, and its other keys are the function's settings.
-# Registers: CTRL 0 (enable 1, bypass 2, out_sel 4 times), GEAR 1, STATUS 3, COARSE 4 (override 0x20), TRACK 5.
+# Registers: CTRL 0 (enable 1, bypass 2, out_sel 4 times), GEAR 1, STATUS 3, COARSE 4 (override 0x20), TRACK 5,
+# AMP 7 (override 0x10).
 # A case reads STATUS between writes unless its read key names another address.
 # Status pins: 0 lol, 1 cal_fail, 2 ref_lost, 3 gear. Acknowledges: 0 clk_hs, 1 d2, 2 d4, 3 d8, 4 reference.
 
@@ -35,6 +41,8 @@ checks = [
   { kind = "mode_order" },
   { kind = "selected", input = 0 },
   { kind = "shift_phase" },
+  { kind = "amp_search", bands = [31] },
+  { kind = "amp_fixed" },
 ]
 
 [[case]]
@@ -280,6 +288,8 @@ start = "test_load"
 drift_mhz = [[0.0, 0.0], [0.3, 0.0], [5.3, 0.5]]
 stop_us = 17.0
 checks = [
+  { kind = "amp_search", bands = [16] },
+  { kind = "amp_fixed" },
   { kind = "status_set", bit = 0, after_us = 0.3 },
   { kind = "lock_drops", after_us = 0.3, within_us = 6.0 },
   { kind = "fall_at_end", after_us = 0.3, margin = 10 },
@@ -338,16 +348,33 @@ checks = [
 
 [[case]]
 name = "relock"
-about = "relock bit written in lock"
+about = "relock bit written in lock, the amplitude search ending on code 4"
 target = [16, 128]
 start = "test_load"
+swing_v = 0.65
 events = [{ at_us = 0.5, write = [0, 0x11] }]
 stop_us = 15.6
 checks = [
+  { kind = "amp_search", bands = [16] },
+  { kind = "amp_fixed" },
   { kind = "lock_drops", after_us = 0.5, within_us = 0.1 },
   { kind = "relock", after_us = 0.5, within_us = 15.0 },
   { kind = "band", within = 0 },
   { kind = "status_never", bit = 1 },
+]
+
+# Lock far from mid tracking, so that a band search left at the last tracking code would show.
+[[case]]
+name = "relock_code"
+about = "relock bit written in lock at track 200, the band search again at mid tracking"
+target = [16, 200]
+start = "test_load"
+events = [{ at_us = 0.5, write = [0, 0x11] }]
+stop_us = 15.6
+checks = [
+  { kind = "band_search_code", after_us = 0.5 },
+  { kind = "relock", after_us = 0.5, within_us = 15.0 },
+  { kind = "band", within = 0 },
 ]
 
 # PROPORTIONAL PATH
@@ -360,17 +387,17 @@ about = "mean enabled pairs of the tracking gear at each GEAR[1:0] setting"
 target = [16, 128]
 start = "test_load"
 events = [
-  { at_us = 0.5, write = [1, 0x48] },
-  { at_us = 1.5, write = [1, 0x49] },
-  { at_us = 2.5, write = [1, 0x4a] },
-  { at_us = 3.5, write = [1, 0x4b] },
+  { at_us = 0.5, write = [1, 0x88] },
+  { at_us = 1.5, write = [1, 0x89] },
+  { at_us = 2.5, write = [1, 0x8a] },
+  { at_us = 3.5, write = [1, 0x8b] },
 ]
 stop_us = 4.5
 checks = [
   { kind = "step_settings" },
 ]
 
-# GEAR keeps its reset value, a slew of 4 units. TRACK is read between writes, so that rdata shows the
+# GEAR keeps its reset value, a slew of 8 units. TRACK is read between writes, so that rdata shows the
 # integrator's whole units and the slew is read as the bank code's offset from them.
 [[case]]
 name = "slew_term"
@@ -500,6 +527,7 @@ checks = [
   { kind = "falls", node = "en_osc", after_us = 15.7, within_us = 0.5 },
   { kind = "relock", after_us = 15.6, within_us = 16.0 },
   { kind = "selected", input = 2 },
+  { kind = "amp_search", bands = [31, 31] },
 ]
 
 # The test load holds the oscillator on, so the reset case starts from reset too.
@@ -518,4 +546,50 @@ checks = [
   { kind = "relock", after_us = 15.6, within_us = 15.4 },
   { kind = "selected", input = 0 },
   { kind = "status_never", bit = 1 },
+  { kind = "amp_search", bands = [31, 31] },
+]
+
+# AMPLITUDE SEARCH
+# The search from reset runs at coarse 31, the code with the most capacitance on.
+
+[[case]]
+name = "amp_search_low"
+about = "lock from reset with a swing law whose smallest reaching code is 1"
+target = [16, 128]
+swing_v = 0.8
+stop_us = 15.1
+checks = [
+  { kind = "amp_search", bands = [31] },
+  { kind = "amp_fixed" },
+  { kind = "lock_within", limit_us = 15.0 },
+  { kind = "band", within = 0 },
+]
+
+[[case]]
+name = "amp_search_high"
+about = "lock from reset with a swing law whose smallest reaching code is 13, 3.2 GHz at coarse 20.2"
+target = [20.2, 128]
+phase_deg = 210
+swing_v = 0.37
+stop_us = 15.1
+checks = [
+  { kind = "amp_search", bands = [31] },
+  { kind = "amp_fixed" },
+  { kind = "lock_within", limit_us = 15.0 },
+  { kind = "band", within = 0 },
+]
+
+# AMP is read between writes. The override is written before the search, whose own result would be code 1.
+[[case]]
+name = "amp_override"
+about = "AMP override to code 12 written before the amplitude search"
+target = [16, 128]
+swing_v = 0.8
+read = 7
+events = [{ at_us = 0.1, write = [7, 0x1c] }]
+stop_us = 15.1
+checks = [
+  { kind = "amp_held", value = 12, after_us = 0.2 },
+  { kind = "lock_within", limit_us = 15.0 },
+  { kind = "lock_holds" },
 ]

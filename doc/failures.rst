@@ -508,6 +508,23 @@ Output buffer and divider
 - The supply bench's 20 MHz runs covered two and a half ripple periods, about 2,000 s of CPU a corner. They now cover
   one period after the input coupling settles (25 to 77.5 ns), since a sinusoidal error reaches its peak-to-peak
   within one period. The bench then took 1,128 s at tt, but 1,423 s at ss_hot and 1,739 s at ff_cold.
+- The supply bench's 3.37 ps of TIE at ss_hot came almost all from the buffer. Split edge by edge against the
+  tank's own zero crossings, the tank moved by 0.25 ps pk-pk, 2.4 MHz/V of pushing at 20 MHz, and the buffer's
+  delay by 3.60 ps, -77.6 ps/V in phase and +45.8 ps/V in quadrature (runs supply/diag/base_ss_hot and
+  supply/merged_ss_hot, extracted core). A static step of VDDA gives +1.6 MHz/V, +1.8 through the bias and -0.3
+  through the core's own pin (supply/diag/static_ss_hot), and bench/outbuf.py at 20 MHz reads the buffer alone at
+  -68.9 and +52.4 ps/V (supply/outbuf20_ss_hot). With the filtered rail's resistor fed from a steady supply the
+  buffer moved by -33.4 and -29.7 ps/V and the TIE fell to 1.70 ps (supply/diag/bufpath_ss_hot/rail), so the rail
+  carried about 87 ps/V at 60 degrees of lag, a DC sensitivity near -170 ps/V seen through its 12 MHz pole. Its
+  gate capacitor is now 260 pF, with a pole near 6 MHz: -46.4 and +20.3 ps/V and 1.84 ps of TIE in the same run
+  pair (bufpath_ss_hot/cap80 against cap80_clean). The remaining 50 ps/V is still twice the 25 ps/V budget, about
+  34 ps/V of it from paths other than the rail. The enable inverters play no part (bufpath_ss_hot/enable, 3.36 ps).
+  With the larger capacitor the supply bench reads supply_tie 1.55, 1.84 and 1.09 ps and supply_spur -47.2, -45.3
+  and -47.1 dBc at tt, ss_hot and ff_cold, the buffer at -24.5, -46.4 and -24.2 ps/V in phase and pushing at 2.1,
+  2.4 and 3.0 MHz/V (runs supply/final_*, extracted core).
+- The rail's time constant is now about 26 ns. A deck that starts from an operating point with the buffer still
+  sees the rail settle as the buffer starts switching, which once moved the ten-cycle run's start code out of its
+  window at 13 ns (see the integration entries below). Not yet rerun with the larger capacitor.
 
 Post-dividers and output multiplexer
 ------------------------------------
@@ -722,6 +739,15 @@ Bench time
   to 1,412 s at tt (runs s6/osc/bench_*, s6/loop/loop_tt, s6/model/before_tt and model_tt, extracted).
 - At ff_cold every merged oscillator deck's operating point needs dynamic gmin stepping, about 2.5 s a state, and
   about 20 s with the whole running output path on clk_hs.
+- The supply bench spent most of its 1,130 to 1,740 s a corner on the extracted core's fingers (the tail's 70, the
+  pair's 40 and the coarse switches' 124, of 357 MOS lines in the merged core). The supply deck has no mismatch,
+  so it now merges parallel fingers into one line each with m and their summed junctions (87 lines). At ss_hot
+  the bench took 1,102 s against 1,423 s, with tie_pp_ps 3.3665 against 3.366 and spur_dbc -43.877 against
+  -43.862 (runs supply/merged_ss_hot, supply/diag/base_ss_hot and outbuf/supply_ss_hot). A longer largest step
+  gains little, because the truncation error already holds most steps below it: a 20 ns deck at ff_cold took
+  107, 101 and 61 s at 1.5, 2 and 3 ps (supply/diag/steps_ff_cold), and 3 ps was not checked for accuracy.
+- A variant of the supply deck with the buffer's reference mirror on a steady supply stopped on "timestep too
+  small" at 36 fs (supply/diag/bufpath_ss_hot/reference). It was not pursued.
 
 Amplitude detector
 ------------------

@@ -68,7 +68,8 @@ def operating_point_lines():
     At DC the buffer's AC-coupled converters sit at their replica's trip point, which is also the metastable
     point of the complement keeper between bp and bn, and every stage after them sits near its own threshold.
     The operating point is held at the state that the buffer's holders give when it is off (bp high, bn low),
-    and the hold is released at time zero."""
+    with the rail at its settled level, and the holds are released at time zero. An operating point that still
+    falls back on ngspice's pseudo-transient drops the holds, and the rail check then fails the sample."""
     kick = KICK_START_PS * 1e-12
     rail = RAIL_V.get(common.corner_name())
     return [".ic v(xbuf.bp)={vdd} v(xbuf.bn)=0" + (f" v(xbuf.vfil)={rail:g}" if rail else ""),
@@ -167,7 +168,9 @@ def rail_drift(time, rail, start, stop, cycles):
     last = (time >= stop - period) & (time < stop)
     if first.sum() < 2 or last.sum() < 2:
         raise common.SimulationError("too few rail samples in the window's first or last period")
-    return 1e3 * (np.trapezoid(rail[last], time[last]) / np.ptp(time[last]) - np.trapezoid(rail[first], time[first]) / np.ptp(time[first]))
+    def mean(inside):
+        return np.trapezoid(rail[inside], time[inside]) / np.ptp(time[inside])
+    return 1e3 * (mean(last) - mean(first))
 
 
 def worst(duties, centre=50.0):

@@ -821,3 +821,73 @@ Integration of the output path and the amplitude scale
   a relock starts the band search with the tracking code that the last search left instead of mid, found by
   reading the logic; and lock_time needs the band and tracking searches to win back time before the search can
   run, as the architecture's Start-up and lock section says.
+
+Second integration of the output path and the searches
+-------------------------------------------------------
+
+The reworked buffer of the section above is back in the product, with its rail capacitor doubled (see the output
+buffer's entries), the duty bench's sample mode and the multiplexer's input inverter for it, and the logic's
+amplitude search with shorter band and tracking searches.
+
+- The model bench's oscillator fit at ff_cold never finished with the reworked buffer because of ngspice's
+  transient operating point, not the fit's transient. The operating point of the +50 mV state failed gmin and
+  source stepping, and the fallback runs 10 us of the kicked tank at about 1.3 s of CPU a nanosecond (runs
+  stall/r1 and stall/r2, extracted core). With the tank still, the buffer rests at its balance (bp and bn at
+  0.79 V), so its three-inverter clk_fb chain rests high where the earlier buffer's rested low, and the first
+  divider, tied out of reset in the oscillator decks, sits in its evaluate phase with dynamic nodes that only
+  junction gmin holds at -40 C. Removing the divider, holding clk_fb low or holding the divider in reset each
+  let dynamic gmin stepping converge; removing the rail capacitor, the enable's inverters, the rail resistor,
+  the keeper or the clk_hs driver did not (op-only decks, stall/r2). The oscillator decks now start the first
+  divider in reset, as the logic holds it while the oscillator starts, and release it at 150 ps, ahead of every
+  settling window. The fit at ff_cold then took 182 s (stall/fit_ff_cold).
+- With that change the outbuf bench's operating point at ff_cold lands on true gmin stepping, after which its
+  transient takes about 22 Newton iterations a step instead of 3 (run stall/r4). Forcing source stepping
+  restores the speed. Not mended; the outbuf bench runs by hand only.
+- On the outbuf bench the buffer moves clk_hs by -53.8, -68.9 and -39.1 ps/V in phase at 20 MHz at tt, ss_hot
+  and ff_cold with the 130 pF rail capacitor, and by -28.8 ps/V at 100 MHz at ss_hot, against the 25 ps/V
+  budget (runs stall/outbuf_*, schematic buffer on the extracted core). With 260 pF, -46.4 ps/V remains at
+  20 MHz at ss_hot (supply/outbuf20_ss_hot), about 34 ps/V of it from paths other than the rail. The supply
+  rows are met with it, because the oscillator's pushing is far inside its share.
+- The duty bench's samples that never converged (seed 2 at ss_hot, seeds 1 and 6 at ff_cold) started from an
+  operating point in which the buffer's AC-coupled converters sit at their replica's trip point, the metastable
+  point of the bp and bn keeper, and the multiplexer's and post-dividers' latches have no defined state.
+  Stepping failed and the pseudo-transient ran the oscillator for its default 10 us (runs duty/s2). The bench
+  now sets bp high and bn low through the transient's operating point, the state that the buffer's own holders
+  give when it is off, and starts the tank from a 100 fC kick (duty/kick_ff_cold, duty/fix_ss_hot). Two of 20
+  samples at ff_cold (seeds 9 and 15) still fall back on the pseudo-transient, which drops the holds, and fail
+  the bench's rail check (duty/final_ff_cold). Not mended.
+- The buffer's rail settles 10 to 14 ns after start, so a window at 6 to 9 ns read ss_hot about 7% high (49.9
+  against 43.1%, runs duty/stage/C_ss_s0 and duty/long_ss_hot). The bench starts the rail at its settled level
+  (1.645, 1.544 and 1.752 V at tt, ss_hot and ff_cold) and fails a sample whose rail moves more than 2 mV in
+  its window.
+- clk_hs swings only to the buffer's rail, 0.14 to 0.17 V below VDDD, so the multiplexer's input inverter
+  (3/7.8, switching near half VDDD) cut its high phase by up to 6% at ss_hot. It is now 4.5/7.8. At ss_hot the
+  3.2 GHz path gains about 1.15 to 1.3 in duty error a stage (runs duty/mc/B_ss_hot, duty/gain), and the
+  mismatch sigma grows from 0.7% at bn to 1.4% at clk_hs and 3.0% at clk_out (duty/mc/base_ss_hot), against
+  the 0.8% that the duty row needs. Twice the width on every path stage took sigma only from 3.05 to 2.69%
+  (duty/mc/A_ss_hot), and the clk_hs driver at 1.5 times its width left the spread of two extreme samples at
+  9.6% (duty/stage/D_*). Neither was kept. The row is missed at every corner: 50.7 to 56.1% at tt (20 samples),
+  42.1 to 54.8% at ss_hot (16 samples, four with no steady clk_out while clk_hs peaked at 1.48 V) and 50.6 to
+  53.7% at ff_cold (18 samples) (runs duty/final_*, extracted core). A shorter 3.2 GHz path, or clk_hs at the
+  multiplexer's own swing, is the structural mend still open.
+- The driver-ratio fault (pull-up and pull-down widths swapped) stops clk_out at tt, since clk_hs then peaks at
+  0.91 V (duty/fault_tt), so the duty bench fails on missing edges instead of reading a duty, and the duty row
+  fails without the fault too. The fault is not configured.
+- The tracking search's probes of 50 edges misread codes up to 12 units from the target, because the first
+  divided edge at the kept preset lay 87 to 335 ps early, so the search ended 8 to 12 units off and acquisition
+  took up to 5.3 us (replays of the archived lock decks of integ3/model_ff_cold, model). It now takes six
+  probes of 64 edges and ends at the 4-unit trial. Five probes of 50, 80 and 100 edges and seven of 50 gave a
+  slowest lock of 16.40, 16.98, 13.42 (14.22 at ss_hot) and 15.74 us at ff_cold (lock/replays).
+- A single balanced window shifted the gear while the phase slewed through zero with the integrator 0.6 units
+  off, and the tracking gear then ran one-sided for 3.3 us (replay of integ3/model_ss_hot, reference phase 90
+  degrees). The gear now shifts after two balanced windows in a row without a slew. With that rule the slew
+  of 8 units locks every replay, where with the one-window shift it left one or two of 24 unlocked; the slew
+  went back to 8 units (GEAR reset 0x89) and took the slowest lock at ff_cold from 14.05 to 12.13 us.
+- Taking 4 or 5 units off the tracking search's result made ff_cold worse (13.93 and 15.69 us), since the kept
+  preset's first edge was late about as often as early (lock/replays).
+- A relock started the band search with the tracking code that the last search left. Every entry into the band
+  search now sets the tracking code to mid, and the logic case relock_code fails on a copy without that
+  (lock/logic_relock_bug2).
+- With the quieter buffer the solved detector jitter is 0.580, 0.663 and 0.719 ps at tt, ss_hot and ff_cold, so
+  at 1.75 pairs bw_tracking reads 2.75 MHz at tt against 2.8 and bw_acquisition 7.74 MHz against 8 (runs
+  integ4/model_*, extracted core). Both are met with under 4% of margin.

@@ -713,12 +713,37 @@ def operating_point(text, place, model):
     deck converges by source stepping. The transient starts from that answer. With the extracted core and the whole
     output path the op itself failed at ff_cold while the first divider stage took its clock from the buffer, so a
     first op holds that clock at ground and seeds the second."""
-    text = text[:text.rindex(".end")]
+    text = reset_held(text[:text.rindex(".end")])
     place = Path(place)
     write_merged(place, model)
     held = clock_held(text)
     nodeset = node_voltages(held, place, "op_held", {"op_clock_held"}) if held else ""
-    return node_voltages(text + nodeset, place, "op", set())
+    found = node_voltages(text + nodeset, place, "op", set())
+    return found + divider_ic(found)
+
+
+# Dynamic nodes of each div2 stage. Out of reset on a clk_fb resting high they float, and at ff_cold the transient's
+# own operating point then needed true gmin stepping and its steps took about seven times the Newton iterations.
+# Set from the reset-held answer through the operating point and released at time zero, they start defined.
+DIVIDER_DYNAMIC = ("x", "x1", "y", "y1", "y2", "y3", "y4", "s3")
+
+
+def divider_ic(nodeset):
+    """.ic lines for the transistor divider stages' dynamic nodes, from .nodeset lines, or "" without a stage."""
+    found = re.findall(r"v\((xdiv\d\.(?:%s))\)=(\S+)" % "|".join(DIVIDER_DYNAMIC), nodeset)
+    return "".join(".ic " + " ".join(f"v({node})={value}" for node, value in found[start:start + 8]) + "\n"
+                   for start in range(0, len(found), 8))
+
+
+def reset_held(text):
+    """The deck with div_rst held high from a source in place of its bridge from the logic, or the deck unchanged
+    without that bridge.
+
+    The logic's reset holds div_rst high, but XSPICE's digital outputs read low in an operating point. With the
+    reworked buffer clk_fb rests high at the operating point, and a first divider stage out of reset then sits in
+    its evaluate phase with dynamic nodes that only gmin holds: at ff_cold the op failed gmin and source stepping
+    and fell back on a pseudo-transient of 10 us."""
+    return re.sub(r"(?m)^adiv_rst_out \[d_div_rst\] \[div_rst\] \S+$", "vop_reset_held div_rst vss {vddd}", text)
 
 
 def clock_held(text):

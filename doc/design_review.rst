@@ -214,10 +214,13 @@ and the README names each run.
      - Breaks supply_spur and duty
      - A saturated tail biased from ground, one stage driving both driver gates, a filtered local rail.
      - The supply and duty benches in sign-off, and the outbuf bench.
-     - Open: a buffer with the tail and pair biased from ground, one pre-driver for the clk_hs driver and a
-       filtered rail moved clk_hs by -16.7, -28.6 and -11.6 ps/V at 100 MHz (runs outbuf/ob_*, extracted core)
-       and met supply_spur at every corner, but was withdrawn because the model's fit at ff_cold never
-       finished with it (doc/failures.rst). The supply and duty benches run by hand only.
+     - Open: the buffer with the tail and pair biased from ground, one pre-driver for the clk_hs driver and a
+       100 ohm, 260 pF filtered rail is in the product, and the supply and duty benches are in sign-off. By
+       hand it met supply_tie (1.55, 1.84 and 1.09 ps) and supply_spur (-47.2, -45.3 and -47.1 dBc) at tt,
+       ss_hot and ff_cold (runs supply/final_*, extracted core), but it still moves clk_hs by up to -46.4 ps/V
+       at 20 MHz at ss_hot (supply/outbuf20_ss_hot), and duty is missed at every corner, 42.1 to 56.1% over
+       the samples (duty/final_*), because clk_hs swings only to the filtered rail and the multiplexer's
+       3.2 GHz path gains duty error and mismatch (doc/failures.rst).
    * - B8
      - Every corner and crossing sets VDDD equal to VDDA, though each moves 5% on its own.
      - Duty and timing unverified at a legal point
@@ -265,8 +268,11 @@ and the README names each run.
      - A slew term in the acquisition gear, and the integrator started from the tracking search's code.
      - lock_time at every corner over three target codes and four starting phases.
      - Built, changed: the slew as reviewed (8 units on six agreeing decisions) cycled at the logic's two-edge
-       latency, so the slew is 4 units, starts on the twelfth agreeing decision and waits 64 edges after each
-       episode, and a window with a slew never shifts the gear (doc/failures.rst). lock_us 12.23, 11.71 and 14.07
+       latency, so the slew starts on the twelfth agreeing decision and waits 64 edges after each episode, and
+       the gear shifts only after two balanced windows in a row without a slew; with that rule the slew is
+       8 units again (GEAR 0x89) and the model's slowest lock is 11.37, 11.17 and 11.97 us at tt, ss_hot and
+       ff_cold (runs integ4/model_*, extracted core; doc/failures.rst). Before, at 4 units and a one-window
+       shift: lock_us 12.23, 11.71 and 14.07
        us by hand (s8/model/tt7, ss_hot7, ff_cold7); every logic bench case locks in 9.3 to 14.0 us
        (s8/slew/logic4a).
    * - C2
@@ -320,8 +326,9 @@ and the README names each run.
        line into the bias; ampdet's hold node discharges within a step.
      - The amplitude search's logic case, and a transistor run of the bias, oscillator and ampdet through a
        search at ss and ff.
-     - Open: the logic's settle_n (low for the first 5 of each step's 15 cycles) and the bias's settle_n and
-       scale were built and withdrawn (doc/failures.rst); the transistor run through a search is not built.
+     - Open: the logic's settle_n is low for the first 5 of each step's 15 cycles and passes the logic bench
+       (run integ4/logic, model). The bias's settle_n and scale were built and withdrawn (doc/failures.rst), so
+       settle_n reaches no circuit, and the transistor run through a search is not built.
    * - D2
      - The model's slowest lock from reset is 14.07 us at ff_cold without an amplitude search, and four 250 ns
        steps after the band choice put it at 15.07 us.
@@ -329,9 +336,12 @@ and the README names each run.
      - The search runs inside the start wait with the bypass held, at the coarse code with the least swing,
        and again at every relock.
      - lock_time at every corner with the search in the logic and its time in the model.
-     - Open: a search in cycles 40 to 100 of the start wait added no cycles to lock from reset, but at
-       coarse 31 it moved the model's slowest lock at ff_cold to 15.43 us (run integ3/model_ff_cold), so it
-       was withdrawn (doc/failures.rst).
+     - Built in the logic: the search runs in cycles 40 to 100 of the start wait at coarse 31 and again at
+       every relock and loss of lock at the current band. Its first version moved the model's slowest lock at
+       ff_cold to 15.43 us (run integ3/model_ff_cold); with the tracking search's probes at 64 edges and the
+       gear shift on two windows, the slowest lock is 11.37, 11.17 and 11.97 us at tt, ss_hot and ff_cold
+       (runs integ4/model_*, extracted core, search in the logic against ampdet's model). Open: the model's
+       oscillator does not carry the code's effect on frequency, and no bias scale takes the code.
    * - D3
      - A code found at 0.8 V at one temperature end runs at 0.68 V at the other, below the first divider
        stage's 0.7 V at 4.3 GHz.
@@ -347,8 +357,8 @@ and the README names each run.
      - An enable from the oscillator's enable that stops the replica, pulls the bias lines to their rails and
        holds both outputs low.
      - The power bench's power-down current, and the modes bench's power-down and power-up.
-     - Open: the withdrawn buffer's enable drew 3.8, 3.5 and 4.5 uA at tt, ss_hot and ff_cold with both
-       clocks held low (runs outbuf/ob_*); the buffer in the product has no enable. The power and modes
+     - Open: the buffer's enable is built and draws 3.80, 3.50 and 4.53 uA in power-down at tt, ss_hot and
+       ff_cold with both clocks held low (runs stall/outbuf_*, outbuf bench by hand). The power and modes
        benches are not built.
    * - D5
      - The restart records and the plan said that a release synchronous to the oscillator would meet half a

@@ -891,3 +891,14 @@ amplitude search with shorter band and tracking searches.
 - With the quieter buffer the solved detector jitter is 0.580, 0.663 and 0.719 ps at tt, ss_hot and ff_cold, so
   at 1.75 pairs bw_tracking reads 2.75 MHz at tt against 2.8 and bw_acquisition 7.74 MHz against 8 (runs
   integ4/model_*, extracted core). Both are met with under 4% of margin.
+- The ten-cycle bench's probe at ff_cold hung in its operating point with the reworked buffer: clk_fb rests high,
+  and the logic's div_rst reads low in an operating point because XSPICE's digital outputs start low, so the
+  first divider stage sat in its evaluate phase with floating dynamic nodes; the op failed gmin and source
+  stepping and ran the pseudo-transient for 29 minutes before it was stopped (run integ4/whole_ff_cold, first
+  try). The operating points of the loop decks now hold div_rst high from a source in place of its bridge, as
+  the logic's reset does, and the op converged by true gmin stepping in about 70 s (integ4/optest). The
+  transient's own operating point, with the bridge back, then needed true gmin stepping too and its transient
+  crawled (over 17 minutes of CPU on the 14.5 ns probe before it was stopped). Set through the operating point
+  by .ic from the reset-held answer and released at time zero, the divider stages' dynamic nodes start defined,
+  and 0.3 ns of the probe then took about as long as its operating point alone (integ4/probetest, p1 and p3).
+  Holding only the op's source stepping (gminsteps=0) failed (p2).

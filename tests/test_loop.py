@@ -612,3 +612,20 @@ def test_operating_point_holds_only_the_first_divider_clock():
 
 def test_operating_point_holds_nothing_with_a_behavioural_divider():
     assert loop.clock_held("xdivider d_clk_fb d_div_rst fb fbb vdda vss div_behav\n") is None
+
+
+def test_operating_point_holds_the_divider_reset_high_in_place_of_its_bridge():
+    text = ("adiv_pre0_out [d_div_pre0] [div_pre0] bridge_vddd_out_100\n"
+            "adiv_rst_out [d_div_rst] [div_rst] bridge_vddd_out_100\n"
+            "xdiv0 clk_fb div_rst div_pre0 div0 div0b vdda vss div2\n")
+    held = loop.reset_held(text).splitlines()
+    assert held == ["adiv_pre0_out [d_div_pre0] [div_pre0] bridge_vddd_out_100", "vop_reset_held div_rst vss {vddd}",
+                    "xdiv0 clk_fb div_rst div_pre0 div0 div0b vdda vss div2"]
+    assert loop.reset_held("xdivider d_clk_fb d_div_rst fb fbb vdda vss div_behav\n").count("vop_reset_held") == 0
+
+
+def test_divider_ic_takes_only_the_stages_dynamic_nodes():
+    nodeset = (".nodeset v(clk_fb)=1.8 v(xdiv0.x)=0.1 v(xdiv0.y)=1.7 v(xdiv0.ck)=1.8\n"
+               ".nodeset v(xdiv4.s3)=1.2 v(xdiv4.y4)=0 v(xdiv4.x1)=1.1 v(xbuf.x)=0.5\n")
+    assert loop.divider_ic(nodeset) == ".ic v(xdiv0.x)=0.1 v(xdiv0.y)=1.7 v(xdiv4.s3)=1.2 v(xdiv4.y4)=0 v(xdiv4.x1)=1.1\n"
+    assert loop.divider_ic(".nodeset v(fb)=0 v(fbb)=1.8\n") == ""

@@ -35,9 +35,12 @@ loss of lock with the slip check, the reference watchdog, mode control and the r
 Verilog-A oscillator built with OpenVAF, XSPICE dividers, detector and proportional window, the RTL through d_cosim
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
 jitter. The oscillator core is drawn, passes DRC and LVS, and every bench that uses the oscillator simulates its
-extracted netlist, with the coil's pi model outside it. The supply and duty benches run by hand and are not yet in
-sign-off. ampdet, the amplitude detector, is drawn as a schematic with its own bench, but the logic's amplitude
-search and the bias's amplitude scale are not in the product yet, so the swing still follows the bias's current. The power and modes benches, the logic's
+extracted netlist, with the coil's pi model outside it. The output buffer has a ground-referenced tail and
+input level, one pre-driver for both gates of its clk_hs driver, a filtered local rail and an enable, and the supply
+and duty benches run in sign-off. The logic runs an amplitude search in the last 0.6 us of the start wait and has
+an AMP register, and ampdet, the amplitude detector, is drawn as a schematic with its own bench, but the bias has
+no amplitude scale yet, so amp and settle_n are left unconnected in pll_top and the swing still follows the
+bias's current. The power and modes benches, the logic's
 flow and the datasheet are not built yet. signoff/pending lists every part and row that is open, with its reason
 and best figure.
 
@@ -181,38 +184,54 @@ stack on metal 2, so the five gates float) is caught by LVS.
 | clk_hs delay sensitivity to VDDA, mean (ps/V) | -35.5 | 0.3 | -26.1 |
 | First stage's highest toggle frequency (GHz) | 5.0 | 4.3 | 6.4 |
 
-These figures are from the buffer before its supply mend. The 61.1% at ss_hot comes from the bench's 0.8 V sine:
-driven by the oscillator itself, the same buffer gave 51.4%.
+These figures are from the buffer before its rework (tail and pair biased from VDDA, no local rail), and the divider
+bench was not run on the reworked buffer. The 61.1% at ss_hot comes from the bench's 0.8 V sine: driven by the
+oscillator itself, that buffer gave 51.4%.
 
-### Output buffer driven by the oscillator (schematic; `bench/outbuf.py` by hand, 100 MHz ripple of 20 mV peak)
+### Output buffer driven by the oscillator (schematic buffer on the extracted core; `bench/outbuf.py` by hand, 20 mV peak ripple)
+
+The buffer's first stage is an nfet pair on a saturated tail, both biased from a copy of the bias cell's reference
+held to ground, so neither the pair's level nor the tail's current follows VDDA. One pre-driver drives both gates of
+the clk_hs driver, so its halves switch at one threshold. The loads, converters and drivers sit on a local rail
+behind 100 ohm and 260 pF of nfet gate (a pole near 6 MHz), and the enable stops the replica, pulls the bias lines
+to their rails and holds clk_hs and clk_fb low.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| clk_hs rising-edge delay against VDDA, in phase / quadrature (ps/V) | -28.4 / -36.7 | -19.2 / -61.6 | -20.2 / -22.8 |
-| clk_fb rising-edge delay against VDDA, in phase (ps/V) | -43.9 | -57.6 | -30.3 |
-| Duty cycle, clk_hs / clk_fb (%) | 50.8 / 56.1 | 51.0 / 57.3 | 49.8 / 55.8 |
-| Buffer power (mW) | 2.59 | 2.10 | 3.10 |
+| clk_hs rising-edge delay against VDDA at 20 MHz, in phase / quadrature (ps/V), 130 pF rail | -53.8 / +43.9 | -68.9 / +52.4 | -39.1 / +29.2 |
+| The same at 20 MHz with the 260 pF rail (ps/V) | not run | -46.4 / +20.3 | not run |
+| The same at 100 MHz (ps/V), 130 pF rail | -16.8 / +11.9 | -28.8 / +20.3 | -11.6 / +8.0 |
+| clk_hs duty cycle at 100 MHz ripple (%), 130 pF rail | 50.2 | 45.4 | 50.0 |
+| Current in power-down (uA) | 3.80 | 3.50 | 4.53 |
 
-clk_hs is timed at half VDDD, where its receivers switch, and clk_fb at half the rippled VDDA. Runs s5/outbuf/check_bench_tt
-(the bench as committed) and s5/outbuf/base_ob_ss_hot and base_ob_ff_cold (the same buffer, with the ripple started
-at 12 ns). The buffer's budget is 25 ps/V, missed at tt in phase and at every corner in quadrature. The 20 MHz figures
-were not run on this bench. An earlier reading of -7.5, +1.9 and -2.3 ps/V timed clk_hs at half the rippled VDDA and
-was wrong.
+clk_hs is timed at half VDDD, where its receivers switch. Runs stall/outbuf_* (the rail at 130 pF, before it was
+doubled; the ff_cold ripple rows from the bench before its first divider started in reset) and
+supply/outbuf20_ss_hot (260 pF). The buffer misses its 25 ps/V budget at 20 MHz, about 34 ps/V of it at ss_hot
+from paths other than the rail, but the supply rows below are met because the oscillator's pushing is far inside
+its share. On the outbuf bench at ff_cold the operating point now lands on true gmin stepping, after which the
+transient runs about seven times slower (doc/failures.rst), so the 20 MHz run there was stopped.
 
-### Supply and duty (schematic, by hand; not yet in sign-off)
+### Supply and duty (extracted core, by hand; both benches in sign-off)
 
-| Figure | tt | ss_hot | Row |
-|---|---|---|---|
-| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 1.20 | 2.36 | supply_tie, at most 3 (extracted oscillator) |
-| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -36.7 | -32.6 | supply_spur, at most -40 |
-| clk_out duty cycle, worst of the fixed-seed mismatch samples (%) | 55.5 (19 samples) | 63.1 (6 samples) | duty, 50 +/- 3 |
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 1.55 | 1.84 | 1.09 | supply_tie, at most 3 |
+| The tank's share and the buffer's (ps pk-pk) | 0.21, 1.59 | 0.25, 2.08 | 0.29, 1.35 | |
+| Oscillator pushing seen at 20 MHz (MHz/V) | 2.1 | 2.4 | 3.0 | |
+| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -47.2 | -45.3 | -47.1 | supply_spur, at most -40 |
+| CPU of the supply bench, two processes (s) | 1,420 | 1,712 | 1,493 | |
+| clk_out duty cycle under mismatch, smallest and largest (%) | 50.7, 56.1 | 42.1, 54.8 | 50.6, 53.7 | duty, 47 to 53 |
+| Samples measured of 20, mean and sigma (%) | 20; 53.1, 1.39 | 16; 48.9, 3.62 | 18; 52.0, 0.88 | |
+| CPU of the 20 duty samples (s) | 833 | 788 | 1,638 | |
 
-`bench/supply.py` (runs timing/tt_final and timing/ss_hot) and `bench/duty.py` (runs duty/tt20 and
-duty/ss_hot_snap) ran in an earlier session on the schematic oscillator, while the buffer and oscillator edits of
-that round were half made, so each figure is indicative of the design, not a sign-off figure. ff_cold was not run.
-Both benches now take the extracted core by hand (the supply bench with its banks merged) and were not run in
-full since. They are not configured in sign-off until the output buffer is reworked for its supply rejection and
-duty (signoff/pending).
+Runs supply/final_* (the supply bench, schematic bias and buffer on the extracted core with its units and fingers
+merged, before the oscillator decks started the first divider in reset) and duty/final_* (the duty bench, one
+fixed-seed sample a run, the output path running from the extracted core). The supply bench splits the TIE edge by
+edge into the tank's own error and the buffer's change of delay. At ss_hot four duty samples gave clk_out no steady
+clock in the window while clk_hs peaked at 1.48 V, and at ff_cold two samples fell back on ngspice's
+pseudo-transient operating point and failed the bench's rail check. clk_hs swings only to the buffer's rail,
+0.14 to 0.17 V below VDDD, and the multiplexer's 3.2 GHz path gains 1.15 to 1.3 in duty error a stage at ss_hot,
+so the duty row is missed at every corner (signoff/pending).
 
 ### Amplitude detector (schematic; `bench/ampdet.py` by hand)
 
@@ -275,22 +294,24 @@ do not, and signoff/pending lists them.
 | Figure | Value | Run |
 |---|---|---|
 | Verilator lint, -Wall | clean | `make lint` |
-| Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3508, 30,428 um2 | `make lint` |
+| Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3658, 31,934 um2 | `make lint` |
 | Outputs unknown after reset and after a test load (Icarus) | 0 of 293 bits | `python3 bench/reset.py` |
-| Logic bench: cases, and checks failed | 32, 0 | `bench/logic.py` by hand, model, tt (run s8/slew/logic4a) |
-| Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 234.4 | same run |
+| Logic bench: cases, and checks failed | 36, 0 | `bench/logic.py` by hand, model, tt (run integ4/logic) |
+| Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 231.1 | same run |
 
 The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
 detector, reference buffer and proportional window, an XSPICE oscillator with the coarse bands (the Verilog-A
 oscillator is too slow for 32 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Every
-lock from reset takes 9.3 to 14.0 us. Every check passes, among them the bands near codes 2 and 29, 1 ns of restart
+lock from reset takes 9.41 to 11.96 us. Every check passes, among them the bands near codes 2 and 29, 1 ns of restart
 latency, the tracking end and a drift through it, the COARSE override in lock, the reference stopped in lock and in
 bypass (lock clears 4.04 periods after the last edge), two targets outside the coarse range (cal_fail, no lock),
 every mode change, the mean pairs of each tracking step setting (1.625 to 2 pairs, exact over 96 periods), the slew
 term starting on the twelfth agreeing decision and ending on the first that disagrees, with its 64-edge hold-off,
-and the gear shift costing no phase. The planted fault tests/faults/logic_probe_compare.patch made the same bench fail
+the gear shift costing no phase, the amplitude search with its override and at a relock, and a relock that starts
+its band search at mid tracking (relock_code). The amplitude search runs against a model of ampdet whose trip the
+code crosses at a set value; no transistor run has closed it. The planted fault tests/faults/logic_probe_compare.patch made the same bench fail
 84 checks before the proportional path was changed (run s6/logic/fault), and sign-off plants it in a copy in every run.
-After the last restart before lock, the first divided edge lies up to 234.4 ps from its reference edge (sweep_30),
+After the last restart before lock, the first divided edge lies up to 231.1 ps from its reference edge (sweep_25),
 against half an oscillator cycle (156 ps). The oscillator's phase at each release is new and the detector gives
 only a sign, so no preset rule with one-cycle steps meets half a cycle, whether the release is synchronous to the
 oscillator or not; only a delay of the release finer than one cycle could. Three rules were tried
@@ -304,12 +325,13 @@ The register port is synchronous to the reference, so it needs the reference run
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | RW | [0] enable (reset 1), [1] bypass, [3:2] out_sel (3.2, 1.6, 0.8, 0.4 GHz), [4] relock (clears itself) |
-| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x4a) |
+| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x89) |
 | 2 | LOCKCFG | RW | [3:0] balance threshold, [7:4] window of 16 (n + 1) cycles (reset 0x03) |
 | 3 | STATUS | RO, W1C | [0] lock, [1] lol (sticky), [2] cal_fail, [3] ref_lost (sticky), [4] gear, [7:5] state |
 | 4 | COARSE | RW | [4:0] override value, reads the code in use, [5] override enable |
 | 5 | TRACK | RO | integrator's integer part in the loop, the search code otherwise, saturated at 255 |
 | 6 | PRESET | RO | calibrated divider preset |
+| 7 | AMP | RW | [3:0] amplitude code, reads the code in use (reset 7), [4] override enable |
 
 The state field reads 0 off or oscillator start, 1 band search, 2 restart calibration, 3 band choice and tracking
 search, 4 acquisition gear, 5 tracking gear, 6 locked and 7 failed. The status pins are lol, cal_fail, ref_lost and

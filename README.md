@@ -82,13 +82,15 @@ run outside sign-off, with the run folder under build/run or the RUN_DIR it was 
 One thread a ngspice run; each figure is the bench's own cpu_s (the CPU of its ngspice processes) at tt, ss_hot
 and ff_cold.
 
-| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on a fresh clone of commit 19aa5d7, extracted (s) | Windowed path: .ci/run on a fresh clone of commit a50868b, extracted (s) | Plan's budget (s) |
-|---|---|---|---|---|
-| osc, two workers | 2741, 2700, 4360 | 503, 473, 623 | 434, 400, 519 | 1,200 |
-| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 285, 285, 282 | 606, 589, 555 | 1,200 |
-| whole, with its twin | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | 2518, 2192, 3147 | 2650, 2262, 3561 | 2,000 |
-| model, two workers | 3715, 3640, 4356 | 852, 853, 929 | 829, 808, 879 | 1,800 |
-| logic, once | not recorded | 345 | 353 | 900 |
+| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on a fresh clone of commit 19aa5d7, extracted (s) | Windowed path: .ci/run on a fresh clone of commit a50868b, extracted (s) | Reworked buffer: .ci/run on a fresh clone of commit e4a1088, extracted (s) | Plan's budget (s) |
+|---|---|---|---|---|---|
+| osc, two workers | 2741, 2700, 4360 | 503, 473, 623 | 434, 400, 519 | 591, 578, 812 | 1,200 |
+| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 285, 285, 282 | 606, 589, 555 | 717, 684, 678 | 1,200 |
+| whole, with its twin | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | 2518, 2192, 3147 | 2650, 2262, 3561 | 2666, 2245, 3251 | 2,000 |
+| model, two workers | 3715, 3640, 4356 | 852, 853, 929 | 829, 808, 879 | 1111, 1080, 1194 | 1,800 |
+| supply, two workers | | | | 1176, 1148, 1011 | 1,200 |
+| duty, 20 samples at tt only | | | | 648 | 800 |
+| logic, once | not recorded | 345 | 353 | 494 | 900 |
 
 The before column ran with every bench of the three corners side by side, at a load of about 22 on 8 cores, in the
 CI run of commit 7fc5cc9, and left CI too little of its time for the benches still to come. On the extracted core by
@@ -123,6 +125,14 @@ commit 7d01208 (empty HOME) exited 0 in 54 minutes: SIGNOFF OPEN for signoff/pll
 items met, every failing row in signoff/pending, both faults caught) and SIGNOFF PASS for signoff/vco.toml, with
 the same figures as the tables below. That run's printout was not
 kept, so its figures are not in these tables; the tables give the run of commit a50868b.
+
+The reworked-buffer column is a run of .ci/run on a fresh clone of commit e4a1088 with an empty HOME, which exited 0
+in 68 minutes: `signoff run signoff/pll.toml` ended in SIGNOFF OPEN (22 of 30 specification items met, every
+failing row listed in signoff/pending, both faults caught; 59 minutes of benches and 8 of faults), and `signoff run
+signoff/vco.toml` in SIGNOFF PASS. Its figures are in the supply, closed-loop and model tables below, where they equal
+the by-hand runs named there. Sign-off runs the duty row's 20 mismatch samples at tt only, where they read 50.6 to
+56.0%; the ss_hot and ff_cold duty figures are by hand. The ten-cycle run at ff_cold set the time, ending 58 minutes
+in. Commits after e4a1088 change only the README.
 
 ### Oscillator (extracted core; `bench/osc.py`)
 
@@ -377,19 +387,19 @@ settling from the same step gives the agreement.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 13, 159 | 5, 123 | 24, 98 |
-| Tracking unit and proportional half-unit at the fit (kHz) | 168.8, 84.2 | 180.6, 90.7 | 158.6, 79.8 |
+| Fitted codes, coarse and tracking | 13, 157 | 5, 121 | 24, 97 |
+| Tracking unit and proportional half-unit at the fit (kHz) | 168.7, 84.4 | 180.6, 90.4 | 158.4, 79.7 |
 | Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.7 |
-| Cycles to settle within 10 ps, and overshoot (ps) | 109, 1.1 | 102, 0.8 | 116, 1.0 |
-| settle_hold_cycles, row at least 32 | 91 | 98 | 84 |
-| Model: cycles to settle, and agreement_pct (row at most 20) | 112, 2.8 | 104, 2.0 | 118, 1.7 |
-| CPU of the bench (s) | 606 | 589 | 555 |
+| Cycles to settle within 10 ps, and overshoot (ps) | 113, 1.6 | 107, 1.3 | 77, 5.2 |
+| settle_hold_cycles, row at least 32 | 87 | 93 | 123 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 113, 0.0 | 108, 0.9 | 77, 0.0 |
+| CPU of the bench (s) | 818 | 710 | 844 |
 
-Runs: the `loop` bench in the run of .ci/run on a fresh clone of commit a50868b (GEAR 0x4a, filtered bias), extracted
-core for the fit, schematic refbuf, bbpd and propwin, model oscillator and divider. By hand at GEAR 0x49 before the
-tail filter (runs s8/loop/settle3_tt, settle3_ss_hot and settle3_ff_cold) the run settled in 87, 106 and 119 cycles
-and held 113, 94 and 81, with agreement_pct 1.1, 1.9 and 0.0, at 819 to 839 s of CPU. The settling is slower than
-the first loop's 43 to 50 cycles, because the windowed step slews the 30 ps at about 0.13 ps a cycle.
+Runs: the `loop` bench by hand (integ4/loop_tt, loop_ss_hot and loop_ff_cold) at GEAR 0x89 with the reworked buffer
+and the shorter tracking search, extracted core for the fit, schematic refbuf, bbpd and propwin, model oscillator and
+divider. At GEAR 0x4a with the earlier buffer (.ci/run on a fresh clone of commit a50868b) the run settled in 109, 102
+and 116 cycles and held 91, 98 and 84, with agreement_pct 2.8, 2.0 and 1.7. The settling is slower than the first
+loop's 43 to 50 cycles, because the windowed step slews the 30 ps at about 0.13 ps a cycle.
 
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
 outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
@@ -407,23 +417,21 @@ correction that the decisions make through the window.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20035; 144, 295 | 3.20089; 113, 0 | 3.20002; 81, 418 |
-| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -0.109 | -0.280 | -0.104 |
-| Phase error from the threshold at the first and the eleventh edge (ps) | 16.3, 14.9 | 16.7, 17.0 | 16.5, 15.3 |
+| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20085; 140, 137 | 3.20137; 108, 0 | 3.19977; 77, 0 |
+| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -1.171 | -1.228 | -0.281 |
+| Phase error from the threshold at the first and the eleventh edge (ps) | 16.2, 25.9 | 16.4, 26.4 | 16.4, 16.9 |
 | count_errors (lock_count rows, exactly 0) | 0 | 0 | 0 |
 | Lock asserted at the eleven edges | 11 | 11 | 11 |
-| step_ps (lock_sign rows, at least 0.2) | 0.248 | 0.248 | 0.222 |
-| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.250, 0.9 | 0.269, 8.6 | 0.237, 6.5 |
-| CPU of the ten-cycle session and its twin, and of the bench (s) | 2414, 1012; 2650 | 2049, 878; 2262 | 3267, 1300; 3561 |
+| step_ps (lock_sign rows, at least 0.2) | 0.213 | 0.227 | 0.221 |
+| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.237, 11.6 | 0.254, 11.8 | 0.224, 1.3 |
+| CPU of the ten-cycle session and its twin, and of the bench (s) | 2337, 971; 2666 | 1941, 786; 2245 | 2627, 970; 3251 |
 
-Runs: the whole bench in the run of .ci/run on a fresh clone of commit a50868b (GEAR 0x4a, filtered bias, extracted
-core, schematic for the other blocks, model for the model's step). At tt and ss_hot the bench printed these figures
-and then aborted in the ngspice library's teardown at exit, so sign-off recorded them as missing; the bench now leaves
-without that teardown (doc/failures.rst). The periods after the first correction differ from the twin's by about
-0.14 or 0.28 ps as the step modulator enables one or two pairs, and the first by about half that, because part of the
-window moves the divided edge after next. By hand at GEAR 0x49 before the tail filter (runs s8/loop/whole3_tt,
-whole3_ss_hot and whole3_ff_cold) step_ps read 0.227, 0.220 and 0.191 ps, missing lock_sign at ff_cold, which set
-the reset step at 1.875 pairs with the step modulator starting at half scale (doc/failures.rst).
+Runs: the whole bench in the run of .ci/run on a fresh clone of commit e4a1088 (GEAR 0x89, reworked buffer, extracted
+core, schematic for the other blocks, model for the model's step). The start period error at tt and ss_hot is about
+four times the aim, and the phase error there grows by about 10 ps over the ten cycles; the start rule was not
+revisited with the reworked buffer. At GEAR 0x4a with the earlier buffer (.ci/run of commit a50868b) step_ps read
+0.248, 0.248 and 0.222 ps, and at GEAR 0x49 before the tail filter 0.227, 0.220 and 0.191 ps (runs
+s8/loop/whole3_*), which had set the reset at 1.875 pairs (doc/failures.rst).
 
 ### Model and noise budget
 
@@ -444,21 +452,23 @@ ten-cycle comparisons, and signoff/pending lists the difference.
 
 | Figure (model fitted at the corner to the extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 13, 169 | 5, 123 | 24, 118 |
-| Tracking unit and proportional half-unit (kHz) | 161.0, 80.2 | 177.2, 88.8 | 148.5, 74.4 |
-| lock_us over 12 runs, all locked (row at most 15) | 12.23 | 11.71 | 14.07 |
-| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.453, 0.666 | 0.622, 0.787 | 0.652, 0.769 |
-| bw_tracking_mhz (row 1.4 to 2.8), phase margin (degrees) | 2.55, 83 | 2.39, 83 | 2.04, 83 |
-| bw_tracking above 1.4 and below 2.8 MHz (MHz) | 1.15, 0.25 | 0.99, 0.41 | 0.64, 0.76 |
-| bw_acquisition_mhz (row at most 8) | 6.67 | 6.23 | 5.35 |
-| Tracking gear, error at 1 MHz simulated and linearised | 0.372, 0.433 | 0.471, 0.458 | 0.511, 0.521 |
-| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 1.19, 1.08 | 0.97, 0.90 | 1.02, 0.84 |
-| CPU, two workers (s) | 1044 | 1091 | 1116 |
+| Fitted codes, coarse and tracking | 13, 167 | 5, 121 | 24, 116 |
+| Tracking unit and proportional half-unit (kHz) | 161.0, 80.2 | 177.2, 88.8 | 148.4, 74.3 |
+| lock_us over 12 runs, all locked (row at most 15) | 11.37 | 11.17 | 11.97 |
+| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.272, 0.580 | 0.404, 0.663 | 0.527, 0.719 |
+| bw_tracking_mhz (row 1.4 to 2.8), phase margin (degrees) | 2.75, 82 | 2.66, 82 | 2.05, 82 |
+| bw_tracking above 1.4 and below 2.8 MHz (MHz) | 1.35, 0.05 | 1.26, 0.14 | 0.65, 0.75 |
+| bw_acquisition_mhz (row at most 8) | 7.74 | 7.46 | 5.71 |
+| Tracking gear, error at 1 MHz simulated and linearised | 0.444, 0.408 | 0.443, 0.420 | 0.548, 0.524 |
+| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 0.91, 1.01 | 0.94, 0.77 | 0.95, 1.01 |
+| CPU, two workers (s) | 1279 | 1306 | 1644 |
 
-Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders s8/model/tt7, ss_hot7 and ff_cold7,
-at GEAR 0x4a with the filtered bias. The same runs at GEAR 0x49 before the tail filter (s8/model/tt3, ss_hot4 and
-ff_cold3) gave bw_tracking 2.39, 1.82 and 1.76 MHz and lock_us 11.39, 11.71 and 13.11; the filter lowers the
-detector's jitter at ss_hot and ff_cold, where the bias's flicker set most of it.
+Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders integ4/model_tt, model_ss_hot and
+model_ff_cold, at GEAR 0x89 (1.75 pairs, a slew of 8 units) with the reworked buffer, the amplitude search in the
+logic and the tracking search's probes at 64 edges. The quieter buffer lowers the detector's jitter from 0.666,
+0.787 and 0.769 ps (GEAR 0x4a with the earlier buffer, runs s8/model/tt7, ss_hot7 and ff_cold7), so the tracking
+step went down one setting; bw_tracking at tt and bw_acquisition at tt and ss_hot keep under 4% of margin. The
+same logic with the earlier buffer at GEAR 0x8a gave lock_us 11.53, 11.17 and 12.13 us (runs lock/model_*).
 
 The noise budget (model/budget.py, with the linearised loop in model/linear_loop.py and the oscillator's phase
 noise in model/phase_noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the
@@ -470,7 +480,7 @@ integral step, at the detector gain sqrt(2/pi)/sigma, and sigma is solved so tha
 The oscillator decks are the extracted core with both banks merged into binary groups. Every input is simulated at
 the corner except the decision dither's variance (1 - 2/pi) and the modulators' residues, which are hand-derived,
 the VDDA noise density, assumed at 1 uV/rtHz flat, the reference's phase noise floor, assumed at -150 dBc/Hz flat,
-and GEAR, which is read from the RTL's reset value (0x4a). `python3 bench/noise.py` prints how far the floor may move
+and GEAR, which is read from the RTL's reset value (0x89). `python3 bench/noise.py` prints how far the floor may move
 before a bandwidth row or the jitter row fails: by hand at GEAR 0x58 it could rise 6.2, 2.8 and 5.6 dB and fall 2.3
 and 2.1 dB at tt and ff_cold (runs s8/noise/tt, ss_hot and ff_cold), so the bandwidth rows rest on that assumption,
 and the datasheet must state the reference's noise. The detector's jitter at tt and ff_cold is mostly the

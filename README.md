@@ -129,8 +129,8 @@ kept, so its figures are not in these tables; the tables give the run of commit 
 The reworked-buffer column is a run of .ci/run on a fresh clone of commit e4a1088 with an empty HOME, which exited 0
 in 68 minutes: `signoff run signoff/pll.toml` ended in SIGNOFF OPEN (22 of 30 specification items met, every
 failing row listed in signoff/pending, both faults caught; 59 minutes of benches and 8 of faults), and `signoff run
-signoff/vco.toml` in SIGNOFF PASS. Its figures are in the supply, closed-loop and model tables below, where they equal
-the by-hand runs named there. Sign-off runs the duty row's 20 mismatch samples at tt only, where they read 50.6 to
+signoff/vco.toml` in SIGNOFF PASS. Its figures are in the supply and ten-cycle tables below; its model and settling figures equal the by-hand
+runs named in those tables. Sign-off runs the duty row's 20 mismatch samples at tt only, where they read 50.6 to
 56.0%; the ss_hot and ff_cold duty figures are by hand. The ten-cycle run at ff_cold set the time, ending 58 minutes
 in. Commits after e4a1088 change only the README.
 
@@ -225,17 +225,18 @@ transient runs about seven times slower (doc/failures.rst), so the 20 MHz run th
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 1.55 | 1.84 | 1.09 | supply_tie, at most 3 |
+| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 1.58 | 1.85 | 1.11 | supply_tie, at most 3 |
 | The tank's share and the buffer's (ps pk-pk) | 0.21, 1.59 | 0.25, 2.08 | 0.29, 1.35 | |
 | Oscillator pushing seen at 20 MHz (MHz/V) | 2.1 | 2.4 | 3.0 | |
-| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -47.2 | -45.3 | -47.1 | supply_spur, at most -40 |
-| CPU of the supply bench, two processes (s) | 1,420 | 1,712 | 1,493 | |
+| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -47.2 | -45.4 | -47.1 | supply_spur, at most -40 |
+| CPU of the supply bench, two processes (s) | 1,176 | 1,148 | 1,011 | |
 | clk_out duty cycle under mismatch, smallest and largest (%) | 50.7, 56.1 | 42.1, 54.8 | 50.6, 53.7 | duty, 47 to 53 |
 | Samples measured of 20, mean and sigma (%) | 20; 53.1, 1.39 | 16; 48.9, 3.62 | 18; 52.0, 0.88 | |
 | CPU of the 20 duty samples (s) | 833 | 788 | 1,638 | |
 
-Runs supply/final_* (the supply bench, schematic bias and buffer on the extracted core with its units and fingers
-merged, before the oscillator decks started the first divider in reset) and duty/final_* (the duty bench, one
+The TIE, spur and CPU rows are from the run of .ci/run on a fresh clone of commit e4a1088; the split rows are from
+runs supply/final_* (the supply bench by hand, schematic bias and buffer on the extracted core with its units and
+fingers merged, before the oscillator decks started the first divider in reset, which read 1.55, 1.84 and 1.09 ps) and duty/final_* (the duty bench, one
 fixed-seed sample a run, the output path running from the extracted core). The supply bench splits the TIE edge by
 edge into the tank's own error and the buffer's change of delay. At ss_hot four duty samples gave clk_out no steady
 clock in the window while clk_hs peaked at 1.48 V, and at ff_cold two samples fell back on ngspice's

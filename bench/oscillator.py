@@ -213,15 +213,23 @@ class Unit:
         for element in self.devices:
             nodes = ["plate" if node == self.plate else "control" if node == self.control else node
                      for node in element.nodes]
-            parameters = {key.lower(): value for key, value in element.parameters.items()}
-            if nodes[2] < nodes[0]:
-                nodes[0], nodes[2] = nodes[2], nodes[0]
-                for drain, source in (("ad", "as"), ("pd", "ps")):
-                    parameters[drain], parameters[source] = parameters.get(source), parameters.get(drain)
-                parameters = {key: value for key, value in parameters.items() if value is not None}
-            size = tuple(sorted((key, value) for key, value in parameters.items() if key not in JUNCTIONS + ("m",)))
-            keys.setdefault((element.cell, tuple(nodes), size), []).append(parameters)
+            nodes, parameters, size = oriented(nodes, element.parameters)
+            keys.setdefault((element.cell, nodes, size), []).append(parameters)
         return keys
+
+
+def oriented(nodes, parameters):
+    """A MOS device's nodes and lower-case parameters with drain and source in one order, their junctions swapped
+    with them, and its size: the parameters other than the junctions and m."""
+    nodes = list(nodes)
+    parameters = {key.lower(): value for key, value in parameters.items()}
+    if nodes[2] < nodes[0]:
+        nodes[0], nodes[2] = nodes[2], nodes[0]
+        for drain, source in (("ad", "as"), ("pd", "ps")):
+            parameters[drain], parameters[source] = parameters.get(source), parameters.get(drain)
+        parameters = {key: value for key, value in parameters.items() if value is not None}
+    size = tuple(sorted((key, value) for key, value in parameters.items() if key not in JUNCTIONS + ("m",)))
+    return tuple(nodes), parameters, size
 
 
 def units(elements):
@@ -346,15 +354,8 @@ def fingers_merged(cell_text):
             continue
         if len(element.nodes) != 4:
             raise ValueError(f"{element.name} is a kit MOS device on {len(element.nodes)} nodes")
-        nodes = list(element.nodes)
-        parameters = {key.lower(): value for key, value in element.parameters.items()}
-        if nodes[2] < nodes[0]:
-            nodes[0], nodes[2] = nodes[2], nodes[0]
-            for drain, source in (("ad", "as"), ("pd", "ps")):
-                parameters[drain], parameters[source] = parameters.get(source), parameters.get(drain)
-            parameters = {key: value for key, value in parameters.items() if value is not None}
-        size = tuple(sorted((key, value) for key, value in parameters.items() if key not in JUNCTIONS + ("m",)))
-        key = (element.cell.lower(), tuple(nodes), size)
+        nodes, parameters, size = oriented(element.nodes, element.parameters)
+        key = (element.cell.lower(), nodes, size)
         if key not in groups:
             groups[key] = (element, [])
             lines.append(key)

@@ -743,7 +743,10 @@ def reset_held(text):
     reworked buffer clk_fb rests high at the operating point, and a first divider stage out of reset then sits in
     its evaluate phase with dynamic nodes that only gmin holds: at ff_cold the op failed gmin and source stepping
     and fell back on a pseudo-transient of 10 us."""
-    return re.sub(r"(?m)^adiv_rst_out \[d_div_rst\] \[div_rst\] \S+$", "vop_reset_held div_rst vss {vddd}", text)
+    held, count = re.subn(r"(?m)^adiv_rst_out \[d_div_rst\] \[div_rst\] \S+$", "vop_reset_held div_rst vss {vddd}", text)
+    if count == 0 and re.search(r"(?m)^xdiv0 ", text):
+        raise ValueError("the deck's transistor divider has no div_rst bridge for its operating point to hold")
+    return held
 
 
 def clock_held(text):

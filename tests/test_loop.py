@@ -622,6 +622,8 @@ def test_operating_point_holds_the_divider_reset_high_in_place_of_its_bridge():
     assert held == ["adiv_pre0_out [d_div_pre0] [div_pre0] bridge_vddd_out_100", "vop_reset_held div_rst vss {vddd}",
                     "xdiv0 clk_fb div_rst div_pre0 div0 div0b vdda vss div2"]
     assert loop.reset_held("xdivider d_clk_fb d_div_rst fb fbb vdda vss div_behav\n").count("vop_reset_held") == 0
+    with pytest.raises(ValueError):
+        loop.reset_held("vdiv_rst div_rst vss 0\nxdiv0 clk_fb div_rst div_pre0 div0 div0b vdda vss div2\n")
 
 
 def test_divider_ic_takes_only_the_stages_dynamic_nodes():

@@ -132,7 +132,10 @@ failing row listed in signoff/pending, both faults caught; 59 minutes of benches
 signoff/vco.toml` in SIGNOFF PASS. Its figures are in the supply and ten-cycle tables below; its model and settling figures equal the by-hand
 runs named in those tables. Sign-off runs the duty row's 20 mismatch samples at tt only, where they read 50.6 to
 56.0%; the ss_hot and ff_cold duty figures are by hand. The ten-cycle run at ff_cold set the time, ending 58 minutes
-in. Commits after e4a1088 change only the README.
+in. After e4a1088 the README changed, the bank merge and the finger merge in bench/oscillator.py came to share
+one drain-and-source orientation (their output on the extracted core is byte for byte the same), and the loop decks'
+reset hold fails on a transistor divider without a div_rst bridge; pytest passed on them, and .ci/run was not run
+again.
 
 ### Oscillator (extracted core; `bench/osc.py`)
 

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import oscillator  # noqa: E402
 from oscillator import (CENTRE, KICK_V, PROP_UNITS, TRACK_UNITS, bank_path, binary_cell, buffer_lines,  # noqa: E402,F401
                         control_sources, core_lines, netlist_lines, netlist_text, receiver_lines, stand_in, start_lines,
                         supply_lines)
@@ -67,31 +68,42 @@ def state_codes(state):
     return coarse, track, prop, float(state[3]) if len(state) == 4 else 0.0
 
 
-def deck(states, tag, stop_ns, step_ps=STEP_PS, binary=False, receivers=False):
+def deck(states, tag, stop_ns, step_ps=STEP_PS, binary=False, receivers=False, temperatures=None, merged=False,
+         extra=()):
     """One ngspice session that runs each state from its own start, with step_ps as the largest time step.
 
     With binary, the vco is the binary-grouped cell, so that the codes change by alterparam alone; with
-    receivers, clk_hs drives its receivers' input stages in place of the running output path."""
+    receivers, clk_hs drives its receivers' input stages in place of the running output path. temperatures, one
+    a state, override the corner's; merged stands the core's parallel fingers as one device each (no mismatch);
+    extra lines join the circuit."""
     codes = [state_codes(state) for state in states]
+    if temperatures is not None and len(temperatures) != len(codes):
+        raise ValueError(f"{len(temperatures)} temperatures for {len(codes)} states")
     coarse, track, prop, shift = codes[0]
     names = " ".join(saved(bank(binary)))
     lines = [f"osc bench {tag}", common.header(), netlist_lines()]
     if binary:
-        lines.append(binary_cell())
+        lines.append(oscillator.fingers_merged(binary_cell()) if merged else binary_cell())
+    elif merged:
+        raise ValueError("fingers are merged only in the binary-grouped cell")
     lines += [f".param code_c={coarse} code_t={track} code_p={prop} supply_dv={shift} tank_cm=0.8",
               *supply_lines("{vdd+supply_dv}", binary=binary)]
     lines += core_lines(binary=binary)
     lines += receiver_lines() if receivers else buffer_lines()
+    lines += list(extra)
     lines += start_lines() + [f"save {names}"]
-    # The tank's common mode follows the supply but not the codes, so the operating point is found again
-    # only when the supply offset changes.
+    # The tank's common mode follows the supply and the temperature but not the codes, so the operating point
+    # is found again only when one of those changes. reset restores the deck's own temperature.
     centred = None
     for index, (coarse, track, prop, shift) in enumerate(codes):
-        if shift != centred:
-            lines += [f"alterparam supply_dv={shift}", "reset", "op", "let centre = v(ind_p)", "alterparam tank_cm=$&centre",
-                      "destroy all"]
-            centred = shift
+        heat = [] if temperatures is None else [f"option temp={temperatures[index]:g}"]
+        condition = (shift, None if temperatures is None else temperatures[index])
+        if condition != centred:
+            lines += [f"alterparam supply_dv={shift}", "reset", *heat, "op", "let centre = v(ind_p)",
+                      "alterparam tank_cm=$&centre", "destroy all"]
+            centred = condition
         lines += [f"alterparam code_c={coarse}", f"alterparam code_t={track}", f"alterparam code_p={prop}", "reset",
+                  *heat,
                   f"tran {step_ps:g}p {stop_ns}n 0 {step_ps:g}p",
                   f"write {tag}_{index}.raw {names}",
                   "destroy all"]
@@ -187,9 +199,9 @@ def measure(path, settle_ns, cycles, coarse, bank_prefix):
             "open_plate_min_v": open_low}
 
 
-def simulate(states, tag, window, workers=1, step_ps=STEP_PS, binary=True, receivers=True):
+def simulate(states, tag, window, workers=1, step_ps=STEP_PS, binary=True, receivers=True, temperatures=None, **options):
     """Measures every state; the states are shared among parallel ngspice sessions. By default the decks take the
-    binary-grouped vco and the receivers on clk_hs (see deck())."""
+    binary-grouped vco and the receivers on clk_hs (see deck(), which takes the other options)."""
     settle, cycles, stop = window
     place = common.folder("osc")
     prefix = bank(binary)
@@ -198,7 +210,9 @@ def simulate(states, tag, window, workers=1, step_ps=STEP_PS, binary=True, recei
     def session(number):
         indices = groups[number]
         name = f"{tag}{number}"
-        common.run(deck([states[index] for index in indices], name, stop, step_ps, binary, receivers), place, name)
+        heat = None if temperatures is None else [temperatures[index] for index in indices]
+        common.run(deck([states[index] for index in indices], name, stop, step_ps, binary, receivers, heat, **options), place,
+                   name)
         return {index: measure(place / f"{name}_{position}.raw", settle, cycles, state_codes(states[index])[0], prefix)
                 for position, index in enumerate(indices)}
 

@@ -95,7 +95,8 @@ def nearest_band(bands, frequencies, target=TARGET_GHZ):
 
 def lock_codes(place_tag):
     """(coarse, track) of a lock at each temperature: the band search's estimate, the logic's choice among it and
-    its neighbours at mid tracking, and the tracking code that puts the oscillator on the target in that band."""
+    its neighbours at mid tracking, and the tracking code that puts the oscillator on the target in that band.
+    Also the mean tracking unit of each lock's band at its temperature (kHz)."""
     temperatures = [COLD, COLD, HOT, HOT]
     cpu = 0.0
     ends, seconds = run([(0, MID, PROP), (COARSE_CODES - 1, MID, PROP)] * 2, temperatures, place_tag + "ends", SEARCH_WINDOW)
@@ -122,17 +123,25 @@ def lock_codes(place_tag):
     states = [(bands[temperature], code, PROP) for temperature in (COLD, HOT) for code in (0, units)]
     found, seconds = run(states, temperatures, place_tag + "track", SEARCH_WINDOW)
     cpu += seconds
-    codes = {}
+    codes, unit_khz = {}, {}
     for index, temperature in enumerate((COLD, HOT)):
+        unit_khz[temperature] = mean_unit_khz(found[2 * index]["f_ghz"], found[2 * index + 1]["f_ghz"], 0, units)
         code = interpolated_code(found[2 * index]["f_ghz"], found[2 * index + 1]["f_ghz"], 0, units)
         if not 0 <= code <= units:
             raise common.SimulationError(f"the target lies outside band {bands[temperature]} at {temperature:g} C "
                                          f"(code {code:.1f})")
         codes[temperature] = (bands[temperature], int(round(code)))
-    return codes, cpu
+    return codes, unit_khz, cpu
 
 
 # FIGURES
+
+def mean_unit_khz(f_first_ghz, f_second_ghz, first, second):
+    """The mean frequency step of one tracking unit between two codes (kHz), positive as units slow the tank."""
+    if first == second:
+        raise ValueError("a unit needs two different codes")
+    return (f_first_ghz - f_second_ghz) / (second - first) * 1e6
+
 
 def reach(lock_ghz, far_edge_ghz, heating):
     """How far (MHz) the oscillator at the far temperature, at the last code clear of loss of lock, reaches past the
@@ -142,11 +151,13 @@ def reach(lock_ghz, far_edge_ghz, heating):
     return difference if heating else -difference
 
 
-def figures(codes, held):
-    """The row figures and the held code's drift from the held-code runs, in the order held_states() gives."""
+def figures(codes, unit_khz, held, edges):
+    """The row figures, the held code's drift and the tracking units at both ends from the held-code runs, in the
+    order held_states() gives."""
     results = {}
     for index, (name, lock) in enumerate((("heating", COLD), ("cooling", HOT))):
         at_lock, far_code, far_edge = held[3 * index:3 * index + 3]
+        edge = edges[index]
         coarse, track = codes[lock]
         results[f"{name}_coarse"] = coarse
         results[f"{name}_track"] = track
@@ -156,6 +167,8 @@ def figures(codes, held):
         results[f"{name}_swing_far_v"] = far_code["swing_v"]
         results[f"{name}_tail_lock_ma"] = at_lock["tail_ma"]
         results[f"{name}_tail_far_ma"] = far_code["tail_ma"]
+        results[f"{name}_unit_lock_khz"] = unit_khz[lock]
+        results[f"{name}_unit_far_khz"] = mean_unit_khz(far_edge["f_ghz"], far_code["f_ghz"], edge, track)
         results[f"reach_{name}_mhz"] = reach(at_lock["f_ghz"], far_edge["f_ghz"], name == "heating")
     return results
 
@@ -185,10 +198,10 @@ def main():
         if options.vco and not common.under_signoff():
             oscillator.stand_in(options.vco, place)
         edges = loss_edges()
-        codes, _ = lock_codes("search")
+        codes, unit_khz, _ = lock_codes("search")
         states, heat = held_states(codes, edges)
         held, _ = run(states, heat, "held", HELD_WINDOW)
-        found = figures(codes, held)
+        found = figures(codes, unit_khz, held, edges)
     except (common.SimulationError, ValueError, KeyError, OSError) as failure:
         print(f"drift: {failure}", file=sys.stderr)
         return 1

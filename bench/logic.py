@@ -98,6 +98,16 @@ def load_cases(path=CASES):
         swing = case.get("swing_v", blocks["swing_v"])
         if not isinstance(swing, (int, float)) or swing <= 0:
             raise ValueError(f"{path}: case {name}: swing_v must be a positive number")
+        unit = case.get("track_unit_khz", blocks["track_unit_khz"])
+        if not isinstance(unit, (int, float)) or unit <= 0:
+            raise ValueError(f"{path}: case {name}: track_unit_khz must be a positive number")
+        for key in ("drift_mhz", "unit_change"):
+            points = case.get(key, [[0.0, 0.0]])
+            if (not isinstance(points, list) or not points
+                    or not all(isinstance(point, list) and len(point) == 2
+                               and all(isinstance(value, (int, float)) for value in point) for point in points)
+                    or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:]))):
+                raise ValueError(f"{path}: case {name}: {key} must be [time_us, value] pairs in rising time")
         read = case.get("read", IDLE_ADDRESS)
         if not (type(read) is int and 0 <= read < 8):
             raise ValueError(f"{path}: case {name}: read must be a register address from 0 to 7")
@@ -108,9 +118,9 @@ def model_of(case, nominal):
     """The blocks of one case: the oscillator's frequency at coarse 16, track 128, prop 4 is shifted so that
     3.2 GHz falls at the case's target codes."""
     step = nominal["coarse_step_mhz"] * 1e6
-    unit = nominal["track_unit_khz"] * 1e3
+    unit = case.get("track_unit_khz", nominal["track_unit_khz"]) * 1e3
     coarse, track = case["target"]
-    return {"f16": TARGET + step * (coarse - 16) + unit * (track - 128), "step": step, "unit": unit,
+    return {"f16": TARGET + step * (coarse - 16) + unit * (track - 128), "step": step, "unit": unit, "pivot": track,
             "half_unit": nominal["prop_half_unit_khz"] * 1e3,
             "restart_delay": case.get("restart_delay_ns", nominal["restart_delay_ns"]) * 1e-9,
             "offset": nominal["detector_offset_ps"] * 1e-12,
@@ -148,15 +158,29 @@ def reference_edges(case, stop, shift=0.0, shifted_from=None):
     return starts[keep & (starts < stop)]
 
 
-def reference_source(starts):
-    """100 MHz through 50 ohm with 200 ps edges, a corner at every edge's midpoint."""
+def reference_source(starts, stop=None):
+    """100 MHz through 50 ohm with 200 ps edges, a corner at every edge's midpoint.
+
+    ngspice searches a PWL's points from the first at every time point, so a run of a few thousand periods slows
+    with its length. Where the edges run regularly to the end of the run, the points stop after the first regular
+    period and the source repeats it (r=)."""
+    starts = np.asarray(starts, float)
+    repeat = None
+    if stop is not None and starts.size >= 2 and stop - starts[-1] <= REFERENCE_PERIOD * (1 + 1e-9):
+        irregular = np.nonzero(np.abs(np.diff(starts) - REFERENCE_PERIOD) > 1e-15)[0]
+        first = irregular[-1] + 1 if irregular.size else 0
+        if starts.size - first >= 2:
+            repeat, starts = starts[first], starts[:first + 1]
     points = [(0.0, 0)]
     for start in starts:
         fall = start + REFERENCE_PERIOD / 2
         for edge, low, high in ((start, 0, 1), (fall, 1, 0)):
             points += [(edge, low), (edge + REFERENCE_EDGE / 2, 0.5), (edge + REFERENCE_EDGE, high)]
+    if repeat is not None:
+        points.append((repeat + REFERENCE_PERIOD, 0))
     text = " ".join(f"{time:.12e} {{{level}*vdd}}" for time, level in points)
-    return f"vreference reference_source vss pwl({text})\nrreference reference_source ref_in 50\n"
+    tail = "" if repeat is None else f" r={repeat:.12e}"
+    return f"vreference reference_source vss pwl({text}){tail}\nrreference reference_source ref_in 50\n"
 
 
 def release_time():
@@ -202,9 +226,14 @@ def port_file(rows):
 
 
 def drift_source(case):
-    points = case.get("drift_mhz", [[0.0, 0.0]])
-    text = " ".join(f"{time * 1e-6:.9e} {offset:.6g}" for time, offset in points)
-    return f"vdrift drift vss pwl({text})\n"
+    """The oscillator's drift in MHz at the case's target codes, and the tracking unit's change as a share of its
+    value, each a PWL of [time_us, value] pairs."""
+    lines = []
+    for key, node in (("drift_mhz", "drift"), ("unit_change", "unit_change")):
+        points = case.get(key, [[0.0, 0.0]])
+        text = " ".join(f"{time * 1e-6:.9e} {value:.6g}" for time, value in points)
+        lines.append(f"v{node} {node} vss pwl({text})\n")
+    return "".join(lines)
 
 
 # DECK
@@ -224,7 +253,8 @@ def oscillator(model):
     lines += [
         "* Frequency offset from 3.2 GHz, MHz",
         f"btune tune vss v = {offset:.9f} - {model['step'] / 1e6:.9f}*(v(coarse_code)-16)"
-        f" - {model['unit'] / 1e6:.9f}*(v(track_code)-128) - {model['half_unit'] / 1e6:.9f}*(v(prop_code)-4) + v(drift)",
+        f" - {model['unit'] / 1e6:.9f}*(v(track_code)-128) - {model['half_unit'] / 1e6:.9f}*(v(prop_code)-4) + v(drift)"
+        f" - {model['unit'] / 1e6:.9f}*v(unit_change)*(v(track_code)-{model['pivot']})",
         "aoscillator tune running oscillator_core",
         ".model oscillator_core d_osc cntl_array=[-2000 2000] freq_array=[1.2e9 5.2e9] duty_cycle=0.5"
         f" init_phase={model['phase']:.6g} rise_delay=1p fall_delay=1p",
@@ -341,7 +371,7 @@ vanalog vdda vss {{vdd}}
 vdigital vddd vss {{vddd}}
 
 * REFERENCE, PORT AND DRIFT
-{reference_source(starts)}aport [{common.bus(PORT)}] port_source
+{reference_source(starts, stop)}aport [{common.bus(PORT)}] port_source
 .model port_source d_source input_file="{place / 'port.txt'}"
 {drift_source(case)}
 * LOOP

@@ -75,7 +75,7 @@ def test_figures_take_each_direction_from_its_own_runs():
     codes = {drift.COLD: (24, 93), drift.HOT: (21, 155)}
     held = [entry(3.2003), entry(3.1653, 1.33), entry(3.1817, 1.34),
             entry(3.2001, 1.36), entry(3.2396, 0.90), entry(3.2244, 0.91)]
-    found = drift.figures(codes, held)
+    found = drift.figures(codes, {drift.COLD: 170.0, drift.HOT: 190.0}, held, (9, 247))
     assert (found["heating_coarse"], found["heating_track"]) == (24, 93)
     assert (found["cooling_coarse"], found["cooling_track"]) == (21, 155)
     assert found["heating_drift_mhz"] == pytest.approx(-35.0)
@@ -83,6 +83,19 @@ def test_figures_take_each_direction_from_its_own_runs():
     assert found["reach_heating_mhz"] == pytest.approx(-18.6)
     assert found["reach_cooling_mhz"] == pytest.approx(-24.3)
     assert found["heating_swing_far_v"] == pytest.approx(1.33)
+    assert found["heating_unit_lock_khz"] == pytest.approx(170.0)
+    assert found["cooling_unit_lock_khz"] == pytest.approx(190.0)
+    # hot, band 24: 3.1817 GHz at code 9 and 3.1653 at 93
+    assert found["heating_unit_far_khz"] == pytest.approx(16.4e3 / 84)
+    # cold, band 21: 3.2396 GHz at code 155 and 3.2244 at 247
+    assert found["cooling_unit_far_khz"] == pytest.approx(15.2e3 / 92)
+
+
+def test_mean_unit_is_positive_in_either_order():
+    assert drift.mean_unit_khz(3.2, 3.1744, 0, 128) == pytest.approx(200.0)
+    assert drift.mean_unit_khz(3.1744, 3.2, 128, 0) == pytest.approx(200.0)
+    with pytest.raises(ValueError):
+        drift.mean_unit_khz(3.2, 3.1, 5, 5)
 
 
 def test_held_states_pair_codes_and_temperatures():

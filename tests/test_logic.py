@@ -43,6 +43,45 @@ def test_target_placement_known_answer():
     assert logic.nearest_band(logic.model_of({"target": [16, 250]}, NOMINAL)) == 17
 
 
+GOOD_MODEL = ('[model]\nf_coarse16_ghz = 3.157\ncoarse_step_mhz = 19.1\ntrack_unit_khz = 170.3\nprop_half_unit_khz = 85.3\n'
+              'restart_delay_ns = 0.5\ndetector_offset_ps = 33.9\nswing_v = 0.55\nswing_step = 0.1\ntrip_v = 0.85\n')
+
+
+@pytest.mark.parametrize("line", [
+    "track_unit_khz = -170.0",
+    "drift_mhz = [[0.0, 0.0], [0.0, 5.0]]",
+    "drift_mhz = [[10.0, 0.0], [5.0, 5.0]]",
+    "unit_change = [[0.0]]",
+    'unit_change = "0.1"',
+])
+def test_a_garbled_drift_or_unit_is_refused(tmp_path, line):
+    path = tmp_path / "cases.toml"
+    path.write_text(GOOD_MODEL + f'[[case]]\nname = "a"\ntarget = [16, 128]\n{line}\nstop_us = 1\n'
+                    'checks = [{ kind = "lock_never" }]\n')
+    with pytest.raises(ValueError):
+        logic.load_cases(path)
+
+
+def test_a_case_unit_and_its_change_pivot_on_the_target():
+    path_case = {"target": [24, 93], "track_unit_khz": 190.0}
+    model = logic.model_of(path_case, NOMINAL)
+    assert model["unit"] == pytest.approx(190e3)
+    assert model["pivot"] == 93
+    assert logic.frequency(model, 24, 93) == pytest.approx(3.2e9)
+    assert logic.frequency(model, 24, 9) - 3.2e9 == pytest.approx(84 * 190e3)
+    text = logic.oscillator(model) + logic.drift_source({"drift_mhz": [[0.0, 0.0], [100.0, -20.0]],
+                                                          "unit_change": [[0.0, 0.0], [100.0, 0.25]]})
+    assert "-0.190000000*v(unit_change)*(v(track_code)-93)" in text.replace(" ", "")
+    assert "vdrift drift vss pwl(0.000000000e+00 0 1.000000000e-04 -20)" in text
+    assert "vunit_change unit_change vss pwl(0.000000000e+00 0 1.000000000e-04 0.25)" in text
+
+
+def test_drift_and_unit_change_default_to_none():
+    text = logic.drift_source({})
+    assert "vdrift drift vss pwl(0.000000000e+00 0)" in text
+    assert "vunit_change unit_change vss pwl(0.000000000e+00 0)" in text
+
+
 @pytest.mark.parametrize("text", [
     "",
     "[model]\nf_coarse16_ghz = 3.157\n",
@@ -620,3 +659,29 @@ def test_amp_search_after_a_relock_is_judged_at_its_band_without_the_start_wait(
     assert passed, figure
     assert "next probe 0.00 periods" in figure
     assert not logic.check_amp_search(trace, {"start": "test_load"}, dict(LAW, swing=0.65), bands=[31])[0]
+
+
+def pwl_points(text):
+    body = text.split("pwl(", 1)[1].split(")", 1)[0].split()
+    return [float(time) for time in body[0::2]]
+
+
+def test_a_regular_reference_repeats_its_last_period():
+    stop = 2e-6
+    starts = logic.reference_edges({}, stop, shift=40e-12, shifted_from=10)
+    text = logic.reference_source(starts, stop)
+    times = pwl_points(text)
+    # the first ten edges, the shifted one that opens the regular run, and the end of its period
+    assert len(times) == 1 + 6 * 11 + 1
+    repeat = float(text.split("r=", 1)[1].split()[0])
+    assert repeat == pytest.approx(starts[10])
+    assert times[-1] == pytest.approx(starts[10] + PERIOD)
+
+
+def test_a_reference_that_stops_before_the_end_is_written_out():
+    stop = 2e-6
+    starts = logic.reference_edges({"reference_gaps_us": [[1.0, 3.0]]}, stop)
+    text = logic.reference_source(starts, stop)
+    assert "r=" not in text
+    assert len(pwl_points(text)) == 1 + 6 * starts.size
+    assert "r=" not in logic.reference_source(logic.reference_edges({}, stop))

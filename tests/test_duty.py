@@ -254,7 +254,7 @@ def test_cells_may_come_from_a_folder_of_copies(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ValueError):
         duty.netlist(tmp_path)
-    for name in ("bias", "coil", "vco", "outbuf", "div2", "refbuf", "bbpd", "propwin", "postdiv", "outmux"):
+    for name in ("bias", "coil", "vco", "outbuf", "ampdet", "div2", "refbuf", "bbpd", "propwin", "postdiv", "outmux"):
         (tmp_path / f"{name}.sp").write_text("")
     text = duty.netlist(tmp_path)
     assert f'.include "{tmp_path.resolve() / "outbuf"}.sp"' in text

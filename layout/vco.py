@@ -102,8 +102,13 @@ def unit(name, length, offset, devices=True):
     gate_p = (x + SD, x + SD + length)
     gate_n = (x + 2 * SD + length, x + 2 * SD + 2 * length)
     # Gate contacts face away from each other and each tank line sits outside its contact,
-    # which keeps ind_p and ind_n apart in every unit.
-    heads = ((gate_p[0] - 0.30, gate_p[0] + 0.03), (gate_n[1] - 0.03, gate_n[1] + 0.30))
+    # which keeps ind_p and ind_n apart in every unit. A gate long enough to hold its own contact takes it
+    # on the gate, and the inverter's drain then shares the last plate column, so that the unit keeps its pitch.
+    shared = length >= 0.33
+    if shared:
+        heads = (gate_p, gate_n)
+    else:
+        heads = ((gate_p[0] - 0.30, gate_p[0] + 0.03), (gate_n[1] - 0.03, gate_n[1] + 0.30))
     lines = LINES
     for line in LINES:
         box(cell, "m2", line - 0.1, 0, line + 0.1, ROW)
@@ -128,7 +133,7 @@ def unit(name, length, offset, devices=True):
         box(cell, "li", centre - 0.085, 0.45, centre + 0.085, 1.075)
 
     # inverter onto the plate
-    left = x + width + 0.27
+    left = x + width - SD if shared else x + width + 0.27
     box(cell, "diff", left, 0.70, left + 0.73, 1.12)
     box(cell, "diff", left, 1.72, left + 0.73, 2.14)
     box(cell, "poly", left + 0.29, 0.57, left + 0.44, 2.27)
@@ -228,7 +233,7 @@ def bank():
 
     Each column's two lines reach ind_p and ind_n alternately, so both tank nodes see the same wiring."""
     cell = gdstk.Cell("vco_bank")
-    track, (left, right), control = unit("vco_track_unit", 0.31, 0.15)
+    track, (left, right), control = unit("vco_track_unit", 0.58, 0.15)
     prop, _, prop_control = unit("vco_prop_unit", 0.19, 0.27)
     blank, _, _ = unit("vco_blank_unit", 0.31, 0.15, devices=False)
     labels = []

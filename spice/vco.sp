@@ -1,9 +1,9 @@
 * TRACKING UNIT
 .subckt vco_track_unit tank_p tank_n ctrl vdda vss
-xbuf_n plate ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line into 1 fF of channel
+xbuf_n plate ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line into 2 fF of channel
 xbuf_p plate ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static line
-xvar_p plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 171 kHz a unit, 256 units span 2.3 coarse steps at tt (osc bench)
-xvar_n plate tank_n plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.31 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches var_p
+xvar_p plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.58 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 330 kHz at tt, twice the step at l=0.31 (osc bench), grown in length for the least added overlap and off-state capacitance
+xvar_n plate tank_n plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.58 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches var_p
 .ends vco_track_unit
 
 * TRACKING ROW
@@ -32,7 +32,7 @@ xunit15 tank_p tank_n t15 vdda vss vco_track_unit
 .subckt vco_prop_unit tank_p tank_n ctrl vdda vss
 xbuf_n plate ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as in the tracking unit
 xbuf_p plate ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xvar_p plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the tracking step, 85 kHz at tt (osc bench)
+xvar_p plate tank_p plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 81 kHz at tt, a quarter of the tracking step (osc bench)
 xvar_n plate tank_n plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches var_p
 .ends vco_prop_unit
 
@@ -160,8 +160,8 @@ xpair_n ind_n ind_p vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 a
 
 * FIXED TANK CAPACITANCE
 * Two plates cross-connected, so each tank node sees one top and one bottom plate.
-xfix_a ind_p ind_n sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35 $ with fix_b, 1.37 pF centres the extracted coarse range on 3.2 GHz (tank bench)
-xfix_b ind_n ind_p sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35 $ matches fix_a
+xfix_a ind_p ind_n sky130_fd_pr__cap_mim_m3_1 w=17.99 l=17.99 $ with fix_b, 1.32 pF balances the extracted cover margins at ss_hot and ff_cold (tank bench)
+xfix_b ind_n ind_p sky130_fd_pr__cap_mim_m3_1 w=17.99 l=17.99 $ matches fix_a
 
 * BANKS
 xcoarse ind_p ind_n coarse0 coarse1 coarse2 coarse3 coarse4 vdda vss vco_coarse

@@ -8,7 +8,7 @@ xen_ap en_a en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 
 * CORE
 * The current is 2 (1 - 1/sqrt(4))^2 / (k' (W/L) R^2), about 11 uA at tt with 9.1 kohm. Near weak inversion on
-* the flat xhigh_po it rises about 1.95 times from -40 to 125 C. nbias follows it, and the tail takes half of it.
+* the flat xhigh_po it rises about 1.7 times from -40 to 125 C. nbias follows it, and so does half of the tail reference.
 xn_ref ncore ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5.5 uA/um, vgs 0.79, gm/ID 9, table nfet L=1
 xn_wide pcore ncore rsrc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ K = 4 against n_ref, weak inversion edge
 xr_src rsrc vss vss sky130_fd_pr__res_xhigh_po w=1 l=4.3 $ 9.1 kohm sets 11 uA, 2 kohm/sq
@@ -26,11 +26,11 @@ xs_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 p
 xs_kick pcore start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pulls pcore down until ncore is up
 
 * FALLING CURRENT
-* The tank loses more hot, so a constant swing wants the tail to rise only about 1.1 to 1.3 times over the range.
-* Half of the tail reference is therefore a falling current, an lvt pfet's vsg over xhigh_po. On the same
-* resistor as the core the resistor's corner leaves the split alone, and the vsg is higher at ss than at ff,
-* which shifts the law flatter where the tank needs it. A core resistor with a rising coefficient would have
-* moved nbias with it.
+* The tank loses more hot, so a constant swing needs the tail to rise only about 1.1 to 1.3 times over the range,
+* and with the core's current alone it rose twice. Half of the tail reference is therefore a falling current,
+* an lvt pfet's vsg over xhigh_po. On the core's resistor type the resistor's corner leaves the split alone, and
+* the vsg is higher at ss than at ff, which makes the law flatter at ss, where the tank needs it. A core resistor
+* with a rising coefficient would have taken nbias along.
 xn_seed gate_ref ncore vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about half of n_ref, 4.8 uA at tt
 xp_vgs gate_ref vsg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, vsg 0.40 V at tt falling 1.5 mV/K, short so its gate leaves the loop's second pole high
 xp_follow ctat gate_ref vsg vsg sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10.5 uA at tt, own well on its source, so the body effect leaves it 0.4 V of drain at ss_cold
@@ -39,9 +39,9 @@ xc_vsg gate_ref vdda sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, a small step se
 xn_ctat ctat ctat vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.3 uA/um, vgs 0.67, so p_follow keeps its drain at ss_cold
 
 * TAIL REFERENCE
-* 124 uA, half rising and half falling at tt. The tail rises 1.07 times from -40 to 125 C at tt, 1.06 at ss_hot's
-* process and 1.16 at ff_cold's in a DC run of the bias and the tail, and the swing at one code holds within 3%.
-* At 88 uA the bypass ended before pbias had settled at ss_cold once the core started at once.
+* 124 uA at tt, half rising and half falling. From -40 to 125 C the tail rises 1.10 times at tt, 1.06 at ss with
+* high passives and 1.16 at ff with low passives, and the swing at one code stays within 3%. With 88 uA pbias
+* was still 2 mV off when the bypass ended at ss_cold, once the core started at once (settle runs).
 xn_tail tail_ref ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6x n_ref, the rising half
 xn_fall tail_ref ctat vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6x n_ctat, the falling half
 xp_tail tail_ref tail_ref vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 m=6 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 9.4 uA/um, vsg 1.23, gm/gds 50, table pfet L=0.35, slews the filtered tail gate in about 50 ns
@@ -78,6 +78,7 @@ xd_pbias pbias en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0
 xd_timer timer en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, empties the timer, so the bypass is on at the next enable
 xd_nbias nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds nbias low
 xd_gate gate_ref en_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds p_follow off
+xd_ctat ctat en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds n_fall off against p_follow's leakage
 
 * WIRE LOADS
 c_pbias pbias vss 20f $ estimate, 200 um line to the oscillator

@@ -54,10 +54,12 @@ module pll_ctrl (
     localparam logic [6:0] AMP_FIRST = START_CYCLES - 7'd4 * 7'(AMP_STEP);
     localparam logic [6:0] BAND_PROBE = 7'd40;
     // The first divided edge of a tracking probe lies anywhere in about one oscillator cycle,
-    // so a probe of 64 edges misreads a code within about ten units of the target whatever its
-    // trial. Trials below four units would only follow that scatter, so the search ends there.
+    // so a probe of 64 edges misreads a code within about five units of the target whatever its
+    // trial. The search steps 32 units either way from mid and halves its step down to one unit,
+    // six probes that reach 63 units either side, over half a coarse step.
     localparam logic [6:0] TRACK_PROBE = 7'd64;
-    localparam logic [7:0] TRACK_LAST = 8'h04;      // last trial of the tracking search
+    localparam logic [7:0] TRACK_FIRST = 8'h40;     // first trial of the tracking search, twice its step
+    localparam logic [7:0] TRACK_LAST = 8'h02;      // last trial of the tracking search
     localparam logic [6:0] RESTART_PROBE = 7'd1;
     localparam logic [1:0] WATCH_LIMIT = 2'd3;
 
@@ -128,7 +130,7 @@ module pll_ctrl (
             bypass <= 1'b0;
             out_sel <= 2'd0;
             relock <= 1'b0;
-            gear_setting <= 8'h89;
+            gear_setting <= 8'h5d;
             lock_setting <= 8'h03;
             override_code <= BAND_MID;
             override <= 1'b0;
@@ -478,7 +480,7 @@ module pll_ctrl (
         // A window in which the slew term ran can balance its runs either side of the threshold
         // while the integrator is still a unit or more off, and so can a single window in which
         // the phase slews through zero. The tracking gear holds no more than half a unit of
-        // frequency error, and its integrator takes about 500 cycles a unit, so a shift on
+        // frequency error, and its integrator takes about 1,000 cycles a unit, so a shift on
         // such a window cost up to 3 us before lock.
         if (running && !loss) begin
             if (gear) begin
@@ -524,7 +526,7 @@ module pll_ctrl (
                     if (resume) begin
                         phase_next = SEARCH;
                         code_next = TRACK_MID;
-                        trial_next = 8'h80;
+                        trial_next = TRACK_FIRST;
                     end else begin
                         phase_next = BAND;
                         band_next = BAND_MID;
@@ -569,7 +571,7 @@ module pll_ctrl (
                 if (calibrated) begin
                     phase_next = (band == 5'd31) ? SEARCH : CHOOSE;
                     code_next = TRACK_MID;
-                    trial_next = 8'h80;
+                    trial_next = TRACK_FIRST;
                 end
             end
 
@@ -583,27 +585,27 @@ module pll_ctrl (
                     band_out_next = fast ? band + 5'd1 : band;
                     phase_next = SEARCH;
                     code_next = TRACK_MID;
-                    trial_next = 8'h80;
+                    trial_next = TRACK_FIRST;
                 end
             end
 
             SEARCH: begin
                 if (probe_done) begin
-                    code_next = (fast ? code : code & ~{1'b0, trial}) | {2'b0, trial[7:1]};
+                    code_next = fast ? code + 9'(trial[7:1]) : code - 9'(trial[7:1]);
                     trial_next = trial >> 1;
-                    // A search that ends as near an end as loss of lock allows is one-sided: the
-                    // band steps toward that end and the search runs again.
+                    // A search that ends at an end of its range is one-sided: the band steps toward
+                    // that end and the search runs again, so a lock starts within 63 units of mid.
                     if (trial == TRACK_LAST) begin
-                        if (code_next <= 9'(EDGE_MARGIN)) begin
+                        if (code_next <= TRACK_MID - 9'(TRACK_FIRST) + 9'd1) begin
                             if (band == 5'd0) phase_next = FAILED;
                             else band_next = band - 5'd1;
                             code_next = TRACK_MID;
-                            trial_next = 8'h80;
-                        end else if (code_next >= 9'(UNITS - EDGE_MARGIN)) begin
+                            trial_next = TRACK_FIRST;
+                        end else if (code_next >= TRACK_MID + 9'(TRACK_FIRST) - 9'd1) begin
                             if (band == 5'd31) phase_next = FAILED;
                             else band_next = band + 5'd1;
                             code_next = TRACK_MID;
-                            trial_next = 8'h80;
+                            trial_next = TRACK_FIRST;
                         end else begin
                             // Acquisition runs on from the last probe, which restarted the divider with
                             // the calibrated preset and ended near zero phase. A further restart would draw
@@ -654,7 +656,7 @@ module pll_ctrl (
             if (phase == LOOP || phase == SEARCH || phase == CHOOSE) begin
                 phase_next = SEARCH;
                 code_next = TRACK_MID;
-                trial_next = 8'h80;
+                trial_next = TRACK_FIRST;
             end else if (phase == RESTART) begin
                 phase_next = BAND;
                 band_next = BAND_MID;

@@ -424,9 +424,10 @@ SLEW_DECISIONS = ([0, 0] + [1] * 16 + [0] * 14 + alternating(38) + [1] * 15 + [0
                   + [0, 1, 0])
 SLEW_CASE = {"read": logic.TRACK_ADDRESS}
 BASE = 130
+RESET_SLEW = 4 * (linear_loop.gear_reset() >> 6 & 3)  # units of the reset GEAR's slew
 
 
-def slewed(decisions, units=8, start_run=12, holdoff=64, sign=1, linger=0):
+def slewed(decisions, units=RESET_SLEW, start_run=12, holdoff=64, sign=1, linger=0):
     """Bank codes as the logic should set them on the integrator's BASE units: the stretch opens at period 1,
     whose decision is not counted, the fraction modulator's bit alternates, and the offset comes on from the
     start_run-th agreeing decision unless an episode ended fewer than holdoff edges before. linger keeps each
@@ -458,23 +459,24 @@ def gear_written(value):
 def test_slew_known_answer():
     passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS)), SLEW_CASE, {})
     assert passed, figure
-    assert figure.startswith(f"3 slew episodes of 8 units (GEAR {linear_loop.gear_reset():#04x}), on at decision [12, 13]"
+    assert figure.startswith(f"3 slew episodes of {RESET_SLEW} units (GEAR {linear_loop.gear_reset():#04x}), on at decision [12, 13]"
                              " of a run and off at"
                              " decision [1]; 2 runs of 12 kept off by the hold-off, 0 slews started inside it,"
                              " shortest wait 64 edges; 0 periods differ")
 
 
 def test_slew_size_is_read_from_the_gear_written():
-    passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS, units=4)), gear_written(0x45), {})
-    assert passed and "of 4 units (GEAR 0x45)" in figure
-    passed, _ = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS)), gear_written(0x45), {})
+    assert RESET_SLEW != 12
+    passed, figure = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS, units=12)), gear_written(0xc5), {})
+    assert passed and "of 12 units (GEAR 0xc5)" in figure
+    passed, _ = logic.check_slew(slew_trace(slewed(SLEW_DECISIONS)), gear_written(0xc5), {})
     assert not passed
 
 
 @pytest.mark.parametrize("codes", [
     slewed(SLEW_DECISIONS, sign=-1),                           # sign swapped
-    slewed(SLEW_DECISIONS, units=12),                          # one and a half times the slew
-    slewed(SLEW_DECISIONS, units=4),                           # half the slew
+    slewed(SLEW_DECISIONS, units=RESET_SLEW * 3 // 2),         # one and a half times the slew
+    slewed(SLEW_DECISIONS, units=RESET_SLEW // 2),             # half the slew
     slewed(SLEW_DECISIONS, start_run=11),                      # on a decision early
     slewed(SLEW_DECISIONS, start_run=13),                      # on a decision late
     slewed(SLEW_DECISIONS, linger=1),                          # off a decision late

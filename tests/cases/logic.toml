@@ -2,13 +2,14 @@
 
 # Blocks at tt, from the tables under Results in the project overview (schematic, by hand at tt). The
 # oscillator has 3.157 GHz at coarse 16, track 128, prop 4, a coarse step of 19.1 MHz near code 16, a
-# tracking unit of 170.3 kHz and a proportional half-unit of 85.3 kHz, and the model is linear in every code.
+# tracking unit of 330.1 kHz (the extracted core's, osc bench by hand, run unit/osc_tt) and a proportional
+# half-unit of 85.3 kHz, and the model is linear in every code.
 # Each case shifts the whole table so that 3.2 GHz falls at its target [coarse, track]. The divider's restart
 # latency (preset 0) and the detector's timing offset come from the divider table and the detector table.
 [model]
 f_coarse16_ghz = 3.157
 coarse_step_mhz = 19.1
-track_unit_khz = 170.3
+track_unit_khz = 330.1
 prop_half_unit_khz = 85.3
 restart_delay_ns = 1.186     # every case that sets none
 detector_offset_ps = 33.9
@@ -98,12 +99,12 @@ checks = [
 
 [[case]]
 name = "tracking_end"
-about = "target at tracking code 250 of band 16, 138 of band 17"
+about = "target at tracking code 250 of band 16, 192 of band 17 and 134 of band 18"
 target = [16, 250]
 stop_us = 15.1
 checks = [
   { kind = "lock_within", limit_us = 15.0 },
-  { kind = "band", allowed = [16, 17] },
+  { kind = "band", allowed = [18] },
   { kind = "track_inside", margin = 9 },
   { kind = "status_never", bit = 1 },
   { kind = "lock_holds" },
@@ -387,17 +388,17 @@ about = "mean enabled pairs of the tracking gear at each GEAR[1:0] setting"
 target = [16, 128]
 start = "test_load"
 events = [
-  { at_us = 0.5, write = [1, 0x88] },
-  { at_us = 1.5, write = [1, 0x89] },
-  { at_us = 2.5, write = [1, 0x8a] },
-  { at_us = 3.5, write = [1, 0x8b] },
+  { at_us = 0.5, write = [1, 0x5c] },
+  { at_us = 1.5, write = [1, 0x5d] },
+  { at_us = 2.5, write = [1, 0x5e] },
+  { at_us = 3.5, write = [1, 0x5f] },
 ]
 stop_us = 4.5
 checks = [
   { kind = "step_settings" },
 ]
 
-# GEAR keeps its reset value, a slew of 8 units. TRACK is read between writes, so that rdata shows the
+# GEAR keeps its reset value, a slew of 4 units. TRACK is read between writes, so that rdata shows the
 # integrator's whole units and the slew is read as the bank code's offset from them.
 [[case]]
 name = "slew_term"

@@ -1233,16 +1233,18 @@ def main():
     common.report("cases", len(outcomes) - len(broken))
     common.report("cpu_s", total_cpu)
 
-    # Worst first edge, given only when every case that reads it did
+    # Worst first edge, given only when every case that reads it did. A case file with no such case (the
+    # temperature ramps) gives none.
     unread = False
-    try:
-        worst, worst_case = worst_distance(first_edges)
-    except ValueError as failure:
-        print(f"logic: restart_edge_ps not given: {failure}", file=sys.stderr)
-        unread = True
-    else:
-        print(f"worst first edge in {worst_case} of {len(first_edges)} cases")
-        common.report("restart_edge_ps", worst * 1e12)
+    if first_edges:
+        try:
+            worst, worst_case = worst_distance(first_edges)
+        except ValueError as failure:
+            print(f"logic: restart_edge_ps not given: {failure}", file=sys.stderr)
+            unread = True
+        else:
+            print(f"worst first edge in {worst_case} of {len(first_edges)} cases")
+            common.report("restart_edge_ps", worst * 1e12)
 
     try:
         unknowns = reset_figure(place / "reset")

@@ -687,3 +687,12 @@ def test_a_reference_that_stops_before_the_end_is_written_out():
     assert "r=" not in text
     assert len(pwl_points(text)) == 1 + 6 * starts.size
     assert "r=" not in logic.reference_source(logic.reference_edges({}, stop))
+
+
+def test_the_ramp_cases_take_the_logic_cases_blocks():
+    ramps_model, ramps = logic.load_cases(logic.CASES.parent / "ramp.toml")
+    nominal, _ = logic.load_cases()
+    assert ramps_model == nominal
+    assert {case["name"] for case in ramps} == {"heating_ff", "cooling_ff"}
+    for case in ramps:
+        assert case["drift_mhz"][-1][0] - case["drift_mhz"][1][0] >= 100.0

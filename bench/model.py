@@ -400,11 +400,26 @@ def lock_summary(outcomes):
     return lines, None if failures or not times else worst(times), failures
 
 
+def mean_code(fit, target=3.2e9):
+    """Whole tracking units and the integrator's fraction whose mean puts the fitted oscillator on the target, so
+    that a loop loaded in the tracking gear starts with no frequency error for its integrator to pull in. Half a
+    unit of error, 165 kHz, is more than the tracking gear's proportional step holds while its integrator moves."""
+    exact = fit["track"] + (fit["f0"] - target) / fit["ktrack"]
+    scale = 1 << dict(cosim.TEST_FIELDS)["test_fraction"]
+    code = int(math.floor(exact))
+    fraction = int(round((exact - code) * scale))
+    if fraction == scale:
+        code, fraction = code + 1, 0
+    if not 0 <= code < oscillator_fit.osc.TRACK_UNITS:
+        raise ValueError(f"the target lies at {exact:.2f} tracking units, outside the bank")
+    return code, fraction
+
+
 def response_run(blocks, fit, gear, sigma, place, seed=SEED):
     """The loop started locked in the gear by the test load, with the reference phase modulated at 1 MHz and
     jittered by sigma from the seed. Returns the complex error response at 1 MHz and the cycles used."""
     gear_bit = GEARS[gear]
-    load = cosim.test_load(fit["coarse"], fit["track"], 0, 0, gear_bit, 1, DIVIDER_PRESET)
+    load = cosim.test_load(fit["coarse"], *mean_code(fit), 0, gear_bit, 1, DIVIDER_PRESET)
     base = dict(common_run(blocks), tank=oscillator_fit.model_parameters(fit), phase=0,
                 test_load=load, events=["ref_a", "fb", "status3"])
     release = base["release"]

@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had no part in it and wo
 through it by hand and with small step models; no circuit was simulated in the review. A second
 reading of the plan and the specification added cases S1 to S3, a review of the amended plan after
 the first closed loop added A1 to A5, a review of the first loop's results added B1 to B11, and a review of
-the plan's second amendment added C1 to C5, and a review of the fourth landing added D1 to D5. The plan was fixed for every case below. A case is *open* until
+the plan's second amendment added C1 to C5, and a review of the fourth landing added D1 to D5; E1 came from a held code's drift over temperature found after the fifth. The plan was fixed for every case below. A case is *open* until
 the test or run in its last column exists and passes; the state column says what has been run so far,
 and the README names each run.
 
@@ -207,7 +207,8 @@ and the README names each run.
      - A tail reference that holds the swing over temperature, an amplitude search on a 4-bit scale, and a
        filtered tail gate.
      - The osc bench's swing at every corner, and the crossings as rows.
-     - Open: not built. The osc bench prints the swing at every corner.
+     - Open: the tail reference holds the swing at one code within 3% from -40 to 125 C at tt, ss and ff
+       (runs bias/quick/fin1_*, extracted core); the 4-bit scale and the crossings as rows are not built.
    * - B7
      - The buffer's tail is in triode and its pair biased from VDDA, so clk_hs moves -19 to -62 ps/V; its
        driver halves switch at unrelated thresholds, so clk_out's duty is 55.5 to 63.1%.
@@ -317,7 +318,8 @@ and the README names each run.
      - A tail reference that rises with temperature, the amplitude search after the band choice and at
        every relock.
      - A row that finds the code at one temperature end and runs it at the other, at ss and ff.
-     - Open: not built.
+     - Open: the tail at one code now rises only 1.06 to 1.16 times from -40 to 125 C (runs bias/quick/fin1_*);
+       the amplitude code reaches no circuit and the row is not built.
    * - D1
      - The tail gate's filter (331 kohm, 3.2 pF, 1.58 us) is bypassed only for about 0.2 us after enable, so a
        250 ns amplitude step moves the tail 15% of the way and a binary search ends at code 0 or 15.
@@ -368,6 +370,12 @@ and the README names each run.
      - restart_edge, printed unmet.
      - Done: the three records under doc/attempts/restart_edge/ and doc/failures.rst say so, and the limits
        record restart_edge as out of reach with them.
+   * - E1
+     - At ff a lock made at -40 C drifts 35 MHz by 125 C, past the 21 MHz of tracking left.
+     - Breaks lock
+     - Swing held over temperature; tracking unit doubled.
+     - drift_heating, drift_cooling, drift_ramp.
+     - Met at every corner (runs integ/drift_*).
 
 The CPU time of the transistor closed loop could not be decided in the first review. It has been measured
 since, and the README gives the figures with the runs that made them.

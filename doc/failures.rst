@@ -902,3 +902,61 @@ amplitude search with shorter band and tracking searches.
   by .ic from the reset-held answer and released at time zero, the divider stages' dynamic nodes start defined,
   and 0.3 ns of the probe then took about as long as its operating point alone (integ4/probetest, p1 and p3).
   Holding only the op's source stepping (gminsteps=0) failed (p2).
+
+Held lock over temperature
+--------------------------
+
+- A lock made at one end of the temperature range was lost before the die reached the other end. On the
+  extracted core with its real bias and loads (bench/drift.py by hand, runs drift/before_*), the held code's
+  frequency fell 35.0 MHz from -40 to 125 C at ff (band 24, code 93) and 20.6 MHz at tt, while the swing grew
+  from 0.88 to 1.33 V and from 0.72 to 1.18 V, so the lowest code clear of loss of lock ran 18.6 MHz short of
+  the lock at ff, and cooling from a lock at 125 C overran the highest code by 4.4 MHz at tt and 24.3 MHz at ff.
+  No bench had held a code while the temperature moved.
+- Cause, measured at ff, band 24, code 117 with the bias resistor scaled by hand to set the tail (runs
+  explore_ff_*): at equal swing (0.875 V at -40 C, 0.868 V at 125 C) the held code still fell 18.6 MHz, the
+  devices' own share, and the swing's growth added about 16 MHz. The frequency peaks near 0.9 to 1.0 V of swing
+  at both ends. Against the bank's states at equal swing the drift was 0.94 to 1.0% of the capacitance with no
+  tracking unit on, whatever the coarse code, and a tracking unit grew about 22% from -40 to 125 C.
+- Attempt 1, the swing held (bias alone, runs bias/drift_*): half of the tail reference is now a falling current,
+  an lvt pfet's source-gate voltage over xhigh_po, so the tail rises only 1.06 to 1.16 times over the range and
+  the swing at one code stays within 3%. The held code then drifted 15.0, 12.5 and 18.5 MHz at tt, ss_hot and
+  ff_cold, but the reach still read -0.43 MHz heating at tt and -4.17 / -6.47 MHz at ff_cold, and the ss_hot
+  margins fell from +21.0 / +15.2 to +0.57 / +4.18 MHz, because at ss the growing swing had hidden the devices'
+  drift.
+- Attempt 2, a tracking unit of twice the step (0.58 um gates, old bias, runs unit/drift_*): the reach read
+  +26.8 / +22.8, +39.9 / +42.3 and +13.6 / +2.7 MHz, but the held code drifted 40 MHz at ff, more than the reach
+  left from a lock about 30 units from mid, where the band choice can leave it.
+- Both together meet the rows at every corner with 13.7 MHz or more (runs integ/drift_*).
+- The bias's falling current first came from an nfet gate voltage over a resistor, as in ampdet, which fell only
+  0.5 mV/K and left the tail rising 1.38 times. With the follower's body on VDDA its body effect left gate_ref at
+  0.07 V at ss, -40 C, and an operating point at ss_hot settled on a meaningless state (a node at -2.4e9 V, which
+  the xhigh_po model's voltage coefficient allows) with no error line; its body is now on its own source. At
+  40/1 the loop's nfet rang 20 to 50% on a small step; at 20/0.5 under 4%. Its lvt leakage, mirrored six times,
+  raised the power-down current at ff_hot to 855 nA; a minimum pull-down on its mirror holds it at 197 nA.
+- The start-up kick into ncore was throttled by the sense device itself, so the core took 0.5 us to start at ss,
+  -40 C and the bypass ended with pbias 2.5 mV off, leaving the tail 2% low. The kick now pulls pcore down and the
+  tail reference is 124 uA; the tail is within 0.11% at the bypass's end at every corner and crossing run.
+- A 0.58 um varactor gate did not fit the 2.90 um unit with its contacts beside the gate. The contacts now sit on
+  the gate and the inverter's drain shares the last plate column. A length probed on a copy of the old
+  extraction missed about 2 fF between the tank nodes, so the first fixed-capacitor size left the range 63.5 and
+  75.6 MHz off centre at ss_hot and ff_cold; the capacitors were re-sized on the real extraction (17.99 um).
+- With the doubled unit the tracking search's last trial of 4 units left up to 2 MHz, so acquisition grew by about
+  a microsecond and the drift case's relock took 12.64 us against 12 (run logic_new). A last trial of 2 units added
+  a seventh probe and was no faster (run logic_t2). The search now steps 32 units either way from mid down to one
+  unit, six probes over 63 units, and steps the band when it ends at an end of that range (run integ/logic).
+- The model bench's tracking-gear response run failed at every corner with the doubled unit (the loop shifted into
+  the acquisition gear, runs integ/model_*): the test load's whole code left up to half a unit, 165 kHz, of
+  frequency error, more than the tracking gear's proportional step holds while its integrator moves, so the
+  one-sided rule dropped lock after 2.6 us. The run now loads the integrator's fraction as well.
+- With the held swing the ff_cold oscillator runs at 1.0 V, past the frequency's peak against swing, so pushing
+  rose from +0.16 to -13.8 MHz/V and the bias's flicker reached the phase 20 times stronger (runs
+  integ/noise_ff_cold and noise_old_ff_cold, model fit). The detector jitter rose to 1.16 ps and bw_tracking fell to
+  1.34 MHz against 1.4 at the tracking step of 1.75 pairs (run integ/model_ff_cold). The reset tracking step is now
+  1.875 pairs (GEAR 0x5e).
+- The drift bench's search window first left 8 crossings after 3 ns at coarse 31 and failed at tt and ss_hot; it
+  stops at 6.6 ns. A temperature set by `option temp` before `reset` was dropped, since reset restores the deck's
+  own; the decks set it after every reset.
+- The first temperature ramp ran on the logic bench at about 1.8 s of CPU per simulated microsecond and slowed with
+  its length, because ngspice searches a PWL source from its first point at every time point. The reference now
+  repeats its last regular period (r=), which took a 230 us case from 412 to 190 s. On the drift measured before
+  the repair, the ramp at ff heating lost lock once (run ramp/before).

@@ -130,7 +130,7 @@ module pll_ctrl (
             bypass <= 1'b0;
             out_sel <= 2'd0;
             relock <= 1'b0;
-            gear_setting <= 8'h5d;
+            gear_setting <= 8'h5e;
             lock_setting <= 8'h03;
             override_code <= BAND_MID;
             override <= 1'b0;

@@ -499,3 +499,13 @@ def test_analysis_seconds_are_read_from_the_listing():
     assert model.analysis_seconds("Total analysis time (seconds) = 127.367\nTotal elapsed time (seconds) = 128.2") == 127.367
     with pytest.raises(ValueError):
         model.analysis_seconds("Total elapsed time (seconds) = 128.2")
+
+
+def test_mean_code_carries_the_fraction_either_way():
+    # 110 kHz fast at code 131 with 330 kHz a unit: a third of a unit more
+    assert model.mean_code({"track": 131, "f0": 3.2e9 + 110e3, "ktrack": 330e3}) == (131, 1365)
+    # 110 kHz slow: two thirds of a unit above code 130
+    assert model.mean_code({"track": 131, "f0": 3.2e9 - 110e3, "ktrack": 330e3}) == (130, 2731)
+    assert model.mean_code({"track": 131, "f0": 3.2e9, "ktrack": 330e3}) == (131, 0)
+    with pytest.raises(ValueError):
+        model.mean_code({"track": 255, "f0": 3.2e9 + 1e6, "ktrack": 330e3})

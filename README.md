@@ -11,6 +11,12 @@ wider than the tracking gear and adds a slew term on long runs of agreeing decis
 rescaled at the shift, so the shift costs no phase. Post-dividers and a glitch-free multiplexer give 3.2,
 1.6, 0.8 or 0.4 GHz, or the reference in bypass.
 
+Lock holds over the whole temperature range of -40 to 125 C: a lock made anywhere in it holds while the die moves
+to either end, at every corner (table "Held lock over temperature" below). Half of the oscillator's tail reference
+is the beta multiplier's current, which rises with temperature, and half a current that falls with it, which holds
+the swing over temperature, and the tracking bank's 256 units of about 330 kHz span 4.1 to 4.7 coarse steps, more
+than a held code drifts over the range.
+
 ```
  ref_in --50 ohm--> refbuf --ref_a--> bbpd <--fb/fbb-- div2 x5 <--clk_fb--+
                       |                | early   q4, fb |                |
@@ -29,20 +35,20 @@ rescaled at the shift, so the shift costs no phase. Post-dividers and a glitch-f
 ```
 
 Every analog block exists as a hand-written SPICE subcircuit on the kit's devices. The loop logic in RTL holds the
-start-up sequencer, the band search by frequency count, restart calibration, the tracking search, the integral
-path in both gears with the step settings of the proportional path and the acquisition gear's slew term, lock and
-loss of lock with the slip check, the reference watchdog, mode control and the registers. The behavioural model (a
+start-up sequencer, the band search by frequency count, restart calibration, the tracking search, the integral path
+in both gears with the step settings of the proportional path and the acquisition gear's slew term, lock and loss
+of lock with the slip check, the reference watchdog, mode control and the registers. The behavioural model (a
 Verilog-A oscillator built with OpenVAF, XSPICE dividers, detector and proportional window, the RTL through d_cosim
 with Verilator) is fitted at each corner to the blocks' own decks, and a noise budget in Python estimates the
 jitter. The oscillator core is drawn, passes DRC and LVS, and every bench that uses the oscillator simulates its
-extracted netlist, with the coil's pi model outside it. The output buffer has a ground-referenced tail and
-input level, one pre-driver for both gates of its clk_hs driver, a filtered local rail and an enable, and the supply
-and duty benches run in sign-off. The logic runs an amplitude search in the last 0.6 us of the start wait and has
-an AMP register, and ampdet, the amplitude detector, is drawn as a schematic with its own bench, but the bias has
-no amplitude scale yet, so amp and settle_n are left unconnected in pll_top and the swing still follows the
-bias's current. The power and modes benches, the logic's
-flow and the datasheet are not built yet. signoff/pending lists every part and row that is open, with its reason
-and best figure.
+extracted netlist, with the coil's pi model outside it. The output buffer has a ground-referenced tail and input
+level, one pre-driver for both gates of its clk_hs driver, a filtered local rail and an enable, and the supply and
+duty benches run in sign-off. The logic runs an amplitude search in the last 0.6 us of the start wait and has an
+AMP register, and ampdet, the amplitude detector, is drawn as a schematic with its own bench, but the bias has no
+amplitude scale yet, so amp and settle_n are left unconnected in pll_top. The tail reference holds the swing at one
+code within 3% from -40 to 125 C, and the process and resistor corner still spread it, from 0.76 V at ss_hot to
+1.07 V at ff_cold at the preset state. The power and modes benches, the logic's flow and the datasheet are not
+built yet. signoff/pending lists every part and row that is open, with its reason and best figure.
 
 ## Use
 
@@ -55,15 +61,16 @@ with apt-get when run as root, and NumPy, pytest and gdstk in build/venv), so a 
 | `make test` | the tests: pytest on the measurement code, then `signoff run signoff/pll.toml`, then `signoff run signoff/vco.toml` |
 
 Other targets: `make whole` runs the ten reference cycles on transistors alone, `make model-bench` the model's lock
-from reset, bandwidths and noise budget, `make logic` the self-checking logic bench, `make osc` the oscillator bench,
-`make propwin` the proportional window's block bench, `make lint` Verilator and Yosys on the logic (mapped onto
-sky130_fd_sc_hd), and `make tables` the gm/ID and
+from reset, bandwidths and noise budget, `make logic` the self-checking logic bench, `make osc` the oscillator
+bench, `make propwin` the proportional window's block bench, `python3 bench/drift.py` the held lock over
+temperature at the corner, `python3 bench/logic.py --cases tests/cases/ramp.toml` the logic bench's temperature
+ramps, `make lint` Verilator and Yosys on the logic (mapped onto sky130_fd_sc_hd), and `make tables` the gm/ID and
 inverter delay tables under build/tables from which the first-cut sizes were read. `make layout` draws the
 oscillator core into build/gds/vco.gds, and `make signoff-vco` signs it off (signoff/vco.toml, run after the pll
-configuration because the two side by side once ran the machine out of memory). `python3 bench/noise.py` prints
-the noise budget at a corner, and `python3 bench/reset.py` runs the Icarus reset test. Benches run by hand
-simulate the schematic oscillator unless `VCO_NETLIST` names another vco netlist, for instance the extracted core
-that `signoff extract signoff/vco.toml vco` writes to build/extracted/vco.spice.
+configuration because the two side by side once ran the machine out of memory). `python3 bench/noise.py` prints the
+noise budget at a corner, and `python3 bench/reset.py` runs the Icarus reset test. Benches run by hand simulate the
+schematic oscillator unless `VCO_NETLIST` names another vco netlist, for instance the extracted core that `signoff
+extract signoff/vco.toml vco` writes to build/extracted/vco.spice.
 
 The tools needed are ngspice 45 with XSPICE, Verilator, Icarus Verilog 13, OpenVAF, Yosys with read_slang, Python
 3.11 with NumPy and pytest (and gdstk, Magic, netgen and KLayout for the layout), the sky130A kit under `$PDK_ROOT`,
@@ -137,53 +144,92 @@ one drain-and-source orientation (their output on the extracted core is byte for
 reset hold fails on a transistor divider without a div_rst bridge; pytest passed on them, and .ci/run was not run
 again.
 
+The held-lock repair added two benches to sign-off: the drift bench, about 1,000 to 1,050 s of CPU a corner (runs
+integ/drift_*, by hand), and the ramp bench, about 1,340 s for each of its two cases (run integ/ramp, by hand at
+GEAR 0x5d). With them the landing run of .ci/run on commit 474a50c exited 0 in 5,314 s (89 minutes), and a run of
+.ci/run on a fresh clone of the same commit spent 4,435 s in the pll configuration's benches; the benches' own CPU
+in those runs was not kept.
+
 ### Oscillator (extracted core; `bench/osc.py`)
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| Lowest frequency over all codes (GHz) | 2.899 | 2.736 | 3.076 | osc_low, at most 3.12 |
-| Highest frequency over all codes (GHz) | 3.486 | 3.328 | 3.654 | osc_high, at least 3.28 |
-| Smallest overlap of adjacent bands (band) | 0.458 | 0.432 | 0.488 | osc_overlap, at least 0.3334 |
-| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.145 | 2.982 | 3.321 | |
-| Differential swing, peak (V) | 0.933 | 0.906 | 0.973 | |
-| Tail current through the coil, and supply current (mA) | 6.55, 6.78 | 7.63, 7.83 | 6.01, 6.29 | |
-| Lowest voltage on an open coarse plate (V) | 0.295 | 0.251 | 0.372 | |
-| Tracking unit (kHz) | 164.6 | 154.9 | 173.4 | |
-| Proportional half-unit (kHz) | 81.7 | 78.4 | 86.0 | |
-| Coarse step near code 16 (MHz) | 19.3 | 19.3 | 19.1 | |
-| Largest voltage across a device on the tank or a coarse switch (V) | 1.70 | 1.61 | 1.83 | |
-| CPU, two workers (s) | 634 | 604 | 984 | |
+| Lowest frequency over all codes (GHz) | 2.875 | 2.716 | 3.050 | osc_low, at most 3.12 |
+| Highest frequency over all codes (GHz) | 3.507 | 3.354 | 3.667 | osc_high, at least 3.28 |
+| Smallest overlap of adjacent bands (band) | 0.730 | 0.716 | 0.749 | osc_overlap, at least 0.3334 |
+| Frequency at coarse 16, track 128, prop 4 (GHz) | 3.139 | 2.978 | 3.309 | |
+| Differential swing, peak (V) | 0.926 | 0.758 | 1.072 | |
+| Tail current through the coil, and supply current (mA) | 6.50, 6.74 | 6.23, 6.42 | 6.97, 7.26 | |
+| Lowest voltage on an open coarse plate (V) | 0.293 | 0.279 | 0.355 | |
+| Tracking unit (kHz) | 330.1 | 315.0 | 342.9 | |
+| Proportional half-unit (kHz) | 81.0 | 78.4 | 86.9 | |
+| Coarse step near code 16 (MHz) | 19.3 | 19.5 | 18.7 | |
+| Largest voltage across a device on the tank or a coarse switch (V) | 1.70 | 1.61 | 1.85 | |
+| CPU, two workers (s) | 512 | 536 | 622 | |
 
 Runs: the osc bench by hand on the extracted core (`VCO_NETLIST=build/extracted/vco.spice`, OSC_WORKERS=2), run
-folders s6/osc/bench_tt, bench_ss_hot and bench_ff_cold, with the machine's load at 3 to 5; the run of .ci/run on
-a fresh clone of commit 19aa5d7 read the same range ends and overlaps at 503, 473 and 623 s of CPU. Every state runs at
-fixed codes, so both banks are merged into binary groups of units (bench/oscillator.py) and clk_hs is loaded by
-the input stages of the post-dividers and the multiplexer. Against the full extracted deck the merged banks run
-within 2 to 5 ppm at coarse 16, track 128 and at coarse 3, track 40 (tt, runs s6/osc/e3_full_rcv_a and _b against
-e3_window_rcv_a, _b and e2_binary_rcv, e3_binary_rcv), and the receivers in place of the running output path move
-the preset state by 17 Hz (runs e2_binary_fullpath and e2_binary_rcv). The range sweep's short window reads each
-band's high end up to 4.3 MHz low and its low end up to 2.4 MHz high against a 12 ns run, so the range rows read
-on the safe side.
+folders s10/osc_tt, osc_ss_hot and osc_ff_cold, with the machine's load at about 7. The 256 tracking units span
+4.4, 4.1 and 4.7 coarse steps. Every state runs at fixed codes, so both banks are merged into binary groups of
+units (bench/oscillator.py) and clk_hs is loaded by the input stages of the post-dividers and the multiplexer. On
+the earlier core, against the full extracted deck the merged banks ran within 2 to 5 ppm at coarse 16, track 128
+and at coarse 3, track 40 (tt, runs s6/osc/e3_full_rcv_a and _b against e3_window_rcv_a, _b and e2_binary_rcv,
+e3_binary_rcv), and the receivers in place of the running output path moved the preset state by 17 Hz (runs
+e2_binary_fullpath and e2_binary_rcv). The range sweep's short window reads each band's high end up to 4.3 MHz low
+and its low end up to 2.4 MHz high against a 12 ns run, so the range rows read on the safe side.
+
+### Held lock over temperature (extracted core, `bench/drift.py` by hand; the ramps on the model)
+
+A lock made anywhere from -40 to 125 C holds while the die moves to either end of the range, at every corner. The
+drift bench runs the extracted core with the coil's pi model, the bias, the output buffer, ampdet on the tank and
+the first divider stage, at static codes with four proportional half-units on (the window's centre). At each end
+of the range it finds the lock at 3.2 GHz in the band the logic's choice keeps (the one nearest at mid tracking) and
+its tracking code, and runs that code at the other end, and there also the last code clear of loss of lock: 9 units
+when the die heats, 247 when it cools. drift_heating and drift_cooling are how far that last code reaches past the
+lock frequency, and must not be negative.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| Lock at -40 C: band and tracking code | 13, 152 | 6, 98 | 23, 143 | |
+| Held code's drift from -40 to 125 C (MHz) | -19.38 | -13.73 | -23.33 | |
+| Reach at 125 C with 9 units (MHz) | +33.8 | +19.1 | +28.5 | drift_heating, at least 0 |
+| Lock at 125 C: band and tracking code | 12, 143 | 5, 120 | 22, 117 | |
+| Held code's drift from 125 to -40 C (MHz) | +19.25 | +15.06 | +21.89 | |
+| Reach at -40 C with 247 units (MHz) | +13.7 | +26.2 | +19.4 | drift_cooling, at least 0 |
+| Tracking unit at the lock and at the far end, heating (kHz) | 316.0, 372.0 | 320.2, 368.7 | 318.8, 386.6 | |
+| The same, cooling (kHz) | 370.4, 317.3 | 365.6, 324.8 | 383.9, 317.8 | |
+
+Runs integ/drift_* (the drift bench by hand); the corners are tt at 1.8 V, ss at 1.71 V with high passives and ff
+at 1.89 V with low passives, each run at -40 and 125 C. The landing run of .ci/run on commit 474a50c met both rows
+at every corner.
+
+In the tracking gear the integral path moves at most one tracking unit in 1,024 reference periods (its step is
+2^-10 of a unit a decision), about 32 MHz/ms, so a lock holds through a drift slower than that and a faster one
+drops it. The ramp bench shows the hold at ff, where the held code drifts most: the logic bench's model, locked at
+one end of the range at the lock code above, follows the drift measured at ff_cold (-23.33 and +21.89 MHz, with the
+tracking unit's change) to the other end over 1.5 ms, about 15 MHz/ms, with no loss of lock in either direction
+(drift_ramp and drift_ramp_cases; run integ/ramp by hand at GEAR 0x5d, and the landing run of .ci/run on commit
+474a50c at GEAR 0x5e).
 
 ### Oscillator layout (extracted; the tank bench of `make signoff-vco`)
 
 The core is drawn by layout/vco.py: the pair and tail at the bottom, the coarse bank's five bits as MIM groups on
 both sides of a central spine with their switches and drivers, the 16 by 16 tracking array and the proportional
-units at the top, and the fixed tank capacitors between them (doc/vco_layout.png). It measures 111 by 351 um
-(39,005 um2). The fixed tank capacitors are 18.35 um squares, re-centred for the extracted core, which adds about
-150 fF from each tank node to ground and 90 fF between them, most of it in the tracking array.
+units at the top, and the fixed tank capacitors between them (doc/vco_layout.png). It measures 111 by 347.9 um
+(38,614 um2). The fixed tank capacitors are 17.99 um squares (1.32 pF), sized on the extracted core so that the
+cover margins at ss_hot and ff_cold come out about equal.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Highest frequency, coarse 0, no tracking or proportional unit (MHz) | 3487.1 | 3328.0 | 3655.8 |
-| Lowest frequency, coarse 31, every unit (MHz) | 2897.4 | 2734.6 | 3075.4 |
-| Cover margin, the smaller of fmax - 3280 and 3120 - fmin (MHz) | 207.1 | 48.0 | 44.6 |
+| Highest frequency, coarse 0, no tracking or proportional unit (MHz) | 3508.1 | 3354.7 | 3666.9 |
+| Lowest frequency, coarse 31, every unit (MHz) | 2873.2 | 2712.9 | 3050.2 |
+| Cover margin, the smaller of fmax - 3280 and 3120 - fmin (MHz) | 228.1 | 74.6 | 69.8 |
 
-Runs: the tank bench by hand at tt (run s6/osc/tank_tt, on build/extracted/vco.spice) and `signoff sim
-signoff/vco.toml tank` at ss_hot and ff_cold (extracted by signoff), with the coil's pi model and the receivers'
-load. DRC (the kit's KLayout deck and Magic's full rules) and extraction pass, and LVS matches 1,135 devices and
-278 ports. The layout fault tests/faults/vco_gate_strap.patch (the coarse switches' gate straps start their via
-stack on metal 2, so the five gates float) is caught by LVS.
+Runs: the tank bench by hand (runs s10/tank_tt, tank_ss_hot and tank_ff_cold, on build/extracted/vco.spice from
+`signoff extract signoff/vco.toml vco`), with the coil's pi model and the receivers' load. In `signoff run
+signoff/vco.toml` by hand on the same layout (SIGNOFF PASS, its cover figure, the worst corner's, also 69.8 MHz),
+DRC (the kit's KLayout deck and Magic's full rules) and extraction pass, and LVS matches 1,135 devices and 278
+ports. The layout fault tests/faults/vco_gate_strap.patch (the coarse switches' gate straps start their via stack
+on metal 2, so the five gates float) is caught by LVS.
 
 ### Output buffer and divider (schematic; `bench/div.py` by hand, 0.8 V peak differential input at 3.2 GHz)
 
@@ -217,12 +263,13 @@ to their rails and holds clk_hs and clk_fb low.
 | clk_hs duty cycle at 100 MHz ripple (%), 130 pF rail | 50.2 | 45.4 | 50.0 |
 | Current in power-down (uA) | 3.80 | 3.50 | 4.53 |
 
-clk_hs is timed at half VDDD, where its receivers switch. Runs stall/outbuf_* (the rail at 130 pF, before it was
-doubled; the ff_cold ripple rows from the bench before its first divider started in reset) and
-supply/outbuf20_ss_hot (260 pF). The buffer misses its 25 ps/V budget at 20 MHz, about 34 ps/V of it at ss_hot
-from paths other than the rail, but the supply rows below are met because the oscillator's pushing is far inside
-its share. On the outbuf bench at ff_cold the operating point now lands on true gmin stepping, after which the
-transient runs about seven times slower (doc/failures.rst), so the 20 MHz run there was stopped.
+clk_hs is timed at half VDDD, where its receivers switch. The table was measured before the held-lock repair, on
+the oscillator's earlier swing and tracking unit. Runs stall/outbuf_* (the rail at 130 pF, before it was doubled;
+the ff_cold ripple rows from the bench before its first divider started in reset) and supply/outbuf20_ss_hot (260
+pF). The buffer misses its 25 ps/V budget at 20 MHz, about 34 ps/V of it at ss_hot from paths other than the rail,
+but the supply rows below are met because the oscillator's pushing is far inside its share. On the outbuf bench at
+ff_cold the operating point now lands on true gmin stepping, after which the transient runs about seven times
+slower (doc/failures.rst), so the 20 MHz run there was stopped.
 
 ### Supply and duty (extracted core, by hand; both benches in sign-off)
 
@@ -237,15 +284,20 @@ transient runs about seven times slower (doc/failures.rst), so the 20 MHz run th
 | Samples measured of 20, mean and sigma (%) | 20; 53.1, 1.39 | 16; 48.9, 3.62 | 18; 52.0, 0.88 | |
 | CPU of the 20 duty samples (s) | 833 | 788 | 1,638 | |
 
-The TIE, spur and CPU rows are from the run of .ci/run on a fresh clone of commit e4a1088; the split rows are from
-runs supply/final_* (the supply bench by hand, schematic bias and buffer on the extracted core with its units and
-fingers merged, before the oscillator decks started the first divider in reset, which read 1.55, 1.84 and 1.09 ps) and duty/final_* (the duty bench, one
-fixed-seed sample a run, the output path running from the extracted core). The supply bench splits the TIE edge by
-edge into the tank's own error and the buffer's change of delay. At ss_hot four duty samples gave clk_out no steady
-clock in the window while clk_hs peaked at 1.48 V, and at ff_cold two samples fell back on ngspice's
-pseudo-transient operating point and failed the bench's rail check. clk_hs swings only to the buffer's rail,
-0.14 to 0.17 V below VDDD, and the multiplexer's 3.2 GHz path gains 1.15 to 1.3 in duty error a stage at ss_hot,
-so the duty row is missed at every corner (signoff/pending).
+The table was measured before the held-lock repair, on the oscillator's earlier swing and tracking unit. After it,
+the supply bench by hand read 1.84 ps and -44.7 dBc at ss_hot and 0.70 ps and -48.5 dBc at ff_cold (runs
+integ/supply_*, extracted core), tt ran only in sign-off, and the landing run of .ci/run on commit 474a50c met
+supply_tie and supply_spur at every corner (its printout was not kept); the duty bench read clk_out 49.2 to 56.6%
+at tt over its 20 samples in a run of .ci/run on a fresh clone of commit 474a50c. In the table, the TIE, spur and
+CPU rows are from the run of .ci/run on a fresh clone of commit e4a1088; the split rows are from runs
+supply/final_* (the supply bench by hand, schematic bias and buffer on the extracted core with its units and
+fingers merged, before the oscillator decks started the first divider in reset, which read 1.55, 1.84 and 1.09 ps)
+and duty/final_* (the duty bench, one fixed-seed sample a run, the output path running from the extracted core).
+The supply bench splits the TIE edge by edge into the tank's own error and the buffer's change of delay. At ss_hot
+four duty samples gave clk_out no steady clock in the window while clk_hs peaked at 1.48 V, and at ff_cold two
+samples fell back on ngspice's pseudo-transient operating point and failed the bench's rail check. clk_hs swings
+only to the buffer's rail, 0.14 to 0.17 V below VDDD, and the multiplexer's 3.2 GHz path gains 1.15 to 1.3 in duty
+error a stage at ss_hot, so the duty row is missed at every corner (signoff/pending).
 
 ### Amplitude detector (schematic; `bench/ampdet.py` by hand)
 
@@ -266,8 +318,8 @@ Runs ampdet/r4/*. Under mismatch at tt the trip is 0.979 V on average with a sig
 (0.913 to 1.044 V, run ampdet/r4/tt_mismatch), so 0.85 V plus three sigma is 0.977 V, which the trip misses at
 ss_cold. On the oscillator's own tank the trip read about 5 to 10% above the bench's sine at tt (run
 ampdet/r3/tt_oscillator, an earlier design), because the tank's upper peak is 0.46 to 0.50 of the differential
-swing. ampdet is placed in pll_top with amp_high as a port for the logic, but neither the logic's search nor the
-bias's scale is in the product yet, so no bench closes the search through it (signoff/pending).
+swing. ampdet is placed in pll_top with amp_high as a port for the logic, but the bias has no amplitude scale yet, so no
+bench closes the logic's search through it (signoff/pending).
 
 ### Reference buffer and detector (schematic; `bench/bbpd.py` by hand)
 
@@ -286,22 +338,23 @@ after the sense amplifier decides.
 
 ### Crossings of the ranges (schematic, by hand, shortest bench of each block)
 
-The crossings are ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot), and ss and ff transistors
-with the opposite passives (ss_low_passives at 125 C and 1.71 V, ff_high_passives at -40 C and 1.89 V). Benches take
+The crossings are ss at -40 C and 1.71 V (ss_cold), ff at 125 C and 1.71 V (ff_hot), and ss and ff transistors with
+the opposite passives (ss_low_passives at 125 C and 1.71 V, ff_high_passives at -40 C and 1.89 V). Benches take
 them as `CORNER=name` by hand.
 
 | Block and bench | ss_cold | ff_hot | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|
-| Output buffer and divider chain (`div.py`) | fails: the buffer stops switching | works, toggles to 5.0 GHz | fails: clk_fb reaches 1.30 V at 4.3 GHz | works, toggles to 5.0 GHz |
+| Output buffer and divider chain (`div.py`) | stopped switching on the earlier swing (see below) | works, toggles to 5.0 GHz | fails: clk_fb reaches 1.30 V at 4.3 GHz | works, toggles to 5.0 GHz |
 | Detector (`bbpd.py`), offset (ps) | 43.8 | 33.6 | 47.6 | 25.2 |
 | Detector threshold (`threshold.py`) | works | works | works | works |
 | Multiplexer (`mux.py --short`), short phases | 42 | 0 | 24 | run failed: a stopped channel came up enabled |
-| Oscillator at the preset state (`osc.py --preset-only`), swing (V) / tail (mA) | 0.501 / 3.92 | not run | 1.549 / 12.49 | 0.460 / 3.57 |
+| Oscillator at the preset state (`osc.py --preset-only`, extracted core), swing (V) / tail (mA) | 0.794 / 5.86 | 1.017 / 7.41 | 1.317 / 10.07 | 0.625 / 4.48 |
 
-Runs crossings/div_*, bbpd_*, mux_* and the threshold runs (the buffer before its supply mend), and
-coarse/final_preset_* (the oscillator with its new plate bias; ss_cold read from its first state). The detector,
-reference buffer and divider stage work at every crossing. The buffer, the multiplexer and the oscillator's swing
-do not, and signoff/pending lists them.
+Runs crossings/div_*, bbpd_*, mux_* and the threshold runs (the buffer before its supply mend), and s10/preset_*
+(the oscillator as it is now). The detector, reference buffer and divider stage work at every crossing. The buffer,
+the multiplexer and the oscillator's swing do not, and signoff/pending lists them. The buffer row was run before
+the held-lock repair: at ss_cold the buffer stopped switching on the oscillator's swing of about 0.5 V then; on the
+held swing it switches, and both supply rows fail there on clk_hs's rising edge.
 
 ### Logic (RTL)
 
@@ -310,27 +363,28 @@ do not, and signoff/pending lists them.
 | Verilator lint, -Wall | clean | `make lint` |
 | Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3658, 31,934 um2 | `make lint` |
 | Outputs unknown after reset and after a test load (Icarus) | 0 of 293 bits | `python3 bench/reset.py` |
-| Logic bench: cases, and checks failed | 36, 0 | `bench/logic.py` by hand, model, tt (run integ4/logic) |
-| Worst first divided edge after the last restart before lock (ps), restart_edge at most 156 | 231.1 | same run |
+| Logic bench: cases, and checks failed | 36, 0 | `bench/logic.py` by hand, model, tt, GEAR 0x5d (run integ/logic); no check failed at GEAR 0x5e in sign-off (.ci/run on a fresh clone of commit 474a50c) |
+| Worst distance of the first divided edge after the last restart before lock from the detector's threshold (ps), restart_edge at most 156 | 318.3 (sweep_10) | both runs |
 
 The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
 detector, reference buffer and proportional window, an XSPICE oscillator with the coarse bands (the Verilog-A
 oscillator is too slow for 32 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Every
-lock from reset takes 9.41 to 11.96 us. Every check passes, among them the bands near codes 2 and 29, 1 ns of restart
-latency, the tracking end and a drift through it, the COARSE override in lock, the reference stopped in lock and in
-bypass (lock clears 4.04 periods after the last edge), two targets outside the coarse range (cal_fail, no lock),
-every mode change, the mean pairs of each tracking step setting (1.625 to 2 pairs, exact over 96 periods), the slew
-term starting on the twelfth agreeing decision and ending on the first that disagrees, with its 64-edge hold-off,
-the gear shift costing no phase, the amplitude search with its override and at a relock, and a relock that starts
-its band search at mid tracking (relock_code). The amplitude search runs against a model of ampdet whose trip the
-code crosses at a set value; no transistor run has closed it. The planted fault tests/faults/logic_probe_compare.patch made the same bench fail
-84 checks before the proportional path was changed (run s6/logic/fault), and sign-off plants it in a copy in every run.
-After the last restart before lock, the first divided edge lies up to 231.1 ps from its reference edge (sweep_25),
-against half an oscillator cycle (156 ps). The oscillator's phase at each release is new and the detector gives
-only a sign, so no preset rule with one-cycle steps meets half a cycle, whether the release is synchronous to the
-oscillator or not; only a delay of the release finer than one cycle could. Three rules were tried
-(doc/attempts/restart_edge/), and the restart_edge row is recorded out of reach in the limits and stays open with
-that figure.
+lock from reset took 9.25 to 12.13 us in the run at GEAR 0x5d (integ/logic), which differs from the reset value
+0x5e only in its tracking step of 1.75 pairs. Every check passes, among them the bands near codes 2 and 29, 1 ns of
+restart latency, the tracking end and a drift through it, the COARSE override in lock, the reference stopped in
+lock and in bypass (lock clears 4.04 periods after the last edge), two targets outside the coarse range (cal_fail,
+no lock), every mode change, the mean pairs of each tracking step setting (1.625 to 2 pairs, exact over 96
+periods), the slew term starting on the twelfth agreeing decision and ending on the first that disagrees, with its
+64-edge hold-off, the gear shift costing no phase, the amplitude search with its override and at a relock, and a
+relock that starts its band search at mid tracking (relock_code). The amplitude search runs against a model of
+ampdet whose trip the code crosses at a set value; no transistor run has closed it. The planted fault
+tests/faults/logic_probe_compare.patch made the same bench fail 84 checks before the proportional path was changed
+(run s6/logic/fault), and sign-off plants it in a copy in every run. The table's restart_edge figure is read, as
+the row reads it, from the detector's threshold, which lies the detector's offset after the reference edge, and the
+row holds it to half an oscillator cycle (156 ps). The oscillator's phase at each release is new and the detector
+gives only a sign, so no preset rule with one-cycle steps meets half a cycle, whether the release is synchronous to
+the oscillator or not; only a delay of the release finer than one cycle could. Three rules were tried
+(doc/attempts/restart_edge/), and the restart_edge row is recorded out of reach in the limits and stays open.
 
 ### Registers
 
@@ -339,7 +393,7 @@ The register port is synchronous to the reference, so it needs the reference run
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | RW | [0] enable (reset 1), [1] bypass, [3:2] out_sel (3.2, 1.6, 0.8, 0.4 GHz), [4] relock (clears itself) |
-| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x89) |
+| 1 | GEAR | RW | [1:0] tracking step, (13 + n) / 8 pairs; [3:2] tracking integral shift above 7; [5:4] acquisition integral shift above 5; [7:6] slew, 4n units (reset 0x5e: 1.875 pairs, integral shifts of 10 and 6, a slew of 4 units) |
 | 2 | LOCKCFG | RW | [3:0] balance threshold, [7:4] window of 16 (n + 1) cycles (reset 0x03) |
 | 3 | STATUS | RO, W1C | [0] lock, [1] lol (sticky), [2] cal_fail, [3] ref_lost (sticky), [4] gear, [7:5] state |
 | 4 | COARSE | RW | [4:0] override value, reads the code in use, [5] override enable |
@@ -389,6 +443,10 @@ PWL source with a corner every 2 ps holds the step fine for 0.5 ns from each ref
 decides. The phase error is counted from the threshold that the run reads from its own decisions. The model's
 settling from the same step gives the agreement.
 
+The table was measured before the held-lock repair, at GEAR 0x89 with the old tracking unit and tail reference. On
+the current design the landing run of .ci/run on commit 474a50c met the settling rows (lock_typical, lock_corners)
+and agreement at every corner; its printout was not kept.
+
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Fitted codes, coarse and tracking | 13, 157 | 5, 121 | 24, 97 |
@@ -418,6 +476,10 @@ retiming allowed. The run is paused a nanosecond before the first divided edge a
 twin continues from exactly the same state with the decision into propwin held at late. The logic runs on in both
 runs, whose decisions stay early, so step_ps, the mean change of the ten divided periods from the twin's, is the
 correction that the decisions make through the window.
+
+The table was measured before the held-lock repair, at GEAR 0x89 with the old tracking unit and tail reference. On
+the current design the landing run of .ci/run on commit 474a50c met the lock_count, lock_sign and agreement_step
+rows at every corner; its printout was not kept.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -456,44 +518,45 @@ ten-cycle comparisons, and signoff/pending lists the difference.
 
 | Figure (model fitted at the corner to the extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 13, 167 | 5, 121 | 24, 116 |
-| Tracking unit and proportional half-unit (kHz) | 161.0, 80.2 | 177.2, 88.8 | 148.4, 74.3 |
-| lock_us over 12 runs, all locked (row at most 15) | 11.37 | 11.17 | 11.97 |
-| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.272, 0.580 | 0.404, 0.663 | 0.527, 0.719 |
-| bw_tracking_mhz (row 1.4 to 2.8), phase margin (degrees) | 2.75, 82 | 2.66, 82 | 2.05, 82 |
-| bw_tracking above 1.4 and below 2.8 MHz (MHz) | 1.35, 0.05 | 1.26, 0.14 | 0.65, 0.75 |
-| bw_acquisition_mhz (row at most 8) | 7.74 | 7.46 | 5.71 |
-| Tracking gear, error at 1 MHz simulated and linearised | 0.444, 0.408 | 0.443, 0.420 | 0.548, 0.524 |
-| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 0.91, 1.01 | 0.94, 0.77 | 0.95, 1.01 |
-| CPU, two workers (s) | 1279 | 1306 | 1644 |
+| lock_us over 12 runs, all locked (row at most 15) | 11.17 | 11.69 | 12.77 |
+| jitter_ps (row at most 2.5), and detector sigma (ps) | 0.344, 0.632 | 0.512, 0.737 | 0.989, 1.104 |
+| bw_tracking_mhz (row 1.4 to 2.8) | 2.687 | 2.476 | 1.489 |
+| bw_tracking above 1.4 and below 2.8 MHz (MHz) | 1.287, 0.113 | 1.076, 0.324 | 0.089, 1.311 |
+| bw_acquisition_mhz (row at most 8) | 7.03 | 6.48 | 3.97 |
+| bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 0.873, 0.880 | 0.871, 0.690 | 1.014, 0.906 |
 
-Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders integ4/model_tt, model_ss_hot and
-model_ff_cold, at GEAR 0x89 (1.75 pairs, a slew of 8 units) with the reworked buffer, the amplitude search in the
-logic and the tracking search's probes at 64 edges. The quieter buffer lowers the detector's jitter from 0.666,
-0.787 and 0.769 ps (GEAR 0x4a with the earlier buffer, runs s8/model/tt7, ss_hot7 and ff_cold7), so the tracking
-step went down one setting; bw_tracking at tt and bw_acquisition at tt and ss_hot keep under 4% of margin. The
-same logic with the earlier buffer at GEAR 0x8a gave lock_us 11.53, 11.17 and 12.13 us (runs lock/model_*).
+Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders integ/model3_tt, model3_ss_hot
+and model3_ff_cold, at GEAR 0x5e (1.875 pairs, integral shifts of 10 and 6, a slew of 4 units) on the tracking unit
+of about 330 kHz and the held swing; the fitted codes, phase margins and CPU of these runs were not kept. At
+ff_cold the held swing of 1.07 V at the preset state (run s10/osc_ff_cold) lies past the frequency's peak against
+swing, so the fit's pushing reads -13.8 MHz/V, the bias's flicker raises the detector's sigma to 1.10 ps, and
+bw_tracking keeps 0.09 MHz above its row; at 1.75 pairs it read 1.34 MHz (run integ/model_ff_cold;
+doc/failures.rst). At ss_hot the acquisition check keeps 3% of margin.
 
 The noise budget (model/budget.py, with the linearised loop in model/linear_loop.py and the oscillator's phase
 noise in model/phase_noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the
 transistor oscillator (impulse sensitivity) and .noise at 12 bias points of the cycle, the dither of the windowed
 proportional step and of the step modulator, the tracking step through the integral modulator, supply pushing
-through the oscillator and the output buffer, and the reference's own noise. The linearised loop is
-G(z) = z^-1 / (1 - z^-1) (a + b z^-1 / (1 - z^-1)), with a the enabled pairs times 8 kprop / f0^2 and b the
-integral step, at the detector gain sqrt(2/pi)/sigma, and sigma is solved so that the loop at that gain gives it.
-The oscillator decks are the extracted core with both banks merged into binary groups. Every input is simulated at
-the corner except the decision dither's variance (1 - 2/pi) and the modulators' residues, which are hand-derived,
-the VDDA noise density, assumed at 1 uV/rtHz flat, the reference's phase noise floor, assumed at -150 dBc/Hz flat,
-and GEAR, which is read from the RTL's reset value (0x89). `python3 bench/noise.py` prints how far the floor may move
-before a bandwidth row or the jitter row fails: by hand at GEAR 0x58 it could rise 6.2, 2.8 and 5.6 dB and fall 2.3
-and 2.1 dB at tt and ff_cold (runs s8/noise/tt, ss_hot and ff_cold), so the bandwidth rows rest on that assumption,
-and the datasheet must state the reference's noise. The detector's jitter at tt and ff_cold is mostly the
-assumed reference floor (0.52 of 0.63 ps), and at ss_hot the bias's flicker.
+through the oscillator and the output buffer, and the reference's own noise. The linearised loop is G(z) = z^-1 /
+(1 - z^-1) (a + b z^-1 / (1 - z^-1)), with a the enabled pairs times 8 kprop / f0^2 and b the integral step, at the
+detector gain sqrt(2/pi)/sigma, and sigma is solved so that the loop at that gain gives it. The oscillator decks
+are the extracted core with both banks merged into binary groups. Every input is simulated at the corner except the
+decision dither's variance (1 - 2/pi) and the modulators' residues, which are hand-derived, the VDDA noise density,
+assumed at 1 uV/rtHz flat, the reference's phase noise floor, assumed at -150 dBc/Hz flat, and GEAR, which is read
+from the RTL's reset value (0x5e). `python3 bench/noise.py` prints how far the floor may move before a bandwidth
+row or the jitter row fails. It was last run by hand before the held-lock repair, at GEAR 0x58 with the old
+tracking unit, when the floor could rise 6.2, 2.8 and 5.6 dB and fall 2.3 and 2.1 dB at tt and ff_cold (runs
+s8/noise/tt, ss_hot and ff_cold); with bw_tracking now 0.09 MHz above its row at ff_cold, the floor there has
+little room to fall. The bandwidth rows rest on that assumption, and the datasheet must state the reference's
+noise. Before the repair the detector's jitter at tt was mostly the assumed reference floor (0.52 of 0.63 ps) and
+at ss_hot the bias's flicker; at ff_cold the bias's flicker now reaches the phase 20 times stronger than before
+(runs integ/noise_ff_cold and noise_old_ff_cold, model fit), through the pushing past the swing's peak.
 
 The tail gate is filtered at 101 kHz (a 331 kohm xhigh_po resistor and a 3.2 pF MIM capacitor, with a timed bypass
-for start-up). Noise decks read at 1 MHz give the oscillator's phase noise there as -124.8 against -115.4 dBc/Hz
-before the filter at tt, and -116.8 against -97.1 dBc/Hz at ss_hot (runs s8/tail/hand_*, extracted). The budget
-reads its flicker term at 100 kHz, on the filter's pole, and shows less of it (doc/failures.rst).
+for start-up). Before the held-lock repair, noise decks read at 1 MHz gave the oscillator's phase noise there as
+-124.8 against -115.4 dBc/Hz before the filter at tt, and -116.8 against -97.1 dBc/Hz at ss_hot (runs
+s8/tail/hand_*, extracted). The budget reads its flicker term at 100 kHz, on the filter's pole, and shows less of
+it (doc/failures.rst).
 
 ## Layout of the repository
 

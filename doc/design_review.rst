@@ -378,7 +378,7 @@ and the README names each run.
      - Breaks lock
      - Swing held over temperature; tracking unit doubled.
      - drift_heating, drift_cooling, drift_ramp.
-     - Met at every corner (runs integ/drift_*).
+     - Met at every corner (runs integ/drift_*; .ci/run of b944730).
 
 The CPU time of the transistor closed loop could not be decided in the first review. It has been measured
 since, and the README gives the figures with the runs that made them.

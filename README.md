@@ -89,15 +89,17 @@ run outside sign-off, with the run folder under build/run or the RUN_DIR it was 
 One thread a ngspice run; each figure is the bench's own cpu_s (the CPU of its ngspice processes) at tt, ss_hot
 and ff_cold.
 
-| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on a fresh clone of commit 19aa5d7, extracted (s) | Windowed path: .ci/run on a fresh clone of commit a50868b, extracted (s) | Reworked buffer: .ci/run on a fresh clone of commit e4a1088, extracted (s) | Plan's budget (s) |
-|---|---|---|---|---|---|
-| osc, two workers | 2741, 2700, 4360 | 503, 473, 623 | 434, 400, 519 | 591, 578, 812 | 1,200 |
-| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 285, 285, 282 | 606, 589, 555 | 717, 684, 678 | 1,200 |
-| whole, with its twin | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | 2518, 2192, 3147 | 2650, 2262, 3561 | 2666, 2245, 3251 | 2,000 |
-| model, two workers | 3715, 3640, 4356 | 852, 853, 929 | 829, 808, 879 | 1111, 1080, 1194 | 1,800 |
-| supply, two workers | | | | 1176, 1148, 1011 | 1,200 |
-| duty, 20 samples at tt only | | | | 648 | 800 |
-| logic, once | not recorded | 345 | 353 | 494 | 900 |
+| Bench | Before: CI of commit 7fc5cc9, schematic (s) | After: .ci/run on a fresh clone of commit 19aa5d7, extracted (s) | Windowed path: .ci/run on a fresh clone of commit a50868b, extracted (s) | Reworked buffer: .ci/run on a fresh clone of commit e4a1088, extracted (s) | Held lock: .ci/run on a fresh clone of commit b944730, extracted (s) | Plan's budget (s) |
+|---|---|---|---|---|---|---|
+| osc, two workers | 2741, 2700, 4360 | 503, 473, 623 | 434, 400, 519 | 591, 578, 812 | 468, 483, 553 | 1,200 |
+| loop | 1614, 1626, 838 for the settling run and threshold alone, and two oscillator fits besides | 285, 285, 282 | 606, 589, 555 | 717, 684, 678 | 628, 638, 608 | 1,200 |
+| whole, with its twin | 2733, 2321, 3081 for the loop, twin, find run and threshold, and two fits besides | 2518, 2192, 3147 | 2650, 2262, 3561 | 2666, 2245, 3251 | 2802, 2193, 3863 | 2,000 |
+| model, two workers | 3715, 3640, 4356 | 852, 853, 929 | 829, 808, 879 | 1111, 1080, 1194 | 927, 930, 984 | 1,800 |
+| supply, two workers | | | | 1176, 1148, 1011 | 970, 941, 893 | 1,200 |
+| duty, 20 samples at tt only | | | | 648 | 594 | 800 |
+| logic, once | not recorded | 345 | 353 | 494 | 404 | 900 |
+| drift, once a corner | | | | | 737, 751, 742 | not in the plan |
+| ramp, two cases | | | | | 2727 | not in the plan |
 
 The before column ran with every bench of the three corners side by side, at a load of about 22 on 8 cores, in the
 CI run of commit 7fc5cc9, and left CI too little of its time for the benches still to come. On the extracted core by
@@ -144,11 +146,11 @@ one drain-and-source orientation (their output on the extracted core is byte for
 reset hold fails on a transistor divider without a div_rst bridge; pytest passed on them, and .ci/run was not run
 again.
 
-The held-lock repair added two benches to sign-off: the drift bench, about 1,000 to 1,050 s of CPU a corner (runs
-integ/drift_*, by hand), and the ramp bench, about 1,340 s for each of its two cases (run integ/ramp, by hand at
-GEAR 0x5d). With them the landing run of .ci/run on commit 474a50c exited 0 in 5,314 s (89 minutes), and a run of
-.ci/run on a fresh clone of the same commit spent 4,435 s in the pll configuration's benches; the benches' own CPU
-in those runs was not kept.
+The held-lock column is the run of .ci/run on a fresh clone of commit b944730 with an empty HOME, which exited 0 in
+73 minutes: pytest passed its 558 tests, `signoff run signoff/pll.toml` ended in SIGNOFF OPEN (26 of 34
+specification items met, every failing row listed in signoff/pending, both planted faults caught) after 3,876 s of
+benches and 476 s of faults, and `signoff run signoff/vco.toml` in SIGNOFF PASS. The drift and ramp benches came
+into sign-off with the held-lock repair.
 
 ### Oscillator (extracted core; `bench/osc.py`)
 
@@ -198,17 +200,17 @@ lock frequency, and must not be negative.
 | Tracking unit at the lock and at the far end, heating (kHz) | 316.0, 372.0 | 320.2, 368.7 | 318.8, 386.6 | |
 | The same, cooling (kHz) | 370.4, 317.3 | 365.6, 324.8 | 383.9, 317.8 | |
 
-Runs integ/drift_* (the drift bench by hand); the corners are tt at 1.8 V, ss at 1.71 V with high passives and ff
-at 1.89 V with low passives, each run at -40 and 125 C. The landing run of .ci/run on commit 474a50c met both rows
-at every corner.
+Runs: the drift bench in the run of .ci/run on a fresh clone of commit b944730, which read the same figures as the
+by-hand runs integ/drift_*; the corners are tt at 1.8 V, ss at 1.71 V with high passives and ff at 1.89 V with low
+passives, each run at -40 and 125 C.
 
 In the tracking gear the integral path moves at most one tracking unit in 1,024 reference periods (its step is
-2^-10 of a unit a decision), about 32 MHz/ms, so a lock holds through a drift slower than that and a faster one
-drops it. The ramp bench shows the hold at ff, where the held code drifts most: the logic bench's model, locked at
-one end of the range at the lock code above, follows the drift measured at ff_cold (-23.33 and +21.89 MHz, with the
-tracking unit's change) to the other end over 1.5 ms, about 15 MHz/ms, with no loss of lock in either direction
-(drift_ramp and drift_ramp_cases; run integ/ramp by hand at GEAR 0x5d, and the landing run of .ci/run on commit
-474a50c at GEAR 0x5e).
+2^-10 of a unit a decision), about 32 MHz/ms, so the loop follows a drift slower than that, and a faster one
+outruns the integrator and drops lock. The ramp bench shows the hold at ff, where the held code drifts most: the
+logic bench's model, locked at one end of the range at the lock code above, follows the drift measured at ff_cold
+(-23.33 and +21.89 MHz, with the tracking unit's change) to the other end over 1.5 ms, about 15 MHz/ms, with no
+loss of lock in either direction, the tracking code ending at 82 and 186 (drift_ramp and drift_ramp_cases, in the
+run of .ci/run on a fresh clone of commit b944730, GEAR 0x5e).
 
 ### Oscillator layout (extracted; the tank bench of `make signoff-vco`)
 
@@ -271,33 +273,29 @@ but the supply rows below are met because the oscillator's pushing is far inside
 ff_cold the operating point now lands on true gmin stepping, after which the transient runs about seven times
 slower (doc/failures.rst), so the 20 MHz run there was stopped.
 
-### Supply and duty (extracted core, by hand; both benches in sign-off)
+### Supply and duty (extracted core; both benches in sign-off)
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 1.58 | 1.85 | 1.11 | supply_tie, at most 3 |
-| The tank's share and the buffer's (ps pk-pk) | 0.21, 1.59 | 0.25, 2.08 | 0.29, 1.35 | |
-| Oscillator pushing seen at 20 MHz (MHz/V) | 2.1 | 2.4 | 3.0 | |
-| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -47.2 | -45.4 | -47.1 | supply_spur, at most -40 |
-| CPU of the supply bench, two processes (s) | 1,176 | 1,148 | 1,011 | |
-| clk_out duty cycle under mismatch, smallest and largest (%) | 50.7, 56.1 | 42.1, 54.8 | 50.6, 53.7 | duty, 47 to 53 |
-| Samples measured of 20, mean and sigma (%) | 20; 53.1, 1.39 | 16; 48.9, 3.62 | 18; 52.0, 0.88 | |
-| CPU of the 20 duty samples (s) | 833 | 788 | 1,638 | |
+| Added TIE at clk_hs, 20 mV at 20 MHz on VDDA (ps pk-pk) | 1.68 | 1.84 | 0.70 | supply_tie, at most 3 |
+| The tank's share and the buffer's (ps pk-pk) | 0.30, 1.61 | 0.53, 1.72 | 0.99, 1.32 | |
+| Oscillator pushing seen at 20 MHz (MHz/V) | 3.0 | 4.9 | 10.2 | |
+| Spur at 3.2 GHz +/- 100 MHz, 20 mV at 100 MHz (dBc) | -47.3 | -44.7 | -48.5 | supply_spur, at most -40 |
+| CPU of the supply bench, two processes (s) | 970 | 941 | 893 | |
+| clk_out duty cycle under mismatch, smallest and largest (%) | 49.2, 56.6 | not run | not run | duty, 47 to 53 |
+| Samples measured of 20, mean and sigma (%) | 20; 52.2, 1.74 | | | |
+| CPU of the 20 duty samples (s) | 594 | | | |
 
-The table was measured before the held-lock repair, on the oscillator's earlier swing and tracking unit. After it,
-the supply bench by hand read 1.84 ps and -44.7 dBc at ss_hot and 0.70 ps and -48.5 dBc at ff_cold (runs
-integ/supply_*, extracted core), tt ran only in sign-off, and the landing run of .ci/run on commit 474a50c met
-supply_tie and supply_spur at every corner (its printout was not kept); the duty bench read clk_out 49.2 to 56.6%
-at tt over its 20 samples in a run of .ci/run on a fresh clone of commit 474a50c. In the table, the TIE, spur and
-CPU rows are from the run of .ci/run on a fresh clone of commit e4a1088; the split rows are from runs
-supply/final_* (the supply bench by hand, schematic bias and buffer on the extracted core with its units and
-fingers merged, before the oscillator decks started the first divider in reset, which read 1.55, 1.84 and 1.09 ps)
-and duty/final_* (the duty bench, one fixed-seed sample a run, the output path running from the extracted core).
-The supply bench splits the TIE edge by edge into the tank's own error and the buffer's change of delay. At ss_hot
-four duty samples gave clk_out no steady clock in the window while clk_hs peaked at 1.48 V, and at ff_cold two
-samples fell back on ngspice's pseudo-transient operating point and failed the bench's rail check. clk_hs swings
-only to the buffer's rail, 0.14 to 0.17 V below VDDD, and the multiplexer's 3.2 GHz path gains 1.15 to 1.3 in duty
-error a stage at ss_hot, so the duty row is missed at every corner (signoff/pending).
+Runs: the supply bench and the duty bench's 20 samples at tt in the run of .ci/run on a fresh clone of commit
+b944730 (schematic bias and buffer on the extracted core with its units and fingers merged; the duty bench one
+fixed-seed sample a run, the output path running from the extracted core). The supply bench splits the TIE edge by
+edge into the tank's own error and the buffer's change of delay. The TIE misses the stretch goal of 1.5 ps at tt
+and ss_hot. Sign-off runs the duty samples at tt only; at ss_hot and ff_cold the duty bench was last run before the
+held-lock repair, on the oscillator's earlier swing, when it read 42.1 to 54.8% over 16 samples (four gave clk_out
+no steady clock in the window) and 50.6 to 53.7% over 18 (two fell back on ngspice's pseudo-transient operating
+point and failed the bench's rail check; runs duty/final_*). At tt clk_hs itself reads 49.4% on average with a
+sigma of 1.69% over the samples, and the multiplexer adds 2.8% on average, so the duty row is missed
+(signoff/pending).
 
 ### Amplitude detector (schematic; `bench/ampdet.py` by hand)
 
@@ -363,28 +361,27 @@ held swing it switches, and both supply rows fail there on clk_hs's rising edge.
 | Verilator lint, -Wall | clean | `make lint` |
 | Cells after mapping onto sky130_fd_sc_hd (tt), and their area | 3658, 31,934 um2 | `make lint` |
 | Outputs unknown after reset and after a test load (Icarus) | 0 of 293 bits | `python3 bench/reset.py` |
-| Logic bench: cases, and checks failed | 36, 0 | `bench/logic.py` by hand, model, tt, GEAR 0x5d (run integ/logic); no check failed at GEAR 0x5e in sign-off (.ci/run on a fresh clone of commit 474a50c) |
-| Worst distance of the first divided edge after the last restart before lock from the detector's threshold (ps), restart_edge at most 156 | 318.3 (sweep_10) | both runs |
+| Logic bench: cases, and checks failed | 36, 0 | `bench/logic.py` (model, tt) in the run of .ci/run on a fresh clone of commit b944730 |
+| Worst distance of the first divided edge after the last restart before lock from the detector's threshold (ps), restart_edge at most 156 | 318.3 (sweep_10) | same run |
 
 The logic bench closes the logic's loops around the model at tt: the RTL through d_cosim, the model's divider,
 detector, reference buffer and proportional window, an XSPICE oscillator with the coarse bands (the Verilog-A
 oscillator is too slow for 32 runs of up to 31 us), and an XSPICE model of the multiplexer's enable flops. Every
-lock from reset took 9.25 to 12.13 us in the run at GEAR 0x5d (integ/logic), which differs from the reset value
-0x5e only in its tracking step of 1.75 pairs. Every check passes, among them the bands near codes 2 and 29, 1 ns of
-restart latency, the tracking end and a drift through it, the COARSE override in lock, the reference stopped in
-lock and in bypass (lock clears 4.04 periods after the last edge), two targets outside the coarse range (cal_fail,
-no lock), every mode change, the mean pairs of each tracking step setting (1.625 to 2 pairs, exact over 96
-periods), the slew term starting on the twelfth agreeing decision and ending on the first that disagrees, with its
-64-edge hold-off, the gear shift costing no phase, the amplitude search with its override and at a relock, and a
-relock that starts its band search at mid tracking (relock_code). The amplitude search runs against a model of
-ampdet whose trip the code crosses at a set value; no transistor run has closed it. The planted fault
-tests/faults/logic_probe_compare.patch made the same bench fail 84 checks before the proportional path was changed
-(run s6/logic/fault), and sign-off plants it in a copy in every run. The table's restart_edge figure is read, as
-the row reads it, from the detector's threshold, which lies the detector's offset after the reference edge, and the
-row holds it to half an oscillator cycle (156 ps). The oscillator's phase at each release is new and the detector
-gives only a sign, so no preset rule with one-cycle steps meets half a cycle, whether the release is synchronous to
-the oscillator or not; only a delay of the release finer than one cycle could. Three rules were tried
-(doc/attempts/restart_edge/), and the restart_edge row is recorded out of reach in the limits and stays open.
+lock from reset takes 9.25 to 12.13 us, and the bench took 404 s of CPU. Every check passes, among them the bands
+near codes 2 and 29, 1 ns of restart latency, the tracking end and a drift through it, the COARSE override in lock,
+the reference stopped in lock and in bypass (lock clears 4.04 periods after the last edge), two targets outside the
+coarse range (cal_fail, no lock), every mode change, the mean pairs of each tracking step setting (1.625 to 2
+pairs, exact over 96 periods), the slew term starting on the twelfth agreeing decision and ending on the first that
+disagrees, with its 64-edge hold-off, the gear shift costing no phase, the amplitude search with its override and
+at a relock, and a relock that starts its band search at mid tracking (relock_code). The amplitude search runs
+against a model of ampdet whose trip the code crosses at a set value; no transistor run has closed it. The planted
+fault tests/faults/logic_probe_compare.patch made the same bench fail 84 checks before the proportional path was
+changed (run s6/logic/fault), and sign-off plants it in a copy in every run. The table's restart_edge figure is
+read, as the row reads it, from the detector's threshold, which lies the detector's offset after the reference
+edge, and the row holds it to half an oscillator cycle (156 ps). The oscillator's phase at each release is new and
+the detector gives only a sign, so no preset rule with one-cycle steps meets half a cycle, whether the release is
+synchronous to the oscillator or not; only a delay of the release finer than one cycle could. Three rules were
+tried (doc/attempts/restart_edge/), and the restart_edge row is recorded out of reach in the limits and stays open.
 
 ### Registers
 
@@ -443,25 +440,19 @@ PWL source with a corner every 2 ps holds the step fine for 0.5 ns from each ref
 decides. The phase error is counted from the threshold that the run reads from its own decisions. The model's
 settling from the same step gives the agreement.
 
-The table was measured before the held-lock repair, at GEAR 0x89 with the old tracking unit and tail reference. On
-the current design the landing run of .ci/run on commit 474a50c met the settling rows (lock_typical, lock_corners)
-and agreement at every corner; its printout was not kept.
-
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Fitted codes, coarse and tracking | 13, 157 | 5, 121 | 24, 97 |
-| Tracking unit and proportional half-unit at the fit (kHz) | 168.7, 84.4 | 180.6, 90.4 | 158.4, 79.7 |
-| Detector threshold read from the run's decisions (ps) | -33.4 | -46.3 | -24.7 |
-| Cycles to settle within 10 ps, and overshoot (ps) | 113, 1.6 | 107, 1.3 | 77, 5.2 |
-| settle_hold_cycles, row at least 32 | 87 | 93 | 123 |
-| Model: cycles to settle, and agreement_pct (row at most 20) | 113, 0.0 | 108, 0.9 | 77, 0.0 |
-| CPU of the bench (s) | 818 | 710 | 844 |
+| Fitted codes, coarse and tracking | 12, 174 | 5, 123 | 23, 145 |
+| Tracking unit and proportional half-unit at the fit (kHz) | 337.6, 83.7 | 360.1, 89.1 | 316.6, 79.8 |
+| Detector threshold read from the run's decisions (ps) | -33.5 | -46.3 | -24.7 |
+| Cycles to settle within 10 ps, and overshoot (ps) | 109, 1.7 | 104, 1.3 | 113, 1.1 |
+| settle_hold_cycles, row at least 32 | 91 | 96 | 87 |
+| Model: cycles to settle, and agreement_pct (row at most 20) | 113, 3.7 | 106, 1.9 | 113, 0.0 |
+| CPU of the bench (s) | 628 | 638 | 608 |
 
-Runs: the `loop` bench by hand (integ4/loop_tt, loop_ss_hot and loop_ff_cold) at GEAR 0x89 with the reworked buffer
-and the shorter tracking search, extracted core for the fit, schematic refbuf, bbpd and propwin, model oscillator and
-divider. At GEAR 0x4a with the earlier buffer (.ci/run on a fresh clone of commit a50868b) the run settled in 109, 102
-and 116 cycles and held 91, 98 and 84, with agreement_pct 2.8, 2.0 and 1.7. The settling is slower than the first
-loop's 43 to 50 cycles, because the windowed step slews the 30 ps at about 0.13 ps a cycle.
+Runs: the `loop` bench in the run of .ci/run on a fresh clone of commit b944730 (GEAR 0x5e, extracted core for the
+fit, schematic refbuf, bbpd and propwin, model oscillator and divider). The settling is slower than the first
+loop's 43 to 50 cycles, because the windowed step moves the edge about 0.23 ps a cycle (step_ps below).
 
 The ten-cycle run (bench `whole`) has every block as transistors, with the extracted core's tracking units merged
 outside a window of 20 units drawn one by one about the code (bench/oscillator.py). It first finds the detector's
@@ -477,27 +468,21 @@ twin continues from exactly the same state with the decision into propwin held a
 runs, whose decisions stay early, so step_ps, the mean change of the ten divided periods from the twin's, is the
 correction that the decisions make through the window.
 
-The table was measured before the held-lock repair, at GEAR 0x89 with the old tracking unit and tail reference. On
-the current design the landing run of .ci/run on commit 474a50c met the lock_count, lock_sign and agreement_step
-rows at every corner; its printout was not kept.
-
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20085; 140, 137 | 3.20137; 108, 0 | 3.19977; 77, 0 |
-| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -1.171 | -1.228 | -0.281 |
-| Phase error from the threshold at the first and the eleventh edge (ps) | 16.2, 25.9 | 16.4, 26.4 | 16.4, 16.9 |
+| Deck's own frequency at the end of the warm-up (GHz), and the start code and fraction (of 4096) | 3.20090; 165, 0 | 3.20117; 115, 1042 | 3.20048; 138, 0 |
+| start_period_error_ps, the twin's mean period, aimed within 0.3 ps | -0.726 | -1.345 | +0.043 |
+| Phase error from the threshold at the first and the eleventh edge (ps) | 16.3, 21.3 | 16.4, 27.5 | 16.3, 13.4 |
 | count_errors (lock_count rows, exactly 0) | 0 | 0 | 0 |
 | Lock asserted at the eleven edges | 11 | 11 | 11 |
-| step_ps (lock_sign rows, at least 0.2) | 0.213 | 0.227 | 0.221 |
-| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.237, 11.6 | 0.254, 11.8 | 0.224, 1.3 |
-| CPU of the ten-cycle session and its twin, and of the bench (s) | 2337, 971; 2666 | 1941, 786; 2245 | 2627, 970; 3251 |
+| step_ps (lock_sign rows, at least 0.2) | 0.226 | 0.240 | 0.241 |
+| Model's step (ps), and agreement_pct (agreement_step, at most 20) | 0.249, 9.9 | 0.264, 10.2 | 0.237, 1.9 |
+| CPU of the ten-cycle session and its twin, and of the bench (s) | 2515, 1001; 2802 | 1937, 750; 2193 | 3294, 1146; 3863 |
 
-Runs: the whole bench in the run of .ci/run on a fresh clone of commit e4a1088 (GEAR 0x89, reworked buffer, extracted
-core, schematic for the other blocks, model for the model's step). The start period error at tt and ss_hot is about
-four times the aim, and the phase error there grows by about 10 ps over the ten cycles; the start rule was not
-revisited with the reworked buffer. At GEAR 0x4a with the earlier buffer (.ci/run of commit a50868b) step_ps read
-0.248, 0.248 and 0.222 ps, and at GEAR 0x49 before the tail filter 0.227, 0.220 and 0.191 ps (runs
-s8/loop/whole3_*), which had set the reset at 1.875 pairs (doc/failures.rst).
+Runs: the whole bench in the run of .ci/run on a fresh clone of commit b944730 (GEAR 0x5e, extracted core,
+schematic for the other blocks, model for the model's step). The start period error at tt and ss_hot is 2.4 and 4.5
+times the aim, and the phase error there grows by 5 and 11 ps over the ten cycles; the start rule was not revisited
+after the buffer's rework.
 
 ### Model and noise budget
 
@@ -518,20 +503,24 @@ ten-cycle comparisons, and signoff/pending lists the difference.
 
 | Figure (model fitted at the corner to the extracted core) | tt | ss_hot | ff_cold |
 |---|---|---|---|
+| Fitted codes, coarse and tracking | 13, 131 | 5, 125 | 23, 153 |
+| Tracking unit and proportional half-unit (kHz) | 322.7, 80.0 | 352.8, 86.1 | 300.7, 77.4 |
+| Pushing, VDDA (MHz/V) | -0.44 | +6.51 | -13.77 |
 | lock_us over 12 runs, all locked (row at most 15) | 11.17 | 11.69 | 12.77 |
 | jitter_ps (row at most 2.5), and detector sigma (ps) | 0.344, 0.632 | 0.512, 0.737 | 0.989, 1.104 |
-| bw_tracking_mhz (row 1.4 to 2.8) | 2.687 | 2.476 | 1.489 |
+| bw_tracking_mhz (row 1.4 to 2.8), phase margin (degrees) | 2.687, 82.5 | 2.476, 82.5 | 1.489, 82.0 |
 | bw_tracking above 1.4 and below 2.8 MHz (MHz) | 1.287, 0.113 | 1.076, 0.324 | 0.089, 1.311 |
 | bw_acquisition_mhz (row at most 8) | 7.03 | 6.48 | 3.97 |
+| Tracking gear, error at 1 MHz simulated and linearised | 0.465, 0.414 | 0.500, 0.445 | 0.654, 0.660 |
 | bw_tracking_check_ratio and bw_acquisition_check_ratio (rows 0.667 to 1.5) | 0.873, 0.880 | 0.871, 0.690 | 1.014, 0.906 |
+| CPU, two workers (s) | 927 | 930 | 984 |
 
-Runs: the model bench by hand on the extracted core (MODEL_WORKERS=2), run folders integ/model3_tt, model3_ss_hot
-and model3_ff_cold, at GEAR 0x5e (1.875 pairs, integral shifts of 10 and 6, a slew of 4 units) on the tracking unit
-of about 330 kHz and the held swing; the fitted codes, phase margins and CPU of these runs were not kept. At
-ff_cold the held swing of 1.07 V at the preset state (run s10/osc_ff_cold) lies past the frequency's peak against
-swing, so the fit's pushing reads -13.8 MHz/V, the bias's flicker raises the detector's sigma to 1.10 ps, and
-bw_tracking keeps 0.09 MHz above its row; at 1.75 pairs it read 1.34 MHz (run integ/model_ff_cold;
-doc/failures.rst). At ss_hot the acquisition check keeps 3% of margin.
+Runs: the model bench in the run of .ci/run on a fresh clone of commit b944730, at GEAR 0x5e (1.875 pairs, integral
+shifts of 10 and 6, a slew of 4 units); by hand on the extracted core (MODEL_WORKERS=2, runs integ/model3_*) it
+gave the same figures. At ff_cold the held swing of 1.07 V at the preset state (run s10/osc_ff_cold) lies past the
+frequency's peak against swing, so the fit's pushing is negative and large, the bias's flicker raises the
+detector's sigma to 1.10 ps, and bw_tracking keeps 0.09 MHz above its row; at 1.75 pairs it read 1.34 MHz (run
+integ/model_ff_cold; doc/failures.rst). At ss_hot the acquisition check keeps 3% of margin.
 
 The noise budget (model/budget.py, with the linearised loop in model/linear_loop.py and the oscillator's phase
 noise in model/phase_noise.py) adds the oscillator's phase noise, from 20 charge kicks in one transient of the

@@ -270,11 +270,10 @@ and the README names each run.
      - lock_time at every corner over three target codes and four starting phases.
      - Built, changed: the slew as reviewed (8 units on six agreeing decisions) cycled at the logic's two-edge
        latency, so the slew starts on the twelfth agreeing decision and waits 64 edges after each episode, and
-       the gear shifts only after two balanced windows in a row without a slew; with that rule the slew was
-       8 units again (GEAR 0x89) and the model's slowest lock 11.37, 11.17 and 11.97 us at tt, ss_hot and
-       ff_cold (runs integ4/model_*, extracted core; doc/failures.rst). On the doubled tracking unit the slew is
-       4 units, the same in Hz (GEAR 0x5e), and the slowest lock 11.17, 11.69 and 12.77 us (runs
-       integ/model3_*). Before, at 4 units and a one-window
+       the gear shifts only after two balanced windows in a row without a slew; with that rule the slew is
+       4 units of the doubled tracking unit (GEAR 0x5e) and the model's slowest lock is 11.17, 11.69 and
+       12.77 us at tt, ss_hot and ff_cold (runs integ/model3_*, extracted core; doc/failures.rst). Before, at
+       4 units of the earlier unit and a one-window
        shift: lock_us 12.23, 11.71 and 14.07
        us by hand (s8/model/tt7, ss_hot7, ff_cold7); every logic bench case locks in 9.3 to 14.0 us
        (s8/slew/logic4a).
@@ -343,10 +342,9 @@ and the README names each run.
      - Built in the logic: the search runs in cycles 40 to 100 of the start wait at coarse 31 and again at
        every relock and loss of lock at the current band. Its first version moved the model's slowest lock at
        ff_cold to 15.43 us (run integ3/model_ff_cold); with the tracking search's probes at 64 edges and the
-       gear shift on two windows, the slowest lock was 11.37, 11.17 and 11.97 us at tt, ss_hot and ff_cold
-       (runs integ4/model_*, extracted core, search in the logic against ampdet's model; C1 gives the figures
-       now). Open: the model's
-       oscillator does not carry the code's effect on frequency, and no bias scale takes the code.
+       gear shift on two windows, the slowest lock meets lock_time at every corner (C1; search in the logic
+       against ampdet's model). Open: the model's oscillator does not carry the code's effect on frequency, and
+       no bias scale takes the code.
    * - D3
      - A code found at 0.8 V at one temperature end runs at 0.68 V at the other, below the first divider
        stage's 0.7 V at 4.3 GHz.

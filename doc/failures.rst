@@ -960,3 +960,7 @@ Held lock over temperature
   its length, because ngspice searches a PWL source from its first point at every time point. The reference now
   repeats its last regular period (r=), which took a 230 us case from 412 to 190 s. On the drift measured before
   the repair, the ramp at ff heating lost lock once (run ramp/before).
+- The repair's commits brought the open items and these notes up to date but not the README, which kept the old
+  core's GEAR reset (0x89), tracking unit, fixed-capacitor size, swing and restart_edge figure, and said that the
+  swing followed the bias's current. The README's tables were re-read from the run of .ci/run on a fresh clone of
+  commit b944730 and from by-hand runs of the osc and tank benches on the current extraction (runs s10/*).

@@ -170,14 +170,14 @@ into sign-off with the held-lock repair.
 | CPU, two workers (s) | 512 | 536 | 622 | |
 
 Runs: the osc bench by hand on the extracted core (`VCO_NETLIST=build/extracted/vco.spice`, OSC_WORKERS=2), run
-folders s10/osc_tt, osc_ss_hot and osc_ff_cold, with the machine's load at about 7. The 256 tracking units span
-4.4, 4.1 and 4.7 coarse steps. Every state runs at fixed codes, so both banks are merged into binary groups of
-units (bench/oscillator.py) and clk_hs is loaded by the input stages of the post-dividers and the multiplexer. On
-the earlier core, against the full extracted deck the merged banks ran within 2 to 5 ppm at coarse 16, track 128
-and at coarse 3, track 40 (tt, runs s6/osc/e3_full_rcv_a and _b against e3_window_rcv_a, _b and e2_binary_rcv,
-e3_binary_rcv), and the receivers in place of the running output path moved the preset state by 17 Hz (runs
-e2_binary_fullpath and e2_binary_rcv). The range sweep's short window reads each band's high end up to 4.3 MHz low
-and its low end up to 2.4 MHz high against a 12 ns run, so the range rows read on the safe side.
+folders s10/osc_tt, osc_ss_hot and osc_ff_cold, with the machine's load at about 7. Every state runs at fixed
+codes, so both banks are merged into binary groups of units (bench/oscillator.py) and clk_hs is loaded by the input
+stages of the post-dividers and the multiplexer. On the earlier core, against the full extracted deck the merged
+banks ran within 2 to 5 ppm at coarse 16, track 128 and at coarse 3, track 40 (tt, runs s6/osc/e3_full_rcv_a and _b
+against e3_window_rcv_a, _b and e2_binary_rcv, e3_binary_rcv), and the receivers in place of the running output
+path moved the preset state by 17 Hz (runs e2_binary_fullpath and e2_binary_rcv). The range sweep's short window
+reads each band's high end up to 4.3 MHz low and its low end up to 2.4 MHz high against a 12 ns run, so the range
+rows read on the safe side.
 
 ### Held lock over temperature (extracted core, `bench/drift.py` by hand; the ramps on the model)
 
@@ -518,7 +518,8 @@ ten-cycle comparisons, and signoff/pending lists the difference.
 Runs: the model bench in the run of .ci/run on a fresh clone of commit b944730, at GEAR 0x5e (1.875 pairs, integral
 shifts of 10 and 6, a slew of 4 units); by hand on the extracted core (MODEL_WORKERS=2, runs integ/model3_*) it
 gave the same figures. At ff_cold the held swing of 1.07 V at the preset state (run s10/osc_ff_cold) lies past the
-frequency's peak against swing, so the fit's pushing is negative and large, the bias's flicker raises the
+frequency's peak against swing, so the fit's pushing is negative and large, the bias's flicker reaches the phase 20
+times stronger than before the repair (runs integ/noise_ff_cold and noise_old_ff_cold, model fit) and raises the
 detector's sigma to 1.10 ps, and bw_tracking keeps 0.09 MHz above its row; at 1.75 pairs it read 1.34 MHz (run
 integ/model_ff_cold; doc/failures.rst). At ss_hot the acquisition check keeps 3% of margin.
 
@@ -535,11 +536,10 @@ assumed at 1 uV/rtHz flat, the reference's phase noise floor, assumed at -150 dB
 from the RTL's reset value (0x5e). `python3 bench/noise.py` prints how far the floor may move before a bandwidth
 row or the jitter row fails. It was last run by hand before the held-lock repair, at GEAR 0x58 with the old
 tracking unit, when the floor could rise 6.2, 2.8 and 5.6 dB and fall 2.3 and 2.1 dB at tt and ff_cold (runs
-s8/noise/tt, ss_hot and ff_cold); with bw_tracking now 0.09 MHz above its row at ff_cold, the floor there has
-little room to fall. The bandwidth rows rest on that assumption, and the datasheet must state the reference's
+s8/noise/tt, ss_hot and ff_cold); with bw_tracking now close to its row at ff_cold (table above), the floor there
+has little room to fall. The bandwidth rows rest on that assumption, and the datasheet must state the reference's
 noise. Before the repair the detector's jitter at tt was mostly the assumed reference floor (0.52 of 0.63 ps) and
-at ss_hot the bias's flicker; at ff_cold the bias's flicker now reaches the phase 20 times stronger than before
-(runs integ/noise_ff_cold and noise_old_ff_cold, model fit), through the pushing past the swing's peak.
+at ss_hot the bias's flicker.
 
 The tail gate is filtered at 101 kHz (a 331 kohm xhigh_po resistor and a 3.2 pF MIM capacitor, with a timed bypass
 for start-up). Before the held-lock repair, noise decks read at 1 MHz gave the oscillator's phase noise there as

@@ -11,11 +11,10 @@ wider than the tracking gear and adds a slew term on long runs of agreeing decis
 rescaled at the shift, so the shift costs no phase. Post-dividers and a glitch-free multiplexer give 3.2,
 1.6, 0.8 or 0.4 GHz, or the reference in bypass.
 
-Lock holds over the whole temperature range of -40 to 125 C: a lock made anywhere in it holds while the die moves
-to either end, at every corner (table "Held lock over temperature" below). Half of the oscillator's tail reference
-is the beta multiplier's current, which rises with temperature, and half a current that falls with it, which holds
-the swing over temperature, and the tracking bank's 256 units of about 330 kHz span 4.1 to 4.7 coarse steps, more
-than a held code drifts over the range.
+Lock holds over the whole temperature range of -40 to 125 C (table "Held lock over temperature" below). Half of the
+oscillator's tail reference is the beta multiplier's current, which rises with temperature, and half a current that
+falls with it, and the tracking bank's 256 units of about 330 kHz span 4.1 to 4.7 coarse steps, more than a held
+code drifts over the range.
 
 ```
  ref_in --50 ohm--> refbuf --ref_a--> bbpd <--fb/fbb-- div2 x5 <--clk_fb--+
